@@ -1,0 +1,46 @@
+# SAHEL make targets
+
+CORNER ?= tt
+CONFIG := signoff/sahel.toml
+SIM := signoff sim $(CONFIG)
+PYTHON ?= python3
+BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
+
+.PHONY: loop loop-full model osc test pytest signoff pending plots review-f2 $(BLOCK_BENCHES)
+
+# command benches
+loop:
+	$(SIM) loop --corner $(CORNER)
+
+loop-full:
+	$(SIM) loop_full --corner $(CORNER)
+
+model:
+	$(SIM) model --corner $(CORNER)
+
+osc:
+	$(SIM) osc --corner $(CORNER)
+
+# design review F2: timed slice and the spur at two time steps
+review-f2:
+	$(SIM) review_f2 --corner $(CORNER)
+
+# block testbenches
+$(BLOCK_BENCHES):
+	$(SIM) $@ --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+# checks
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff pending

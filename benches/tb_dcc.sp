@@ -1,0 +1,154 @@
+SAHEL duty-cycle corrector testbench
+
+* Load every case with a stand-in for the phase detector input, an inverter
+* of 4+4 fins and 0.5 fF, heavier than the detector's own 2+2-fin first stage.
+* The real detector is left out because the operating point then fails at ss.
+.subckt pfd_standin in vdd vss
+Nldn out in vss vss nmos_lvt l=20n nfin=4
+Nldp out in vdd vdd pmos_lvt l=20n nfin=4
+Cld out vss 0.5f
+.ends pfd_standin
+
+* one corrector with its own supply, source and load
+.subckt dcc_case ref vint vdd_dcc en vdd params: duty=0.5
+Vsup vdd_dcc vdd 0
+Vsrc src 0 PULSE(0 {vdd} 1n 20p 20p {duty*4n-20p} 4n)
+Rsrc src ref_in 200
+Xdut ref_in en ref vint vdd_dcc 0 dcc
+Xload ref vdd 0 pfd_standin
+.ends dcc_case
+
+Vdd vdd 0 {vdd}
+
+* enable, rising at 20 ns
+Ven en_src 0 PWL(0 0 20n 0 20.02n {vdd})
+Ren en_src en 200
+
+X45 ref45 vint45 vs45 en vdd dcc_case duty=0.45
+X50 ref50 vint50 vs50 en vdd dcc_case duty=0.50
+X55 ref55 vint55 vs55 en vdd dcc_case duty=0.55
+X42 ref42 vint42 vs42 en vdd dcc_case duty=0.42
+X58 ref58 vint58 vs58 en vdd dcc_case duty=0.58
+
+* Loosen vntol to 10 uV because the operating point at ff and -20 C fails
+* to converge at the default 1 uV with five correctors in the deck.
+.options method=trap vntol=1e-5
+
+.control
+set num_threads=1
+tran 2p 600n 0 2p
+
+let tstop = 600n
+let period = 4n
+let ten = 20n
+let vh = v(vdd)[0]/2
+let vlo = v(vdd)[0]*0.2
+let vhi = v(vdd)[0]*0.8
+let failed = 0
+
+* check the run end
+let tlast = time[length(time)-1]
+if tlast < tstop*0.999
+  echo "error: run stopped at $&tlast s"
+  let failed = 1
+end
+
+* output duty over the last ten periods
+let t0 = tstop - 10*period - 0.5n
+let errmax = 0
+foreach case 45 50 55 42 58
+  let high = 0
+  let k = 1
+  while k <= 10
+    let a = -1
+    let b = -1
+    meas tran a when v(ref$case)=$&vh rise=$&k td=$&t0
+    meas tran b when v(ref$case)=$&vh fall=1 td=$&a
+    if a < 0 | b < 0
+      let failed = 1
+    end
+    let high = high + b - a
+    let k = k + 1
+  end
+  let duty = 100*high/(10*period)
+  echo "duty_out_{$case}_pct = $&duty"
+  let err = abs(duty - 50)
+  if err > errmax
+    let errmax = err
+  end
+  let vfinal = 1000*v(vint$case)[length(time)-1]
+  echo "vint_{$case}_mv = $&vfinal"
+end
+echo "duty_err_max_pct = $&errmax"
+
+* settling of the 45% case, period by period
+let lastbad = 0
+let k = 5
+let nper = floor(tstop/period) - 1
+while k < nper
+  let a = -1
+  let b = -1
+  let tk = 0.5n + k*period
+  meas tran a when v(ref45)=$&vh rise=1 td=$&tk
+  meas tran b when v(ref45)=$&vh fall=1 td=$&a
+  if a < 0 | b < 0
+    let failed = 1
+  end
+  let dk = 100*(b - a)/period
+  if abs(dk - 50) > 0.5
+    let lastbad = k
+  end
+  let k = k + 1
+end
+let settle = 1e9*((lastbad + 1)*period + 1n - ten)
+if lastbad >= nper - 1
+  echo "error: 45% case never settled"
+  let failed = 1
+end
+echo "settle_ns = $&settle"
+
+* rising-edge delay and edges in the last period
+let tk = tstop - period - 0.5n
+foreach case 50 45
+  let a = -1
+  let b = -1
+  meas tran a when v(x{$case}.ref_in)=$&vh rise=1 td=$&tk
+  meas tran b when v(ref$case)=$&vh rise=1 td=$&tk
+  if a < 0 | b < 0
+    let failed = 1
+  end
+  let delay = 1e12*(b - a)
+  if $case = 50
+    echo "delay_ps = $&delay"
+  else
+    echo "delay_{$case}_ps = $&delay"
+  end
+end
+let tr = -1
+let tf = -1
+meas tran tr trig v(ref45) val=$&vlo rise=1 td=$&tk targ v(ref45) val=$&vhi rise=1 td=$&tk
+meas tran tf trig v(ref45) val=$&vhi fall=1 td=$&tk targ v(ref45) val=$&vlo fall=1 td=$&tk
+if tr < 0 | tf < 0
+  let failed = 1
+end
+let rise = 1e12*tr
+let fall = 1e12*tf
+echo "rise_ps = $&rise"
+echo "fall_ps = $&fall"
+
+* supply current of the corrector, 45% case
+let t0 = tstop - 10*period
+let iavg = 0
+meas tran iavg avg i(v.x45.vsup) from=$&t0 to=$&tstop
+let ivdd = -1e6*iavg
+echo "ivdd_ua = $&ivdd"
+
+if failed > 0
+  echo "error: a measurement failed"
+  echo "run_ok = 0"
+else
+  echo "run_ok = 1"
+end
+.endc
+
+.end

@@ -1,0 +1,139 @@
+* SAHEL charge pump
+.subckt cp up upb dn dnb vctrl en band0 band1 band2 gain0 gain1 gain2 vdd vss
+
+* reference current from a PTAT voltage across a resistor
+Nr1 vbnr vbnr vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 1 uA/fin sets the mirror unit
+Nr2 vbpr vbnr nrs vss nmos_lvt l=40n nfin=32 $ 8x density ratio, about 77 mV across Rref
+Rref nrs vss {19.3k*res_scale}
+Nr3 vbpr vbpr vdd vdd pmos_lvt l=40n nfin=4 $ 1 uA/fin PMOS bias for the amplifier tails
+Nr4 vbnr vbpr vdd vdd pmos_lvt l=40n nfin=4 $ mirror of Nr3
+
+* start-up
+Rst vdd vbnr {4meg*res_scale} $ 0.1 uA trickle in place of a start-up inverter, which stalled the operating point
+
+* gain DAC, 13 + 3 g units of 1 uA
+Ng0 dg0 vbnr vss vss nmos_lvt l=40n nfin=13 $ fixed 0.52 of mid gain
+Nsg0 pg vdd dg0 vss nmos_lvt l=20n nfin=13 $ always on, matches the drop of the switched legs
+Ng1 dg1 vbnr vss vss nmos_lvt l=40n nfin=3 $ 12% step
+Nsg1 pg gain0 dg1 vss nmos_lvt l=20n nfin=3
+Ng2 dg2 vbnr vss vss nmos_lvt l=40n nfin=6 $ 24%
+Nsg2 pg gain1 dg2 vss nmos_lvt l=20n nfin=6
+Ng3 dg3 vbnr vss vss nmos_lvt l=40n nfin=12 $ 48%
+Nsg3 pg gain2 dg3 vss nmos_lvt l=20n nfin=12
+Npg pg pg vdd vdd pmos_lvt l=40n nfin=11 $ 11 units so band code 4 gives unity
+
+* band DAC, (7 + band) / 11
+Nb0 db0 pg vdd vdd pmos_lvt l=40n nfin=7 $ fixed 7 units
+Nsb0 db0 vdd nb vss nmos_lvt l=20n nfin=7 $ always on, matches the switched legs
+Nb1 db1 pg vdd vdd pmos_lvt l=40n nfin=1
+Nsb1 db1 band0 nb vss nmos_lvt l=20n nfin=1
+Nb2 db2 pg vdd vdd pmos_lvt l=40n nfin=2
+Nsb2 db2 band1 nb vss nmos_lvt l=20n nfin=2
+Nb3 db3 pg vdd vdd pmos_lvt l=40n nfin=4
+Nsb3 db3 band2 nb vss nmos_lvt l=20n nfin=4
+Nnb nb nb vss vss nmos_lvt l=40n nfin=16 $ same density as the DN source
+Cnb nb vss {1p*cap_scale}
+
+* pump current sources
+Nup sp vbp vdd vdd pmos_lvt l=40n nfin=16 $ sized so vbp stays inside the output range of both amplifier halves
+Ndn sn nb vss vss nmos_lvt l=40n nfin=16 $ 1:1 with Nnb, 25 uA at mid code
+
+* steering switches
+Nupv sp gupv vctrl vdd pmos_slvt l=20n nfin=16 $ wide: only 0.2 V of gate drive at the bottom of the window
+Nupd sp gupd dum vdd pmos_slvt l=20n nfin=16
+Ndnv sn gdnv vctrl vss nmos_slvt l=20n nfin=16 $ wide: only 0.25 V of gate drive at the top of the window
+Ndnd sn gdnd dum vss nmos_slvt l=20n nfin=16
+
+* replica of one pumping branch at quarter size
+Nrup rp vbp vdd vdd pmos_lvt l=40n nfin=4
+Nrups rx vss rp vdd pmos_slvt l=20n nfin=4
+Nrdns rx vdd rn vss nmos_slvt l=20n nfin=4
+Nrdn rn nb vss vss nmos_lvt l=40n nfin=4
+
+* replica amplifier, rail-to-rail input, drives vbp until rx equals vctrl
+Nan1 ra1 rx rta vss nmos_slvt l=60n nfin=8 $ NMOS pair covers the top of the window
+Nan2 vbp vctrl rta vss nmos_slvt l=60n nfin=8
+Nanl1 ra1 ra1 vdd vdd pmos_lvt l=80n nfin=4
+Nanl2 vbp ra1 vdd vdd pmos_lvt l=80n nfin=4
+Nant rta vbnr vss vss nmos_lvt l=40n nfin=4 $ 4 uA tail
+Nap1 rb1 rx rtb vdd pmos_rvt l=60n nfin=8 $ RVT lifts the tail so vbp stays below it at vctrl = 0.20 V
+Nap2 vbp vctrl rtb vdd pmos_rvt l=60n nfin=8
+Napl1 rb1 rb1 vss vss nmos_rvt l=80n nfin=4
+Napl2 vbp rb1 vss vss nmos_rvt l=80n nfin=4
+Napt rtb vbpr vdd vdd pmos_lvt l=40n nfin=4 $ 4 uA tail
+Cbp vbp vdd {2p*cap_scale} $ dominant pole of the replica loop
+
+* dummy-node buffer, rail-to-rail input, unity gain
+Nbn1 ba1 vctrl bta vss nmos_slvt l=20n nfin=12
+Nbn2 dum dum bta vss nmos_slvt l=20n nfin=12
+Nbnl1 ba1 ba1 vdd vdd pmos_lvt l=40n nfin=6
+Nbnl2 dum ba1 vdd vdd pmos_lvt l=40n nfin=6
+Nbnt bta vbnr vss vss nmos_lvt l=40n nfin=12 $ 12 uA tail
+Nbp1 bb1 vctrl btb vdd pmos_slvt l=20n nfin=12
+Nbp2 dum dum btb vdd pmos_slvt l=20n nfin=12
+Nbpl1 bb1 bb1 vss vss nmos_lvt l=40n nfin=6
+Nbpl2 dum bb1 vss vss nmos_lvt l=40n nfin=6
+Nbpt btb vbpr vdd vdd pmos_lvt l=40n nfin=12 $ 12 uA tail
+Cdum dum vss {0.5p*cap_scale} $ absorbs the pulse current the buffer cannot follow
+
+* enable gating of the steering signals
+Nei1 enb en vss vss nmos_lvt l=20n nfin=2
+Nei2 enb en vdd vdd pmos_lvt l=20n nfin=2
+Nuv1 gupv up vdd vdd pmos_lvt l=20n nfin=3 $ NAND(up, en)
+Nuv2 gupv en vdd vdd pmos_lvt l=20n nfin=3
+Nuv3 gupv up xuv vss nmos_lvt l=20n nfin=4
+Nuv4 xuv en vss vss nmos_lvt l=20n nfin=4
+Nud1 xud upb vdd vdd pmos_lvt l=20n nfin=6 $ NOR(upb, enb)
+Nud2 gupd enb xud vdd pmos_lvt l=20n nfin=6
+Nud3 gupd upb vss vss nmos_lvt l=20n nfin=2
+Nud4 gupd enb vss vss nmos_lvt l=20n nfin=2
+Ndv1 xdv dnb vdd vdd pmos_lvt l=20n nfin=6 $ NOR(dnb, enb)
+Ndv2 gdnv enb xdv vdd pmos_lvt l=20n nfin=6
+Ndv3 gdnv dnb vss vss nmos_lvt l=20n nfin=2
+Ndv4 gdnv enb vss vss nmos_lvt l=20n nfin=2
+Ndd1 gdnd dn vdd vdd pmos_lvt l=20n nfin=3 $ NAND(dn, en)
+Ndd2 gdnd en vdd vdd pmos_lvt l=20n nfin=3
+Ndd3 gdnd dn xdd vss nmos_lvt l=20n nfin=4
+Ndd4 xdd en vss vss nmos_lvt l=20n nfin=4
+
+* wire loads
+Cw_vctrl vctrl vss {0.15f*wire_scale}
+Cw_vbnr vbnr vss {0.15f*wire_scale}
+Cw_vbpr vbpr vss {0.15f*wire_scale}
+Cw_nrs nrs vss {0.15f*wire_scale}
+Cw_dg0 dg0 vss {0.15f*wire_scale}
+Cw_dg1 dg1 vss {0.15f*wire_scale}
+Cw_dg2 dg2 vss {0.15f*wire_scale}
+Cw_dg3 dg3 vss {0.15f*wire_scale}
+Cw_pg pg vss {0.15f*wire_scale}
+Cw_db0 db0 vss {0.15f*wire_scale}
+Cw_db1 db1 vss {0.15f*wire_scale}
+Cw_db2 db2 vss {0.15f*wire_scale}
+Cw_db3 db3 vss {0.15f*wire_scale}
+Cw_nb nb vss {0.15f*wire_scale}
+Cw_sp sp vss {0.15f*wire_scale}
+Cw_sn sn vss {0.15f*wire_scale}
+Cw_dum dum vss {0.15f*wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_rp rp vss {0.15f*wire_scale}
+Cw_rx rx vss {0.15f*wire_scale}
+Cw_rn rn vss {0.15f*wire_scale}
+Cw_ra1 ra1 vss {0.15f*wire_scale}
+Cw_rta rta vss {0.15f*wire_scale}
+Cw_rb1 rb1 vss {0.15f*wire_scale}
+Cw_rtb rtb vss {0.15f*wire_scale}
+Cw_ba1 ba1 vss {0.15f*wire_scale}
+Cw_bta bta vss {0.15f*wire_scale}
+Cw_bb1 bb1 vss {0.15f*wire_scale}
+Cw_btb btb vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_gupv gupv vss {0.15f*wire_scale}
+Cw_xuv xuv vss {0.15f*wire_scale}
+Cw_gupd gupd vss {0.15f*wire_scale}
+Cw_xud xud vss {0.15f*wire_scale}
+Cw_gdnv gdnv vss {0.15f*wire_scale}
+Cw_xdv xdv vss {0.15f*wire_scale}
+Cw_gdnd gdnd vss {0.15f*wire_scale}
+Cw_xdd xdd vss {0.15f*wire_scale}
+
+.ends cp

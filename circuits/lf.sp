@@ -1,0 +1,64 @@
+* SAHEL loop filter and preset
+.subckt lf vctrl preset p25 p75 vdd vss
+
+* filter
+Rz vctrl nz {3.5k*res_scale}
+C1 nz vss {29p*cap_scale}
+C2 vctrl vss {0.93p*cap_scale}
+
+* preset ladder, powered only while preset is high
+Rtop vdd t75 {3.732k*res_scale}
+R75 t75 t50 {0.6075k*res_scale}
+R50 t50 t25 {0.6075k*res_scale}
+Rbot t25 lb {3.07k*res_scale} $ 80 Ohm below the ideal ratio, taken up by Nlad
+Nlad lb preset vss vss nmos_lvt l=20n nfin=64 $ wide so its corner spread barely moves the taps
+
+* tap switches onto C1
+Ns25 t25 s25 nz vss nmos_lvt l=40n nfin=32 $ 32 fins: about 1 kOhm with 0.3 V of gate drive at ss
+Ns50 t50 s50 nz vss nmos_lvt l=40n nfin=32
+Ns75 t75 s75 nz vss nmos_lvt l=40n nfin=32
+
+* tap decode, p25 wins over p75
+Nip1 presetb preset vss vss nmos_lvt l=20n nfin=2
+Nip2 presetb preset vdd vdd pmos_lvt l=20n nfin=2
+Ni251 p25b p25 vss vss nmos_lvt l=20n nfin=2
+Ni252 p25b p25 vdd vdd pmos_lvt l=20n nfin=2
+Ni751 p75b p75 vss vss nmos_lvt l=20n nfin=2
+Ni752 p75b p75 vdd vdd pmos_lvt l=20n nfin=2
+Nd251 x25 presetb vdd vdd pmos_lvt l=20n nfin=4
+Nd252 s25 p25b x25 vdd pmos_lvt l=20n nfin=4
+Nd253 s25 presetb vss vss nmos_lvt l=20n nfin=2
+Nd254 s25 p25b vss vss nmos_lvt l=20n nfin=2
+Nd751 y75 presetb vdd vdd pmos_lvt l=20n nfin=6
+Nd752 x75 p75b y75 vdd pmos_lvt l=20n nfin=6
+Nd753 s75 p25 x75 vdd pmos_lvt l=20n nfin=6
+Nd754 s75 presetb vss vss nmos_lvt l=20n nfin=2
+Nd755 s75 p75b vss vss nmos_lvt l=20n nfin=2
+Nd756 s75 p25 vss vss nmos_lvt l=20n nfin=2
+Nd501 y50 presetb vdd vdd pmos_lvt l=20n nfin=6
+Nd502 x50 p25 y50 vdd pmos_lvt l=20n nfin=6
+Nd503 s50 p75 x50 vdd pmos_lvt l=20n nfin=6
+Nd504 s50 presetb vss vss nmos_lvt l=20n nfin=2
+Nd505 s50 p25 vss vss nmos_lvt l=20n nfin=2
+Nd506 s50 p75 vss vss nmos_lvt l=20n nfin=2
+
+* wire loads
+Cw_vctrl vctrl vss {0.15f*wire_scale}
+Cw_nz nz vss {0.15f*wire_scale}
+Cw_t75 t75 vss {0.15f*wire_scale}
+Cw_t50 t50 vss {0.15f*wire_scale}
+Cw_t25 t25 vss {0.15f*wire_scale}
+Cw_lb lb vss {0.15f*wire_scale}
+Cw_s25 s25 vss {0.15f*wire_scale}
+Cw_s50 s50 vss {0.15f*wire_scale}
+Cw_s75 s75 vss {0.15f*wire_scale}
+Cw_presetb presetb vss {0.15f*wire_scale}
+Cw_p25b p25b vss {0.15f*wire_scale}
+Cw_p75b p75b vss {0.15f*wire_scale}
+Cw_x25 x25 vss {0.15f*wire_scale}
+Cw_x75 x75 vss {0.15f*wire_scale}
+Cw_y75 y75 vss {0.15f*wire_scale}
+Cw_x50 x50 vss {0.15f*wire_scale}
+Cw_y50 y50 vss {0.15f*wire_scale}
+
+.ends lf

@@ -1,0 +1,194 @@
+Charge pump (``cp``)
+====================
+
+The charge pump is a current-steering design. The UP source (PMOS) and the
+DN source (NMOS) run all the time, and their currents are steered either into
+``vctrl`` or into a dummy node ``dum``. A unity-gain buffer holds ``dum`` at
+``vctrl``, so the drain of each source sits at the same voltage in both switch
+positions and little charge is shared when the switches move. A quarter-size
+replica of one pumping branch and a second amplifier set the gate of the UP
+source, so that the UP current equals the DN current at the present ``vctrl``.
+
+.. table:: Ports
+
+   ============================ ========= =================================================
+   Port                         Direction Description
+   ============================ ========= =================================================
+   ``up``, ``upb``              input     UP pulse and its complement from the detector
+   ``dn``, ``dnb``              input     DN pulse and its complement from the detector
+   ``vctrl``                    output    Pump output into the loop filter
+   ``en``                       input     High enables the pump, low steers both currents to ``dum``
+   ``band0`` to ``band2``       input     Band code, ``band0`` is the LSB
+   ``gain0`` to ``gain2``       input     Gain code, ``gain0`` is the LSB
+   ``vdd``, ``vss``             supply    0.7 V and ground
+   ============================ ========= =================================================
+
+Every control input swings 0 to VDD.
+
+Operation
+---------
+
+The pump current follows
+
+.. math::
+
+   I_{cp} = 25\,\mu\mathrm{A} \cdot (0.52 + 0.12\,g) \cdot \frac{7 + b}{11}
+
+where *g* is the gain code and *b* the band code. Band code 4 and gain code 4
+give 25 uA. Band 7, the slowest oscillator band, gets twice the current of
+band 0. The chain is built from binary-weighted mirrors, so you can change the
+band law by changing fin counts only:
+
+#. A self-biased reference forces the difference between the gate-source
+   voltages of a 4-fin and a 32-fin NMOS across ``Rref`` (19.3 kOhm times
+   ``res_scale``). This gives about 4 uA.
+#. The gain DAC mirrors the reference into 13 fixed units plus 3, 6 and 12
+   switched units (1 uA each) and sums them into an 11-fin PMOS diode.
+#. The band DAC mirrors that diode into 7 fixed units plus 1, 2 and 4 switched
+   units and feeds the 16-fin NMOS diode that biases the DN source 1:1.
+
+Each switched leg has a series NMOS switch, and each fixed leg has an
+always-on switch of the same size, so all legs see the same drain drop.
+
+Because the reference current is set by a resistor of the filter's kind, the
+product of pump current and filter resistance does not follow the 20% passive
+spread. The voltage across ``Rref`` is proportional to absolute temperature,
+so I_cp times R is 22% above typical at ss (105 C) and 11% below it at ff
+(-20 C), from the mid-code currents below. The loop's gain calibration at
+start-up removes this, but drift after lock does not. VDD enters through the 4 MOhm start-up trickle and the output resistance of
+the mirrors. At tt the mid-code current is 24.1 uA at 0.665 V and 26.1 uA at
+0.735 V, so it moves about 0.8% for each 1% of VDD.
+
+``en`` gates the four switch drives through NAND and NOR gates. With ``en`` low
+both sources feed ``dum`` and no current reaches ``vctrl``. The sources and
+the replica loop stay biased, so the pump is ready as soon as ``en`` rises.
+
+Sizing
+------
+
+The steering switches are 16-fin SLVT devices because the PMOS switch has
+only about 0.2 V of gate drive at ``vctrl`` = 0.20 V and the NMOS switch only
+about 0.25 V at 0.45 V. The sources use 40 nm channels for output resistance.
+Both amplifiers have complementary input pairs, because a single pair does
+not cover 0.20 to 0.45 V at 0.665 V. In the replica amplifier the NMOS pair
+(SLVT) must keep its tail below ``vbp`` at the top of the window, and the PMOS
+pair must keep its tail above ``vbp`` at the bottom. The PMOS pair is RVT for
+that reason. The UP source has 16 fins, which keeps ``vbp`` between the two
+limits over the codes and corners. The buffer uses SLVT pairs. The replica amplifier has 4 uA
+tails and 2 pF on ``vbp`` as the dominant pole. The buffer has 12 uA tails
+and 0.5 pF on ``dum``. That capacitor absorbs the 1 fC of a 40 ps pulse with a
+step of about 2 mV. The buffer cannot follow long pulses during acquisition,
+so ``dum`` droops then. This does not matter in lock.
+
+Each of ``up``, ``upb``, ``dn`` and ``dnb`` drives one gate input of a NAND or
+NOR (3 to 6 PMOS fins and 2 to 4 NMOS fins).
+
+Results
+-------
+
+All figures come from schematic simulation of ``tb_cp`` (run with
+``signoff sim signoff/wip_cplf.toml tb_cp --corner CORNER``). DC currents are
+taken with ``vctrl`` forced, at mid code (band 4, gain 4) unless stated. The
+mismatch is the largest of the five code settings over ``vctrl`` from 0.20 to
+0.45 V in 25 mV steps. The transient drives equal 40 ps UP and DN pulses on
+every reference edge (every 2 ns) into the real filter.
+
+.. table:: ``tb_cp`` results, schematic
+
+   ======================= ======== ======== ======== ===========================
+   Figure                  tt       ss       ff       Note
+   ======================= ======== ======== ======== ===========================
+   ``iup_ua``              25.11    25.62    27.97    at 0.325 V
+   ``idn_ua``              25.11    25.63    27.97    at 0.325 V
+   ``mismatch_max_pct``    0.15     1.40     0.10     limit 3%
+   ``ien_off_na``          0.01     0.20     0.02     ``en`` low, UP asserted
+   ``i_gain0_ua``          13.59    14.24    15.05    ideal 0.52 of mid
+   ``i_gain7_ua``          33.27    32.92    37.32    ideal 1.36 of mid
+   ``i_band0_ua``          16.20    16.69    18.00    ideal 0.636 of mid
+   ``i_band7_ua``          31.69    32.10    35.37    ideal 1.273 of mid
+   ``qnet_fc``             0.011    -0.0002  0.022    net charge per comparison
+   ``ripple_mv``           0.098    0.066    0.180    ``vctrl`` peak to peak
+   ``ivdd_ua``             119      123      131      pump supply, pulsing
+   ======================= ======== ======== ======== ===========================
+
+The charge of one 40 ps pulse is 1.0 fC, so the net charge is about 1% of it.
+``ien_off_na`` is the largest current into ``vctrl`` over the window with
+``en`` low. It is below the bench's ``abstol`` of 0.1 nA at tt and ff, so
+read it as an upper bound. At tt the supply current is 119 uA (83 uW). The
+bench takes about 26 s of CPU at tt.
+
+The crossings of the corner ranges were run once with the same bench. The
+mismatch stays under 3% in every case, with 2.99% in the worst.
+
+.. table:: ``tb_cp`` at the crossings, schematic
+
+   ====================================== ========== ==================== ==========
+   Case                                   ``iup_ua`` ``mismatch_max_pct`` ``ivdd_ua``
+   ====================================== ========== ==================== ==========
+   SS, 0.665 V, -20 C, passives +20%      16.77      0.16                 80
+   FF, 0.665 V, 105 C, passives -20%      39.69      1.63                 188
+   SS, 0.665 V, 105 C, passives -20%      36.49      2.99                 182
+   FF, 0.735 V, -20 C, passives +20%      18.39      0.16                 86
+   ====================================== ========== ==================== ==========
+
+Open problems
+-------------
+
+* The DC operating point of the pump fails at -20 C on the FF models with
+  ngspice's default options (NaN during gmin and source stepping). ``tb_cp``
+  sets ``.options itl1=500 abstol=1e-10 vntol=1e-5 gmin=1e-11``, and a deck
+  that holds the pump will need the same.
+* With SS transistors at 0.665 V and 105 C but low passives the mismatch
+  reaches 2.99%. The current is then 36 uA at mid code, and the worst code is
+  band 7 at 44 uA, where the UP source has the least headroom. The gain-7
+  current also compresses there (41 uA against the ideal 50 uA).
+* The gain steps are compressed slightly (0.54 to 1.32 of mid against 0.52 to
+  1.36) by the drain-voltage differences of the mirrors.
+* The band law is the placeholder (7 + b) / 11. It must be set from the
+  measured oscillator gain per band.
+* No mismatch (``delvtrand``) run has been made.
+* The crossings were run with the bench deck and a header written by hand,
+  because ``signoff sim --at vdd=...`` stopped with an error on this
+  configuration.
+
+Design failures
+---------------
+
+Start-up inverter held on
+   The reference gave 35 uA instead of 25 uA, and changing ``Rref`` barely
+   moved it. The start-up inverter settled at 0.32 V, so its pull-down kept
+   drawing current from the PMOS gates. It also stalled the operating point at
+   other codes. The inverter was replaced by a 4 MOhm trickle into the
+   reference diode. Shown by the DC sweeps of ``tb_cp`` at tt.
+
+Replica amplifier offset at the bottom of the window
+   The replica node sat 15 to 26 mV above ``vctrl`` at 0.20 V, giving 1.8%
+   mismatch. The NMOS mirror of the PMOS half sat at 0.25 V while the output
+   was at 0.39 V. The mirror was changed to RVT devices, which sit near the
+   output level. Shown by a scratch DC sweep at tt.
+
+Amplifier output out of range
+   With a 24-fin UP source, ``vbp`` rose to 0.44 V at gain 0, the PMOS input
+   pair lost its drain headroom, and the mismatch reached 3.2% at 0.20 V. The
+   UP source was cut to 12 fins. Shown by ``tb_cp`` at tt, code gain 0.
+
+Mismatch at FF and 105 C
+   With SLVT in the PMOS pair of the replica amplifier, ``tb_cp`` at ff and
+   105 C gave 5.6% at gain 0 (3.3% with LVT). The low threshold at hot FF put
+   the pair's tail too close to ``vbp``. The pair was changed to RVT and the
+   UP source set to 16 fins (12 and 20 were worse at ss), which gave 1.6%.
+   Shown by ``tb_cp --corner ff --at temp=105``.
+
+Floating ``vctrl`` in the DC sweeps
+   The DC sweeps failed with a singular matrix at the filter node of the
+   transient pump, which floats in DC. The bench holds that node at 0.325 V
+   through 10 MOhm, which draws well under 1 nA in the transient because
+   ``vctrl`` stays near 0.325 V. Shown by ``tb_cp`` at tt. A deck that holds
+   the pump must likewise give ``vctrl`` a DC value, by ``.ic`` or by the
+   filter preset.
+
+Operating point at -20 C
+   ``tb_cp`` at ff failed before the first sweep point with NaN node voltages.
+   Breaking the buffer loop removed the failure, but no circuit change that
+   kept the buffer did. The bench options above were adopted. Shown by
+   ``tb_cp`` at ff.

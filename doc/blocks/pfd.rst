@@ -1,0 +1,218 @@
+Phase-frequency detector (``pfd``)
+==================================
+
+The detector is the dual-edge triggered tri-state phase-frequency detector of
+S. I. Ahmed and R. D. Mason, "A dual edge-triggered phase-frequency detector
+architecture", Proceedings of the 2003 IEEE International Symposium on
+Circuits and Systems (ISCAS 2003). Every edge of ``ref``, rising or falling,
+sets UP, and every edge of ``fb`` sets DN. When both are set, a delayed reset
+clears both. The loop therefore gets two phase comparisons in each 4 ns
+reference period, one on the rising edges and one on the falling edges.
+
+.. table:: Ports
+
+   ================ ========= ======================================================
+   Port             Direction Description
+   ================ ========= ======================================================
+   ``ref``          input     250 MHz reference from the duty corrector, VDD level
+   ``fb``           input     250 MHz feedback from the divider, VDD level
+   ``up``           output    High while ``ref`` leads, plus the reset pulse
+   ``upb``          output    Complement of ``up``
+   ``dn``           output    High while ``fb`` leads, plus the reset pulse
+   ``dnb``          output    Complement of ``dn``
+   ``vdd``, ``vss`` supply    0.7 V and ground
+   ================ ========= ======================================================
+
+Operation
+---------
+
+The ``ref`` and ``fb`` halves are identical. Each input drives a line of five
+inverters (``d1`` to ``d5``). An AOI22 gate pulls the active-low set node
+``setb`` down while ``d2`` and ``d5`` are both high, which happens only after a
+rising edge, or while ``d1`` and ``d4`` are both high, which happens only after
+a falling edge. Each input edge therefore gives one set pulse, three slow
+inverter delays long (14 to 19 ps at tt).
+
+The set pulse drives a set-dominant latch made of two NAND gates,
+``q = NAND(setb, x)`` and ``x = NAND(q, rstb)``. A NAND of ``ref_q`` and
+``fb_q`` followed by four inverters produces the active-low reset ``rstb``.
+When both latches are set, ``rstb`` falls, ``x`` rises in both halves and both
+latches clear. The time from the later set to the clear is the reset pulse,
+which appears on both UP and DN. It keeps both pump switches fully on for
+every comparison, so a phase error of 1 ps still gives 1 ps of net UP or DN
+charge and there is no dead zone.
+
+``up`` is driven from ``q`` through two inverters. ``upb`` is driven through an
+always-on pass gate and one inverter, whose delay stands in for the first
+inverter. The complementary edges cross within 0.6 ps of each other at every
+corner, so the two switches of a current-steering pump are never both off.
+
+Because the falling edges are compared as well, a duty error on ``ref`` or
+``fb`` becomes a phase error on every falling comparison. With a 45% reference
+and a 50% feedback aligned on their rising edges, the rising comparisons give
+no net output and each falling comparison gives 200 ps of UP, so the loop sees
+a mean error of 100 ps. The duty corrector must therefore run before the loop
+is closed.
+
+The latches have no reset pin, so the state at power-up is not defined. A
+latch left set reads as one slipped comparison, which the frequency action of
+the detector removes. Testbenches that need a known start must put ``.ic`` on
+``xpfd.ref_q`` and ``xpfd.fb_q`` (0 V).
+
+Changes from the original architecture
+--------------------------------------
+
+The original detector replaces each flip-flop of the conventional tri-state
+detector by a dual-edge-triggered flip-flop with D tied high. In SAHEL the
+following was changed for the ASAP7 FinFET process:
+
+* Each dual-edge flip-flop is an edge-pulse generator feeding a set-reset
+  latch. With D tied high, a flip-flop only has to be set on any clock edge
+  and cleared by the reset, which one static gate and one latch do. The form
+  with two latches of opposite clock phase and an output multiplexer was not
+  used because its transparent latch, fed from a D tied high, fights the
+  reset and needs a ratioed or gated reset path. There are no dynamic nodes,
+  which would have to hold for 2 ns with SLVT leakage at 105 C. Rising and
+  falling edges pass through the same latch and output stage, so both
+  comparisons see the same delay.
+* The reset delay is four inverters with 30 nm channels, sized so that the
+  reset pulse stays between 30 and 50 ps at every corner. Gate delay in ASAP7
+  spreads about 1.5 to 1 between ss and ff, which leaves only about 2 ps of
+  margin at each end of that window. SLVT devices are used throughout because
+  their delay spreads least over the corners of the three flavours.
+* The detector drives complementary outputs, with matched delay, because the
+  pump steers its currents with complementary switch pairs.
+* Every device except the input inverter is four times the size first
+  chosen, so that the 0.15 fF wire load of each net is a small part of its
+  capacitance. This also brings the small-signal gain within 3.3% of the
+  large-signal gain (see the design failures below).
+
+Sizing
+------
+
+The input inverter has 2 fins, which keeps the load on the duty corrector and
+the divider near 0.25 fF. The set gate, latches and output drivers have 8 fins.
+The last three inverters of each delay line have 40 nm channels, so that the
+set pulse lasts until the latch has settled. The set pulse still ends 10 to
+20 ps before ``rstb`` falls, so it never holds a latch against the reset at
+zero error. The reset NAND and delay inverters have 4 fins. The output drivers
+switch 1.5 fF of pump gates with 20 to 80% edges of 3.2 ps at tt and 4.5 ps
+at ss.
+
+Results
+-------
+
+The figures below are from the ``tb_pfd`` testbench, a schematic simulation
+with estimated wire loads, run with
+``signoff sim signoff/wip_pfd.toml tb_pfd --corner tt`` (and ``ss``, ``ff``).
+The testbench drives ``ref`` and ``fb`` at 250 MHz through 200 Ohm with 20 ps
+edges. Each output drives a 56-fin NMOS gate (about 1.5 fF) in place of the pump's
+switch gates. One more detector at zero error drives the real pump (mid band
+and gain) and filter. The net output is the mean of (UP width minus DN width)
+over two rising and two falling comparisons. The gain is taken between
+-100 and +100 ps. The linearity is the largest deviation of the gain at a
+smaller offset, measured from the zero point, from that gain. The dead zone
+is the smallest tested offset (100, 20, 5 or 1 ps) at which the output and
+every larger output has the right sign, is monotonic and has a gain within
+25% of the large-signal gain. Each run takes 54 to 90 s of CPU time.
+
+.. table:: Results from ``tb_pfd`` (schematic simulation)
+
+   ============================================ ========= ========= =========
+   Figure                                       tt        ss        ff
+   ============================================ ========= ========= =========
+   Reset pulse at zero error (ps)               37.8      47.8      32.0
+   Reset pulse into the real pump (ps)          37.4      47.5      31.5
+   UP and DN skew (ps)                          0.10      0.13      0.08
+   Complementary output skew (ps)               0.48      0.55      0.51
+   Net output at zero error (ps)                0.14      0.18      0.13
+   Net output at +1 / -1 ps (ps)                1.17 /    1.21 /    1.16 /
+                                                -0.87     -0.84     -0.90
+   Net output at +5 / -5 ps (ps)                5.29 /    5.33 /    5.21 /
+                                                -4.91     -4.92     -4.93
+   Net output at +20 / -20 ps (ps)              20.36 /   20.44 /   20.29 /
+                                                -19.97    -19.98    -19.97
+   Net output at +100 / -100 ps (ps)            100.44 /  100.53 /  100.35 /
+                                                -99.99    -100.01   -99.98
+   Gain (ps per ps)                             1.002     1.003     1.002
+   Gain linearity (%)                           2.8       2.6       3.3
+   Dead zone (ps)                               1         1         1
+   45% ref, net on rising comparisons (ps)      0.15      0.18      0.13
+   45% ref, net on falling comparisons (ps)     200.4     200.5     200.3
+   45% ref, mean net (ps)                       100.3     100.3     100.2
+   fb at 240 MHz, UP high (%)                   60.1      44.3      59.8
+   fb at 240 MHz, DN high (%)                   1.8       2.3       1.5
+   Frequency detection                          pass      pass      pass
+   Supply current at zero error (uA)            16.8      16.9      20.0
+   Power at zero error (mW)                     0.012     0.011     0.015
+   ``ref`` input capacitance (fF)               0.25      0.22      0.29
+   ============================================ ========= ========= =========
+
+The supply current includes the charging of the 1.5 fF stand-in loads. The
+detector uses about 3% of the 0.5 mW that the detector, pump and duty
+corrector share.
+
+The same testbench was run outside CI at the crossings of the corners, by
+editing the generated deck where signoff does not offer the setting.
+
+.. table:: Reset pulse at the corner crossings (schematic simulation)
+
+   ====================================== =================== ================
+   Condition                              Reset pulse (ps)    Dead zone (ps)
+   ====================================== =================== ================
+   ss, 0.665 V, -20 C                     41.3                1
+   ff, 0.665 V, 105 C                     38.8                1
+   ss, wire loads doubled                 53.8                1
+   ff, wire loads doubled                 35.0                1
+   ====================================== =================== ================
+
+Open problems
+-------------
+
+* With wire loads doubled (``make wires2x``) the reset pulse at ss is 53.8 ps,
+  above the 50 ps limit. At the nominal wire load the margin is about 2 ps at
+  both ss and ff. Mismatch has not been simulated for this block.
+* An edge that arrives while the reset is active is lost. This blind zone is
+  about one reset pulse plus one set pulse wide and lies near half a
+  reference period of phase error. At ss the frequency case lost one
+  comparison this way, so UP was high 44% of the time against 60% at tt.
+  UP still dominated, and the loop starts well inside this range.
+* The net output at zero error is 0.13 to 0.18 ps, from the input order of
+  the reset NAND. It is small against the 25 ps static phase error limit.
+* The inputs were tested with 20 ps edges. Slower edges from the duty
+  corrector or divider have not been tried.
+
+Design failures
+---------------
+
+* Operating point at -20 C. The first version used a static complex gate as
+  the latch, with a three-high PMOS stack in its clear path. At tt and ff at
+  -20 C the operating point returned NaN and ngspice stopped with "Transient
+  op failed". The reset feedback around the latch left Newton without a
+  convergent path. The NAND latch replaced the complex gate, and it converges
+  at every corner without any ``.ic``. Shown by the development decks that
+  preceded ``tb_pfd``, at tt and ff with -20 C.
+* Reset pulse spread. The first version gave 41.5 ps at ff and 71.8 ps at ss.
+  Its clear path through the three-high PMOS stack slowed 2.1 times from ff to
+  ss. The NAND latch, SLVT devices and short stacks brought the ratio of the
+  whole loop to about 1.5. Shown by the same development decks at ss and ff.
+* Falling comparisons too long. With 1-fin inverters in the delay line, the
+  reset pulse of the falling comparisons was 1.5 ps longer than that of the
+  rising comparisons at ss, 51.3 ps against 49.8 ps. The falling set pulse
+  ended while ``q`` was still rising. The last three inverters were given
+  longer channels, which made the two comparisons equal within 0.1 ps. Shown
+  by ``tb_pfd`` at ss.
+* Wire load sensitivity. With 1-fin and 2-fin devices, doubling the wire
+  loads lengthened the reset pulse at ss from 48.4 to 65.1 ps. The small-signal
+  gain was also 10 to 13% above the large-signal gain, from coupling through
+  the reset NAND while both latches switch together. All devices except the
+  input inverter were made four times larger. This gave 53.8 ps with doubled
+  wires and a linearity of 3.3% or better. Shown by ``tb_pfd`` at ss with
+  ``wire_scale`` = 2.
+* Slipped first comparison. At ss and -20 C the +100 ps case read
+  -1901 ps, because the operating point left the DN latch set. The testbench
+  now starts every latch cleared with ``.ic``. Shown by
+  ``signoff sim signoff/wip_pfd.toml tb_pfd --corner ss --at temp=-20``.
+* Operating point with the pump. When the pump and filter were added to the
+  testbench, the operating point at ff failed. Raising ``itl1`` to 1000 fixed
+  it. Shown by ``tb_pfd`` at ff.

@@ -1,0 +1,239 @@
+"""Deck pieces shared by the command benches"""
+
+from . import spice
+
+# vctrl window of the loop; the logic keeps the lock point inside it
+WINDOW = (0.22, 0.43)
+LOCK_POINTS = {25: 0.2725, 50: 0.325, 75: 0.3775}
+SWEEP_VCTRL = (0.22, 0.2725, 0.325, 0.3775, 0.43)
+
+F_REF = 250e6
+DIVIDER_SELECT = {10: (0, 0), 12: (1, 0), 14: (0, 1)}
+
+SAMPLER = """Nsmp_{name} vmid {node} vmid 0 nmos_lvt l=20n nfin=32
+Csmp_{name} {node} 0 5f
+"""
+
+
+def bits(code, width=3):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def code_sources(prefix, code, supply="vdd"):
+    lines = []
+    for index, bit in enumerate(bits(code)):
+        level = f"{{{supply}}}" if bit else "0"
+        lines.append(f"V{prefix}{index} {prefix}{index} 0 {level}")
+    return "\n".join(lines) + "\n"
+
+
+def ring_loads(prefix=""):
+    """Output and divider buffers on the eight ring nodes, each node loaded alike.
+
+    The output buffer inverts, so clk0 comes from n4, clk90 from n6 and so on.
+    """
+    text = []
+    for node in range(8):
+        net = f"{prefix}n{node}"
+        if node % 2 == 0:
+            clock = f"{prefix}clk{((node + 4) % 8) * 45}"
+            text.append(f"Xob{node} {net} {clock} vdd 0 obuf")
+            text.append(SAMPLER.format(name=f"ob{node}", node=clock).strip())
+        else:
+            text.append(f"Xobd{node} {net} vdd 0 obuf_dummy")
+        if node == 0:
+            text.append(f"Xdb0 {net} {prefix}dclk vdd 0 divbuf")
+        else:
+            text.append(f"Xdbd{node} {net} vdd 0 divbuf_dummy")
+    return "\n".join(text) + "\n"
+
+
+def capacitor_nodes(cell):
+    """Nodes of a block's own capacitors, wire loads aside, as (ports, inner nodes)."""
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "circuits" / f"{cell}.sp"
+    ports, inner = [], set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+        elif words[0][0] in "cC" and not words[0].lower().startswith("cw_"):
+            inner.update(node for node in words[1:3] if node not in ("vss", "vdd", "0"))
+    if not ports:
+        raise ValueError(f"no subcircuit {cell} in {path}")
+    return sorted(inner & set(ports)), sorted(inner - set(ports))
+
+
+def block_nodes(cell):
+    """Every net of a block's devices, as (ports, inner nets), supplies aside."""
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "circuits" / f"{cell}.sp"
+    ports, nets, inside = [], set(), False
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                ports = words[2:]
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        kind = words[0][0].lower()
+        count = {"n": 4, "r": 2, "c": 2}.get(kind)
+        if count is None:
+            raise ValueError(f"{cell}: cannot read the nets of {words[0]}")
+        nets.update(words[1:1 + count])
+    if not ports:
+        raise ValueError(f"no subcircuit {cell} in {path}")
+    nets -= {"vss", "vdd", "0"}
+    return sorted(nets & set(ports)), sorted(nets - set(ports))
+
+
+def state_ic(state, path, ports):
+    """.ic line for a block state; ports maps a port name to its net outside the block."""
+    values = []
+    for node, value in sorted(state.items()):
+        net = ports[node] if node in ports else f"{path}.{node}"
+        values.append(f"v({net})={value:.6f}")
+    return ".ic " + " ".join(values) + "\n"
+
+
+def divider_ic(path):
+    """A legal start state for the counter, whose outputs float while its clock is low."""
+    return (f".ic v({path}.q1b)={{vdd}} v({path}.q2)=0 v({path}.q3b)={{vdd}} "
+            f"v({path}.q4)=0\n")
+
+
+def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states"):
+    """Regulator operating points at DC load currents: vreg and every inner node."""
+    import re
+    deck = spice.header(corner, "regulator operating points")
+    if temp is not None:
+        deck += f".temp {temp}\n"
+    deck += f"Vsup vdd 0 {supply}\nVfast fast 0 0\nXldo vreg fast vdd 0 ldo\n"
+    deck += f"Iload vreg 0 {currents[0]}\n"
+    deck += ".control\nset num_threads=1\noption numdgt=10\n"
+    for index, current in enumerate(currents):
+        deck += f"alter Iload dc = {current}\nop\necho \"state {index}\"\nprint all\n"
+    deck += ".endc\n.end\n"
+    result = spice.run(deck, folder, name)
+    states, index = [], None
+    node = re.compile(r"^(xldo\.[a-z0-9_]+|vreg)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+    for line in result.log.splitlines():
+        if line.startswith("state "):
+            index = int(line.split()[1])
+            states.append({})
+            continue
+        match = node.match(line.strip())
+        if match and index is not None:
+            key = match.group(1).lower()
+            states[index][key.removeprefix("xldo.")] = float(match.group(2))
+    if len(states) != len(currents) or any("vreg" not in state for state in states):
+        raise spice.SimulationError(f"{name}: regulator operating points were not all printed")
+    return states
+
+
+def ldo_ic(state, prefix="x"):
+    """.ic values that start the regulator in the given state, inside an instance path."""
+    values = []
+    for name, value in state.items():
+        if name == "vreg":
+            continue
+        values.append(f"v({prefix}{name})={value:.6f}")
+    return " ".join(values)
+
+
+def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12,
+               start_ns=1.0, max_step_ps=2.0, title="oscillator", wave_file="waves.txt",
+               extra_waves=(), vreg=None, regulator=None):
+    """Ring, buffers and divider, with vctrl stepped through a source resistance.
+
+    The ring rail comes either from a source at 'vreg' volts (the regulator's DC
+    output at the ring's load) or, with 'regulator' set to a regulator state, from
+    the transistor regulator started in that state. Returns the deck and its stop
+    time in seconds. Run it with nudge set to the first vctrl level.
+    """
+    s0, s1 = DIVIDER_SELECT[divider]
+    stop_ns = start_ns + step_ns * len(vctrl_steps)
+    points = [f"0 {spice.NUDGE}", f"{start_ns + step_ns}n {spice.NUDGE}"]
+    for index, level in enumerate(vctrl_steps[1:], start=1):
+        begin = start_ns + index * step_ns
+        points.append(f"{begin + 0.02:.3f}n {level}")
+        points.append(f"{begin + step_ns:.3f}n {level}")
+    deck = spice.header(corner, title, divider=True)
+    if temp is not None:
+        deck += f".temp {temp}\n"
+    deck += f".param vsup={supply}\n"
+    deck += "Vsup vdd 0 {vsup}\nVmid vmid 0 {vsup/2}\n"
+    deck += "Vrst rst 0 PWL(0 {vsup} 50p {vsup} 70p 0)\n"
+    deck += f"Vctrl vset 0 PWL({' '.join(points)})\nRctrl vset vctrl 1k\n"
+    deck += code_sources("band", band, "vsup")
+    deck += f"Vs0 s0 0 {{{'vsup' if s0 else 0}}}\nVs1 s1 0 {{{'vsup' if s1 else 0}}}\n"
+    if regulator is not None:
+        deck += "Vfast fast 0 0\nXldo vldo fast vdd 0 ldo\nVring vldo vreg 0\n"
+        deck += f".ic v(vldo)={regulator['vreg']:.6f} {ldo_ic(regulator, 'xldo.')}\n"
+    elif vreg is not None:
+        deck += f"Vreg vsrc 0 {vreg:.6f}\nRring vsrc vldo 0.5\nVring vldo vreg 0\n"
+    else:
+        raise ValueError("oscillator needs a vreg level or a regulator state")
+    deck += "Xring vctrl band0 band1 band2 rst n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring\n"
+    deck += ring_loads()
+    deck += "Xdiv dclk s0 s1 d57 vdd 0 div57\nXdiv2 d57 fb fbb vdd 0 div2\n"
+    deck += divider_ic("xdiv").replace("{vdd}", "{vsup}")
+    deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
+    deck += spice.control([], waves=["v(n0)", "v(n4)", "i(Vsup)", "i(Vring)", "v(vreg)",
+                                     *extra_waves], wave_file=wave_file)
+    return deck, stop_ns * 1e-9
+
+
+def step_currents(waves, start_ns, step_ns, count):
+    """Mean ring current over the second half of each vctrl step."""
+    import numpy as np
+    time = waves["time"]
+    currents = []
+    for index in range(count):
+        begin = (start_ns + (index + 0.35) * step_ns) * 1e-9
+        end = (start_ns + (index + 1) * step_ns) * 1e-9
+        inside = (time >= begin) & (time <= end)
+        span = time[inside]
+        currents.append(float(np.trapezoid(waves["i(Vring)"][inside], span) / (span[-1] - span[0])))
+    return currents
+
+
+def step_frequencies(waves, start_ns, step_ns, count):
+    """Frequency of n0 over the second half of each vctrl step."""
+    from . import measure
+    edges = n0_crossings(waves)
+    frequencies = []
+    for index in range(count):
+        begin = (start_ns + (index + 0.35) * step_ns) * 1e-9
+        end = (start_ns + (index + 1) * step_ns) * 1e-9
+        inside = edges[(edges > begin) & (edges < end)]
+        frequencies.append(measure.period_and_frequency(inside)[1])
+    return frequencies
+
+
+def n0_crossings(waves):
+    """Differential zero crossings of n0 against n4 (rising edges of clk0)."""
+    from . import measure
+    time = waves["time"]
+    difference = waves["v(n0)"] - waves["v(n4)"]
+    return measure.crossings(time, difference, 0.0, "rise")
+
+
+CLOCKS = ("clk0", "clk90", "clk180", "clk270")
+
+
+def output_phases(waves, level):
+    """Rising and falling edges of the four output phases."""
+    from . import measure
+    return {clock: (measure.crossings(waves["time"], waves[f"v({clock})"], level, "rise"),
+                    measure.crossings(waves["time"], waves[f"v({clock})"], level, "fall"))
+            for clock in CLOCKS}

@@ -1,0 +1,204 @@
+"""ngspice runs for the command benches"""
+
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+import time
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    res_scale: float
+    cap_scale: float
+    wire_scale: float
+
+
+def corner_from_environment():
+    """Read the corner that signoff set for a command bench."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    corner = Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        process=os.environ["SIGNOFF_PROCESS"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        res_scale=float(os.environ.get("SIGNOFF_RES_SCALE", "1")),
+        cap_scale=float(os.environ.get("SIGNOFF_CAP_SCALE", "1")),
+        wire_scale=float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")),
+    )
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing {path}")
+    return corner
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = pathlib.Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError(f"missing ASAP7 OSDI model {path}")
+    return path
+
+
+def prepare(folder):
+    """Make a run folder with the ngspice start-up file that loads the models."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        "set numdgt=10\n"
+        f"osdi {osdi_path()}\n")
+    return folder
+
+
+@dataclasses.dataclass
+class Result:
+    figures: dict
+    log: str
+    seconds: float
+    folder: pathlib.Path
+
+    def waveform(self, name):
+        return read_wrdata(self.folder / name)
+
+
+NUDGE = "@NUDGE@"
+NUDGES = (0.0, 20e-6, -20e-6, 40e-6)
+
+
+def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
+    """Run one deck in batch mode and return the figures that it prints.
+
+    The deck must echo 'sim_end_s = <last time point>' after a transient, so
+    that a run that ngspice cut short (it exits 0 on a too-small time step)
+    is caught.
+
+    With nudge set to a voltage, the deck holds NUDGE where that voltage goes.
+    The operating point of the large decks fails to converge for some values
+    and not for others 20 uV away, so a failed operating point is tried again
+    with the voltage moved by that much, and the move is printed.
+    """
+    if nudge is None:
+        return run_once(deck, folder, name, stop_time, timeout)
+    for step in NUDGES:
+        try:
+            result = run_once(deck.replace(NUDGE, f"{nudge + step:.7f}"), folder, name,
+                              stop_time, timeout)
+        except OperatingPointError:
+            print(f"  {name}: no operating point at {nudge + step:.7f} V", flush=True)
+            continue
+        result.figures[f"{name}_nudge_uv"] = step * 1e6
+        return result
+    raise SimulationError(f"{name}: no operating point at any nudge of {nudge:.6f} V")
+
+
+class OperatingPointError(SimulationError):
+    pass
+
+
+def run_once(deck, folder, name, stop_time, timeout):
+    folder = prepare(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    print(f"  ngspice {name} in {folder}", flush=True)
+    start = time.monotonic()
+    try:
+        process = subprocess.run(
+            ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+            text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+    seconds = time.monotonic() - start
+    log = process.stdout + process.stderr
+    log_path.write_text(log)
+    if "operating point could not be simulated" in log:
+        raise OperatingPointError(f"{name}: no operating point (see {log_path})")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log_path}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    figures = parse_figures(log)
+    if stop_time is not None:
+        end = figures.get("sim_end_s")
+        if end is None:
+            raise SimulationError(f"{name}: the deck printed no sim_end_s")
+        if end < stop_time * (1 - 1e-6):
+            raise SimulationError(f"{name}: run ended at {end:.4g} s, before {stop_time:.4g} s")
+    print(f"  ngspice {name} done in {seconds:.1f} s", flush=True)
+    return Result(figures=figures, log=log, seconds=seconds, folder=folder)
+
+
+def parse_figures(text):
+    """Collect 'name = number' lines; a name printed twice keeps its last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_wrdata(path):
+    """Read a file written by 'wrdata' with wr_singlescale and wr_vecnames set."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"garbled waveform file {path}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"non-finite values in {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def control(commands, waves=None, wave_file="waves.txt"):
+    """A control block that runs, prints the end time and writes waveforms."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=10", "run"]
+    lines.append("let sim_end = time[length(time)-1]")
+    lines.append('echo "sim_end_s = $&sim_end"')
+    lines.extend(commands)
+    if waves:
+        lines.append(f"wrdata {wave_file} " + " ".join(waves))
+    lines.extend([".endc", ".end"])
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, title, divider=False):
+    """Title, corner and cells. A deck with the divider gets a shunt on every node,
+    because the counter's outputs float while its clock is low at the operating point."""
+    options = "method=trap itl1=1000" + (" rshunt=1e10" if divider else "")
+    return (f"{title}\n"
+            f".include {corner.header}\n"
+            f".include {corner.netlist}\n"
+            f".options {options}\n")

@@ -1,0 +1,504 @@
+"""Measurement library tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from sahel.measure import (
+    MeasureError, band_overlap_pct, crossings, duty_pct, holds_lock, lock_index,
+    period_and_frequency, quadrature_error_deg, range_figures, signed_offsets,
+    signed_static_phase_error,
+    spur_dbc, static_phase_error, step_mismatch_pct)
+
+PS = 1e-12
+NS = 1e-9
+T_REF = 4 * NS
+
+
+def clock_edges(period, duty, cycles, start=0.0):
+    rise = start + period * np.arange(cycles)
+    return rise, rise + duty * period
+
+
+# Crossings
+
+TRIANGLE_T = [0.0, 1.0, 2.0, 3.0, 4.0]
+TRIANGLE_V = [0.0, 2.0, 0.0, 2.0, 0.0]
+
+
+def test_crossings_rise_and_fall_of_triangle():
+    rise = crossings(TRIANGLE_T, TRIANGLE_V, 0.5, "rise")
+    fall = crossings(TRIANGLE_T, TRIANGLE_V, 0.5, "fall")
+    np.testing.assert_allclose(rise, [0.25, 2.25], atol=1e-12)
+    np.testing.assert_allclose(fall, [1.75, 3.75], atol=1e-12)
+
+
+def test_crossings_follow_the_level():
+    rise = crossings(TRIANGLE_T, TRIANGLE_V, 1.5, "rise")
+    np.testing.assert_allclose(rise, [0.75, 2.75], atol=1e-12)
+
+
+def test_crossings_of_sampled_sine():
+    t = np.linspace(0.0, 2 * NS, 2001)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * t - 0.3)
+    rise = crossings(t, v, 0.35, "rise")
+    fall = crossings(t, v, 0.35, "fall")
+    np.testing.assert_allclose(rise, [0.3 / (2 * np.pi) * NS, (1 + 0.3 / (2 * np.pi)) * NS], atol=1e-15)
+    np.testing.assert_allclose(fall, rise + 0.5 * NS, atol=1e-15)
+
+
+def test_crossings_sample_on_level_counts_once():
+    np.testing.assert_allclose(crossings([0, 1, 2], [0.0, 1.0, 2.0], 1.0, "rise"), [1.0])
+    np.testing.assert_allclose(crossings([0, 1, 2, 3], [0.0, 1.0, 1.0, 0.0], 1.0, "rise"), [1.0])
+    np.testing.assert_allclose(crossings([0, 1, 2, 3], [0.0, 1.0, 1.0, 0.0], 1.0, "fall"), [2.0])
+
+
+def test_crossings_none_found_is_empty():
+    assert crossings([0, 1, 2], [0.0, 0.1, 0.2], 0.5, "rise").size == 0
+
+
+@pytest.mark.parametrize("t, v, level, edge", [
+    ([], [], 0.5, "rise"),
+    ([0.0], [1.0], 0.5, "rise"),
+    ([0, 1, 2], [0.0, 1.0], 0.5, "rise"),
+    ([0, 1, 2], [0.0, np.nan, 1.0], 0.5, "rise"),
+    ([0, np.inf, 2], [0.0, 1.0, 0.0], 0.5, "rise"),
+    ([0, 1, 1], [0.0, 1.0, 0.0], 0.5, "rise"),
+    ([0, 2, 1], [0.0, 1.0, 0.0], 0.5, "fall"),
+    ([0, 1, 2], [0.0, 1.0, 0.0], np.nan, "rise"),
+    ([0, 1, 2], [0.0, 1.0, 0.0], 0.5, "rising"),
+    ([0, 1, 2], [0.0, 1.0, 0.0], 0.5, "Rise"),
+    ([[0, 1], [2, 3]], [[0, 1], [0, 1]], 0.5, "rise"),
+    (["a", "b"], [0.0, 1.0], 0.5, "rise"),
+])
+def test_crossings_reject_bad_input(t, v, level, edge):
+    with pytest.raises(MeasureError):
+        crossings(t, v, level, edge)
+
+
+# Period and frequency
+
+def test_period_of_3ghz_edges():
+    edges = 1.5 * NS + np.arange(40) / 3e9
+    period, frequency = period_and_frequency(edges)
+    assert period == pytest.approx(1 / 3e9, rel=1e-9, abs=0)
+    assert frequency == pytest.approx(3e9, rel=1e-9)
+
+
+def test_period_ignores_alternating_offset():
+    edges = np.arange(41) * 400 * PS + np.where(np.arange(41) % 2, 3 * PS, 0.0)
+    period, _ = period_and_frequency(edges)
+    assert period == pytest.approx(400 * PS, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("times", [
+    [], [1.0, 2.0], [1.0, 2.0, np.nan], [1.0, 2.0, 2.0], [3.0, 2.0, 1.0], [[1.0, 2.0, 3.0]],
+])
+def test_period_rejects_bad_input(times):
+    with pytest.raises(MeasureError):
+        period_and_frequency(times)
+
+
+# Duty
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_duty_of_clock(duty):
+    rise, fall = clock_edges(T_REF, duty, 10)
+    assert duty_pct(rise, fall) == pytest.approx(duty * 100, abs=1e-9)
+
+
+def test_duty_swapped_edges_read_complement():
+    rise, fall = clock_edges(T_REF, 0.45, 10)
+    assert duty_pct(fall, rise) == pytest.approx(55.0, abs=1e-9)
+
+
+def test_duty_fall_before_first_rise_is_skipped():
+    rise, fall = clock_edges(T_REF, 0.45, 10, start=T_REF)
+    fall = np.concatenate([[0.45 * T_REF - T_REF], fall])
+    assert duty_pct(rise, fall) == pytest.approx(45.0, abs=1e-9)
+
+
+def test_duty_missing_fall_raises():
+    rise, fall = clock_edges(T_REF, 0.45, 10)
+    with pytest.raises(MeasureError):
+        duty_pct(rise, np.delete(fall, 4))
+
+
+@pytest.mark.parametrize("rise, fall", [
+    ([], [1.0]),
+    ([0.0, 4.0], [2.0, 6.0]),
+    ([0.0, 4.0, 8.0], []),
+    ([0.0, 4.0, 8.0], [9.0]),
+    ([0.0, 4.0, np.nan], [2.0, 6.0]),
+    ([0.0, 8.0, 4.0], [2.0, 6.0]),
+])
+def test_duty_rejects_bad_input(rise, fall):
+    with pytest.raises(MeasureError):
+        duty_pct(rise, fall)
+
+
+# Signed offsets
+
+@pytest.mark.parametrize("shift", [10 * PS, -10 * PS, 1.9 * NS, -1.9 * NS])
+def test_offsets_sign(shift):
+    ref = np.arange(8) * T_REF
+    fb = ref[1:-1] + shift
+    offsets, times = signed_offsets(ref, fb)
+    np.testing.assert_allclose(offsets, shift, atol=1e-18)
+    np.testing.assert_allclose(times, fb)
+
+
+def test_offsets_pick_nearest_ref_edge():
+    ref = np.arange(8) * T_REF
+    offsets, _ = signed_offsets(ref, ref[2:4] + 2.1 * NS)
+    np.testing.assert_allclose(offsets, -1.9 * NS, atol=1e-18)
+
+
+def test_offsets_drop_edges_outside_ref_span():
+    ref = np.arange(4) * T_REF
+    fb = np.array([-3 * T_REF, 10 * PS, T_REF + 10 * PS, 9 * T_REF])
+    offsets, times = signed_offsets(ref, fb)
+    np.testing.assert_allclose(offsets, [10 * PS, 10 * PS], atol=1e-18)
+    np.testing.assert_allclose(times, fb[1:3])
+
+
+@pytest.mark.parametrize("ref, fb", [
+    ([], [1.0]),
+    ([1.0], [1.0]),
+    ([0.0, 4.0], []),
+    ([0.0, 4.0], [40.0, 44.0]),
+    ([0.0, np.nan], [1.0]),
+    ([0.0, 4.0], [1.0, 1.0]),
+    ([4.0, 0.0], [1.0]),
+])
+def test_offsets_reject_bad_input(ref, fb):
+    with pytest.raises(MeasureError):
+        signed_offsets(ref, fb)
+
+
+# Static phase error
+
+def phase_case(rising, falling, cycles=20, duty=0.45):
+    ref_rise, ref_fall = clock_edges(T_REF, duty, cycles)
+    return ref_rise, ref_fall, ref_rise[1:-1] + rising, ref_fall[1:-1] + falling
+
+
+@pytest.mark.parametrize("rising, falling, signed", [
+    (10 * PS, -10 * PS, 0.0),
+    (-50 * PS, -70 * PS, -60 * PS),
+    (70 * PS, 50 * PS, 60 * PS),
+    (30 * PS, 20 * PS, 25 * PS),
+    (-20 * PS, -30 * PS, -25 * PS),
+])
+def test_static_phase_error_known(rising, falling, signed):
+    edges = phase_case(rising, falling)
+    assert signed_static_phase_error(*edges) == pytest.approx(signed, abs=1e-16)
+    assert static_phase_error(*edges) == pytest.approx(abs(signed), abs=1e-16)
+
+
+def test_static_phase_error_uses_falling_edges_of_falling_inputs():
+    ref_rise, ref_fall, fb_rise, fb_fall = phase_case(20 * PS, 0.0)
+    assert static_phase_error(ref_rise, ref_fall, fb_rise, fb_fall) == pytest.approx(10 * PS, abs=1e-16)
+    assert static_phase_error(ref_fall, ref_rise, fb_fall, fb_rise) == pytest.approx(10 * PS, abs=1e-16)
+
+
+def test_static_phase_error_last_comparisons():
+    ref_rise, ref_fall, fb_rise, fb_fall = phase_case(0.0, 0.0)
+    settling = np.where(np.arange(fb_rise.size) < 10, 100 * PS, 5 * PS)
+    fb_rise = fb_rise + settling
+    fb_fall = fb_fall + settling
+    assert static_phase_error(ref_rise, ref_fall, fb_rise, fb_fall, last=8) == pytest.approx(5 * PS, abs=1e-16)
+    assert static_phase_error(ref_rise, ref_fall, fb_rise, fb_fall) > 40 * PS
+
+
+@pytest.mark.parametrize("last", [0, -3, 100, 2.5, True])
+def test_static_phase_error_rejects_bad_last(last):
+    with pytest.raises(MeasureError):
+        static_phase_error(*phase_case(10 * PS, 10 * PS), last=last)
+
+
+def test_static_phase_error_rejects_missing_edges():
+    ref_rise, ref_fall, fb_rise, fb_fall = phase_case(10 * PS, 10 * PS)
+    with pytest.raises(MeasureError):
+        static_phase_error(ref_rise, ref_fall, fb_rise, [])
+    with pytest.raises(MeasureError):
+        static_phase_error(ref_rise, [], fb_rise, fb_fall)
+    with pytest.raises(MeasureError):
+        signed_static_phase_error(ref_rise, ref_fall, np.append(fb_rise, np.nan), fb_fall)
+
+
+# Lock
+
+def test_lock_index_first_run():
+    offsets = np.array([50, 5, 5, 50, 5, 5, 5, 5]) * PS
+    assert lock_index(offsets, 10 * PS, 3) == 4
+    assert lock_index(offsets, 10 * PS, 2) == 1
+    assert lock_index(offsets, 10 * PS, 5) is None
+
+
+def test_lock_index_uses_size_of_offset():
+    offsets = np.array([-50, -5, 8, -10, 60]) * PS
+    assert lock_index(offsets, 10 * PS, 3) == 1
+    assert lock_index(-offsets, 10 * PS, 3) == 1
+    assert lock_index(offsets, 9 * PS, 3) is None
+
+
+def test_lock_index_window_edge_is_inside():
+    assert lock_index([10 * PS, 10 * PS], 10 * PS, 2) == 0
+
+
+def test_holds_lock_counts_dropout():
+    offsets = np.array([90, 5, 5, 50, -50, 50, 5, 5]) * PS
+    assert holds_lock(offsets, 10 * PS, 1, dropout=4)
+    assert not holds_lock(offsets, 10 * PS, 1, dropout=3)
+    assert not holds_lock(np.array([90, 5, 5, 50, -50, 50, -60, 5]) * PS, 10 * PS, 1, dropout=4)
+
+
+def test_holds_lock_ignores_before_start():
+    offsets = np.array([90, 90, 90, 90, 5, 5, 5, 5]) * PS
+    assert not holds_lock(offsets, 10 * PS, 0)
+    assert holds_lock(offsets, 10 * PS, 1)
+
+
+@pytest.mark.parametrize("offsets, window, count", [
+    ([], 10 * PS, 3),
+    ([1 * PS, np.nan], 10 * PS, 1),
+    ([1 * PS], 0.0, 1),
+    ([1 * PS], -10 * PS, 1),
+    ([1 * PS], np.nan, 1),
+    ([1 * PS], 10 * PS, 0),
+    ([1 * PS], 10 * PS, 1.5),
+])
+def test_lock_index_rejects_bad_input(offsets, window, count):
+    with pytest.raises(MeasureError):
+        lock_index(offsets, window, count)
+
+
+@pytest.mark.parametrize("start, dropout", [(None, 4), (-1, 4), (6, 4), (20, 4), (0, 0), (1.0, 4)])
+def test_holds_lock_rejects_bad_input(start, dropout):
+    with pytest.raises(MeasureError):
+        holds_lock(np.zeros(9), 10 * PS, start, dropout)
+
+
+# Spurs
+
+F_OUT = 3e9
+IDEAL = np.arange(120) / F_OUT
+
+
+def displaced(amplitude, f_mod, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * f_mod * IDEAL + phase)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, np.pi / 2, 4.0])
+def test_spur_known_level(phase):
+    level = spur_dbc(IDEAL + displaced(1.9 * PS, 250e6, phase), 250e6)
+    assert level == pytest.approx(-35.0, abs=0.1)
+
+
+def test_spur_doubles_by_6db():
+    single = spur_dbc(IDEAL + displaced(1.9 * PS, 250e6), 250e6)
+    double = spur_dbc(IDEAL + displaced(3.8 * PS, 250e6), 250e6)
+    assert double - single == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_500mhz_reads_at_its_own_offset_only():
+    edges = IDEAL + displaced(1.9 * PS, 500e6)
+    assert spur_dbc(edges, 500e6) == pytest.approx(-35.0, abs=0.1)
+    assert spur_dbc(edges, 250e6) < -60.0
+
+
+def test_spur_leak_small_over_part_periods():
+    edges = np.arange(124) / F_OUT
+    edges = edges + 1.9 * PS * np.sin(2 * np.pi * 500e6 * edges)
+    assert spur_dbc(edges, 250e6) < -60.0
+
+
+def test_spur_two_tones_separate():
+    edges = IDEAL + displaced(1.9 * PS, 250e6, 0.7) + displaced(0.6 * PS, 500e6, 2.0)
+    assert spur_dbc(edges, 250e6) == pytest.approx(-35.0, abs=0.1)
+    assert spur_dbc(edges, 500e6) == pytest.approx(20 * math.log10(math.pi * F_OUT * 0.6 * PS), abs=0.05)
+
+
+def test_spur_frequency_ramp_needs_second_order():
+    bow = 1 * NS * (np.linspace(-1, 1, IDEAL.size) ** 2)
+    edges = IDEAL + displaced(1.9 * PS, 250e6) + bow
+    assert spur_dbc(edges, 250e6, detrend=2) == pytest.approx(-35.0, abs=0.1)
+    assert abs(spur_dbc(edges, 250e6, detrend=1) + 35.0) > 1.0
+
+
+def test_spur_uses_given_output_rate():
+    edges = IDEAL + displaced(1.9 * PS, 250e6)
+    assert spur_dbc(edges, 250e6, f_out=2 * F_OUT) == pytest.approx(spur_dbc(edges, 250e6) + 6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("edges, f_mod, f_out, detrend", [
+    (IDEAL[:10], 250e6, None, 2),
+    (IDEAL[:6], 250e6, None, 2),
+    ([], 250e6, None, 2),
+    (np.append(IDEAL, np.nan), 250e6, None, 2),
+    (IDEAL[::-1], 250e6, None, 2),
+    (IDEAL, 0.0, None, 2),
+    (IDEAL, np.nan, None, 2),
+    (IDEAL, 1.6e9, None, 2),
+    (IDEAL, 250e6, -3e9, 2),
+    (IDEAL, 250e6, None, 0),
+    (IDEAL, 250e6, None, 1.5),
+])
+def test_spur_rejects_bad_input(edges, f_mod, f_out, detrend):
+    with pytest.raises(MeasureError):
+        spur_dbc(edges, f_mod, f_out, detrend)
+
+
+# Step mismatch
+
+def ramp_response(t, step, drift):
+    return step * (1 - t / (100 * NS)) + drift * t / (100 * NS)
+
+
+@pytest.mark.parametrize("step", [200 * PS, -200 * PS])
+def test_step_mismatch_known_gap(step):
+    t_a = np.linspace(0, 100 * NS, 101)
+    t_b = np.linspace(0, 100 * NS, 37)
+    e_a = ramp_response(t_a, step, 0.0)
+    e_b = ramp_response(t_b, step, 20 * PS)
+    assert step_mismatch_pct(t_a, e_a, t_b, e_b, step) == pytest.approx(10.0, abs=1e-9)
+    assert step_mismatch_pct(t_b, e_b, t_a, e_a, step) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_step_mismatch_worst_gap_either_way():
+    t = np.linspace(0, 100 * NS, 201)
+    e_a = np.where(t < 40 * NS, 200 * PS, 0.0)
+    e_b = e_a + np.where((t > 10 * NS) & (t < 20 * NS), 30 * PS, 0.0) - np.where(t > 70 * NS, 50 * PS, 0.0)
+    assert step_mismatch_pct(t, e_a, t, e_b, 200 * PS) == pytest.approx(25.0, abs=1e-9)
+    assert step_mismatch_pct(t, e_b, t, e_a, 200 * PS) == pytest.approx(25.0, abs=1e-9)
+
+
+def test_step_mismatch_common_span_only():
+    t_a = np.linspace(0, 100 * NS, 101)
+    t_b = np.linspace(0, 50 * NS, 51)
+    e_a = ramp_response(t_a, 200 * PS, 0.0)
+    e_b = ramp_response(t_b, 200 * PS, 20 * PS)
+    assert step_mismatch_pct(t_a, e_a, t_b, e_b, 200 * PS) == pytest.approx(5.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("t_a, e_a, t_b, e_b, step", [
+    ([0, 1, 2], [1, 0, 0], [0, 1, 2], [1, 0, 0], 0.0),
+    ([0, 1, 2], [1, 0, 0], [0, 1, 2], [1, 0, 0], np.nan),
+    ([0, 1, 2], [1, 0, 0], [3, 4, 5], [1, 0, 0], 1.0),
+    ([0, 1, 2], [1, 0], [0, 1, 2], [1, 0, 0], 1.0),
+    ([0, 1, 2], [1, np.nan, 0], [0, 1, 2], [1, 0, 0], 1.0),
+    ([0, 2, 1], [1, 0, 0], [0, 1, 2], [1, 0, 0], 1.0),
+    ([], [], [0, 1, 2], [1, 0, 0], 1.0),
+    ([0, 1, 2], [1, 0, 0], [0], [1], 1.0),
+])
+def test_step_mismatch_rejects_bad_input(t_a, e_a, t_b, e_b, step):
+    with pytest.raises(MeasureError):
+        step_mismatch_pct(t_a, e_a, t_b, e_b, step)
+
+
+# Band overlap
+
+def test_band_overlap_least_of_two():
+    first_small = [(2.3e9, 2.7e9), (2.65e9, 3.0e9), (2.8e9, 3.3e9)]
+    second_small = [(2.3e9, 2.7e9), (2.6e9, 3.0e9), (2.95e9, 3.4e9)]
+    assert band_overlap_pct(first_small) == pytest.approx(0.05 / 2.6625 * 100, rel=1e-9)
+    assert band_overlap_pct(second_small) == pytest.approx(0.05 / 2.9875 * 100, rel=1e-9)
+
+
+def test_band_overlap_any_code_order():
+    bands = [(2.3e9, 2.7e9), (2.6e9, 3.0e9), (2.95e9, 3.4e9)]
+    expected = 0.05 / 2.9875 * 100
+    assert band_overlap_pct(bands[::-1]) == pytest.approx(expected, rel=1e-9)
+    assert band_overlap_pct([bands[1], bands[2], bands[0]]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_band_gap_is_negative():
+    assert band_overlap_pct([(2.7e9, 3.0e9), (2.3e9, 2.6e9)]) == pytest.approx(-0.1 / 2.65 * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("bands", [
+    [],
+    [(2.3e9, 2.7e9)],
+    [(2.3e9, 2.7e9), (3.0e9, 2.6e9)],
+    [(2.3e9, 2.7e9), (2.6e9, 2.6e9)],
+    [(2.3e9, 2.7e9), (2.6e9, np.nan)],
+    [(2.3e9, 2.7e9, 3.0e9), (2.6e9, 3.0e9, 3.3e9)],
+    [2.3e9, 2.7e9],
+])
+def test_band_overlap_rejects_bad_input(bands):
+    with pytest.raises(MeasureError):
+        band_overlap_pct(bands)
+
+
+# Range figures
+
+def test_range_figures_worst_band_either_way():
+    low_in_zero = {(0, 0.20): 2.30e9, (0, 0.45): 2.90e9, (1, 0.20): 2.35e9, (1, 0.45): 3.70e9}
+    low_in_one = {(0, 0.20): 2.36e9, (0, 0.45): 3.65e9, (1, 0.20): 2.31e9, (1, 0.45): 2.95e9}
+    assert range_figures(low_in_zero, 0.20, 0.45) == (2.30e9, 3.70e9)
+    assert range_figures(low_in_one, 0.20, 0.45) == (2.31e9, 3.65e9)
+
+
+def test_range_figures_ignore_other_voltages():
+    table = {(0, 0.20): 2.4e9, (0, 0.30): 2.2e9, (0, 0.45): 2.9e9, (0, 0.60): 4.0e9}
+    assert range_figures(table, 0.20, 0.45) == (2.4e9, 2.9e9)
+
+
+@pytest.mark.parametrize("table, v_low, v_high", [
+    ({}, 0.20, 0.45),
+    ({(0, 0.20): 2.3e9, (0, 0.45): 2.9e9, (1, 0.20): 2.4e9}, 0.20, 0.45),
+    ({(0, 0.20): 2.3e9, (0, 0.45): 2.9e9, (1, 0.45): 3.4e9}, 0.20, 0.45),
+    ({(0, 0.20): 2.3e9, (0, 0.45): np.nan}, 0.20, 0.45),
+    ({(0, 0.20): 2.3e9, (0, 0.45): -2.9e9}, 0.20, 0.45),
+    ({(0, 0.20): 2.3e9, (0, 0.45): 2.9e9}, 0.45, 0.20),
+    ({(0, 0.20): 2.3e9, (0, 0.45): 2.9e9}, np.nan, 0.45),
+    ({0: 2.3e9, 1: 2.9e9}, 0.20, 0.45),
+])
+def test_range_figures_reject_bad_input(table, v_low, v_high):
+    with pytest.raises(MeasureError):
+        range_figures(table, v_low, v_high)
+
+
+# Quadrature spacing
+
+def quadrature(shifts, cycles=40, period=1 / 3e9):
+    rise = period * np.arange(cycles)
+    return [rise + (index * period / 4 + shift) for index, shift in enumerate(shifts)]
+
+
+def test_quadrature_ideal_is_zero():
+    assert quadrature_error_deg(quadrature([0, 0, 0, 0])) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift, degrees", [(1 * PS, 1.08), (-2 * PS, 2.16)])
+def test_quadrature_known_shift(shift, degrees):
+    period = 1 / 3e9
+    measured = quadrature_error_deg(quadrature([0, shift, 0, 0], period=period))
+    assert measured == pytest.approx(degrees, rel=1e-6)
+
+
+def test_quadrature_worst_pair_either_order():
+    small, large = 0.5 * PS, 1.5 * PS
+    first = quadrature_error_deg(quadrature([0, small, 0, large]))
+    second = quadrature_error_deg(quadrature([0, large, 0, small]))
+    assert first == pytest.approx(second, rel=1e-9)
+    assert first == pytest.approx(1.5e-12 * 3e9 * 360, rel=1e-6)
+
+
+def test_quadrature_swapped_phases_read_large():
+    phases = quadrature([0, 0, 0, 0])
+    phases[1], phases[3] = phases[3], phases[1]
+    assert quadrature_error_deg(phases) == pytest.approx(180.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("phases", [
+    [],
+    [np.arange(10.0)] * 3,
+    [np.array([0.0, np.nan, 2.0])] * 4,
+    [np.array([2.0, 1.0, 0.0])] * 4,
+])
+def test_quadrature_rejects_bad_input(phases):
+    with pytest.raises(MeasureError):
+        quadrature_error_deg(phases)

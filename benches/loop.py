@@ -208,11 +208,12 @@ def lock_vctrl(fit):
 
 # Reference and phase measurement
 
-def reference_source(corner, first_edge, rising=True):
+def reference_source(corner, first_edge, rising=True, preamble=None):
     """250 MHz reference at 45% duty with 20 ps edges, through 100 Ohm.
 
-    The first edge comes at first_edge and rises or falls as asked, so that the
-    detector sees a reference edge first and pairs its edges from the start.
+    The first edge of the regular train comes at first_edge and rises or falls as
+    asked. A preamble is one earlier edge of the other kind, which a series source
+    makes, so that the detector can be cleared of feedback edges that came first.
     """
     edge = 20e-12
     high = REF_DUTY * REF_PERIOD
@@ -220,20 +221,42 @@ def reference_source(corner, first_edge, rising=True):
         low_level, high_level, width = 0.0, corner.vdd, high - edge
     else:
         low_level, high_level, width = corner.vdd, 0.0, REF_PERIOD - high - edge
-    return (f"Vref refsrc 0 PULSE({low_level} {high_level} {first_edge:.6e} {edge} {edge} "
+    text = (f"Vref refsrc refpre PULSE({low_level} {high_level} {first_edge:.6e} {edge} {edge} "
             f"{width:.6e} {REF_PERIOD:.6e})\nRref refsrc ref_in 100\n")
+    if preamble is None:
+        return text + "Vpre refpre 0 0\n"
+    step = corner.vdd if rising else -corner.vdd
+    return text + (f"Vpre refpre 0 PWL(0 {step} {preamble:.6e} {step} "
+                   f"{preamble + edge:.6e} 0)\n")
+
+
+def detector_idle_before(ref_edges, fb_edges, at):
+    """Whether a tri-state detector fed these edges is idle just before time 'at'."""
+    events = sorted([(t, "ref") for t in ref_edges if t < at] +
+                    [(t, "fb") for t in fb_edges if t < at])
+    up = down = False
+    for _, source in events:
+        up, down = (True, down) if source == "ref" else (up, True)
+        if up and down:
+            up = down = False
+    return not (up or down)
 
 
 PLACE_FIRST_EDGE = 1e-9
 
 
 def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
-    """First reference edge and its kind, so that ref leads fb by 'offset' at the anchor.
+    """Reference plan for a run in which ref leads fb by 'offset' at the anchor.
 
     The anchor is the first fb rising edge after anchor_after in a run with the pump
     off and the reference starting with a rising edge at PLACE_FIRST_EDGE. The whole
-    reference grid moves by one shift, and it starts with the partner of the first
-    fb edge, so that the detector pairs the edges rightly from its first comparison.
+    reference grid moves by one shift. The detector pairs each edge with the next
+    edge of the other input, so an fb edge that comes before any reference edge, as
+    the divider's first edges can, would leave it pairing every fb edge with the
+    following reference edge. The plan is the earliest start of the grid, with at
+    most one preamble edge in a gap between fb edges, after which the detector is
+    idle at the anchor. Returns the plan (first edge, whether it rises, preamble),
+    the first fb edge and the time of the reference edge at the anchor.
     """
     t = waves["time"]
     ref = {kind: measure.crossings(t, waves[f"v({ref_name})"], level, kind)
@@ -248,16 +271,25 @@ def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
     # Shift the grid so that a ref rise lands 'offset' ahead of the anchor
     anchor = fb["rise"][fb["rise"] > anchor_after][0]
     shift = (anchor - offset - delay["rise"]) - PLACE_FIRST_EDGE
+    grid = sorted((base + shift + k * REF_PERIOD, kind) for kind, base in source.items()
+                  for k in range(-4, 12))
+    grid = [edge for edge in grid if edge[0] >= 0.1e-9]
+    fb_edges = np.sort(np.concatenate([fb["rise"], fb["fall"]]))
+    anchor_ref = anchor - offset
+    other = {"rise": "fall", "fall": "rise"}
 
-    # The partner of the first fb edge is the nearest grid edge of its kind
-    first_fb, first_kind = min((edges[0], kind) for kind, edges in fb.items() if edges.size)
-    start = source[first_kind] + shift
-    grid = start + REF_PERIOD * np.arange(-4, 5)
-    first_edge = float(grid[np.argmin(np.abs(grid + delay[first_kind] - first_fb))])
-    if first_edge < 20e-12:
-        raise spice.SimulationError("the first fb edge comes before its reference edge can")
-    kind = first_kind
-    return first_edge, kind == "rise", anchor - offset
+    # Earliest start of the grid, then the fewest preamble edges
+    for index, (first_edge, kind) in enumerate(grid):
+        if first_edge + delay[kind] > anchor_ref - 1e-12:
+            break
+        arrivals = [edge + delay[edge_kind] for edge, edge_kind in grid[index:]]
+        gaps = [0.05e-9] + [float(a + b) / 2 for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+        options = [None] + [gap for gap in gaps if gap < first_edge - 0.2e-9]
+        for preamble in options:
+            extra = [] if preamble is None else [preamble + delay[other[kind]]]
+            if detector_idle_before(extra + arrivals, fb_edges, anchor_ref - 1e-12):
+                return (first_edge, kind == "rise", preamble), fb_edges[0], anchor_ref
+    raise spice.SimulationError("no reference start leaves the detector idle at the anchor")
 
 
 def edges_of(waves, name, level):
@@ -316,11 +348,11 @@ def settle_corrector(corner, folder):
 
 
 def quiet_state(waves, probes, late):
-    """Mean of every net that holds still to 50 mV; nets that switch are left free."""
+    """Mean of every net that does not switch rail to rail; nets that switch are left free."""
     state = {}
     for node, probe in probes.items():
         values = waves[probe][late]
-        if np.ptp(values) < 0.05:
+        if np.ptp(values) < 0.3:
             state[node] = float(np.mean(values))
     if "vint" not in state:
         raise spice.SimulationError("the corrector's integrator did not settle")
@@ -362,19 +394,20 @@ def loop_core(corner, band, gain, vctrl, dcc, extra_ic=""):
     return deck
 
 
-# The divided phase starts a quarter cycle in, so that fb sits high at the operating
-# point and first falls at 1 ns. A mid-rail or low fb there stopped the operating
-# point of the settling deck from converging.
-DEV0 = N_LOCK / 4
+# The divided phase starts 0.75 output cycles in, so that fb sits high at the
+# operating point and first falls at 1.75 ns, after the reference has started. A
+# mid-rail or low fb there stopped the operating point of the settling deck from
+# converging.
+DEV0 = 0.75
 
 
-def settling_deck(corner, fit, band, gain, vctrl, dcc, reference, stop_ns, pump_on=True,
+def settling_deck(corner, fit, band, gain, vctrl, dcc, reference, stop_ns, pump_at_ns=None,
                   max_step_ps=2.0, name="settle"):
     deck = spice.header(corner, "loop settling run")
     deck += behavioural_block(fit)
     deck += reference_source(corner, *reference)
     deck += loop_core(corner, band, gain, vctrl, dcc, f"v(xvco.dev)={DEV0}")
-    deck += f"Vpump pump_en 0 {{{'vdd' if pump_on else 0}}}\n"
+    deck += f"Vpump pump_en 0 {pump_source(pump_at_ns)}\n"
     deck += "Xdcc ref_in dcc_en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
     deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
@@ -388,6 +421,13 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, reference, stop_ns, pump_
     return deck
 
 
+def pump_source(pump_at_ns):
+    """Pump enable, off throughout or rising at pump_at_ns."""
+    if pump_at_ns is None:
+        return "0"
+    return f"PWL(0 0 {pump_at_ns:.4f}n 0 {pump_at_ns + 0.02:.4f}n {{vdd}})"
+
+
 def first_offset(waves, level):
     times, offsets = comparisons(edges_of(waves, "ref", level), edges_of(waves, "fb", level))
     return times, offsets
@@ -399,18 +439,21 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc):
 
     # Put a ref edge 200 ps ahead of an fb edge, by a short open-loop run
     deck = settling_deck(corner, fit, band, gain, vctrl, dcc, (PLACE_FIRST_EDGE, True), 14.0,
-                         pump_on=False, name="place")
+                         name="place")
     result = spice.run(deck, folder, "place", stop_time=14e-9, nudge=vctrl)
-    first_edge, rising, _ = align_reference(result.waveform("place.txt"), "ref", "fb", level,
-                                            INITIAL_ERROR, 5e-9)
-    deck = settling_deck(corner, fit, band, gain, vctrl, dcc, (first_edge, rising), SETTLE_NS,
-                         name="settle")
+    plan, _, aligned = align_reference(result.waveform("place.txt"), "ref", "fb", level,
+                                       INITIAL_ERROR, 3e-9)
+
+    # Wake the pump just before the first counted comparison
+    pump_at = aligned - 0.6e-9
+    deck = settling_deck(corner, fit, band, gain, vctrl, dcc, plan, SETTLE_NS,
+                         pump_at_ns=pump_at * 1e9, name="settle")
     started = time.monotonic()
     result = spice.run(deck, folder, "settle", stop_time=SETTLE_NS * 1e-9, nudge=vctrl)
     figure("settling_run_s", time.monotonic() - started)
     waves = result.waveform("settle.txt")
     times, offsets = first_offset(waves, level)
-    times, offsets = times[times > 0.2e-9], offsets[times > 0.2e-9]
+    times, offsets = times[times > pump_at], offsets[times > pump_at]
 
     # Lock: 32 reference cycles, both comparisons inside the window, then held
     start = measure.lock_index(offsets, LOCK_WINDOW, 2 * LOCK_CYCLES)
@@ -434,16 +477,31 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc):
     return locked, times, offsets, final
 
 
+def cycle_means(times, offsets):
+    """Mean of each comparison and the next, so that a duty error cancels."""
+    if offsets.size < 4:
+        raise measure.MeasureError("too few comparisons to average over reference cycles")
+    pairs = offsets.size // 2
+    means = (offsets[0:2 * pairs:2] + offsets[1:2 * pairs:2]) / 2
+    return times[0:2 * pairs:2], means
+
+
 def step_mismatch(corner, fit, currents, band, gain, times, offsets):
-    """Largest gap between the settling run and the model's step response, in % of the step."""
+    """Largest gap between the settling run and the model's step response, in % of the step.
+
+    Both are taken as the mean of the rising and falling comparisons of each
+    reference cycle.
+    """
     r, c1, c2 = passives(corner)
     vctrl = lock_vctrl(fit)
     loop = model.Loop(icp=pump_current(currents, band, gain), kvco=float(fit.deriv()(vctrl)),
                       n=N_LOCK, r=r, c1=c1, c2=c2)
-    step = offsets[0]
+    times, means = cycle_means(times, offsets)
+    step = means[0]
     elapsed = times - times[0]
     predicted = model.phase_error_step(loop, elapsed, step)
-    return measure.step_mismatch_pct(elapsed, offsets, elapsed, predicted, step)
+    figure("step_ps", step * 1e12)
+    return measure.step_mismatch_pct(elapsed, means, elapsed, predicted, step)
 
 
 # Transistor run: every block on transistors
@@ -479,13 +537,12 @@ def trim_vctrl(corner, folder, band, vctrl, fit, stop_ns, regulator):
 def macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, reference, pump_at_ns, stop_ns,
                max_step_ps, name):
     deck = spice.header(corner, "loop on transistors", divider=True)
+    deck += f".include {ROOT / 'circuits' / 'sahel.sp'}\n"
     deck += reference_source(corner, *reference)
     deck += "Vsup vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\n"
     deck += "Vdccen dcc_en 0 {vdd}\nVpreset preset 0 0\nVp25 p25 0 0\nVp75 p75 0 0\n"
     deck += "Vfast fast 0 0\nVrst ring_rst 0 PWL(0 {vdd} 50p {vdd} 70p 0)\n"
-    pump = (f"PWL(0 0 {pump_at_ns}n 0 {pump_at_ns + 0.02}n {{vdd}})" if pump_at_ns is not None
-            else "0")
-    deck += f"Vpump pump_en 0 {pump}\n"
+    deck += f"Vpump pump_en 0 {pump_source(pump_at_ns)}\n"
     s0, s1 = decks.DIVIDER_SELECT[N_LOCK]
     deck += f"Vns0 nsel0 0 {{{'vdd' if s0 else 0}}}\nVns1 nsel1 0 {{{'vdd' if s1 else 0}}}\n"
     deck += decks.code_sources("band", band) + decks.code_sources("gain", gain)
@@ -529,13 +586,13 @@ def transistor_run(corner, folder, band, gain, start, dcc, offset, cycles, max_s
     deck = macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, (PLACE_FIRST_EDGE, True),
                       None, place_ns, max_step_ps, f"{tag}_place")
     result = spice.run(deck, folder, f"{tag}_place", stop_time=place_ns * 1e-9, nudge=vctrl)
-    first_edge, rising, aligned = align_reference(result.waveform(f"{tag}_place.txt"), "xs.ref",
-                                                  "xs.fb", level, offset, WARMUP_NS * 1e-9)
+    plan, _, aligned = align_reference(result.waveform(f"{tag}_place.txt"), "xs.ref", "xs.fb",
+                                       level, offset, WARMUP_NS * 1e-9)
 
     # Wake the pump just before that ref edge
     pump_at_ns = aligned * 1e9 - 0.6
     started = time.monotonic()
-    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, (first_edge, rising),
+    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, plan,
                       pump_at_ns, stop_ns, max_step_ps, tag)
     result = spice.run(deck, folder, tag, stop_time=stop_ns * 1e-9, nudge=vctrl)
     figure(f"{tag}_run_s", time.monotonic() - started)

@@ -46,11 +46,11 @@ Cref vref vss {200f*cap_scale} $ 90 ns, filters supply ripple off vref
 
 * integrator, Cint across the second stage
 Ntail tail vbn vss vss nmos_lvt l=40n nfin=1 $ mirrors the 3 uA reference
-Npa om detp tail vss nmos_slvt l=40n nfin=64 $ 64 fins: pair offset 2.7 mV sigma, 0.24% of duty
-Npb o1 detn tail vss nmos_slvt l=40n nfin=64 $ same as Npa
-Nla om om vdd vdd pmos_lvt l=40n nfin=64 $ 64 fins: adds no more offset than the pair
-Nlb o1 om vdd vdd pmos_lvt l=40n nfin=64 $ same as Nla
-Nout vint o1 sout vdd pmos_lvt l=40n nfin=128 $ twice Nla, so 3 uA with o1 at the om level
+Npa om detp tail vss nmos_lvt l=40n nfin=64 $ 64 fins hold the offset to 0.24% of duty, LVT stays clear of leakage when hot
+Npb o1 detn tail vss nmos_lvt l=40n nfin=64 $ same as Npa
+Nla om om vdd vdd pmos_rvt l=40n nfin=64 $ 64 fins match the pair, RVT stays clear of leakage when hot
+Nlb o1 om vdd vdd pmos_rvt l=40n nfin=64 $ same as Nla
+Nout vint o1 sout vdd pmos_rvt l=40n nfin=128 $ twice Nla, so 3 uA with o1 at the om level
 Nsink vint vbn ssink vss nmos_lvt l=40n nfin=1 $ 3 uA, balances Nout
 Nouten sout enb vdd vdd pmos_lvt l=20n nfin=2 $ enable, a few mV at 3 uA
 Nsinken ssink en vss vss nmos_lvt l=20n nfin=2 $ enable, a few mV at 3 uA

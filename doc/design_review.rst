@@ -131,3 +131,101 @@ Cases of the second reading
      - The open-loop regulator and ring are trimmed to 3.0 GHz within 0.02% before
        the run, and the bench fails otherwise.
      - The ``loop`` bench (figures ``trim_vctrl_v`` and ``trim_shift_mv``).
+
+Review of the changed plan
+--------------------------
+
+The changes that answered R1 to R5, with the regulator reference made
+supply-independent, the ring reset, the new range and drift figures, the size of the
+static phase error, the trimmed hand-over, the band code direction with its pump
+scaling and the corrector's preset port, were reviewed by a reviewer who had only
+the specification, the plan and the list of changes. The reviewer worked by
+arithmetic and ran no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A self-biased reference with no temperature budget moves ``vreg`` by up to
+       27% over -20 to 105 C, past the 115 mV of dropout at 0.665 V.
+     - high
+     - The reference is the difference of two threshold flavours over a resistor
+       ratio, flat to 0.6% over temperature and 1% over supply in the ``ldo``
+       bench.
+     - ``make tb_ldo`` at every corner (``vreg_temp_pct``, ``vreg_line_pct``).
+       ``osc`` prints ``drift_margin_mv``.
+   * - C2
+     - The regulator's own offset (7.5 mV sigma) is larger than the 5 mV of margin
+       left above dropout.
+     - medium
+     - None yet. The regulator holds 1% at 0.665 V with full load at ss, and
+       its offset under mismatch is to be checked.
+     - Pending under ``match-bench``.
+   * - C3
+     - The hand-over state was incomplete: a ring released at t = 0 loads the
+       regulator with a step, and the corrector's detector starts from its
+       operating point.
+     - high
+     - The regulator starts from its operating point at the ring's measured load,
+       every quiet net of the corrector from its settled mean, and the pump wakes
+       8 ns after the ring.
+     - The ``loop`` bench (figures ``ring_load_ma``, ``trim_vctrl_v``).
+   * - C4
+     - The trim and the lead-in were not in the run-time table.
+     - medium
+     - Timed in the ``loop`` bench, which prints the time of each run.
+     - ``make review-f2``.
+   * - C5
+     - The ``osc`` bench had grown beyond its 3 minutes a point.
+     - medium
+     - Stepped transients of 2.5 ns a level, five levels a band.
+     - The ``osc`` bench's time in the sign-off report.
+   * - C6
+     - Scaling the pump current by band code adds a 2 to 1 loop-gain spread,
+       because K_vco / N is nearly the same in every band at its lock point.
+     - medium
+     - To be flattened together with the gain calibration of the logic. The
+       ``model`` bench prints the calibrated bandwidth of every band.
+     - Pending under ``C6``.
+   * - C7
+     - Drift was judged from the 25% and 75% points, kinder than the farthest lock
+       point that a passing band search leaves, and supply and temperature were
+       moved one at a time.
+     - medium
+     - ``osc`` starts from 0.2625 and 0.3875 V and also moves both together.
+     - Project row ``drift_window``.
+   * - C8
+     - Binary-weighted capacitors cannot give equal band steps.
+     - low
+     - The overlap is measured over the comparator window in every band pair.
+     - The ``band_overlap`` row.
+   * - C9
+     - The 10 ps hand-over offset biases the static phase error, and a transient
+       leaks into the spur figure.
+     - low
+     - The static phase error is taken over the last five cycles, and the spur fit
+       removes a second-order trend with the tone.
+     - ``tests/test_measure.py`` (spur with a frequency ramp).
+   * - C10
+     - The reset pattern was not specified, and ``start_ok`` checked only that
+       oscillation follows.
+     - low
+     - The reset holds n4 to n7 low with devices matched on all eight nodes, and
+       ``start_ok`` requires a frequency above 1 GHz.
+     - Project row ``ring_start``.
+   * - C11
+     - A stopped ring is never reset again by the restart path.
+     - low
+     - The logic asserts ``ring_rst`` again on a zero count or a restart.
+     - Pending under ``C11``.
+   * - C12
+     - The 20 ps lock-window code cannot hold lock against a 1% duty residual.
+     - low
+     - The smallest usable code is to be stated with the lock window.
+     - Pending under ``C12``.

@@ -195,9 +195,15 @@ def control(commands, waves=None, wave_file="waves.txt"):
 
 
 def header(corner, title, divider=False):
-    """Title, corner and cells. A deck with the divider gets a shunt on every node,
-    because the counter's outputs float while its clock is low at the operating point."""
-    options = "method=trap itl1=1000" + (" rshunt=1e10" if divider else "")
+    """Title, corner and cells.
+
+    The looser voltage and current tolerances and the larger gmin let the pump's
+    operating point converge at cold. A deck with the divider also gets a shunt on
+    every node, because the counter's outputs float while its clock is low at the
+    operating point.
+    """
+    options = "method=trap itl1=1000 vntol=1e-5 abstol=1e-10 gmin=1e-11"
+    options += " rshunt=1e10" if divider else ""
     return (f"{title}\n"
             f".include {corner.header}\n"
             f".include {corner.netlist}\n"

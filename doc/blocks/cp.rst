@@ -55,8 +55,8 @@ product of pump current and filter resistance does not follow the 20% passive
 spread. The voltage across ``Rref`` is proportional to absolute temperature,
 so I_cp times R is 22% above typical at ss (105 C) and 11% below it at ff
 (-20 C), from the mid-code currents below. The loop's gain calibration at
-start-up removes this, but drift after lock does not. VDD enters through the 4 MOhm start-up trickle and the output resistance of
-the mirrors. At tt the mid-code current is 24.1 uA at 0.665 V and 26.1 uA at
+start-up removes this, but drift after lock does not. VDD enters through the
+4 MOhm start-up trickle and the output resistance of the mirrors. At tt the mid-code current is 24.1 uA at 0.665 V and 26.1 uA at
 0.735 V, so it moves about 0.8% for each 1% of VDD.
 
 ``en`` gates the four switch drives through NAND and NOR gates. With ``en`` low
@@ -146,6 +146,9 @@ Open problems
   1.36) by the drain-voltage differences of the mirrors.
 * The band law is the placeholder (7 + b) / 11. It must be set from the
   measured oscillator gain per band.
+* The stability of the replica loop was checked only in the tt transient,
+  where ``vbp`` stays within 0.1 mV and ``dum`` within 0.2 mV of their
+  levels. No loop-gain analysis has been run.
 * No mismatch (``delvtrand``) run has been made.
 * The crossings were run with the bench deck and a header written by hand,
   because ``signoff sim --at vdd=...`` stopped with an error on this

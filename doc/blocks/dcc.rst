@@ -77,8 +77,10 @@ mid-rail in about 50 ps. A smaller current would give more duty per volt of
 correction of 42% and 58% needs ``vint`` to move by about +0.12 V and -0.10 V
 from ``vref``.
 
-The integrator input pair and its mirror use 64 fins each, so that the input
-offset stays small against the detector gain. At 15 mV sigma for one fin, each
+The integrator input pair (LVT) and its mirror (RVT) use 64 fins each, so
+that the input offset stays small against the detector gain. They carry only
+23 nA a fin, so the higher thresholds are used to keep them clear of leakage
+at ff and 105 C. At 15 mV sigma for one fin, each
 pair contributes about 2.7 mV sigma, and the total of about 3.8 mV sigma is
 0.33% of duty (1.0% at three sigma). This is an estimate. The mismatch run of
 the corrector has not been made. The second stage carries twice the current
@@ -108,26 +110,29 @@ the 50% case. The supply current is the mean over the last ten periods of the
    ======================== ======= ======= ======= ==============================
    Figure                   tt      ss      ff      Note
    ======================== ======= ======= ======= ==============================
-   ``duty_out_45_pct``      49.95   49.88   50.11
-   ``duty_out_50_pct``      49.95   49.92   50.13
-   ``duty_out_55_pct``      49.92   49.86   50.12
-   ``duty_out_42_pct``      49.96   49.89   50.12
-   ``duty_out_58_pct``      49.91   49.85   50.11
-   ``duty_err_max_pct``     0.09    0.15    0.13    target 0.5
-   ``settle_ns``            129     217     85      target 500, 45% case
-   ``delay_ps``             68.5    87.1    52.0    50% case
-   ``delay_45_ps``          50.1    60.8    41.6    45% case
+   ``duty_out_45_pct``      49.92   49.85   50.05
+   ``duty_out_50_pct``      49.92   49.86   50.07
+   ``duty_out_55_pct``      49.88   49.79   50.03
+   ``duty_out_42_pct``      49.93   49.86   50.05
+   ``duty_out_58_pct``      49.87   49.77   50.03
+   ``duty_err_max_pct``     0.13    0.23    0.07    target 0.5
+   ``settle_ns``            137     225     97      target 500, 45% case
+   ``delay_ps``             69.4    88.4    52.5    50% case
+   ``delay_45_ps``          50.1    60.8    41.5    45% case
    ``rise_ps``              4.3     5.7     3.5     20 to 80%, 45% case
-   ``fall_ps``              5.2     6.9     4.6     80 to 20%, 45% case
-   ``ivdd_ua``              21.5    16.9    28.9    45% case
-   ``vint_45_mv``           486     478     504
-   ``vint_58_mv``           288     253     312
+   ``fall_ps``              5.3     6.9     4.4     80 to 20%, 45% case
+   ``ivdd_ua``              21.4    16.8    28.7    45% case
+   ``vint_42_mv``           502     504     516
+   ``vint_58_mv``           285     254     304
    ======================== ======= ======= ======= ==============================
 
-The testbench takes about 2.6 minutes of CPU at tt. The input capacitance of
+The testbench takes about 2.6 minutes of CPU at tt and 2.8 at ss. The input capacitance of
 ``ref_in`` is about 0.5 fF (two 2-fin gates, estimated from an AC
 measurement of a 4+4-fin inverter). The corrector draws 15 uW at tt, well
 inside the 0.5 mW shared with the detector and the pump.
+
+At ff and 105 C (``--corner ff --at temp=105``), ``duty_err_max_pct`` is
+0.27 and ``settle_ns`` is 125.
 
 Open problems
 -------------
@@ -144,8 +149,11 @@ Open problems
   only with ``vntol`` relaxed to 10 uV. A single corrector converges with the
   defaults. The cause has not been found, and a larger deck that holds the
   corrector may meet the same problem.
-- The crossed corners (ss at -20 C, ff at 105 C and 0.665 V, passives against
-  transistors) have not been run.
+- At ss and -20 C the operating point of the five-corrector deck fails, even
+  with the relaxed ``vntol``. A single corrector converges there.
+- The point at ff, 105 C and 0.665 V has not been run (``--at vdd=0.665``
+  stopped with a signoff error), nor have passives of one extreme against
+  transistors of the other.
 
 Design failures
 ---------------
@@ -202,3 +210,10 @@ Operating point at ff and -20 C
    the real phase detector on the 45% case, the operating point failed at ss
    and the ff run stopped on a time step too small at the ``en`` node, so the
    detector was replaced by a stand-in.
+
+Leakage at ff and 105 C
+   With an SLVT input pair and an LVT mirror, every case stopped 0.75 to 1.0%
+   above 50% at ff and 105 C (``tb_dcc`` at ff with ``--at temp=105``). At
+   23 nA a fin these devices ran close to their leakage, and the pair was
+   left with about 12 mV of gate-source voltage. The pair became LVT and the
+   mirror and second stage RVT, which brought the worst error there to 0.27%.

@@ -1,0 +1,79 @@
+# SAHEL
+
+SAHEL is a quadrature clock generator for the four-way time-interleaved ADC of an
+ASAP7 system on chip. It multiplies a 250 MHz reference by 10, 12 or 14 and drives
+four phases, 90 degrees apart, into the samplers. It is a type-II charge-pump PLL
+whose detector compares both edges of the reference and the feedback, after
+Ahmed and Mason's dual-edge detector. An integrating duty-cycle corrector keeps
+the reference duty error from becoming a phase error every half cycle. The ring
+oscillator runs on its own regulated rail and is tuned coarsely by eight capacitor
+bands and finely by the loop's control voltage. Every analog block is transistors
+on the ASAP7 0.7 V models, and the design is pre-layout.
+
+```
+ref_in --> dcc --ref--> pfd --up/dn--> cp --vctrl--+--> ring (vreg) --> obuf x4 --> clk0 clk90 clk180 clk270
+                         ^                    lf --+     ^    |
+                         |                              ldo   |
+                         +--fb-- div2 <-- div57 <-- divbuf <--+
+```
+
+## Results
+
+Every figure below is from a schematic simulation (nothing is drawn on ASAP7),
+and each names the run that made it. The rows are those of the specification.
+
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| Lock, closed loop | 1 | RESULT_LOCKED | `make loop CORNER=tt` (settling run and ten cycles on transistors) |
+| Reference spur at 250 MHz | -35 dBc | RESULT_SPUR250 dBc | `make loop CORNER=tt`, ten-cycle transistor run |
+| Reference spur at 500 MHz | -35 dBc | RESULT_SPUR500 dBc | `make loop CORNER=tt`, ten-cycle transistor run |
+| Static phase error | 25 ps | RESULT_SPE ps | `make loop CORNER=tt`, ten-cycle transistor run |
+| Power at 3.0 GHz | 12 mW | RESULT_POWER mW | `make loop CORNER=tt`, ten-cycle transistor run |
+| Model against settling run | 20% | RESULT_STEP% | `make loop CORNER=tt`, settling run |
+| Bandwidth, least over bands | 10 MHz | RESULT_BWMIN MHz | `make model CORNER=tt` (model fitted to block runs) |
+| Bandwidth, greatest over bands | 25 MHz | RESULT_BWMAX MHz | `make model CORNER=tt` |
+| Peaking, worst over bands | 2 dB | RESULT_PEAK dB | `make model CORNER=tt` |
+| Lowest frequency, slowest band at 25% | 2.4 GHz | RESULT_FMIN GHz | `make osc CORNER=tt` |
+| Highest frequency, fastest band at 75% | 3.6 GHz | RESULT_FMAX GHz | `make osc CORNER=tt` |
+| Least band overlap | 8% | RESULT_OVERLAP% | `make osc CORNER=tt` |
+| Whole loop on transistors, settling from 200 ps | | RESULT_FULL | `make loop-full CORNER=tt` |
+
+The sign-off report in `build/signoff/sahel/` holds every row at every corner,
+and `signoff/pending` lists what is not met or not built yet, each with its reason.
+The datasheet is `doc/datasheet.rst`.
+
+## Getting started
+
+You need the tools of this machine's image on the PATH: `ngspice` (45, with OSDI),
+the ASAP7 models under `$PDK_ROOT`, `make`, Python 3 with numpy, scipy, matplotlib
+and pytest, and `signoff`, the sign-off command that judges the project. Only a
+verdict of SIGNOFF PASS, on the last line of `signoff run`, is signed off.
+
+```
+make loop CORNER=tt     # closed loop at 3.0 GHz, prints lock, spurs, static phase error, power
+make test               # unit tests, then signoff run signoff/sahel.toml, then the open items
+```
+
+`.ci/run` installs the Python packages and runs `make test`.
+
+## Other targets
+
+| Target | What it runs |
+|---|---|
+| `make model CORNER=c` | Ring and pump at the corner, then the phase-domain model over every band |
+| `make osc CORNER=c` | Regulator, ring, buffers and divider: range, overlap, drift, quadrature, start-up |
+| `make loop-full CORNER=c` | The whole settling run with every block on transistors |
+| `make review-f2 CORNER=c` | A timed 10 ns slice of the whole deck and the ten cycles at 1 ps steps |
+| `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
+| `make plots` | Tuning curves and lock transient from the last `make loop` run |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
+| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py` and `loop.py` |
+| `sahel/` | Measurement code, the loop model and the ngspice runner |
+| `tests/` | Unit tests of the measurements and the model |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `doc/` | Datasheet, design review, failure notes and plots |

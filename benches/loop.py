@@ -28,6 +28,7 @@ TRIM_TOLERANCE = 2e-4
 RING_STEP_NS = 2.5
 RING_START_NS = 1.0
 WARMUP_NS = 8.0
+LEADIN_NS = 40.0
 R_FILTER, C1_FILTER, C2_FILTER = 3.5e3, 29e-12, 0.93e-12
 
 
@@ -137,6 +138,30 @@ def pump_table(corner, folder):
                                         f"gain {gain}: up {up:.3e} A, dn {dn:.3e} A")
         currents[band, gain] = (up, -dn)
     return currents
+
+
+def pump_state(corner, folder, band, gain, vctrl):
+    """Operating point of every inner net of the pump, idle and enabled, at the lock point.
+
+    The loop decks start the pump from it, because their operating point falls back
+    to a short transient in which the pump's 1 pF bias node does not charge.
+    """
+    deck = spice.header(corner, "pump operating point")
+    deck += "Vsup vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    deck += f"Vhold vctrl 0 {vctrl:.6f}\n"
+    deck += "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    deck += decks.code_sources("band", band) + decks.code_sources("gain", gain)
+    deck += "Xcp up upb dn dnb vctrl en band0 band1 band2 gain0 gain1 gain2 vdd 0 cp\n"
+    _, inner = decks.block_nodes("cp")
+    deck += ".control\nset num_threads=1\noption numdgt=10\nop\n"
+    deck += "".join(f'let p_{node} = v(xcp.{node})\necho "{node} = $&p_{node}"\n'
+                    for node in inner)
+    deck += ".endc\n.end\n"
+    result = spice.run(deck, folder, "pump_state")
+    missing = [node for node in inner if node not in result.figures]
+    if missing:
+        raise spice.SimulationError(f"pump operating point lacks {', '.join(missing)}")
+    return {node: result.figures[node] for node in inner}
 
 
 def pump_current(currents, band, gain):
@@ -385,12 +410,13 @@ def behavioural_block(fit):
     return BEHAVIOURAL.format(poly=horner, f0=F_TARGET, n=N_LOCK)
 
 
-def loop_core(corner, band, gain, vctrl, dcc, extra_ic=""):
+def loop_core(corner, band, gain, vctrl, dcc, pump, extra_ic=""):
     deck = "Vsup vdd 0 {vdd}\n"
     deck += "Vdccen dcc_en 0 {vdd}\nVpreset preset 0 0\nVp25 p25 0 0\nVp75 p75 0 0\n"
     deck += decks.code_sources("band", band) + decks.code_sources("gain", gain)
     deck += f".ic v(vctrl)={spice.NUDGE} v(xlf.nz)={vctrl:.6f} {extra_ic}\n"
     deck += decks.state_ic(dcc, "xdcc", {"vint": "vint"})
+    deck += decks.state_ic(pump, "xcp", {})
     return deck
 
 
@@ -401,12 +427,12 @@ def loop_core(corner, band, gain, vctrl, dcc, extra_ic=""):
 DEV0 = 0.75
 
 
-def settling_deck(corner, fit, band, gain, vctrl, dcc, reference, stop_ns, pump_at_ns=None,
-                  max_step_ps=2.0, name="settle"):
+def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
+                  pump_at_ns=None, max_step_ps=2.0, name="settle"):
     deck = spice.header(corner, "loop settling run")
     deck += behavioural_block(fit)
     deck += reference_source(corner, *reference)
-    deck += loop_core(corner, band, gain, vctrl, dcc, f"v(xvco.dev)={DEV0}")
+    deck += loop_core(corner, band, gain, vctrl, dcc, pump, f"v(xvco.dev)={DEV0}")
     deck += f"Vpump pump_en 0 {pump_source(pump_at_ns)}\n"
     deck += "Xdcc ref_in dcc_en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
@@ -433,20 +459,20 @@ def first_offset(waves, level):
     return times, offsets
 
 
-def settling_run(corner, folder, fit, band, gain, vctrl, dcc):
+def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     """Start 200 ps behind, settle for 600 ns, and judge lock."""
     level = corner.vdd / 2
 
     # Put a ref edge 200 ps ahead of an fb edge, by a short open-loop run
-    deck = settling_deck(corner, fit, band, gain, vctrl, dcc, (PLACE_FIRST_EDGE, True), 14.0,
-                         name="place")
+    deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, (PLACE_FIRST_EDGE, True),
+                         14.0, name="place")
     result = spice.run(deck, folder, "place", stop_time=14e-9, nudge=vctrl)
     plan, _, aligned = align_reference(result.waveform("place.txt"), "ref", "fb", level,
                                        INITIAL_ERROR, 3e-9)
 
     # Wake the pump just before the first counted comparison
     pump_at = aligned - 0.6e-9
-    deck = settling_deck(corner, fit, band, gain, vctrl, dcc, plan, SETTLE_NS,
+    deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, plan, SETTLE_NS,
                          pump_at_ns=pump_at * 1e9, name="settle")
     started = time.monotonic()
     result = spice.run(deck, folder, "settle", stop_time=SETTLE_NS * 1e-9, nudge=vctrl)
@@ -506,26 +532,47 @@ def step_mismatch(corner, fit, currents, band, gain, times, offsets):
 
 # Transistor run: every block on transistors
 
-def trim_vctrl(corner, folder, band, vctrl, fit, stop_ns, regulator):
-    """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail."""
+TRIM_NS = 30.0
+TRIM_MEASURE_NS = 16.0
+
+
+def regulator_probes():
+    """Waveform names of the regulator's inner nets in an oscillator deck."""
+    _, inner = decks.block_nodes("ldo")
+    probes = {node: f"v(xldo.{node})" for node in inner}
+    probes["vreg"] = "v(vldo)"
+    return probes
+
+
+def trim_vctrl(corner, folder, band, vctrl, fit, regulator):
+    """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail.
+
+    Each run starts the regulator where the previous one ended, so that the last
+    state is the regulator's own with the ring running, not its DC state at a
+    DC load.
+    """
     slope = float(fit.deriv()(vctrl))
     history = []
+    probes = regulator_probes()
     for attempt in range(6):
         name = f"trim{attempt}"
-        deck, stop = decks.oscillator(corner, band, [vctrl], stop_ns - RING_START_NS, corner.vdd,
-                                      start_ns=RING_START_NS, max_step_ps=1.67,
+        deck, stop = decks.oscillator(corner, band, [vctrl], TRIM_NS - RING_START_NS,
+                                      corner.vdd, start_ns=RING_START_NS, max_step_ps=1.67,
                                       wave_file=f"{name}.txt", title="open-loop trim",
-                                      regulator=regulator)
+                                      regulator=regulator, extra_waves=list(probes.values()))
         result = spice.run(deck, folder, name, stop_time=stop, nudge=vctrl)
         vctrl += result.figures[f"{name}_nudge_uv"] * 1e-6
-        edges = decks.n0_crossings(result.waveform(f"{name}.txt"))
-        frequency = measure.period_and_frequency(edges[edges > WARMUP_NS * 1e-9])[1]
+        waves = result.waveform(f"{name}.txt")
+        edges = decks.n0_crossings(waves)
+        frequency = measure.period_and_frequency(edges[edges > TRIM_MEASURE_NS * 1e-9])[1]
+        late = waves["time"] > (TRIM_NS - 8.0) * 1e-9
+        regulator = {node: float(np.mean(waves[probe][late])) for node, probe in probes.items()}
         history.append((vctrl, frequency))
         error = frequency / F_TARGET - 1
         print(f"  trim {attempt}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz "
-              f"({error * 100:+.4f}%)", flush=True)
-        if abs(error) < TRIM_TOLERANCE:
-            return vctrl, frequency
+              f"({error * 100:+.4f}%), vreg {regulator['vreg']:.5f} V", flush=True)
+        if abs(error) < TRIM_TOLERANCE and attempt > 0:
+            return vctrl, frequency, regulator
         if len(history) > 1 and history[-1][0] != history[-2][0]:
             (v1, f1), (v2, f2) = history[-2], history[-1]
             if f2 != f1:
@@ -534,8 +581,8 @@ def trim_vctrl(corner, folder, band, vctrl, fit, stop_ns, regulator):
     raise spice.SimulationError("open-loop trim did not reach 3.0 GHz within 0.02%")
 
 
-def macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, reference, pump_at_ns, stop_ns,
-               max_step_ps, name):
+def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, pump_at_ns,
+               stop_ns, max_step_ps, name):
     deck = spice.header(corner, "loop on transistors", divider=True)
     deck += f".include {ROOT / 'circuits' / 'sahel.sp'}\n"
     deck += reference_source(corner, *reference)
@@ -555,6 +602,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, reference, pump_at
     deck += (f".ic v(xs.vctrl)={spice.NUDGE} v(xs.xlf.nz)={nz:.6f} "
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
     deck += decks.state_ic(dcc, "xs.xdcc", {"vint": "xs.vint"})
+    deck += decks.state_ic(pump, "xs.xcp", {})
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=["v(xs.ref)", "v(xs.fb)", "v(clk0)", "v(xs.vctrl)",
                                      "i(Vsup)", "v(ref_in)"], wave_file=f"{name}.txt")
@@ -567,32 +615,34 @@ def trimmed_start(corner, folder, fit, band, settled, loads):
     load = float(np.interp(vctrl_fit, decks.SWEEP_VCTRL, loads))
     regulator = Regulator(corner, folder, corner.vdd, tag="trim").state(load)
     figure("ring_load_ma", load * 1e3)
-    vctrl, _ = trim_vctrl(corner, folder, band, vctrl_fit, fit, WARMUP_NS + 8.0, regulator)
+    vctrl, _, regulator = trim_vctrl(corner, folder, band, vctrl_fit, fit, regulator)
     shift = vctrl - settled["vctrl"]
     figure("trim_vctrl_v", vctrl)
     figure("trim_shift_mv", shift * 1e3)
     return vctrl, settled["nz"] + shift, regulator
 
 
-def transistor_run(corner, folder, band, gain, start, dcc, offset, cycles, max_step_ps,
+def transistor_run(corner, folder, band, gain, start, dcc, pump, offset, cycles, max_step_ps,
                    tag):
     """Every block on transistors, from a trimmed start with fb 'offset' behind ref."""
     vctrl, nz, regulator = start
     level = corner.vdd / 2
-    stop_ns = WARMUP_NS + cycles * REF_PERIOD * 1e9 + 0.5
 
     # Find where fb rises with the pump off, then put a ref edge 'offset' ahead of it
     place_ns = WARMUP_NS + 4.5
-    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, (PLACE_FIRST_EDGE, True),
-                      None, place_ns, max_step_ps, f"{tag}_place")
+    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator,
+                      (PLACE_FIRST_EDGE, True), None, place_ns, max_step_ps, f"{tag}_place")
     result = spice.run(deck, folder, f"{tag}_place", stop_time=place_ns * 1e-9, nudge=vctrl)
     plan, _, aligned = align_reference(result.waveform(f"{tag}_place.txt"), "xs.ref", "xs.fb",
                                        level, offset, WARMUP_NS * 1e-9)
 
-    # Wake the pump just before that ref edge
+    # Wake the pump a whole number of periods later, once the corrector has recovered
+    # from the start of the reference
+    aligned += math.ceil((LEADIN_NS * 1e-9 - aligned) / REF_PERIOD) * REF_PERIOD
     pump_at_ns = aligned * 1e9 - 0.6
+    stop_ns = aligned * 1e9 + cycles * REF_PERIOD * 1e9 + 0.5
     started = time.monotonic()
-    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, regulator, plan,
+    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, plan,
                       pump_at_ns, stop_ns, max_step_ps, tag)
     result = spice.run(deck, folder, tag, stop_time=stop_ns * 1e-9, nudge=vctrl)
     figure(f"{tag}_run_s", time.monotonic() - started)
@@ -647,23 +697,23 @@ def judge_cycles(corner, waves, pump_at):
     }
 
 
-def time_slice(corner, folder, band, gain, vctrl, dcc, loads, max_step_ps):
+def time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads, max_step_ps):
     """CPU time of 10 ns of the whole transistor deck, and the settling run it implies."""
     load = float(np.interp(vctrl, decks.SWEEP_VCTRL, loads))
     regulator = Regulator(corner, folder, corner.vdd, tag="slice").state(load)
-    deck = macro_deck(corner, band, gain, vctrl, vctrl, dcc, regulator, (PLACE_FIRST_EDGE, True),
-                      0.5, 10.0, max_step_ps, "slice")
+    deck = macro_deck(corner, band, gain, vctrl, vctrl, dcc, pump, regulator,
+                      (PLACE_FIRST_EDGE, True), 0.5, 10.0, max_step_ps, "slice")
     result = spice.run(deck, folder, "slice", stop_time=10e-9, nudge=vctrl)
     figure("slice_10ns_s", result.seconds)
     figure("projected_settling_min", result.seconds * SETTLE_NS / 10.0 / 60.0)
 
 
-def full_run(corner, folder, fit, band, gain, vctrl, dcc, loads, max_step_ps):
+def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_ps):
     """The whole settling run with every block on transistors."""
     start = trimmed_start(corner, folder, fit, band,
                           {"vctrl": vctrl, "nz": vctrl, "offset": 0.0}, loads)
     cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
-    waves, pump_at = transistor_run(corner, folder, band, gain, start, dcc, INITIAL_ERROR,
+    waves, pump_at = transistor_run(corner, folder, band, gain, start, dcc, pump, INITIAL_ERROR,
                                     cycles, max_step_ps, "full")
     level = corner.vdd / 2
     ref = edges_of(waves, "xs.ref", level)
@@ -725,23 +775,24 @@ def main():
 
     print("settling the duty corrector", flush=True)
     dcc = settle_corrector(corner, folder)
+    pump = pump_state(corner, folder, band, gain, vctrl)
 
     if arguments.full:
-        return full_run(corner, folder, fit, band, gain, vctrl, dcc, loads[band],
+        return full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads[band],
                         arguments.step_ps)
     if arguments.review_f2:
-        time_slice(corner, folder, band, gain, vctrl, dcc, loads[band], arguments.step_ps)
+        time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads[band], arguments.step_ps)
 
     print("settling run", flush=True)
     settle_locked, times, offsets, settled = settling_run(corner, folder, fit, band, gain,
-                                                          vctrl, dcc)
+                                                          vctrl, dcc, pump)
     figure("settle_locked", int(settle_locked))
     mismatch = step_mismatch(corner, fit, currents, band, gain, times, offsets)
     figure("step_mismatch_pct", mismatch)
 
     print("ten reference cycles on transistors", flush=True)
     start = trimmed_start(corner, folder, fit, band, settled, loads[band])
-    waves, pump_at = transistor_run(corner, folder, band, gain, start, settled["dcc"],
+    waves, pump_at = transistor_run(corner, folder, band, gain, start, settled["dcc"], pump,
                                     settled["offset"] + HANDOVER_OFFSET, TRANSISTOR_CYCLES,
                                     arguments.step_ps, "cycles")
     cycles = judge_cycles(corner, waves, pump_at)
@@ -753,7 +804,7 @@ def main():
     figure("power_mw", cycles["power"] * 1e3)
 
     if arguments.review_f2:
-        waves, pump_at = transistor_run(corner, folder, band, gain, start, settled["dcc"],
+        waves, pump_at = transistor_run(corner, folder, band, gain, start, settled["dcc"], pump,
                                         settled["offset"] + HANDOVER_OFFSET, TRANSISTOR_CYCLES,
                                         1.0, "fine")
         fine = judge_cycles(corner, waves, pump_at)

@@ -73,13 +73,14 @@ def quadrature(corner, folder, band, fit, loads):
         raise spice.SimulationError("no 3.0 GHz point in the lock band")
     load = float(np.interp(vctrl, decks.SWEEP_VCTRL, loads))
     regulator = Regulator(corner, folder, corner.vdd, tag="quadrature").state(load)
-    deck, stop = decks.oscillator(corner, band, [vctrl], 6.0, corner.vdd, start_ns=2.0,
+    deck, stop = decks.oscillator(corner, band, [vctrl], 18.0, corner.vdd, start_ns=2.0,
                                   wave_file="quadrature.txt", title="systematic quadrature",
                                   extra_waves=[f"v({clock})" for clock in decks.CLOCKS],
                                   regulator=regulator)
     result = spice.run(deck, folder, "quadrature", stop_time=stop, nudge=vctrl)
     waves = result.waveform("quadrature.txt")
-    late = waves["time"] > 3e-9
+    # The output buffers' self-bias settles over about 15 ns after the ring starts
+    late = waves["time"] > 14e-9
     waves = {name: values[late] for name, values in waves.items()}
     edges = decks.output_phases(waves, corner.vdd / 2)
     figure("quad_error_sys_deg", measure.quadrature_error_deg([edges[c][0] for c in decks.CLOCKS]))

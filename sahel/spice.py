@@ -90,6 +90,13 @@ class Result:
 NUDGE = "@NUDGE@"
 NUDGES = (0.0, 20e-6, -20e-6, 40e-6)
 
+# A failed operating point is tried last as a transient one at 1 ps steps, which
+# converged at -20 C where gmin and source stepping did not. It is not the first
+# choice, because it ignores the regulator's preset state and can leave its
+# reference in the zero-current state.
+OPTRAN = "@OPTRAN@"
+OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
+
 
 def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
     """Run one deck in batch mode and return the figures that it prints.
@@ -101,20 +108,25 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
     With nudge set to a voltage, the deck holds NUDGE where that voltage goes.
     The operating point of the large decks fails to converge for some values
     and not for others 20 uV away, so a failed operating point is tried again
-    with the voltage moved by that much, and the move is printed.
+    with the voltage moved by that much, and then once as a transient operating
+    point. What was needed is returned among the figures.
     """
-    if nudge is None:
-        return run_once(deck, folder, name, stop_time, timeout)
-    for step in NUDGES:
+    attempts = [(step, "") for step in (NUDGES if nudge is not None else (0.0,))]
+    attempts.append((0.0, OPTRAN_LINE))
+    for step, optran in attempts:
+        text = deck.replace(OPTRAN, optran)
+        if nudge is not None:
+            text = text.replace(NUDGE, f"{nudge + step:.7f}")
         try:
-            result = run_once(deck.replace(NUDGE, f"{nudge + step:.7f}"), folder, name,
-                              stop_time, timeout)
+            result = run_once(text, folder, name, stop_time, timeout)
         except OperatingPointError:
-            print(f"  {name}: no operating point at {nudge + step:.7f} V", flush=True)
+            print(f"  {name}: no operating point with nudge {step * 1e6:+.0f} uV"
+                  f"{' and a transient operating point' if optran else ''}", flush=True)
             continue
         result.figures[f"{name}_nudge_uv"] = step * 1e6
+        result.figures[f"{name}_optran"] = 1.0 if optran else 0.0
         return result
-    raise SimulationError(f"{name}: no operating point at any nudge of {nudge:.6f} V")
+    raise SimulationError(f"{name}: no operating point, with nudges and a transient one")
 
 
 class OperatingPointError(SimulationError):
@@ -184,7 +196,7 @@ def read_wrdata(path):
 def control(commands, waves=None, wave_file="waves.txt"):
     """A control block that runs, prints the end time and writes waveforms."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=10", "run"]
+             "option numdgt=10", OPTRAN, "run"]
     lines.append("let sim_end = time[length(time)-1]")
     lines.append('echo "sim_end_s = $&sim_end"')
     lines.extend(commands)

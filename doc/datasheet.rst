@@ -1,0 +1,108 @@
+SAHEL quadrature clock generator
+================================
+
+SAHEL multiplies a 250 MHz reference by 10, 12 or 14 and drives four clock phases,
+90 degrees apart, into the samplers of a four-way time-interleaved ADC. It is a
+type-II charge-pump PLL on the ASAP7 0.7 V predictive models. Its detector compares
+both edges of the reference and the feedback, so the loop corrects its phase twice
+in every reference period, and an integrating duty-cycle corrector removes the
+reference duty error that such a detector would otherwise turn into phase error.
+The four-stage differential ring runs on its own regulated rail, is tuned coarsely
+by eight capacitor bands and finely by ``vctrl``, and gives the four phases from
+taps 0 and 2 and their complements.
+
+Every figure in this datasheet comes from a schematic simulation in ngspice. On
+ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout.
+
+Macro ports
+-----------
+
+The macro ``circuits/sahel.sp`` holds the analog blocks. Its codes and enables come
+from the control logic at VDD levels. The logic is not built yet, so the benches
+drive these ports from sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V plus or minus 5%, and ground
+   * - ``ref_in``
+     - input
+     - 250 MHz reference, duty 45 to 55%
+   * - ``clk0``, ``clk90``, ``clk180``, ``clk270``
+     - output
+     - The four phases, each into one sampler
+   * - ``nsel1``, ``nsel0``
+     - input
+     - Divider select: 00 for N = 10, 01 for 12, 10 for 14
+   * - ``band2`` to ``band0``
+     - input
+     - Ring band. A bit high switches its capacitors in, so code 0 is the fastest
+       band. The code also scales the pump current.
+   * - ``gain2`` to ``gain0``
+     - input
+     - Pump gain, 12% steps, mid code 4
+   * - ``dcc_en``
+     - input
+     - High runs the duty-cycle corrector
+   * - ``pump_en``
+     - input
+     - High enables the charge pump
+   * - ``preset``, ``p25``, ``p75``
+     - input
+     - Preset of ``vctrl`` to 25, 50 or 75% of the 0.22 to 0.43 V window
+   * - ``fast``
+     - input
+     - Fast start of the regulator's reference filter
+   * - ``ring_rst``
+     - input
+     - Holds the ring out of its equal-pair latch until ``vreg`` has settled
+
+Loop
+----
+
+The detector gain is I_cp / pi per radian of reference phase, because the detector
+makes two comparisons per period. The filter is R = 3.5 kOhm in series with
+C1 = 29 pF, with C2 = 0.93 pF across, sized for I_cp K_vco of 120 uA GHz/V at
+N = 12. The pump current is referenced to a resistor of the filter's kind, and a
+3-bit pump gain is chosen at every start from a two-point count of the ring
+frequency, so that I_cp K_vco / N stays within 12% of its target.
+
+The ``model`` bench measures the ring in every band (regulator, buffers and divider
+loads included) and the pump at every band and gain code, then runs the
+phase-domain model of ``sahel/model.py`` at 25, 50 and 75% of every band's window
+after the calibration. The model has no noise part yet.
+
+Results
+-------
+
+RESULTS_TABLE
+
+The closed loop is judged in two runs, because a whole transistor loop that settles
+from a 200 ps error needs far more than 30 minutes a corner (see the design review,
+F2). The settling run holds the corrector, detector, pump and filter on transistors,
+with the ring and dividers as a behavioural block fitted to the ring runs of the same
+corner. It starts 200 ps behind at 3.0 GHz with a 45% reference and runs 600 ns. The
+transistor run holds every block on transistors. Before it, the regulator and ring
+run open loop and ``vctrl`` is trimmed until the ring is within 0.02% of 3.0 GHz. It
+then starts from the settled filter, corrector and phase, with a 10 ps offset, and
+runs ten reference cycles at 1.67 ps steps.
+
+Noise figures are not given yet. When they are, they will be estimates from
+simulated sensitivities and device noise. The ASAP7 model cards carry no noise
+parameters, so flicker noise comes from the BSIM-CMG defaults.
+
+.. include:: blocks/dcc.rst
+.. include:: blocks/pfd.rst
+.. include:: blocks/cp.rst
+.. include:: blocks/lf.rst
+.. include:: blocks/ldo.rst
+.. include:: blocks/ring.rst
+.. include:: blocks/divbuf.rst
+.. include:: blocks/div57.rst
+.. include:: blocks/div2.rst
+.. include:: blocks/obuf.rst

@@ -532,47 +532,32 @@ def step_mismatch(corner, fit, currents, band, gain, times, offsets):
 
 # Transistor run: every block on transistors
 
-TRIM_NS = 30.0
-TRIM_MEASURE_NS = 16.0
-
-
-def regulator_probes():
-    """Waveform names of the regulator's inner nets in an oscillator deck."""
-    _, inner = decks.block_nodes("ldo")
-    probes = {node: f"v(xldo.{node})" for node in inner}
-    probes["vreg"] = "v(vldo)"
-    return probes
-
-
 def trim_vctrl(corner, folder, band, vctrl, fit, regulator):
     """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail.
 
-    Each run starts the regulator where the previous one ended, so that the last
-    state is the regulator's own with the ring running, not its DC state at a
-    DC load.
+    The regulator starts from its DC state at the ring's load and drifts while the
+    ring runs, so the frequency is taken over the same span as the ten cycles of the
+    transistor run, after the same lead-in.
     """
     slope = float(fit.deriv()(vctrl))
     history = []
-    probes = regulator_probes()
+    stop_ns = LEADIN_NS + TRANSISTOR_CYCLES * REF_PERIOD * 1e9 / 2
     for attempt in range(6):
         name = f"trim{attempt}"
-        deck, stop = decks.oscillator(corner, band, [vctrl], TRIM_NS - RING_START_NS,
+        deck, stop = decks.oscillator(corner, band, [vctrl], stop_ns - RING_START_NS,
                                       corner.vdd, start_ns=RING_START_NS, max_step_ps=1.67,
                                       wave_file=f"{name}.txt", title="open-loop trim",
-                                      regulator=regulator, extra_waves=list(probes.values()))
+                                      regulator=regulator)
         result = spice.run(deck, folder, name, stop_time=stop, nudge=vctrl)
         vctrl += result.figures[f"{name}_nudge_uv"] * 1e-6
-        waves = result.waveform(f"{name}.txt")
-        edges = decks.n0_crossings(waves)
-        frequency = measure.period_and_frequency(edges[edges > TRIM_MEASURE_NS * 1e-9])[1]
-        late = waves["time"] > (TRIM_NS - 8.0) * 1e-9
-        regulator = {node: float(np.mean(waves[probe][late])) for node, probe in probes.items()}
+        edges = decks.n0_crossings(result.waveform(f"{name}.txt"))
+        frequency = measure.period_and_frequency(edges[edges > LEADIN_NS * 1e-9])[1]
         history.append((vctrl, frequency))
         error = frequency / F_TARGET - 1
         print(f"  trim {attempt}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz "
-              f"({error * 100:+.4f}%), vreg {regulator['vreg']:.5f} V", flush=True)
-        if abs(error) < TRIM_TOLERANCE and attempt > 0:
-            return vctrl, frequency, regulator
+              f"({error * 100:+.4f}%)", flush=True)
+        if abs(error) < TRIM_TOLERANCE:
+            return vctrl, frequency
         if len(history) > 1 and history[-1][0] != history[-2][0]:
             (v1, f1), (v2, f2) = history[-2], history[-1]
             if f2 != f1:
@@ -615,7 +600,7 @@ def trimmed_start(corner, folder, fit, band, settled, loads):
     load = float(np.interp(vctrl_fit, decks.SWEEP_VCTRL, loads))
     regulator = Regulator(corner, folder, corner.vdd, tag="trim").state(load)
     figure("ring_load_ma", load * 1e3)
-    vctrl, _, regulator = trim_vctrl(corner, folder, band, vctrl_fit, fit, regulator)
+    vctrl, _ = trim_vctrl(corner, folder, band, vctrl_fit, fit, regulator)
     shift = vctrl - settled["vctrl"]
     figure("trim_vctrl_v", vctrl)
     figure("trim_shift_mv", shift * 1e3)

@@ -80,7 +80,9 @@ after the calibration. The model has no noise part yet.
 Results
 -------
 
-RESULTS_TABLE
+The figures at the typical corner, each with the run that made it, are in the
+results table of the README. The sign-off report (``build/signoff/sahel/``) holds
+every row at every corner, and ``signoff/pending`` lists what is not met yet.
 
 The closed loop is judged in two runs, because a whole transistor loop that settles
 from a 200 ps error needs far more than 30 minutes a corner (see the design review,
@@ -91,6 +93,19 @@ transistor run holds every block on transistors. Before it, the regulator and ri
 run open loop and ``vctrl`` is trimmed until the ring is within 0.02% of 3.0 GHz. It
 then starts from the settled filter, corrector and phase, with a 10 ps offset, and
 runs ten reference cycles at 1.67 ps steps.
+
+The ``osc`` bench runs the ring with its output and divider buffers and the
+divider, every band at five ``vctrl`` levels, at both ends of supply and temperature
+of each corner. The ring runs from the regulator's DC output at the ring's own load,
+found by an operating point of the transistor regulator at the same supply and
+temperature. The range is taken at 25% and 75% of the 0.22 to 0.43 V window, where
+the band search can place a lock point, and the overlap over the whole window. The
+bench also starts the ring from its equal-pair latch, and prints the systematic
+quadrature and duty of the four phases at the 3.0 GHz lock point without mismatch.
+
+Design failures met while closing the loop are noted in ``doc/design_failures.rst``,
+and those of each block in its own section below. The findings of the design
+reviews, with the test or run that covers each, are in ``doc/design_review.rst``.
 
 Noise figures are not given yet. When they are, they will be estimates from
 simulated sensitivities and device noise. The ASAP7 model cards carry no noise

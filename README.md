@@ -24,19 +24,25 @@ and each names the run that made it. The rows are those of the specification.
 
 | Figure | Limit | tt | Run |
 |---|---|---|---|
-| Lock, closed loop | 1 | RESULT_LOCKED | `make loop CORNER=tt` (settling run and ten cycles on transistors) |
-| Reference spur at 250 MHz | -35 dBc | RESULT_SPUR250 dBc | `make loop CORNER=tt`, ten-cycle transistor run |
-| Reference spur at 500 MHz | -35 dBc | RESULT_SPUR500 dBc | `make loop CORNER=tt`, ten-cycle transistor run |
-| Static phase error | 25 ps | RESULT_SPE ps | `make loop CORNER=tt`, ten-cycle transistor run |
-| Power at 3.0 GHz | 12 mW | RESULT_POWER mW | `make loop CORNER=tt`, ten-cycle transistor run |
-| Model against settling run | 20% | RESULT_STEP% | `make loop CORNER=tt`, settling run |
-| Bandwidth, least over bands | 10 MHz | RESULT_BWMIN MHz | `make model CORNER=tt` (model fitted to block runs) |
-| Bandwidth, greatest over bands | 25 MHz | RESULT_BWMAX MHz | `make model CORNER=tt` |
-| Peaking, worst over bands | 2 dB | RESULT_PEAK dB | `make model CORNER=tt` |
-| Lowest frequency, slowest band at 25% | 2.4 GHz | RESULT_FMIN GHz | `make osc CORNER=tt` |
-| Highest frequency, fastest band at 75% | 3.6 GHz | RESULT_FMAX GHz | `make osc CORNER=tt` |
-| Least band overlap | 8% | RESULT_OVERLAP% | `make osc CORNER=tt` |
-| Whole loop on transistors, settling from 200 ps | | RESULT_FULL | `make loop-full CORNER=tt` |
+| Lock, closed loop | 1 | 1 | `make loop CORNER=tt`: settling run (behavioural ring and divider) and ten cycles on transistors |
+| Reference spur at 250 MHz | -35 dBc | -53.9 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
+| Reference spur at 500 MHz | -35 dBc | -60.7 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
+| Static phase error | 25 ps | 8.1 ps (fb leads) | `make loop CORNER=tt`, ten-cycle transistor run, last five cycles |
+| Power at 3.0 GHz | 12 mW | 0.72 mW | `make loop CORNER=tt`, ten-cycle transistor run |
+| Model against settling run, phase step | 20% | 5.5% | `make loop CORNER=tt`, settling run against the model |
+| Bandwidth, least over bands | 10 MHz | 9.4 MHz (not met) | `make model CORNER=tt`, model fitted to the ring and pump runs |
+| Bandwidth, greatest over bands | 25 MHz | 17.0 MHz | `make model CORNER=tt` |
+| Peaking, worst over bands | 2 dB | 1.32 dB | `make model CORNER=tt` |
+| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 1.87 to 1.97 GHz | `make osc CORNER=tt`, both ends of supply and temperature |
+| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.78 to 5.65 GHz | `make osc CORNER=tt` |
+| Least band overlap | 8% | 13.4% | `make osc CORNER=tt` |
+| Systematic quadrature error, no mismatch | | 0.002 to 0.017 degrees | `make osc CORNER=tt` |
+| Systematic duty of the phases, no mismatch | 48 to 52% | 51.0 to 51.2% | `make osc CORNER=tt` |
+| Whole loop on transistors, settling from 200 ps | | FULL_RESULT | `make loop-full CORNER=tt` |
+
+The settling run locks 20 ns after the pump wakes and ends 1 ps from zero error.
+In the ten-cycle run every reference cycle holds 12 output cycles and the first
+correction has the right sign.
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
 and `signoff/pending` lists what is not met or not built yet, each with its reason.

@@ -199,7 +199,7 @@ def step_currents(waves, start_ns, step_ns, count):
     time = waves["time"]
     currents = []
     for index in range(count):
-        begin = (start_ns + (index + 0.35) * step_ns) * 1e-9
+        begin = (start_ns + (index + 0.3) * step_ns) * 1e-9
         end = (start_ns + (index + 1) * step_ns) * 1e-9
         inside = (time >= begin) & (time <= end)
         span = time[inside]
@@ -213,7 +213,7 @@ def step_frequencies(waves, start_ns, step_ns, count):
     edges = n0_crossings(waves)
     frequencies = []
     for index in range(count):
-        begin = (start_ns + (index + 0.35) * step_ns) * 1e-9
+        begin = (start_ns + (index + 0.3) * step_ns) * 1e-9
         end = (start_ns + (index + 1) * step_ns) * 1e-9
         inside = edges[(edges > begin) & (edges < end)]
         frequencies.append(measure.period_and_frequency(inside)[1])

@@ -229,3 +229,37 @@ arithmetic and ran no circuit simulation.
      - low
      - The smallest usable code is to be stated with the lock window.
      - Pending under ``C12``.
+
+Results of the review tests
+---------------------------
+
+Each figure is from a schematic simulation at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Test or run
+     - Result
+   * - F1
+     - ``tests/test_model.py`` (model)
+     - The old filter gives 7.90 MHz and 2.21 dB at 2 GHz/V, and 11.35 MHz and
+       1.69 dB at 3 GHz/V. The plan's filter gives 15.1 MHz and 0.93 dB.
+   * - F2
+     - ``make review-f2 CORNER=tt``
+     - A 10 ns slice of the whole transistor deck took 28.6 s with the session's
+       ngspice build and 143 s of CPU with the stock ngspice 45 that CI runs, both
+       on a loaded machine. A whole 600 ns settling run therefore needs about 29 to
+       143 minutes a corner, so the ``loop`` bench keeps the two-run form. The
+       ten-cycle spurs at 1.67 ps and 1 ps steps are -53.85 and -54.11 dBc at
+       250 MHz and -60.70 and -60.70 dBc at 500 MHz, 0.26 dB apart.
+   * - F4
+     - ``make tb_ldo CORNER=tt``
+     - With VDD and reset rising together and the fast start held for 256 ns,
+       ``vreg`` is within 1% of its final value after 447 ns and 0.004% off at
+       2 us. With the fast start held off it was still at 0.32 V after 2.8 us.
+   * - F7
+     - ``make osc CORNER=tt``
+     - Without mismatch the systematic quadrature error is 0.002 to 0.017 degrees
+       over both ends of supply and temperature, and the systematic duty of the
+       four phases is 51.0 to 51.2%.

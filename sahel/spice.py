@@ -118,7 +118,16 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
         if nudge is not None:
             text = text.replace(NUDGE, f"{nudge + step:.7f}")
         try:
-            result = run_once(text, folder, name, stop_time, timeout)
+            try:
+                result = run_once(text, folder, name, stop_time, timeout)
+            except TimeStepError:
+                # ASAP7 at -20 C can need a 1 ps step where 2 ps served elsewhere
+                smaller = finer(text)
+                if smaller is None:
+                    raise
+                print(f"  {name}: time step too small, run again at 1 ps", flush=True)
+                result = run_once(smaller, folder, name, stop_time, timeout)
+                result.figures[f"{name}_fine_step"] = 1.0
         except OperatingPointError:
             print(f"  {name}: no operating point with nudge {step * 1e6:+.0f} uV"
                   f"{' and a transient operating point' if optran else ''}", flush=True)
@@ -131,6 +140,22 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
 
 class OperatingPointError(SimulationError):
     pass
+
+
+class TimeStepError(SimulationError):
+    pass
+
+
+TRAN = re.compile(r"^\.tran\s+([0-9.]+)p\s+(\S+)\s+0\s+([0-9.]+)p", re.MULTILINE)
+
+
+def finer(deck, step_ps=1.0):
+    """The same deck with its largest time step cut to step_ps, or None if it is finer."""
+    match = TRAN.search(deck)
+    if match is None or float(match.group(3)) <= step_ps:
+        return None
+    line = f".tran {step_ps}p {match.group(2)} 0 {step_ps}p"
+    return deck[:match.start()] + line + deck[match.end():]
 
 
 def run_once(deck, folder, name, stop_time, timeout):
@@ -151,11 +176,13 @@ def run_once(deck, folder, name, stop_time, timeout):
     log_path.write_text(log)
     if "operating point could not be simulated" in log:
         raise OperatingPointError(f"{name}: no operating point (see {log_path})")
+    if "timestep too small" in log.lower():
+        raise TimeStepError(f"{name}: time step too small (see {log_path})")
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log_path}")
     for line in log.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+        if lowered.startswith("error") or "fatal" in lowered:
             raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
     figures = parse_figures(log)
     if stop_time is not None:

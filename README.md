@@ -38,7 +38,7 @@ and each names the run that made it. The rows are those of the specification.
 | Least band overlap | 8% | 13.4% | `make osc CORNER=tt` |
 | Systematic quadrature error, no mismatch | | 0.002 to 0.017 degrees | `make osc CORNER=tt` |
 | Systematic duty of the phases, no mismatch | 48 to 52% | 51.0 to 51.2% | `make osc CORNER=tt` |
-| Whole loop on transistors, settling from 200 ps | | FULL_RESULT | `make loop-full CORNER=tt` |
+| Whole loop on transistors, settling from 246 ps | | locked 134.5 ns after the pump woke, frequency within 0.015%, static phase error 1.3 ps; the 640 ns run took 1250 s with the session's ngspice build on a loaded machine | `make loop-full CORNER=tt` |
 
 The settling run locks 20 ns after the pump wakes and ends 1 ps from zero error.
 In the ten-cycle run every reference cycle holds 12 output cycles and the first

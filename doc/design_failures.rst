@@ -65,3 +65,46 @@ Fix
    Decks with the divider set a legal counter state by ``.ic`` and the shunt, and a
    failed operating point is tried again with ``vctrl`` moved by 20 uV (at most
    40 uV, about 0.007% of frequency). Each run prints the move it needed.
+
+Pump idle after the operating point
+-----------------------------------
+
+Symptom
+   The settling run drifted away from lock, and ``vctrl`` dipped by 0.17 mV during
+   each 200 ps UP pulse instead of rising by several millivolts.
+Cause
+   The operating point of the settling deck fell back to a short transient, in which
+   the pump's band mirror node, with its 1 pF filter capacitor, did not charge. The
+   pump then delivered almost no current for tens of nanoseconds.
+Fix
+   The loop decks preset every inner net of the pump from a plain operating point of
+   the pump alone, at the lock point's band, gain and ``vctrl``. Shown by
+   ``make loop CORNER=tt``, where the step comparison came back to 5.5%.
+
+Regulator drift in the ten-cycle run
+------------------------------------
+
+Symptom
+   The ring period moved from 332.4 to 333.9 ps and back over the first 40 ns of the
+   transistor run, and the corrector's duty started at 51.7%.
+Cause
+   The regulator starts from its DC state at the ring's mean load, which is not its
+   state with the ring's current spikes, and its 5 MHz loop takes tens of
+   nanoseconds to settle. The corrector was kicked by the one short reference pulse
+   that clears the detector of the divider's first edges.
+Fix
+   The pump wakes only after a 40 ns lead-in, and the open-loop trim measures the
+   frequency over the same span as the ten cycles.
+
+Open: regulator unstarted at ff and -20 C
+-----------------------------------------
+
+Symptom
+   At ff the open-loop trim found no operating point with any nudge, and the
+   transient operating point that followed left ``vreg`` collapsing, so the ring
+   stopped and the loop bench ended without its ten-cycle run.
+Cause
+   A transient operating point starts from zero and ignores the regulator's preset,
+   and the regulator's reference filter (3.2 us) cannot charge within it.
+Fix
+   Not found yet. The rows of the ten-cycle run stand in ``signoff/pending`` for ff.

@@ -78,7 +78,8 @@ def ring_table(corner, folder, bands=range(8), supply=None, temp=None, tag="ring
         deck, stop = decks.oscillator(corner, band, decks.SWEEP_VCTRL, RING_STEP_NS, supply,
                                       temp=temp, start_ns=RING_START_NS, wave_file=f"{name}.txt",
                                       title=f"ring band {band}", vreg=vreg)
-        result = spice.run(deck, folder, name, stop_time=stop, nudge=decks.SWEEP_VCTRL[0])
+        result = spice.run(deck, folder, name, stop_time=stop, nudge=decks.SWEEP_VCTRL[0],
+                           transient_op=True)
         waves = result.waveform(f"{name}.txt")
         count = len(decks.SWEEP_VCTRL)
         frequencies = decks.step_frequencies(waves, RING_START_NS, RING_STEP_NS, count)

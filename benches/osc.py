@@ -83,7 +83,8 @@ def quadrature(corner, folder, band, fit, loads):
                                   wave_file="quadrature.txt", title="systematic quadrature",
                                   extra_waves=[f"v({clock})" for clock in decks.CLOCKS],
                                   vreg=vreg)
-    result = spice.run(deck, folder, "quadrature", stop_time=stop, nudge=vctrl)
+    result = spice.run(deck, folder, "quadrature", stop_time=stop, nudge=vctrl,
+                       transient_op=True)
     waves = result.waveform("quadrature.txt")
     # The output buffers' self-bias settles over about 15 ns after the ring starts
     late = waves["time"] > 14e-9

@@ -98,7 +98,7 @@ OPTRAN = "@OPTRAN@"
 OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
 
 
-def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
+def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_op=False):
     """Run one deck in batch mode and return the figures that it prints.
 
     The deck must echo 'sim_end_s = <last time point>' after a transient, so
@@ -109,10 +109,12 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None):
     The operating point of the large decks fails to converge for some values
     and not for others 20 uV away, so a failed operating point is tried again
     with the voltage moved by that much, and then once as a transient operating
-    point. What was needed is returned among the figures.
+    point. What was needed is returned among the figures. A deck without the
+    regulator can take the transient operating point as its second try, with
+    transient_op set, which saves the nudges where they fail together (at -20 C).
     """
     attempts = [(step, "") for step in (NUDGES if nudge is not None else (0.0,))]
-    attempts.append((0.0, OPTRAN_LINE))
+    attempts.insert(1 if transient_op else len(attempts), (0.0, OPTRAN_LINE))
     for step, optran in attempts:
         text = deck.replace(OPTRAN, optran)
         if nudge is not None:

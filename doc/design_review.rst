@@ -252,7 +252,9 @@ Each figure is from a schematic simulation at the typical corner.
        on a loaded machine. A whole 600 ns settling run therefore needs about 29 to
        143 minutes a corner, so the ``loop`` bench keeps the two-run form. The
        ten-cycle spurs at 1.67 ps and 1 ps steps are -53.85 and -54.11 dBc at
-       250 MHz and -60.70 and -60.70 dBc at 500 MHz, 0.26 dB apart.
+       250 MHz and -60.70 and -60.70 dBc at 500 MHz, 0.26 dB apart. This run was
+       made before the bench's ring runs were lengthened from 2.5 to 3 ns a step,
+       after which the 1.67 ps figures are -53.71 and -60.21 dBc.
    * - F4
      - ``make tb_ldo CORNER=tt``
      - With VDD and reset rising together and the fast start held for 256 ns,

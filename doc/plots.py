@@ -72,8 +72,10 @@ def lock_transient(folder, corner, output):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=pathlib.Path,
+                        help="a loop bench run folder, by default the last make loop")
     arguments = parser.parse_args()
-    folder = RUN / arguments.corner
+    folder = arguments.folder or RUN / arguments.corner
     if not folder.is_dir():
         raise SystemExit(f"no loop run at {folder}; run make loop CORNER={arguments.corner}")
     tuning_curves(folder, arguments.corner, ROOT / "doc" / f"tuning_{arguments.corner}.png")

@@ -25,9 +25,9 @@ and each names the run that made it. The rows are those of the specification.
 | Figure | Limit | tt | Run |
 |---|---|---|---|
 | Lock, closed loop | 1 | 1 | `make loop CORNER=tt`: settling run (behavioural ring and divider) and ten cycles on transistors |
-| Reference spur at 250 MHz | -35 dBc | -53.9 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
-| Reference spur at 500 MHz | -35 dBc | -60.7 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
-| Static phase error | 25 ps | 8.1 ps (fb leads) | `make loop CORNER=tt`, ten-cycle transistor run, last five cycles |
+| Reference spur at 250 MHz | -35 dBc | -53.7 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
+| Reference spur at 500 MHz | -35 dBc | -60.2 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
+| Static phase error | 25 ps | 7.2 ps (fb leads) | `make loop CORNER=tt`, ten-cycle transistor run, last five cycles |
 | Power at 3.0 GHz | 12 mW | 0.72 mW | `make loop CORNER=tt`, ten-cycle transistor run |
 | Model against settling run, phase step | 20% | 5.5% | `make loop CORNER=tt`, settling run against the model |
 | Bandwidth, least over bands | 10 MHz | 9.4 MHz (not met) | `make model CORNER=tt`, model fitted to the ring and pump runs |
@@ -39,6 +39,13 @@ and each names the run that made it. The rows are those of the specification.
 | Systematic quadrature error, no mismatch | | 0.002 to 0.017 degrees | `make osc CORNER=tt` |
 | Systematic duty of the phases, no mismatch | 48 to 52% | 51.0 to 51.2% | `make osc CORNER=tt` |
 | Whole loop on transistors, settling from 246 ps | | locked 134.5 ns after the pump woke, frequency within 0.015%, static phase error 1.3 ps; the 640 ns run took 1250 s with the session's ngspice build on a loaded machine | `make loop-full CORNER=tt` |
+
+The loop figures are those of the `loop` bench in `make test` on a clean clone,
+which runs `make loop` at every corner. At the slow corner the loop also locks on
+transistors, with -65.2 dBc, -70.9 dBc, 3.9 ps and 0.57 mW, and the settling run
+agrees with the model within 8.7%. At the fast corner the ten-cycle run does not
+start yet (see `signoff/pending`). The whole-loop run below was made before the
+ring runs of the bench were lengthened from 2.5 to 3 ns a step.
 
 The settling run locks 20 ns after the pump wakes and ends 1 ps from zero error.
 In the ten-cycle run every reference cycle holds 12 output cycles and the first

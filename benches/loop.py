@@ -455,11 +455,6 @@ def pump_source(pump_at_ns):
     return f"PWL(0 0 {pump_at_ns:.4f}n 0 {pump_at_ns + 0.02:.4f}n {{vdd}})"
 
 
-def first_offset(waves, level):
-    times, offsets = comparisons(edges_of(waves, "ref", level), edges_of(waves, "fb", level))
-    return times, offsets
-
-
 def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     """Start 200 ps behind, settle for 600 ns, and judge lock."""
     level = corner.vdd / 2
@@ -479,7 +474,7 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     result = spice.run(deck, folder, "settle", stop_time=SETTLE_NS * 1e-9, nudge=vctrl)
     figure("settling_run_s", time.monotonic() - started)
     waves = result.waveform("settle.txt")
-    times, offsets = first_offset(waves, level)
+    times, offsets = comparisons(edges_of(waves, "ref", level), edges_of(waves, "fb", level))
     times, offsets = times[times > pump_at], offsets[times > pump_at]
 
     # Lock: 32 reference cycles, both comparisons inside the window, then held

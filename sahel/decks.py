@@ -48,24 +48,6 @@ def ring_loads(prefix=""):
     return "\n".join(text) + "\n"
 
 
-def capacitor_nodes(cell):
-    """Nodes of a block's own capacitors, wire loads aside, as (ports, inner nodes)."""
-    import pathlib
-    path = pathlib.Path(__file__).resolve().parents[1] / "circuits" / f"{cell}.sp"
-    ports, inner = [], set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-        elif words[0][0] in "cC" and not words[0].lower().startswith("cw_"):
-            inner.update(node for node in words[1:3] if node not in ("vss", "vdd", "0"))
-    if not ports:
-        raise ValueError(f"no subcircuit {cell} in {path}")
-    return sorted(inner & set(ports)), sorted(inner - set(ports))
-
-
 def block_nodes(cell):
     """Every net of a block's devices, as (ports, inner nets), supplies aside."""
     import pathlib

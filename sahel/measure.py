@@ -120,8 +120,16 @@ def signed_offsets(ref, fb):
     # Find the nearest ref edge
     after = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
     before = after - 1
-    nearest = np.where(fb - ref[before] <= ref[after] - fb, ref[before], ref[after])
-    return fb - nearest, fb
+    index = np.where(fb - ref[before] <= ref[after] - fb, before, after)
+
+    # Reject a ref edge that several fb edges would share, as a cycle slip or a
+    # divider glitch makes
+    shared = np.flatnonzero(np.diff(index) == 0)
+    if shared.size:
+        first = shared[0]
+        raise MeasureError(f"fb edges at {fb[first]:.6e} and {fb[first + 1]:.6e} s pair with "
+                           f"one ref edge at {ref[index[first]]:.6e} s")
+    return fb - ref[index], fb
 
 
 def _mean_offset(ref, fb, last, name):

@@ -163,6 +163,26 @@ def test_offsets_drop_edges_outside_ref_span():
     np.testing.assert_allclose(times, fb[1:3])
 
 
+@pytest.mark.parametrize("fb", [
+    [0.1 * NS, 0.2 * NS, T_REF + 0.1 * NS],
+    [T_REF - 0.1 * NS, T_REF + 0.1 * NS, 2 * T_REF],
+    [T_REF, 2 * T_REF - 0.2 * NS, 2 * T_REF + 0.3 * NS],
+    [T_REF, 2 * T_REF, 3 * T_REF - 1.9 * NS, 3 * T_REF + 1.9 * NS],
+])
+def test_offsets_reject_two_fb_edges_on_one_ref_edge(report, fb):
+    ref = np.arange(5) * T_REF
+    with pytest.raises(MeasureError) as error:
+        signed_offsets(ref, fb)
+    report(f"\nshared ref edge rejected: {error.value}")
+
+
+def test_offsets_accept_one_fb_edge_per_ref_edge():
+    ref = np.arange(5) * T_REF
+    fb = np.array([1.9, 4.0 + 2.1, 12.0 + 1.9]) * NS
+    offsets, _ = signed_offsets(ref, fb)
+    np.testing.assert_allclose(offsets, np.array([1.9, -1.9, 1.9]) * NS, atol=1e-18)
+
+
 @pytest.mark.parametrize("ref, fb", [
     ([], [1.0]),
     ([1.0], [1.0]),

@@ -315,12 +315,24 @@ def test_sweep_inside_calibration_tolerance(report):
 def test_sweep_without_calibration_printed(report):
     report("\nuncalibrated sweep, 25 uA, passives 0.8 to 1.2")
     loops = []
+    lowest = []
+    misses = []
     for kvco in GAINS:
         corner = [corner_loop(25e-6, kvco, passives) for passives in PASSIVES]
         result = sweep(corner)
         report(f"  kvco {kvco / 1e9:4.2f} GHz/V  bw {result.bw_min / MHZ:5.2f} to "
                f"{result.bw_max / MHZ:5.2f} MHz  peaking {result.peaking_db:4.2f} dB")
+        lowest.append(result.bw_min)
+        if result.bw_min < 10 * MHZ or result.bw_max > 25 * MHZ or result.peaking_db > 2.0:
+            misses.append(kvco)
         loops += corner
     result = sweep(loops)
     report(f"  all: bw {result.bw_min / MHZ:.2f} to {result.bw_max / MHZ:.2f} MHz, "
            f"peaking {result.peaking_db:.2f} dB")
+
+    # Check that a fixed pump current loses the rows at the low end of the gain range
+    assert result.bw_min / MHZ == pytest.approx(7.50, abs=0.05)
+    assert result.bw_max / MHZ == pytest.approx(23.67, abs=0.05)
+    assert result.peaking_db == pytest.approx(2.11, abs=0.02)
+    np.testing.assert_allclose(misses, GAINS[:3])
+    assert np.all(np.diff(lowest) > 0)

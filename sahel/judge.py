@@ -1,0 +1,309 @@
+"""Transistor loop run checks"""
+
+import typing
+
+import numpy as np
+
+from . import decks, measure, spice
+from .measure import MeasureError, _count, _number, _samples, _times
+
+REF_PERIOD = 1.0 / decks.F_REF
+REF_DUTY = 0.45
+PLACE_FIRST_EDGE = 1e-9
+DRIFT_LIMIT = 1e-12
+
+# The pump current is taken from its DC table at the middle lock point, and the
+# detector's pulses differ from the edge offsets by its own delays, each by tens of
+# percent, while a dead, reversed or wrongly coded pump lands far outside 0.5 to 2.
+CORRECTION_RATIO = (0.5, 2.0)
+
+
+class Check(typing.NamedTuple):
+    figure: float
+    passed: bool
+
+
+class Count(typing.NamedTuple):
+    counts: np.ndarray
+    passed: bool
+
+
+class Correction(typing.NamedTuple):
+    measured: float
+    expected: float
+    ratio: float
+    sign_ok: bool
+    passed: bool
+
+
+class Margin(typing.NamedTuple):
+    least: typing.Optional[float]
+    left: list
+    passed: bool
+
+
+# Comparisons and reference planning
+
+def comparisons(ref_edges, fb_edges):
+    """Rising and falling offsets of fb from ref, merged in time order."""
+    rise, rise_times = measure.signed_offsets(ref_edges[0], fb_edges[0])
+    fall, fall_times = measure.signed_offsets(ref_edges[1], fb_edges[1])
+    times = np.concatenate([rise_times, fall_times])
+    offsets = np.concatenate([rise, fall])
+    order = np.argsort(times)
+    return times[order], offsets[order]
+
+
+def cycle_means(times, offsets):
+    """Mean of each comparison and the next, so that a duty error cancels."""
+    if offsets.size < 4:
+        raise MeasureError("too few comparisons to average over reference cycles")
+    pairs = offsets.size // 2
+    means = (offsets[0:2 * pairs:2] + offsets[1:2 * pairs:2]) / 2
+    return times[0:2 * pairs:2], means
+
+
+def detector_idle_before(ref_edges, fb_edges, at):
+    """Whether a tri-state detector fed these edges is idle just before time 'at'."""
+    events = sorted([(t, "ref") for t in ref_edges if t < at] +
+                    [(t, "fb") for t in fb_edges if t < at])
+    up = down = False
+    for _, source in events:
+        up, down = (True, down) if source == "ref" else (up, True)
+        if up and down:
+            up = down = False
+    return not (up or down)
+
+
+def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
+    """Reference plan for a run in which ref leads fb by 'offset' at the anchor.
+
+    The anchor is the first fb rising edge after anchor_after in a run with the pump
+    off and the reference starting with a rising edge at PLACE_FIRST_EDGE. The whole
+    reference grid moves by one shift. The detector pairs each edge with the next
+    edge of the other input, so an fb edge that comes before any reference edge, as
+    the divider's first edges can, would leave it pairing every fb edge with the
+    following reference edge. The plan is the earliest start of the grid, with at
+    most one preamble edge in a gap between fb edges, after which the detector is
+    idle at the anchor. Returns the plan (first edge, whether it rises, preamble),
+    the first fb edge and the time of the reference edge at the anchor.
+    """
+    t = waves["time"]
+    ref = {kind: measure.crossings(t, waves[f"v({ref_name})"], level, kind)
+           for kind in ("rise", "fall")}
+    fb = {kind: measure.crossings(t, waves[f"v({fb_name})"], level, kind)
+          for kind in ("rise", "fall")}
+
+    # Delay of the corrector on each edge, against the source's own edges
+    source = {"rise": PLACE_FIRST_EDGE, "fall": PLACE_FIRST_EDGE + REF_DUTY * REF_PERIOD}
+    delay = {kind: float(np.min((ref[kind] - source[kind]) % REF_PERIOD)) for kind in ref}
+
+    # Shift the grid so that a ref rise lands 'offset' ahead of the anchor
+    later = fb["rise"][fb["rise"] > anchor_after]
+    if later.size == 0:
+        raise MeasureError(f"no fb rising edge after {anchor_after:.4e} s to anchor the reference")
+    anchor = later[0]
+    shift = (anchor - offset - delay["rise"]) - PLACE_FIRST_EDGE
+    grid = sorted((base + shift + k * REF_PERIOD, kind) for kind, base in source.items()
+                  for k in range(-4, 12))
+    grid = [edge for edge in grid if edge[0] >= 0.1e-9]
+    fb_edges = np.sort(np.concatenate([fb["rise"], fb["fall"]]))
+    anchor_ref = anchor - offset
+    other = {"rise": "fall", "fall": "rise"}
+
+    # Earliest start of the grid, then the fewest preamble edges
+    for index, (first_edge, kind) in enumerate(grid):
+        if first_edge + delay[kind] > anchor_ref - 1e-12:
+            break
+        arrivals = [edge + delay[edge_kind] for edge, edge_kind in grid[index:]]
+        gaps = [0.05e-9] + [float(a + b) / 2 for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+        options = [None] + [gap for gap in gaps if gap < first_edge - 0.2e-9]
+        for preamble in options:
+            extra = [] if preamble is None else [preamble + delay[other[kind]]]
+            if detector_idle_before(extra + arrivals, fb_edges, anchor_ref - 1e-12):
+                return (first_edge, kind == "rise", preamble), fb_edges[0], anchor_ref
+    raise spice.SimulationError("no reference start leaves the detector idle at the anchor")
+
+
+# Checks of the ten judged cycles
+
+def cycles_per_feedback(clk0_rise, fb_rise, start, n, least):
+    """clk0 rising edges in each fb period (rise to rise) that opens after start.
+
+    Passes when at least 'least' periods were counted and every one holds exactly n.
+    """
+    clk0 = _times(clk0_rise, "clk0 rising edges", least=2)
+    fb = _times(fb_rise, "fb rising edges", least=2)
+    start = _number(start, "start")
+    n = _count(n, "n")
+    least = _count(least, "least")
+    fb = fb[fb > start]
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} fb rising edges after start, no whole period to count")
+
+    # Count each period as [rise, next rise)
+    counts = np.searchsorted(clk0, fb[1:]) - np.searchsorted(clk0, fb[:-1])
+    return Count(counts, bool(counts.size >= least and np.all(counts == n)))
+
+
+def first_correction(t, vctrl, nz, times, offsets, start, period, icp, c1, c2, balance=0.0,
+                     ratio_bounds=CORRECTION_RATIO):
+    """Filter voltage change over the first period after start, against I_cp offsets / (C1 + C2).
+
+    The comparisons of that period are summed with their signs, less the balance
+    (the mean offset at which the settled loop's pump charge nets to zero), so a
+    lagging fb must raise the filter voltage.
+    """
+    t = _times(t, "t", least=2)
+    vctrl = _samples(vctrl, "vctrl", least=2)
+    nz = _samples(nz, "nz", least=2)
+    if not t.size == vctrl.size == nz.size:
+        raise MeasureError(f"t, vctrl and nz have {t.size}, {vctrl.size} and {nz.size} samples")
+    times = _times(times, "comparison times")
+    offsets = _samples(offsets, "offsets")
+    if times.size != offsets.size:
+        raise MeasureError(f"{times.size} comparison times but {offsets.size} offsets")
+    start = _number(start, "start")
+    period = _number(period, "period", positive=True)
+    icp = _number(icp, "icp", positive=True)
+    c1 = _number(c1, "c1", positive=True)
+    c2 = _number(c2, "c2", positive=True)
+    balance = _number(balance, "balance")
+    low, high = (_number(bound, "ratio bound", positive=True) for bound in ratio_bounds)
+    stop = start + period
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"waveform spans {t[0]:.4e} to {t[-1]:.4e} s, "
+                           f"not the first period {start:.4e} to {stop:.4e} s")
+
+    # Take the rising and falling comparisons of the period
+    inside = (times > start) & (times <= stop)
+    if np.count_nonzero(inside) != 2:
+        raise MeasureError(f"{np.count_nonzero(inside)} comparisons in the first period, "
+                           "expected one rising and one falling")
+    excess = float(np.sum(offsets[inside] - balance))
+    if abs(excess) < 1e-15:
+        raise MeasureError(f"the first period's offsets net to {excess:.3e} s against the "
+                           "balance, too little correction to judge")
+    expected = icp * excess / (c1 + c2)
+
+    # Weigh vctrl and nz by their capacitors. The filter's 3 ns pole leaves vctrl
+    # alone over ten times the step at the end of the period.
+    level = (c2 * vctrl + c1 * nz) / (c1 + c2)
+    measured = float(np.interp(stop, t, level) - np.interp(start, t, level))
+    ratio = measured / expected
+    sign_ok = measured * excess > 0
+    return Correction(measured, expected, ratio, sign_ok, bool(sign_ok and low <= ratio <= high))
+
+
+def _judged_cycles(times, offsets, period):
+    times = _times(times, "comparison times", least=4)
+    offsets = _samples(offsets, "offsets", least=4)
+    if times.size != offsets.size:
+        raise MeasureError(f"{times.size} comparison times but {offsets.size} offsets")
+    period = _number(period, "period", positive=True)
+    starts, means = cycle_means(times, offsets)
+
+    # Reject a missing comparison, which would pair offsets across two cycles
+    gaps = np.diff(starts)
+    if np.any(np.abs(gaps - period) > period / 4):
+        worst = gaps[np.argmax(np.abs(gaps - period))]
+        raise MeasureError(f"reference cycles {worst:.4e} s apart against a period of "
+                           f"{period:.4e} s, a comparison is missing")
+    return starts, means
+
+
+def offset_drift(times, offsets, period, limit=DRIFT_LIMIT):
+    """Slope of the per-cycle mean offset in seconds a cycle, by a straight-line fit."""
+    starts, means = _judged_cycles(times, offsets, period)
+    if starts.size < 3:
+        raise MeasureError(f"{starts.size} reference cycles, at least 3 are needed for a slope")
+    limit = _number(limit, "limit", positive=True)
+    slope = float(np.polyfit((starts - starts[0]) / period, means, 1)[0])
+    return Check(slope, abs(slope) <= limit)
+
+
+def final_offset(times, offsets, period, bound):
+    """Mean offset of the last judged cycle, held against bound in size."""
+    _, means = _judged_cycles(times, offsets, period)
+    bound = _number(bound, "bound", positive=True)
+    final = float(means[-1])
+    return Check(final, abs(final) <= bound)
+
+
+def handover_frequency_error(clk0_rise, start, stop, target):
+    """Signed fractional error of the clk0 frequency over exactly start to stop."""
+    clk0 = _times(clk0_rise, "clk0 rising edges", least=2)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    target = _number(target, "target", positive=True)
+    if stop <= start:
+        raise MeasureError(f"span ends at {stop:.4e} s, not after its start {start:.4e} s")
+    if start < clk0[0] or stop > clk0[-1]:
+        raise MeasureError(f"clk0 edges span {clk0[0]:.4e} to {clk0[-1]:.4e} s, "
+                           f"not the judged span {start:.4e} to {stop:.4e} s")
+
+    # Interpolate the cycle count at both ends of the span
+    index = np.arange(clk0.size, dtype=float)
+    cycles = np.interp(stop, clk0, index) - np.interp(start, clk0, index)
+    return float(cycles / (stop - start) / target - 1.0)
+
+
+# Bench helpers
+
+def next_trim_vctrl(history, target, slope):
+    """Next vctrl of the open-loop trim from its (vctrl, frequency) points.
+
+    The step is the secant through the last two points, or the fitted slope where
+    there is one point or the last two share a vctrl or a frequency.
+    """
+    if isinstance(history, (str, bytes)) or not history:
+        raise MeasureError("trim history holds no (vctrl, frequency) point")
+    points = []
+    for point in history:
+        try:
+            vctrl, frequency = point
+        except (TypeError, ValueError):
+            raise MeasureError(f"trim point {point!r} is not (vctrl, frequency)") from None
+        points.append((_number(vctrl, "trim vctrl"),
+                       _number(frequency, "trim frequency", positive=True)))
+    target = _number(target, "target", positive=True)
+    slope = _number(slope, "fitted slope")
+    if slope <= 0.0:
+        raise MeasureError(f"fitted slope {slope:.4e} Hz/V is not positive")
+
+    vctrl, frequency = points[-1]
+    if len(points) > 1:
+        (v1, f1), (v2, f2) = points[-2:]
+        if v2 != v1 and f2 != f1:
+            slope = (f2 - f1) / (v2 - v1)
+            if slope < 0.0:
+                raise MeasureError(f"frequency fell from {f1:.6e} to {f2:.6e} Hz as vctrl "
+                                   f"went from {v1:.6f} to {v2:.6f} V")
+    return vctrl - (frequency - target) / slope
+
+
+def drift_margin(needed, window):
+    """Least margin of the needed vctrl of every lock point inside the window.
+
+    needed maps each point's name to its vctrl, or to None where the point left
+    its band. Fails where a point left its band or a margin is negative.
+    """
+    if not hasattr(needed, "items") or not needed:
+        raise MeasureError("drift margin needs a mapping of lock points to vctrl")
+    try:
+        low, high = window
+    except (TypeError, ValueError):
+        raise MeasureError(f"window {window!r} is not (low, high)") from None
+    low = _number(low, "window low")
+    high = _number(high, "window high")
+    if low >= high:
+        raise MeasureError(f"window low {low} is not below window high {high}")
+
+    left = [name for name, vctrl in needed.items() if vctrl is None]
+    margins = []
+    for name, vctrl in needed.items():
+        if vctrl is not None:
+            vctrl = _number(vctrl, f"vctrl of {name}")
+            margins.append(min(vctrl - low, high - vctrl))
+    least = min(margins) if margins else None
+    return Margin(least, left, bool(not left and least >= 0.0))

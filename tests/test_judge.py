@@ -1,0 +1,673 @@
+"""Transistor loop run check tests"""
+
+import numpy as np
+import pytest
+
+from sahel import spice
+from sahel.judge import (
+    CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
+    comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
+    final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift)
+from sahel.measure import MeasureError
+
+PS = 1e-12
+NS = 1e-9
+UV = 1e-6
+T_REF = 4 * NS
+F_OUT = 3e9
+N = 12
+ICP = 25e-6
+R, C1, C2 = 3.5e3, 29e-12, 0.93e-12
+V0 = 0.325
+CYCLES = 14
+CLK0_START = 0.05 * NS
+DIVIDER_DELAY = 0.3 * NS
+PUMP_LEAD = 0.6 * NS
+STATIC_LIMIT = 25 * PS
+
+
+def per_cycle(value, cycles):
+    return np.broadcast_to(np.asarray(value, dtype=float), (cycles,)).copy()
+
+
+def filter_voltages(t, charges):
+    """vctrl and nz of the passive filter after charge pulses (time, coulombs) into vctrl."""
+    tau = R * C1 * C2 / (C1 + C2)
+    vctrl = np.full_like(t, V0)
+    nz = np.full_like(t, V0)
+    for at, charge in charges:
+        after = t >= at
+        decay = np.exp(-(t[after] - at) / tau)
+        vctrl[after] += charge / (C1 + C2) * (1 + C1 / C2 * decay)
+        nz[after] += charge / (C1 + C2) * (1 - decay)
+    return vctrl, nz
+
+
+def loop_case(rising=10 * PS, falling=None, divide=N, pump=1.0, creep=0.0, balance=0.0,
+              cycles=CYCLES):
+    """Synthetic ten-cycle run: ideal 3.0 GHz clk0, fb from clk0, ref leading fb by the offsets.
+
+    pump scales the charge of every judged comparison, and creep is a vctrl ramp
+    per reference cycle on top of it.
+    """
+    rising = per_cycle(rising, cycles)
+    falling = rising.copy() if falling is None else per_cycle(falling, cycles)
+    clk0 = CLK0_START + np.arange((cycles + 1) * N + 1) / F_OUT
+
+    # Reference from the divide-by-12 schedule, feedback from the divider under test
+    ref_rise = clk0[0:cycles * N:N] + DIVIDER_DELAY - rising
+    ref_fall = clk0[N // 2:cycles * N:N] + DIVIDER_DELAY - falling
+    fb_rise = clk0[0::divide] + DIVIDER_DELAY
+    fb_fall = clk0[divide // 2::divide] + DIVIDER_DELAY
+    if divide == N:
+        fb_rise, fb_fall = fb_rise[:cycles], fb_fall[:cycles]
+
+    # Wake the pump before the second reference rise and judge what follows
+    pump_at = ref_rise[1] - PUMP_LEAD
+    times, offsets = np.empty(0), np.empty(0)
+    if divide == N:
+        times, offsets = comparisons((ref_rise, ref_fall), (fb_rise, fb_fall))
+        judged = times > pump_at
+        times, offsets = times[judged], offsets[judged]
+
+    # Charge the filter at each judged comparison
+    t = np.arange(0.0, clk0[-1] + 0.1 * NS, 2 * PS)
+    charges = [(at, pump * ICP * (offset - balance)) for at, offset in zip(times, offsets)]
+    vctrl, nz = filter_voltages(t, charges)
+    ramp = creep * np.clip(t - pump_at, 0.0, None) / T_REF
+    return {
+        "clk0": clk0, "ref": (ref_rise, ref_fall), "fb": (fb_rise, fb_fall),
+        "t": t, "vctrl": vctrl + ramp, "nz": nz + ramp, "pump_at": pump_at,
+        "times": times, "offsets": offsets,
+        "start": ref_rise[1], "stop": ref_rise[-1],
+    }
+
+
+def correction(case, **options):
+    return first_correction(case["t"], case["vctrl"], case["nz"], case["times"],
+                            case["offsets"], case["pump_at"], T_REF, ICP, C1, C2, **options)
+
+
+def count(case, least=CYCLES - 2):
+    return cycles_per_feedback(case["clk0"], case["fb"][0], case["pump_at"], N, least)
+
+
+# Healthy loop
+
+def test_healthy_loop_passes_every_check(report):
+    case = loop_case(rising=12 * PS, falling=8 * PS)
+    counted = count(case)
+    corrected = correction(case)
+    drift = offset_drift(case["times"], case["offsets"], T_REF)
+    final = final_offset(case["times"], case["offsets"], T_REF, STATIC_LIMIT)
+    error = handover_frequency_error(case["clk0"], case["start"], case["stop"], N / T_REF)
+    report(f"\nhealthy: {counted.counts.size} fb periods of {set(counted.counts.tolist())}, "
+           f"step {corrected.measured / UV:.2f} uV of {corrected.expected / UV:.2f} uV, "
+           f"drift {drift.figure / PS:+.3f} ps/cycle, final {final.figure / PS:+.2f} ps, "
+           f"frequency error {error:+.2e}")
+    assert counted.passed and np.all(counted.counts == N) and counted.counts.size == CYCLES - 2
+    assert corrected.passed and corrected.sign_ok
+    assert corrected.ratio == pytest.approx(1.0, abs=1e-3)
+    assert corrected.expected == pytest.approx(ICP * 20 * PS / (C1 + C2), rel=1e-9)
+    assert drift.passed and drift.figure == pytest.approx(0.0, abs=1e-18)
+    assert final.passed and final.figure == pytest.approx(10 * PS, abs=1e-18)
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+# Output cycles per feedback period
+
+def test_feedback_divided_by_ten_fails_count(report):
+    case = loop_case(divide=10)
+    counted = count(case)
+
+    # Check that a count per reference period still reads 12, as it did before
+    ref_rise = case["ref"][0]
+    per_reference = np.diff(np.searchsorted(case["clk0"], ref_rise))
+    report(f"\nfb / 10: {set(counted.counts.tolist())} per fb period, "
+           f"{set(per_reference.tolist())} per ref period")
+    assert np.all(per_reference == N)
+    assert np.all(counted.counts == 10)
+    assert not counted.passed
+
+    # Check that the offsets refuse several fb edges on one ref edge
+    with pytest.raises(MeasureError):
+        comparisons(case["ref"], case["fb"])
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_count_catches_one_short_period_either_end(report, where):
+    case = loop_case()
+    fb_rise = case["fb"][0]
+    first = np.searchsorted(fb_rise, case["pump_at"], side="right")
+    periods = list(zip(fb_rise[first:-1], fb_rise[first + 1:]))
+    low, high = periods[where]
+    clk0 = case["clk0"]
+    inside = np.flatnonzero((clk0 >= low) & (clk0 < high))
+    counted = cycles_per_feedback(np.delete(clk0, inside[5]), fb_rise, case["pump_at"], N, 5)
+    report(f"\nclk0 edge missing in period {where}: counts {counted.counts.tolist()}")
+    assert counted.counts[where] == N - 1
+    assert np.count_nonzero(counted.counts != N) == 1
+    assert not counted.passed
+
+
+def test_count_catches_an_extra_edge():
+    case = loop_case()
+    clk0 = np.sort(np.append(case["clk0"], case["fb"][0][5] + 0.5 / F_OUT + 1 * PS))
+    counted = cycles_per_feedback(clk0, case["fb"][0], case["pump_at"], N, 5)
+    assert N + 1 in counted.counts
+    assert not counted.passed
+
+
+def test_count_needs_enough_periods():
+    case = loop_case()
+    counted = count(case, least=CYCLES - 2)
+    assert counted.passed
+    assert not count(case, least=CYCLES - 1).passed
+
+
+def test_count_starts_after_start():
+    case = loop_case()
+    fb_rise = case["fb"][0]
+    counted = cycles_per_feedback(case["clk0"], fb_rise, fb_rise[9], N, 1)
+    assert counted.counts.size == fb_rise.size - 11
+    assert counted.passed
+
+
+@pytest.mark.parametrize("clk0, fb, start, n, least", [
+    ([], [0.0, 4 * NS], 0.0, N, 1),
+    ([0.0, np.nan, 1 * NS], [0.0, 4 * NS], -1.0, N, 1),
+    ([0.0, 2 * NS, 1 * NS], [0.0, 4 * NS], -1.0, N, 1),
+    (np.arange(30) / F_OUT, [0.0, np.nan], -1.0, N, 1),
+    (np.arange(30) / F_OUT, [4 * NS, 0.0], -1.0, N, 1),
+    (np.arange(30) / F_OUT, [0.0, 4 * NS], 1 * NS, N, 1),
+    (np.arange(30) / F_OUT, [0.0, 4 * NS], np.nan, N, 1),
+    (np.arange(30) / F_OUT, [0.0, 4 * NS], -1.0, 0, 1),
+    (np.arange(30) / F_OUT, [0.0, 4 * NS], -1.0, N, 1.5),
+])
+def test_count_rejects_bad_input(clk0, fb, start, n, least):
+    with pytest.raises(MeasureError):
+        cycles_per_feedback(clk0, fb, start, n, least)
+
+
+# First correction
+
+def test_first_correction_reads_charge_not_ripple(report):
+    case = loop_case()
+    corrected = correction(case)
+    at = [case["pump_at"], case["pump_at"] + T_REF]
+    raw = np.diff(np.interp(at, case["t"], case["vctrl"]))[0]
+    report(f"\nripple: vctrl alone moves {raw / UV:.1f} uV against "
+           f"{corrected.expected / UV:.2f} uV of charge")
+    assert raw / corrected.expected > 5
+    assert corrected.ratio == pytest.approx(1.0, abs=1e-3)
+
+
+def test_dead_pump_with_creep_fails(report):
+    case = loop_case(pump=0.0, creep=1 * UV)
+    corrected = correction(case)
+    report(f"\ndead pump: {corrected.measured / UV:.3f} uV of {corrected.expected / UV:.2f} uV, "
+           f"ratio {corrected.ratio:.3f}")
+    assert corrected.sign_ok
+    assert corrected.measured == pytest.approx(1 * UV, rel=1e-6)
+    assert corrected.ratio < CORRECTION_RATIO[0]
+    assert not corrected.passed
+
+
+def test_flat_vctrl_has_no_sign():
+    corrected = correction(loop_case(pump=0.0))
+    assert corrected.measured == pytest.approx(0.0, abs=1e-15)
+    assert not corrected.sign_ok and not corrected.passed
+
+
+@pytest.mark.parametrize("lag", [10 * PS, -10 * PS])
+def test_wrong_sign_correction_fails(report, lag):
+    right = correction(loop_case(rising=lag))
+    wrong = correction(loop_case(rising=lag, pump=-1.0))
+    report(f"\nlag {lag / PS:+.0f} ps: right {right.measured / UV:+.2f} uV, "
+           f"wrong {wrong.measured / UV:+.2f} uV")
+    assert right.passed and np.sign(right.measured) == np.sign(lag)
+    assert not wrong.sign_ok and not wrong.passed
+    assert wrong.ratio == pytest.approx(-1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("pump, passed", [(0.4, False), (0.6, True), (1.8, True), (2.5, False)])
+def test_first_correction_ratio_bounds(pump, passed):
+    corrected = correction(loop_case(pump=pump))
+    assert corrected.ratio == pytest.approx(pump, rel=1e-3)
+    assert corrected.passed == passed
+
+
+def test_first_correction_sums_both_comparisons_with_sign():
+    corrected = correction(loop_case(rising=30 * PS, falling=-10 * PS))
+    assert corrected.expected == pytest.approx(ICP * 20 * PS / (C1 + C2), rel=1e-9)
+    assert corrected.ratio == pytest.approx(1.0, abs=1e-3)
+
+
+def test_first_correction_takes_the_balance():
+    case = loop_case(rising=15 * PS, balance=5 * PS)
+    assert correction(case, balance=5 * PS).ratio == pytest.approx(1.0, abs=1e-3)
+    assert correction(case).ratio == pytest.approx(20 / 30, abs=1e-3)
+
+
+def bad_correction(changes):
+    case = loop_case()
+    arguments = dict(t=case["t"], vctrl=case["vctrl"], nz=case["nz"], times=case["times"],
+                     offsets=case["offsets"], start=case["pump_at"], period=T_REF, icp=ICP,
+                     c1=C1, c2=C2)
+    arguments.update(changes(case))
+    return first_correction(**arguments)
+
+
+@pytest.mark.parametrize("changes", [
+    lambda case: {"t": [], "vctrl": [], "nz": []},
+    lambda case: {"vctrl": np.where(case["t"] > 10 * NS, np.nan, case["vctrl"])},
+    lambda case: {"nz": case["nz"][:-1]},
+    lambda case: {"t": case["t"][::-1]},
+    lambda case: {"t": case["t"][:3000], "vctrl": case["vctrl"][:3000], "nz": case["nz"][:3000]},
+    lambda case: {"times": [], "offsets": []},
+    lambda case: {"times": case["times"][::-1]},
+    lambda case: {"offsets": np.append(case["offsets"][:-1], np.nan)},
+    lambda case: {"times": case["times"][1:]},
+    lambda case: {"period": 1.5 * T_REF},
+    lambda case: {"period": 0.4 * T_REF},
+    lambda case: {"balance": 10 * PS},
+    lambda case: {"icp": 0.0},
+    lambda case: {"c2": -C2},
+    lambda case: {"start": np.nan},
+])
+def test_first_correction_rejects_bad_input(changes):
+    with pytest.raises(MeasureError):
+        bad_correction(changes)
+
+
+# Offset drift and final offset
+
+def drifting(slope, start=0.0, cycles=CYCLES, duty_error=0.0):
+    rising = start + slope * np.arange(cycles)
+    return loop_case(rising=rising + duty_error, falling=rising - duty_error, cycles=cycles)
+
+
+@pytest.mark.parametrize("slope, passed", [
+    (-10 * PS, False), (10 * PS, False), (-0.5 * PS, True), (0.5 * PS, True),
+    (-1.2 * PS, False), (0.9 * PS, True),
+])
+def test_offset_drift(report, slope, passed):
+    case = drifting(slope, start=60 * PS)
+    drift = offset_drift(case["times"], case["offsets"], T_REF)
+    report(f"\ndrift {slope / PS:+.1f} ps/cycle reads {drift.figure / PS:+.4f}, "
+           f"{'pass' if drift.passed else 'fail'}")
+    assert drift.figure == pytest.approx(slope, abs=1e-18)
+    assert drift.passed == passed
+
+
+def test_offset_drift_cancels_duty_error():
+    case = drifting(-0.5 * PS, start=20 * PS, duty_error=40 * PS)
+    drift = offset_drift(case["times"], case["offsets"], T_REF)
+    assert drift.figure == pytest.approx(-0.5 * PS, abs=1e-18)
+    assert drift.passed
+
+
+def test_offset_drift_limit_default():
+    assert DRIFT_LIMIT == pytest.approx(1 * PS)
+
+
+@pytest.mark.parametrize("offset, passed", [
+    (30 * PS, False), (-30 * PS, False), (20 * PS, True), (-20 * PS, True),
+])
+def test_final_offset_bound(report, offset, passed):
+    case = loop_case(rising=offset)
+    final = final_offset(case["times"], case["offsets"], T_REF, STATIC_LIMIT)
+    report(f"\nfinal offset {final.figure / PS:+.1f} ps against 25 ps: "
+           f"{'pass' if final.passed else 'fail'}")
+    assert final.figure == pytest.approx(offset, abs=1e-18)
+    assert final.passed == passed
+
+
+@pytest.mark.parametrize("start, slope, last", [
+    (60 * PS, -3 * PS, 21 * PS), (-15 * PS, 3 * PS, 24 * PS),
+])
+def test_final_offset_is_the_last_cycle(start, slope, last):
+    case = drifting(slope, start=start)
+    final = final_offset(case["times"], case["offsets"], T_REF, STATIC_LIMIT)
+    assert final.figure == pytest.approx(last, abs=1e-18)
+    assert final.passed
+
+
+def test_final_offset_means_rising_and_falling():
+    case = loop_case(rising=44 * PS, falling=0.0)
+    final = final_offset(case["times"], case["offsets"], T_REF, STATIC_LIMIT)
+    assert final.figure == pytest.approx(22 * PS, abs=1e-18)
+    assert final.passed
+
+
+JUDGED = loop_case()
+
+
+@pytest.mark.parametrize("times, offsets", [
+    ([], []),
+    (JUDGED["times"][:3], JUDGED["offsets"][:3]),
+    (JUDGED["times"], np.append(JUDGED["offsets"][:-1], np.nan)),
+    (JUDGED["times"][::-1], JUDGED["offsets"]),
+    (JUDGED["times"][:-1], JUDGED["offsets"]),
+    (np.delete(JUDGED["times"], 7), np.delete(JUDGED["offsets"], 7)),
+])
+def test_drift_and_final_reject_bad_input(times, offsets):
+    with pytest.raises(MeasureError):
+        offset_drift(times, offsets, T_REF)
+    with pytest.raises(MeasureError):
+        final_offset(times, offsets, T_REF, STATIC_LIMIT)
+
+
+def test_drift_needs_three_cycles():
+    times, offsets = JUDGED["times"][:4], JUDGED["offsets"][:4]
+    with pytest.raises(MeasureError):
+        offset_drift(times, offsets, T_REF)
+    assert final_offset(times, offsets, T_REF, STATIC_LIMIT).passed
+
+
+@pytest.mark.parametrize("period, bound", [(0.0, STATIC_LIMIT), (np.nan, STATIC_LIMIT),
+                                           (T_REF, 0.0), (T_REF, -STATIC_LIMIT)])
+def test_final_offset_rejects_bad_limits(period, bound):
+    with pytest.raises(MeasureError):
+        final_offset(JUDGED["times"], JUDGED["offsets"], period, bound)
+
+
+# Hand-over frequency error
+
+@pytest.mark.parametrize("error", [0.0, 1e-3, -2e-4])
+def test_frequency_error_known(report, error):
+    clk0 = 0.37 * NS + np.arange(200) / (F_OUT * (1 + error))
+    measured = handover_frequency_error(clk0, 3.1 * NS, 43.1 * NS, F_OUT)
+    report(f"\nclk0 {error:+.1e} from 3.0 GHz reads {measured:+.4e}")
+    assert measured == pytest.approx(error, abs=1e-12)
+
+
+def test_frequency_error_over_exactly_the_span():
+    period = 1 / F_OUT
+    before = np.arange(40) * period * 1.01
+    span = before[-1] + np.arange(1, 121) * period
+    after = span[-1] + np.arange(1, 40) * period * 0.98
+    clk0 = np.concatenate([before, span, after])
+    assert handover_frequency_error(clk0, before[-1], span[-1], F_OUT) == pytest.approx(0.0, abs=1e-12)
+    assert handover_frequency_error(clk0, 0.0, span[-1], F_OUT) < -1e-3
+    assert handover_frequency_error(clk0, before[-1], clk0[-1], F_OUT) > 1e-3
+
+
+@pytest.mark.parametrize("clk0, start, stop, target", [
+    ([], 0.0, 1 * NS, F_OUT),
+    (np.append(np.arange(100) / F_OUT, np.nan), 1 * NS, 10 * NS, F_OUT),
+    (np.arange(100)[::-1] / F_OUT, 1 * NS, 10 * NS, F_OUT),
+    (np.arange(100) / F_OUT, 1 * NS, 40 * NS, F_OUT),
+    (np.arange(100) / F_OUT + 2 * NS, 1 * NS, 10 * NS, F_OUT),
+    (np.arange(100) / F_OUT, 10 * NS, 1 * NS, F_OUT),
+    (np.arange(100) / F_OUT, 1 * NS, 10 * NS, 0.0),
+    (np.arange(100) / F_OUT, np.nan, 10 * NS, F_OUT),
+])
+def test_frequency_error_rejects_bad_input(clk0, start, stop, target):
+    with pytest.raises(MeasureError):
+        handover_frequency_error(clk0, start, stop, target)
+
+
+# Comparisons and their reference-cycle means
+
+def clock(period, duty, cycles, start):
+    rise = start + period * np.arange(cycles)
+    return rise, rise + duty * period
+
+
+@pytest.mark.parametrize("lag", [30 * PS, -45 * PS])
+def test_comparisons_merge_rising_and_falling(lag):
+    ref = clock(T_REF, 0.5, 10, 1 * NS)
+    fb = clock(T_REF, 0.5, 10, 1 * NS + lag)
+    times, offsets = comparisons(ref, fb)
+    assert np.all(np.diff(times) > 0)
+    np.testing.assert_allclose(times, np.sort(np.concatenate(fb)))
+    np.testing.assert_allclose(offsets, lag, atol=1e-18)
+
+
+def test_comparisons_keep_rising_and_falling_apart():
+    ref = clock(T_REF, 0.5, 10, 1 * NS)
+    fb = (ref[0] + 10 * PS, ref[1] - 30 * PS)
+    _, offsets = comparisons(ref, fb)
+    np.testing.assert_allclose(offsets[0::2], 10 * PS, atol=1e-18)
+    np.testing.assert_allclose(offsets[1::2], -30 * PS, atol=1e-18)
+
+
+def test_comparisons_reject_missing_edges():
+    ref = clock(T_REF, 0.5, 10, 1 * NS)
+    with pytest.raises(MeasureError):
+        comparisons(ref, (ref[0], []))
+
+
+def test_cycle_means_cancel_duty_error():
+    ref = clock(T_REF, 0.48, 10, 1 * NS)
+    fb = clock(T_REF, 0.50, 10, 1 * NS + 20 * PS)
+    times, offsets = comparisons(ref, fb)
+    assert offsets[0] == pytest.approx(20 * PS)
+    assert offsets[1] == pytest.approx(20 * PS + 0.02 * T_REF)
+    starts, means = cycle_means(times, offsets)
+    np.testing.assert_allclose(starts, fb[0])
+    np.testing.assert_allclose(means, 20 * PS + 0.01 * T_REF, rtol=1e-9)
+
+
+def test_cycle_means_drop_an_odd_comparison():
+    starts, means = cycle_means(np.arange(5.0), np.array([1.0, 3.0, 5.0, 7.0, 100.0]))
+    np.testing.assert_allclose(starts, [0.0, 2.0])
+    np.testing.assert_allclose(means, [2.0, 6.0])
+
+
+def test_cycle_means_reject_too_few():
+    with pytest.raises(MeasureError):
+        cycle_means(np.array([0.0, 1.0]), np.array([1.0, 2.0]))
+
+
+# Detector pairing
+
+def test_detector_idle_when_reference_leads():
+    assert detector_idle_before([1.0, 3.0, 5.0], [1.1, 3.1], 5.0)
+
+
+def test_detector_busy_when_feedback_came_first():
+    assert not detector_idle_before([1.0, 3.0, 5.0], [0.5, 1.1, 3.1], 5.0)
+
+
+def test_detector_busy_when_reference_is_unanswered():
+    assert not detector_idle_before([1.0, 3.0], [1.1], 5.0)
+
+
+def test_detector_cleared_by_an_extra_reference_edge():
+    assert detector_idle_before([0.8, 1.0, 3.0, 5.0], [0.5, 1.1, 3.1], 5.0)
+
+
+def test_detector_ignores_edges_from_at_on():
+    assert detector_idle_before([1.0, 3.0], [1.1, 3.0, 3.5], 3.0)
+
+
+# Reference planning
+
+VDD = 0.7
+RISE_DELAY = 150 * PS
+FALL_DELAY = 130 * PS
+PLACE_T = np.arange(0.0, 14 * NS, 1 * PS)
+
+
+def square(rises, falls, initially_high=False):
+    """Wave with 10 ps linear edges centred on the given times."""
+    ramp = 10 * PS
+    level = np.full_like(PLACE_T, 1.0 if initially_high else 0.0)
+    for edge in rises:
+        level += np.clip((PLACE_T - edge) / ramp + 0.5, 0.0, 1.0)
+    for edge in falls:
+        level -= np.clip((PLACE_T - edge) / ramp + 0.5, 0.0, 1.0)
+    return VDD * level
+
+
+def placement(fb_rises, fb_falls, fb_high=False):
+    source = PLACE_FIRST_EDGE + T_REF * np.arange(4)
+    ref = square(source + RISE_DELAY, source + 0.45 * T_REF + FALL_DELAY)
+    return {"time": PLACE_T, "v(ref)": ref, "v(fb)": square(fb_rises, fb_falls, fb_high)}
+
+
+def test_reference_plan_without_preamble(report):
+    waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
+    (first, rising, preamble), first_fb, anchor_ref = align_reference(
+        waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
+    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preamble {preamble}")
+    assert REF_PERIOD == pytest.approx(T_REF)
+    assert first == pytest.approx(2.14 * NS, abs=1e-15)
+    assert rising and preamble is None
+    assert first_fb == pytest.approx(2.3 * NS, abs=1e-15)
+    assert anchor_ref == pytest.approx(10.29 * NS, abs=1e-15)
+
+    # Check that a planned rise reaches the detector 'offset' ahead of the anchor
+    arrivals = first + RISE_DELAY + T_REF * np.arange(4)
+    assert np.min(np.abs(arrivals - anchor_ref)) < 1e-15
+
+
+def test_reference_plan_clears_an_early_feedback_edge(report):
+    waves = placement(2.3 * NS + T_REF * np.arange(3),
+                      np.concatenate([[0.3 * NS], 4.3 * NS + T_REF * np.arange(2)]), fb_high=True)
+    (first, rising, preamble), first_fb, anchor_ref = align_reference(
+        waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
+    report(f"\nplan after an early fb edge: first edge {first / NS:.3f} ns, "
+           f"preamble {preamble / NS:.3f} ns")
+    assert first == pytest.approx(2.14 * NS, abs=1e-15)
+    assert rising
+    assert preamble == pytest.approx(0.05 * NS, abs=1e-15)
+    assert first_fb == pytest.approx(0.3 * NS, abs=1e-15)
+    assert anchor_ref == pytest.approx(10.29 * NS, abs=1e-15)
+
+
+def test_reference_plan_fails_with_no_room_before_the_anchor():
+    waves = placement(0.25 * NS + T_REF * np.arange(3), 2.25 * NS + T_REF * np.arange(3))
+    with pytest.raises(spice.SimulationError):
+        align_reference(waves, "ref", "fb", VDD / 2, 10 * PS, 0.0)
+
+
+def test_reference_plan_needs_an_anchor():
+    waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
+    with pytest.raises(MeasureError):
+        align_reference(waves, "ref", "fb", VDD / 2, 10 * PS, 12 * NS)
+
+
+def test_reference_plan_rejects_garbled_waves():
+    waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
+    waves["v(fb)"] = np.where(PLACE_T > 5 * NS, np.nan, waves["v(fb)"])
+    with pytest.raises(MeasureError):
+        align_reference(waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
+    with pytest.raises(KeyError):
+        align_reference(waves, "ref", "missing", VDD / 2, 10 * PS, 8 * NS)
+
+
+# Trim step
+
+SLOPE = 5e9
+TARGET = 3e9
+
+
+def linear(vctrl):
+    return TARGET + SLOPE * (vctrl - 0.33)
+
+
+def test_trim_one_point_reaches_target(report):
+    vctrl = next_trim_vctrl([(0.30, linear(0.30))], TARGET, SLOPE)
+    report(f"\ntrim from 0.30 V: next {vctrl:.6f} V")
+    assert vctrl == pytest.approx(0.33, abs=1e-12)
+
+
+@pytest.mark.parametrize("points", [[0.30, 0.31], [0.31, 0.30], [0.25, 0.40, 0.31]])
+def test_trim_secant_reaches_target_despite_fitted_slope(points):
+    history = [(v, linear(v)) for v in points]
+    assert next_trim_vctrl(history, TARGET, SLOPE / 2) == pytest.approx(0.33, abs=1e-12)
+
+
+def test_trim_uses_fitted_slope_where_frequency_did_not_move():
+    history = [(0.30, 2.9e9), (0.31, 2.9e9)]
+    assert next_trim_vctrl(history, TARGET, SLOPE) == pytest.approx(0.33, abs=1e-12)
+
+
+def test_trim_uses_fitted_slope_where_vctrl_did_not_move():
+    history = [(0.30, 2.8e9), (0.30, 2.85e9)]
+    assert next_trim_vctrl(history, TARGET, SLOPE) == pytest.approx(0.33, abs=1e-12)
+
+
+@pytest.mark.parametrize("history, target, slope", [
+    ([(0.30, linear(0.30))], TARGET, 0.0),
+    ([(0.30, linear(0.30))], TARGET, -SLOPE),
+    ([(0.30, linear(0.30))], TARGET, np.nan),
+    ([(0.30, linear(0.30))], TARGET, np.inf),
+    ([(0.30, linear(0.30))], np.nan, SLOPE),
+    ([(0.30, linear(0.30))], 0.0, SLOPE),
+    ([(np.nan, linear(0.30))], TARGET, SLOPE),
+    ([(0.30, np.inf)], TARGET, SLOPE),
+    ([(0.30, -linear(0.30))], TARGET, SLOPE),
+    ([(0.30, linear(0.30), 1.0)], TARGET, SLOPE),
+    ([0.30], TARGET, SLOPE),
+    ([], TARGET, SLOPE),
+    (None, TARGET, SLOPE),
+    ([(0.30, 2.9e9), (0.31, 2.8e9)], TARGET, SLOPE),
+])
+def test_trim_rejects_bad_input(history, target, slope):
+    with pytest.raises(MeasureError):
+        next_trim_vctrl(history, target, slope)
+
+
+# Drift margin
+
+WINDOW = (0.22, 0.43)
+
+
+@pytest.mark.parametrize("needed, least", [
+    ({"supply_low": 0.24, "supply_high": 0.40}, 0.02),
+    ({"supply_high": 0.40, "supply_low": 0.24}, 0.02),
+    ({"temp_low": 0.25, "temp_high": 0.42}, 0.01),
+    ({"temp_high": 0.42, "temp_low": 0.25}, 0.01),
+])
+def test_drift_margin_least_either_order(report, needed, least):
+    margin = drift_margin(needed, WINDOW)
+    report(f"\ndrift margin of {needed}: {margin.least * 1e3:.1f} mV")
+    assert margin.least == pytest.approx(least, abs=1e-12)
+    assert margin.left == [] and margin.passed
+
+
+def test_drift_margin_negative_outside_window():
+    margin = drift_margin({"both_low": 0.30, "both_high": 0.45}, WINDOW)
+    assert margin.least == pytest.approx(-0.02, abs=1e-12)
+    assert not margin.passed
+
+
+def test_drift_margin_window_edge_is_inside():
+    margin = drift_margin({"supply_low": 0.22}, WINDOW)
+    assert margin.least == pytest.approx(0.0, abs=1e-12)
+    assert margin.passed
+
+
+def test_drift_margin_names_points_that_left_their_band(report):
+    margin = drift_margin({"supply_low": 0.30, "temp_high": None, "both_high": None}, WINDOW)
+    report(f"\npoints out of their band: {margin.left}, margin of the rest "
+           f"{margin.least * 1e3:.1f} mV")
+    assert margin.left == ["temp_high", "both_high"]
+    assert margin.least == pytest.approx(0.08, abs=1e-12)
+    assert not margin.passed
+
+
+def test_drift_margin_with_every_point_out_of_band():
+    margin = drift_margin({"supply_low": None, "supply_high": None}, WINDOW)
+    assert margin.least is None
+    assert margin.left == ["supply_low", "supply_high"]
+    assert not margin.passed
+
+
+@pytest.mark.parametrize("needed, window", [
+    ({}, WINDOW),
+    ([0.30, 0.31], WINDOW),
+    ({"supply_low": np.nan}, WINDOW),
+    ({"supply_low": "0.3"}, WINDOW),
+    ({"supply_low": 0.30}, (0.43, 0.22)),
+    ({"supply_low": 0.30}, (0.22, np.nan)),
+    ({"supply_low": 0.30}, (0.22, 0.30, 0.43)),
+    ({"supply_low": 0.30}, None),
+])
+def test_drift_margin_rejects_bad_input(needed, window):
+    with pytest.raises(MeasureError):
+        drift_margin(needed, window)

@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
-.PHONY: loop loop-full model osc test pytest signoff pending plots review-f2 $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -21,9 +21,9 @@ model:
 osc:
 	$(SIM) osc --corner $(CORNER)
 
-# design review F2: timed slice and the spur at two time steps
-review-f2:
-	$(SIM) review_f2 --corner $(CORNER)
+# 10 ns of the whole transistor deck, timed
+slice:
+	$(SIM) slice --corner $(CORNER)
 
 # block testbenches
 $(BLOCK_BENCHES):

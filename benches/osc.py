@@ -9,40 +9,30 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sahel import decks, measure, spice  # noqa: E402
-from benches.loop import F_TARGET, Regulator, figure, ring_fit, ring_table  # noqa: E402
+from sahel import blocks, decks, judge, measure, spice  # noqa: E402
+from sahel.blocks import F_TARGET, figure  # noqa: E402
 
 SUPPLY_ENDS = (0.665, 0.735)
 TEMPERATURE_ENDS = (-20.0, 105.0)
 
-# Farthest lock points that a passing band search leaves: 10% from the band
-# middle at the plan's 1.6/V relative gain
-DRIFT_POINTS = {"low": 0.2625, "high": 0.3875}
+# Farthest lock points that a passing band search leaves, as a share of the
+# band's frequency at the middle of the window
+DRIFT_REACH = 0.10
+
+# Sampler load step between two phases for the quadrature check
+LOAD_STEP = 1.05
 
 
 def other_end(value, ends):
     return ends[1] if abs(value - ends[0]) < abs(value - ends[1]) else ends[0]
 
 
-def vctrl_for(fit, frequency):
-    """vctrl that gives the frequency in a band, from its fitted curve."""
-    roots = [root.real for root in (fit - frequency).roots()
-             if abs(root.imag) < 1e-9 and 0.0 < root.real < 0.7]
-    if not roots:
-        return None
-    return min(roots, key=lambda root: abs(root - decks.LOCK_POINTS[50]))
-
-
 def start_up(corner, folder, vreg):
-    """Ring held in its equal-pair latch, then reset and released: it must oscillate.
-
-    The ring runs from a source at the regulator's DC output, because the transient
-    operating point that -20 C needs leaves the regulator's reference unstarted.
-    """
+    """Ring held in its equal-pair latch, then reset and released: it must oscillate."""
     deck = spice.header(corner, "ring start-up from the latch", divider=True)
 
-    # Equal pairs, stages alternating, held through the operating point
-    levels = {0: 0.0, 1: 0.55, 2: 0.0, 3: 0.55}
+    # Hold equal pairs, stages alternating, through the operating point
+    levels = {0: 0.0, 1: 0.4, 2: 0.0, 3: 0.4}
     pairs = " ".join(f"v(n{k})={levels[k]} v(n{k + 4})={levels[k]}" for k in range(4))
     deck += "Vsup vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\n"
     deck += "Vrst rst 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0)\n"
@@ -63,37 +53,45 @@ def start_up(corner, folder, vreg):
 
     # Still before reset, oscillating after it
     held = int(np.count_nonzero(edges < 1e-9))
-    figure("start_edges_before_reset", held)
     late = edges[edges > 3e-9]
-    if late.size < 3:
-        return False
-    return measure.period_and_frequency(late)[1] > 1e9
+    started = late.size >= 3 and measure.period_and_frequency(late)[1] > 1e9
+    return held, started
 
 
-def quadrature(corner, folder, band, fit, loads):
-    """Spacing and duty of the four phases at 3.0 GHz, with the ring on the regulator's
-    DC output at its load. The transistor regulator is left out here because its
-    operating point failed at -20 C."""
-    vctrl = vctrl_for(fit, F_TARGET)
-    if vctrl is None:
-        raise spice.SimulationError("no 3.0 GHz point in the lock band")
-    load = float(np.interp(vctrl, decks.SWEEP_VCTRL, loads))
-    vreg = Regulator(corner, folder, corner.vdd, tag="quadrature").level(load)
+def phases(corner, folder, band, vctrl, vreg, name, loads=None):
+    """Edges of the four phases at one vctrl, after the buffers' self-bias has settled."""
     deck, stop = decks.oscillator(corner, band, [vctrl], 18.0, corner.vdd, start_ns=2.0,
-                                  wave_file="quadrature.txt", title="systematic quadrature",
+                                  wave_file=f"{name}.txt", title="systematic quadrature",
                                   extra_waves=[f"v({clock})" for clock in decks.CLOCKS],
-                                  vreg=vreg)
-    result = spice.run(deck, folder, "quadrature", stop_time=stop, nudge=vctrl,
-                       transient_op=True)
-    waves = result.waveform("quadrature.txt")
+                                  vreg=vreg, sampler_scales=loads)
+    result = spice.run(deck, folder, name, stop_time=stop, nudge=vctrl, transient_op=True)
+    waves = result.waveform(f"{name}.txt")
+
     # The output buffers' self-bias settles over about 15 ns after the ring starts
     late = waves["time"] > 14e-9
-    waves = {name: values[late] for name, values in waves.items()}
-    edges = decks.output_phases(waves, corner.vdd / 2)
-    figure("quad_error_sys_deg", measure.quadrature_error_deg([edges[c][0] for c in decks.CLOCKS]))
+    waves = {key: values[late] for key, values in waves.items()}
+    return decks.output_phases(waves, corner.vdd / 2)
+
+
+def quadrature(corner, folder, band, vctrl, vreg):
+    """Spacing and duty of the four phases at 3.0 GHz with no mismatch."""
+    edges = phases(corner, folder, band, vctrl, vreg, "quadrature")
+    error = measure.quadrature_error_deg([edges[c][0] for c in decks.CLOCKS])
     duties = [measure.duty_pct(*edges[c]) for c in decks.CLOCKS]
-    figure("duty_sys_min_pct", min(duties))
-    figure("duty_sys_max_pct", max(duties))
+    return error, duties
+
+
+def loaded_quadrature(corner, folder, band, vctrl, vreg):
+    """Spacing error with the sampler of clk90 heavier by LOAD_STEP than the others."""
+    loads = {"clk90": LOAD_STEP}
+    edges = phases(corner, folder, band, vctrl, vreg, "quadrature_load", loads)
+    return measure.quadrature_error_deg([edges[c][0] for c in decks.CLOCKS])
+
+
+def moved_fit(corner, folder, band, supply, temp, label):
+    table = blocks.ring_table(corner, folder, bands=[band], supply=supply, temp=temp,
+                              tag=f"drift_{label}")
+    return blocks.ring_fit(table[band])
 
 
 def main():
@@ -102,9 +100,10 @@ def main():
     print(f"oscillator bench at {corner.name}: {corner.process}, {corner.vdd} V, "
           f"{corner.temp} C", flush=True)
 
+    print("ring in every band", flush=True)
     loads = {}
-    table = ring_table(corner, folder, currents=loads)
-    fits = {band: ring_fit(frequencies) for band, frequencies in table.items()}
+    table = blocks.ring_table(corner, folder, currents=loads)
+    fits = {band: blocks.ring_fit(frequencies) for band, frequencies in table.items()}
 
     # Range at 25% and 75% of the window, where the band search can place a lock point
     points = {(band, v): frequencies[i] for band, frequencies in table.items()
@@ -117,36 +116,73 @@ def main():
     bands = [(table[band][0], table[band][-1]) for band in sorted(table)]
     figure("overlap_min_pct", measure.band_overlap_pct(bands))
 
-    # Drift of the 3.0 GHz band's farthest lock points over supply and temperature
-    middle = decks.LOCK_POINTS[50]
-    band = min(fits, key=lambda b: abs(fits[b](middle) - F_TARGET))
+    # Gain flatness over 25 to 75% of the window, worst band
+    ratios = {band: blocks.gain_ratio(fit) for band, fit in fits.items()}
+    for band, ratio in ratios.items():
+        print(f"  band {band}: gain {fits[band].deriv()(decks.LOCK_POINTS[50]) / 1e9:.2f} GHz/V "
+              f"at 50%, least over greatest {ratio:.3f}", flush=True)
+    figure("gain_ratio_min", min(ratios.values()))
+    figure("ring_current_max_ma", max(float(np.max(load)) for load in loads.values()) * 1e3)
+
+    # Lock point at 3.0 GHz and the rail level for the remaining runs
+    band = blocks.lock_band(fits)
     fit = fits[band]
-    figure("drift_band", band)
-    margin = np.inf
+    vctrl = blocks.lock_vctrl(fit)
+    figure("lock_band", band)
+    figure("lock_vctrl_v", vctrl)
+    regulator = blocks.Regulator(corner, folder, corner.vdd, tag="lock_ldo")
+    vreg = regulator.level(float(np.interp(vctrl, decks.SWEEP_VCTRL, loads[band])))
+
+    # Drift runs, phases and start-up, side by side
     supply = other_end(corner.vdd, SUPPLY_ENDS)
     temp = other_end(corner.temp, TEMPERATURE_ENDS)
-    for label, moved_supply, moved_temp in (("supply", supply, None),
-                                            ("temp", corner.vdd, temp),
-                                            ("both", supply, temp)):
-        moved = ring_table(corner, folder, bands=[band], supply=moved_supply, temp=moved_temp,
-                           tag=f"drift_{label}")[band]
-        moved_fit = ring_fit(moved)
-        figure(f"drift_{label}_pct", (moved_fit(middle) / fit(middle) - 1) * 100)
-        for name, vctrl in DRIFT_POINTS.items():
-            needed = vctrl_for(moved_fit, fit(vctrl))
-            if needed is None:
-                margin = -np.inf
-                continue
-            figure(f"drift_{label}_{name}_vctrl_v", needed)
-            margin = min(margin, needed - decks.WINDOW[0], decks.WINDOW[1] - needed)
-    figure("drift_margin_mv", margin * 1e3 if np.isfinite(margin) else -1000.0)
+    moves = (("supply", supply, None), ("temp", corner.vdd, temp), ("both", supply, temp))
+    calls = [(moved_fit, (corner, folder, band, s, t, label)) for label, s, t in moves]
+    calls += [(quadrature, (corner, folder / "quadrature", band, vctrl, vreg)),
+              (loaded_quadrature, (corner, folder / "quadrature_load", band, vctrl, vreg)),
+              (start_up, (corner, folder / "start", vreg))]
+    results = blocks.side_by_side(calls)
+    moved = dict(zip([label for label, _, _ in moves], results[:3]))
+    (error, duties), loaded, (held, started) = results[3:]
+
+    # Drift of the 3.0 GHz band's farthest lock points over supply and temperature
+    middle = decks.LOCK_POINTS[50]
+    figure("drift_band", band)
+    targets = {"low": fit(middle) * (1 - DRIFT_REACH), "high": fit(middle) * (1 + DRIFT_REACH)}
+    for name, target in targets.items():
+        point = blocks.vctrl_for(fit, target)
+        if point is None:
+            raise spice.SimulationError(f"the {name} lock point is outside the band's curve")
+        figure(f"drift_{name}_point_v", point)
+    needed = {f"nominal_{name}": blocks.vctrl_for(fit, target) for name, target in targets.items()}
+    for label, moved_band in moved.items():
+        figure(f"drift_{label}_pct", (moved_band(middle) / fit(middle) - 1) * 100)
+        for name, target in targets.items():
+            found = blocks.vctrl_for(moved_band, target)
+            needed[f"{label}_{name}"] = found
+            if found is None:
+                print(f"  drift {label}: the {name} lock point leaves its band", flush=True)
+            else:
+                figure(f"drift_{label}_{name}_vctrl_v", found)
+    margin = judge.drift_margin(needed, decks.WINDOW)
+    if margin.least is not None and not margin.left:
+        figure("drift_margin_mv", margin.least * 1e3)
+    else:
+        print("drift_margin_mv is not printed: lock points left their band: "
+              + ", ".join(margin.left), flush=True)
 
     # Systematic quadrature and duty at the 3.0 GHz lock point, no mismatch
-    quadrature(corner, folder, band, fit, loads[band])
+    figure("quad_error_sys_deg", error)
+    for clock, duty in zip(decks.CLOCKS, duties):
+        figure(f"duty_sys_{clock}_pct", duty)
+    figure("duty_sys_min_pct", min(duties))
+    figure("duty_sys_max_pct", max(duties))
+    figure("quad_error_load_step_deg", loaded)
 
-    # Start-up from the latch and from a supply ramp
-    vreg = Regulator(corner, folder, corner.vdd, tag="start").level(float(np.mean(loads[3])))
-    figure("start_ok", int(start_up(corner, folder, vreg)))
+    # Start-up from the equal-pair latch
+    figure("start_edges_before_reset", held)
+    figure("start_ok", int(started))
+    figure("cpu_s", blocks.cpu_seconds())
     return 0
 
 

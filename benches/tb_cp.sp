@@ -17,18 +17,15 @@ Rua hi ua 200
 Rub 0 ub 200
 Rda 0 da 200
 Rdb hi db 200
-Vb0 band0 0 0
-Vb1 band1 0 0
-Vb2 band2 0 {vdd}
 Vg0 gain0 0 0
 Vg1 gain1 0 0
 Vg2 gain2 0 {vdd}
-Xdcu ua ub da db vcu vdd band0 band1 band2 gain0 gain1 gain2 vdd 0 cp
-Xdcd ub ua db da vcd vdd band0 band1 band2 gain0 gain1 gain2 vdd 0 cp
+Xdcu ua ub da db vcu vdd gain0 gain1 gain2 vdd 0 cp
+Xdcd ub ua db da vcd vdd gain0 gain1 gain2 vdd 0 cp
 
 * pump held off by en with UP asserted
 Vso vcdc vco 0
-Xdcoff ua ub da db vco 0 band0 band1 band2 gain0 gain1 gain2 vdd 0 cp
+Xdcoff ua ub da db vco 0 gain0 gain1 gain2 vdd 0 cp
 
 * transient pump into the loop filter, equal 40 ps UP and DN pulses every reference edge
 Vupt upsrc 0 pulse(0 {vdd} 1n 20p 20p 20p 2n)
@@ -39,7 +36,7 @@ Rupt upsrc upt 200
 Rupbt upbsrc upbt 200
 Rdnt dnsrc dnt 200
 Rdnbt dnbsrc dnbt 200
-Xtr upt upbt dnt dnbt vcp vdd 0 0 vdd 0 0 vdd vddtr 0 cp
+Xtr upt upbt dnt dnbt vcp vdd 0 0 vdd vddtr 0 cp
 Vsense vcp vctrl 0
 Xlf vctrl 0 0 0 vdd 0 lf
 .ic v(vctrl)=0.325 v(xlf.nz)=0.325
@@ -53,12 +50,9 @@ set num_threads=1
 let vd = @vdd[dc]
 
 * sweep vctrl for each code setting
-* codes: mid (band 4, gain 4), gain 0, gain 7, band 0, band 7
+* codes: mid (gain 4), gain 0, gain 7
 set worst = 0
-foreach code 0 1 2 3 4
-  alter vb0 dc = 0
-  alter vb1 dc = 0
-  alter vb2 dc = $&vd
+foreach code 0 1 2
   alter vg0 dc = 0
   alter vg1 dc = 0
   alter vg2 dc = $&vd
@@ -68,13 +62,6 @@ foreach code 0 1 2 3 4
   if $code = 2
     alter vg0 dc = $&vd
     alter vg1 dc = $&vd
-  end
-  if $code = 3
-    alter vb2 dc = 0
-  end
-  if $code = 4
-    alter vb0 dc = $&vd
-    alter vb1 dc = $&vd
   end
   dc vvc 0.2 0.45 0.025
   let iu = -1e6 * vsu#branch
@@ -103,8 +90,6 @@ echo "mismatch_max_pct = $worst"
 echo "ien_off_na = $ienoff"
 echo "i_gain0_ua = $icode1"
 echo "i_gain7_ua = $icode2"
-echo "i_band0_ua = $icode3"
-echo "i_band7_ua = $icode4"
 
 * transient into the filter, steady state after ten comparisons
 tran 1p 25n 0 1p

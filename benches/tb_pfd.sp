@@ -119,7 +119,7 @@ Nld_dnb_freq vmid dnb_freq vmid vss nmos_lvt l=20n nfin=56
 Rref_pump refs ref_pump 200
 Rfb_pump fbs_z fb_pump 200
 Xdut_pump ref_pump fb_pump up_pump upb_pump dn_pump dnb_pump vdd vss pfd
-Xcp up_pump upb_pump dn_pump dnb_pump vctrl vdd vss vss vdd vss vss vdd vdd vss cp
+Xcp up_pump upb_pump dn_pump dnb_pump vctrl vdd vss vss vdd vdd vss cp
 Xlf vctrl vss vss vss vdd vss lf
 
 * start every detector cleared

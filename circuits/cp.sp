@@ -1,10 +1,10 @@
 * SAHEL charge pump
-.subckt cp up upb dn dnb vctrl en band0 band1 band2 gain0 gain1 gain2 vdd vss
+.subckt cp up upb dn dnb vctrl en gain0 gain1 gain2 vdd vss
 
 * reference current from a PTAT voltage across a resistor
 Nr1 vbnr vbnr vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 1 uA/fin sets the mirror unit
 Nr2 vbpr vbnr nrs vss nmos_lvt l=40n nfin=32 $ 8x density ratio, about 77 mV across Rref
-Rref nrs vss {19.3k*res_scale}
+Rref nrs vss {17.55k*res_scale} $ 27.6 uA at mid gain, so the gain codes reach the slow corner's fastest band
 Nr3 vbpr vbpr vdd vdd pmos_lvt l=40n nfin=4 $ 1 uA/fin PMOS bias for the amplifier tails
 Nr4 vbnr vbpr vdd vdd pmos_lvt l=40n nfin=4 $ mirror of Nr3
 
@@ -20,23 +20,19 @@ Ng2 dg2 vbnr vss vss nmos_lvt l=40n nfin=6 $ 24%
 Nsg2 pg gain1 dg2 vss nmos_lvt l=20n nfin=6
 Ng3 dg3 vbnr vss vss nmos_lvt l=40n nfin=12 $ 48%
 Nsg3 pg gain2 dg3 vss nmos_lvt l=20n nfin=12
-Npg pg pg vdd vdd pmos_lvt l=40n nfin=11 $ 11 units so band code 4 gives unity
+Npg pg pg vdd vdd pmos_lvt l=40n nfin=11 $ 11 units, so the fixed leg gives unity
 
-* band DAC, (7 + band) / 11
-Nb0 db0 pg vdd vdd pmos_lvt l=40n nfin=7 $ fixed 7 units
-Nsb0 db0 vdd nb vss nmos_lvt l=20n nfin=7 $ always on, matches the switched legs
-Nb1 db1 pg vdd vdd pmos_lvt l=40n nfin=1
-Nsb1 db1 band0 nb vss nmos_lvt l=20n nfin=1
-Nb2 db2 pg vdd vdd pmos_lvt l=40n nfin=2
-Nsb2 db2 band1 nb vss nmos_lvt l=20n nfin=2
-Nb3 db3 pg vdd vdd pmos_lvt l=40n nfin=4
-Nsb3 db3 band2 nb vss nmos_lvt l=20n nfin=4
+* fixed mirror into the DN source
+* The ring's gain over N is nearly the same in every band at its lock point, so
+* the band code does not scale the pump. The gain calibration absorbs the rest.
+Nb0 db0 pg vdd vdd pmos_lvt l=40n nfin=11 $ 11 units: unity at mid gain
+Nsb0 db0 vdd nb vss nmos_lvt l=20n nfin=11 $ always on, same drop as a switched leg
 Nnb nb nb vss vss nmos_lvt l=40n nfin=16 $ same density as the DN source
 Cnb nb vss {1p*cap_scale}
 
 * pump current sources
 Nup sp vbp vdd vdd pmos_lvt l=40n nfin=16 $ sized so vbp stays inside the output range of both amplifier halves
-Ndn sn nb vss vss nmos_lvt l=40n nfin=16 $ 1:1 with Nnb, 25 uA at mid code
+Ndn sn nb vss vss nmos_lvt l=40n nfin=16 $ 1:1 with Nnb, 27.6 uA at mid code
 
 * steering switches
 Nupv sp gupv vctrl vdd pmos_slvt l=20n nfin=16 $ wide: only 0.2 V of gate drive at the bottom of the window
@@ -107,9 +103,6 @@ Cw_dg2 dg2 vss {0.15f*wire_scale}
 Cw_dg3 dg3 vss {0.15f*wire_scale}
 Cw_pg pg vss {0.15f*wire_scale}
 Cw_db0 db0 vss {0.15f*wire_scale}
-Cw_db1 db1 vss {0.15f*wire_scale}
-Cw_db2 db2 vss {0.15f*wire_scale}
-Cw_db3 db3 vss {0.15f*wire_scale}
 Cw_nb nb vss {0.15f*wire_scale}
 Cw_sp sp vss {0.15f*wire_scale}
 Cw_sn sn vss {0.15f*wire_scale}

@@ -2,9 +2,9 @@
 .subckt lf vctrl preset p25 p75 vdd vss
 
 * filter
-Rz vctrl nz {3.5k*res_scale}
-C1 nz vss {29p*cap_scale}
-C2 vctrl vss {0.93p*cap_scale}
+Rz vctrl nz {4.0k*res_scale} $ with the calibrated pump: 13 to 21.5 MHz, at most 1.7 dB over bands and corners
+C1 nz vss {25p*cap_scale} $ zero near 1.6 MHz at tt, a tenth of the bandwidth
+C2 vctrl vss {1.4p*cap_scale} $ pole near 30 MHz, twice the bandwidth, against the reference ripple
 
 * preset ladder, powered only while preset is high
 Rtop vdd t75 {3.732k*res_scale}

@@ -2,15 +2,15 @@
 
 * Codes and enables come from the control logic at VDD levels. nsel1 nsel0
 * select the divider (00 for N = 10, 01 for 12, 10 for 14). band2..band0
-* pick the ring's capacitor bank (code 0 is the fastest band) and scale the
-* pump current with it, gain2..gain0 trim the pump in 12% steps.
+* pick the ring's capacitor bank (code 0 is the fastest band), and
+* gain2..gain0 trim the pump in 12% steps.
 .subckt sahel ref_in clk0 clk90 clk180 clk270 nsel0 nsel1 band0 band1 band2
 + gain0 gain1 gain2 dcc_en pump_en preset p25 p75 fast ring_rst vdd vss
 
 * reference path
 Xdcc ref_in dcc_en ref vint vdd vss dcc
 Xpfd ref fb up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb vctrl pump_en band0 band1 band2 gain0 gain1 gain2 vdd vss cp
+Xcp up upb dn dnb vctrl pump_en gain0 gain1 gain2 vdd vss cp
 Xlf vctrl preset p25 p75 vdd vss lf
 
 * oscillator

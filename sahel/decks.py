@@ -14,6 +14,9 @@ SAMPLER = """Nsmp_{name} vmid {node} vmid 0 nmos_lvt l=20n nfin=32
 Csmp_{name} {node} 0 5f
 """
 
+# Whole load of one sampler with its route, for load steps between phases
+SAMPLER_LOAD = 6e-15
+
 
 def bits(code, width=3):
     return [(code >> index) & 1 for index in range(width)]
@@ -27,24 +30,32 @@ def code_sources(prefix, code, supply="vdd"):
     return "\n".join(lines) + "\n"
 
 
-def ring_loads(prefix=""):
+def ring_loads(prefix="", scales=None):
     """Output and divider buffers on the eight ring nodes, each node loaded alike.
 
     The output buffer inverts, so clk0 comes from n4, clk90 from n6 and so on.
+    scales maps a clock name to a factor on its sampler load.
     """
+    scales = dict(scales or {})
     text = []
     for node in range(8):
         net = f"{prefix}n{node}"
         if node % 2 == 0:
-            clock = f"{prefix}clk{((node + 4) % 8) * 45}"
+            name = f"clk{((node + 4) % 8) * 45}"
+            clock = f"{prefix}{name}"
             text.append(f"Xob{node} {net} {clock} vdd 0 obuf")
             text.append(SAMPLER.format(name=f"ob{node}", node=clock).strip())
+            scale = scales.pop(name, 1.0)
+            if scale != 1.0:
+                text.append(f"Cstep_ob{node} {clock} 0 {(scale - 1) * SAMPLER_LOAD:.4e}")
         else:
             text.append(f"Xobd{node} {net} vdd 0 obuf_dummy")
         if node == 0:
             text.append(f"Xdb0 {net} {prefix}dclk vdd 0 divbuf")
         else:
             text.append(f"Xdbd{node} {net} vdd 0 divbuf_dummy")
+    if scales:
+        raise ValueError(f"no sampler on {', '.join(scales)}")
     return "\n".join(text) + "\n"
 
 
@@ -134,7 +145,7 @@ def ldo_ic(state, prefix="x"):
 
 def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12,
                start_ns=1.0, max_step_ps=2.0, title="oscillator", wave_file="waves.txt",
-               extra_waves=(), vreg=None, regulator=None):
+               extra_waves=(), vreg=None, regulator=None, sampler_scales=None, reltol=None):
     """Ring, buffers and divider, with vctrl stepped through a source resistance.
 
     The ring rail comes either from a source at 'vreg' volts (the regulator's DC
@@ -150,6 +161,8 @@ def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12
         points.append(f"{begin + 0.02:.3f}n {level}")
         points.append(f"{begin + step_ns:.3f}n {level}")
     deck = spice.header(corner, title, divider=True)
+    if reltol is not None:
+        deck += f".options reltol={reltol}\n"
     if temp is not None:
         deck += f".temp {temp}\n"
     deck += f".param vsup={supply}\n"
@@ -166,7 +179,7 @@ def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12
     else:
         raise ValueError("oscillator needs a vreg level or a regulator state")
     deck += "Xring vctrl band0 band1 band2 rst n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring\n"
-    deck += ring_loads()
+    deck += ring_loads(scales=sampler_scales)
     deck += "Xdiv dclk s0 s1 d57 vdd 0 div57\nXdiv2 d57 fb fbb vdd 0 div2\n"
     deck += divider_ic("xdiv").replace("{vdd}", "{vsup}")
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"

@@ -147,10 +147,10 @@ def cycles_per_feedback(clk0_rise, fb_rise, start, n, least):
 
 
 def first_correction(t, vctrl, nz, times, offsets, start, period, icp, c1, c2, balance=0.0,
-                     ratio_bounds=CORRECTION_RATIO):
-    """Filter voltage change over the first period after start, against I_cp offsets / (C1 + C2).
+                     ratio_bounds=CORRECTION_RATIO, periods=1):
+    """Filter voltage change over the first periods after start, against I_cp offsets / (C1 + C2).
 
-    The comparisons of that period are summed with their signs, less the balance
+    The comparisons of those periods are summed with their signs, less the balance
     (the mean offset at which the settled loop's pump charge nets to zero), so a
     lagging fb must raise the filter voltage.
     """
@@ -170,16 +170,17 @@ def first_correction(t, vctrl, nz, times, offsets, start, period, icp, c1, c2, b
     c2 = _number(c2, "c2", positive=True)
     balance = _number(balance, "balance")
     low, high = (_number(bound, "ratio bound", positive=True) for bound in ratio_bounds)
-    stop = start + period
+    periods = _count(periods, "periods")
+    stop = start + periods * period
     if start < t[0] or stop > t[-1]:
         raise MeasureError(f"waveform spans {t[0]:.4e} to {t[-1]:.4e} s, "
                            f"not the first period {start:.4e} to {stop:.4e} s")
 
-    # Take the rising and falling comparisons of the period
+    # Take the rising and falling comparisons of the periods
     inside = (times > start) & (times <= stop)
-    if np.count_nonzero(inside) != 2:
-        raise MeasureError(f"{np.count_nonzero(inside)} comparisons in the first period, "
-                           "expected one rising and one falling")
+    if np.count_nonzero(inside) != 2 * periods:
+        raise MeasureError(f"{np.count_nonzero(inside)} comparisons in the first {periods} "
+                           f"period(s), expected {2 * periods}")
     excess = float(np.sum(offsets[inside] - balance))
     if abs(excess) < 1e-15:
         raise MeasureError(f"the first period's offsets net to {excess:.3e} s against the "

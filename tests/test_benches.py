@@ -17,55 +17,32 @@ PS = 1e-12
 NS = 1e-9
 
 
-# Comparisons and their reference-cycle means
+# Reference edges of the loop decks
 
-def clock(period, duty, cycles, start):
-    rise = start + period * np.arange(cycles)
-    return rise, rise + duty * period
-
-
-@pytest.mark.parametrize("lag", [30 * PS, -45 * PS])
-def test_comparisons_merge_rising_and_falling(lag):
-    ref = clock(4 * NS, 0.5, 10, 1 * NS)
-    fb = clock(4 * NS, 0.5, 10, 1 * NS + lag)
-    times, offsets = loop.comparisons(ref, fb)
-    assert np.all(np.diff(times) > 0)
-    np.testing.assert_allclose(offsets, lag, atol=1e-18)
+def test_reference_edges_keep_45_percent_duty():
+    print("reference edges, rising first")
+    edges = loop.reference_edges(1 * NS, True, 20 * NS)
+    times = np.array([moment for moment, _ in edges])
+    assert [up for _, up in edges[:4]] == [True, False, True, False]
+    np.testing.assert_allclose(times[1::2] - times[0::2], 0.45 * 4 * NS, rtol=1e-12)
+    np.testing.assert_allclose(np.diff(times[0::2]), 4 * NS, rtol=1e-12)
 
 
-def test_cycle_means_cancel_duty_error():
-    ref = clock(4 * NS, 0.48, 10, 1 * NS)
-    fb = clock(4 * NS, 0.50, 10, 1 * NS + 20 * PS)
-    times, offsets = loop.comparisons(ref, fb)
-    assert offsets[0] == pytest.approx(20 * PS)
-    assert offsets[1] == pytest.approx(20 * PS + 0.02 * 4 * NS)
-    _, means = loop.cycle_means(times, offsets)
-    np.testing.assert_allclose(means, 20 * PS + 0.01 * 4 * NS, rtol=1e-9)
+def test_reference_edges_falling_first():
+    print("reference edges, falling first")
+    edges = loop.reference_edges(1 * NS, False, 10 * NS)
+    assert edges[0] == (pytest.approx(1 * NS), False)
+    assert edges[1] == (pytest.approx(1 * NS + 0.55 * 4 * NS), True)
 
 
-def test_cycle_means_reject_too_few():
-    with pytest.raises(MeasureError):
-        loop.cycle_means(np.array([0.0, 1.0]), np.array([1.0, 2.0]))
-
-
-# Detector pairing
-
-def test_detector_idle_when_reference_leads():
-    ref = [1.0, 3.0, 5.0]
-    fb = [1.1, 3.1]
-    assert loop.detector_idle_before(ref, fb, 5.0)
-
-
-def test_detector_busy_when_feedback_came_first():
-    ref = [1.0, 3.0, 5.0]
-    fb = [0.5, 1.1, 3.1]
-    assert not loop.detector_idle_before(ref, fb, 5.0)
-
-
-def test_detector_cleared_by_an_extra_reference_edge():
-    ref = [0.8, 1.0, 3.0, 5.0]
-    fb = [0.5, 1.1, 3.1]
-    assert loop.detector_idle_before(ref, fb, 5.0)
+@pytest.mark.parametrize("step", [40 * PS, -25 * PS])
+def test_reference_edges_step_moves_later_edges_only(step):
+    print(f"reference step of {step / PS:+.0f} ps")
+    plain = loop.reference_edges(1 * NS, True, 30 * NS)
+    moved = loop.reference_edges(1 * NS, True, 30 * NS, step_at=9 * NS, step=step)
+    for (before, _), (after, _) in zip(plain, moved):
+        expected = before + step if before >= 9 * NS else before
+        assert after == pytest.approx(expected, abs=1e-18)
 
 
 # Netlist reading and waveform files

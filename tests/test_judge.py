@@ -249,6 +249,22 @@ def test_first_correction_takes_the_balance():
     assert correction(case).ratio == pytest.approx(20 / 30, abs=1e-3)
 
 
+@pytest.mark.parametrize("pump", [1.0, 0.5])
+def test_first_correction_over_four_periods(report, pump):
+    case = loop_case(rising=[0.0, 10 * PS, 8 * PS, 6 * PS, 4 * PS] + [2 * PS] * (CYCLES - 5), pump=pump)
+    corrected = correction(case, periods=4)
+    report(f"\nfour periods, pump x{pump}: {corrected.measured / UV:.2f} uV of "
+           f"{corrected.expected / UV:.2f} uV")
+    assert corrected.expected == pytest.approx(ICP * 2 * 28 * PS / (C1 + C2), rel=1e-9)
+    assert corrected.ratio == pytest.approx(pump, rel=1e-3)
+
+
+def test_first_correction_needs_every_comparison_of_its_periods():
+    case = loop_case()
+    with pytest.raises(MeasureError):
+        correction(case, periods=20)
+
+
 def bad_correction(changes):
     case = loop_case()
     arguments = dict(t=case["t"], vctrl=case["vctrl"], nz=case["nz"], times=case["times"],

@@ -1,0 +1,229 @@
+"""Block characterisation shared by the command benches"""
+
+import concurrent.futures
+import os
+import resource
+
+import numpy as np
+
+from . import decks, spice
+
+N_LOCK = 12
+F_TARGET = N_LOCK * decks.F_REF
+RING_STEP_NS = 2.5
+RING_START_NS = 1.0
+
+# A 3 ps step collapsed at -20 C, where 2 ps holds
+RING_STEP_PS = 2.0
+
+# The band table at reltol 1e-3 matched 1e-4 to four digits at tt in 0.6 of the
+# time, so only the table runs at the looser tolerance
+RING_RELTOL = 1e-3
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def workers():
+    """Simulations a bench runs side by side (SAHEL_JOBS, default 4)."""
+    text = os.environ.get("SAHEL_JOBS", "4")
+    try:
+        count = int(text)
+    except ValueError:
+        raise spice.SimulationError(f"SAHEL_JOBS is not a count: {text!r}") from None
+    if count < 1:
+        raise spice.SimulationError(f"SAHEL_JOBS must be at least 1, got {count}")
+    return count
+
+
+def side_by_side(calls):
+    """Run independent calls (function, arguments) at once and return their results in order.
+
+    Each call must work in a run folder of its own. The first failure is raised
+    once every call has ended.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
+def cpu_seconds():
+    """CPU time of this bench and every simulation it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Regulator
+
+LDO_CURRENTS = (0.05e-3, 0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3, 0.6e-3, 0.7e-3, 0.8e-3,
+                1.0e-3, 1.2e-3)
+
+
+class Regulator:
+    """The transistor regulator's DC operating points against its load current."""
+
+    def __init__(self, corner, folder, supply, temp=None, tag="ldo"):
+        self.states = decks.ldo_states(corner, folder / tag, LDO_CURRENTS, supply, temp,
+                                       name=f"{tag}_states")
+        self.vreg = np.array([state["vreg"] for state in self.states])
+
+    def level(self, current):
+        return float(np.interp(current, LDO_CURRENTS, self.vreg))
+
+    def state(self, current):
+        """Every inner node interpolated to the given load current."""
+        return {name: float(np.interp(current, LDO_CURRENTS,
+                                      [state[name] for state in self.states]))
+                for name in self.states[0]}
+
+
+# Ring
+
+def ring_band(corner, folder, band, supply, temp, tag, vreg):
+    """Frequency and rail current of one band at the vctrl sweep points."""
+    name = f"{tag}_b{band}"
+    deck, stop = decks.oscillator(corner, band, decks.SWEEP_VCTRL, RING_STEP_NS, supply,
+                                  temp=temp, start_ns=RING_START_NS, wave_file=f"{name}.txt",
+                                  title=f"ring band {band}", vreg=vreg,
+                                  max_step_ps=RING_STEP_PS, reltol=RING_RELTOL)
+    result = spice.run(deck, folder / name, name, stop_time=stop, nudge=decks.SWEEP_VCTRL[0],
+                       transient_op=True)
+    waves = result.waveform(f"{name}.txt")
+    count = len(decks.SWEEP_VCTRL)
+    frequencies = decks.step_frequencies(waves, RING_START_NS, RING_STEP_NS, count)
+    loads = decks.step_currents(waves, RING_START_NS, RING_STEP_NS, count)
+    return np.array(frequencies), np.array(loads)
+
+
+def ring_table(corner, folder, bands=range(8), supply=None, temp=None, tag="ring",
+               currents=None):
+    """Frequency of every band at the vctrl sweep points, the bands run side by side.
+
+    The ring runs from a source at the regulator's DC output for the ring's load.
+    The ring's current comes from its own mirror and is nearly the same in every
+    band, so the level is taken at the load of the middle of the window and the
+    largest rail error over the bands and sweep points is printed.
+    """
+    supply = corner.vdd if supply is None else supply
+    regulator = Regulator(corner, folder, supply, temp, f"{tag}_ldo")
+    vreg = regulator.level(0.5e-3)
+    bands = list(bands)
+    results = side_by_side([(ring_band, (corner, folder, band, supply, temp, tag, vreg))
+                            for band in bands])
+    table = {}
+    worst = 0.0
+    for band, (frequencies, loads) in zip(bands, results):
+        worst = max(worst, max(abs(regulator.level(load) - vreg) for load in loads))
+        table[band] = frequencies
+        if currents is not None:
+            currents[band] = loads
+        print("  band {}: {} GHz, {:.3f} to {:.3f} mA".format(
+            band, " ".join(f"{f / 1e9:.3f}" for f in frequencies), loads[0] * 1e3,
+            loads[-1] * 1e3), flush=True)
+    figure(f"{tag}_vreg_load_error_mv", worst * 1e3)
+    return table
+
+
+def ring_fit(frequencies):
+    """Cubic through the band's sweep points, as frequency against vctrl."""
+    return np.polynomial.Polynomial.fit(decks.SWEEP_VCTRL, frequencies, 3)
+
+
+def gain_ratio(fit, low=decks.LOCK_POINTS[25], high=decks.LOCK_POINTS[75], points=43):
+    """Least over greatest gain of a fitted band between two vctrl points."""
+    gains = fit.deriv()(np.linspace(low, high, points))
+    if np.any(gains <= 0):
+        raise spice.SimulationError("the ring's gain is not positive over the window")
+    return float(np.min(gains) / np.max(gains))
+
+
+def vctrl_for(fit, frequency, reach=(0.0, 0.7)):
+    """vctrl that gives the frequency in a band, from its fitted curve, or None."""
+    roots = [root.real for root in (fit - frequency).roots()
+             if abs(root.imag) < 1e-9 and reach[0] < root.real < reach[1]]
+    if not roots:
+        return None
+    return min(roots, key=lambda root: abs(root - decks.LOCK_POINTS[50]))
+
+
+def lock_band(fits, target=F_TARGET):
+    """Band search: the band whose 50% point is nearest the target."""
+    middle = decks.LOCK_POINTS[50]
+    return min(fits, key=lambda band: abs(fits[band](middle) - target))
+
+
+def lock_vctrl(fit, target=F_TARGET):
+    found = vctrl_for(fit, target, (decks.WINDOW[0] - 0.05, decks.WINDOW[1] + 0.05))
+    if found is None:
+        raise spice.SimulationError(f"no lock point for {target / 1e9:.2f} GHz in the chosen band")
+    return found
+
+
+# Pump
+
+def pump_table(corner, folder):
+    """UP and DN currents for each gain code, vctrl at 50%."""
+    deck = spice.header(corner, "pump currents")
+    deck += "Vsup vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    deck += f"Vhold vctrl 0 {decks.LOCK_POINTS[50]}\n"
+    deck += "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    for index in range(3):
+        deck += f"Vgain{index} gain{index} 0 0\n"
+    deck += "Xcp up upb dn dnb vctrl en gain0 gain1 gain2 vdd 0 cp\n"
+    deck += ".op\n.control\nset num_threads=1\n"
+    vdd = corner.vdd
+    for gain in range(8):
+        for index, bit in enumerate(decks.bits(gain)):
+            deck += f"alter Vgain{index} dc = {vdd if bit else 0}\n"
+        for direction, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
+            deck += f"alter Vup dc = {up}\nalter Vupb dc = {vdd - up}\n"
+            deck += f"alter Vdn dc = {dn}\nalter Vdnb dc = {vdd - dn}\n"
+            deck += "op\n"
+            deck += f"let i_{direction} = i(Vhold)\n"
+            deck += f'echo "i_{direction}_g{gain} = $&i_{direction}"\n'
+    deck += ".endc\n.end\n"
+    result = spice.run(deck, folder / "pump", "pump")
+    currents = {}
+    for gain in range(8):
+        # Vhold sinks what UP pushes into vctrl, so its current is positive for UP
+        up = result.figures.get(f"i_up_g{gain}")
+        dn = result.figures.get(f"i_dn_g{gain}")
+        if up is None or dn is None:
+            raise spice.SimulationError(f"pump run printed no current for gain {gain}")
+        if up <= 0 or dn >= 0:
+            raise spice.SimulationError(f"pump current has the wrong sign at gain {gain}: "
+                                        f"up {up:.3e} A, dn {dn:.3e} A")
+        currents[gain] = (up, -dn)
+    return currents
+
+
+def pump_state(corner, folder, gain, vctrl):
+    """Operating point of every inner net of the pump, idle and enabled, at the lock point.
+
+    The loop decks start the pump from it, because their operating point falls back
+    to a short transient in which the pump's 1 pF bias node does not charge.
+    """
+    deck = spice.header(corner, "pump operating point")
+    deck += "Vsup vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    deck += f"Vhold vctrl 0 {vctrl:.6f}\n"
+    deck += "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    deck += decks.code_sources("gain", gain)
+    deck += "Xcp up upb dn dnb vctrl en gain0 gain1 gain2 vdd 0 cp\n"
+    _, inner = decks.block_nodes("cp")
+    deck += ".control\nset num_threads=1\noption numdgt=10\nop\n"
+    deck += "".join(f'let p_{node} = v(xcp.{node})\necho "{node} = $&p_{node}"\n'
+                    for node in inner)
+    deck += ".endc\n.end\n"
+    result = spice.run(deck, folder / "pump_state", "pump_state")
+    missing = [node for node in inner if node not in result.figures]
+    if missing:
+        raise spice.SimulationError(f"pump operating point lacks {', '.join(missing)}")
+    return {node: result.figures[node] for node in inner}
+
+
+def pump_current(currents, gain):
+    """Mean of UP and DN at a gain code."""
+    return float(np.mean(currents[gain]))

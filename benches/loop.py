@@ -364,6 +364,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     deck += ".ic v(xs.xpfd.ref_q)=0 v(xs.xpfd.fb_q)=0\n"
     deck += (f".ic v(xs.vctrl)={spice.NUDGE} v(xs.xlf.nz)={nz:.6f} "
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
+    deck += decks.ring_bias_ic("xs.xring", regulator["vreg"])
     deck += decks.state_ic(dcc, "xs.xdcc", {"vint": "xs.vint"})
     deck += decks.state_ic(pump, "xs.xcp", {})
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"

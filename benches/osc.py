@@ -41,6 +41,7 @@ def start_up(corner, folder, vreg):
     deck += decks.code_sources("band", 3)
     deck += "Vs0 s0 0 {vdd}\nVs1 s1 0 0\n"
     deck += f"Vreg vsrc 0 {vreg:.6f}\nRring vsrc vreg 0.5\n"
+    deck += decks.ring_bias_ic("xring", vreg)
     deck += "Xring vctrl band0 band1 band2 rst n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring\n"
     deck += decks.ring_loads()
     deck += "Xdiv dclk s0 s1 d57 vdd 0 div57\nXdiv2 d57 fb fbb vdd 0 div2\n"

@@ -1,141 +1,180 @@
-Ring regulator bench
+Ring regulator bench with the ring's own load
 
-* Supply ramp through the source resistance
+* Ramp the supply through its source resistance, with AC 1 for the rejection
 Vsup vsup 0 dc {vdd} ac 1 pwl(0 0 10n {vdd})
 Rsup vsup vdd 0.5
 
-* Fast start from the logic, high for 64 reference cycles
+* Hold fast high for 64 reference cycles, as the logic does
 Vfast fast_src 0 dc 0 pwl(0 0 10n {vdd} 256n {vdd} 256.02n 0)
 Rfast fast_src fast 200
 
 Xdut vreg fast vdd 0 ldo
 
-* Ring stand-in. The ring cell is not final, and 4 us of it at 1 ps steps would
-* exceed the CPU budget, so a diode-connected NMOS draws 3 mA at 0.55 V with the
-* incremental resistance of a ring (V/2I, about 90 Ohm)
+* Load with the ring's Norton equivalent: current at 0.55 V and slope resistance.
+* Measured from 24 ns transients of circuits/ring.sp (md5 f0351ddc) with its
+* output and divider buffers, vctrl 0.325 V, band 3, vreg stepped 0.50, 0.53,
+* 0.55 and 0.57 V from a source, current averaged over the last 3 ns of each
+* step, slope taken from 0.53 to 0.57 V (build/work/ldo/ringiv2). Cbias holds
+* the ring's bias divider over such short steps, so the slope is the one seen
+* above about 1 MHz.
+*   tt: 0.5425 mA, 1979 Ohm   ss: 0.4741 mA, 1879 Ohm   ff: 0.6633 mA, 1777 Ohm
+* The corner is told by res_scale, which is 1.2 only at ss and 0.8 only at ff.
+.param ring_i = {res_scale > 1.1 ? 0.4741e-3 : (res_scale < 0.9 ? 0.6633e-3 : 0.5425e-3)}
+.param ring_r = {res_scale > 1.1 ? 1879 : (res_scale < 0.9 ? 1777 : 1979)}
+.param ring_src = {ring_i - 0.55/ring_r}
+
+* The load sweep and the transient lift Rring and use Iring alone. In the
+* transient the ring is held in reset (0.05 mA, rising with the supply) until
+* 2.4 us, after the 512 settling cycles, and then draws its current at 0.55 V
+* as a step.
 Vil vreg vl 0
-Nring vl vl 0 0 nmos_lvt l=20n nfin=110
+Iring vl 0 dc {ring_src} pwl(0 0 10n 0.05e-3 2.4u 0.05e-3 2.401u {ring_i})
+Rring vl 0 {ring_r}
 
-* One milliamp load step from a separate gate source
-Vstep step_src 0 dc 0 pwl(0 0 3u 0 3.00002u {vdd} 3.4u {vdd} 3.40002u 0)
-Rstep step_src step 200
-Nstep vl step 0 0 nmos_lvt l=20n nfin=27
-
-* Current spikes at twice the 3 GHz ring rate from 3.6 us on
-Vspike spike_src 0 dc 0 pulse(0 {vdd} 3.6u 15p 15p 40p 166.67p)
-Rspike spike_src spike 100
-Nspike vl spike 0 0 nmos_lvt l=20n nfin=160
-
-* Extra load for the dropout check, switched on only in the operating points
-Vfull full 0 dc 0
-Nfull vl full 0 0 nmos_lvt l=20n nfin=110
-
-.options method=trap
+.options method=trap klu=0 sparse
 
 .control
 set num_threads=1
 
-* Settled operating point
+* Find the operating point with the ring load
 echo "running operating point"
 op
-let vtmp = v(vreg)
-set vnom = "$&vtmp"
-let vtmp = v(vsup)
-set vsup_corner = "$&vtmp"
+let vreg_v = v(vreg)
 let iload_ma = i(Vil)*1e3
 let iq_ua = (-i(Vsup)-i(Vil))*1e6
-echo "vreg_v = $vnom"
+let vsup_v = v(vsup)
+let norton_r = @rring[resistance]
+let norton_i = @iring[dc]
+set vnom = "$&vreg_v"
+set vcorner = "$&vsup_v"
+set rnorton = "$&norton_r"
+set inorton = "$&norton_i"
+echo "vreg_v = $&vreg_v"
 echo "iload_ma = $&iload_ma"
 echo "iq_ua = $&iq_ua"
 
-* Supply rejection
+* Measure the supply rejection
 echo "running supply rejection"
 ac dec 20 100k 1g
-meas ac g1m find vdb(vreg) at=1e6
-meas ac g10m find vdb(vreg) at=10e6
-meas ac g100m find vdb(vreg) at=100e6
-let psrr_1mhz_db = -g1m
-let psrr_10mhz_db = -g10m
-let psrr_100mhz_db = -g100m
+meas ac vdd_1m find vdb(vdd) at=1e6
+meas ac vdd_10m find vdb(vdd) at=10e6
+meas ac vdd_100m find vdb(vdd) at=100e6
+meas ac reg_1m find vdb(vreg) at=1e6
+meas ac reg_10m find vdb(vreg) at=10e6
+meas ac reg_100m find vdb(vreg) at=100e6
+let gain_db = vdb(vreg) - vdb(vdd)
+meas ac gain_peak max gain_db from=100e3 to=1e9
+let psrr_1mhz_db = vdd_1m - reg_1m
+let psrr_10mhz_db = vdd_10m - reg_10m
+let psrr_100mhz_db = vdd_100m - reg_100m
+let psrr_min_db = -gain_peak
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
 echo "psrr_10mhz_db = $&psrr_10mhz_db"
 echo "psrr_100mhz_db = $&psrr_100mhz_db"
+echo "psrr_min_db = $&psrr_min_db"
 
-* Start-up, load step and spikes
-echo "running start-up transient"
-tran 0.1n 4u 0 0.5n
-let tlast = time[length(time)-1]
-let sim_complete = tlast gt 3.99e-6
-echo "sim_complete = $&sim_complete"
-
-* Measure settling against the operating point
-let vfinal = $vnom
-let outside = (abs(v(vreg)-vfinal) gt 0.01*vfinal) * (time lt 2.95e-6)
-let vreg_settle_ns = vecmax(outside*time)*1e9
-meas tran v2us find v(vreg) at=2u
-let vreg_at_2us_err_pct = (v2us-vfinal)/vfinal*100
-
-* Measure the load step
-meas tran vpre avg v(vreg) from=2.8u to=2.95u
-meas tran vstep_min min v(vreg) from=3u to=3.4u
-meas tran vstep_max max v(vreg) from=3.4u to=3.8u
-meas tran vstep_end find v(vreg) at=3.39u
-let dip = vpre-vstep_min
-let bump = vstep_max-vpre
-let load_step_mv = dip*1e3
-if bump gt dip
-  let load_step_mv = bump*1e3
+* Measure the output noise density. The ASAP7 cards carry no noise
+* parameters, so the flicker part comes from the BSIM-CMG defaults. meas does
+* not read noise plots, so the grid is indexed and its frequencies checked.
+echo "running output noise"
+noise v(vreg) Vsup dec 10 10k 1g
+setplot noise1
+let grid = frequency
+let density = onoise_spectrum
+let noise_grid_ok = (abs(grid[20]/1e6-1) lt 1e-6) * (abs(grid[30]/1e7-1) lt 1e-6) * (abs(grid[40]/1e8-1) lt 1e-6)
+echo "noise_grid_ok = $&noise_grid_ok"
+if noise_grid_ok eq 0
+  echo "Error: the noise grid misses 1, 10 or 100 MHz"
 end
-let load_reg_mv = (vpre-vstep_end)*1e3
+let noise_1mhz_nv = density[20]*1e9
+let noise_10mhz_nv = density[30]*1e9
+let noise_100mhz_nv = density[40]*1e9
+echo "noise density in nV/rtHz, flicker from the BSIM-CMG defaults"
+echo "noise_1mhz_nv = $&noise_1mhz_nv"
+echo "noise_10mhz_nv = $&noise_10mhz_nv"
+echo "noise_100mhz_nv = $&noise_100mhz_nv"
+setplot op1
 
-* Measure the spike ripple
-meas tran spike_max max v(vreg) from=3.95u to=4u
-meas tran spike_min min v(vreg) from=3.95u to=4u
-meas tran spike_avg avg v(vreg) from=3.95u to=4u
-meas tran spike_iload avg i(Vil) from=3.95u to=4u
-let spike_ripple_mv = (spike_max-spike_min)*1e3
-let spike_shift_mv = (spike_avg-vpre)*1e3
-let spike_iload_ma = spike_iload*1e3
-
-echo "vreg_settle_ns = $&vreg_settle_ns"
-echo "vreg_at_2us_err_pct = $&vreg_at_2us_err_pct"
-echo "load_step_mv = $&load_step_mv"
-echo "load_reg_mv = $&load_reg_mv"
-echo "spike_iload_ma = $&spike_iload_ma"
-echo "spike_ripple_mv = $&spike_ripple_mv"
-echo "spike_shift_mv = $&spike_shift_mv"
-
-* Line regulation
+* Sweep the supply with the ring load
 echo "running supply sweep"
 alter Vsup dc=0.665
 op
 let vtmp = v(vreg)
-set vlo = "$&vtmp"
+set vlow = "$&vtmp"
 alter Vsup dc=0.735
 op
 let vtmp = v(vreg)
-set vhi = "$&vtmp"
-let vreg_line_pct = ($vhi - $vlo)/$vnom*100
-echo "vreg_665_v = $vlo"
-echo "vreg_735_v = $vhi"
+set vhigh = "$&vtmp"
+let vreg_line_pct = ($vhigh - $vlow)/$vnom*100
+echo "vreg_665_v = $vlow"
+echo "vreg_735_v = $vhigh"
 echo "vreg_line_pct = $&vreg_line_pct"
 
-* Dropout at the low supply with the full load
+* Sweep a plain current load at the corner supply
+echo "running load sweep"
+alter Vsup dc=$vcorner
+alter Rring = 1e12
+alter Iring dc=0.05e-3
+op
+let vtmp = v(vreg)
+set vlight = "$&vtmp"
+alter Iring dc=0.2e-3
+op
+let vtmp = v(vreg)
+set vlow_load = "$&vtmp"
+alter Iring dc=1e-3
+op
+let vtmp = v(vreg)
+set vhigh_load = "$&vtmp"
+echo "vreg_0p05ma_v = $vlight"
+echo "vreg_0p2ma_v = $vlow_load"
+echo "vreg_1ma_v = $vhigh_load"
+
+* Check the dropout with 1 mA at the low end of the supply
 echo "running dropout check"
 alter Vsup dc=0.665
-alter Vfull dc=0.665
 op
-let iload_full_ma = i(Vil)*1e3
-let vtmp = v(vreg)
-set vfull = "$&vtmp"
-let dropout_err_pct = ($vfull - $vlo)/$vlo*100
-echo "iload_full_ma = $&iload_full_ma"
-echo "dropout_err_pct = $&dropout_err_pct"
+let dropout_vreg_v = v(vreg)
+echo "dropout_vreg_v = $&dropout_vreg_v"
+alter Vsup dc=$vcorner
 
-* Temperature drift at this process corner and supply
+* Start from reset, then release the ring as a load step. The load's DC value
+* is cleared first, because the transient's first point is an operating point
+* at zero supply, where a DC sink would drive vreg below ground.
+echo "running start-up transient"
+alter Iring dc=0
+tran 0.1n 3.2u 0 0.5n
+let tlast = time[length(time)-1]
+let sim_complete = tlast ge 3.1999e-6
+echo "sim_complete = $&sim_complete"
+if sim_complete eq 0
+  echo "Error: the transient stopped at $&tlast s"
+end
+
+* Measure settling against the operating point at the reset load
+let outside = (abs(v(vreg)-$vlight) gt 0.01*$vlight) * (time lt 2.39e-6)
+let vreg_settle_ns = vecmax(outside*time)*1e9
+meas tran v2us find v(vreg) at=2u
+let vreg_at_2us_err_pct = (v2us-$vlight)/$vlight*100
+meas tran vstart_max max v(vreg) from=0 to=2.39u
+let start_overshoot_mv = (vstart_max-$vlight)*1e3
+echo "vreg_settle_ns = $&vreg_settle_ns"
+echo "vreg_at_2us_err_pct = $&vreg_at_2us_err_pct"
+echo "start_overshoot_mv = $&start_overshoot_mv"
+
+* Measure the ring release
+meas tran vpre avg v(vreg) from=2.3u to=2.4u
+meas tran vdip min v(vreg) from=2.4u to=3.2u
+meas tran vend avg v(vreg) from=3.1u to=3.2u
+let release_dip_mv = (vpre-vdip)*1e3
+let release_shift_mv = (vend-vpre)*1e3
+echo "release_dip_mv = $&release_dip_mv"
+echo "release_shift_mv = $&release_shift_mv"
+
+* Sweep temperature at the operating point, last because it changes the circuit
 echo "running temperature sweep"
-alter Vfull dc=0
-alter Vsup dc=$vsup_corner
+alter Rring = $rnorton
+alter Iring dc=$inorton
 option temp=-20
 op
 let vtmp = v(vreg)

@@ -28,9 +28,9 @@ Nbp3 y3 pb vdd vdd pmos_lvt l=100n nfin=64     $ 9.6 uA: low source impedance fo
 Nbc3 vr pc y3 vdd pmos_lvt l=40n nfin=64      $ cascode: holds the ratio to 1% over supply
 Rref vr vss {32.85k*res_scale}                $ 9.6 uA into 32.85k gives 0.31 V
 
-* Noise filter, 50 kHz pole
-Rflt vr vf {6.4meg*res_scale}                 $ 3.2 us with Cflt
-Cflt vf vss {0.5p*cap_scale}                  $ small, so Rref charges it in about 20 ns
+* Noise filter, 25 kHz pole
+Rflt vr vf {12.8meg*res_scale}                $ 6.4 us with Cflt: the core's noise is 40 times down at 1 MHz
+Cflt vf vss {0.5p*cap_scale}                  $ small, so Rref charges it in 16 ns while fast is high
 
 * Fast-start switch across Rflt
 Nfi1 fastb fast vss vss nmos_lvt l=20n nfin=1  $ minimum: drives two switch gates
@@ -39,31 +39,26 @@ Nfn vr fast vf vss nmos_lvt l=20n nfin=4       $ 4 fins: well under Rref
 Nfp vr fastb vf vdd pmos_lvt l=20n nfin=4      $ passes the 0.31 V level
 
 * Error amplifier
-Ntail tl nb vss vss nmos_rvt l=40n nfin=21     $ 8.4 uA tail mirrored from Nbn1
-Nina xa fb tl vss nmos_slvt l=40n nfin=16      $ slvt, 0.26 uA a fin: tail keeps 0.14 V at 0.31 V input
-Ninb gp vf tl vss nmos_slvt l=40n nfin=16      $ matches Nina
-Nlda xa xa vdd vdd pmos_lvt l=100n nfin=16     $ long: high output resistance at gp
-Nldb gp xa vdd vdd pmos_lvt l=100n nfin=16     $ matches Nlda
-Ccomp gp vdd {10p*cap_scale}                  $ dominant pole, and holds the pass gate to vdd at 100 MHz
+Ntail tl nb vss vss nmos_rvt l=40n nfin=72     $ 26 uA from Nbn1: holds the gp pole above the loop crossover
+Nina xa fb tl vss nmos_slvt l=60n nfin=48      $ 0.3 uA a fin in subthreshold for gm, 60 nm for gain
+Ninb gp vf tl vss nmos_slvt l=60n nfin=48      $ matches Nina
+Nlda xa xa vdd vdd pmos_slvt l=100n nfin=24    $ long and wide: stays saturated with gp 0.1 V below vdd
+Nldb gp xa vdd vdd pmos_slvt l=100n nfin=24    $ matches Nlda
+
+* Lag network at the pass gate
+Ccomp gp cz {2p*cap_scale}                     $ lag pole below 1 MHz
+Rz cz vdd {30k*res_scale}                     $ zero near 2.7 MHz: amplifier gain above it is gm times 30k
 
 * Pass device
-Npass1 vreg gp vdd vdd pmos_slvt l=40n nfin=1200 $ 4800 fins in four: subthreshold at 3 mA for low gds, 5 mA at ss dropout
-Npass2 vreg gp vdd vdd pmos_slvt l=40n nfin=1200 $ see Npass1
-Npass3 vreg gp vdd vdd pmos_slvt l=40n nfin=1200 $ see Npass1
-Npass4 vreg gp vdd vdd pmos_slvt l=40n nfin=1200 $ see Npass1
-
-* Supply ripple cancellation
-Nbp4 vc pb vdd vdd pmos_lvt l=100n nfin=8      $ 1.2 uA bias
-Ncd vc vc vss vss nmos_lvt l=40n nfin=1        $ 1 fin: mirror ratio 85 into Ncan
-Rcan vc ng {200k*res_scale}                   $ bias feed, corner near 0.8 MHz with Ccan
-Ccan vdd ng {1p*cap_scale}                    $ passes the supply ripple to the Ncan gate
-Ncan vreg ng vss vss nmos_lvt l=40n nfin=85    $ 100 uA: its gm matches the pass device gds at 3 mA
+Npass1 vreg gp vdd vdd pmos_slvt l=40n nfin=128 $ 384 fins in three: 1 mA with 0.12 V across at ss, 105 C
+Npass2 vreg gp vdd vdd pmos_slvt l=40n nfin=128 $ see Npass1
+Npass3 vreg gp vdd vdd pmos_slvt l=40n nfin=128 $ see Npass1
 
 * Feedback divider and output capacitor
-Rfa vreg fb {26.1k*res_scale}                 $ 0.31 V reference to 0.55 V, 9 uA
-Cff vreg fb {1p*cap_scale}                    $ lead zero near 6 MHz, holds the margin at light load
+Rfa vreg fb {26.3k*res_scale}                 $ 0.31 V reference to 0.55 V, 9 uA
+Cff vreg fb {2p*cap_scale}                    $ shunts the divider noise above 3 MHz, kept small to avoid a slow Rfa Cff tail
 Rfb fb vss {33.9k*res_scale}                  $ see Rfa
-Cout vreg vss {100p*cap_scale}                $ output pole and the ring current spikes
+Cout vreg vss {200p*cap_scale}                $ dominant pole: 60 degrees at ff, -20 C and 1 mA
 
 * Wire loads
 Cw_nb nb vss {0.15f*wire_scale}
@@ -80,9 +75,8 @@ Cw_fastb fastb vss {0.15f*wire_scale}
 Cw_tl tl vss {0.15f*wire_scale}
 Cw_xa xa vss {0.15f*wire_scale}
 Cw_gp gp vss {0.15f*wire_scale}
+Cw_cz cz vss {0.15f*wire_scale}
 Cw_fb fb vss {0.15f*wire_scale}
-Cw_vc vc vss {0.15f*wire_scale}
-Cw_ng ng vss {0.15f*wire_scale}
 Cw_vreg vreg vss {0.15f*wire_scale}
 
 .ends ldo

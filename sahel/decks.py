@@ -89,6 +89,19 @@ def block_nodes(cell):
     return sorted(nets & set(ports)), sorted(nets - set(ports))
 
 
+# Share of vreg on the ring's floor-current gate (its 30k over 80k divider)
+RING_BIAS_SHARE = 80.0 / 110.0
+
+
+def ring_bias_ic(path, vreg):
+    """.ic for the ring's filtered bias tap, which a transient operating point leaves empty.
+
+    The tap's 10 pF charges through 22 kOhm, so a deck that starts it at zero runs
+    the ring at less than half its current for hundreds of nanoseconds.
+    """
+    return f".ic v({path}.vbias)={vreg * RING_BIAS_SHARE:.6f}\n"
+
+
 def state_ic(state, path, ports):
     """.ic line for a block state; ports maps a port name to its net outside the block."""
     values = []
@@ -174,8 +187,10 @@ def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12
     if regulator is not None:
         deck += "Vfast fast 0 0\nXldo vldo fast vdd 0 ldo\nVring vldo vreg 0\n"
         deck += f".ic v(vldo)={regulator['vreg']:.6f} {ldo_ic(regulator, 'xldo.')}\n"
+        deck += ring_bias_ic("xring", regulator["vreg"])
     elif vreg is not None:
         deck += f"Vreg vsrc 0 {vreg:.6f}\nRring vsrc vldo 0.5\nVring vldo vreg 0\n"
+        deck += ring_bias_ic("xring", vreg)
     else:
         raise ValueError("oscillator needs a vreg level or a regulator state")
     deck += "Xring vctrl band0 band1 band2 rst n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring\n"

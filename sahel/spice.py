@@ -91,9 +91,9 @@ NUDGE = "@NUDGE@"
 NUDGES = (0.0, 20e-6, -20e-6, 40e-6)
 
 # A failed operating point is tried last as a transient one at 1 ps steps, which
-# converged at -20 C where gmin and source stepping did not. It is not the first
-# choice, because it ignores the regulator's preset state and can leave its
-# reference in the zero-current state.
+# converged at -20 C where gmin and source stepping did not. It keeps the .ic
+# seeds, so every deck seeds the nets with slow charge paths (the regulator's
+# start-up and reference, the ring's bias tap), which it would leave empty.
 OPTRAN = "@OPTRAN@"
 OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
 

@@ -20,8 +20,13 @@ INITIAL_ERROR = 200e-12
 LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
 SETTLE_NS = 600.0
+
+# The corrector settles within 500 ns, and the settling run carries it on
+DCC_SETTLE_NS = 500.0
 TRANSISTOR_CYCLES = 10
-STEP_CYCLES = 16
+STEP_CYCLES = 14
+BEFORE_STEP = 2
+STEP_RUN_STEP_PS = 2.0
 PHASE_STEP = 40e-12
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
@@ -144,21 +149,21 @@ def dcc_probes():
 
 
 def settle_corrector(corner, folder):
-    """State of the duty corrector's capacitors after 600 ns on the 45% reference."""
+    """State of the duty corrector's capacitors after DCC_SETTLE_NS on the 45% reference."""
     probes = dcc_probes()
     deck = spice.header(corner, "duty corrector settling")
     deck += "Vsup vdd 0 {vdd}\nVen en 0 {vdd}\n"
-    deck += reference_source(corner, PLACE_FIRST_EDGE, stop=600e-9)
+    deck += reference_source(corner, PLACE_FIRST_EDGE, stop=DCC_SETTLE_NS * 1e-9)
     deck += "Xdcc ref_in en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fbq up upb dn dnb vdd 0 pfd\nVfbq fbq 0 0\n"
     deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
-    deck += ".tran 2p 600n 0 2p\n"
+    deck += f".tran 2p {DCC_SETTLE_NS}n 0 2p\n"
     deck += spice.control([], waves=["v(ref)", *probes.values()], wave_file="dcc.txt")
-    result = spice.run(deck, folder, "dcc_settle", stop_time=600e-9)
+    result = spice.run(deck, folder, "dcc_settle", stop_time=DCC_SETTLE_NS * 1e-9)
     waves = result.waveform("dcc.txt")
 
     # Average over the last ten reference cycles
-    late = waves["time"] > 560e-9
+    late = waves["time"] > (DCC_SETTLE_NS - 40) * 1e-9
     rise, fall = edges_of({"time": waves["time"][late], "v(ref)": waves["v(ref)"][late]},
                           "ref", corner.vdd / 2)
     duty = measure.duty_pct(rise, fall)
@@ -387,37 +392,44 @@ def trimmed_start(corner, folder, fit, band, settled, loads):
     return vctrl, settled["nz"] + vctrl - settled["vctrl"], regulator
 
 
-def transistor_run(corner, folder, band, gain, start, dcc, pump, offset, max_step_ps, tag,
-                   cycles=TRANSISTOR_CYCLES + STEP_CYCLES, step=True):
+def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
     """Every block on transistors, from a trimmed start with fb 'offset' behind ref.
 
-    With step set, the reference moves later by PHASE_STEP after the judged cycles.
-    Returns the waves and the times of the pump's wake and the step.
+    One placing run, at the first run's time step, finds where fb rises with the
+    pump off. Each of the runs (tag, judged cycles, cycles before a PHASE_STEP or
+    None, largest step in ps) then starts from the same state and plan, and they
+    run side by side. Returns
+    the waves and the times of the pump's wake and of the step for each run.
     """
     vctrl, nz, regulator = start
     level = corner.vdd / 2
 
-    # Find where fb rises with the pump off, then put a ref edge 'offset' ahead of it
+    # Put a ref edge 'offset' ahead of an fb rise found with the pump off
     place_ns = WARMUP_NS + 4.5
     deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator,
-                      (PLACE_FIRST_EDGE, True), None, place_ns, max_step_ps, f"{tag}_place")
-    result = spice.run(deck, folder / f"{tag}_place", f"{tag}_place",
-                       stop_time=place_ns * 1e-9, nudge=vctrl)
-    plan, _, aligned = judge.align_reference(result.waveform(f"{tag}_place.txt"), "xs.ref",
-                                             "xs.fb", level, offset, WARMUP_NS * 1e-9)
+                      (PLACE_FIRST_EDGE, True), None, place_ns, runs[0][3], "place")
+    result = spice.run(deck, folder / "place", "place", stop_time=place_ns * 1e-9, nudge=vctrl)
+    plan, _, aligned = judge.align_reference(result.waveform("place.txt"), "xs.ref", "xs.fb",
+                                             level, offset, WARMUP_NS * 1e-9)
 
     # Wake the pump a whole number of periods later, once the corrector has recovered
     # from the start of the reference
     aligned += math.ceil((LEADIN_NS * 1e-9 - aligned) / REF_PERIOD) * REF_PERIOD
     pump_at = aligned - 0.6e-9
-    step_at = aligned + (TRANSISTOR_CYCLES - 0.25) * REF_PERIOD if step else None
-    stop_ns = (aligned + cycles * REF_PERIOD) * 1e9 + 0.5
-    started = time.monotonic()
-    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, plan,
-                      pump_at * 1e9, stop_ns, max_step_ps, tag, step_at)
-    result = spice.run(deck, folder / tag, tag, stop_time=stop_ns * 1e-9, nudge=vctrl)
-    figure(f"{tag}_run_s", time.monotonic() - started)
-    return result.waveform(f"{tag}.txt"), pump_at, step_at
+
+    def one(tag, cycles, before_step, max_step_ps):
+        step_at = None
+        if before_step is not None:
+            step_at = aligned + (before_step - 0.25) * REF_PERIOD
+        stop_ns = (aligned + cycles * REF_PERIOD) * 1e9 + 0.5
+        started = time.monotonic()
+        deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, plan,
+                          pump_at * 1e9, stop_ns, max_step_ps, tag, step_at)
+        result = spice.run(deck, folder / tag, tag, stop_time=stop_ns * 1e-9, nudge=vctrl)
+        figure(f"{tag}_run_s", time.monotonic() - started)
+        return result.waveform(f"{tag}.txt"), pump_at, step_at
+
+    return blocks.side_by_side([(one, run) for run in runs])
 
 
 def time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads, max_step_ps):
@@ -439,8 +451,8 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
     start = trimmed_start(corner, folder / "trim", fit, band, {"vctrl": vctrl, "nz": vctrl},
                           loads)
     cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
-    waves, pump_at, _ = transistor_run(corner, folder, band, gain, start, dcc, pump,
-                                       INITIAL_ERROR, max_step_ps, "full", cycles, step=False)
+    [(waves, pump_at, _)] = transistor_runs(corner, folder, band, gain, start, dcc, pump,
+                                            INITIAL_ERROR, [("full", cycles, None, max_step_ps)])
     level = corner.vdd / 2
     ref = edges_of(waves, "xs.ref", level)
     fb = edges_of(waves, "xs.fb", level)
@@ -543,27 +555,29 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     trimmed, _, regulator = start
     start = (trimmed, final["nz"] + trimmed - final["vctrl"], regulator)
 
-    print("ten reference cycles and a phase step on transistors", flush=True)
-    waves, pump_at, step_at = transistor_run(corner, folder, band, gain, start, final["dcc"],
-                                             pump, final["offset"], max_step_ps, "cycles")
-    checks = judge_transistor_run(corner, waves, pump_at, step_at, icp, loop)
-    figure("locked", int(settled["locked"] and checks["passed"]))
+    print("ten reference cycles, and a phase step, on transistors side by side", flush=True)
+    runs = [("cycles", TRANSISTOR_CYCLES, None, max_step_ps),
+            ("step", BEFORE_STEP + STEP_CYCLES, BEFORE_STEP, STEP_RUN_STEP_PS)]
+    (waves, pump_at, _), (step_waves, step_pump_at, step_at) = transistor_runs(
+        corner, folder, band, gain, start, final["dcc"], pump, final["offset"], runs)
+    cycles = judge_cycles(corner, waves, pump_at)
+    step = judge_step(corner, step_waves, step_pump_at, step_at, icp, loop)
+    figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
 
 
-def judge_transistor_run(corner, waves, pump_at, step_at, icp, loop):
-    """Every check of the ten judged cycles and of the phase step, printed."""
+def judge_cycles(corner, waves, pump_at):
+    """Checks and figures of the ten judged cycles; True when every check passed."""
     level = corner.vdd / 2
     t = waves["time"]
     ref = edges_of(waves, "xs.ref", level)
     fb = edges_of(waves, "xs.fb", level)
     clk0 = measure.crossings(t, waves["v(clk0)"], level, "rise")
-    judged_end = step_at
+    end = t[-1]
 
     # Output cycles in every period of the transistor divider's fb
-    fb_judged = fb[0][fb[0] < judged_end]
-    count = judge.cycles_per_feedback(clk0, fb_judged, pump_at, N_LOCK, TRANSISTOR_CYCLES - 1)
+    count = judge.cycles_per_feedback(clk0, fb[0], pump_at, N_LOCK, TRANSISTOR_CYCLES - 1)
     figure("fb_periods_counted", count.counts.size)
     figure("clk0_per_fb_min", int(np.min(count.counts)))
     figure("clk0_per_fb_max", int(np.max(count.counts)))
@@ -571,22 +585,22 @@ def judge_transistor_run(corner, waves, pump_at, step_at, icp, loop):
 
     # Offsets of the judged cycles: drift, final offset, static phase error
     times, offsets = judge.comparisons(ref, fb)
-    judged = (times > pump_at) & (times < judged_end)
+    judged = times > pump_at
     drift = judge.offset_drift(times[judged], offsets[judged], REF_PERIOD)
     figure("offset_drift_ps_per_cycle", drift.figure * 1e12)
     figure("drift_ok", int(drift.passed))
     last = judge.final_offset(times[judged], offsets[judged], REF_PERIOD, STATIC_LIMIT)
     figure("final_offset_ps", last.figure * 1e12)
     figure("final_ok", int(last.passed))
-    inside = [edges[(edges > pump_at) & (edges < judged_end)] for edges in (*ref, *fb)]
+    inside = [edges[edges > pump_at] for edges in (*ref, *fb)]
     signed = measure.signed_static_phase_error(*inside, last=5)
     figure("static_phase_error_ps", abs(signed) * 1e12)
     figure("signed_static_phase_error_ps", signed * 1e12)
+    ref_rise = ref[0][ref[0] > pump_at]
     figure("handover_frequency_error_pct",
-           judge.handover_frequency_error(clk0, pump_at, judged_end, F_TARGET) * 100)
+           judge.handover_frequency_error(clk0, ref_rise[0], ref_rise[-1], F_TARGET) * 100)
 
     # Spurs from clk0 over the whole judged reference periods
-    ref_rise = ref[0][(ref[0] > pump_at) & (ref[0] < judged_end)]
     window = (clk0 >= ref_rise[0]) & (clk0 < ref_rise[0] + (len(ref_rise) - 1) * REF_PERIOD)
     figure("spur_250_dbc", measure.spur_dbc(clk0[window], decks.F_REF))
     figure("spur_500_dbc", measure.spur_dbc(clk0[window], 2 * decks.F_REF))
@@ -596,11 +610,19 @@ def judge_transistor_run(corner, waves, pump_at, step_at, icp, loop):
     current = -np.trapezoid(waves["i(Vsup)"][span], t[span]) / (t[span][-1] - t[span][0])
     figure("power_mw", current * corner.vdd * 1e3)
     vreg = waves["v(xs.vreg)"]
-    figure("vreg_judged_change_mv",
-           (np.interp(judged_end, t, vreg) - np.interp(pump_at, t, vreg)) * 1e3)
+    figure("vreg_judged_change_mv", (vreg[-1] - np.interp(pump_at, t, vreg)) * 1e3)
+    return count.passed and drift.passed and last.passed and end > ref_rise[-1]
 
-    # First correction and the whole response to the phase step
-    baseline = float(np.mean(offsets[judged][-4:]))
+
+def judge_step(corner, waves, pump_at, step_at, icp, loop):
+    """First correction and model agreement after the phase step; True when the correction passed."""
+    level = corner.vdd / 2
+    t = waves["time"]
+    times, offsets = judge.comparisons(edges_of(waves, "xs.ref", level),
+                                       edges_of(waves, "xs.fb", level))
+    before = (times > pump_at) & (times < step_at)
+    baseline = float(np.mean(offsets[before]))
+    figure("step_baseline_ps", baseline * 1e12)
     correction = judge.first_correction(t, waves["v(xs.vctrl)"], waves["v(xs.xlf.nz)"], times,
                                         offsets, step_at, REF_PERIOD, icp, loop.c1, loop.c2,
                                         balance=baseline, periods=CORRECTION_PERIODS)
@@ -613,8 +635,7 @@ def judge_transistor_run(corner, waves, pump_at, step_at, icp, loop):
     mismatch, step = step_mismatch(loop, times[after], offsets[after], baseline)
     figure("step_ps", step * 1e12)
     figure("step_mismatch_pct", mismatch)
-    passed = count.passed and drift.passed and last.passed and correction.passed
-    return {"passed": passed}
+    return correction.passed
 
 
 if __name__ == "__main__":

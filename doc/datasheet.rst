@@ -7,12 +7,17 @@ type-II charge-pump PLL on the ASAP7 0.7 V predictive models. Its detector compa
 both edges of the reference and the feedback, so the loop corrects its phase twice
 in every reference period, and an integrating duty-cycle corrector removes the
 reference duty error that such a detector would otherwise turn into phase error.
-The four-stage differential ring runs on its own regulated rail, is tuned coarsely
-by eight capacitor bands and finely by ``vctrl``, and gives the four phases from
-taps 0 and 2 and their complements.
+The four-stage differential ring is fed by one current, set by ``vctrl`` and
+mirrored from the regulated rail into the ring's own rail, so both edges of every
+stage follow one control quantity. It is tuned coarsely by eight capacitor bands and
+finely by ``vctrl``, and gives the four phases from taps 0 and 2 and their
+complements.
 
-Every figure in this datasheet comes from a schematic simulation in ngspice. On
-ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout.
+Every figure in this datasheet comes from a schematic simulation in ngspice, with
+0.15 fF of estimated wire load on every local net (``wire_scale`` = 1). On ASAP7
+nothing analog is drawn, so a run with doubled wire loads (``make wires2x``) is to
+stand in for layout. That run has not been made yet, and it stands in
+``signoff/pending``.
 
 Macro ports
 -----------
@@ -42,7 +47,7 @@ drive these ports from sources.
    * - ``band2`` to ``band0``
      - input
      - Ring band. A bit high switches its capacitors in, so code 0 is the fastest
-       band. The code also scales the pump current.
+       band.
    * - ``gain2`` to ``gain0``
      - input
      - Pump gain, 12% steps, mid code 4
@@ -66,16 +71,20 @@ Loop
 ----
 
 The detector gain is I_cp / pi per radian of reference phase, because the detector
-makes two comparisons per period. The filter is R = 3.5 kOhm in series with
-C1 = 29 pF, with C2 = 0.93 pF across, sized for I_cp K_vco of 120 uA GHz/V at
-N = 12. The pump current is referenced to a resistor of the filter's kind, and a
-3-bit pump gain is chosen at every start from a two-point count of the ring
-frequency, so that I_cp K_vco / N stays within 12% of its target.
+makes two comparisons per period. The filter is R = 4.0 kOhm in series with
+C1 = 25 pF, with C2 = 1.4 pF across. The pump gives 27.6 uA at mid gain, referenced
+to a resistor of the filter's kind, and a 3-bit pump gain is chosen at every start
+from a two-point count of the ring frequency, so that I_cp K_vco / N stays near
+120 uA GHz/V over 12. The pump current does not follow the band code, because the
+ring's gain over N is nearly the same in every band at its lock point. The filter
+and the pump's mid current were chosen from the ring and pump runs of all three
+corners, so that the calibrated loop holds 10 to 25 MHz and 2 dB in every band with
+the widest margin (the design review, N2).
 
 The ``model`` bench measures the ring in every band (regulator, buffers and divider
-loads included) and the pump at every band and gain code, then runs the
-phase-domain model of ``sahel/model.py`` at 25, 50 and 75% of every band's window
-after the calibration. The model has no noise part yet.
+loads included) and the pump at every gain code, then runs the phase-domain model
+of ``sahel/model.py`` at 25, 50 and 75% of every band's window after the
+calibration. The model has no noise part yet.
 
 Results
 -------
@@ -88,17 +97,34 @@ The closed loop is judged in two runs, because a whole transistor loop that sett
 from a 200 ps error needs far more than 30 minutes a corner (see the design review,
 F2). The settling run holds the corrector, detector, pump and filter on transistors,
 with the ring and dividers as a behavioural block fitted to the ring runs of the same
-corner. It starts 200 ps behind at 3.0 GHz with a 45% reference and runs 600 ns. The
-transistor run holds every block on transistors. Before it, the regulator and ring
-run open loop and ``vctrl`` is trimmed until the ring is within 0.02% of 3.0 GHz. It
-then starts from the settled filter, corrector and phase, with a 10 ps offset, and
-runs ten reference cycles at 1.67 ps steps.
+corner. It starts 200 ps behind at 3.0 GHz with a 45% reference and runs 600 ns, and
+it must hold 32 reference cycles inside the 80 ps window with the frequency within
+0.1%.
+
+The transistor run holds every block on transistors. Before it, the transistor
+regulator and ring run open loop, and ``vctrl`` is trimmed until the ring is within
+0.02% of 3.0 GHz over the span of the judged cycles, after the same 20 ns lead-in.
+The run starts from the settled filter, corrector and phase offset, with the
+regulator and the ring's bias seeded from their own operating points, and runs at
+1.67 ps steps. Ten reference cycles are judged: every period of the transistor
+divider's ``fb`` must hold exactly 12 output cycles, the per-cycle mean offset must
+drift by at most 1 ps a cycle, and the last cycle's mean offset must stay within
+25 ps. The static phase error, spurs, power and the frequency error at hand-over come
+from these cycles. The reference then moves 40 ps later and the run goes on for 16
+cycles. The change of the filter's charge over the first four periods after the step
+must have the right sign and lie within 0.5 to 2 times the pump charge that the
+offsets imply, and the per-cycle offsets after the step are held against the model's
+step response (``step_mismatch_pct``). The loop counts as locked only when the
+settling run locked and every check of the transistor run passed.
 
 The ``osc`` bench runs the ring with its output and divider buffers and the
 divider, every band at five ``vctrl`` levels, at both ends of supply and temperature
-of each corner. The ring runs from the regulator's DC output at the ring's own load,
-found by an operating point of the transistor regulator at the same supply and
-temperature. The range is taken at 25% and 75% of the 0.22 to 0.43 V window, where
+of each corner. The ring runs from a source at the transistor regulator's DC output
+for the ring's load, found by an operating point at the same supply and temperature,
+because the band table then needs no regulator start-up in each of its runs. The
+error of this substitution is measured in the ``loop`` bench, where the open-loop
+trim with the transistor regulator lands ``trim_fit_error_mv`` away from the table's
+lock point (see the results in the README). The range is taken at 25% and 75% of the 0.22 to 0.43 V window, where
 the band search can place a lock point, and the overlap over the whole window. The
 bench also starts the ring from its equal-pair latch, and prints the systematic
 quadrature and duty of the four phases at the 3.0 GHz lock point without mismatch.

@@ -38,8 +38,8 @@ Findings of the first review
      - A timed 10 ns slice decides. Otherwise the two-run form: a 600 ns settling
        run with the oscillator and dividers behavioural, then ten reference cycles
        on transistors at 1.67 ps steps.
-     - ``make review-f2`` (the timed slice and the ten-cycle spur at 1.67 ps and
-       1 ps steps), the ``loop`` rows. Results in the datasheet.
+     - ``make slice`` (the timed 10 ns slice of the whole deck), the ``loop``
+       rows. Results in the datasheet.
    * - F3
      - A lock window timed from the reference edge cannot see a leading feedback,
        so an oscillator 0.5 to 5% fast is declared locked.
@@ -180,7 +180,7 @@ arithmetic and ran no circuit simulation.
      - The trim and the lead-in were not in the run-time table.
      - medium
      - Timed in the ``loop`` bench, which prints the time of each run.
-     - ``make review-f2``.
+     - ``make slice`` and the ``loop`` bench's ``cpu_s``.
    * - C5
      - The ``osc`` bench had grown beyond its 3 minutes a point.
      - medium
@@ -190,9 +190,10 @@ arithmetic and ran no circuit simulation.
      - Scaling the pump current by band code adds a 2 to 1 loop-gain spread,
        because K_vco / N is nearly the same in every band at its lock point.
      - medium
-     - To be flattened together with the gain calibration of the logic. The
-       ``model`` bench prints the calibrated bandwidth of every band.
-     - Pending under ``C6``.
+     - The pump current no longer follows the band code, and the gain calibration
+       alone sets it. The ``model`` bench prints the calibrated bandwidth of every
+       band.
+     - The ``model`` rows at every corner.
    * - C7
      - Drift was judged from the 25% and 75% points, kinder than the farthest lock
        point that a passing band search leaves, and supply and temperature were
@@ -246,10 +247,10 @@ Each figure is from a schematic simulation at the typical corner.
      - The old filter gives 7.90 MHz and 2.21 dB at 2 GHz/V, and 11.35 MHz and
        1.69 dB at 3 GHz/V. The plan's filter gives 15.1 MHz and 0.93 dB.
    * - F2
-     - ``make review-f2 CORNER=tt``
-     - A 10 ns slice of the whole transistor deck took 28.6 s with the session's
-       ngspice build and 143 s of CPU with the stock ngspice 45 that CI runs, both
-       on a loaded machine. A whole 600 ns settling run therefore needs about 29 to
+     - ``make slice CORNER=tt`` (then ``make review-f2``)
+     - A 10 ns slice of the whole transistor deck took 28.6 s with a locally built
+       ngspice and 143 s of CPU with the stock ngspice 45 that CI runs, both on a
+       loaded machine. A whole 600 ns settling run therefore needs about 29 to
        143 minutes a corner, so the ``loop`` bench keeps the two-run form. The
        ten-cycle spurs at 1.67 ps and 1 ps steps are -53.85 and -54.11 dBc at
        250 MHz and -60.70 and -60.70 dBc at 500 MHz, 0.26 dB apart. This run was

@@ -26,6 +26,10 @@ DCC_SETTLE_NS = 500.0
 TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 14
 BEFORE_STEP = 2
+
+# The transistor loop settles at an offset a few ps from the behavioural one, so the
+# pump wakes six cycles ahead of the judged ones, which then start in its own lock
+PREROLL_CYCLES = 6
 STEP_RUN_STEP_PS = 2.0
 PHASE_STEP = 40e-12
 CORRECTION_PERIODS = 4
@@ -33,7 +37,7 @@ STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
 TRIM_BRACKET = 0.004
 WARMUP_NS = 8.0
-LEADIN_NS = 20.0
+LEADIN_NS = 16.0
 EDGE = 20e-12
 R_FILTER, C1_FILTER, C2_FILTER = 4.0e3, 25e-12, 1.4e-12
 
@@ -308,7 +312,8 @@ def step_mismatch(loop, times, offsets, baseline=0.0):
 
 def trim_run(corner, folder, band, vctrl, regulator, name):
     """Open-loop regulator and ring at one vctrl: clk0 frequency over the judged span."""
-    stop_ns = LEADIN_NS + TRANSISTOR_CYCLES * REF_PERIOD * 1e9 + 1.0
+    judged_from = LEADIN_NS + PREROLL_CYCLES * REF_PERIOD * 1e9
+    stop_ns = judged_from + TRANSISTOR_CYCLES * REF_PERIOD * 1e9 + 1.0
     deck, stop = decks.oscillator(corner, band, [vctrl], stop_ns - blocks.RING_START_NS,
                                   corner.vdd, start_ns=blocks.RING_START_NS, max_step_ps=1.67,
                                   wave_file=f"{name}.txt", title="open-loop trim",
@@ -316,17 +321,17 @@ def trim_run(corner, folder, band, vctrl, regulator, name):
     result = spice.run(deck, folder / name, name, stop_time=stop, nudge=vctrl)
     vctrl += result.figures[f"{name}_nudge_uv"] * 1e-6
     edges = decks.n0_crossings(result.waveform(f"{name}.txt"))
-    judged = edges[(edges > LEADIN_NS * 1e-9) &
-                   (edges < (LEADIN_NS + TRANSISTOR_CYCLES * REF_PERIOD * 1e9) * 1e-9)]
+    judged = edges[(edges > judged_from * 1e-9) &
+                   (edges < (judged_from + TRANSISTOR_CYCLES * REF_PERIOD * 1e9) * 1e-9)]
     return vctrl, measure.period_and_frequency(judged)[1]
 
 
-def trim_vctrl(corner, folder, band, vctrl, fit, regulator):
+def trim_vctrl(corner, folder, band, vctrl, regulator):
     """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail.
 
-    Three points around the fitted lock point run side by side, and the secant
-    steps from their interpolation, so the frequency is taken over the span of the
-    ten judged cycles, after the same lead-in as the closed-loop run.
+    Three points around the fitted lock point run side by side, and secant steps
+    follow from the straight line through them. The frequency is taken over the span of the
+    ten judged cycles, after the same lead-in and pre-roll as the closed-loop run.
     """
     points = [vctrl - TRIM_BRACKET, vctrl, vctrl + TRIM_BRACKET]
     history = blocks.side_by_side([(trim_run, (corner, folder, band, v, regulator, f"trim{i}"))
@@ -334,8 +339,13 @@ def trim_vctrl(corner, folder, band, vctrl, fit, regulator):
     history.sort()
     for vctrl, frequency in history:
         print(f"  trim: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-    vctrl = float(np.interp(F_TARGET, [f for _, f in history], [v for v, _ in history]))
-    slope = float(fit.deriv()(vctrl))
+    # Solve the straight line through the three points, which may lie all above 3.0 GHz
+    slope, intercept = np.polyfit([v for v, _ in history], [f for _, f in history], 1)
+    if slope <= 0:
+        raise spice.SimulationError(f"open-loop trim: frequency falls with vctrl "
+                                    f"({slope:.3e} Hz/V)")
+    vctrl = float((F_TARGET - intercept) / slope)
+    slope = float(slope)
     for attempt in range(3, 6):
         vctrl, frequency = trim_run(corner, folder, band, vctrl, regulator, f"trim{attempt}")
         error = frequency / F_TARGET - 1
@@ -385,7 +395,7 @@ def trimmed_start(corner, folder, fit, band, settled, loads):
     load = float(np.interp(vctrl_fit, decks.SWEEP_VCTRL, loads))
     regulator = blocks.Regulator(corner, folder, corner.vdd, tag="trim_ldo").state(load)
     figure("ring_load_ma", load * 1e3)
-    vctrl, error = trim_vctrl(corner, folder, band, vctrl_fit, fit, regulator)
+    vctrl, error = trim_vctrl(corner, folder, band, vctrl_fit, regulator)
     figure("trim_vctrl_v", vctrl)
     figure("trim_fit_error_mv", (vctrl - vctrl_fit) * 1e3)
     figure("handover_trim_error_pct", error * 100)
@@ -398,8 +408,9 @@ def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
     One placing run, at the first run's time step, finds where fb rises with the
     pump off. Each of the runs (tag, judged cycles, cycles before a PHASE_STEP or
     None, largest step in ps) then starts from the same state and plan, and they
-    run side by side. Returns
-    the waves and the times of the pump's wake and of the step for each run.
+    run side by side. The pump wakes PREROLL_CYCLES before the judged cycles.
+    Returns, for each run, the waves and the times of the pump's wake, of the
+    start of the judged cycles and of the step.
     """
     vctrl, nz, regulator = start
     level = corner.vdd / 2
@@ -416,18 +427,19 @@ def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
     # from the start of the reference
     aligned += math.ceil((LEADIN_NS * 1e-9 - aligned) / REF_PERIOD) * REF_PERIOD
     pump_at = aligned - 0.6e-9
+    judge_at = aligned + (PREROLL_CYCLES - 0.25) * REF_PERIOD
 
     def one(tag, cycles, before_step, max_step_ps):
         step_at = None
         if before_step is not None:
-            step_at = aligned + (before_step - 0.25) * REF_PERIOD
-        stop_ns = (aligned + cycles * REF_PERIOD) * 1e9 + 0.5
+            step_at = judge_at + before_step * REF_PERIOD
+        stop_ns = (aligned + (PREROLL_CYCLES + cycles) * REF_PERIOD) * 1e9 + 0.5
         started = time.monotonic()
         deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, plan,
                           pump_at * 1e9, stop_ns, max_step_ps, tag, step_at)
         result = spice.run(deck, folder / tag, tag, stop_time=stop_ns * 1e-9, nudge=vctrl)
         figure(f"{tag}_run_s", time.monotonic() - started)
-        return result.waveform(f"{tag}.txt"), pump_at, step_at
+        return result.waveform(f"{tag}.txt"), pump_at, judge_at, step_at
 
     return blocks.side_by_side([(one, run) for run in runs])
 
@@ -451,7 +463,7 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
     start = trimmed_start(corner, folder / "trim", fit, band, {"vctrl": vctrl, "nz": vctrl},
                           loads)
     cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
-    [(waves, pump_at, _)] = transistor_runs(corner, folder, band, gain, start, dcc, pump,
+    [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc, pump,
                                             INITIAL_ERROR, [("full", cycles, None, max_step_ps)])
     level = corner.vdd / 2
     ref = edges_of(waves, "xs.ref", level)
@@ -558,16 +570,16 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     print("ten reference cycles, and a phase step, on transistors side by side", flush=True)
     runs = [("cycles", TRANSISTOR_CYCLES, None, max_step_ps),
             ("step", BEFORE_STEP + STEP_CYCLES, BEFORE_STEP, STEP_RUN_STEP_PS)]
-    (waves, pump_at, _), (step_waves, step_pump_at, step_at) = transistor_runs(
+    (waves, _, judge_at, _), (step_waves, _, step_from, step_at) = transistor_runs(
         corner, folder, band, gain, start, final["dcc"], pump, final["offset"], runs)
-    cycles = judge_cycles(corner, waves, pump_at)
-    step = judge_step(corner, step_waves, step_pump_at, step_at, icp, loop)
+    cycles = judge_cycles(corner, waves, judge_at)
+    step = judge_step(corner, step_waves, step_from, step_at, icp, loop)
     figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
 
 
-def judge_cycles(corner, waves, pump_at):
+def judge_cycles(corner, waves, judge_at):
     """Checks and figures of the ten judged cycles; True when every check passed."""
     level = corner.vdd / 2
     t = waves["time"]
@@ -577,7 +589,7 @@ def judge_cycles(corner, waves, pump_at):
     end = t[-1]
 
     # Output cycles in every period of the transistor divider's fb
-    count = judge.cycles_per_feedback(clk0, fb[0], pump_at, N_LOCK, TRANSISTOR_CYCLES - 1)
+    count = judge.cycles_per_feedback(clk0, fb[0], judge_at, N_LOCK, TRANSISTOR_CYCLES - 1)
     figure("fb_periods_counted", count.counts.size)
     figure("clk0_per_fb_min", int(np.min(count.counts)))
     figure("clk0_per_fb_max", int(np.max(count.counts)))
@@ -585,18 +597,18 @@ def judge_cycles(corner, waves, pump_at):
 
     # Offsets of the judged cycles: drift, final offset, static phase error
     times, offsets = judge.comparisons(ref, fb)
-    judged = times > pump_at
+    judged = times > judge_at
     drift = judge.offset_drift(times[judged], offsets[judged], REF_PERIOD)
     figure("offset_drift_ps_per_cycle", drift.figure * 1e12)
     figure("drift_ok", int(drift.passed))
     last = judge.final_offset(times[judged], offsets[judged], REF_PERIOD, STATIC_LIMIT)
     figure("final_offset_ps", last.figure * 1e12)
     figure("final_ok", int(last.passed))
-    inside = [edges[edges > pump_at] for edges in (*ref, *fb)]
+    inside = [edges[edges > judge_at] for edges in (*ref, *fb)]
     signed = measure.signed_static_phase_error(*inside, last=5)
     figure("static_phase_error_ps", abs(signed) * 1e12)
     figure("signed_static_phase_error_ps", signed * 1e12)
-    ref_rise = ref[0][ref[0] > pump_at]
+    ref_rise = ref[0][ref[0] > judge_at]
     figure("handover_frequency_error_pct",
            judge.handover_frequency_error(clk0, ref_rise[0], ref_rise[-1], F_TARGET) * 100)
 
@@ -610,17 +622,17 @@ def judge_cycles(corner, waves, pump_at):
     current = -np.trapezoid(waves["i(Vsup)"][span], t[span]) / (t[span][-1] - t[span][0])
     figure("power_mw", current * corner.vdd * 1e3)
     vreg = waves["v(xs.vreg)"]
-    figure("vreg_judged_change_mv", (vreg[-1] - np.interp(pump_at, t, vreg)) * 1e3)
+    figure("vreg_judged_change_mv", (vreg[-1] - np.interp(judge_at, t, vreg)) * 1e3)
     return count.passed and drift.passed and last.passed and end > ref_rise[-1]
 
 
-def judge_step(corner, waves, pump_at, step_at, icp, loop):
+def judge_step(corner, waves, judge_at, step_at, icp, loop):
     """First correction and model agreement after the phase step; True when the correction passed."""
     level = corner.vdd / 2
     t = waves["time"]
     times, offsets = judge.comparisons(edges_of(waves, "xs.ref", level),
                                        edges_of(waves, "xs.fb", level))
-    before = (times > pump_at) & (times < step_at)
+    before = (times > judge_at) & (times < step_at)
     baseline = float(np.mean(offsets[before]))
     figure("step_baseline_ps", baseline * 1e12)
     correction = judge.first_correction(t, waves["v(xs.vctrl)"], waves["v(xs.xlf.nz)"], times,

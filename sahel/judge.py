@@ -12,10 +12,10 @@ REF_DUTY = 0.45
 PLACE_FIRST_EDGE = 1e-9
 DRIFT_LIMIT = 1e-12
 
-# The pump current is taken from its DC table at the middle lock point, and the
-# detector's pulses differ from the edge offsets by its own delays, each by tens of
-# percent, while a dead, reversed or wrongly coded pump lands far outside 0.5 to 2.
-CORRECTION_RATIO = (0.5, 2.0)
+# The pump current comes from its DC table at the corner, and the transistor loop at
+# tt read 0.95 over four periods after a 40 ps step. A charge halved by a dead
+# comparison, or doubled, lands outside 0.7 to 1.4.
+CORRECTION_RATIO = (0.7, 1.4)
 
 
 class Check(typing.NamedTuple):

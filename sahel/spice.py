@@ -191,7 +191,8 @@ def run_once(deck, folder, name, stop_time, timeout):
         end = figures.get("sim_end_s")
         if end is None:
             raise SimulationError(f"{name}: the deck printed no sim_end_s")
-        if end < stop_time * (1 - 1e-6):
+        # ngspice echoes six significant digits
+        if end < stop_time * (1 - 1e-5):
             raise SimulationError(f"{name}: run ended at {end:.4g} s, before {stop_time:.4g} s")
     print(f"  ngspice {name} done in {seconds:.1f} s", flush=True)
     return Result(figures=figures, log=log, seconds=seconds, folder=folder)

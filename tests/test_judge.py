@@ -230,7 +230,7 @@ def test_wrong_sign_correction_fails(report, lag):
     assert wrong.ratio == pytest.approx(-1.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("pump, passed", [(0.4, False), (0.6, True), (1.8, True), (2.5, False)])
+@pytest.mark.parametrize("pump, passed", [(0.5, False), (0.75, True), (1.3, True), (2.0, False)])
 def test_first_correction_ratio_bounds(pump, passed):
     corrected = correction(loop_case(pump=pump))
     assert corrected.ratio == pytest.approx(pump, rel=1e-3)

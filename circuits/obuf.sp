@@ -3,16 +3,17 @@
 .subckt obuf in out vdd vss
 
 * Couple and self-bias
-Cc in x {2f*cap_scale}                                   $ 2 fF: x keeps about 85% of the ring swing
-Rfb x n1 {1meg*res_scale}                                $ 1 MOhm: bias time constant near 2.5 ns, about 28 mV of tilt on x
-Nn1 n1 x vss vss nmos_lvt l=20n nfin=3                   $ 3 fins: input load against delay mismatch
-Np1 n1 x vdd vdd pmos_lvt l=20n nfin=4                   $ 4 fins: n1 edges symmetric for equal duty
+Cc in x {2f*cap_scale}                                   $ 2 fF: x keeps about three quarters of the ring swing
+Rfb x n1 {1meg*res_scale}                                $ 1 MOhm: bias time constant near 3 ns, tilt on x near 20 mV
+Nn1 n1 x vss vss nmos_lvt l=20n nfin=5                   $ 5 fins: input load against n1 edge rate
+Np1 n1 x vdd vdd pmos_lvt l=20n nfin=2                   $ 2 lvt fins with the 3 slvt fins of Np1s: trip point near VDD/2
+Np1s n1 x vdd vdd pmos_slvt l=20n nfin=3                 $ 3 slvt fins: offset the temperature drift of the lvt fins
 
 * Drive the sampler
-Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=5                  $ 5 fins: fanout near 2 from stage 1
-Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=6                  $ 6 fins: balances the rise against Nn2
-Nn3 out n2 vss vss nmos_lvt l=20n nfin=15                $ 15 fins: fall under 20 ps into the sampler at ss with wires doubled
-Np3 out n2 vdd vdd pmos_lvt l=20n nfin=16                $ 16 fins: rise under 20 ps into the sampler at ss with wires doubled
+Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=20                 $ 20 fins: fanout near 4 from stage 1
+Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=26                 $ 26 fins: same duty at ss and ff
+Nn3 out n2 vss vss nmos_lvt l=20n nfin=90                $ 90 fins: edges under 14 ps into the sampler at ss with wires doubled
+Np3 out n2 vdd vdd pmos_lvt l=20n nfin=100               $ 100 fins: rise close to the fall
 
 * Add wire loads
 Cw_x x vss {0.15f*wire_scale}
@@ -21,20 +22,24 @@ Cw_n2 n2 vss {0.15f*wire_scale}
 Cw_out out vss {0.15f*wire_scale}
 .ends obuf
 
-* Unused ring taps get the same chain without the sampler, so their input load matches.
+* Unused ring taps get the same chain without the sampler.
+* Stage 3 is kept because its Miller charge on n2 reaches x through stages 2 and 1, and
+* leaving it out lowers the input load by 0.14%. The sampler is left out because its
+* share of the input load is under 0.1%, and copying it would add about 45 uW a tap.
 .subckt obuf_dummy in vdd vss
 
 * Couple and self-bias
 Cc in x {2f*cap_scale}                                   $ same as obuf
 Rfb x n1 {1meg*res_scale}                                $ same as obuf
-Nn1 n1 x vss vss nmos_lvt l=20n nfin=3                   $ same as obuf
-Np1 n1 x vdd vdd pmos_lvt l=20n nfin=4                   $ same as obuf
+Nn1 n1 x vss vss nmos_lvt l=20n nfin=5                   $ same as obuf
+Np1 n1 x vdd vdd pmos_lvt l=20n nfin=2                   $ same as obuf
+Np1s n1 x vdd vdd pmos_slvt l=20n nfin=3                 $ same as obuf
 
 * Copy the later stages for the same Miller load on x
-Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=5                  $ same as obuf
-Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=6                  $ same as obuf
-Nn3 n3 n2 vss vss nmos_lvt l=20n nfin=15                 $ same as obuf, output unloaded
-Np3 n3 n2 vdd vdd pmos_lvt l=20n nfin=16                 $ same as obuf, output unloaded
+Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=20                 $ same as obuf
+Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=26                 $ same as obuf
+Nn3 n3 n2 vss vss nmos_lvt l=20n nfin=90                 $ same as obuf, output unloaded
+Np3 n3 n2 vdd vdd pmos_lvt l=20n nfin=100                $ same as obuf, output unloaded
 
 * Add wire loads
 Cw_x x vss {0.15f*wire_scale}

@@ -10,12 +10,14 @@ SWEEP_VCTRL = (0.22, 0.2725, 0.325, 0.3775, 0.43)
 F_REF = 250e6
 DIVIDER_SELECT = {10: (0, 0), 12: (1, 0), 14: (0, 1)}
 
-SAMPLER = """Nsmp_{name} vmid {node} vmid 0 nmos_lvt l=20n nfin=32
-Csmp_{name} {node} 0 5f
+# One phase's sampler: the gates of the two 200-fin switches of a differential
+# sub-ADC, and 100 um of clock route (see the output buffer's section)
+SAMPLER = """Nsmp_{name} vmid {node} vmid 0 nmos_lvt l=20n nfin=400
+Csmp_{name} {node} 0 {{20f*wire_scale}}
 """
 
-# Whole load of one sampler with its route, for load steps between phases
-SAMPLER_LOAD = 6e-15
+# Whole load of one sampler with its route at tt, for load steps between phases
+SAMPLER_LOAD = 30.6e-15
 
 
 def bits(code, width=3):

@@ -1,20 +1,22 @@
 Output buffer (obuf)
 ====================
 
-The output buffer restores one ring node to a full VDD swing and drives one
-sampler. Four buffers make the phases ``clk0``, ``clk90``, ``clk180`` and
-``clk270``. The other four ring nodes each carry an ``obuf_dummy``, which
-presents the same input load, so all eight ring stages see equal loads.
+The output buffer restores one ring node to a full VDD swing and drives the
+sampling switches of one sub-ADC. Four buffers make the phases ``clk0``,
+``clk90``, ``clk180`` and ``clk270``. The other four ring nodes each carry an
+``obuf_dummy``, which presents the same input load, so all eight ring stages
+see equal loads.
 
-The ring node swings from 0 V to about ``vreg`` (0.55 V) around a mean near
-``vreg``/2, while the buffer runs from VDD. A 2 fF coupling capacitor passes
-the swing to node ``x``, the input of the first inverter. A 1 MOhm resistor
-from that inverter's output back to ``x`` biases ``x`` at the inverter's own
-threshold, so the DC level of the ring node has no effect on the output. Two
-further inverters drive the sampler. The buffer has three inverting stages,
-so ``out`` is the complement of ``in``. Every phase is inverted in the same
-way, which leaves the quadrature spacing unchanged, but you must take
-``clk0`` from ring node ``n4`` if it has to be in phase with ``n0``.
+The ring node swings from 0 V to the starved ring rail, which lies between
+0.35 and 0.50 V depending on band and corner, with 20 to 80% edges of 20 to
+35 ps. The buffer runs from VDD. A 2 fF coupling capacitor passes the swing to
+node ``x``, the input of the first inverter, and a 1 MOhm resistor from that
+inverter's output back to ``x`` sets the bias, so the DC level of the ring node
+has no effect on the output. Two further inverters drive the sampler. The
+buffer has three inverting stages, so ``out`` is the complement of ``in``. Every
+phase is inverted in the same way, which leaves the quadrature spacing
+unchanged, but you must take ``clk0`` from ring node ``n4`` if it has to be in
+phase with ``n0``.
 
 Ports
 -----
@@ -22,146 +24,288 @@ Ports
 ============ ========= ===================================================
 Port         Direction Meaning
 ============ ========= ===================================================
-``in``       input     Ring node, 0 V to about 0.55 V, 2.4 to 3.6 GHz
+``in``       input     Ring node, 0 V to a rail of 0.35 to 0.50 V, 2.4 to 3.6 GHz
 ``out``      output    Clock phase to one sampler, 0 V to VDD, inverted
 ``vdd``      supply    0.665 to 0.735 V
 ``vss``      supply    Ground
 ============ ========= ===================================================
 
 ``obuf_dummy`` has the ports ``in vdd vss`` and contains the same devices as
-``obuf``. Its last inverter has no sampler on its output.
+``obuf``. Its last inverter drives no sampler.
+
+Sampler load
+------------
+
+Each phase drives the two sampling switches of a differential sub-ADC and the
+clock route to them. The load is sized on these assumptions:
+
+* Each sub-ADC samples at 3.0 GHz on 100 fF per side, with 8 bits of
+  resolution and an input common mode of 0.25 V, plus or minus 0.1 V per side.
+* The switch is an NMOS (``nmos_lvt``) whose gate the phase drives directly.
+  About 150 ps of the 167 ps half period remain for tracking after the edges.
+  Settling to half an LSB takes 6.2 time constants, so the time constant must
+  stay under 24 ps. With 100 Ohm from the input driver, the switch must stay
+  under 140 Ohm at the top of the input range (0.35 V).
+* At ss, a 200-fin switch with its source at 0.35 V measures 114 Ohm (67 Ohm at
+  tt), so each side has 200 fins and each phase drives 400.
+* The route runs 100 um from the macro to the switches, on minimum-width
+  intermediate metal at 0.2 fF/um. This is an estimate, because nothing is
+  drawn, and it scales with ``wire_scale``.
+
+============================================= ======= ======= =======
+Part of the load                              tt      ss      ff
+============================================= ======= ======= =======
+Gate of 400 fins, source and drain at VDD/2   10.6 fF 9.8 fF  11.7 fF
+Route, 100 um at 0.2 fF/um (``wire_scale`` 1) 20 fF   20 fF   20 fF
+Total                                         30.6 fF 29.8 fF 31.7 fF
+============================================= ======= ======= =======
+
+With ``wire_scale`` = 2 the total is 50.6 fF at tt. The gate charge was taken
+from a 0 to VDD ramp on the gate. The load of one phase is written as
+follows (here ``clk0``)::
+
+   Nsmp_clk0 vmid clk0 vmid 0 nmos_lvt l=20n nfin=400
+   Csmp_clk0 clk0 0 {20f*wire_scale}
+
+``vmid`` is a source at VDD/2. Note that this reads the gate 15% low against
+the 0.25 V common mode of the sampler (12.5 fF at tt), because less of the
+channel forms with the source and drain at mid-rail. ``tb_obuf`` also drives a
+second buffer into a load 5% heavier (420 fins and 21 fF), as a mismatch of
+layout between two phases would give.
 
 Operation and sizing
 --------------------
 
-Because ``x`` is AC-coupled, the feedback holds the mean of ``x`` equal to
-the mean of the first inverter's output. With fast input edges this loop has
-little gain over duty, so the output duty follows the input duty and the
-systematic duty depends on how evenly each stage switches. The stage sizes
-were chosen so that the rising and falling delays through the chain cancel
-at every corner:
+Because ``x`` is AC-coupled, the feedback holds the mean of ``x`` at the mean
+of the first inverter's output ``n1``, whose mean is VDD times its duty. The
+loop has a gain below one, so it does not force 50%. The duty of ``n1`` comes
+out at 50% only when the first inverter trips at VDD/2, and any offset of the
+trip point is converted into time by the slope of ``x``. With the small and
+slow swings of the starved ring, that slope is low, so the trip point of the
+first stage sets most of the systematic duty error. The duty error of the
+later stages adds to it directly. Stage 1 therefore mixes ``lvt`` and ``slvt``
+PMOS fins: ``lvt`` alone gives a trip point that rises with temperature, and
+``slvt`` alone one that falls and depends more on VDD. The ratio of stage 2
+was then set so that ss and ff give the same duty.
 
-========== ======= ======= ==============================================
-Stage      NMOS    PMOS    Reason
-========== ======= ======= ==============================================
-1 (``x``)  3 fins  4 fins  Input load against delay mismatch, even edges
-2          5 fins  6 fins  Fanout near 2, rise balanced against fall
-3          15 fins 16 fins Edges under 20 ps at ss with wire loads doubled
-========== ======= ======= ==============================================
+========== ======= =================== =============================================
+Stage      NMOS    PMOS                Reason
+========== ======= =================== =============================================
+1 (``x``)  5 fins  2 ``lvt`` fins and  Trip point near VDD/2 with the least drift
+                   3 ``slvt`` fins     over temperature and supply
+2          20 fins 26 fins             Fanout near 4, duty equal at ss and ff
+3          90 fins 100 fins            Edges under 14 ps into the sampler at ss with
+                                       wires doubled, 5% load step under 0.3 degrees
+                                       at tt
+========== ======= =================== =============================================
 
-All devices are ``lvt`` at the minimum length of 20 nm. Each fin of stage 1
-adds input load, and each removed fin adds delay mismatch. At 3 fins and
-4 fins the delay spread of one buffer is about 0.2 ps rms, against the
-1.2 ps three-sigma allocation for the buffers in the quadrature budget. The
-time constant of the bias is about 2.5 ns. The feedback current tilts ``x``
-by about 28 mV over each half-cycle, equally in both directions, so the tilt
+All devices are at the minimum length of 20 nm, and every other device is
+``lvt``. The bias time constant is about 3 ns, and ``x`` keeps about three
+quarters of the ring swing. The current through the resistor tilts ``x`` by
+about 20 mV over each half-cycle, equally in both directions, so the tilt
 moves neither edge relative to the other.
+
+The dummy copies every stage of the buffer, so that the Miller charge of
+each stage, which reaches ``x`` through the stages before it, is the same as
+in the buffer. Only the sampler is left out. Its effect on the input load is
+within 0.1% in every run below, while a copy of it would cost about 45 uW a
+tap. A dummy with stage 3 left out as well draws 12.6 uW instead of 37 uW at
+tt, but its input load is 0.14% low.
+
+Testbench
+---------
+
+``tb_obuf`` drives the buffer from a 0 V to ``vring`` trapezoid at 3.0 GHz
+through 500 Ohm. Its ramps last ``tring``/0.6, so that ``tring`` is the 20 to
+80% edge of the ring node. ``tring`` is 35 ps and ``vring`` 0.45 V unless you
+set them with ``--at``. The same drive feeds a second buffer with the 5%
+heavier sampler and a dummy. All figures are taken after the bias has settled
+(10 ns).
+
+============================ ==================================================================
+Figure                       Meaning
+============================ ==================================================================
+``rise_ps``, ``fall_ps``     20 to 80% edges of ``out``
+``duty_out_pct``             Share of the period with ``out`` above VDD/2, at 3.0 GHz
+``duty_out_2g4_pct``         Same at 2.4 GHz, ``_3g6`` at 3.6 GHz, ``_edge20`` with 20 ps ring
+                             edges, ``_in48`` and ``_in52`` with a 48% and 52% input
+``delay_ps``                 Mean of the rising and falling delays from ``in`` to ``out``
+``load5_rise_ps``,           Shift of each output edge when the sampler load is 5% heavier
+``load5_fall_ps``
+``load5_deg``                Larger of the two shifts, in degrees at 3.0 GHz
+``power_buffer_uw``,         Mean VDD power of one buffer and one dummy over six periods at
+``power_dummy_uw``           3.0 GHz (``ivdd_ua`` and ``ivdd_dummy_ua`` are the currents)
+``power_total_mw``           Four buffers and four dummies
+``cin_ff``,                  Input load: the charge drawn from the source between the middle
+``cin_dummy_ff``             of the low and high levels, over the swing
+``cin_mismatch_pct``         Input load of the dummy against the buffer
+``supply_sens_ps_per_mv``    Delay change for a 5 mV step of VDD, each way
+``supply_jitter_pp_ps``      Peak-to-peak spread of output edge times over one period of a
+                             5 mV, 100 MHz ripple on VDD
+============================ ==================================================================
+
+Every measurement starts from a value that no real measurement gives, and the
+run stops with an error if any value is left unchanged, so a missed edge
+never leaves an old value behind. The deck also measures fixed waveforms with
+known answers in the same run (duty 48.8%, edges of 9 and 6 ps, a delay of
+10 ps, edge shifts of 1 and 2 ps and of 3 and 1 ps so that each order of the
+larger shift is tried, 70 uW at tt, and 1 fF), and it stops if any of them is
+misread. Copies of the deck with one slip each were run once at tt (edge
+thresholds swapped, rise and fall swapped, delay doubled, the smaller shift
+taken as the larger, the sign of a shift flipped, charge over half the swing,
+power without the supply voltage, duty from the wrong edge, ``<`` in place of
+``lt`` in a check, ``{$name}`` inside the ``if`` of the larger shift, and a flat
+known output with and without the starting values), and every copy stopped
+with an error. A run with ``--at vring=0`` fails with "an output edge
+was not found".
 
 Results
 -------
 
-The figures below come from a schematic simulation of ``tb_obuf``
-(``signoff sim signoff/wip_obuf.toml tb_obuf --corner CORNER``). The input is
-a 0 to 0.55 V trapezoid at 3.0 GHz with 15 ps edges through 500 Ohm, and the
-output drives the sampler load (a 32-fin NMOS gate at mid-rail and 5 fF of
-route). Duty is the fraction of the period that ``out`` spends above VDD/2
-after the bias has settled (10 ns).
+All figures below are from schematic simulations of ``tb_obuf``
+(``signoff sim signoff/sahel.toml tb_obuf --corner CORNER``) with ``vring``
+0.45 V, ``tring`` 35 ps and ``wire_scale`` 1, at the corner's own supply and
+temperature.
 
 ===================================== ======= ======= =======
 Figure                                tt      ss      ff
 ===================================== ======= ======= =======
-Rise time, 20 to 80% (ps)             6.7     9.7     4.9
-Fall time, 80 to 20% (ps)             5.8     8.0     4.4
-Duty at 3.0 GHz (%)                   49.97   50.00   49.96
-Duty at 2.4 GHz (%)                   49.98   50.00   49.96
-Duty at 3.6 GHz (%)                   49.97   49.99   49.95
-Duty, 48% input (%)                   51.58   51.61   51.55
-Duty, 52% input (%)                   48.37   48.39   48.36
-Delay, input to output (ps)           17.3    22.0    13.9
-Delay sensitivity to VDD (ps/mV)      0.022   0.030   0.017
-Jitter, 5 mV at 100 MHz (ps pp)       0.40    0.54    0.31
-VDD current, buffer (uA)              21.5    19.7    24.2
-VDD current, dummy (uA)               9.0     8.2     10.8
-Input load, buffer (fF)               0.470   0.448   0.497
-Input load, dummy (fF)                0.471   0.448   0.497
+Rise time, 20 to 80% (ps)             6.44    9.10    4.83
+Fall time, 80 to 20% (ps)             5.61    7.66    4.35
+Duty at 3.0 GHz (%)                   49.98   50.04   49.89
+Duty at 2.4 GHz (%)                   49.98   50.03   49.90
+Duty at 3.6 GHz (%)                   49.99   50.04   49.90
+Duty, 20 ps ring edges (%)            49.83   49.80   49.82
+Duty, 48% input (%)                   50.81   50.91   50.70
+Duty, 52% input (%)                   49.15   49.16   49.09
+Delay, input to output (ps)           30.4    37.4    24.8
+Rising edge shift, load +5% (ps)      0.175   0.243   0.127
+Falling edge shift, load +5% (ps)     0.183   0.242   0.143
+Larger shift, load +5% (degrees)      0.198   0.262   0.155
+Delay sensitivity to VDD (ps/mV)      0.038   0.044   0.029
+Jitter, 5 mV at 100 MHz (ps pp)       0.79    0.95    0.59
+Power, one buffer (uW)                79.0    68.2    96.9
+Power, one dummy (uW)                 37.1    32.4    49.7
+Power, four of each (mW)              0.464   0.402   0.587
+Input load, buffer (fF)               0.618   0.587   0.647
+Input load, dummy (fF)                0.619   0.587   0.647
+Input load, dummy against buffer (%)  0.07    0.02    -0.08
 ===================================== ======= ======= =======
 
-At tt, four buffers and four dummies draw 85 uW from VDD at 3.0 GHz, well
-inside the 2.0 mW allocation. The input load is the charge drawn from the
-source between the middle of the low and high levels, divided by the swing.
-The duty with a 48% or 52% input shows that a 2% input error reaches the
-output as about 1.6% (the output is inverted), so you must correct duty
-errors ahead of the buffer. The supply-induced jitter is the peak-to-peak
-spread of output edge times over one period of the ripple.
+At tt, four buffers and four dummies draw 0.46 mW at 3.0 GHz against the
+2.0 mW allocation. A 2% error of input duty reaches the output as about
+0.8%, so you must correct duty errors ahead of the buffer.
 
-The same bench was also run at the crossings below. The duty at 3.0 GHz
-stays within 49.81 to 50.04% in every case.
+The ranges below cover ``vring`` of 0.35, 0.45 and 0.50 V at the corner's own
+supply and temperature and at -20 and 105 C with 0.665 and 0.735 V, which is
+15 runs a corner (``--at temp=-20,105 --at vdd=0.665,0.735 --at
+vring=0.35,0.45,0.5``). With ``wire_scale`` = 2 they cover the three swings at
+the corner's own supply and temperature and the four ends at 0.35 V, which is
+7 runs a corner. "Any duty" includes 2.4 and 3.6 GHz and 20 ps ring edges.
 
-============================================ ====== ====== =====
-Case                                         Duty   Rise   Cin
-                                             (%)    (ps)   (fF)
-============================================ ====== ====== =====
-ss, -20 C                                    49.95  8.0    0.437
-ff, 105 C, 0.665 V                           50.04  6.3    0.483
-ss transistors, passives at 0.8              50.00  9.7    0.417
-ff transistors, passives at 1.2              49.97  4.9    0.540
-tt, wire loads doubled                       49.90  11.4   0.558
-ss, wire loads doubled                       49.81  16.8   0.546
-ff, wire loads doubled                       49.94  8.2    0.569
-============================================ ====== ====== =====
+=============================== ============== ============== ==============
+Figure                          tt             ss             ff
+=============================== ============== ============== ==============
+Duty at 3.0 GHz (%)             49.88 to 50.12 49.89 to 50.14 49.88 to 50.16
+Any duty (%)                    49.78 to 50.14 49.74 to 50.16 49.81 to 50.19
+Slowest edge (ps)               7.7            9.2            6.6
+Larger shift, load +5% (deg)    0.22           0.26           0.19
+Power, four of each (mW)        0.38 to 0.66   0.35 to 0.57   0.42 to 0.79
+Input load, buffer (fF)         0.58 to 0.67   0.56 to 0.65   0.60 to 0.68
+Dummy against buffer (%)        -0.06 to 0.08  -0.09 to 0.07  -0.08 to 0.05
+Duty, wires doubled (%)         49.94 to 50.08 49.91 to 50.08 49.89 to 50.15
+Any duty, wires doubled (%)     49.78 to 50.10 49.67 to 50.08 49.81 to 50.18
+Slowest edge, wires doubled     10.9           13.4           9.0
+(ps)
+Larger shift, load +5%, wires   0.33           0.41           0.27
+doubled (deg)
+=============================== ============== ============== ==============
 
-The passive crossings were run on the generated deck with ``res_scale`` and
-``cap_scale`` edited, because ``signoff sim --at`` refuses parameters that
-the deck itself does not use. The wire cases use ``--at wire_scale=2``, which
-also doubles the 5 fF sampler route in the bench.
+The slowest edges come at the smallest swing (0.35 V) and the highest
+temperature. The supply-induced jitter is largest at ss, -20 C and 0.665 V with
+0.35 V of swing (1.27 ps pp, 1.44 ps pp with wires doubled), and the delay
+sensitivity there is 0.066 ps/mV.
+
+The passives were also run against the transistors of the other extreme, on
+the deck that ``signoff sim`` generated with ``res_scale`` and ``cap_scale``
+edited, because ``--at`` refuses parameters that the deck itself does not use
+(plain ``ngspice -b``, ``vring`` 0.35 V):
+
+==================================== ====== ====== ===== ========
+Case                                 Duty   Rise   Cin   Duty,
+                                     (%)    (ps)   (fF)  20 ps
+                                                         edges (%)
+==================================== ====== ====== ===== ========
+ss transistors, passives at 0.8      50.20  9.3    0.561 49.93
+ff transistors, passives at 1.2      49.90  4.9    0.766 49.83
+==================================== ====== ====== ===== ========
+
+A run of the bench takes about 40 CPU seconds.
 
 Open problems
 -------------
 
-* The input load is 0.47 fF at tt. The ring bench models each buffer input
-  as a 2-fin inverter gate, which draws 0.25 fF by the same measure, so the
-  ring will run slightly slower than its own bench shows.
-* ``tb_obuf`` contains no mismatch. The random duty and delay spread of the
-  buffers are measured by the ``match`` bench.
-* The output duty follows the input duty almost one for one. The buffer
+* ``tb_obuf`` contains no mismatch. With slow ring edges, a threshold offset
+  in stage 1 moves the duty more than it did with the 0.55 V ring of the first
+  loop, so the ``match`` bench must show the random duty of the buffers against
+  the 1.0% three-sigma allocation.
+* The input load is 0.62 fF at tt. The ring bench models each buffer input as
+  a 2-fin inverter gate, which draws 0.25 fF by the same measure, so the ring
+  will run slower than its own bench shows.
+* The delay is 30 ps at tt and the supply-induced jitter up to 1.44 ps pp,
+  which the buffers share with the divider in the 2.0 ps pp allocation.
+* The output duty follows the input duty at about 0.4 times. The buffer
   does not correct a duty error of the ring.
 * After power-up, or in a transient that starts without an operating point,
-  ``x`` needs about 15 ns to reach its bias. Start such runs from the
-  operating point, or set ``x`` near 0.35 V with ``.ic``.
+  ``x`` needs several bias time constants of about 3 ns to reach its bias.
+  Start such runs from the operating point.
 
 Design failures
 ---------------
 
-Slow rise at ss
-   The first cut (1 and 1 fins, then 2 and 2, then 6 and 7) gave a rise time
-   of 20.1 ps at ss, above the 20 ps target. The last stage was too small for
-   the sampler load. Stage 2 was enlarged to 3 and 4 fins and the last
-   stage to 8 and 10 fins, which gave 14.6 ps, shown by
-   ``tb_obuf --corner ss``.
+Slow edges into the sampler
+   With the chain sized for the old 6 fF load (stage 3 of 15 and 16 fins), the
+   30.6 fF sampler gave 28.5 and 24.1 ps edges at tt, a 5% load step cost
+   0.98 degrees, and at ss with a 0.35 V swing the rise was 41.8 ps. Stage 3 was
+   enlarged to 90 and 100 fins and stage 2 to 20 and 26, which gives 13.4 ps at
+   ss with wires doubled and 0.20 degrees at tt, shown by ``tb_obuf --corner
+   ss --at wire_scale=2``.
 
-Duty pulled low by stage 1
-   With the larger later stages, the duty fell to 49.20% at ss and 49.50% at
-   tt. A single-fin PMOS in stage 1 gave a slower rising edge at the input of
-   the heavier stage 2. Stage 1 was widened to 2 and 3 fins and the last
-   stage set to 9 and 10 fins, which brought the duty within 0.05% of 50% at
-   tt, ss and ff, shown by ``tb_obuf --corner ss``.
+Duty drift with temperature
+   With an all-``lvt`` stage 1 (4 and 5 fins), sizing runs of the bench gave
+   duties from 49.79% at ff and -20 C to 50.45% at ss and 105 C over the swings
+   and supply ends. The trip point of the first inverter rose by 6 to 7 mV from
+   -20 to 105 C, and the slow ring edges turned that into duty. An ``lvt`` NMOS against an ``slvt``
+   PMOS drifts the other way but moves more with VDD. Stage 1 now mixes 2
+   ``lvt`` and 3 ``slvt`` PMOS fins against 5 ``lvt`` NMOS fins, which holds the
+   duty within 49.88 to 50.16% at 3.0 GHz, shown by ``tb_obuf`` at every corner
+   with ``--at temp=-20,105 --at vdd=0.665,0.735``.
 
-Rise too slow with doubled wires
-   At ss with ``wire_scale`` = 2 (10 fF of route), the rise time was 25.9 ps
-   with a last stage of 9 and 10 fins. The last stage was enlarged to 15 and
-   16 fins and stage 2 to 5 and 6 fins, which gives 16.8 ps, shown by
-   ``tb_obuf --corner ss --at wire_scale=2``.
+Duty spread between ss and ff
+   Centring the duty with stage 2 alone (18 PMOS fins against 20 NMOS) left ss
+   0.2% above ff, because the slow edge of ``n1`` turns any imbalance of stage 2
+   into time, in proportion to the corner's edge rate. The centring was moved
+   to stage 1 (the third ``slvt`` fin), and stage 2 was kept at the ratio that
+   gives ss and ff the same duty.
 
-Delay mismatch close to its allocation
-   A 30-seed run of the buffer alone at tt, with a threshold offset of 15 mV
-   over the square root of the fin count on each device, gave a delay spread
-   of 0.27 ps rms with stage 1 at 2 and 3 fins. The difference between two
-   buffers then reached 1.1 ps at three sigma against 1.2 ps. Stage 1 was
-   widened to 3 and 4 fins, which gave 0.21 ps rms (0.09% rms in duty) at
-   the cost of 0.09 fF more input load.
+Transient stalled at ff and 105 C
+   One sizing candidate with ``slvt`` devices in stage 1 never finished at ff,
+   105 C and 0.665 V. The time step fell to 1e-17 s while every node stayed
+   still. Raising the current tolerance from the default 1 pA to 0.1 nA cleared
+   it, so the bench now sets ``abstol=1e-10``, as the deck header in
+   ``sahel/spice.py`` does.
 
-Sweep runs that repeated the first run
-   In the first bench, a ``foreach`` loop chose each sweep point with
-   ``if $run eq 2g4``. ngspice read the names as numbers, the conditions
-   failed silently, and every sweep point ran at 3.0 GHz with a 50% input.
-   The bench now sets each point with its own ``alterparam`` lines.
+Measurements that failed silently
+   In the first version of the extended bench, three slips gave wrong figures
+   without an error. A failed ``meas`` kept the value of the previous run. A
+   ``<`` inside ``let`` was read as a file redirection, so the known-answer
+   check never evaluated. ``{$name}`` inside an ``if`` is not substituted, so
+   the larger edge shift was always the rising one. Every value is now set
+   before its ``meas`` and checked after it, the checks use ``lt`` in ``let``
+   and plain vectors in ``if``, and the known answers catch each of these
+   slips.
+
+Edge shifts read to 0.01 ps
+   A ``meas`` result keeps seven digits, so an edge time near 10 ns resolves
+   only 0.01 ps, which is 5% of the shift for a 5% heavier load. The shift is
+   now measured directly between the two outputs.

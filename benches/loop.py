@@ -35,7 +35,9 @@ PHASE_STEP = 40e-12
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
-TRIM_BRACKET = 0.004
+# The transistor regulator and ring ran 3 to 4 mV of vctrl faster than the band
+# table at tt and ss, so the bracket leans low
+TRIM_BRACKET = (-0.008, -0.003, 0.002)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
 EDGE = 20e-12
@@ -329,22 +331,31 @@ def trim_run(corner, folder, band, vctrl, regulator, name):
 def trim_vctrl(corner, folder, band, vctrl, regulator):
     """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail.
 
-    Three points around the fitted lock point run side by side, and secant steps
-    follow from the straight line through them. The frequency is taken over the span of the
-    ten judged cycles, after the same lead-in and pre-roll as the closed-loop run.
+    Three points around the fitted lock point run side by side. Where they bracket
+    3.0 GHz, the straight line through them gives vctrl, with its residual as the
+    error bound; otherwise check runs and secant steps follow. The frequency is
+    taken over the span of the ten judged cycles, after the same lead-in and
+    pre-roll as the closed-loop run.
     """
-    points = [vctrl - TRIM_BRACKET, vctrl, vctrl + TRIM_BRACKET]
+    points = [vctrl + offset for offset in TRIM_BRACKET]
     history = blocks.side_by_side([(trim_run, (corner, folder, band, v, regulator, f"trim{i}"))
                                    for i, v in enumerate(points)])
     history.sort()
     for vctrl, frequency in history:
         print(f"  trim: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-    # Solve the straight line through the three points, which may lie all above 3.0 GHz
-    slope, intercept = np.polyfit([v for v, _ in history], [f for _, f in history], 1)
+    # Solve the straight line through the three points. Over 10 mV the curve bends by
+    # about 4e-5 of the frequency, so a target inside the bracket needs no check run.
+    volts = [v for v, _ in history]
+    hertz = [f for _, f in history]
+    slope, intercept = np.polyfit(volts, hertz, 1)
     if slope <= 0:
         raise spice.SimulationError(f"open-loop trim: frequency falls with vctrl "
                                     f"({slope:.3e} Hz/V)")
+    residual = max(abs(f - (slope * v + intercept)) for v, f in history) / F_TARGET
+    figure("trim_line_residual_pct", residual * 100)
     vctrl = float((F_TARGET - intercept) / slope)
+    if min(hertz) <= F_TARGET <= max(hertz) and residual < TRIM_TOLERANCE / 2:
+        return vctrl, residual
     slope = float(slope)
     for attempt in range(3, 6):
         vctrl, frequency = trim_run(corner, folder, band, vctrl, regulator, f"trim{attempt}")
@@ -398,7 +409,7 @@ def trimmed_start(corner, folder, fit, band, settled, loads):
     vctrl, error = trim_vctrl(corner, folder, band, vctrl_fit, regulator)
     figure("trim_vctrl_v", vctrl)
     figure("trim_fit_error_mv", (vctrl - vctrl_fit) * 1e3)
-    figure("handover_trim_error_pct", error * 100)
+    figure("trim_error_pct", error * 100)
     return vctrl, settled["nz"] + vctrl - settled["vctrl"], regulator
 
 

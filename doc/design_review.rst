@@ -266,3 +266,178 @@ Each figure is from a schematic simulation at the typical corner.
      - Without mismatch the systematic quadrature error is 0.002 to 0.017 degrees
        over both ends of supply and temperature, and the systematic duty of the
        four phases is 51.0 to 51.2%.
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop was read again against its netlists, benches and CI run, one block at
+one corner at a time, and its measurement code was fed synthetic waveforms. Each
+finding below is entered with its measured case, and the changes that answer D1,
+D2 and D4 were reviewed again (N1 to N5, below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The ring was starved on its pull-down only. At tt, 3.0 GHz, band 3 and
+       ``vctrl`` 0.30 V, rise 33.2 ps and fall 26.0 ps left every phase at 51.14%
+       duty with no mismatch, the gain fell from 8.6 to 2.4 GHz/V across the
+       window (9.4 MHz at 75% of it), and the ring moved -7.6 to -15% from -20 to
+       105 C.
+     - high
+     - The ring is current-fed. One current, the sum of a degenerated V-I branch
+       on ``vctrl`` and a floor branch, is mirrored into the ring's own rail,
+       which feeds every inverter and keeper, so both edges follow one quantity.
+       Both branches run at low overdrive, and their threshold drift raises the
+       current when hot, which cancels the inverters' slowing. The pump no longer
+       scales with the band, and the filter was re-derived from the measured gain.
+     - Project rows ``duty_systematic_low``, ``duty_systematic_high`` and
+       ``gain_flatness`` (``osc``, every corner, both ends of supply and
+       temperature), ``drift_window`` and ``bandwidth_low``.
+   * - D2
+     - The regulator was sized for 3 mA while the ring drew 0.52 mA. With the
+       ring's own load its rejection was 21.5, 8.3 and 29.6 dB at 1, 10 and
+       100 MHz at tt, and 4.3 dB at 10 MHz at ff and -20 C.
+     - high
+     - Pass device, amplifier, compensation, output capacitor and the dropped
+       cancellation branch sized for 0.2 to 1.0 mA. The bench loads the regulator
+       with the ring's Norton equivalent, measured from the ring at each corner.
+     - ``make tb_ldo`` at every corner and both ends of temperature (rejection and
+       noise at 1, 10 and 100 MHz in the regulator's section of the datasheet),
+       ``tests/test_tb_ldo.py``.
+   * - D3
+     - The ten-cycle checks passed a broken loop: a feedback divided by 10, a dead
+       pump with a 1 uV a cycle creep, and a hand-over whose offsets fell 10 ps a
+       cycle.
+     - high
+     - Output cycles are counted per period of the transistor divider's ``fb``,
+       the offsets of the judged cycles may drift at most 1 ps a cycle and end
+       within 25 ps, the pump wakes six cycles before the judged ones, the trim
+       covers exactly the judged span and the frequency error left is printed, and
+       the filter's charge after a 40 ps step must match the pump charge within
+       0.7 to 1.4 with the right sign.
+     - ``tests/test_judge.py`` (a divide-by-10 feedback and a dead pump with creep
+       fail), the ``loop`` bench's ``locked``.
+   * - D4
+     - The model's agreement compared the model with its own fit of the ring, with
+       an ideal divider.
+     - high
+     - A second transistor run, from the same hand-over, moves the reference 40 ps
+       later in lock and runs 14 more cycles. Its per-cycle offsets are held
+       against the model's step response with the transistor ring's fitted gain.
+       The settling run's comparison is printed as ``settle_step_mismatch_pct``.
+     - Row ``model_agreement`` from ``step_mismatch_pct`` at every corner.
+   * - D5
+     - At ff the loop bench died on its start: the transient operating point left
+       the regulator's start-up node at 28 mV.
+     - medium
+     - Every deck that holds the transistor regulator seeds all of its nodes from
+       its own operating point at the ring's load, and every deck with the ring
+       seeds the ring's filtered bias tap. The transient operating point keeps
+       those seeds.
+     - The ``loop`` bench at ff.
+   * - D6
+     - The oscillator bench ran the ring from an ideal source at the regulator's
+       DC level for the previous band's load, up to 6.8 mV off, and no open item
+       said so.
+     - medium
+     - The ring's current hardly depends on the band, so the source sits at the
+       regulator's DC level for the ring's load and the bench prints the largest
+       rail error over bands and points. The substitution is written down in the
+       datasheet, and its frequency error is measured at the lock point by the
+       loop bench's trim with the transistor regulator (``trim_fit_error_mv``).
+     - ``ring_vreg_load_error_mv`` (``osc``), ``trim_fit_error_mv`` (``loop``).
+   * - D7
+     - The sampler load was about 6 fF. At 30 fF the phase edges slow from 6.7/5.8
+       to 29.2/24.8 ps, and a 5% load difference between phases costs 1.0 degree.
+     - medium
+     - The load of one sampler with its route is stated with its reason in the
+       output buffer's section, the buffer is sized for it, and the oscillator
+       bench runs the phases with one sampler 5% heavier.
+     - ``make tb_obuf``, ``quad_error_load_step_deg`` (``osc``).
+   * - D8
+     - The divider was not shown working at ff, where the ring reaches 6.2 GHz.
+     - medium
+     - ``tb_div`` converges at every corner and divides correctly from 1.4 to
+       6.6 GHz at both ends of temperature and supply.
+     - ``make tb_div`` at every corner (divider section).
+   * - D9
+     - Words and tests: a "session's" ngspice build, doubled wire loads claimed at
+       ``wire_scale`` 1, lock on transistors claimed where it was judged
+       behaviourally, a made-up -1000 mV, a test with no assertion, and untested
+       judging code.
+     - low
+     - The documents say which ngspice ran and what it cost, and that every run so
+       far is at ``wire_scale`` 1. ``osc`` names the lock point that left its band
+       and prints no drift margin then. The judging code is in ``sahel/judge.py``
+       with known-answer tests, and ``signed_offsets`` rejects several ``fb`` edges
+       for one ``ref`` edge.
+     - ``tests/test_judge.py``, ``tests/test_measure.py``,
+       ``tests/test_model.py``.
+
+Review of the changed ring and regulator
+----------------------------------------
+
+The current-fed ring, the flat pump, the resized regulator and the new loop evidence
+were given, with the specification only, to a reviewer who had no part in them. The
+reviewer worked by arithmetic and ran no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With the pump output open after the trim, every check of the ten judged
+       cycles passes: a 0.02% hand-over error drifts 0.8 ps a cycle, under the
+       1 ps limit, and the count is set by the divider alone.
+     - medium
+     - Lock also needs the first-correction check after the phase step, which an
+       open pump fails with a ratio near zero, and the step response is compared
+       less its pre-step baseline.
+     - ``tests/test_judge.py`` (dead pump), the ``loop`` bench. A planted open
+       pump is pending under ``faults``.
+   * - N2
+     - The correction window of 0.5 to 2 passes a charge halved by a dead
+       comparison, and the charge over one period is only 67 uV at tt.
+     - medium
+     - The pump current is the corner's own pump-bench figure at the chosen code,
+       the charge is summed over four periods after the step (about 250 uV at tt),
+       and the window is 0.7 to 1.4. The calibration holds I_cp K_vco / N, so the
+       bandwidth follows the filter resistor, which the ``model`` rows show at ss
+       and ff.
+     - ``tests/test_judge.py`` (ratio bounds, four periods), ``loop`` figures
+       ``first_correction_ratio``.
+   * - N3
+     - The floor branch's divider passes 100 MHz ripple on ``vreg`` straight into
+       the ring's current, at 0.12% per mV.
+     - medium
+     - 10 pF on the divider tap (pole near 730 kHz). ``vreg`` carries 200 pF in the
+       regulator.
+     - The ``supply`` bench, pending under ``supply-bench``.
+   * - N4
+     - A 16-fin mirror diode gives a ring-current sigma of 7 to 10%, which at three
+       sigma takes the header out of saturation and the regulator past 0.8 mA.
+     - medium
+     - A 64-fin diode (ratio 4), V-I and floor devices four times wider, and the
+       regulator sized for 1.0 mA.
+     - The ``match`` bench with the mirror and a headroom row, pending under
+       ``match-bench`` and ``N4``.
+   * - N5
+     - The serial chain of settling run, trim and transistor run does not fit the
+       CI budget at about 14 s of CPU per ns of the whole deck.
+     - medium
+     - The settling run and the trim run side by side, the trim takes three
+       points at once and one check, and the judged cycles (1.67 ps steps) and the
+       phase step (2 ps steps) run side by side from one hand-over.
+     - The ``cpu_s`` figure of every bench, printed by ``.ci/run``.

@@ -93,7 +93,8 @@ Stage      NMOS    PMOS                Reason
 ========== ======= =================== =============================================
 1 (``x``)  5 fins  2 ``lvt`` fins and  Trip point near VDD/2 with the least drift
                    3 ``slvt`` fins     over temperature and supply
-2          20 fins 26 fins             Fanout near 4, duty equal at ss and ff
+2          20 fins 34 fins             Fanout near 4, duty centred on the ring's
+                                       own edges (see Design failures)
 3          90 fins 100 fins            Edges under 14 ps into the sampler at ss with
                                        wires doubled, 5% load step under 0.3 degrees
                                        at tt
@@ -309,3 +310,14 @@ Edge shifts read to 0.01 ps
    A ``meas`` result keeps seven digits, so an edge time near 10 ns resolves
    only 0.01 ps, which is 5% of the shift for a 5% heavier load. The shift is
    now measured directly between the two outputs.
+
+Duty off centre on the ring's own edges
+   The ``osc`` bench at tt, with the ring driving the buffers, read 50.81 to
+   51.20% on every phase over both ends of supply and temperature with 26 PMOS
+   fins in stage 2, although this testbench read 49.88 to 50.16% with its
+   trapezoid drive. The ring's node is near a sine at 0.37 V and 3 GHz, slower
+   than the 20 to 35 ps edges of the testbench, and the ring node itself sits at
+   49.7% at its mean. At tt, 105 C and 0.665 V, 22, 26 and 30 fins gave 51.50,
+   50.98 and 50.49%, so stage 2 now has 34 fins, which centres the duty on the
+   ring's edges. The figures of this section before this note were taken with
+   26 fins, and with the trapezoid drive they now read about 1% lower.

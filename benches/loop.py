@@ -35,9 +35,9 @@ PHASE_STEP = 40e-12
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
-# The transistor regulator and ring ran 3 to 4 mV of vctrl faster than the band
-# table at tt and ss, so the bracket leans low
-TRIM_BRACKET = (-0.008, -0.003, 0.002)
+# The transistor regulator and ring at 1.67 ps steps needed 3.5 mV (tt) to 7.4 mV
+# (ss) less vctrl than the band table, so the bracket leans low
+TRIM_BRACKET = (-0.010, -0.004, 0.002)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
 EDGE = 20e-12
@@ -343,8 +343,8 @@ def trim_vctrl(corner, folder, band, vctrl, regulator):
     history.sort()
     for vctrl, frequency in history:
         print(f"  trim: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-    # Solve the straight line through the three points. Over 10 mV the curve bends by
-    # about 4e-5 of the frequency, so a target inside the bracket needs no check run.
+    # Solve the straight line through the three points. Over 12 mV the curve bends by
+    # about 6e-5 of the frequency, so a target inside the bracket needs no check run.
     volts = [v for v, _ in history]
     hertz = [f for _, f in history]
     slope, intercept = np.polyfit(volts, hertz, 1)

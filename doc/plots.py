@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from sahel import decks, spice  # noqa: E402
+from sahel import decks, judge, spice  # noqa: E402
 import loop  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "sahel.sim.loop" / "spec" / "loop"
@@ -51,10 +51,10 @@ def tuning_curves(folder, corner, output):
 
 def lock_transient(folder, corner, output):
     """Phase error and vctrl of the settling run."""
-    waves = spice.read_wrdata(folder / "settle.txt")
+    waves = spice.read_wrdata(folder / "settle" / "settle.txt")
     level = float(np.median(waves["v(fb)"]))
-    times, offsets = loop.comparisons(loop.edges_of(waves, "ref", level),
-                                      loop.edges_of(waves, "fb", level))
+    times, offsets = judge.comparisons(loop.edges_of(waves, "ref", level),
+                                       loop.edges_of(waves, "fb", level))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=100, sharex=True)
     top.plot(times * 1e9, offsets * 1e12, ".", markersize=2)
     top.axhspan(-loop.LOCK_WINDOW * 1e12, loop.LOCK_WINDOW * 1e12, color="0.92", zorder=0)

@@ -3,9 +3,9 @@
 .subckt divbuf in out vdd vss
 
 * Couple and self-bias
-Cc in a {1.5f*cap_scale}                          $ 1.5 fF: a keeps about 75% of the ring swing, ring sees about 0.35 fF
+Cc in a {1.5f*cap_scale}                          $ 1.5 fF: a keeps most of the ring swing, the ring sees 0.27 to 0.34 fF
 Rb a b {2meg*res_scale}                           $ 2 MOhm: bias time constant near 4 ns, over ten times the longest half period
-Np1 b a vdd vdd pmos_lvt l=20n nfin=1             $ 1 fin: smallest ring load, bias 0.33 to 0.35 V
+Np1 b a vdd vdd pmos_lvt l=20n nfin=1             $ 1 fin: smallest ring load, bias 0.32 to 0.36 V
 Nn1 b a vss vss nmos_lvt l=20n nfin=1             $ 1 fin: as above
 
 * Restore to full swing
@@ -23,7 +23,8 @@ Cw_c c vss {0.15f*wire_scale}
 Cw_out out vss {0.15f*wire_scale}
 .ends divbuf
 
-* The seven ring nodes without a divider get the same chain, so that every node sees the same load.
+* The seven ring nodes without a divider each get this copy of every divbuf device and wire
+* load, with out left open, so that every ring node sees the same load.
 .subckt divbuf_dummy in vdd vss
 
 * Couple and self-bias

@@ -96,15 +96,78 @@ Fix
    The pump wakes only after a 40 ns lead-in, and the open-loop trim measures the
    frequency over the same span as the ten cycles.
 
-Open: regulator unstarted at ff and -20 C
------------------------------------------
+Regulator unstarted at ff and -20 C
+-----------------------------------
 
 Symptom
    At ff the open-loop trim found no operating point with any nudge, and the
    transient operating point that followed left ``vreg`` collapsing, so the ring
    stopped and the loop bench ended without its ten-cycle run.
 Cause
-   A transient operating point starts from zero and ignores the regulator's preset,
-   and the regulator's reference filter (3.2 us) cannot charge within it.
+   The regulator's start-up and reference nodes were not all seeded, and a
+   transient operating point leaves every unseeded capacitor with a slow charge
+   path empty. It keeps ``.ic`` and ``.nodeset`` seeds (tested at ff -20 C, ss
+   105 C and tt with the regulator and the transistor ring).
 Fix
-   Not found yet. The rows of the ten-cycle run stand in ``signoff/pending`` for ff.
+   Every deck that holds the regulator seeds all of its nodes from its own
+   operating point at the ring's load, and every deck with the ring seeds the
+   ring's 10 pF bias tap, which otherwise starves the ring for hundreds of
+   nanoseconds. Shown by ``make loop CORNER=ff``.
+
+Finished runs read as cut short
+-------------------------------
+
+Symptom
+   The whole tt transistor run stopped with "run ended at 1.248e-07 s, before
+   1.248e-07 s" after reaching its end.
+Cause
+   ngspice's ``echo`` prints six significant digits, so an end time such as
+   124.7724 ns reads 124.772 ns, 3e-6 short of the stop time, against a 1e-6
+   tolerance.
+Fix
+   The runner accepts an end within 1e-5 of the stop time. A collapsed time step
+   ends a run far earlier.
+
+Judged cycles drifting after the hand-over
+------------------------------------------
+
+Symptom
+   In the tt transistor run the per-cycle offsets fell by 2.7 ps a cycle over the
+   ten judged cycles, from the hand-over toward -7.4 ps, and the drift check
+   failed.
+Cause
+   With the ring and divider on transistors, the loop settles at a static offset
+   about 6.6 ps from that of the behavioural settling run (-0.8 ps), because the
+   real ``fb`` edges meet the detector with other delays, and the hand-over
+   started at the behavioural offset plus 10 ps.
+Fix
+   The hand-over starts at the settled offset, and the pump wakes six reference
+   cycles before the judged ones, so they start in the transistor loop's own
+   lock. Shown by ``make loop CORNER=tt``.
+
+Trim aimed outside its bracket
+------------------------------
+
+Symptom
+   At ss all three trim points ran above 3.0 GHz, the interpolation clamped to
+   the lowest point, and two more sequential runs were needed.
+Cause
+   The open-loop regulator and ring at 1.67 ps steps needed 3.5 mV (tt) to
+   7.4 mV (ss) less ``vctrl`` than the band table, which runs from an ideal
+   source at 2 ps steps, and ``numpy.interp`` does not extrapolate.
+Fix
+   The bracket leans low (-10, -4 and +2 mV around the table's lock point), and
+   ``vctrl`` comes from the straight line through the three points.
+
+Transistor loop too slow for CI
+-------------------------------
+
+Symptom
+   At tt, a 125 ns transistor run with the judged cycles and the phase step took
+   over 30 minutes of CPU, behind a 600 ns settling run and two trim rounds.
+Cause
+   The bench ran every stage in series.
+Fix
+   The settling run and the trim run side by side, the trim is one round of
+   three runs, and the judged cycles (1.67 ps steps) and the phase step (2 ps
+   steps) run side by side from one hand-over. Each bench prints its CPU time.

@@ -1,16 +1,18 @@
 Divider buffer (divbuf)
 =======================
 
-``divbuf`` restores one ring node, which swings from 0 V to about ``vreg``
-(0.55 V), to a full VDD swing for the feedback divider. A 1.5 fF capacitor
-couples the ring node to node ``a``, the input of a 1-fin inverter whose
-2 MOhm feedback resistor biases ``a`` at the inverter's own threshold (0.33 to
-0.35 V). Two more inverters follow, so ``out`` is the complement of ``in``.
+``divbuf`` restores one ring node to a full VDD swing for the feedback
+divider. The ring node swings from 0 V to the ring's starved rail, 0.35 to
+0.50 V depending on band and corner. A 1.5 fF capacitor couples the ring node
+to node ``a``, the input of a 1-fin inverter whose 2 MOhm feedback resistor
+biases ``a`` at the inverter's own threshold (0.32 to 0.36 V over corners and
+supply). Two more inverters follow, so ``out`` is the complement of ``in``.
 The divider uses only the rising edges of ``out``, that is the falling edges
 of the ring node.
 
-The other seven ring nodes each carry a ``divbuf_dummy``, which contains the
-same devices with its output unloaded, so every ring stage sees the same load.
+The other seven ring nodes each carry a ``divbuf_dummy``, which contains every
+device and wire load of ``divbuf`` with its output left open, so every ring
+stage sees the same load.
 
 Ports
 -----
@@ -18,7 +20,7 @@ Ports
 ========= ========= ==================================================
 Port      Direction Meaning
 ========= ========= ==================================================
-``in``    input     Ring node, 0 V to about 0.55 V, 2.0 to 4.5 GHz
+``in``    input     Ring node, 0 V to 0.35 to 0.50 V, 1.4 to 6.6 GHz
 ``out``   output    Clock to ``div57``, 0 V to VDD, inverted
 ``vdd``   supply    0.665 to 0.735 V
 ``vss``   supply    Ground
@@ -37,10 +39,8 @@ Stage      NMOS   PMOS   Reason
 3          4 fins 4 fins Drives 20 fins of TSPC clock gates
 ========== ====== ====== ===================================================
 
-The coupling capacitor keeps about 75% of the ring swing on ``a``, and the
-ring node sees about 0.35 fF in series (an estimate from the capacitor ratio,
-not a measurement). The bias time constant is near 4 ns, more than ten times
-the longest half period, so ``a`` droops little within a half cycle.
+The bias time constant is near 4 ns, more than ten times the longest half
+period (357 ps at 1.4 GHz), so ``a`` droops little within a half cycle.
 
 The second stage is skewed on purpose. At the operating point stage 1 sits at
 its threshold, so an unskewed stage 2 would leave ``out`` at mid-rail, and the
@@ -52,16 +52,33 @@ does not use.
 Results
 -------
 
-The buffer is measured inside ``tb_div`` with ``div57`` and ``div2``, see the
-``div2`` section. In that bench the dummy draws the current given there, and
-the real buffer is included in the divider supply current.
+The buffer is measured in ``tb_div`` together with ``div57`` and ``div2``
+(see the feedback divider results under ``div57``), from a schematic
+simulation. The input load is the mean of the absolute current into ``in``
+over one ``fb`` period, divided by twice the swing and the frequency, that
+is the charge drawn on each edge over the swing. It is taken at 3.0 GHz and
+N = 12 for both the real buffer and the dummy.
 
-Open problems
--------------
+================== ============= =================
+Run                divbuf (fF)   divbuf_dummy (fF)
+                   0.35 / 0.50 V 0.35 / 0.50 V
+================== ============= =================
+tt, 25 C, 0.700 V  0.315 / 0.290 0.315 / 0.290
+tt, -20 C, 0.700 V 0.314 / 0.289 0.314 / 0.289
+tt, 105 C, 0.700 V 0.315 / 0.292 0.315 / 0.292
+tt, 25 C, 0.665 V  0.307 / 0.284 0.307 / 0.284
+tt, 25 C, 0.735 V  0.322 / 0.295 0.322 / 0.295
+ss, 105 C, 0.665 V 0.292 / 0.272 0.292 / 0.272
+ss, -20 C, 0.665 V 0.288 / 0.269 0.288 / 0.269
+ss, 105 C, 0.735 V 0.303 / 0.281 0.303 / 0.281
+ff, -20 C, 0.735 V 0.343 / 0.313 0.343 / 0.313
+ff, 105 C, 0.735 V 0.341 / 0.314 0.341 / 0.314
+ff, -20 C, 0.665 V 0.326 / 0.299 0.326 / 0.299
+ff, 105 C, 0.665 V 0.328 / 0.303 0.328 / 0.303
+================== ============= =================
 
-The input capacitance was not measured with a charge or AC method. The real
-and dummy buffers differ only in the load on the last stage, which is two
-stages away from the ring node.
+The dummy matches the real buffer within 0.02% at every corner, although only
+the real one drives the counter.
 
 Design failures
 ---------------

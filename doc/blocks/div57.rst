@@ -76,6 +76,11 @@ The whole feedback path (``divbuf``, ``div57`` and ``div2``) is measured in one
 schematic testbench, ``tb_div``. Its figures for ``divbuf`` and ``div2`` are
 given in their own sections.
 
+The runs below loaded the output buffer on the ring node with the first sampler
+(32 fins and 5 fF). The testbench now carries the 31 fF sampler of the output
+buffer's section, which moves the buffer's input load by under 0.1%. It has not
+been run again with it.
+
 The divider node is driven like a ring node. A 38 ps ramp (0 to 100%) from
 0 V to the starved ring rail, through 200 Ohm onto 30 fF, gives edges of 31.1
 ps (ff) to 35.8 ps (ss) from 10 to 90%. The bench passives follow the corner

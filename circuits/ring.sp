@@ -4,14 +4,14 @@
 
 * Starved rail: one current, mirrored into vhigh, feeds every inverter and keeper
 Nvi d1 vctrl svi vss nmos_slvt l=40n nfin=16 $ 16 fins: moderate inversion, the degeneration sets the slope
-Rvi svi vss {1.5k*res_scale} $ 1.5k: 0.7 mA/V into the mirror, so about plus or minus 15% over the window
+Rvi svi vss {1.5k*res_scale} $ 1.5k: 0.28 mA/V into the mirror at tt, about plus or minus 15% over the window
 Nfix d1 vbias sfix vss nmos_slvt l=40n nfin=32 $ 32 fins: the floor current, 60% of the total at mid window
 Rfix sfix vss {2k*res_scale} $ 2k: its threshold drift speeds the ring at hot, which cancels the inverters' slowing
 Rbias_top vreg vbias {30k*res_scale} $ 0.40 V gate bias from vreg, 5 uA
 Rbias_bot vbias vss {80k*res_scale} $ see Rbias_top
 Cbias vbias vss {10p*cap_scale} $ pole near 730 kHz keeps supply ripple on vreg out of the floor current
 Nmirror d1 d1 vreg vreg pmos_slvt l=40n nfin=64 $ 64 fins: 1.9 mV threshold sigma, d1 leaves the V-I devices 0.15 V
-Nheader vhigh d1 vreg vreg pmos_slvt l=40n nfin=256 $ 4 times the mirror: 0.35 to 0.75 mA into the ring
+Nheader vhigh d1 vreg vreg pmos_slvt l=40n nfin=256 $ 4 times the mirror: 0.23 to 0.75 mA into the ring over the corners
 Cvhigh vhigh vss {2p*cap_scale} $ holds vhigh over a cycle, pole near 370 MHz with the ring's 220 Ohm
 
 * Invert the band bits

@@ -93,7 +93,7 @@ Stage      NMOS    PMOS                Reason
 ========== ======= =================== =============================================
 1 (``x``)  5 fins  2 ``lvt`` fins and  Trip point near VDD/2 with the least drift
                    3 ``slvt`` fins     over temperature and supply
-2          20 fins 34 fins             Fanout near 4, duty centred on the ring's
+2          20 fins 36 fins             Fanout near 4, duty centred on the ring's
                                        own edges (see Design failures)
 3          90 fins 100 fins            Edges under 14 ps into the sampler at ss with
                                        wires doubled, 5% load step under 0.3 degrees
@@ -318,6 +318,11 @@ Duty off centre on the ring's own edges
    trapezoid drive. The ring's node is near a sine at 0.37 V and 3 GHz, slower
    than the 20 to 35 ps edges of the testbench, and the ring node itself sits at
    49.7% at its mean. At tt, 105 C and 0.665 V, 22, 26 and 30 fins gave 51.50,
-   50.98 and 50.49%, so stage 2 now has 34 fins, which centres the duty on the
-   ring's edges. The figures of this section before this note were taken with
-   26 fins, and with the trapezoid drive they now read about 1% lower.
+   50.98 and 50.49%. With 34 fins the ``osc`` bench of a clean-clone CI run read
+   49.82 to 50.62% over the three corners and both ends of supply and
+   temperature, highest at ff and -20 C. With 36 fins the same decks read
+   50.48% at ff, -20 C and 0.665 V and 49.58% at ss, 105 C and 0.735 V, the two
+   ends of that spread, so stage 2 now has 36 fins. The duty's spread over the
+   corners, 0.9% with no mismatch, nearly fills the 0.5% systematic allocation
+   on both sides. The figures of this section before this note were taken with
+   26 fins, and with the trapezoid drive they now read about 1.2% lower.

@@ -11,7 +11,7 @@ Np1s n1 x vdd vdd pmos_slvt l=20n nfin=3                 $ 3 slvt fins: offset t
 
 * Drive the sampler
 Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=20                 $ 20 fins: fanout near 4 from stage 1
-Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=36                 $ 34 fins: centres the duty on the ring's own slow edges (osc bench)
+Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=36                 $ 36 fins: centres the duty on the ring's own slow edges over the corners (osc bench)
 Nn3 out n2 vss vss nmos_lvt l=20n nfin=90                $ 90 fins: edges under 14 ps into the sampler at ss with wires doubled
 Np3 out n2 vdd vdd pmos_lvt l=20n nfin=100               $ 100 fins: rise close to the fall
 

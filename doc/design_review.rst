@@ -299,7 +299,10 @@ D2 and D4 were reviewed again (N1 to N5, below).
        scales with the band, and the filter was re-derived from the measured gain.
      - Project rows ``duty_systematic_low``, ``duty_systematic_high`` and
        ``gain_flatness`` (``osc``, every corner, both ends of supply and
-       temperature), ``drift_window`` and ``bandwidth_low``.
+       temperature), ``drift_window`` and ``bandwidth_low``. ``drift_window``
+       is still missed at ff and -20 C, and ``band_overlap``, which the first
+       ring met, is missed at ff and 105 C, because the new ring's gain falls
+       about 1.6 to 1 from -20 to 105 C. Both stand in ``signoff/pending``.
    * - D2
      - The regulator was sized for 3 mA while the ring drew 0.52 mA. With the
        ring's own load its rejection was 21.5, 8.3 and 29.6 dB at 1, 10 and

@@ -111,6 +111,10 @@ def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
     anchor_ref = anchor - offset
     other = {"rise": "fall", "fall": "rise"}
 
+    # The detector must be idle before the first of the two anchor edges, which is
+    # the fb edge when fb leads (a negative offset)
+    idle_at = min(anchor, anchor_ref) - 1e-12
+
     # Earliest start of the grid, then the fewest preamble edges
     for index, (first_edge, kind) in enumerate(grid):
         if first_edge + delay[kind] > anchor_ref - 1e-12:
@@ -120,7 +124,7 @@ def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
         options = [None] + [gap for gap in gaps if gap < first_edge - 0.2e-9]
         for preamble in options:
             extra = [] if preamble is None else [preamble + delay[other[kind]]]
-            if detector_idle_before(extra + arrivals, fb_edges, anchor_ref - 1e-12):
+            if detector_idle_before(extra + arrivals, fb_edges, idle_at):
                 return (first_edge, kind == "rise", preamble), fb_edges[0], anchor_ref
     raise spice.SimulationError("no reference start leaves the detector idle at the anchor")
 

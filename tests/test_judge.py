@@ -540,6 +540,17 @@ def test_reference_plan_without_preamble(report):
     assert np.min(np.abs(arrivals - anchor_ref)) < 1e-15
 
 
+@pytest.mark.parametrize("offset", [-2 * PS, -20 * PS])
+def test_reference_plan_with_feedback_leading(report, offset):
+    waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
+    (first, rising, preamble), _, anchor_ref = align_reference(
+        waves, "ref", "fb", VDD / 2, offset, 8 * NS)
+    report(f"\nplan with fb leading by {-offset / PS:.0f} ps: first edge {first / NS:.4f} ns")
+    assert anchor_ref == pytest.approx(10.3 * NS - offset, abs=1e-15)
+    assert first == pytest.approx(2.15 * NS - offset, abs=1e-15)
+    assert rising and preamble is None
+
+
 def test_reference_plan_clears_an_early_feedback_edge(report):
     waves = placement(2.3 * NS + T_REF * np.arange(3),
                       np.concatenate([[0.3 * NS], 4.3 * NS + T_REF * np.arange(2)]), fb_high=True)

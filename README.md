@@ -6,54 +6,78 @@ four phases, 90 degrees apart, into the samplers. It is a type-II charge-pump PL
 whose detector compares both edges of the reference and the feedback, after
 Ahmed and Mason's dual-edge detector. An integrating duty-cycle corrector keeps
 the reference duty error from becoming a phase error every half cycle. The ring
-oscillator runs on its own regulated rail and is tuned coarsely by eight capacitor
-bands and finely by the loop's control voltage. Every analog block is transistors
+oscillator is fed by one current that `vctrl` sets and a mirror carries from the
+regulated rail into the ring's own rail, so both edges of every stage follow one
+control quantity and the ring's drift over temperature cancels in its own bias.
+It is tuned coarsely by eight capacitor bands. Every analog block is transistors
 on the ASAP7 0.7 V models, and the design is pre-layout.
 
 ```
-ref_in --> dcc --ref--> pfd --up/dn--> cp --vctrl--+--> ring (vreg) --> obuf x4 --> clk0 clk90 clk180 clk270
-                         ^                    lf --+     ^    |
-                         |                              ldo   |
-                         +--fb-- div2 <-- div57 <-- divbuf <--+
+ref_in --> dcc --ref--> pfd --up/dn--> cp --vctrl--+--> ring (vhigh <- mirror <- vreg) --> obuf x4 --> clk0 clk90 clk180 clk270
+                         ^                    lf --+                        ^        |
+                         |                                                  ldo      |
+                         +--fb-- div2 <-- div57 <-- divbuf <--------------------------+
 ```
 
 ## Results
 
-Every figure below is from a schematic simulation (nothing is drawn on ASAP7),
-and each names the run that made it. The rows are those of the specification.
+Every figure below is from a schematic simulation (nothing is drawn on ASAP7,
+and every run uses `wire_scale` = 1), and each names the run that made it. The
+rows are those of the specification and the project's own rows.
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| Lock, closed loop | 1 | 1 | `make loop CORNER=tt`: settling run (behavioural ring and divider) and ten cycles on transistors |
-| Reference spur at 250 MHz | -35 dBc | -53.7 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
-| Reference spur at 500 MHz | -35 dBc | -60.2 dBc | `make loop CORNER=tt`, ten-cycle transistor run, clk0 edges |
-| Static phase error | 25 ps | 7.2 ps (fb leads) | `make loop CORNER=tt`, ten-cycle transistor run, last five cycles |
-| Power at 3.0 GHz | 12 mW | 0.72 mW | `make loop CORNER=tt`, ten-cycle transistor run |
-| Model against settling run, phase step | 20% | 5.5% | `make loop CORNER=tt`, settling run against the model |
-| Bandwidth, least over bands | 10 MHz | 9.4 MHz (not met) | `make model CORNER=tt`, model fitted to the ring and pump runs |
-| Bandwidth, greatest over bands | 25 MHz | 17.0 MHz | `make model CORNER=tt` |
-| Peaking, worst over bands | 2 dB | 1.32 dB | `make model CORNER=tt` |
-| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 1.87 to 1.97 GHz | `make osc CORNER=tt`, both ends of supply and temperature |
-| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.78 to 5.65 GHz | `make osc CORNER=tt` |
-| Least band overlap | 8% | 13.4% | `make osc CORNER=tt` |
-| Systematic quadrature error, no mismatch | | 0.002 to 0.017 degrees | `make osc CORNER=tt` |
-| Systematic duty of the phases, no mismatch | 48 to 52% | 51.0 to 51.2% | `make osc CORNER=tt` |
-| Whole loop on transistors, settling from 246 ps | | locked 134.5 ns after the pump woke, frequency within 0.015%, static phase error 1.3 ps; the 640 ns run took 1250 s with the session's ngspice build on a loaded machine | `make loop-full CORNER=tt` |
+The figures come from the clean-clone CI run of commit 352bf1b (see below),
+with `signoff run signoff/sahel.toml`, which runs `make osc`, `make model` and
+`make loop` at every corner. The `osc` rows hold at every corner and at both ends
+of supply and temperature (12 runs). After that run, stage 2 of the output buffer
+went from 34 to 36 PMOS fins, which lowers the duty by 0.15 to 0.25% (two of its
+decks, run again: 50.48% at ff, -20 C, 0.665 V and 49.58% at ss, 105 C, 0.735 V).
 
-The loop figures are those of the `loop` bench in `make test` on a clean clone,
-which runs `make loop` at every corner. At the slow corner the loop also locks on
-transistors, with -65.2 dBc, -70.9 dBc, 3.9 ps and 0.57 mW, and the settling run
-agrees with the model within 8.7%. At the fast corner the ten-cycle run does not
-start yet (see `signoff/pending`). The whole-loop run below was made before the
-ring runs of the bench were lengthened from 2.5 to 3 ns a step.
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.13 to 2.24 GHz | 1.94 to 2.06 GHz | 2.27 to 2.36 GHz | `make osc` |
+| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.84 to 5.09 GHz | 4.36 to 4.55 GHz | 5.27 to 5.59 GHz | `make osc` |
+| Least band overlap | 8% | 9.3% | 12.3% | 6.9% at 105 C (not met) | `make osc` |
+| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.87 | 0.86 | 0.88 | `make osc` |
+| Drift margin of the farthest lock points | 0 mV | 4.95 mV | 8.76 mV | -5.18 mV at -20 C (not met) | `make osc` |
+| Systematic duty of the phases, no mismatch | 49.5 to 50.5% | 49.93 to 50.49% | 49.82 to 50.32% | 50.05 to 50.62% (34 fins) | `make osc` |
+| Systematic quadrature error, no mismatch | | under 0.006 degrees | under 0.007 degrees | under 0.003 degrees | `make osc` |
+| Quadrature error, one sampler 5% heavier | | 0.22 degrees | 0.29 degrees | 0.18 degrees | `make osc` |
+| Ring start from its equal-pair latch | 1 | 1 | 1 | 1 | `make osc` |
+| Bandwidth, least over bands | 10 MHz | 16.3 MHz | 18.6 MHz | 13.1 MHz | `make model` |
+| Bandwidth, greatest over bands | 25 MHz | 19.3 MHz | 21.9 MHz | 15.7 MHz | `make model` |
+| Peaking, worst over bands | 2 dB | 1.07 dB | 1.27 dB | 1.65 dB | `make model` |
+| Lock: settling run (behavioural ring and divider) and every check of the transistor runs | 1 | 1 | 1 | see below | `make loop` |
+| Settling run: lock after the pump wakes, from 200 ps | | 16.6 ns | 14.7 ns | 16.6 ns | `make loop`, settling run |
+| Reference spur at 250 MHz | -35 dBc | -67.8 dBc | -76.8 dBc | see below | `make loop`, ten judged cycles on transistors |
+| Reference spur at 500 MHz | -35 dBc | -74.1 dBc | -77.4 dBc | see below | `make loop`, ten judged cycles on transistors |
+| Static phase error | 25 ps | 5.9 ps (fb leads) | 2.1 ps (fb leads) | see below | `make loop`, last five judged cycles |
+| Drift of the judged offsets | 1 ps a cycle | 0.11 ps | 0.20 ps | see below | `make loop`, ten judged cycles |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.13 | 1.07 | see below | `make loop`, step run on transistors |
+| Model against the transistor loop, 40 ps phase step | 20% | 6.1% | 7.5% | see below | `make loop`, step run on transistors |
+| Model against the settling run | | 8.4% | 8.7% | 8.6% | `make loop`, settling run |
+| Power at 3.0 GHz | 12 mW | 1.04 mW | | | `make loop`, ten judged cycles |
 
-The settling run locks 20 ns after the pump wakes and ends 1 ps from zero error.
-In the ten-cycle run every reference cycle holds 12 output cycles and the first
-correction has the right sign.
+In that run the fast corner's transistor runs stopped at the reference plan,
+which did not allow a feedback that leads at the hand-over (the settled offset is
+-2.0 ps at ff). The plan was mended and tested on that run's waveform, and the
+fast corner's transistor figures come from `make loop CORNER=ff` on the final
+commit, which had not ended when this table was written.
+
+The oscillator figures take the ring from a source at the transistor regulator's
+DC output for the ring's load. The loop bench's open-loop trim, with the transistor
+regulator, needs 1.6 to 7.4 mV less `vctrl` for 3.0 GHz than that table
+(`trim_fit_error_mv`), about 0.3 to 1.3% of frequency.
+
+The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
+are in its section of the datasheet (`make tb_ldo`), the sampler load with its
+reason in the output buffer's section, and the divider's range (1.4 to 6.6 GHz
+at every corner) in its own section. Noise and jitter are not estimated yet.
+`make loop-full` has not been run on the current ring.
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
 and `signoff/pending` lists what is not met or not built yet, each with its reason.
-The datasheet is `doc/datasheet.rst`.
+The datasheet is `doc/datasheet.rst`, and the design reviews with the test or run
+that covers each finding are in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -63,20 +87,33 @@ and pytest, and `signoff`, the sign-off command that judges the project. Only a
 verdict of SIGNOFF PASS, on the last line of `signoff run`, is signed off.
 
 ```
-make loop CORNER=tt     # closed loop at 3.0 GHz, prints lock, spurs, static phase error, power
+make loop CORNER=tt     # closed loop at 3.0 GHz: lock, spurs, static phase error, power, step
 make test               # unit tests, then signoff run signoff/sahel.toml, then the open items
 ```
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs the Python packages, runs `make test` and prints the CPU time
+of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
+simulations side by side (default 4, 3 in CI).
+
+A clean-clone run of `.ci/run` with an empty HOME, on commit 352bf1b with this
+machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores, took
+58 minutes for `signoff run` (3454 s), while other simulations shared the machine
+for its first 25 minutes. The loop bench is the long pole: 57 to 59 minutes of CPU
+a corner (`cpu_s`), of which the settling run, the trim and the two transistor runs
+are 10 to 12 minutes each. Each oscillator run took 13 to 14 minutes of CPU and
+each model run 6. That run ended in SIGNOFF FAIL, on rows that the later commits
+list as open (`band_overlap`, `drift_window`) or mend (`duty_systematic_high`, and
+the reference plan of the fast corner's transistor run), so it is not the run of
+the final commit. The 30-minute aim of CI is not met.
 
 ## Other targets
 
 | Target | What it runs |
 |---|---|
 | `make model CORNER=c` | Ring and pump at the corner, then the phase-domain model over every band |
-| `make osc CORNER=c` | Regulator, ring, buffers and divider: range, overlap, drift, quadrature, start-up |
+| `make osc CORNER=c` | Ring, buffers and divider at both ends of supply and temperature: range, overlap, gain flatness, drift, systematic quadrature and duty, start-up |
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
-| `make review-f2 CORNER=c` | A timed 10 ns slice of the whole deck and the ten cycles at 1 ps steps |
+| `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
 | `make plots` | Tuning curves and lock transient from the last `make loop` run |
 
@@ -86,7 +123,7 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
 | `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py` and `loop.py` |
-| `sahel/` | Measurement code, the loop model and the ngspice runner |
-| `tests/` | Unit tests of the measurements and the model |
+| `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
+| `tests/` | Unit tests of the measurements, the judging code, the model and the regulator bench |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `doc/` | Datasheet, design review, failure notes and plots |

@@ -371,7 +371,7 @@ D2 and D4 were reviewed again (N1 to N5, below).
        6.6 GHz at both ends of temperature and supply.
      - ``make tb_div`` at every corner (divider section).
    * - D9
-     - Words and tests: a "session's" ngspice build, doubled wire loads claimed at
+     - Words and tests: an ngspice build named by who ran it, not what it was, doubled wire loads claimed at
        ``wire_scale`` 1, lock on transistors claimed where it was judged
        behaviourally, a made-up -1000 mV, a test with no assertion, and untested
        judging code.

@@ -57,11 +57,16 @@ decks, run again: 50.48% at ff, -20 C, 0.665 V and 49.58% at ss, 105 C, 0.735 V)
 | Model against the settling run | | 8.4% | 8.7% | 8.6% | `make loop`, settling run |
 | Power at 3.0 GHz | 12 mW | 1.04 mW | | | `make loop`, ten judged cycles |
 
-In that run the fast corner's transistor runs stopped at the reference plan,
-which did not allow a feedback that leads at the hand-over (the settled offset is
--2.0 ps at ff). The plan was mended and tested on that run's waveform, and the
-fast corner's transistor figures come from `make loop CORNER=ff` on the final
-commit, which had not ended when this table was written.
+The loop rows above are those of that run at tt and ss. There, the fast corner's
+transistor runs stopped at the reference plan, which did not allow a feedback that
+leads at the hand-over (the settled offset is -2.0 ps at ff). The plan was mended
+and tested on that run's waveform. On the final commit (`make loop` at tt and ff),
+the plain operating point of the transistor runs did not converge with any nudge,
+the runs started from a transient operating point, and from that start the tt
+judged cycles were not in lock (offsets drifting 6.0 ps a cycle to 54.5 ps, static
+phase error 56.3 ps, step against the model 104%, spurs -48.2 and -54.4 dBc,
+power 1.02 mW). The lock, static phase error and model agreement rows therefore
+stand in `signoff/pending`.
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor

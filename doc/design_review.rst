@@ -343,8 +343,10 @@ D2 and D4 were reviewed again (N1 to N5, below).
      - Every deck that holds the transistor regulator seeds all of its nodes from
        its own operating point at the ring's load, and every deck with the ring
        seeds the ring's filtered bias tap. The transient operating point keeps
-       those seeds.
-     - The ``loop`` bench at ff.
+       those seeds. Not closed: on the final commit the whole-loop decks at tt and
+       ff found no plain operating point with any nudge, and from the transient
+       one the tt judged cycles were not in lock.
+     - The ``loop`` bench at every corner, pending under ``lock``.
    * - D6
      - The oscillator bench ran the ring from an ideal source at the regulator's
        DC level for the previous band's load, up to 6.8 mV off, and no open item

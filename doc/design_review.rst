@@ -247,7 +247,7 @@ Each figure is from a schematic simulation at the typical corner.
      - The old filter gives 7.90 MHz and 2.21 dB at 2 GHz/V, and 11.35 MHz and
        1.69 dB at 3 GHz/V. The plan's filter gives 15.1 MHz and 0.93 dB.
    * - F2
-     - ``make slice CORNER=tt`` (then ``make review-f2``)
+     - ``make slice CORNER=tt`` (then named ``make review-f2``)
      - A 10 ns slice of the whole transistor deck took 28.6 s with a locally built
        ngspice and 143 s of CPU with the stock ngspice 45 that CI runs, both on a
        loaded machine. A whole 600 ns settling run therefore needs about 29 to

@@ -21,8 +21,11 @@ LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
 SETTLE_NS = 600.0
 
-# The corrector settles within 500 ns, and the settling run carries it on
-DCC_SETTLE_NS = 500.0
+# The corrector is enabled after 2 ns, as the sequencer does, and its integrator
+# settles from vref within 300 ns; the settling run carries it on
+DCC_ENABLE_NS = 2.0
+DCC_SETTLE_NS = 300.0
+DCC_SETTLED_MV = 0.5
 TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 14
 BEFORE_STEP = 2
@@ -41,6 +44,9 @@ TRIM_BRACKET = (-0.010, -0.004, 0.002)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
 EDGE = 20e-12
+
+# Relative tolerance of the loop's transient runs; --reltol sets it for a comparison
+RELTOL = 1e-4
 R_FILTER, C1_FILTER, C2_FILTER = 4.0e3, 25e-12, 1.4e-12
 
 
@@ -133,6 +139,32 @@ def reference_source(corner, first_edge, rising=True, preamble=None, stop=1e-6, 
                    f"{preamble + EDGE:.6e} 0)\n")
 
 
+def tolerance():
+    return f".options reltol={RELTOL:g}\n"
+
+
+def starts_high(reference):
+    """Whether a reference plan (first edge, rising, preamble) starts at VDD."""
+    rising = reference[1]
+    preamble = reference[2] if len(reference) > 2 else None
+    return (not rising) != (preamble is not None)
+
+
+def reference_path_ic(reference, dcc="xdcc", ref="ref", pfd="xpfd"):
+    """.ic of the corrector's inverters and the detector's ref delay line at the starting level.
+
+    The whole transistor deck found no operating point at tt, with any nudge of vctrl,
+    until these nodes were seeded. Each level is the one the circuit settles to, so the
+    seeds move the operating point nowhere.
+    """
+    high = starts_high(reference)
+    level = {True: "{vdd}", False: "0"}
+    nodes = {f"{dcc}.a1": not high, f"{dcc}.a2": high, f"{dcc}.a3": not high, ref: high}
+    for stage in range(1, 6):
+        nodes[f"{pfd}.ref_d{stage}"] = high if stage % 2 == 0 else not high
+    return ".ic " + " ".join(f"v({net})={level[value]}" for net, value in nodes.items()) + "\n"
+
+
 def edges_of(waves, name, level):
     signal = waves[f"v({name})"]
     return (measure.crossings(waves["time"], signal, level, "rise"),
@@ -157,8 +189,9 @@ def dcc_probes():
 def settle_corrector(corner, folder):
     """State of the duty corrector's capacitors after DCC_SETTLE_NS on the 45% reference."""
     probes = dcc_probes()
-    deck = spice.header(corner, "duty corrector settling")
-    deck += "Vsup vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    deck = spice.header(corner, "duty corrector settling") + tolerance()
+    deck += "Vsup vdd 0 {vdd}\n"
+    deck += f"Ven en 0 PWL(0 0 {DCC_ENABLE_NS}n 0 {DCC_ENABLE_NS + 0.02}n {{vdd}})\n"
     deck += reference_source(corner, PLACE_FIRST_EDGE, stop=DCC_SETTLE_NS * 1e-9)
     deck += "Xdcc ref_in en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fbq up upb dn dnb vdd 0 pfd\nVfbq fbq 0 0\n"
@@ -173,6 +206,14 @@ def settle_corrector(corner, folder):
     rise, fall = edges_of({"time": waves["time"][late], "v(ref)": waves["v(ref)"][late]},
                           "ref", corner.vdd / 2)
     duty = measure.duty_pct(rise, fall)
+
+    # The integrator must hold its level over the last two 40 ns spans
+    change = judge.window_mean_change(waves["time"], waves["v(vint)"], DCC_SETTLE_NS * 1e-9,
+                                      40e-9)
+    figure("dcc_vint_change_mv", change * 1e3)
+    if abs(change) > DCC_SETTLED_MV * 1e-3:
+        raise spice.SimulationError(f"the corrector's integrator moved {change * 1e3:.2f} mV "
+                                    f"over its last 40 ns")
     return quiet_state(waves, probes, late), duty
 
 
@@ -230,7 +271,7 @@ DEV0 = 0.75
 
 def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
                   pump_at_ns=None, max_step_ps=2.0, name="settle"):
-    deck = spice.header(corner, "loop settling run")
+    deck = spice.header(corner, "loop settling run") + tolerance()
     deck += behavioural_block(fit)
     deck += reference_source(corner, *reference, stop=stop_ns * 1e-9)
     deck += "Vsup vdd 0 {vdd}\n"
@@ -243,6 +284,7 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
     deck += "Xdcc ref_in dcc_en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
     deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
+    deck += reference_path_ic(reference)
     deck += "Xcp up upb dn dnb vctrl pump_en gain0 gain1 gain2 vdd 0 cp\n"
     deck += "Xlf vctrl preset p25 p75 vdd 0 lf\n"
     deck += "Xvco vctrl fb vdd 0 vcodiv\n"
@@ -281,13 +323,7 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     fb_rise = edges_of(waves, "fb", level)[0]
     late = fb_rise[fb_rise > (SETTLE_NS - 4 * LOCK_CYCLES) * 1e-9]
     frequency_error = abs(measure.period_and_frequency(late)[1] / decks.F_REF - 1)
-    final = {
-        "vctrl": float(waves["v(vctrl)"][-1]),
-        "nz": float(waves["v(xlf.nz)"][-1]),
-        "dcc": quiet_state(waves, {node: dcc_probes()[node] for node in dcc},
-                           waves["time"] > (SETTLE_NS - 40) * 1e-9),
-        "offset": float(np.mean(offsets[-16:])),
-    }
+    final = {"offset": float(np.mean(offsets[-16:]))}
     return {
         "locked": bool(held and frequency_error < 1e-3),
         "lock_ns": (times[start] - pump_at) * 1e9 if start is not None else None,
@@ -319,7 +355,7 @@ def trim_run(corner, folder, band, vctrl, regulator, name):
     deck, stop = decks.oscillator(corner, band, [vctrl], stop_ns - blocks.RING_START_NS,
                                   corner.vdd, start_ns=blocks.RING_START_NS, max_step_ps=1.67,
                                   wave_file=f"{name}.txt", title="open-loop trim",
-                                  regulator=regulator)
+                                  regulator=regulator, reltol=RELTOL)
     result = spice.run(deck, folder / name, name, stop_time=stop, nudge=vctrl)
     vctrl += result.figures[f"{name}_nudge_uv"] * 1e-6
     edges = decks.n0_crossings(result.waveform(f"{name}.txt"))
@@ -371,7 +407,7 @@ def trim_vctrl(corner, folder, band, vctrl, regulator):
 
 def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, pump_at_ns,
                stop_ns, max_step_ps, name, step_at=None):
-    deck = spice.header(corner, "loop on transistors", divider=True)
+    deck = spice.header(corner, "loop on transistors", divider=True) + tolerance()
     deck += f".include {ROOT / 'circuits' / 'sahel.sp'}\n"
     deck += reference_source(corner, *reference, stop=stop_ns * 1e-9, step_at=step_at,
                              step=PHASE_STEP)
@@ -388,6 +424,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
         deck += decks.SAMPLER.format(name=clock, node=clock)
     deck += decks.divider_ic("xs.xdiv57")
     deck += ".ic v(xs.xpfd.ref_q)=0 v(xs.xpfd.fb_q)=0\n"
+    deck += reference_path_ic(reference, "xs.xdcc", "xs.ref", "xs.xpfd")
     deck += (f".ic v(xs.vctrl)={spice.NUDGE} v(xs.xlf.nz)={nz:.6f} "
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
     deck += decks.ring_bias_ic("xs.xring", regulator["vreg"])
@@ -400,8 +437,8 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     return deck
 
 
-def trimmed_start(corner, folder, fit, band, settled, loads):
-    """Trimmed vctrl, with the settled filter offset carried over, and the regulator state."""
+def trimmed_start(corner, folder, fit, band, loads):
+    """Trimmed vctrl, with the filter's zero node at the same level, and the regulator state."""
     vctrl_fit = blocks.lock_vctrl(fit)
     load = float(np.interp(vctrl_fit, decks.SWEEP_VCTRL, loads))
     regulator = blocks.Regulator(corner, folder, corner.vdd, tag="trim_ldo").state(load)
@@ -410,7 +447,7 @@ def trimmed_start(corner, folder, fit, band, settled, loads):
     figure("trim_vctrl_v", vctrl)
     figure("trim_fit_error_mv", (vctrl - vctrl_fit) * 1e3)
     figure("trim_error_pct", error * 100)
-    return vctrl, settled["nz"] + vctrl - settled["vctrl"], regulator
+    return vctrl, vctrl, regulator
 
 
 def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
@@ -471,8 +508,7 @@ def time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads, max_step_ps)
 
 def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_ps):
     """The whole settling run from 200 ps with every block on transistors."""
-    start = trimmed_start(corner, folder / "trim", fit, band, {"vctrl": vctrl, "nz": vctrl},
-                          loads)
+    start = trimmed_start(corner, folder / "trim", fit, band, loads)
     cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
     [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc, pump,
                                             INITIAL_ERROR, [("full", cycles, None, max_step_ps)])
@@ -497,6 +533,7 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
 
 
 def main():
+    global RELTOL
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true", help="stop after the model")
     parser.add_argument("--full", action="store_true",
@@ -504,7 +541,11 @@ def main():
     parser.add_argument("--slice", action="store_true",
                         help="time 10 ns of the whole transistor deck")
     parser.add_argument("--step-ps", type=float, default=1.67)
+    parser.add_argument("--reltol", type=float, default=RELTOL,
+                        help="relative tolerance of the corrector, settling, trim and "
+                             "transistor runs")
     arguments = parser.parse_args()
+    RELTOL = arguments.reltol
 
     corner = spice.corner_from_environment()
     folder = corner.folder
@@ -557,11 +598,14 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
         figure("cpu_s", blocks.cpu_seconds())
         return 0
 
-    print("settling run and open-loop trim side by side", flush=True)
-    settled, start = blocks.side_by_side([
+    # The transistor runs hand over at a zero offset and pre-roll into their own lock, so
+    # they need nothing from the settling run and start beside it
+    print("settling run, and the open-loop trim and transistor runs, side by side", flush=True)
+    runs = [("cycles", TRANSISTOR_CYCLES, None, max_step_ps),
+            ("step", BEFORE_STEP + STEP_CYCLES, BEFORE_STEP, STEP_RUN_STEP_PS)]
+    settled, transistor = blocks.side_by_side([
         (settling_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
-        (trimmed_start, (corner, folder / "trim", fit, band,
-                         {"vctrl": vctrl, "nz": vctrl}, loads[band]))])
+        (trimmed_runs, (corner, folder, fit, band, gain, dcc, pump, loads[band], runs))])
     final = settled["final"]
     figure("settle_run_s", settled["seconds"])
     figure("settle_first_offset_ps", settled["first_offset"] * 1e12)
@@ -574,20 +618,20 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     settle_mismatch, _ = step_mismatch(loop, settled["times"], settled["offsets"])
     figure("settle_step_mismatch_pct", settle_mismatch)
 
-    # Carry the settled filter ripple over to the trimmed vctrl
-    trimmed, _, regulator = start
-    start = (trimmed, final["nz"] + trimmed - final["vctrl"], regulator)
-
-    print("ten reference cycles, and a phase step, on transistors side by side", flush=True)
-    runs = [("cycles", TRANSISTOR_CYCLES, None, max_step_ps),
-            ("step", BEFORE_STEP + STEP_CYCLES, BEFORE_STEP, STEP_RUN_STEP_PS)]
-    (waves, _, judge_at, _), (step_waves, _, step_from, step_at) = transistor_runs(
-        corner, folder, band, gain, start, final["dcc"], pump, final["offset"], runs)
+    print("judging the ten transistor cycles and the phase step", flush=True)
+    (waves, _, judge_at, _), (step_waves, _, step_from, step_at) = transistor
     cycles = judge_cycles(corner, waves, judge_at)
     step = judge_step(corner, step_waves, step_from, step_at, icp, loop)
     figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
+
+
+def trimmed_runs(corner, folder, fit, band, gain, dcc, pump, loads, runs):
+    """Open-loop trim, then the transistor runs from it at a zero offset."""
+    start = trimmed_start(corner, folder / "trim", fit, band, loads)
+    print("ten reference cycles, and a phase step, on transistors side by side", flush=True)
+    return transistor_runs(corner, folder, band, gain, start, dcc, pump, 0.0, runs)
 
 
 def judge_cycles(corner, waves, judge_at):

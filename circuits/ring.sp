@@ -3,9 +3,9 @@
 .subckt ring vctrl band0 band1 band2 rst n0 n1 n2 n3 n4 n5 n6 n7 vreg vss
 
 * Starved rail: one current, mirrored into vhigh, feeds every inverter and keeper
-Nvi d1 vctrl svi vss nmos_slvt l=40n nfin=16 $ 16 fins: moderate inversion, the degeneration sets the slope
-Rvi svi vss {1.5k*res_scale} $ 1.5k: 0.28 mA/V into the mirror at tt, about plus or minus 15% over the window
-Nfix d1 vbias sfix vss nmos_slvt l=40n nfin=32 $ 32 fins: the floor current, 60% of the total at mid window
+Nvi d1 vctrl svi vss nmos_slvt l=40n nfin=16 $ 16 fins: moderate inversion, gm*R near 0.6
+Rvi svi vss {1.0k*res_scale} $ 1.0k: 0.36 mA/V into the mirror at tt, sets the tuning range when hot
+Nfix d1 vbias sfix vss nmos_slvt l=40n nfin=22 $ 22 fins: the floor current, 56% of the total at mid window
 Rfix sfix vss {2k*res_scale} $ 2k: its threshold drift speeds the ring at hot, which cancels the inverters' slowing
 Rbias_top vreg vbias {30k*res_scale} $ 0.40 V gate bias from vreg, 5 uA
 Rbias_bot vbias vss {80k*res_scale} $ see Rbias_top

@@ -114,6 +114,48 @@ Fix
    ring's 10 pF bias tap, which otherwise starves the ring for hundreds of
    nanoseconds. Shown by ``make loop CORNER=ff``.
 
+No operating point for the whole transistor deck
+------------------------------------------------
+
+Symptom
+   At tt the whole transistor deck found no operating point with any nudge of
+   ``vctrl`` (dynamic and true gmin stepping and source stepping all failed, with
+   every node NaN), although the trim deck (regulator, ring, buffers and divider)
+   and the settling deck (corrector, detector, pump and filter) each converged.
+   The runs fell back to a transient operating point, which leaves the
+   regulator's 6.4 us reference filter off by about 1 mV, and the judged cycles
+   drifted 6 ps a cycle.
+Cause
+   The corrector's inverter chain and the detector's ``ref`` delay line were left
+   to the solver. Taken apart, the deck converged without the corrector and
+   without the divider, and with every block once these logic nodes were seeded
+   at the level of the reference at time zero. A start with ``uic`` was tried and
+   dropped: ngspice then keeps the ``.ic`` levels of the kit's OSDI devices only
+   in part (the regulator's ``vr`` started at 0.07 V against 0.31 V), and
+   ``vreg`` was still moving by 2 mV at 80 ns.
+Fix
+   The loop decks seed ``a1`` to ``a3`` and ``ref`` of the corrector and
+   ``ref_d1`` to ``ref_d5`` of the detector at the levels that the reference's
+   first value sets (``reference_path_ic``, tested in ``tests/test_benches.py``).
+   The seeds are the levels the circuit settles to, so they move no operating
+   point.
+
+Corrector settling from the rail
+--------------------------------
+
+Symptom
+   The corrector's settling run took 500 ns, and its integrator sat at the rail
+   for the first 150 ns.
+Cause
+   The corrector was enabled at time zero, so its operating point held a DC
+   reference and saturated the integrator.
+Fix
+   The enable rises at 2 ns, as the sequencer raises it, so the integrator starts
+   from ``vref``. At tt its mean over the last 40 ns of a 300 ns run was 0.49488 V
+   against 0.49486 V after 500 ns from the rail, and the duty 49.911% against
+   49.910%. The bench fails where the mean moves more than 0.5 mV between the last
+   two 40 ns spans (``dcc_vint_change_mv``).
+
 Finished runs read as cut short
 -------------------------------
 

@@ -342,10 +342,13 @@ D2 and D4 were reviewed again (N1 to N5, below).
      - medium
      - Every deck that holds the transistor regulator seeds all of its nodes from
        its own operating point at the ring's load, and every deck with the ring
-       seeds the ring's filtered bias tap. The transient operating point keeps
-       those seeds. Not closed: on the final commit the whole-loop decks at tt and
-       ff found no plain operating point with any nudge, and from the transient
-       one the tt judged cycles were not in lock.
+       seeds the ring's filtered bias tap. The whole transistor deck also seeds
+       the corrector's inverters and the detector's ``ref`` delay line at the
+       reference's starting level, after it found no plain operating point with
+       any nudge at tt; with the seeds its placing run at tt converged on the
+       first try (``loop.py`` run outside signoff at tt, before the ring's
+       ``Rvi`` change). A ``uic`` start was tried and dropped (see the failure
+       notes).
      - The ``loop`` bench at every corner, pending under ``lock``.
    * - D6
      - The oscillator bench ran the ring from an ideal source at the regulator's

@@ -253,6 +253,27 @@ def handover_frequency_error(clk0_rise, start, stop, target):
     return float(cycles / (stop - start) / target - 1.0)
 
 
+def window_mean_change(t, values, end, span):
+    """Time mean over the last span before end, less the mean over the span before it."""
+    t = _times(t, "time", least=4)
+    values = _samples(values, "values", least=4)
+    if values.size != t.size:
+        raise MeasureError(f"{values.size} values for {t.size} time points")
+    end = _number(end, "end")
+    span = _number(span, "span", positive=True)
+    if end - 2 * span < t[0] - 1e-15 or end > t[-1] + 1e-15:
+        raise MeasureError(f"waveform spans {t[0]:.4e} to {t[-1]:.4e} s, not two spans of "
+                           f"{span:.4e} s before {end:.4e} s")
+
+    def mean(start, stop):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two points from {start:.4e} to {stop:.4e} s")
+        return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    return mean(end - span, end) - mean(end - 2 * span, end - span)
+
+
 # Bench helpers
 
 def next_trim_vctrl(history, target, slope):

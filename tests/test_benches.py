@@ -45,6 +45,42 @@ def test_reference_edges_step_moves_later_edges_only(step):
         assert after == pytest.approx(expected, abs=1e-18)
 
 
+@pytest.mark.parametrize("reference, high", [
+    ((1 * NS, True), False),
+    ((1 * NS, False), True),
+    ((1 * NS, True, 0.5 * NS), True),
+    ((1 * NS, False, 0.5 * NS), False),
+])
+def test_reference_starting_level(reference, high):
+    print(f"reference plan {reference} starts {'high' if high else 'low'}")
+    assert loop.starts_high(reference) is high
+
+
+def test_reference_starting_level_matches_the_source():
+    print("starting level against the source's first value")
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, pathlib.Path("h"), pathlib.Path("n"),
+                          pathlib.Path("."), 1.0, 1.0, 1.0)
+    for rising in (True, False):
+        for preamble in (None, 0.5 * NS):
+            text = loop.reference_source(corner, 1 * NS, rising, preamble, stop=10 * NS)
+            level = float(text.split("PWL(0 ")[1].split()[0])
+            jump = text.split("Vpre refpre 0 ")[1]
+            level += float(jump.split("PWL(0 ")[1].split()[0]) if preamble else 0.0
+            assert (level > 0.35) is loop.starts_high((1 * NS, rising, preamble))
+
+
+def test_reference_path_seeds_follow_the_level():
+    print("corrector and detector seeds with the reference low, then high")
+    low = loop.reference_path_ic((1 * NS, True), "xs.xdcc", "xs.ref", "xs.xpfd")
+    assert "v(xs.xdcc.a1)={vdd}" in low and "v(xs.xdcc.a2)=0" in low
+    assert "v(xs.ref)=0" in low
+    assert "v(xs.xpfd.ref_d1)={vdd}" in low and "v(xs.xpfd.ref_d2)=0" in low
+    assert "v(xs.xpfd.ref_d5)={vdd}" in low
+    high = loop.reference_path_ic((1 * NS, False))
+    assert "v(xdcc.a1)=0" in high and "v(xdcc.a3)=0" in high
+    assert "v(ref)={vdd}" in high and "v(xpfd.ref_d4)={vdd}" in high
+
+
 # Netlist reading and waveform files
 
 def test_block_nodes_of_the_filter():

@@ -7,7 +7,8 @@ from sahel import spice
 from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
-    final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift)
+    final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift,
+    window_mean_change)
 from sahel.measure import MeasureError
 
 PS = 1e-12
@@ -698,3 +699,37 @@ def test_drift_margin_with_every_point_out_of_band():
 def test_drift_margin_rejects_bad_input(needed, window):
     with pytest.raises(MeasureError):
         drift_margin(needed, window)
+
+
+# Settling of a slow node
+
+def test_window_mean_change_reads_a_ramp_and_its_sign():
+    print("window means of a ramp, rising then falling, with a ripple")
+    t = np.linspace(0.0, 300e-9, 30001)
+    ripple = 0.013 * np.sin(2 * np.pi * 250e6 * t)
+    rising = 0.49 + 1e-6 * t / 1e-9 + ripple
+    change = window_mean_change(t, rising, 300e-9, 40e-9)
+    assert change == pytest.approx(40e-6, rel=0.02)
+    falling = 0.49 - 2e-6 * t / 1e-9 + ripple
+    assert window_mean_change(t, falling, 300e-9, 40e-9) == pytest.approx(-80e-6, rel=0.02)
+
+
+def test_window_mean_change_of_a_settled_node_is_nil():
+    print("window means of a settled node with a ripple")
+    t = np.linspace(0.0, 300e-9, 30001)
+    values = 0.49 + 0.013 * np.sin(2 * np.pi * 250e6 * t)
+    assert abs(window_mean_change(t, values, 300e-9, 40e-9)) < 1e-6
+
+
+@pytest.mark.parametrize("t, values, end, span", [
+    (np.linspace(0, 300e-9, 101), np.zeros(100), 300e-9, 40e-9),
+    (np.linspace(0, 300e-9, 101), np.zeros(101), 300e-9, 200e-9),
+    (np.linspace(0, 300e-9, 101), np.zeros(101), 400e-9, 40e-9),
+    (np.linspace(0, 300e-9, 101), np.full(101, np.nan), 300e-9, 40e-9),
+    (np.linspace(0, 300e-9, 101), np.zeros(101), 300e-9, -40e-9),
+    (np.linspace(300e-9, 0, 101), np.zeros(101), 300e-9, 40e-9),
+])
+def test_window_mean_change_rejects_bad_input(t, values, end, span):
+    print("window means of a bad waveform")
+    with pytest.raises(MeasureError):
+        window_mean_change(t, values, end, span)

@@ -170,12 +170,12 @@ Sizing
      - Holds ``vhigh`` over a cycle, pole near 370 MHz with the ring's slope
        resistance.
    * - ``Nvi``, ``Rvi``
-     - 16 fins, ``nmos_slvt``, 40 nm, 1.5 kOhm
+     - 16 fins, ``nmos_slvt``, 40 nm, 1.0 kOhm
      - Moderate inversion. The degeneration sets the slope and keeps it
        steady over the window.
    * - ``Nfix``, ``Rfix``
-     - 32 fins, ``nmos_slvt``, 40 nm, 2 kOhm
-     - Floor current, 60% of the total at the middle of the window. Its
+     - 22 fins, ``nmos_slvt``, 40 nm, 2 kOhm
+     - Floor current, 56% of the total at the middle of the window. Its
        threshold drift speeds the ring when hot, against the inverters'
        slowing.
    * - ``Rbias_top``, ``Rbias_bot``, ``Cbias``
@@ -645,15 +645,27 @@ ones from its testbench.
 * NMOS-only MOS capacitors skewed the duty of the first ring (53.7% in band 7
   at tt), because an NMOS capacitor loads only the upper part of the swing. A
   PMOS capacitor switched to ``vreg`` was added to every bit.
+* The tuning range fell short when hot. At ff and 105 C each band tuned over
+  only 22 to 27% of its frequency, so bands 0 and 1 overlapped by 7.0%, and the
+  lock points 10% from the middle of band 5 left the window by up to 5.2 mV
+  when the die went from -20 to 105 C. DC runs of the two branches showed that
+  the control current's slope falls only 15% from -20 to 105 C, and that a
+  larger ``Nvi`` (32 to 128 fins) with more degeneration lost slope at the top
+  of the window, where ``d1`` (0.25 V) takes the device out of saturation. The
+  V-I share was raised instead: ``Rvi`` 1.0 kOhm and ``Nfix`` 22 fins, which
+  keep the mid-window current within 2%. With the ``osc`` bench (schematic)
+  at ff the overlap is 12.2% (105 C, 0.665 V) and 12.1% (105 C, 0.735 V), and
+  the drift margin is 16.8 mV (-20 C, 0.665 V) and 13.8 mV (-20 C, 0.735 V).
+  The least header headroom falls from 164.1 to 157.3 mV (``tb_ring``, ss,
+  -20 C), and the model at ff uses gain code 0 in most bands, with one
+  calibration miss (band 7 at 25%, +12.2%). The Results above are still those
+  of the 1.5 kOhm ring.
 
 Open problems
 -------------
 
-* At ff and 105 C, bands 0 and 1 overlap by 7.0%, under the specification's
-  8%. When hot, each band tunes over only 22 to 27% of its frequency (36 to 46%
-  at -20 C), while the step from band 0 to band 1 stays near 14%, the largest
-  of the binary-weighted bank. tt at 105 C leaves 9.5%. The ring needs a wider
-  tuning range when hot or a smaller step at the fast end of the bank.
+* The tables of the Results section are those of the 1.5 kOhm, 32-fin ring.
+  The figures of the present sizes are in the last design note.
 * ``fmin_ghz`` at ff and 105 C is 2.351 GHz, 2% inside the 2.4 GHz limit.
 * The gain falls when hot. In the band that holds 3.0 GHz it is 5.60 GHz/V at
   -20 C and 3.44 GHz/V at 105 C (tt), and 3.32 to 5.82 GHz/V over all runs. The

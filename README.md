@@ -68,6 +68,18 @@ phase error 56.3 ps, step against the model 104%, spurs -48.2 and -54.4 dBc,
 power 1.02 mW). The lock, static phase error and model agreement rows therefore
 stand in `signoff/pending`.
 
+Later changes, run one bench at a time (schematic): the loop decks now seed the
+corrector's inverters and the detector's `ref` delay line, and the whole transistor
+deck at tt then converged on its plain operating point and locked
+(`benches/loop.py` run outside signoff at tt, earlier ring: static phase error
+5.7 ps, drift 0.08 ps a cycle, correction ratio 1.13, step against the model 6.5%,
+spurs -68.2 and -74.9 dBc, 1.04 mW, 6343 s of CPU). The same run at `--reltol 1e-3`
+read 5.8 ps, 0.08 ps, 1.12, 6.3%, -67.9 and -74.4 dBc in 6155 s of CPU, so the bench
+keeps 1e-4. The ring's V-I share was then raised (`Rvi` 1.0 kOhm, `Nfix` 22 fins),
+which the `osc` bench at ff puts at 12.1 to 12.2% overlap (105 C) and 13.8 to
+16.8 mV drift margin (-20 C); see doc/blocks/ring.rst. The loop has not been run
+on that ring, and the whole CI has not been timed on this commit.
+
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor
 regulator, needs 1.6 to 7.4 mV less `vctrl` for 3.0 GHz than that table

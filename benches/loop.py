@@ -21,10 +21,10 @@ LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
 SETTLE_NS = 600.0
 
-# The corrector is enabled after 2 ns, as the sequencer does, and its integrator
-# settles from vref within 300 ns; the settling run carries it on
+# The corrector is enabled after 2 ns, as the sequencer does, so its integrator starts
+# from vref. 300 ns served at tt and ff but left it moving 1.2 mV in 40 ns at ss.
 DCC_ENABLE_NS = 2.0
-DCC_SETTLE_NS = 300.0
+DCC_SETTLE_NS = 500.0
 DCC_SETTLED_MV = 0.5
 TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 14

@@ -139,6 +139,12 @@ Fix
    first value sets (``reference_path_ic``, tested in ``tests/test_benches.py``).
    The seeds are the levels the circuit settles to, so they move no operating
    point.
+Still open
+   At ff and -20 C (clean-clone CI of commit bc59f2a) the trim decks, which hold
+   no corrector, and the whole transistor deck found no plain operating point
+   with any nudge. From the transient start the judged cycles drifted -5.9 ps a
+   cycle, the first correction read -0.37 of its expected size and the step
+   differed from the model by 144%.
 
 Corrector settling from the rail
 --------------------------------
@@ -154,7 +160,10 @@ Fix
    from ``vref``. At tt its mean over the last 40 ns of a 300 ns run was 0.49488 V
    against 0.49486 V after 500 ns from the rail, and the duty 49.911% against
    49.910%. The bench fails where the mean moves more than 0.5 mV between the last
-   two 40 ns spans (``dcc_vint_change_mv``).
+   two 40 ns spans (``dcc_vint_change_mv``). In the clean-clone CI of commit
+   bc59f2a, 300 ns served at tt (0.04 mV) and ff (0.004 mV) but not at ss
+   (1.22 mV), which stopped the ss loop bench, so the run is 500 ns again, now
+   from ``vref``. That length has not been run at ss.
 
 Finished runs read as cut short
 -------------------------------

@@ -78,7 +78,18 @@ read 5.8 ps, 0.08 ps, 1.12, 6.3%, -67.9 and -74.4 dBc in 6155 s of CPU, so the b
 keeps 1e-4. The ring's V-I share was then raised (`Rvi` 1.0 kOhm, `Nfix` 22 fins),
 which the `osc` bench at ff puts at 12.1 to 12.2% overlap (105 C) and 13.8 to
 16.8 mV drift margin (-20 C); see doc/blocks/ring.rst. The loop has not been run
-on that ring, and the whole CI has not been timed on this commit.
+on that ring in this run.
+
+The clean-clone CI of commit bc59f2a ran the present ring at every corner and both
+ends of supply and temperature (schematic, `signoff run`). It met every oscillator
+and model row: fmin 1.89 to 2.33 GHz, fmax 4.42 to 5.74 GHz, least overlap 12.07%
+(ff, 105 C, 0.735 V), least drift margin 13.8 mV (ff, -20 C, 0.735 V), systematic
+duty 49.555 to 50.474%, gain ratio at least 0.838, ring start 1, bandwidth 12.8 to
+21.9 MHz, peaking at most 1.67 dB. The loop locked at tt (static phase error
+5.6 ps, drift 0.27 ps a cycle, correction ratio 1.16, step against the model 9.6%,
+spurs -67.5 and -74.2 dBc, 1.04 mW). At ff the transistor runs started from a
+transient operating point and did not lock, and ss gave no loop figures (see
+`signoff/pending`).
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor
@@ -112,16 +123,16 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
 simulations side by side (default 4, 3 in CI).
 
-A clean-clone run of `.ci/run` with an empty HOME, on commit 352bf1b with this
-machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores, took
-58 minutes for `signoff run` (3454 s), while other simulations shared the machine
-for its first 25 minutes. The loop bench is the long pole: 57 to 59 minutes of CPU
-a corner (`cpu_s`), of which the settling run, the trim and the two transistor runs
-are 10 to 12 minutes each. Each oscillator run took 13 to 14 minutes of CPU and
-each model run 6. That run ended in SIGNOFF FAIL, on rows that the later commits
-list as open (`band_overlap`, `drift_window`) or mend (`duty_systematic_high`, and
-the reference plan of the fast corner's transistor run), so it is not the run of
-the final commit. The 30-minute aim of CI is not met.
+The last clean-clone run of `.ci/run` with an empty HOME, on commit bc59f2a with
+this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores
+and nothing else running, took 100.5 minutes of wall time (`signoff run` 6024 s).
+That is over the 60-minute limit, and the open item `ci-time` in
+`signoff/pending` says so. The benches took about 580 CPU-minutes: 1226 to 1612
+CPU-s for each of the 12 oscillator runs, 658 to 866 CPU-s for each model run,
+and 7014 CPU-s for the loop at tt and 8878 CPU-s at ff, where 24 operating points
+failed before the transient start. The run ended in SIGNOFF FAIL: the ss loop bench
+stopped on the corrector's settling check, whose 300 ns run was then put back
+to 500 ns. That later commit has not been through CI.
 
 ## Other targets
 

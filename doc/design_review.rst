@@ -347,8 +347,10 @@ D2 and D4 were reviewed again (N1 to N5, below).
        reference's starting level, after it found no plain operating point with
        any nudge at tt; with the seeds its placing run at tt converged on the
        first try (``loop.py`` run outside signoff at tt, before the ring's
-       ``Rvi`` change). A ``uic`` start was tried and dropped (see the failure
-       notes).
+       ``Rvi`` change), and in the clean-clone CI of bc59f2a at tt. Not closed at
+       ff and -20 C, where the trim and whole decks still found no plain
+       operating point in that CI. A ``uic`` start was tried and dropped (see the
+       failure notes).
      - The ``loop`` bench at every corner, pending under ``lock``.
    * - D6
      - The oscillator bench ran the ring from an ideal source at the regulator's

@@ -38,9 +38,10 @@ PHASE_STEP = 40e-12
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
-# The transistor regulator and ring at 1.67 ps steps needed 3.5 mV (tt) to 7.4 mV
-# (ss) less vctrl than the band table, so the bracket leans low
-TRIM_BRACKET = (-0.010, -0.004, 0.002)
+# The transistor regulator and ring at 1.67 ps steps needed 3.5 mV (tt) and 7.4 mV
+# (ss) less vctrl than the band table and 3.7 mV more at ff, where the lock point
+# draws 0.69 mA against the table's 0.5 mA, so one round of four points spans them
+TRIM_BRACKET = (-0.008, -0.002, 0.004, 0.010)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
 EDGE = 20e-12
@@ -367,11 +368,11 @@ def trim_run(corner, folder, band, vctrl, regulator, name):
 def trim_vctrl(corner, folder, band, vctrl, regulator):
     """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail.
 
-    Three points around the fitted lock point run side by side. Where they bracket
-    3.0 GHz, the straight line through them gives vctrl, with its residual as the
-    error bound; otherwise check runs and secant steps follow. The frequency is
-    taken over the span of the ten judged cycles, after the same lead-in and
-    pre-roll as the closed-loop run.
+    Four points around the fitted lock point run side by side. Where they bracket
+    3.0 GHz, the least-squares quadratic through them gives vctrl, with its
+    residual as the error bound; otherwise check runs and secant steps follow. The
+    frequency is taken over the span of the ten judged cycles, after the same
+    lead-in and pre-roll as the closed-loop run.
     """
     points = [vctrl + offset for offset in TRIM_BRACKET]
     history = blocks.side_by_side([(trim_run, (corner, folder, band, v, regulator, f"trim{i}"))
@@ -379,21 +380,13 @@ def trim_vctrl(corner, folder, band, vctrl, regulator):
     history.sort()
     for vctrl, frequency in history:
         print(f"  trim: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-    # Solve the straight line through the three points. Over 12 mV the curve bends by
-    # about 6e-5 of the frequency, so a target inside the bracket needs no check run.
-    volts = [v for v, _ in history]
-    hertz = [f for _, f in history]
-    slope, intercept = np.polyfit(volts, hertz, 1)
-    if slope <= 0:
-        raise spice.SimulationError(f"open-loop trim: frequency falls with vctrl "
-                                    f"({slope:.3e} Hz/V)")
-    residual = max(abs(f - (slope * v + intercept)) for v, f in history) / F_TARGET
-    figure("trim_line_residual_pct", residual * 100)
-    vctrl = float((F_TARGET - intercept) / slope)
-    if min(hertz) <= F_TARGET <= max(hertz) and residual < TRIM_TOLERANCE / 2:
-        return vctrl, residual
-    slope = float(slope)
-    for attempt in range(3, 6):
+    found = judge.trim_from_bracket(history, F_TARGET)
+    figure("trim_fit_residual_pct", found.residual * 100)
+    if found.inside and found.residual < TRIM_TOLERANCE / 2:
+        return found.vctrl, found.residual
+    vctrl, slope = found.vctrl, found.slope
+    first = len(TRIM_BRACKET)
+    for attempt in range(first, first + 3):
         vctrl, frequency = trim_run(corner, folder, band, vctrl, regulator, f"trim{attempt}")
         error = frequency / F_TARGET - 1
         print(f"  trim {attempt}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz "
@@ -428,6 +421,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     deck += (f".ic v(xs.vctrl)={spice.NUDGE} v(xs.xlf.nz)={nz:.6f} "
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
     deck += decks.ring_bias_ic("xs.xring", regulator["vreg"])
+    deck += decks.ring_reset_ic("xs.", regulator["vreg"])
     deck += decks.state_ic(dcc, "xs.xdcc", {"vint": "xs.vint"})
     deck += decks.state_ic(pump, "xs.xcp", {})
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"

@@ -139,12 +139,56 @@ Fix
    first value sets (``reference_path_ic``, tested in ``tests/test_benches.py``).
    The seeds are the levels the circuit settles to, so they move no operating
    point.
-Still open
+Not enough at ff
    At ff and -20 C (clean-clone CI of commit bc59f2a) the trim decks, which hold
    no corrector, and the whole transistor deck found no plain operating point
    with any nudge. From the transient start the judged cycles drifted -5.9 ps a
    cycle, the first correction read -0.37 of its expected size and the step
-   differed from the model by 144%.
+   differed from the model by 144%. See the next note.
+
+No operating point at ff and -20 C with Sparse 1.3
+--------------------------------------------------
+
+Symptom
+   At ff and -20 C the open-loop trim deck (regulator, ring, buffers and divider)
+   found no plain operating point at vctrl 0.3267 V or 20 uV either side: every
+   node went NaN through dynamic and true gmin stepping and source stepping, with
+   "singular matrix" warnings on the inner nodes of the band capacitors and the
+   samplers. Seeding every ring and divider node with ``.ic`` or ``.nodeset``
+   did not help, and neither did more gmin or source steps or more iterations.
+   A transient operating point with a supply ramp and the regulator's fast start
+   did converge, but took 157 to 362 CPU-s and left the ring's 10 pF bias tap 2
+   to 4% low.
+Cause
+   Taken apart, the deck converged once the divider (``div57``) was left out, or
+   its clock held low, and the divider alone converged too: the dynamic counter's
+   floating nodes, with the rest of the deck, defeat Sparse 1.3's pivoting at
+   cold. KLU converged on the same deck at seven vctrl values from 0.25 to
+   0.40 V, each by gmin stepping, while it fails the regulator's and the pump's
+   small ``.op`` decks there, which Sparse 1.3 solves.
+   With KLU alone and the counter left out, the first loop run at ff still
+   read trim frequencies 3e-4 apart for 0.13 mV of ``vctrl``: the log showed
+   that ngspice 45, once gmin and source stepping fail, falls back on its own to
+   a 10 us transient operating point, which the bench had taken as a plain one.
+   Seeding the eight ring nodes at the state that ``ring_rst`` holds let KLU
+   converge on the trim deck at all six vctrl values tried from 0.31 to 0.34 V,
+   where it had found a plain point at none of them (``.nodeset`` in their
+   place did not).
+Fix
+   ``spice.run`` runs every deck with KLU first and Sparse 1.3 second, then the
+   nudges with KLU, then the bench's own transient operating point. A run that
+   ngspice moved to its own transient operating point counts as failed. Every
+   deck with the ring seeds its nodes at the reset state
+   (``decks.ring_reset_ic``). The counter also left the decks of the ring's band
+   runs, the quadrature runs and the trim, where it only loads the divider
+   buffer's output: in band 5 at ff and -20 C the five frequencies and ring
+   currents agreed within 1e-5 with and without it, and the run took 47% less
+   CPU (40 against 75 s with KLU; Sparse 1.3 took 90 s). The trim runs four
+   points in one round and takes ``vctrl`` from their least-squares quadratic
+   (``judge.trim_from_bracket``, tested), where the straight line through three
+   needed two more runs in series at ff. ``loop.py`` run outside signoff at ff:
+   every deck converged on its plain operating point at the first try, and the
+   quadratic's residual was 4.4e-6.
 
 Corrector settling from the rail
 --------------------------------

@@ -347,10 +347,19 @@ D2 and D4 were reviewed again (N1 to N5, below).
        reference's starting level, after it found no plain operating point with
        any nudge at tt; with the seeds its placing run at tt converged on the
        first try (``loop.py`` run outside signoff at tt, before the ring's
-       ``Rvi`` change), and in the clean-clone CI of bc59f2a at tt. Not closed at
-       ff and -20 C, where the trim and whole decks still found no plain
-       operating point in that CI. A ``uic`` start was tried and dropped (see the
-       failure notes).
+       ``Rvi`` change), and in the clean-clone CI of bc59f2a at tt. At ff and
+       -20 C the trim and whole decks still found no plain operating point in that
+       CI. Taken apart, the cause was Sparse 1.3 with the divider's floating
+       dynamic nodes, and ngspice 45's own 10 us transient operating point, which
+       a run took silently where the plain one failed. Now every deck runs with
+       KLU first and Sparse 1.3 second, every deck with the ring seeds its eight
+       nodes at the state that ``ring_rst`` holds, the band, quadrature and trim
+       decks leave the counter out (it only loads the divider buffer), and a run
+       that ngspice moved to its own transient operating point counts as failed.
+       ``loop.py`` run outside signoff at ff: every trim, placing and transistor
+       deck converged on its plain operating point at the first try, and four
+       trim points gave 3.0 GHz with a quadratic residual of 4.4e-6. A ``uic``
+       start was tried and dropped (see the failure notes).
      - The ``loop`` bench at every corner, pending under ``lock``.
    * - D6
      - The oscillator bench ran the ring from an ideal source at the regulator's

@@ -104,6 +104,25 @@ def ring_bias_ic(path, vreg):
     return f".ic v({path}.vbias)={vreg * RING_BIAS_SHARE:.6f}\n"
 
 
+# Level of the ring's high nodes in reset, as a share of vreg (0.32 V of 0.553 V at ff)
+RING_HIGH_SHARE = 0.58
+
+
+def ring_reset_ic(prefix, vreg):
+    """.ic of the eight ring nodes at the state that ring_rst holds at time zero.
+
+    The reset devices pull n4 to n7 low, so n1 to n3 sit at the ring's high rail
+    and n0 low. At ff and -20 C the trim deck found no plain operating point with
+    KLU or Sparse 1.3 at five of six vctrl values without these seeds, and with
+    them converged with KLU at all six. The ring is still in reset when the
+    transient starts, so the nodes settle to their own levels within picoseconds.
+    """
+    high = vreg * RING_HIGH_SHARE
+    levels = {0: 0.0, 1: high, 2: high, 3: high, 4: 0.0, 5: 0.0, 6: 0.0, 7: 0.0}
+    return ".ic " + " ".join(f"v({prefix}n{node})={level:.6f}"
+                             for node, level in levels.items()) + "\n"
+
+
 def state_ic(state, path, ports):
     """.ic line for a block state; ports maps a port name to its net outside the block."""
     values = []
@@ -158,17 +177,23 @@ def ldo_ic(state, prefix="x"):
     return " ".join(values)
 
 
-def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12,
+def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None,
                start_ns=1.0, max_step_ps=2.0, title="oscillator", wave_file="waves.txt",
                extra_waves=(), vreg=None, regulator=None, sampler_scales=None, reltol=None):
-    """Ring, buffers and divider, with vctrl stepped through a source resistance.
+    """Ring, output buffers and divider buffer, with vctrl stepped through a source resistance.
+
+    The counter behind the divider buffer is left out: it hangs on the buffer's
+    output, not on the ring. In band 5 at ff and -20 C (Sparse 1.3 and KLU runs of
+    the ring_b5 deck, 13.5 ns) the five frequencies and ring currents agreed within
+    1e-5 with and without it, and the run without it took 47% less CPU. The deck
+    keeps the node shunt of the whole loop deck, so that the regulator is loaded
+    as it is there.
 
     The ring rail comes either from a source at 'vreg' volts (the regulator's DC
     output at the ring's load) or, with 'regulator' set to a regulator state, from
     the transistor regulator started in that state. Returns the deck and its stop
     time in seconds. Run it with nudge set to the first vctrl level.
     """
-    s0, s1 = DIVIDER_SELECT[divider]
     stop_ns = start_ns + step_ns * len(vctrl_steps)
     points = [f"0 {spice.NUDGE}", f"{start_ns + step_ns}n {spice.NUDGE}"]
     for index, level in enumerate(vctrl_steps[1:], start=1):
@@ -185,20 +210,19 @@ def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None, divider=12
     deck += "Vrst rst 0 PWL(0 {vsup} 50p {vsup} 70p 0)\n"
     deck += f"Vctrl vset 0 PWL({' '.join(points)})\nRctrl vset vctrl 1k\n"
     deck += code_sources("band", band, "vsup")
-    deck += f"Vs0 s0 0 {{{'vsup' if s0 else 0}}}\nVs1 s1 0 {{{'vsup' if s1 else 0}}}\n"
     if regulator is not None:
         deck += "Vfast fast 0 0\nXldo vldo fast vdd 0 ldo\nVring vldo vreg 0\n"
         deck += f".ic v(vldo)={regulator['vreg']:.6f} {ldo_ic(regulator, 'xldo.')}\n"
         deck += ring_bias_ic("xring", regulator["vreg"])
+        deck += ring_reset_ic("", regulator["vreg"])
     elif vreg is not None:
         deck += f"Vreg vsrc 0 {vreg:.6f}\nRring vsrc vldo 0.5\nVring vldo vreg 0\n"
         deck += ring_bias_ic("xring", vreg)
+        deck += ring_reset_ic("", vreg)
     else:
         raise ValueError("oscillator needs a vreg level or a regulator state")
     deck += "Xring vctrl band0 band1 band2 rst n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring\n"
     deck += ring_loads(scales=sampler_scales)
-    deck += "Xdiv dclk s0 s1 d57 vdd 0 div57\nXdiv2 d57 fb fbb vdd 0 div2\n"
-    deck += divider_ic("xdiv").replace("{vdd}", "{vsup}")
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=["v(n0)", "v(n4)", "i(Vsup)", "i(Vring)", "v(vreg)",
                                      *extra_waves], wave_file=wave_file)

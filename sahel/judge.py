@@ -333,3 +333,52 @@ def drift_margin(needed, window):
             margins.append(min(vctrl - low, high - vctrl))
     least = min(margins) if margins else None
     return Margin(least, left, bool(not left and least >= 0.0))
+
+
+class BracketTrim(typing.NamedTuple):
+    vctrl: float
+    slope: float
+    residual: float
+    inside: bool
+
+
+def trim_from_bracket(history, target):
+    """vctrl for the target frequency from a round of trim points, by a quadratic.
+
+    The points are (vctrl, frequency) pairs in any order, at least four at distinct
+    vctrl, so that the least-squares quadratic leaves a residual to judge it by.
+    Returns the quadratic's root between the outer points (or the straight line's
+    where the target lies outside them), the slope there, the largest residual as
+    a share of the target, and whether the target lies between the least and
+    greatest frequency.
+    """
+    if isinstance(history, (str, bytes)):
+        raise MeasureError("trim history holds no (vctrl, frequency) point")
+    points = []
+    for point in history:
+        try:
+            vctrl, frequency = point
+        except (TypeError, ValueError):
+            raise MeasureError(f"trim point {point!r} is not (vctrl, frequency)") from None
+        points.append((_number(vctrl, "trim vctrl"),
+                       _number(frequency, "trim frequency", positive=True)))
+    target = _number(target, "target", positive=True)
+    volts = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    if np.unique(volts).size < 4:
+        raise MeasureError(f"a trim round needs four distinct vctrl points, got "
+                           f"{np.unique(volts).size}")
+    line = np.polynomial.Polynomial.fit(volts, hertz, 1).convert()
+    if line.coef[1] <= 0:
+        raise MeasureError(f"trim frequency falls with vctrl ({line.coef[1]:.3e} Hz/V)")
+    curve = np.polynomial.Polynomial.fit(volts, hertz, 2).convert()
+    residual = float(np.max(np.abs(curve(volts) - hertz)) / target)
+    inside = bool(hertz.min() <= target <= hertz.max())
+    roots = [root.real for root in (curve - target).roots()
+             if abs(root.imag) < 1e-12 and volts.min() <= root.real <= volts.max()]
+    slopes = curve.deriv()
+    if inside and roots and all(slopes(root) > 0 for root in roots):
+        vctrl = min(roots, key=lambda root: abs(root - np.mean(volts)))
+        return BracketTrim(float(vctrl), float(slopes(vctrl)), residual, True)
+    vctrl = float((target - line.coef[0]) / line.coef[1])
+    return BracketTrim(vctrl, float(line.coef[1]), residual, False)

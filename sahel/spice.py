@@ -95,6 +95,9 @@ NUDGES = (0.0, 20e-6, -20e-6, 40e-6)
 # seeds, so every deck seeds the nets with slow charge paths (the regulator's
 # start-up and reference, the ring's bias tap), which it would leave empty.
 OPTRAN = "@OPTRAN@"
+
+# Linear solver of a deck's .options, chosen by run()
+SOLVER = "@SOLVER@"
 OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
 
 
@@ -107,16 +110,19 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_
 
     With nudge set to a voltage, the deck holds NUDGE where that voltage goes.
     The operating point of the large decks fails to converge for some values
-    and not for others 20 uV away, so a failed operating point is tried again
-    with the voltage moved by that much, and then once as a transient operating
-    point. What was needed is returned among the figures. A deck without the
+    and not for others 20 uV away. Every deck runs with KLU first; a failed
+    operating point is tried again with Sparse 1.3, then with KLU and the voltage
+    moved by that much, and then once as a transient operating point with Sparse
+    1.3. What was needed is returned among the figures. A deck without the
     regulator can take the transient operating point as its second try, with
     transient_op set, which saves the nudges where they fail together (at -20 C).
     """
-    attempts = [(step, "") for step in (NUDGES if nudge is not None else (0.0,))]
-    attempts.insert(1 if transient_op else len(attempts), (0.0, OPTRAN_LINE))
-    for step, optran in attempts:
-        text = deck.replace(OPTRAN, optran)
+    attempts = [(0.0, "", "klu"), (0.0, "", "sparse")]
+    nudged = [(step, "", "klu") for step in NUDGES[1:]] if nudge is not None else []
+    optran = [(0.0, OPTRAN_LINE, "sparse")]
+    attempts += optran + nudged if transient_op else nudged + optran
+    for step, optran, solver in attempts:
+        text = deck.replace(OPTRAN, optran).replace(SOLVER, solver)
         if nudge is not None:
             text = text.replace(NUDGE, f"{nudge + step:.7f}")
         try:
@@ -131,11 +137,12 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_
                 result = run_once(smaller, folder, name, stop_time, timeout)
                 result.figures[f"{name}_fine_step"] = 1.0
         except OperatingPointError:
-            print(f"  {name}: no operating point with nudge {step * 1e6:+.0f} uV"
+            print(f"  {name}: no operating point with {solver}, nudge {step * 1e6:+.0f} uV"
                   f"{' and a transient operating point' if optran else ''}", flush=True)
             continue
         result.figures[f"{name}_nudge_uv"] = step * 1e6
         result.figures[f"{name}_optran"] = 1.0 if optran else 0.0
+        result.figures[f"{name}_klu"] = 1.0 if solver == "klu" else 0.0
         return result
     raise SimulationError(f"{name}: no operating point, with nudges and a transient one")
 
@@ -178,6 +185,12 @@ def run_once(deck, folder, name, stop_time, timeout):
     log_path.write_text(log)
     if "operating point could not be simulated" in log:
         raise OperatingPointError(f"{name}: no operating point (see {log_path})")
+    # ngspice 45 falls back on its own to a 10 us transient operating point, which
+    # leaves the regulator's reference where it happens to be; only a deck that
+    # asked for one (OPTRAN_LINE) may take it
+    if "Transient op started" in log and OPTRAN_LINE not in deck:
+        raise OperatingPointError(f"{name}: no plain operating point, and ngspice fell back "
+                                  f"to its own transient one (see {log_path})")
     if "timestep too small" in log.lower():
         raise TimeStepError(f"{name}: time step too small (see {log_path})")
     if process.returncode != 0:
@@ -243,8 +256,15 @@ def header(corner, title, divider=False):
     operating point converge at cold. A deck with the divider also gets a shunt on
     every node, because the counter's outputs float while its clock is low at the
     operating point.
+
+    The solver is left as SOLVER for run() to choose, KLU first and Sparse 1.3 second.
+    With Sparse 1.3, the open-loop trim deck (regulator, ring, buffers and divider)
+    at ff and -20 C found no operating point at any of seven vctrl values from 0.25
+    to 0.40 V, where KLU converged at all seven by gmin stepping. KLU in turn found
+    none for the regulator's and the pump's .op decks there, which Sparse solves.
+    KLU breaks .noise, so a noise deck must not take this header.
     """
-    options = "method=trap itl1=1000 vntol=1e-5 abstol=1e-10 gmin=1e-11"
+    options = f"method=trap {SOLVER} itl1=1000 vntol=1e-5 abstol=1e-10 gmin=1e-11"
     options += " rshunt=1e10" if divider else ""
     return (f"{title}\n"
             f".include {corner.header}\n"

@@ -8,6 +8,7 @@ from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
     final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift,
+    trim_from_bracket,
     window_mean_change)
 from sahel.measure import MeasureError
 
@@ -733,3 +734,52 @@ def test_window_mean_change_rejects_bad_input(t, values, end, span):
     print("window means of a bad waveform")
     with pytest.raises(MeasureError):
         window_mean_change(t, values, end, span)
+
+
+# Trim round
+
+def bent(vctrl):
+    """A tuning curve with the bend of a band: 7 GHz/V at 0.33 V, falling 2% in 10 mV."""
+    x = vctrl - 0.33
+    return TARGET + 7e9 * x - 7e9 * x * x
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
+def test_trim_round_finds_the_root_of_a_bent_curve(order, report):
+    volts = [0.322, 0.328, 0.334, 0.340]
+    history = [(volts[i], bent(volts[i])) for i in order]
+    found = trim_from_bracket(history, TARGET)
+    report(f"\ntrim round: {found.vctrl:.6f} V, slope {found.slope:.4e}, "
+           f"residual {found.residual:.2e}")
+    assert found.inside
+    assert found.vctrl == pytest.approx(0.33, abs=1e-9)
+    assert found.slope == pytest.approx(7e9, rel=1e-6)
+    assert found.residual < 1e-12
+
+
+def test_trim_round_flags_a_target_outside_and_extrapolates_the_line():
+    history = [(v, linear(v)) for v in (0.300, 0.305, 0.310, 0.315)]
+    found = trim_from_bracket(history, TARGET)
+    assert not found.inside
+    assert found.vctrl == pytest.approx(0.33, abs=1e-9)
+
+
+def test_trim_round_reports_scatter_as_residual():
+    history = [(0.322, bent(0.322)), (0.328, bent(0.328) + 3e6), (0.334, bent(0.334)),
+               (0.340, bent(0.340))]
+    found = trim_from_bracket(history, TARGET)
+    # 3 MHz on one of four points: a quarter to three quarters of 1e-3 stays
+    assert 2e-4 < found.residual < 1e-3
+
+
+@pytest.mark.parametrize("history", [
+    [(0.32, 2.9e9), (0.33, 3.0e9), (0.34, 3.1e9)],
+    [(0.32, 2.9e9), (0.33, 3.0e9), (0.33, 3.0e9), (0.34, 3.1e9)],
+    [(0.32, 3.1e9), (0.33, 3.0e9), (0.34, 2.9e9), (0.35, 2.8e9)],
+    [(0.32, 2.9e9), (0.33, np.nan), (0.34, 3.1e9), (0.35, 3.2e9)],
+    [(0.32, 2.9e9), "0.33", (0.34, 3.1e9), (0.35, 3.2e9)],
+    "garbled",
+])
+def test_trim_round_rejects_garbled_or_short_rounds(history):
+    with pytest.raises(MeasureError):
+        trim_from_bracket(history, TARGET)

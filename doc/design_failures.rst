@@ -183,7 +183,9 @@ Fix
    runs, the quadrature runs and the trim, where it only loads the divider
    buffer's output: in band 5 at ff and -20 C the five frequencies and ring
    currents agreed within 1e-5 with and without it, and the run took 47% less
-   CPU (40 against 75 s with KLU; Sparse 1.3 took 90 s). The trim runs four
+   CPU (40 against 75 s with KLU; Sparse 1.3 took 90 s). The quadrature run at
+   tt, -20 C and 0.735 V (clean-clone CI of 806e852) read 0.1093 degrees of
+   systematic spacing error without the counter and 0.1093 with it. The trim runs four
    points in one round and takes ``vctrl`` from their least-squares quadratic
    (``judge.trim_from_bracket``, tested), where the straight line through three
    needed two more runs in series at ff. ``loop.py`` run outside signoff at ff:

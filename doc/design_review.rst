@@ -299,10 +299,12 @@ D2 and D4 were reviewed again (N1 to N5, below).
        scales with the band, and the filter was re-derived from the measured gain.
      - Project rows ``duty_systematic_low``, ``duty_systematic_high`` and
        ``gain_flatness`` (``osc``, every corner, both ends of supply and
-       temperature), ``drift_window`` and ``bandwidth_low``. ``drift_window``
-       is still missed at ff and -20 C, and ``band_overlap``, which the first
-       ring met, is missed at ff and 105 C, because the new ring's gain falls
-       about 1.6 to 1 from -20 to 105 C. Both stand in ``signoff/pending``.
+       temperature), ``drift_window`` and ``bandwidth_low``. The new ring first
+       missed ``drift_window`` at ff and -20 C and ``band_overlap`` at ff and
+       105 C, because its gain fell about 1.6 to 1 from -20 to 105 C. With
+       ``Rvi`` at 1.0 kOhm and ``Nfix`` at 22 fins both were met at every corner
+       and both ends of supply and temperature in the clean-clone CI of bc59f2a
+       (least overlap 12.07%, least drift margin 13.8 mV).
    * - D2
      - The regulator was sized for 3 mA while the ring drew 0.52 mA. With the
        ring's own load its rejection was 21.5, 8.3 and 29.6 dB at 1, 10 and
@@ -360,7 +362,7 @@ D2 and D4 were reviewed again (N1 to N5, below).
        deck converged on its plain operating point at the first try, and four
        trim points gave 3.0 GHz with a quadratic residual of 4.4e-6. A ``uic``
        start was tried and dropped (see the failure notes).
-     - The ``loop`` bench at every corner, pending under ``lock``.
+     - The ``loop`` bench at every corner, row ``lock``.
    * - D6
      - The oscillator bench ran the ring from an ideal source at the regulator's
        DC level for the previous band's load, up to 6.8 mV off, and no open item

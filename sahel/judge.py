@@ -276,12 +276,8 @@ def window_mean_change(t, values, end, span):
 
 # Bench helpers
 
-def next_trim_vctrl(history, target, slope):
-    """Next vctrl of the open-loop trim from its (vctrl, frequency) points.
-
-    The step is the secant through the last two points, or the fitted slope where
-    there is one point or the last two share a vctrl or a frequency.
-    """
+def _trim_points(history):
+    """(vctrl, frequency) pairs of a trim history, each checked, or MeasureError."""
     if isinstance(history, (str, bytes)) or not history:
         raise MeasureError("trim history holds no (vctrl, frequency) point")
     points = []
@@ -292,6 +288,16 @@ def next_trim_vctrl(history, target, slope):
             raise MeasureError(f"trim point {point!r} is not (vctrl, frequency)") from None
         points.append((_number(vctrl, "trim vctrl"),
                        _number(frequency, "trim frequency", positive=True)))
+    return points
+
+
+def next_trim_vctrl(history, target, slope):
+    """Next vctrl of the open-loop trim from its (vctrl, frequency) points.
+
+    The step is the secant through the last two points, or the fitted slope where
+    there is one point or the last two share a vctrl or a frequency.
+    """
+    points = _trim_points(history)
     target = _number(target, "target", positive=True)
     slope = _number(slope, "fitted slope")
     if slope <= 0.0:
@@ -352,16 +358,7 @@ def trim_from_bracket(history, target):
     a share of the target, and whether the target lies between the least and
     greatest frequency.
     """
-    if isinstance(history, (str, bytes)):
-        raise MeasureError("trim history holds no (vctrl, frequency) point")
-    points = []
-    for point in history:
-        try:
-            vctrl, frequency = point
-        except (TypeError, ValueError):
-            raise MeasureError(f"trim point {point!r} is not (vctrl, frequency)") from None
-        points.append((_number(vctrl, "trim vctrl"),
-                       _number(frequency, "trim frequency", positive=True)))
+    points = _trim_points(history)
     target = _number(target, "target", positive=True)
     volts = np.array([v for v, _ in points])
     hertz = np.array([f for _, f in points])

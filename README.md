@@ -121,7 +121,7 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 
 `.ci/run` installs the Python packages, runs `make test` and prints the CPU time
 of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
-simulations side by side (default 4, 3 in CI).
+simulations side by side (default 4, also in CI).
 
 The last clean-clone run of `.ci/run` with an empty HOME, on commit bc59f2a with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores
@@ -139,7 +139,7 @@ to 500 ns. That later commit has not been through CI.
 | Target | What it runs |
 |---|---|
 | `make model CORNER=c` | Ring and pump at the corner, then the phase-domain model over every band |
-| `make osc CORNER=c` | Ring, buffers and divider at both ends of supply and temperature: range, overlap, gain flatness, drift, systematic quadrature and duty, start-up |
+| `make osc CORNER=c` | Ring, output buffers and divider buffer (the start-up run also the counter) at both ends of supply and temperature: range, overlap, gain flatness, drift, systematic quadrature and duty, start-up |
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |

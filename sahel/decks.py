@@ -252,6 +252,11 @@ def step_frequencies(waves, start_ns, step_ns, count):
         begin = (start_ns + (index + 0.3) * step_ns) * 1e-9
         end = (start_ns + (index + 1) * step_ns) * 1e-9
         inside = edges[(edges > begin) & (edges < end)]
+        if inside.size == 2:
+            # The slowest band at 0.22 V, ss, -20 C and 0.665 V runs near 1.3 GHz,
+            # which leaves two edges in the 1.75 ns window: one whole period
+            frequencies.append(1.0 / (inside[1] - inside[0]))
+            continue
         frequencies.append(measure.period_and_frequency(inside)[1])
     return frequencies
 

@@ -124,3 +124,24 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.corner_from_environment()
+
+
+# Band-run frequencies
+
+def ring_waves(frequency, stop=13.5e-9, step=1e-12):
+    """n0 and n4 of a ring at one frequency, in antiphase, as a band run writes them."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * time + 0.3
+    return {"time": time, "v(n0)": 0.35 + 0.3 * np.sin(phase),
+            "v(n4)": 0.35 - 0.3 * np.sin(phase)}
+
+
+@pytest.mark.parametrize("frequency", [1.3e9, 3.0e9])
+def test_step_frequencies_read_a_slow_band_from_two_edges(frequency):
+    found = decks.step_frequencies(ring_waves(frequency), 1.0, 2.5, 5)
+    assert found == pytest.approx([frequency] * 5, rel=1e-4)
+
+
+def test_step_frequencies_fail_with_one_edge_in_a_window():
+    with pytest.raises(MeasureError):
+        decks.step_frequencies(ring_waves(0.6e9), 1.0, 2.5, 5)

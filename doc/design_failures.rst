@@ -268,3 +268,20 @@ Fix
    The settling run and the trim run side by side, the trim is one round of
    three runs, and the judged cycles (1.67 ps steps) and the phase step (2 ps
    steps) run side by side from one hand-over. Each bench prints its CPU time.
+
+Two edges in the slowest band's window
+--------------------------------------
+
+Symptom
+   In the clean-clone CI of 806e852 the oscillator run at ss, -20 C and 0.665 V
+   stopped: band 7 at 0.22 V left two rising edges in its 1.75 ns window, and
+   every ``osc`` row lacked its value there.
+Cause
+   The band runs at 1.67 GHz give about 2.9 periods in the window, and the
+   frequency read (``measure.period_and_frequency``) needs three edges. The ring
+   seeds moved the first edges so that only two fell inside.
+Fix
+   ``decks.step_frequencies`` takes one whole period from two edges and still
+   fails with one (tests in ``tests/test_benches.py``). On that run's waveform it
+   reads 1.666 GHz, in line with the band's 1.889 GHz at 0.2725 V. Not yet through
+   CI.

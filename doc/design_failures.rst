@@ -283,5 +283,7 @@ Cause
 Fix
    ``decks.step_frequencies`` takes one whole period from two edges and still
    fails with one (tests in ``tests/test_benches.py``). On that run's waveform it
-   reads 1.666 GHz, in line with the band's 1.889 GHz at 0.2725 V. Not yet through
-   CI.
+   reads 1.666 GHz, in line with the band's 1.889 GHz at 0.2725 V. ``signoff
+   sim`` of ``osc`` at ss after the fix (four runs, outside CI): every ``osc`` row
+   met, the failed run giving fmin 1.889 GHz, overlap 32.38% and duty up to
+   50.216%. Not yet through CI.

@@ -38,10 +38,10 @@ PHASE_STEP = 40e-12
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
-# The transistor regulator and ring at 1.67 ps steps needed 3.5 mV (tt) and 7.4 mV
-# (ss) less vctrl than the band table and 3.7 mV more at ff, where the lock point
-# draws 0.69 mA against the table's 0.5 mA, so one round of four points spans them
-TRIM_BRACKET = (-0.008, -0.002, 0.004, 0.010)
+# The transistor regulator and ring at 1.67 ps steps needed 2.7 mV (tt), 8.0 mV (ss)
+# and 0.7 mV (ff) less vctrl than the band table (clean-clone CI of 806e852), so one
+# round of four points spans them with room at both ends
+TRIM_BRACKET = (-0.011, -0.005, 0.001, 0.007)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
 EDGE = 20e-12

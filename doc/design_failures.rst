@@ -254,7 +254,9 @@ Cause
    source at 2 ps steps, and ``numpy.interp`` does not extrapolate.
 Fix
    The bracket leans low (-10, -4 and +2 mV around the table's lock point), and
-   ``vctrl`` comes from the straight line through the three points.
+   ``vctrl`` comes from the straight line through the three points. This was
+   later replaced by one round of four points (-11, -5, +1 and +7 mV) and their
+   quadratic; see the note on the operating point at ff.
 
 Transistor loop too slow for CI
 -------------------------------

@@ -95,10 +95,10 @@ NUDGES = (0.0, 20e-6, -20e-6, 40e-6)
 # seeds, so every deck seeds the nets with slow charge paths (the regulator's
 # start-up and reference, the ring's bias tap), which it would leave empty.
 OPTRAN = "@OPTRAN@"
+OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
 
 # Linear solver of a deck's .options, chosen by run()
 SOLVER = "@SOLVER@"
-OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
 
 
 def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_op=False):

@@ -2,9 +2,11 @@
 """SAHEL loop bench"""
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import sys
+import threading
 import time
 
 import numpy as np
@@ -20,12 +22,14 @@ INITIAL_ERROR = 200e-12
 LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
 SETTLE_NS = 600.0
+SETTLE_STEP_PS = 2.0
 
 # The corrector is enabled after 2 ns, as the sequencer does, so its integrator starts
 # from vref. 300 ns served at tt and ff but left it moving 1.2 mV in 40 ns at ss.
 DCC_ENABLE_NS = 2.0
 DCC_SETTLE_NS = 500.0
 DCC_SETTLED_MV = 0.5
+DCC_STEP_PS = 2.0
 TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 14
 BEFORE_STEP = 2
@@ -39,9 +43,11 @@ CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
 # The transistor regulator and ring at 1.67 ps steps needed 2.7 mV (tt), 8.0 mV (ss)
-# and 0.7 mV (ff) less vctrl than the band table (clean-clone CI of 806e852), so one
-# round of four points spans them with room at both ends
-TRIM_BRACKET = (-0.011, -0.005, 0.001, 0.007)
+# and 0.7 mV (ff) less vctrl than the band table (clean-clone CI of 806e852), so the
+# two points span them with room at both ends. Over 14 mV the straight line between
+# them is off the curve by about 3e-5 at most (ff: four points 6 mV apart bent by
+# 0.2 MHz from line to line), against the 2e-4 tolerance.
+TRIM_PAIR = (-0.012, 0.002)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
 EDGE = 20e-12
@@ -197,7 +203,7 @@ def settle_corrector(corner, folder):
     deck += "Xdcc ref_in en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fbq up upb dn dnb vdd 0 pfd\nVfbq fbq 0 0\n"
     deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
-    deck += f".tran 2p {DCC_SETTLE_NS}n 0 2p\n"
+    deck += f".tran {DCC_STEP_PS}p {DCC_SETTLE_NS}n 0 {DCC_STEP_PS}p\n"
     deck += spice.control([], waves=["v(ref)", *probes.values()], wave_file="dcc.txt")
     result = spice.run(deck, folder, "dcc_settle", stop_time=DCC_SETTLE_NS * 1e-9)
     waves = result.waveform("dcc.txt")
@@ -271,7 +277,7 @@ DEV0 = 0.75
 
 
 def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
-                  pump_at_ns=None, max_step_ps=2.0, name="settle"):
+                  pump_at_ns=None, max_step_ps=SETTLE_STEP_PS, name="settle"):
     deck = spice.header(corner, "loop settling run") + tolerance()
     deck += behavioural_block(fit)
     deck += reference_source(corner, *reference, stop=stop_ns * 1e-9)
@@ -365,27 +371,32 @@ def trim_run(corner, folder, band, vctrl, regulator, name):
     return vctrl, measure.period_and_frequency(judged)[1]
 
 
-def trim_vctrl(corner, folder, band, vctrl, regulator):
+def trim_vctrl(corner, folder, band, vctrl, regulator, fit):
     """Open-loop regulator and ring: vctrl for 3.0 GHz within 0.02%, or fail.
 
-    Four points around the fitted lock point run side by side. Where they bracket
-    3.0 GHz, the least-squares quadratic through them gives vctrl, with its
-    residual as the error bound; otherwise check runs and secant steps follow. The
+    Two points around the fitted lock point run side by side. Where they bracket
+    3.0 GHz, the straight line through them gives vctrl, and the band's fitted
+    curvature bounds the line's error (judge.trim_from_pair); otherwise, or where
+    the bound is over half the tolerance, check runs and secant steps follow. The
     frequency is taken over the span of the ten judged cycles, after the same
-    lead-in and pre-roll as the closed-loop run.
+    lead-in and pre-roll as the closed-loop run. Returns vctrl and the largest
+    error it leaves: the bound, or a check run's measured error.
     """
-    points = [vctrl + offset for offset in TRIM_BRACKET]
+    points = [vctrl + offset for offset in TRIM_PAIR]
     history = blocks.side_by_side([(trim_run, (corner, folder, band, v, regulator, f"trim{i}"))
                                    for i, v in enumerate(points)])
     history.sort()
     for vctrl, frequency in history:
         print(f"  trim: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-    found = judge.trim_from_bracket(history, F_TARGET)
-    figure("trim_fit_residual_pct", found.residual * 100)
-    if found.inside and found.residual < TRIM_TOLERANCE / 2:
-        return found.vctrl, found.residual
+    bend = fit.deriv(2)
+    curvature = max(abs(float(bend(v))) for v, _ in history)
+    found = judge.trim_from_pair(history, F_TARGET, curvature)
+    figure("trim_curvature_ghz_per_v2", curvature / 1e9)
+    figure("trim_line_bound_pct", found.bound * 100)
+    if found.inside and found.bound < TRIM_TOLERANCE / 2:
+        return found.vctrl, found.bound
     vctrl, slope = found.vctrl, found.slope
-    first = len(TRIM_BRACKET)
+    first = len(TRIM_PAIR)
     for attempt in range(first, first + 3):
         vctrl, frequency = trim_run(corner, folder, band, vctrl, regulator, f"trim{attempt}")
         error = frequency / F_TARGET - 1
@@ -437,7 +448,7 @@ def trimmed_start(corner, folder, fit, band, loads):
     load = float(np.interp(vctrl_fit, decks.SWEEP_VCTRL, loads))
     regulator = blocks.Regulator(corner, folder, corner.vdd, tag="trim_ldo").state(load)
     figure("ring_load_ma", load * 1e3)
-    vctrl, error = trim_vctrl(corner, folder, band, vctrl_fit, regulator)
+    vctrl, error = trim_vctrl(corner, folder, band, vctrl_fit, regulator, fit)
     figure("trim_vctrl_v", vctrl)
     figure("trim_fit_error_mv", (vctrl - vctrl_fit) * 1e3)
     figure("trim_error_pct", error * 100)
@@ -504,8 +515,9 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
     """The whole settling run from 200 ps with every block on transistors."""
     start = trimmed_start(corner, folder / "trim", fit, band, loads)
     cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
-    [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc, pump,
-                                            INITIAL_ERROR, [("full", cycles, None, max_step_ps)])
+    [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc.state(),
+                                               pump, INITIAL_ERROR,
+                                               [("full", cycles, None, max_step_ps)])
     level = corner.vdd / 2
     ref = edges_of(waves, "xs.ref", level)
     fb = edges_of(waves, "xs.fb", level)
@@ -543,33 +555,60 @@ def main():
 
     corner = spice.corner_from_environment()
     folder = corner.folder
+    if arguments.model_only:
+        blocks.run_in_background()
     print(f"loop bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C",
           flush=True)
 
     print("characterising the ring, the pump and the duty corrector side by side", flush=True)
-    loads = {}
-    calls = [(blocks.ring_table, (corner, folder, range(8), None, None, "ring", loads)),
-             (blocks.pump_table, (corner, folder))]
-    if not arguments.model_only:
-        calls.append((settle_corrector, (corner, folder / "dcc")))
-    results = blocks.side_by_side(calls)
-    table, currents = results[0], results[1]
-    fits = {band: blocks.ring_fit(frequencies) for band, frequencies in table.items()}
-    for gain, (up, dn) in sorted(currents.items()):
-        print(f"  gain {gain}: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA", flush=True)
-    model_figures(corner, fits, currents)
-    if arguments.model_only:
-        figure("cpu_s", blocks.cpu_seconds())
-        return 0
-    dcc, duty = results[2]
-    figure("dcc_duty_pct", duty)
-    figure("dcc_vint_v", dcc["vint"])
-    return run_loop(corner, folder, fits, currents, loads, dcc, arguments)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as background:
+        # The corrector settles for 500 ns while the ring and pump are characterised and
+        # the regulator and ring are trimmed, which need nothing from it
+        corrector = None
+        if not arguments.model_only:
+            corrector = background.submit(settle_corrector, corner, folder / "dcc")
+        loads = {}
+        if arguments.model_only:
+            # The model covers every band
+            table, currents = blocks.side_by_side([
+                (blocks.ring_table, (corner, folder, range(8), None, None, "ring", loads)),
+                (blocks.pump_table, (corner, folder))])
+        else:
+            # The loop needs the band that the band search picks, swept over the window
+            band, currents = blocks.side_by_side([
+                (blocks.band_search, (corner, folder)), (blocks.pump_table, (corner, folder))])
+            table = blocks.ring_table(corner, folder, [band], None, None, "ring", loads)
+        fits = {band: blocks.ring_fit(frequencies) for band, frequencies in table.items()}
+        for gain, (up, dn) in sorted(currents.items()):
+            print(f"  gain {gain}: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA", flush=True)
+        if arguments.model_only:
+            model_figures(corner, fits, currents)
+            figure("cpu_s", blocks.cpu_seconds())
+            return 0
+        return run_loop(corner, folder, fits, currents, loads, Corrector(corrector), arguments)
+
+
+class Corrector:
+    """The duty corrector's settled state, from a run that may still be going."""
+
+    def __init__(self, future):
+        self.future = future
+        self.lock = threading.Lock()
+        self.printed = False
+
+    def state(self):
+        dcc, duty = self.future.result()
+        with self.lock:
+            if not self.printed:
+                figure("dcc_duty_pct", duty)
+                figure("dcc_vint_v", dcc["vint"])
+                self.printed = True
+        return dcc
 
 
 def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     max_step_ps = arguments.step_ps
-    band = blocks.lock_band(fits)
+    [band] = fits
     fit = fits[band]
     vctrl = blocks.lock_vctrl(fit)
     kvco = float(fit.deriv()(vctrl))
@@ -588,17 +627,21 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
         return full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads[band],
                         max_step_ps)
     if arguments.slice:
-        time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads[band], max_step_ps)
+        time_slice(corner, folder, band, gain, vctrl, dcc.state(), pump, loads[band],
+                   max_step_ps)
         figure("cpu_s", blocks.cpu_seconds())
         return 0
 
     # The transistor runs hand over at a zero offset and pre-roll into their own lock, so
-    # they need nothing from the settling run and start beside it
+    # they need nothing from the settling run and start beside it. The unstepped run
+    # lasts as long as the stepped one: the ten judged cycles are its first, and the
+    # rest is the base that the stepped run is taken from.
     print("settling run, and the open-loop trim and transistor runs, side by side", flush=True)
-    runs = [("cycles", TRANSISTOR_CYCLES, None, max_step_ps),
-            ("step", BEFORE_STEP + STEP_CYCLES, BEFORE_STEP, STEP_RUN_STEP_PS)]
+    length = BEFORE_STEP + STEP_CYCLES
+    runs = [("cycles", length, None, max_step_ps),
+            ("step", length, BEFORE_STEP, STEP_RUN_STEP_PS)]
     settled, transistor = blocks.side_by_side([
-        (settling_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
+        (settled_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
         (trimmed_runs, (corner, folder, fit, band, gain, dcc, pump, loads[band], runs))])
     final = settled["final"]
     figure("settle_run_s", settled["seconds"])
@@ -614,18 +657,34 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
 
     print("judging the ten transistor cycles and the phase step", flush=True)
     (waves, _, judge_at, _), (step_waves, _, step_from, step_at) = transistor
-    cycles = judge_cycles(corner, waves, judge_at)
-    step = judge_step(corner, step_waves, step_from, step_at, icp, loop)
+    judged_end = judge_at + (TRANSISTOR_CYCLES + 0.25) * REF_PERIOD + 0.5e-9
+    cycles = judge_cycles(corner, until(waves, judged_end), judge_at)
+    step = judge_step(corner, step_waves, waves, step_from, step_at, icp, loop)
     figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
 
 
+def settled_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
+    """The settling run, once the corrector has settled."""
+    return settling_run(corner, folder, fit, band, gain, vctrl, dcc.state(), pump)
+
+
 def trimmed_runs(corner, folder, fit, band, gain, dcc, pump, loads, runs):
     """Open-loop trim, then the transistor runs from it at a zero offset."""
     start = trimmed_start(corner, folder / "trim", fit, band, loads)
+    state = dcc.state()
     print("ten reference cycles, and a phase step, on transistors side by side", flush=True)
-    return transistor_runs(corner, folder, band, gain, start, dcc, pump, 0.0, runs)
+    return transistor_runs(corner, folder, band, gain, start, state, pump, 0.0, runs)
+
+
+def until(waves, end):
+    """The waves up to time 'end', or an error where they stop before it."""
+    t = waves["time"]
+    if t[-1] < end:
+        raise measure.MeasureError(f"the run ends at {t[-1]:.4e} s, before {end:.4e} s")
+    kept = t <= end
+    return {name: values[kept] for name, values in waves.items()}
 
 
 def judge_cycles(corner, waves, judge_at):
@@ -675,26 +734,44 @@ def judge_cycles(corner, waves, judge_at):
     return count.passed and drift.passed and last.passed and end > ref_rise[-1]
 
 
-def judge_step(corner, waves, judge_at, step_at, icp, loop):
-    """First correction and model agreement after the phase step; True when the correction passed."""
+def judge_step(corner, waves, base_waves, judge_at, step_at, icp, loop):
+    """First correction and model agreement after the phase step; True when the correction passed.
+
+    The stepped run and the unstepped (base) run start from one state, so the step's
+    own response is the stepped run's offsets and filter voltages less the base run's.
+    The base run's own settling after the hand-over, which at ff still moved the
+    offsets by 9 ps over the 14 cycles after the step, drops out.
+    """
     level = corner.vdd / 2
     t = waves["time"]
     times, offsets = judge.comparisons(edges_of(waves, "xs.ref", level),
                                        edges_of(waves, "xs.fb", level))
-    before = (times > judge_at) & (times < step_at)
-    baseline = float(np.mean(offsets[before]))
-    figure("step_baseline_ps", baseline * 1e12)
-    correction = judge.first_correction(t, waves["v(xs.vctrl)"], waves["v(xs.xlf.nz)"], times,
-                                        offsets, step_at, REF_PERIOD, icp, loop.c1, loop.c2,
-                                        balance=baseline, periods=CORRECTION_PERIODS)
+    base_times, base_offsets = judge.comparisons(edges_of(base_waves, "xs.ref", level),
+                                                 edges_of(base_waves, "xs.fb", level))
+    kept = (times > judge_at) & (times < base_times[-1] - REF_PERIOD / 4)
+    times, difference = judge.superposed(times[kept], offsets[kept], base_times, base_offsets,
+                                         REF_PERIOD / 8)
+    before = times < step_at
+    figure("step_baseline_ps", float(np.mean(offsets[kept][before])) * 1e12)
+
+    # The two runs' own offsets differ by the error of their time steps before the step
+    balance = float(np.mean(difference[before]))
+    figure("step_base_difference_ps", balance * 1e12)
+    base_t = base_waves["time"]
+    vctrl = waves["v(xs.vctrl)"] - np.interp(t, base_t, base_waves["v(xs.vctrl)"])
+    nz = waves["v(xs.xlf.nz)"] - np.interp(t, base_t, base_waves["v(xs.xlf.nz)"])
+    correction = judge.first_correction(t, vctrl, nz, times, difference, step_at, REF_PERIOD,
+                                        icp, loop.c1, loop.c2, balance=balance,
+                                        periods=CORRECTION_PERIODS)
     figure("first_correction_uv", correction.measured * 1e6)
     figure("first_correction_expected_uv", correction.expected * 1e6)
     figure("first_correction_ratio", correction.ratio)
     figure("sign_ok", int(correction.sign_ok))
     figure("correction_ok", int(correction.passed))
     after = times > step_at
-    mismatch, step = step_mismatch(loop, times[after], offsets[after], baseline)
+    mismatch, step = step_mismatch(loop, times[after], difference[after], balance)
     figure("step_ps", step * 1e12)
+    figure("step_response_ns", (times[after][-1] - times[after][0]) * 1e9)
     figure("step_mismatch_pct", mismatch)
     return correction.passed
 

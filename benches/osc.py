@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sahel import blocks, decks, judge, measure, spice  # noqa: E402
-from sahel.blocks import F_TARGET, figure  # noqa: E402
+from sahel.blocks import figure  # noqa: E402
 
 SUPPLY_ENDS = (0.665, 0.735)
 TEMPERATURE_ENDS = (-20.0, 105.0)
@@ -99,6 +99,7 @@ def moved_fit(corner, folder, band, supply, temp, label):
 def main():
     corner = spice.corner_from_environment()
     folder = corner.folder
+    blocks.run_in_background()
     print(f"oscillator bench at {corner.name}: {corner.process}, {corner.vdd} V, "
           f"{corner.temp} C", flush=True)
 

@@ -102,20 +102,29 @@ it must hold 32 reference cycles inside the 80 ps window with the frequency with
 0.1%.
 
 The transistor run holds every block on transistors. Before it, the transistor
-regulator and ring run open loop, and ``vctrl`` is trimmed until the ring is within
-0.02% of 3.0 GHz over the span of the judged cycles, after the same 20 ns lead-in.
-The run starts from the settled filter, corrector and phase offset, with the
-regulator and the ring's bias seeded from their own operating points, and runs at
-1.67 ps steps. Ten reference cycles are judged: every period of the transistor
+regulator and ring run open loop at two ``vctrl`` levels, 12 mV below and 2 mV above
+the table's lock point, over the span of the judged cycles after the same lead-in
+and pre-roll. The straight line through the two gives ``vctrl`` for 3.0 GHz; the
+band's fitted curvature gives an estimate of the line's error
+(``trim_line_bound_pct``), which must stay under 0.01%, or check runs follow until
+the ring is within 0.02%. The run starts from the settled corrector, a zero phase
+offset and the trimmed ``vctrl``, with the regulator and the ring's bias seeded
+from their own operating points, and runs at 1.67 ps steps. The pump wakes six
+reference cycles before the ten judged ones. Every period of the transistor
 divider's ``fb`` must hold exactly 12 output cycles, the per-cycle mean offset must
 drift by at most 1 ps a cycle, and the last cycle's mean offset must stay within
 25 ps. The static phase error, spurs, power and the frequency error at hand-over come
-from these cycles. The reference then moves 40 ps later and the run goes on for 16
-cycles. The change of the filter's charge over the first four periods after the step
-must have the right sign and lie within 0.5 to 2 times the pump charge that the
-offsets imply, and the per-cycle offsets after the step are held against the model's
-step response (``step_mismatch_pct``). The loop counts as locked only when the
-settling run locked and every check of the transistor run passed.
+from these cycles. The run then goes on for six more cycles as the base of the step
+run: a second run from the same state and plan, at 2 ps steps, in which the
+reference moves 40 ps later two cycles into the judged span and which runs 14 cycles
+after that. The step's own response is the stepped run's offsets and filter voltages
+less the base run's, comparison by comparison (``judge.superposed``), so the loop's
+own settling after the hand-over drops out. The change of the filter's charge over
+the first four periods after the step must have the right sign and lie within 0.7
+to 1.4 times the pump charge that the offsets imply, and the per-cycle response is
+held against the model's step response (``step_mismatch_pct``). The loop counts as
+locked only when the settling run locked and every check of the transistor runs
+passed.
 
 The ``osc`` bench runs the ring with its output and divider buffers and the
 divider, every band at five ``vctrl`` levels, at both ends of supply and temperature

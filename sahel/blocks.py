@@ -49,6 +49,21 @@ def side_by_side(calls):
     return [future.result() for future in futures]
 
 
+# Scheduling priority of the benches that do not hold the loop bench's chain
+BACKGROUND_NICE = 19
+
+
+def run_in_background():
+    """Lower the priority of this bench and of every simulation it starts.
+
+    signoff runs every bench and corner at once. The loop bench's runs follow one
+    another (ring table, trim, placing run, transistor runs), so its chain sets the
+    wall time, while the oscillator and model runs are independent and can fill the
+    cores that it leaves. Priority changes no figure, only the order of the work.
+    """
+    os.nice(BACKGROUND_NICE)
+
+
 def cpu_seconds():
     """CPU time of this bench and every simulation it ran."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -125,6 +140,36 @@ def ring_table(corner, folder, bands=range(8), supply=None, temp=None, tag="ring
             loads[-1] * 1e3), flush=True)
     figure(f"{tag}_vreg_load_error_mv", worst * 1e3)
     return table
+
+
+def ring_middle(corner, folder, band, supply, tag, vreg):
+    """Frequency of one band at the middle of the window, from a run of one vctrl step."""
+    name = f"{tag}_b{band}"
+    middle = decks.LOCK_POINTS[50]
+    deck, stop = decks.oscillator(corner, band, [middle], RING_STEP_NS, supply,
+                                  start_ns=RING_START_NS, wave_file=f"{name}.txt",
+                                  title=f"ring band {band} at the middle of the window",
+                                  vreg=vreg, max_step_ps=RING_STEP_PS, reltol=RING_RELTOL)
+    result = spice.run(deck, folder / name, name, stop_time=stop, nudge=middle,
+                       transient_op=True)
+    waves = result.waveform(f"{name}.txt")
+    return decks.step_frequencies(waves, RING_START_NS, RING_STEP_NS, 1)[0]
+
+
+def band_search(corner, folder, tag="search"):
+    """Band whose frequency at the middle of the window is nearest 3.0 GHz, as the logic's
+    band search picks it, from one short run of each band side by side.
+
+    Only the chosen band then needs the whole vctrl sweep.
+    """
+    regulator = Regulator(corner, folder, corner.vdd, None, f"{tag}_ldo")
+    vreg = regulator.level(0.5e-3)
+    middles = side_by_side([(ring_middle, (corner, folder, band, corner.vdd, tag, vreg))
+                            for band in range(8)])
+    for band, frequency in enumerate(middles):
+        print(f"  band {band}: {frequency / 1e9:.4f} GHz at {decks.LOCK_POINTS[50]} V",
+              flush=True)
+    return min(range(8), key=lambda band: abs(middles[band] - F_TARGET))
 
 
 def ring_fit(frequencies):

@@ -341,41 +341,68 @@ def drift_margin(needed, window):
     return Margin(least, left, bool(not left and least >= 0.0))
 
 
-class BracketTrim(typing.NamedTuple):
+class PairTrim(typing.NamedTuple):
     vctrl: float
     slope: float
-    residual: float
+    bound: float
     inside: bool
 
 
-def trim_from_bracket(history, target):
-    """vctrl for the target frequency from a round of trim points, by a quadratic.
+def trim_from_pair(history, target, curvature):
+    """vctrl for the target frequency from two trim points, by the straight line.
 
-    The points are (vctrl, frequency) pairs in any order, at least four at distinct
-    vctrl, so that the least-squares quadratic leaves a residual to judge it by.
-    Returns the quadratic's root between the outer points (or the straight line's
-    where the target lies outside them), the slope there, the largest residual as
-    a share of the target, and whether the target lies between the least and
-    greatest frequency.
+    The points are two (vctrl, frequency) pairs in either order at distinct vctrl.
+    A curve whose second derivative stays within 'curvature' (Hz/V^2) departs from
+    its chord between v1 and v2 by at most curvature (v - v1)(v2 - v) / 2, so that
+    over the target is the error bound returned. Returns the line's vctrl for the
+    target, its slope, the bound as a share of the target, and whether the target
+    lies between the two frequencies.
     """
     points = _trim_points(history)
     target = _number(target, "target", positive=True)
-    volts = np.array([v for v, _ in points])
-    hertz = np.array([f for _, f in points])
-    if np.unique(volts).size < 4:
-        raise MeasureError(f"a trim round needs four distinct vctrl points, got "
-                           f"{np.unique(volts).size}")
-    line = np.polynomial.Polynomial.fit(volts, hertz, 1).convert()
-    if line.coef[1] <= 0:
-        raise MeasureError(f"trim frequency falls with vctrl ({line.coef[1]:.3e} Hz/V)")
-    curve = np.polynomial.Polynomial.fit(volts, hertz, 2).convert()
-    residual = float(np.max(np.abs(curve(volts) - hertz)) / target)
-    inside = bool(hertz.min() <= target <= hertz.max())
-    roots = [root.real for root in (curve - target).roots()
-             if abs(root.imag) < 1e-12 and volts.min() <= root.real <= volts.max()]
-    slopes = curve.deriv()
-    if inside and roots and all(slopes(root) > 0 for root in roots):
-        vctrl = min(roots, key=lambda root: abs(root - np.mean(volts)))
-        return BracketTrim(float(vctrl), float(slopes(vctrl)), residual, True)
-    vctrl = float((target - line.coef[0]) / line.coef[1])
-    return BracketTrim(vctrl, float(line.coef[1]), residual, False)
+    curvature = abs(_number(curvature, "curvature"))
+    if len(points) != 2:
+        raise MeasureError(f"a trim pair needs two points, got {len(points)}")
+    (v1, f1), (v2, f2) = sorted(points)
+    if v1 == v2:
+        raise MeasureError(f"both trim points sit at {v1:.6f} V")
+    slope = (f2 - f1) / (v2 - v1)
+    if slope <= 0:
+        raise MeasureError(f"trim frequency falls with vctrl ({slope:.3e} Hz/V)")
+    vctrl = v1 + (target - f1) / slope
+    bound = curvature * abs((vctrl - v1) * (v2 - vctrl)) / 2 / target
+    return PairTrim(float(vctrl), float(slope), float(bound), bool(f1 <= target <= f2))
+
+
+# Superposition of two runs
+
+def superposed(times, offsets, base_times, base_offsets, tolerance):
+    """Offsets of one run less those of a base run, comparison by comparison.
+
+    Both runs start from one state and differ by a disturbance, so the difference
+    is the disturbance's own response, free of what the base run does on its own.
+    Each comparison is paired with the base run's comparison nearest in time; a
+    comparison with none within 'tolerance', or two sharing one, is an error.
+    Returns the times and the differences.
+    """
+    times = _times(times, "comparison times")
+    offsets = _samples(offsets, "offsets")
+    base_times = _times(base_times, "base comparison times")
+    base_offsets = _samples(base_offsets, "base offsets")
+    if times.size != offsets.size or base_times.size != base_offsets.size:
+        raise MeasureError("comparison times and offsets differ in length")
+    tolerance = _number(tolerance, "tolerance", positive=True)
+    after = np.clip(np.searchsorted(base_times, times), 1, max(base_times.size - 1, 1))
+    before = after - 1
+    if base_times.size == 1:
+        index = np.zeros(times.size, dtype=int)
+    else:
+        index = np.where(times - base_times[before] <= base_times[after] - times, before, after)
+    gap = np.abs(times - base_times[index])
+    if np.any(gap > tolerance):
+        first = int(np.argmax(gap > tolerance))
+        raise MeasureError(f"the comparison at {times[first]:.6e} s has no base comparison "
+                           f"within {tolerance:.3e} s")
+    if np.any(np.diff(index) == 0):
+        raise MeasureError("two comparisons pair with one base comparison")
+    return times, offsets - base_offsets[index]

@@ -8,8 +8,7 @@ from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
     final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift,
-    trim_from_bracket,
-    window_mean_change)
+    superposed, trim_from_pair, window_mean_change)
 from sahel.measure import MeasureError
 
 PS = 1e-12
@@ -736,7 +735,11 @@ def test_window_mean_change_rejects_bad_input(t, values, end, span):
         window_mean_change(t, values, end, span)
 
 
-# Trim round
+# Trim pair
+
+# Second derivative of bent() in Hz/V^2
+BEND = 2 * 7e9
+
 
 def bent(vctrl):
     """A tuning curve with the bend of a band: 7 GHz/V at 0.33 V, falling 2% in 10 mV."""
@@ -744,42 +747,115 @@ def bent(vctrl):
     return TARGET + 7e9 * x - 7e9 * x * x
 
 
-@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
-def test_trim_round_finds_the_root_of_a_bent_curve(order, report):
-    volts = [0.322, 0.328, 0.334, 0.340]
-    history = [(volts[i], bent(volts[i])) for i in order]
-    found = trim_from_bracket(history, TARGET)
-    report(f"\ntrim round: {found.vctrl:.6f} V, slope {found.slope:.4e}, "
-           f"residual {found.residual:.2e}")
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_trim_pair_line_of_a_straight_curve_is_exact(order, report):
+    volts = [0.322, 0.336]
+    history = [(volts[i], linear(volts[i])) for i in order]
+    found = trim_from_pair(history, TARGET, 0.0)
+    report(f"\ntrim pair: {found.vctrl:.6f} V, slope {found.slope:.4e}, bound {found.bound:.2e}")
     assert found.inside
     assert found.vctrl == pytest.approx(0.33, abs=1e-9)
-    assert found.slope == pytest.approx(7e9, rel=1e-6)
-    assert found.residual < 1e-12
+    assert found.slope == pytest.approx(SLOPE, rel=1e-9)
+    assert found.bound == 0.0
 
 
-def test_trim_round_flags_a_target_outside_and_extrapolates_the_line():
-    history = [(v, linear(v)) for v in (0.300, 0.305, 0.310, 0.315)]
-    found = trim_from_bracket(history, TARGET)
+def test_trim_pair_bound_covers_the_bend_and_is_tight():
+    history = [(0.322, bent(0.322)), (0.336, bent(0.336))]
+    found = trim_from_pair(history, TARGET, BEND)
+    assert found.inside
+
+    # The line's frequency error at its vctrl, on the bent curve
+    error = abs(bent(found.vctrl) - TARGET) / TARGET
+    assert error <= found.bound
+    # Tight: the bound is the chord's departure at that point, within a few percent
+    assert found.bound < 1.1 * error
+    # A bound taken with half the bend would not cover the error
+    assert trim_from_pair(history, TARGET, BEND / 2).bound < error
+
+
+def test_trim_pair_flags_a_target_outside_and_extrapolates():
+    history = [(0.300, linear(0.300)), (0.310, linear(0.310))]
+    found = trim_from_pair(history, TARGET, BEND)
     assert not found.inside
     assert found.vctrl == pytest.approx(0.33, abs=1e-9)
 
 
-def test_trim_round_reports_scatter_as_residual():
-    history = [(0.322, bent(0.322)), (0.328, bent(0.328) + 3e6), (0.334, bent(0.334)),
-               (0.340, bent(0.340))]
-    found = trim_from_bracket(history, TARGET)
-    # 3 MHz on one of four points: a quarter to three quarters of 1e-3 stays
-    assert 2e-4 < found.residual < 1e-3
-
-
 @pytest.mark.parametrize("history", [
+    [(0.32, 2.9e9)],
     [(0.32, 2.9e9), (0.33, 3.0e9), (0.34, 3.1e9)],
-    [(0.32, 2.9e9), (0.33, 3.0e9), (0.33, 3.0e9), (0.34, 3.1e9)],
-    [(0.32, 3.1e9), (0.33, 3.0e9), (0.34, 2.9e9), (0.35, 2.8e9)],
-    [(0.32, 2.9e9), (0.33, np.nan), (0.34, 3.1e9), (0.35, 3.2e9)],
-    [(0.32, 2.9e9), "0.33", (0.34, 3.1e9), (0.35, 3.2e9)],
+    [(0.33, 2.9e9), (0.33, 3.1e9)],
+    [(0.32, 3.1e9), (0.34, 2.9e9)],
+    [(0.32, 2.9e9), (0.34, np.nan)],
+    [(0.32, 2.9e9), "0.34"],
     "garbled",
 ])
-def test_trim_round_rejects_garbled_or_short_rounds(history):
+def test_trim_pair_rejects_garbled_or_wrong_rounds(history):
     with pytest.raises(MeasureError):
-        trim_from_bracket(history, TARGET)
+        trim_from_pair(history, TARGET, BEND)
+
+
+# Superposition of a stepped run on its base run
+
+def two_runs(step=-40 * PS, step_at=40 * NS, drift=0.5 * PS):
+    """Comparisons of a base run that settles on its own, and of the same run stepped.
+
+    The base offsets ring down from 20 ps, the stepped run adds a decaying step
+    from step_at on, and its fb edges move by up to the step.
+    """
+    starts = 16 * NS + np.arange(20) * T_REF
+    times = np.sort(np.concatenate([starts, starts + 0.45 * T_REF]))
+    base = 20 * PS * np.exp(-(times - times[0]) / (30 * NS)) + drift
+    response = np.where(times >= step_at, step * np.exp(-(times - step_at) / (12 * NS)), 0.0)
+    moved = times - np.where(times >= step_at, step - response, 0.0)
+    return times, base, moved, base + response, response
+
+
+def test_superposed_recovers_the_step_response(report):
+    times, base, moved, stepped, response = two_runs()
+    at, difference = superposed(moved, stepped, times, base, T_REF / 8)
+    report(f"\nsuperposed: first after step {difference[times >= 40 * NS][0] / PS:.2f} ps")
+    np.testing.assert_allclose(at, moved)
+    np.testing.assert_allclose(difference, response, atol=1e-18)
+
+
+def test_superposed_in_the_other_order_changes_sign():
+    times, base, moved, stepped, response = two_runs()
+    _, difference = superposed(times, base, moved, stepped, T_REF / 8)
+    np.testing.assert_allclose(difference, -response, atol=1e-18)
+
+
+def test_superposed_without_the_base_would_read_the_base_run_too():
+    times, base, moved, stepped, response = two_runs()
+    _, difference = superposed(moved, stepped, times, base, T_REF / 8)
+    # The stepped run alone differs from its response by the base run's own motion
+    assert np.max(np.abs(stepped - response)) > 10 * PS
+    assert np.max(np.abs(difference - response)) < 1e-18
+
+
+def test_superposed_rejects_a_missing_base_comparison():
+    times, base, moved, stepped, _ = two_runs()
+    with pytest.raises(MeasureError):
+        superposed(moved, stepped, np.delete(times, 7), np.delete(base, 7), T_REF / 8)
+
+
+def test_superposed_rejects_two_sharing_one_base_comparison():
+    times, base, moved, stepped, _ = two_runs()
+    extra = np.sort(np.append(moved, moved[5] + 10 * PS))
+    with pytest.raises(MeasureError):
+        superposed(extra, np.append(stepped, 0.0), times, base, T_REF / 8)
+
+
+@pytest.mark.parametrize("change", [
+    {"offsets": np.ones(3)},
+    {"base_offsets": np.full(40, np.nan)},
+    {"times": "garbled"},
+    {"tolerance": 0.0},
+    {"tolerance": -1e-9},
+])
+def test_superposed_rejects_garbled_input(change):
+    times, base, moved, stepped, _ = two_runs()
+    arguments = {"times": moved, "offsets": stepped, "base_times": times,
+                 "base_offsets": base, "tolerance": T_REF / 8}
+    arguments.update(change)
+    with pytest.raises(MeasureError):
+        superposed(**arguments)

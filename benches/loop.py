@@ -32,7 +32,10 @@ DCC_SETTLED_MV = 0.5
 DCC_STEP_PS = 2.0
 TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 14
-BEFORE_STEP = 2
+# The step comes at the start of the judged cycles, and the two runs' difference
+# before it is read over the last two cycles of the pre-roll
+BEFORE_STEP = 0
+BALANCE_CYCLES = 2
 
 # The transistor loop settles at an offset a few ps from the behavioural one, so the
 # pump wakes six cycles ahead of the judged ones, which then start in its own lock
@@ -637,7 +640,7 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     # lasts as long as the stepped one: the ten judged cycles are its first, and the
     # rest is the base that the stepped run is taken from.
     print("settling run, and the open-loop trim and transistor runs, side by side", flush=True)
-    length = BEFORE_STEP + STEP_CYCLES
+    length = max(TRANSISTOR_CYCLES, BEFORE_STEP + STEP_CYCLES)
     runs = [("cycles", length, None, max_step_ps),
             ("step", length, BEFORE_STEP, STEP_RUN_STEP_PS)]
     settled, transistor = blocks.side_by_side([
@@ -656,10 +659,10 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     figure("settle_step_mismatch_pct", settle_mismatch)
 
     print("judging the ten transistor cycles and the phase step", flush=True)
-    (waves, _, judge_at, _), (step_waves, _, step_from, step_at) = transistor
+    (waves, _, judge_at, _), (step_waves, _, _, step_at) = transistor
     judged_end = judge_at + (TRANSISTOR_CYCLES + 0.25) * REF_PERIOD + 0.5e-9
     cycles = judge_cycles(corner, until(waves, judged_end), judge_at)
-    step = judge_step(corner, step_waves, waves, step_from, step_at, icp, loop)
+    step = judge_step(corner, step_waves, waves, step_at, icp, loop)
     figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
@@ -734,7 +737,7 @@ def judge_cycles(corner, waves, judge_at):
     return count.passed and drift.passed and last.passed and end > ref_rise[-1]
 
 
-def judge_step(corner, waves, base_waves, judge_at, step_at, icp, loop):
+def judge_step(corner, waves, base_waves, step_at, icp, loop):
     """First correction and model agreement after the phase step; True when the correction passed.
 
     The stepped run and the unstepped (base) run start from one state, so the step's
@@ -748,13 +751,14 @@ def judge_step(corner, waves, base_waves, judge_at, step_at, icp, loop):
                                        edges_of(waves, "xs.fb", level))
     base_times, base_offsets = judge.comparisons(edges_of(base_waves, "xs.ref", level),
                                                  edges_of(base_waves, "xs.fb", level))
-    kept = (times > judge_at) & (times < base_times[-1] - REF_PERIOD / 4)
+    kept = ((times > step_at - BALANCE_CYCLES * REF_PERIOD) &
+            (times < base_times[-1] - REF_PERIOD / 4))
     times, difference = judge.superposed(times[kept], offsets[kept], base_times, base_offsets,
                                          REF_PERIOD / 8)
     before = times < step_at
     figure("step_baseline_ps", float(np.mean(offsets[kept][before])) * 1e12)
 
-    # The two runs' own offsets differ by the error of their time steps before the step
+    # The two runs differ before the step only by the error of their time steps
     balance = float(np.mean(difference[before]))
     figure("step_base_difference_ps", balance * 1e12)
     base_t = base_waves["time"]

@@ -114,12 +114,13 @@ reference cycles before the ten judged ones. Every period of the transistor
 divider's ``fb`` must hold exactly 12 output cycles, the per-cycle mean offset must
 drift by at most 1 ps a cycle, and the last cycle's mean offset must stay within
 25 ps. The static phase error, spurs, power and the frequency error at hand-over come
-from these cycles. The run then goes on for six more cycles as the base of the step
-run: a second run from the same state and plan, at 2 ps steps, in which the
-reference moves 40 ps later two cycles into the judged span and which runs 14 cycles
-after that. The step's own response is the stepped run's offsets and filter voltages
+from these cycles. The run then goes on for four more cycles as the base of the step
+run: a second run from the same state and plan, at 2 ps steps, in which the reference
+moves 40 ps later at the start of the judged cycles and which runs 14 cycles after
+that. The step's own response is the stepped run's offsets and filter voltages
 less the base run's, comparison by comparison (``judge.superposed``), so the loop's
-own settling after the hand-over drops out. The change of the filter's charge over
+own settling after the hand-over drops out; the two runs' difference over the last
+two pre-roll cycles, from their time steps alone, is taken as its zero. The change of the filter's charge over
 the first four periods after the step must have the right sign and lie within 0.7
 to 1.4 times the pump charge that the offsets imply, and the per-cycle response is
 held against the model's step response (``step_mismatch_pct``). The loop counts as

@@ -256,20 +256,47 @@ Fix
    The bracket leans low (-10, -4 and +2 mV around the table's lock point), and
    ``vctrl`` comes from the straight line through the three points. This was
    later replaced by one round of four points (-11, -5, +1 and +7 mV) and their
-   quadratic; see the note on the operating point at ff.
+   quadratic (see the note on the operating point at ff), and then by two points
+   (-12 and +2 mV) and their straight line, whose error the band's fitted
+   curvature estimates (see the note on the CI time).
 
 Transistor loop too slow for CI
 -------------------------------
 
 Symptom
    At tt, a 125 ns transistor run with the judged cycles and the phase step took
-   over 30 minutes of CPU, behind a 600 ns settling run and two trim rounds.
+   over 30 minutes of CPU, behind a 600 ns settling run and two trim rounds. Later,
+   the clean-clone CI of 806e852 took 75.7 minutes (about 526 CPU-minutes: loop
+   5987 to 6564 CPU-s a corner, oscillator 873 to 985 a run, model 473 to 574).
 Cause
-   The bench ran every stage in series.
+   The bench ran every stage in series. In the later CI the work itself was the
+   bound: 526 CPU-minutes need 66 minutes on 8 cores even when packed. In every
+   long deck the time step is held at its maximum (16 ns of the whole loop deck
+   took 10523 time points at 1.67 ps), and 92% of the run is device evaluation
+   (ngspice ``rusage all``), so only fewer simulated nanoseconds or fewer Newton
+   iterations save CPU.
 Fix
-   The settling run and the trim run side by side, the trim is one round of
-   three runs, and the judged cycles (1.67 ps steps) and the phase step (2 ps
-   steps) run side by side from one hand-over. Each bench prints its CPU time.
+   The settling run and the trim run side by side, the trim is one round, and the
+   judged cycles (1.67 ps steps) and the phase step (2 ps steps) run side by side
+   from one hand-over. Each bench prints its CPU time. Later: the trim takes two
+   points instead of four; the loop bench runs each band at the middle of the
+   window only (3.5 ns) to pick its band, and sweeps that band alone, since the
+   ``model`` bench prints the figures of every band; the corrector's settling run
+   goes on beside the ring runs and the trim, which need nothing from it; the
+   phase step comes at the start of the judged cycles instead of two cycles in;
+   and the oscillator and model runs take the lowest scheduling priority, so that
+   the loop bench's chain goes first and they fill the cores that it leaves.
+Tried and dropped
+   ``reltol`` 1e-3 in place of 1e-4 for every loop run at ff (``loop.py
+   --reltol 1e-3`` beside a run at 1e-4): the corrector's 500 ns run took 486
+   against 484 s, the trim runs 406 to 416 against 444 to 456 s and the placing
+   run 126 against 163 s, with trimmed ``vctrl`` 0.326011 against 0.326015 V; the
+   gain was too small to keep a looser tolerance. A 3, 4, 5 or 10 ps largest
+   step for the corrector's run (60 ns slices at ff, with trap and with gear):
+   ngspice stopped with "timestep too small" at the first reference edge, at node
+   ``ref_in``, where 2 ps runs. Saving only the written vectors (``.save``) in a
+   16 ns slice of the whole loop deck: no gain to find, as device evaluation takes
+   the time.
 
 Two edges in the slowest band's window
 --------------------------------------
@@ -289,3 +316,28 @@ Fix
    sim`` of ``osc`` at ss after the fix (four runs, outside CI): every ``osc`` row
    met, the failed run giving fmin 1.889 GHz, overlap 32.38% and duty up to
    50.216%. Not yet through CI.
+
+Phase step read with the loop's own settling
+--------------------------------------------
+
+Symptom
+   In the clean-clone CI of 806e852 the transistor loop's response to the 40 ps
+   phase step differed from the model's by 23.1% at ff (9.8% at tt, 5.6% at ss),
+   over the 20% row, and the first correction read 1.29 of the expected charge.
+   The measured response overshot to +16 ps where the model went to +6.6 ps.
+Cause
+   Not the model. The transistor loop was still settling from its hand-over when
+   the step came: in the unstepped run at ff the per-cycle offsets went from
+   +32 ps (4 cycles after the pump woke) through -15 ps (at the step) to -7.6 ps
+   eight cycles later, and that motion was read as part of the step's response.
+   Fitting the model to the measured response called for a third of C1, which the
+   filter does not have; a pole in the ring's tuning path did not fit either.
+Fix
+   The unstepped run lasts as long as the stepped one, and the step's response is
+   the difference of the two, comparison by comparison, with the filter voltages
+   taken the same way (``judge.superposed``, tested with a base run that settles on
+   its own, both orders, a missing and a shared comparison, and garbled input). On
+   the waveforms of that ff run, over the 28 ns both runs covered, the mismatch
+   fell to 2.2%. ``signoff sim`` of the ``loop`` bench at ff after the change,
+   with the step still two cycles into the judged ones: 2.30% over 54 ns of
+   response, first correction 0.94 of expected.

@@ -334,9 +334,13 @@ D2 and D4 were reviewed again (N1 to N5, below).
        an ideal divider.
      - high
      - A second transistor run, from the same hand-over, moves the reference 40 ps
-       later in lock and runs 14 more cycles. Its per-cycle offsets are held
-       against the model's step response with the transistor ring's fitted gain.
-       The settling run's comparison is printed as ``settle_step_mismatch_pct``.
+       later at the start of the judged cycles and runs 14 cycles after it. The
+       unstepped run lasts as long, and the step's response is the difference of
+       the two (``judge.superposed``), so the loop's own settling from the
+       hand-over, which had read 23.1% at ff, drops out. The per-cycle response is
+       held against the model's step response with the transistor ring's fitted
+       gain. The settling run's comparison is printed as
+       ``settle_step_mismatch_pct``.
      - Row ``model_agreement`` from ``step_mismatch_pct`` at every corner.
    * - D5
      - At ff the loop bench died on its start: the transient operating point left

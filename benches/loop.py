@@ -186,7 +186,7 @@ def edges_of(waves, name, level):
 def dcc_probes():
     """Waveform names of the duty corrector's inner nets and its integrator port.
 
-    Every inner net is preset from its mean in the settled run, because an
+    Every inner net is preset from the settled run (corrector_state), because an
     integrator preset on its capacitor alone starts from an operating point that
     is not its own and slews away at once.
     """
@@ -197,7 +197,11 @@ def dcc_probes():
 
 
 def settle_corrector(corner, folder):
-    """State of the duty corrector's capacitors after DCC_SETTLE_NS on the 45% reference."""
+    """The duty corrector's last cycles after DCC_SETTLE_NS on the 45% reference.
+
+    Returns the waves of its nets over the last 40 ns, the duty of its output there
+    and the integrator's mean level.
+    """
     probes = dcc_probes()
     deck = spice.header(corner, "duty corrector settling") + tolerance()
     deck += "Vsup vdd 0 {vdd}\n"
@@ -224,18 +228,33 @@ def settle_corrector(corner, folder):
     if abs(change) > DCC_SETTLED_MV * 1e-3:
         raise spice.SimulationError(f"the corrector's integrator moved {change * 1e3:.2f} mV "
                                     f"over its last 40 ns")
-    return quiet_state(waves, probes, late), duty
+    return ({name: values[late] for name, values in waves.items()}, duty,
+            float(np.mean(waves["v(vint)"][late])))
 
 
-def quiet_state(waves, probes, late):
-    """Mean of every net that does not switch rail to rail; nets that switch are left free."""
-    state = {}
-    for node, probe in probes.items():
-        values = waves[probe][late]
-        if np.ptp(values) < 0.3:
-            state[node] = float(np.mean(values))
-    if "vint" not in state:
-        raise spice.SimulationError("the corrector's integrator did not settle")
+# The corrector's nets that reference_path_ic seeds at their levels
+REFERENCE_PATH_NETS = ("a1", "a2", "a3")
+
+
+def corrector_state(settled, reference):
+    """Every net of the settled corrector at the phase of the reference at which a run
+    with this reference plan starts.
+
+    The run's reference holds its level until its first edge (or the preamble's), so
+    the corrector is taken from its settled run that long before an edge of the same
+    kind. Its detector nodes ripple by up to 0.25 V and its integrator by 54 mV over a
+    cycle (ff, -20 C), so means in their place started the whole deck's corrected
+    reference at 52.2% duty, down to 48.4% three cycles later and back over 60 ns.
+    """
+    first_edge, rising = reference[0], reference[1]
+    preamble = reference[2] if len(reference) > 2 else None
+    kind, lead = (rising, first_edge) if preamble is None else (not rising, preamble)
+    edges = [moment for moment, up in
+             reference_edges(PLACE_FIRST_EDGE, True, DCC_SETTLE_NS * 1e-9) if up == kind]
+    signals = {node: settled[probe] for node, probe in dcc_probes().items()
+               if node not in REFERENCE_PATH_NETS}
+    _, state = judge.state_at_phase(settled["time"], signals, edges, lead,
+                                    settled["time"][0])
     return state
 
 
@@ -288,7 +307,7 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
     deck += "Vdccen dcc_en 0 {vdd}\nVpreset preset 0 0\nVp25 p25 0 0\nVp75 p75 0 0\n"
     deck += decks.code_sources("gain", gain)
     deck += f".ic v(vctrl)={spice.NUDGE} v(xlf.nz)={vctrl:.6f} v(xvco.dev)={DEV0}\n"
-    deck += decks.state_ic(dcc, "xdcc", {"vint": "vint"})
+    deck += decks.state_ic(dcc.state(reference), "xdcc", {"vint": "vint"})
     deck += decks.state_ic(pump, "xcp", {})
     deck += f"Vpump pump_en 0 {pump_source(pump_at_ns)}\n"
     deck += "Xdcc ref_in dcc_en ref vint vdd 0 dcc\n"
@@ -436,7 +455,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
     deck += decks.ring_bias_ic("xs.xring", regulator["vreg"])
     deck += decks.ring_reset_ic("xs.", regulator["vreg"])
-    deck += decks.state_ic(dcc, "xs.xdcc", {"vint": "xs.vint"})
+    deck += decks.state_ic(dcc.state(reference), "xs.xdcc", {"vint": "xs.vint"})
     deck += decks.state_ic(pump, "xs.xcp", {})
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=["v(xs.ref)", "v(xs.fb)", "v(clk0)", "v(xs.vctrl)",
@@ -518,7 +537,7 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
     """The whole settling run from 200 ps with every block on transistors."""
     start = trimmed_start(corner, folder / "trim", fit, band, loads)
     cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
-    [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc.state(),
+    [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc,
                                                pump, INITIAL_ERROR,
                                                [("full", cycles, None, max_step_ps)])
     level = corner.vdd / 2
@@ -592,21 +611,22 @@ def main():
 
 
 class Corrector:
-    """The duty corrector's settled state, from a run that may still be going."""
+    """The duty corrector's settled run, from a run that may still be going."""
 
     def __init__(self, future):
         self.future = future
         self.lock = threading.Lock()
         self.printed = False
 
-    def state(self):
-        dcc, duty = self.future.result()
+    def state(self, reference):
+        """Every net of the corrector for a run with this reference plan."""
+        settled, duty, vint = self.future.result()
         with self.lock:
             if not self.printed:
                 figure("dcc_duty_pct", duty)
-                figure("dcc_vint_v", dcc["vint"])
+                figure("dcc_vint_v", vint)
                 self.printed = True
-        return dcc
+        return corrector_state(settled, reference)
 
 
 def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
@@ -630,8 +650,7 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
         return full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads[band],
                         max_step_ps)
     if arguments.slice:
-        time_slice(corner, folder, band, gain, vctrl, dcc.state(), pump, loads[band],
-                   max_step_ps)
+        time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads[band], max_step_ps)
         figure("cpu_s", blocks.cpu_seconds())
         return 0
 
@@ -644,7 +663,7 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     runs = [("cycles", length, None, max_step_ps),
             ("step", length, BEFORE_STEP, STEP_RUN_STEP_PS)]
     settled, transistor = blocks.side_by_side([
-        (settled_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
+        (settling_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
         (trimmed_runs, (corner, folder, fit, band, gain, dcc, pump, loads[band], runs))])
     final = settled["final"]
     figure("settle_run_s", settled["seconds"])
@@ -668,17 +687,13 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     return 0
 
 
-def settled_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
-    """The settling run, once the corrector has settled."""
-    return settling_run(corner, folder, fit, band, gain, vctrl, dcc.state(), pump)
 
 
 def trimmed_runs(corner, folder, fit, band, gain, dcc, pump, loads, runs):
     """Open-loop trim, then the transistor runs from it at a zero offset."""
     start = trimmed_start(corner, folder / "trim", fit, band, loads)
-    state = dcc.state()
     print("ten reference cycles, and a phase step, on transistors side by side", flush=True)
-    return transistor_runs(corner, folder, band, gain, start, state, pump, 0.0, runs)
+    return transistor_runs(corner, folder, band, gain, start, dcc, pump, 0.0, runs)
 
 
 def until(waves, end):

@@ -374,6 +374,37 @@ def trim_from_pair(history, target, curvature):
     return PairTrim(float(vctrl), float(slope), float(bound), bool(f1 <= target <= f2))
 
 
+# Hand-over of a block's state
+
+def state_at_phase(t, signals, edges, lead, earliest):
+    """Values of signals at 'lead' before the last of 'edges' that leaves that instant
+    at or after 'earliest' and inside the waveform.
+
+    A block that a periodic input drives is handed over at the phase of that input at
+    which the next run starts: 'lead' before its first edge of the same kind.
+    Returns the instant and a mapping of each signal's name to its value there.
+    """
+    t = _times(t, "time", least=2)
+    edges = _times(edges, "edges")
+    lead = _number(lead, "lead")
+    earliest = _number(earliest, "earliest")
+    if lead < 0:
+        raise MeasureError(f"lead {lead:.4e} s is negative")
+    instants = edges - lead
+    inside = instants[(instants >= max(earliest, t[0])) & (instants <= t[-1])]
+    if inside.size == 0:
+        raise MeasureError(f"no edge leaves an instant {lead:.4e} s before it between "
+                           f"{max(earliest, t[0]):.4e} and {t[-1]:.4e} s")
+    at = float(inside[-1])
+    values = {}
+    for name, samples in signals.items():
+        samples = _samples(samples, f"signal {name}", least=2)
+        if samples.size != t.size:
+            raise MeasureError(f"signal {name} has {samples.size} samples against {t.size} times")
+        values[name] = float(np.interp(at, t, samples))
+    return at, values
+
+
 # Superposition of two runs
 
 def superposed(times, offsets, base_times, base_offsets, tolerance):

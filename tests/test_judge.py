@@ -8,7 +8,7 @@ from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
     final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift,
-    superposed, trim_from_pair, window_mean_change)
+    state_at_phase, superposed, trim_from_pair, window_mean_change)
 from sahel.measure import MeasureError
 
 PS = 1e-12
@@ -859,3 +859,46 @@ def test_superposed_rejects_garbled_input(change):
     arguments.update(change)
     with pytest.raises(MeasureError):
         superposed(**arguments)
+
+
+# State of a block at the phase of its input
+
+def test_state_at_phase_takes_the_last_instant_before_an_edge(report):
+    t = np.linspace(0.0, 40 * NS, 40001)
+    signals = {"sine": np.sin(2 * np.pi * t / T_REF), "ramp": t / NS}
+    edges = np.arange(1, 10) * T_REF
+    at, values = state_at_phase(t, signals, edges, 0.25 * T_REF, 10 * NS)
+    report(f"\nstate at phase: {at / NS:.3f} ns, {values}")
+    assert at == pytest.approx(35 * NS)
+    # A quarter period before a whole-period edge, the sine sits at its trough
+    assert values["sine"] == pytest.approx(-1.0, abs=1e-6)
+    assert values["ramp"] == pytest.approx(35.0, abs=1e-6)
+
+
+def test_state_at_phase_lead_sign_and_unsorted_edges():
+    t = np.linspace(0.0, 40 * NS, 40001)
+    signals = {"sine": np.sin(2 * np.pi * t / T_REF)}
+    edges = np.arange(1, 10) * T_REF
+    _, ahead = state_at_phase(t, signals, edges, 0.25 * T_REF, 0.0)
+    _, behind = state_at_phase(t, signals, edges, 0.75 * T_REF, 0.0)
+    assert ahead["sine"] == pytest.approx(-1.0, abs=1e-6)
+    assert behind["sine"] == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        state_at_phase(t, signals, edges[::-1], 0.25 * T_REF, 0.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"lead": -1e-9},
+    {"earliest": 50e-9},
+    {"edges": np.array([100e-9])},
+    {"signals": {"short": np.ones(3)}},
+    {"signals": {"bad": np.full(401, np.nan)}},
+    {"t": "garbled"},
+])
+def test_state_at_phase_rejects_bad_input(change):
+    t = np.linspace(0.0, 40 * NS, 401)
+    arguments = {"t": t, "signals": {"x": t}, "edges": np.arange(1, 10) * T_REF,
+                 "lead": 1e-9, "earliest": 0.0}
+    arguments.update(change)
+    with pytest.raises(MeasureError):
+        state_at_phase(**arguments)

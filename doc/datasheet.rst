@@ -107,7 +107,8 @@ the table's lock point, over the span of the judged cycles after the same lead-i
 and pre-roll. The straight line through the two gives ``vctrl`` for 3.0 GHz; the
 band's fitted curvature gives an estimate of the line's error
 (``trim_line_bound_pct``), which must stay under 0.01%, or check runs follow until
-the ring is within 0.02%. The run starts from the settled corrector, a zero phase
+the ring is within 0.02%. The run starts from the corrector's settled run, taken at
+the instant whose phase in the reference cycle matches the run's start, a zero phase
 offset and the trimmed ``vctrl``, with the regulator and the ring's bias seeded
 from their own operating points, and runs at 1.67 ps steps. The pump wakes six
 reference cycles before the ten judged ones. Every period of the transistor

@@ -33,7 +33,30 @@ Cause
 Fix
    Every inner net of the corrector that holds still to 50 mV in the settled run is
    preset from its mean there. Nets that switch are left free, because presetting
-   them at their mean made a false reference edge at the start.
+   them at their mean made a false reference edge at the start. Later replaced by
+   the phase-matched preset of the next note.
+
+Corrector handed over at its means
+----------------------------------
+
+Symptom
+   In the transistor runs the corrected reference's duty moved through the judged
+   cycles: at ff it read 52.2% in the first cycle, 48.4% three cycles later, and
+   came back to the settled 50.04% only after about 80 ns; at tt it went from
+   51.1% to 48.9% and was still at 49.9% after 100 ns. The judged cycles (38 to
+   78 ns) ran with the corrector recovering.
+Cause
+   The corrector was preset from the means of its nets over its settled run's
+   last 40 ns. Its duty detector ripples by 0.25 V (first pole) and 0.13 V
+   (second pole) over a reference cycle and its integrator by 54 mV (ff, -20 C),
+   so the means are not the state at any one instant, and the detector read a
+   false duty error until the integrator had worked it off.
+Fix
+   The corrector's nets are taken from its settled run at the instant whose
+   phase matches the start of the run they seed: as long before a reference edge
+   of the same kind as the run's first edge comes (``judge.state_at_phase``,
+   tested). ``signoff sim`` of the ``loop`` bench at ff: the corrected reference
+   read 50.04% from its first cycle in the placing runs.
 
 First comparison paired with the wrong edge
 -------------------------------------------

@@ -326,9 +326,13 @@ D2 and D4 were reviewed again (N1 to N5, below).
        within 25 ps, the pump wakes six cycles before the judged ones, the trim
        covers exactly the judged span and the frequency error left is printed, and
        the filter's charge after a 40 ps step must match the pump charge within
-       0.7 to 1.4 with the right sign.
+       0.7 to 1.4 with the right sign. The step's charge and response are read
+       against an unstepped run from the same hand-over, so a dead pump reads no
+       charge whatever the base run does. The corrector is handed over at the
+       phase of the reference at which the run starts, so its duty holds from the
+       first cycle (it had moved from 52.2% to 48.4% and back over 80 ns at ff).
      - ``tests/test_judge.py`` (a divide-by-10 feedback and a dead pump with creep
-       fail), the ``loop`` bench's ``locked``.
+       fail; superposition; state at a phase), the ``loop`` bench's ``locked``.
    * - D4
      - The model's agreement compared the model with its own fit of the ring, with
        an ideal divider.

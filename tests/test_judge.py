@@ -902,3 +902,30 @@ def test_state_at_phase_rejects_bad_input(change):
     arguments.update(change)
     with pytest.raises(MeasureError):
         state_at_phase(**arguments)
+
+
+# First correction read against an unstepped base run
+
+def superposed_correction(pump, creep):
+    """First correction of a 40 ps lag step, from a stepped and an unstepped synthetic run."""
+    base = loop_case(rising=10 * PS, pump=pump, creep=creep)
+    stepped = loop_case(rising=50 * PS, pump=pump, creep=creep)
+    times, difference = superposed(stepped["times"], stepped["offsets"], base["times"],
+                                   base["offsets"], T_REF / 8)
+    return first_correction(stepped["t"], stepped["vctrl"] - base["vctrl"],
+                            stepped["nz"] - base["nz"], times, difference,
+                            stepped["pump_at"], T_REF, ICP, C1, C2)
+
+
+def test_superposed_correction_of_a_working_pump_passes(report):
+    found = superposed_correction(pump=1.0, creep=1 * UV)
+    report(f"\nsuperposed first correction: ratio {found.ratio:.3f}")
+    assert found.passed
+    assert found.ratio == pytest.approx(1.0, abs=0.05)
+
+
+def test_superposed_correction_of_a_dead_pump_with_creep_fails():
+    found = superposed_correction(pump=0.0, creep=1 * UV)
+    assert not found.passed
+    # The two synthetic runs wake their pumps 40 ps apart, so the creep leaves 10 nV
+    assert abs(found.ratio) < 1e-3

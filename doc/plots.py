@@ -20,11 +20,12 @@ from sahel import decks, judge, spice  # noqa: E402
 import loop  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "sahel.sim.loop" / "spec" / "loop"
+MODEL_RUN = ROOT / "build" / "signoff" / "sahel.sim.model" / "spec" / "model"
 BAND_LINE = re.compile(r"^\s+band (\d): ([\d. ]+) GHz")
 
 
 def tuning_curves(folder, corner, output):
-    """Frequency of every band against vctrl, from the loop bench's ring table."""
+    """Frequency of every band against vctrl, from the model bench's ring table."""
     log = (folder / "command.log").read_text()
     table = {}
     for line in log.splitlines():
@@ -42,7 +43,7 @@ def tuning_curves(folder, corner, output):
     axes.axhline(3.6, color="0.5", linestyle=":")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring tuning, schematic, make loop CORNER={corner}", fontsize=9)
+    axes.set_title(f"Ring tuning, schematic, make model CORNER={corner}", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(output)
@@ -74,11 +75,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=pathlib.Path,
                         help="a loop bench run folder, by default the last make loop")
+    parser.add_argument("--model-folder", type=pathlib.Path,
+                        help="a model bench run folder, by default the last make model")
     arguments = parser.parse_args()
     folder = arguments.folder or RUN / arguments.corner
-    if not folder.is_dir():
-        raise SystemExit(f"no loop run at {folder}; run make loop CORNER={arguments.corner}")
-    tuning_curves(folder, arguments.corner, ROOT / "doc" / f"tuning_{arguments.corner}.png")
+    model_folder = arguments.model_folder or MODEL_RUN / arguments.corner
+    for where, target in ((folder, "loop"), (model_folder, "model")):
+        if not where.is_dir():
+            raise SystemExit(f"no {target} run at {where}; run make {target} "
+                             f"CORNER={arguments.corner}")
+    tuning_curves(model_folder, arguments.corner,
+                  ROOT / "doc" / f"tuning_{arguments.corner}.png")
     lock_transient(folder, arguments.corner, ROOT / "doc" / f"lock_{arguments.corner}.png")
 
 

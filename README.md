@@ -25,7 +25,7 @@ Every figure below is from a schematic simulation (nothing is drawn on ASAP7,
 and every run uses `wire_scale` = 1), and each names the run that made it. The
 rows are those of the specification and the project's own rows.
 
-The figures come from the clean-clone CI run of commit 806e852 (`.ci/run` with
+The figures come from the clean-clone CI run of commit 81c0c90 (`.ci/run` with
 an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
 signoff/sahel.toml` runs `make osc`, `make model` and `make loop` at every corner.
 An `osc` cell spans the four ends of supply and temperature at that corner (12
@@ -33,46 +33,57 @@ runs in all); `model` and `loop` run at the corner itself.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.08 to 2.20 GHz | 1.90 to 2.02 GHz | 2.23 to 2.33 GHz | `osc` |
+| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.08 to 2.20 GHz | 1.89 to 2.02 GHz | 2.23 to 2.33 GHz | `osc` |
 | Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.92 to 5.22 GHz | 4.41 to 4.67 GHz | 5.36 to 5.75 GHz | `osc` |
-| Least band overlap | 8% | 14.62 to 29.16% | 17.22 to 31.71% | 12.01 to 25.79% | `osc` |
-| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.860 to 0.898 | 0.849 to 0.891 | 0.843 to 0.914 | `osc` |
+| Least band overlap | 8% | 14.62 to 29.16% | 17.22 to 32.38% | 12.01 to 25.79% | `osc` |
+| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.860 to 0.898 | 0.844 to 0.891 | 0.843 to 0.914 | `osc` |
 | Drift margin of the farthest lock points | 0 mV | 23.8 to 33.4 mV | 33.9 to 37.4 mV | 13.8 to 30.7 mV | `osc` |
 | Least systematic duty of the phases, no mismatch | 49.5% | 49.731 to 50.316% | 49.553 to 50.061% | 49.859 to 50.472% | `osc` |
-| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.739 to 50.345% | 49.630 to 50.183% | 49.859 to 50.479% | `osc` |
-| Systematic quadrature error, no mismatch |  | 0.014 to 0.118 degrees | 0.127 to 0.236 degrees | 0.000 to 0.037 degrees | `osc` |
-| Quadrature error, one sampler 5% heavier |  | 0.21 to 0.25 degrees | 0.24 to 0.30 degrees | 0.17 to 0.19 degrees | `osc` |
+| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.739 to 50.345% | 49.630 to 50.215% | 49.859 to 50.479% | `osc` |
+| Systematic quadrature error, no mismatch |  | 0.014 to 0.118 degrees | 0.127 to 0.307 degrees | 0.000 to 0.037 degrees | `osc` |
+| Quadrature error, one sampler 5% heavier |  | 0.21 to 0.25 degrees | 0.24 to 0.31 degrees | 0.17 to 0.19 degrees | `osc` |
 | Ring start from its equal-pair latch | 1 | 1 | 1 | 1 | `osc` |
 | Bandwidth, least over bands | 10 MHz | 15.9 MHz | 18.3 MHz | 12.8 MHz | `model` |
 | Bandwidth, greatest over bands | 25 MHz | 19.8 MHz | 21.3 MHz | 16.0 MHz | `model` |
 | Peaking, worst over bands | 2 dB | 1.09 dB | 1.20 dB | 1.67 dB | `model` |
 | Lock: settling run and every check of the transistor runs | 1 | 1 | 1 | 1 | `loop` |
-| Settling run: lock after the pump wakes, from 200 ps |  | 16.6 ns | 16.6 ns | 16.7 ns | `loop` |
-| Reference spur at 250 MHz | -35 dBc | -67.6 dBc | -77.0 dBc | -65.2 dBc | `loop` |
-| Reference spur at 500 MHz | -35 dBc | -74.1 dBc | -77.1 dBc | -75.0 dBc | `loop` |
-| Static phase error, last five judged cycles | 25 ps | 5.4 ps | 2.2 ps | 9.4 ps | `loop` |
-| Drift of the judged offsets | 1 ps a cycle | 0.27 ps | 0.12 ps | 0.66 ps | `loop` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.16 | 1.03 | 1.29 | `loop` |
-| Model against the transistor loop, 40 ps phase step | 20% | 9.8% | 5.6% | 23.1% | `loop` |
-| Model against the settling run |  | 8.9% | 9.7% | 9.0% | `loop` |
-| Frequency error left at hand-over |  | -0.019% | -0.005% | -0.040% | `loop` |
-| Power at 3.0 GHz | 12 mW | 1.04 mW | 0.89 mW | 1.31 mW | `loop` |
+| Settling run: lock after the pump wakes, from 200 ps |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
+| Reference spur at 250 MHz | -35 dBc | -73.5 dBc | -83.7 dBc | -72.1 dBc | `loop` |
+| Reference spur at 500 MHz | -35 dBc | -78.5 dBc | -84.3 dBc | -93.7 dBc | `loop` |
+| Static phase error, last five judged cycles | 25 ps | 1.7 ps | 1.9 ps | 4.1 ps | `loop` |
+| Drift of the judged offsets | 1 ps a cycle | -0.98 ps | 0.04 ps | -0.18 ps | `loop` |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 0.99 | 0.98 | 0.97 | `loop` |
+| Model against the transistor loop, 40 ps phase step | 20% | 7.8% | 4.4% | 4.1% | `loop` |
+| Model against the settling run |  | 10.2% | 10.4% | 8.1% | `loop` |
+| Frequency error left at hand-over |  | 0.035% | -0.0003% | 0.004% | `loop` |
+| Power at 3.0 GHz | 12 mW | 1.04 mW | 0.89 mW | 1.32 mW | `loop` |
 
-The ss column of the `osc` rows holds three of its four runs: at ss, -20 C and 0.665 V the slowest band at 0.22 V (1.67 GHz) left two rising edges in a 1.75 ns window, and the frequency read needed three, so that run stopped and every `osc` row lacked its value there. The band runs now take one whole period from two edges (tests in `tests/test_benches.py`; 1.666 GHz from that run's waveform). `signoff sim` of `osc` at ss after the fix met every `osc` row in all four runs (fmin 1.889 GHz at -20 C and 0.665 V); the fix has not been through CI. `model_agreement` misses at ff (23.1%) and stands in `signoff/pending`.
-
-Before that CI, `benches/loop.py` ran alone at ff (`signoff sim` of the `loop`
-bench, the code of 806e852, schematic): locked; settling run 9.0% from the model;
-ten judged cycles with 12 output cycles per feedback period, drift 0.66 ps a cycle,
-static phase error 9.4 ps, spurs -65.2 and -75.0 dBc, 1.31 mW, 0.040% frequency
-error left at hand-over; first correction 1.29 of expected; step against the model
-23.1%, over the 20% row, which stands in `signoff/pending`; 6174 CPU-s. Every deck
-converged on its plain operating point at the first try, after the loop decks
-went to KLU and the ring's reset-state seeds (doc/design_failures.rst).
+The transistor loop's response to the 40 ps phase step is the stepped run's
+offsets less those of an unstepped run from the same hand-over, comparison by
+comparison, so the loop's own settling after the hand-over drops out; it is held
+against the model over 54 ns (14 reference cycles). Read without the unstepped run,
+the same step had given 23.1% at ff in the CI of 806e852, over the 20% row
+(doc/design_failures.rst, "Phase step read with the loop's own settling"). The
+corrector is handed over at the phase of the reference at which each run starts;
+with its nets preset at their means, its duty had moved from 52.2% to 48.4% and
+back over 80 ns at ff, through the judged cycles ("Corrector handed over at its
+means"). Against the CI of 806e852 this moved the ff static phase error from 9.4 to
+4.1 ps, the ff spurs from -65.2 and -75.0 to -72.1 and -93.7 dBc, and the tt drift
+of the judged offsets from +0.27 to -0.98 ps a cycle, 2% inside its 1 ps bound: at
+tt the pump wakes with the -17 ps offset that eight open-loop nanoseconds left after
+the reference was aligned, and the judged cycles carry the loop's response to it.
+`signoff/pending` holds that as `handover-offset`.
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor
-regulator, set `vctrl` for 3.0 GHz -2.66 mV (tt), -7.99 mV (ss) and -0.66 mV (ff)
-from that table (`trim_fit_error_mv`, clean-clone CI of 806e852).
+regulator, set `vctrl` for 3.0 GHz -2.64 mV (tt), -7.97 mV (ss) and -0.65 mV (ff)
+from that table (`trim_fit_error_mv`), from two points 14 mV apart whose straight
+line the band's fitted curvature puts within 0.0025% of 3.0 GHz
+(`trim_line_bound_pct`, an estimate).
+
+`doc/tuning_tt.png` (the ring table of the `model` run at tt) and `doc/lock_tt.png`
+(the settling run of the `loop` run at tt) are drawn by `doc/plots.py` from that CI's
+runs.
 
 The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
@@ -101,17 +112,19 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
 simulations side by side (default 4, also in CI).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 806e852 with
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 81c0c90 with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,
-took 75.7 minutes of wall time (`signoff run` 4535 s) and ended in
-SIGNOFF FAIL. The 12 oscillator runs and 3 model runs were done after about 35
-minutes; the rest was the loop bench's chain (ring table, corrector settling, the
-trim round, then the transistor runs), in which three trim points ran at once and
-the fourth after them. `.ci/run` now runs four at once (`SAHEL_JOBS=4`), which has
-not been timed. The open item `ci-time` in `signoff/pending` holds the figure.
-The earlier run of bc59f2a took 100.5 minutes; since then the band, quadrature and
-trim decks leave the counter out and every deck runs with KLU first, which halved
-the oscillator runs (about 900 CPU-s each in that CI, against 1226 to 1612).
+took 48.9 minutes of wall time (`make test` 2935 s, `signoff run` 2928 s of it) and
+385 CPU-minutes, and ended in SIGNOFF OPEN; 529 tests passed. The CPU time of each
+bench run: `loop` 4434 (tt), 4369 (ss) and 4839 s (ff); `osc` 669 to 736 s a run;
+`model` 371 to 430 s. The oscillator and model runs take the lowest scheduling
+priority (`blocks.run_in_background`), so that the loop bench's chain of runs goes
+first; the CI's 30-minute aim is not met. The CI of 806e852 had taken 75.7 minutes
+and about 526 CPU-minutes; since then the trim takes two points instead of four, the
+loop bench sweeps only the band its search picks, the corrector's settling run goes
+on beside the ring runs and the trim, and the phase step comes at the start of the
+judged cycles (doc/design_failures.rst, "Transistor loop too slow for CI", with
+what was tried and dropped).
 
 ## Other targets
 
@@ -122,7 +135,7 @@ the oscillator runs (about 900 CPU-s each in that CI, against 1226 to 1612).
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
-| `make plots` | Tuning curves and lock transient from the last `make loop` run |
+| `make plots` | Tuning curves from the last `make model` run and lock transient from the last `make loop` run (`doc/plots.py --folder` and `--model-folder` name other runs) |
 
 ## Layout of the repository
 

@@ -6,7 +6,6 @@ import concurrent.futures
 import math
 import pathlib
 import sys
-import threading
 import time
 
 import numpy as np
@@ -22,14 +21,12 @@ INITIAL_ERROR = 200e-12
 LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
 SETTLE_NS = 600.0
-SETTLE_STEP_PS = 2.0
 
 # The corrector is enabled after 2 ns, as the sequencer does, so its integrator starts
 # from vref. 300 ns served at tt and ff but left it moving 1.2 mV in 40 ns at ss.
 DCC_ENABLE_NS = 2.0
 DCC_SETTLE_NS = 500.0
 DCC_SETTLED_MV = 0.5
-DCC_STEP_PS = 2.0
 TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 14
 # The step comes at the start of the judged cycles, and the two runs' difference
@@ -210,7 +207,7 @@ def settle_corrector(corner, folder):
     deck += "Xdcc ref_in en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fbq up upb dn dnb vdd 0 pfd\nVfbq fbq 0 0\n"
     deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
-    deck += f".tran {DCC_STEP_PS}p {DCC_SETTLE_NS}n 0 {DCC_STEP_PS}p\n"
+    deck += f".tran 2p {DCC_SETTLE_NS}n 0 2p\n"
     deck += spice.control([], waves=["v(ref)", *probes.values()], wave_file="dcc.txt")
     result = spice.run(deck, folder, "dcc_settle", stop_time=DCC_SETTLE_NS * 1e-9)
     waves = result.waveform("dcc.txt")
@@ -299,7 +296,7 @@ DEV0 = 0.75
 
 
 def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
-                  pump_at_ns=None, max_step_ps=SETTLE_STEP_PS, name="settle"):
+                  pump_at_ns=None, max_step_ps=2.0, name="settle"):
     deck = spice.header(corner, "loop settling run") + tolerance()
     deck += behavioural_block(fit)
     deck += reference_source(corner, *reference, stop=stop_ns * 1e-9)
@@ -615,18 +612,16 @@ class Corrector:
 
     def __init__(self, future):
         self.future = future
-        self.lock = threading.Lock()
-        self.printed = False
 
     def state(self, reference):
         """Every net of the corrector for a run with this reference plan."""
-        settled, duty, vint = self.future.result()
-        with self.lock:
-            if not self.printed:
-                figure("dcc_duty_pct", duty)
-                figure("dcc_vint_v", vint)
-                self.printed = True
+        settled, _, _ = self.future.result()
         return corrector_state(settled, reference)
+
+    def print_figures(self):
+        _, duty, vint = self.future.result()
+        figure("dcc_duty_pct", duty)
+        figure("dcc_vint_v", vint)
 
 
 def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
@@ -647,10 +642,13 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     figure("icp_ua", icp * 1e6)
     pump = blocks.pump_state(corner, folder, gain, vctrl)
     if arguments.full:
-        return full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads[band],
-                        max_step_ps)
+        status = full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads[band],
+                          max_step_ps)
+        dcc.print_figures()
+        return status
     if arguments.slice:
         time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads[band], max_step_ps)
+        dcc.print_figures()
         figure("cpu_s", blocks.cpu_seconds())
         return 0
 
@@ -666,6 +664,7 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
         (settling_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
         (trimmed_runs, (corner, folder, fit, band, gain, dcc, pump, loads[band], runs))])
     final = settled["final"]
+    dcc.print_figures()
     figure("settle_run_s", settled["seconds"])
     figure("settle_first_offset_ps", settled["first_offset"] * 1e12)
     figure("settle_lock_ns", settled["lock_ns"] if settled["lock_ns"] is not None else math.nan)
@@ -685,8 +684,6 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
-
-
 
 
 def trimmed_runs(corner, folder, fit, band, gain, dcc, pump, loads, runs):

@@ -97,17 +97,17 @@ class Regulator:
 
 # Ring
 
-def ring_band(corner, folder, band, supply, temp, tag, vreg):
-    """Frequency and rail current of one band at the vctrl sweep points."""
+def ring_band(corner, folder, band, supply, temp, tag, vreg, points=decks.SWEEP_VCTRL):
+    """Frequency and rail current of one band at the vctrl points (the sweep points)."""
     name = f"{tag}_b{band}"
-    deck, stop = decks.oscillator(corner, band, decks.SWEEP_VCTRL, RING_STEP_NS, supply,
+    deck, stop = decks.oscillator(corner, band, points, RING_STEP_NS, supply,
                                   temp=temp, start_ns=RING_START_NS, wave_file=f"{name}.txt",
                                   title=f"ring band {band}", vreg=vreg,
                                   max_step_ps=RING_STEP_PS, reltol=RING_RELTOL)
-    result = spice.run(deck, folder / name, name, stop_time=stop, nudge=decks.SWEEP_VCTRL[0],
+    result = spice.run(deck, folder / name, name, stop_time=stop, nudge=points[0],
                        transient_op=True)
     waves = result.waveform(f"{name}.txt")
-    count = len(decks.SWEEP_VCTRL)
+    count = len(points)
     frequencies = decks.step_frequencies(waves, RING_START_NS, RING_STEP_NS, count)
     loads = decks.step_currents(waves, RING_START_NS, RING_STEP_NS, count)
     return np.array(frequencies), np.array(loads)
@@ -142,34 +142,22 @@ def ring_table(corner, folder, bands=range(8), supply=None, temp=None, tag="ring
     return table
 
 
-def ring_middle(corner, folder, band, supply, tag, vreg):
-    """Frequency of one band at the middle of the window, from a run of one vctrl step."""
-    name = f"{tag}_b{band}"
-    middle = decks.LOCK_POINTS[50]
-    deck, stop = decks.oscillator(corner, band, [middle], RING_STEP_NS, supply,
-                                  start_ns=RING_START_NS, wave_file=f"{name}.txt",
-                                  title=f"ring band {band} at the middle of the window",
-                                  vreg=vreg, max_step_ps=RING_STEP_PS, reltol=RING_RELTOL)
-    result = spice.run(deck, folder / name, name, stop_time=stop, nudge=middle,
-                       transient_op=True)
-    waves = result.waveform(f"{name}.txt")
-    return decks.step_frequencies(waves, RING_START_NS, RING_STEP_NS, 1)[0]
-
-
 def band_search(corner, folder, tag="search"):
     """Band whose frequency at the middle of the window is nearest 3.0 GHz, as the logic's
-    band search picks it, from one short run of each band side by side.
+    band search picks it, from one short run of each band at that point, side by side.
 
     Only the chosen band then needs the whole vctrl sweep.
     """
     regulator = Regulator(corner, folder, corner.vdd, None, f"{tag}_ldo")
     vreg = regulator.level(0.5e-3)
-    middles = side_by_side([(ring_middle, (corner, folder, band, corner.vdd, tag, vreg))
+    middle = decks.LOCK_POINTS[50]
+    results = side_by_side([(ring_band, (corner, folder, band, corner.vdd, None, tag, vreg,
+                                         (middle,)))
                             for band in range(8)])
-    for band, frequency in enumerate(middles):
-        print(f"  band {band}: {frequency / 1e9:.4f} GHz at {decks.LOCK_POINTS[50]} V",
-              flush=True)
-    return min(range(8), key=lambda band: abs(middles[band] - F_TARGET))
+    middles = {band: float(frequencies[0]) for band, (frequencies, _) in enumerate(results)}
+    for band, frequency in middles.items():
+        print(f"  band {band}: {frequency / 1e9:.4f} GHz at {middle} V", flush=True)
+    return nearest_band(middles)
 
 
 def ring_fit(frequencies):
@@ -194,10 +182,15 @@ def vctrl_for(fit, frequency, reach=(0.0, 0.7)):
     return min(roots, key=lambda root: abs(root - decks.LOCK_POINTS[50]))
 
 
+def nearest_band(middles, target=F_TARGET):
+    """Band search: the band whose frequency at the 50% point is nearest the target."""
+    return min(middles, key=lambda band: abs(middles[band] - target))
+
+
 def lock_band(fits, target=F_TARGET):
-    """Band search: the band whose 50% point is nearest the target."""
+    """Band search on fitted bands."""
     middle = decks.LOCK_POINTS[50]
-    return min(fits, key=lambda band: abs(fits[band](middle) - target))
+    return nearest_band({band: fit(middle) for band, fit in fits.items()}, target)
 
 
 def lock_vctrl(fit, target=F_TARGET):

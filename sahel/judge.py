@@ -418,17 +418,14 @@ def superposed(times, offsets, base_times, base_offsets, tolerance):
     """
     times = _times(times, "comparison times")
     offsets = _samples(offsets, "offsets")
-    base_times = _times(base_times, "base comparison times")
-    base_offsets = _samples(base_offsets, "base offsets")
+    base_times = _times(base_times, "base comparison times", least=2)
+    base_offsets = _samples(base_offsets, "base offsets", least=2)
     if times.size != offsets.size or base_times.size != base_offsets.size:
         raise MeasureError("comparison times and offsets differ in length")
     tolerance = _number(tolerance, "tolerance", positive=True)
-    after = np.clip(np.searchsorted(base_times, times), 1, max(base_times.size - 1, 1))
+    after = np.clip(np.searchsorted(base_times, times), 1, base_times.size - 1)
     before = after - 1
-    if base_times.size == 1:
-        index = np.zeros(times.size, dtype=int)
-    else:
-        index = np.where(times - base_times[before] <= base_times[after] - times, before, after)
+    index = np.where(times - base_times[before] <= base_times[after] - times, before, after)
     gap = np.abs(times - base_times[index])
     if np.any(gap > tolerance):
         first = int(np.argmax(gap > tolerance))

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from sahel import decks, spice  # noqa: E402
+from sahel.blocks import lock_band, nearest_band  # noqa: E402
 from sahel.measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -145,3 +146,20 @@ def test_step_frequencies_read_a_slow_band_from_two_edges(frequency):
 def test_step_frequencies_fail_with_one_edge_in_a_window():
     with pytest.raises(MeasureError):
         decks.step_frequencies(ring_waves(0.6e9), 1.0, 2.5, 5)
+
+
+# Band search
+
+def test_nearest_band_picks_the_band_nearest_3ghz_in_either_order():
+    middles = {0: 3.40e9, 1: 3.08e9, 2: 2.95e9, 3: 2.60e9}
+    assert nearest_band(middles) == 2
+    assert nearest_band(dict(reversed(list(middles.items())))) == 2
+    # Above and below by unequal amounts: the smaller gap wins either side
+    assert nearest_band({4: 3.02e9, 5: 2.97e9}) == 4
+    assert nearest_band({5: 2.99e9, 4: 3.03e9}) == 5
+
+
+def test_lock_band_agrees_with_nearest_band_on_fitted_bands():
+    fits = {band: np.polynomial.Polynomial([2.0e9 + 0.3e9 * band, 7e9]) for band in range(8)}
+    middle = decks.LOCK_POINTS[50]
+    assert lock_band(fits) == nearest_band({b: fit(middle) for b, fit in fits.items()})

@@ -25,8 +25,9 @@ Every figure below is from a schematic simulation (nothing is drawn on ASAP7,
 and every run uses `wire_scale` = 1), and each names the run that made it. The
 rows are those of the specification and the project's own rows.
 
-The figures come from the clean-clone CI run of commit 81c0c90 (`.ci/run` with
-an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
+The figures come from the clean-clone CI run of commit 0cb0d89 (`.ci/run` with
+an empty HOME and the stock ngspice 45 on 8 cores; the CI of 81c0c90 before it gave
+every figure of the table the same), in which `signoff run
 signoff/sahel.toml` runs `make osc`, `make model` and `make loop` at every corner.
 An `osc` cell spans the four ends of supply and temperature at that corner (12
 runs in all); `model` and `loop` run at the corner itself.
@@ -66,8 +67,8 @@ the same step had given 23.1% at ff in the CI of 806e852, over the 20% row
 (doc/design_failures.rst, "Phase step read with the loop's own settling"). The
 corrector is handed over at the phase of the reference at which each run starts;
 with its nets preset at their means, its duty had moved from 52.2% to 48.4% and
-back over 80 ns at ff, through the judged cycles ("Corrector handed over at its
-means"). Against the CI of 806e852 this moved the ff static phase error from 9.4 to
+back over 80 ns at ff, through the judged cycles (`signoff sim` of the `loop` bench
+at ff before the change, schematic; "Corrector handed over at its means"). Against the CI of 806e852 this moved the ff static phase error from 9.4 to
 4.1 ps, the ff spurs from -65.2 and -75.0 to -72.1 and -93.7 dBc, and the tt drift
 of the judged offsets from +0.27 to -0.98 ps a cycle, 2% inside its 1 ps bound: at
 tt the pump wakes with the -17 ps offset that eight open-loop nanoseconds left after
@@ -82,8 +83,8 @@ line the band's fitted curvature puts within 0.0025% of 3.0 GHz
 (`trim_line_bound_pct`, an estimate).
 
 `doc/tuning_tt.png` (the ring table of the `model` run at tt) and `doc/lock_tt.png`
-(the settling run of the `loop` run at tt) are drawn by `doc/plots.py` from that CI's
-runs.
+(the settling run of the `loop` run at tt) are drawn by `doc/plots.py` from the tt
+runs of the CI of 81c0c90.
 
 The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
@@ -112,14 +113,14 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
 simulations side by side (default 4, also in CI).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 81c0c90 with
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 0cb0d89 with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,
-took 48.9 minutes of wall time (`make test` 2935 s, `signoff run` 2928 s of it) and
-385 CPU-minutes, and ended in SIGNOFF OPEN; 529 tests passed. The CPU time of each
-bench run: `loop` 4434 (tt), 4369 (ss) and 4839 s (ff); `osc` 669 to 736 s a run;
-`model` 371 to 430 s. The oscillator and model runs take the lowest scheduling
-priority (`blocks.run_in_background`), so that the loop bench's chain of runs goes
-first; the CI's 30-minute aim is not met. The CI of 806e852 had taken 75.7 minutes
+took 47.5 minutes of wall time (`make test` 2849 s, `signoff run` 2843 s of it) and
+374 CPU-minutes, and ended in SIGNOFF OPEN; 533 tests passed. The CPU time of each
+bench run: `loop` 4171 (tt), 4090 (ss) and 4657 s (ff); `osc` 621 to 815 s a run;
+`model` 409 to 502 s. The run of 81c0c90 before it took 48.9 minutes. The oscillator
+and model runs take the lowest scheduling priority (`blocks.run_in_background`), so
+that the loop bench's chain of runs goes first; the CI's 30-minute aim is not met. The CI of 806e852 had taken 75.7 minutes
 and about 526 CPU-minutes; since then the trim takes two points instead of four, the
 loop bench sweeps only the band its search picks, the corrector's settling run goes
 on beside the ring runs and the trim, and the phase step comes at the start of the

@@ -262,10 +262,10 @@ BEHAVIOURAL = """* oscillator and dividers, fitted to the oscillator bench at th
 Bdev vss dev I = ({poly} - {f0:.9e}) * 1e-9
 Cdev dev vss 1n
 Bfb fbraw vss V = {{vdd}} * (0.5 + 0.5 * tanh(60 * sin(2 * pi * ({f0:.9e} * time + v(dev)) / {n})))
-Nbn fbb fbraw vss vss nmos_lvt l=20n nfin=2
-Nbp fbb fbraw vdd vdd pmos_lvt l=20n nfin=2
-Non fb fbb vss vss nmos_lvt l=20n nfin=4
-Nop fb fbb vdd vdd pmos_lvt l=20n nfin=4
+Nbn fbb fbraw vss vss nmos_lvt l=20n nfin=2 asej={{2*fin_area}} adej={{2*fin_area}} psej={{2*fin_edge+end_edge}} pdej={{2*fin_edge+end_edge}}
+Nbp fbb fbraw vdd vdd pmos_lvt l=20n nfin=2 asej={{2*fin_area}} adej={{2*fin_area}} psej={{2*fin_edge+end_edge}} pdej={{2*fin_edge+end_edge}}
+Non fb fbb vss vss nmos_lvt l=20n nfin=4 asej={{4*fin_area}} adej={{4*fin_area}} psej={{4*fin_edge+end_edge}} pdej={{4*fin_edge+end_edge}}
+Nop fb fbb vdd vdd pmos_lvt l=20n nfin=4 asej={{4*fin_area}} adej={{4*fin_area}} psej={{4*fin_edge+end_edge}} pdej={{4*fin_edge+end_edge}}
 Cw1 fbb vss 0.15f
 Cw2 fb vss 0.15f
 .ends

@@ -4,8 +4,8 @@ SAHEL duty-cycle corrector testbench
 * of 4+4 fins and 0.5 fF, heavier than the detector's own 2+2-fin first stage.
 * The real detector is left out because the operating point then fails at ss.
 .subckt pfd_standin in vdd vss
-Nldn out in vss vss nmos_lvt l=20n nfin=4
-Nldp out in vdd vdd pmos_lvt l=20n nfin=4
+Nldn out in vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Nldp out in vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
 Cld out vss 0.5f
 .ends pfd_standin
 

@@ -32,7 +32,7 @@ Xdiv2 out fb fbb vdd 0 div2
 * output buffers on the same nodes, the real one with its sampler
 Vmid vmid 0 {vdd/2}
 Xobuf ring clkout vdl 0 obuf
-Nsmp vmid clkout vmid 0 nmos_lvt l=20n nfin=400
+Nsmp vmid clkout vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge}
 Csmp clkout 0 {20f*wire_scale}
 Xobufdummy ringb vdl 0 obuf_dummy
 
@@ -40,8 +40,8 @@ Xobufdummy ringb vdl 0 obuf_dummy
 Vref refs 0 0
 Rref refs ref {200*res_scale}
 Xpfd ref fb up upb dn dnb vdl 0 pfd
-Nfbbp fbbx fbb vdl vdl pmos_lvt l=20n nfin=1
-Nfbbn fbbx fbb 0 0 nmos_lvt l=20n nfin=1
+Nfbbp fbbx fbb vdl vdl pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nfbbn fbbx fbb 0 0 nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cw_fbbx fbbx 0 {0.15f*wire_scale}
 
 * known waveforms for the measurement check

@@ -14,7 +14,7 @@ Rlo 0 off 200
 
 * preset to 50% from vctrl = 0, loaded by a stand-in for the ring's tuning input
 Xset vset preset off off vdd 0 lf
-Nring_in vtail vset 0 0 nmos_lvt l=40n nfin=160
+Nring_in vtail vset 0 0 nmos_lvt l=40n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_edge+end_edge} pdej={160*fin_edge+end_edge}
 Vtail vtail 0 0.1
 Rset vset vbias 10meg
 .ic v(vset)=0 v(xset.nz)=0

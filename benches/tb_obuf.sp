@@ -25,9 +25,9 @@ Xbig inb outb vddb 0 obuf
 Xdum ind vddd 0 obuf_dummy
 
 * Samplers, nominal and 5% heavier
-Nsmp vmid out vmid 0 nmos_lvt l=20n nfin=400               $ two 200-fin switches of a differential sub-ADC
+Nsmp vmid out vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge} $ two 200-fin switches of a differential sub-ADC
 Csmp out 0 {20f*wire_scale}                                $ 100 um of route at 0.2 fF/um
-Nsmpb vmid outb vmid 0 nmos_lvt l=20n nfin=420             $ 5% more
+Nsmpb vmid outb vmid 0 nmos_lvt l=20n nfin=420 asej={420*fin_area} adej={420*fin_area} psej={420*fin_edge+end_edge} pdej={420*fin_edge+end_edge} $ 5% more
 Csmpb outb 0 {21f*wire_scale}                              $ 5% more
 
 * Known answers for the measurements

@@ -30,90 +30,90 @@ Vfb_freq fbs_freq 0 PULSE(0 {vdd} 2.7n 20p 20p 2.06333n 4.16667n)
 Rref_m100 refs ref_m100 200
 Rfb_m100 fbs_m100 fb_m100 200
 Xdut_m100 ref_m100 fb_m100 up_m100 upb_m100 dn_m100 dnb_m100 vdd vss pfd
-Nld_up_m100 vmid up_m100 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_m100 vmid upb_m100 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_m100 vmid dn_m100 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_m100 vmid dnb_m100 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_m100 vmid up_m100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_m100 vmid upb_m100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_m100 vmid dn_m100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_m100 vmid dnb_m100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_m20 refs ref_m20 200
 Rfb_m20 fbs_m20 fb_m20 200
 Xdut_m20 ref_m20 fb_m20 up_m20 upb_m20 dn_m20 dnb_m20 vdd vss pfd
-Nld_up_m20 vmid up_m20 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_m20 vmid upb_m20 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_m20 vmid dn_m20 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_m20 vmid dnb_m20 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_m20 vmid up_m20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_m20 vmid upb_m20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_m20 vmid dn_m20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_m20 vmid dnb_m20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_m5 refs ref_m5 200
 Rfb_m5 fbs_m5 fb_m5 200
 Xdut_m5 ref_m5 fb_m5 up_m5 upb_m5 dn_m5 dnb_m5 vdd vss pfd
-Nld_up_m5 vmid up_m5 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_m5 vmid upb_m5 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_m5 vmid dn_m5 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_m5 vmid dnb_m5 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_m5 vmid up_m5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_m5 vmid upb_m5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_m5 vmid dn_m5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_m5 vmid dnb_m5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_m1 refs ref_m1 200
 Rfb_m1 fbs_m1 fb_m1 200
 Xdut_m1 ref_m1 fb_m1 up_m1 upb_m1 dn_m1 dnb_m1 vdd vss pfd
-Nld_up_m1 vmid up_m1 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_m1 vmid upb_m1 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_m1 vmid dn_m1 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_m1 vmid dnb_m1 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_m1 vmid up_m1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_m1 vmid upb_m1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_m1 vmid dn_m1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_m1 vmid dnb_m1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_z refzs ref_z 200
 Rfb_z fbs_z fb_z 200
 Xdut_z ref_z fb_z up_z upb_z dn_z dnb_z vddz vss pfd
-Nld_up_z vmid up_z vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_z vmid upb_z vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_z vmid dn_z vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_z vmid dnb_z vmid vss nmos_lvt l=20n nfin=56
+Nld_up_z vmid up_z vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_z vmid upb_z vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_z vmid dn_z vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_z vmid dnb_z vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_p1 refs ref_p1 200
 Rfb_p1 fbs_p1 fb_p1 200
 Xdut_p1 ref_p1 fb_p1 up_p1 upb_p1 dn_p1 dnb_p1 vdd vss pfd
-Nld_up_p1 vmid up_p1 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_p1 vmid upb_p1 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_p1 vmid dn_p1 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_p1 vmid dnb_p1 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_p1 vmid up_p1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_p1 vmid upb_p1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_p1 vmid dn_p1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_p1 vmid dnb_p1 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_p5 refs ref_p5 200
 Rfb_p5 fbs_p5 fb_p5 200
 Xdut_p5 ref_p5 fb_p5 up_p5 upb_p5 dn_p5 dnb_p5 vdd vss pfd
-Nld_up_p5 vmid up_p5 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_p5 vmid upb_p5 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_p5 vmid dn_p5 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_p5 vmid dnb_p5 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_p5 vmid up_p5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_p5 vmid upb_p5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_p5 vmid dn_p5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_p5 vmid dnb_p5 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_p20 refs ref_p20 200
 Rfb_p20 fbs_p20 fb_p20 200
 Xdut_p20 ref_p20 fb_p20 up_p20 upb_p20 dn_p20 dnb_p20 vdd vss pfd
-Nld_up_p20 vmid up_p20 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_p20 vmid upb_p20 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_p20 vmid dn_p20 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_p20 vmid dnb_p20 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_p20 vmid up_p20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_p20 vmid upb_p20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_p20 vmid dn_p20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_p20 vmid dnb_p20 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_p100 refs ref_p100 200
 Rfb_p100 fbs_p100 fb_p100 200
 Xdut_p100 ref_p100 fb_p100 up_p100 upb_p100 dn_p100 dnb_p100 vdd vss pfd
-Nld_up_p100 vmid up_p100 vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_p100 vmid upb_p100 vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_p100 vmid dn_p100 vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_p100 vmid dnb_p100 vmid vss nmos_lvt l=20n nfin=56
+Nld_up_p100 vmid up_p100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_p100 vmid upb_p100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_p100 vmid dn_p100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_p100 vmid dnb_p100 vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_duty ref45s ref_duty 200
 Rfb_duty fbs_duty fb_duty 200
 Xdut_duty ref_duty fb_duty up_duty upb_duty dn_duty dnb_duty vdd vss pfd
-Nld_up_duty vmid up_duty vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_duty vmid upb_duty vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_duty vmid dn_duty vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_duty vmid dnb_duty vmid vss nmos_lvt l=20n nfin=56
+Nld_up_duty vmid up_duty vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_duty vmid upb_duty vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_duty vmid dn_duty vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_duty vmid dnb_duty vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 Rref_freq refs ref_freq 200
 Rfb_freq fbs_freq fb_freq 200
 Xdut_freq ref_freq fb_freq up_freq upb_freq dn_freq dnb_freq vdd vss pfd
-Nld_up_freq vmid up_freq vmid vss nmos_lvt l=20n nfin=56
-Nld_upb_freq vmid upb_freq vmid vss nmos_lvt l=20n nfin=56
-Nld_dn_freq vmid dn_freq vmid vss nmos_lvt l=20n nfin=56
-Nld_dnb_freq vmid dnb_freq vmid vss nmos_lvt l=20n nfin=56
+Nld_up_freq vmid up_freq vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_upb_freq vmid upb_freq vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dn_freq vmid dn_freq vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
+Nld_dnb_freq vmid dnb_freq vmid vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge+end_edge} pdej={56*fin_edge+end_edge}
 
 * one more detector at zero error into the pump and filter, mid band and gain
 Rref_pump refs ref_pump 200

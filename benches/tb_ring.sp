@@ -54,10 +54,10 @@ Xdbd7 n7 vdd 0 divbuf_dummy
 Cw_dclk dclk 0 {0.15f*wire_scale}
 
 * Load the output buffers with samplers and their routes
-Nsmp0 vmid clk0 vmid 0 nmos_lvt l=20n nfin=400
-Nsmp90 vmid clk90 vmid 0 nmos_lvt l=20n nfin=400
-Nsmp180 vmid clk180 vmid 0 nmos_lvt l=20n nfin=400
-Nsmp270 vmid clk270 vmid 0 nmos_lvt l=20n nfin=400
+Nsmp0 vmid clk0 vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge}
+Nsmp90 vmid clk90 vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge}
+Nsmp180 vmid clk180 vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge}
+Nsmp270 vmid clk270 vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge}
 Csmp0 clk0 0 {20f*wire_scale}
 Csmp90 clk90 0 {20f*wire_scale}
 Csmp180 clk180 0 {20f*wire_scale}

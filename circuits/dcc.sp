@@ -3,27 +3,27 @@
 .subckt dcc ref_in en ref vint vdd vss
 
 * duty-adjust stage
-Nswn a1 ref_in xn vss nmos_lvt l=20n nfin=2 $ switch, well above the starve current
-Nswp a1 ref_in xp vdd pmos_lvt l=20n nfin=2 $ switch, well above the starve current
-Nstn xn vsn vss vss nmos_lvt l=20n nfin=1 $ 3 uA at balance, about 50 ps to mid-rail at a1
-Nstp xp vsp vdd vdd pmos_lvt l=20n nfin=1 $ 3 uA at balance, about 50 ps to mid-rail at a1
+Nswn a1 ref_in xn vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ switch, well above the starve current
+Nswp a1 ref_in xp vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ switch, well above the starve current
+Nstn xn vsn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 3 uA at balance, about 50 ps to mid-rail at a1
+Nstp xp vsp vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 3 uA at balance, about 50 ps to mid-rail at a1
 
 * starve currents, split by vint against vref
-Natail tadj vbn vss vss nmos_lvt l=40n nfin=2 $ 6 uA, twice the reference
-Nadjp vsp vref tadj vss nmos_slvt l=40n nfin=2 $ slvt leaves about 0.15 V on the tail
-Nadjn dn vint tadj vss nmos_slvt l=40n nfin=2 $ same as Nadjp
-Ndiop vsp vsp vdd vdd pmos_lvt l=20n nfin=1 $ sets the Nstp current, 1:1
-Ndion dn dn vdd vdd pmos_lvt l=20n nfin=1 $ same as Ndiop
-Nmirn vsn dn vdd vdd pmos_lvt l=20n nfin=1 $ turns the Nadjn current around, 1:1
-Ndiosn vsn vsn vss vss nmos_lvt l=20n nfin=1 $ sets the Nstn current, 1:1
+Natail tadj vbn vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 6 uA, twice the reference
+Nadjp vsp vref tadj vss nmos_slvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ slvt leaves about 0.15 V on the tail
+Nadjn dn vint tadj vss nmos_slvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Nadjp
+Ndiop vsp vsp vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ sets the Nstp current, 1:1
+Ndion dn dn vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ same as Ndiop
+Nmirn vsn dn vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ turns the Nadjn current around, 1:1
+Ndiosn vsn vsn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ sets the Nstn current, 1:1
 
 * output buffer
-Ninv2n a2 a1 vss vss nmos_lvt l=20n nfin=1 $ small, its input ramp is slow
-Ninv2p a2 a1 vdd vdd pmos_lvt l=20n nfin=1 $ same as Ninv2n
-Ninv3n a3 a2 vss vss nmos_lvt l=20n nfin=2 $ taper of two
-Ninv3p a3 a2 vdd vdd pmos_lvt l=20n nfin=2 $ same as Ninv3n
-Nbufn ref a3 vss vss nmos_lvt l=20n nfin=4 $ edges under 20 ps into 1 fF and the detector
-Nbufp ref a3 vdd vdd pmos_lvt l=20n nfin=4 $ same as Nbufn
+Ninv2n a2 a1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ small, its input ramp is slow
+Ninv2p a2 a1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ same as Ninv2n
+Ninv3n a3 a2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ taper of two
+Ninv3p a3 a2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Ninv3n
+Nbufn ref a3 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ edges under 20 ps into 1 fF and the detector
+Nbufp ref a3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ same as Nbufn
 
 * duty detector on ref and its complement a3
 R1p ref d1p {100k*res_scale} $ with Rgp, scales the mean to 0.8 of duty times vdd
@@ -39,31 +39,31 @@ C2n detn vss {25f*cap_scale} $ matches C2p
 
 * bias and neutral reference
 Rbias vdd vbn {150k*res_scale} $ 3 uA at 0.7 V
-Nbias vbn vbn vss vss nmos_lvt l=40n nfin=1 $ 3 uA reference
+Nbias vbn vbn vss vss nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 3 uA reference
 Rref1 vdd vref {800k*res_scale} $ with Rref2, vref at 0.56 vdd, mid-swing of vint
 Rref2 vref vss {1Meg*res_scale} $ 0.4 uA through the divider
 Cref vref vss {200f*cap_scale} $ 90 ns, filters supply ripple off vref
 
 * integrator, Cint across the second stage
-Ntail tail vbn vss vss nmos_lvt l=40n nfin=1 $ mirrors the 3 uA reference
-Npa om detp tail vss nmos_lvt l=40n nfin=64 $ 64 fins hold the offset to 0.24% of duty, LVT stays clear of leakage when hot
-Npb o1 detn tail vss nmos_lvt l=40n nfin=64 $ same as Npa
-Nla om om vdd vdd pmos_rvt l=40n nfin=64 $ 64 fins match the pair, RVT stays clear of leakage when hot
-Nlb o1 om vdd vdd pmos_rvt l=40n nfin=64 $ same as Nla
-Nout vint o1 sout vdd pmos_rvt l=40n nfin=128 $ twice Nla, so 3 uA with o1 at the om level
-Nsink vint vbn ssink vss nmos_lvt l=40n nfin=1 $ 3 uA, balances Nout
-Nouten sout enb vdd vdd pmos_lvt l=20n nfin=2 $ enable, a few mV at 3 uA
-Nsinken ssink en vss vss nmos_lvt l=20n nfin=2 $ enable, a few mV at 3 uA
+Ntail tail vbn vss vss nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ mirrors the 3 uA reference
+Npa om detp tail vss nmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 64 fins hold the offset to 0.24% of duty, LVT stays clear of leakage when hot
+Npb o1 detn tail vss nmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ same as Npa
+Nla om om vdd vdd pmos_rvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 64 fins match the pair, RVT stays clear of leakage when hot
+Nlb o1 om vdd vdd pmos_rvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ same as Nla
+Nout vint o1 sout vdd pmos_rvt l=40n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_edge+end_edge} pdej={128*fin_edge+end_edge} $ twice Nla, so 3 uA with o1 at the om level
+Nsink vint vbn ssink vss nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 3 uA, balances Nout
+Nouten sout enb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ enable, a few mV at 3 uA
+Nsinken ssink en vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ enable, a few mV at 3 uA
 Cint vint cz {1p*cap_scale} $ settles a 45% input in about 130 ns at tt
 Rz cz o1 {25k*res_scale} $ about 1/gm of Nout, cancels the right-half-plane zero
 
 * hold switch
-Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nholdn vint enb vref vss nmos_lvt l=20n nfin=1 $ minimum, the hold needs no fast reset
-Nholdp vint en vref vdd pmos_lvt l=20n nfin=1 $ same as Nholdn
-Nparkn o1 enb om vss nmos_lvt l=20n nfin=1 $ parks o1 at its working level
-Nparkp o1 en om vdd pmos_lvt l=20n nfin=1 $ same as Nparkn
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ minimum
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ minimum
+Nholdn vint enb vref vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ minimum, the hold needs no fast reset
+Nholdp vint en vref vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ same as Nholdn
+Nparkn o1 enb om vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ parks o1 at its working level
+Nparkp o1 en om vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ same as Nparkn
 
 * wire loads
 Cw_a1 a1 vss {0.15f*wire_scale}

@@ -12,7 +12,7 @@ DIVIDER_SELECT = {10: (0, 0), 12: (1, 0), 14: (0, 1)}
 
 # One phase's sampler: the gates of the two 200-fin switches of a differential
 # sub-ADC, and 100 um of clock route (see the output buffer's section)
-SAMPLER = """Nsmp_{name} vmid {node} vmid 0 nmos_lvt l=20n nfin=400
+SAMPLER = """Nsmp_{name} vmid {node} vmid 0 nmos_lvt l=20n nfin=400 asej={{400*fin_area}} adej={{400*fin_area}} psej={{400*fin_edge+end_edge}} pdej={{400*fin_edge+end_edge}}
 Csmp_{name} {node} 0 {{20f*wire_scale}}
 """
 

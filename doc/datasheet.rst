@@ -19,6 +19,32 @@ nothing analog is drawn, so a run with doubled wire loads (``make wires2x``) is 
 stand in for layout. That run has not been made yet, and it stands in
 ``signoff/pending``.
 
+Every FinFET is simulated with source and drain junctions under one per-fin rule
+(``circuits/junctions.inc``, included in every deck). Each source or drain is the
+diffusion between two gates, 34 nm long (the 54 nm gate pitch less the 20 nm gate,
+ASAP7 Design Rule Manual, section 3.4) and one 27 nm fin pitch wide for each fin
+(section 3.3). A folded layout shares each diffusion between the two fingers beside
+it, so every terminal carries half of one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Per fin
+     - Per terminal
+   * - ``asej``, ``adej`` (area)
+     - 27 nm x 17 nm
+     -
+   * - ``psej``, ``pdej`` (perimeter)
+     - 27 nm
+     - plus 34 nm
+
+The perimeter counts the gate edges, because the ASAP7 cards leave the gate-edge
+junction (``cjswgs``) and the outer fringe (``cfs``, ``cfd``) at zero. The cards set
+no junction parameters either, so the junction capacitances are the BSIM-CMG
+defaults: 0.5 fF/um^2 of area and 0.5 fF/um of perimeter, about 14 aF a fin on each
+terminal.
+
 Macro ports
 -----------
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from sahel import blocks, decks, judge, measure, model, spice  # noqa: E402
 from sahel.blocks import F_TARGET, N_LOCK, figure  # noqa: E402
-from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD  # noqa: E402
+from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD, REF_RAMP  # noqa: E402
 
 INITIAL_ERROR = 200e-12
 LOCK_WINDOW = 80e-12
@@ -37,8 +37,13 @@ BALANCE_CYCLES = 2
 # The transistor loop settles at an offset a few ps from the behavioural one, so the
 # pump wakes six cycles ahead of the judged ones, which then start in its own lock
 PREROLL_CYCLES = 6
-STEP_RUN_STEP_PS = 2.0
 PHASE_STEP = 40e-12
+# The corrector's output must hold its duty to 0.05% from the pump's wake to the end
+# of the judged cycles
+REF_DUTY_HOLD = 0.05
+# Spur floors are read where no reference harmonic falls, over an even number of
+# reference cycles so that both frequencies fit whole periods
+SPUR_FLOOR_AT = (1.5 * 250e6, 2.5 * 250e6)
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4
@@ -50,7 +55,8 @@ TRIM_TOLERANCE = 2e-4
 TRIM_PAIR = (-0.012, 0.002)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
-EDGE = 20e-12
+# The open-loop frequency handed to the loop is read over the last cycles before the wake
+OPEN_LOOP_CYCLES = 2
 
 # Relative tolerance of the loop's transient runs; --reltol sets it for a comparison
 RELTOL = 1e-4
@@ -105,14 +111,14 @@ def model_figures(corner, fits, currents):
 
 # Reference
 
-def reference_edges(first_edge, rising, stop, step_at=None, step=0.0):
-    """Edge times and directions of the 45% duty reference, shifted by step from step_at on."""
+def reference_edges(first_edge, rising, stop, step_at=None, step=0.0, duty=REF_DUTY):
+    """Edge times and directions of the reference, shifted by step from step_at on."""
     edges = []
-    start = first_edge if rising else first_edge - REF_DUTY * REF_PERIOD
+    start = first_edge if rising else first_edge - duty * REF_PERIOD
     cycle = 0
     while True:
         base = start + cycle * REF_PERIOD
-        for moment, up in ((base, True), (base + REF_DUTY * REF_PERIOD, False)):
+        for moment, up in ((base, True), (base + duty * REF_PERIOD, False)):
             if moment < first_edge - 1e-15:
                 continue
             if step_at is not None and moment >= step_at:
@@ -123,27 +129,30 @@ def reference_edges(first_edge, rising, stop, step_at=None, step=0.0):
         cycle += 1
 
 
-def reference_source(corner, first_edge, rising=True, preamble=None, stop=1e-6, step_at=None,
-                     step=0.0):
-    """250 MHz reference at 45% duty with 20 ps edges, through 100 Ohm.
+def reference_source(corner, first_edge, rising=True, stop=1e-6, step_at=None, step=0.0,
+                     duty=REF_DUTY):
+    """250 MHz reference with 20 ps edges, through 100 Ohm.
 
-    The first edge of the regular train comes at first_edge and rises or falls as
-    asked, and every edge from step_at on comes later by step. A preamble is one
-    earlier edge of the other kind, which a series source makes, so that the
-    detector can be cleared of feedback edges that came first.
+    The first edge comes at first_edge and rises or falls as asked, and every edge
+    from step_at on comes later by step. A first edge up to one ramp before zero is
+    already under way at zero, and the source starts on its ramp.
     """
     level = 0.0 if rising else corner.vdd
-    points = [f"0 {level}"]
-    for moment, up in reference_edges(first_edge, rising, stop, step_at, step):
-        points.append(f"{moment:.6e} {level}")
-        level = corner.vdd if up else 0.0
-        points.append(f"{moment + EDGE:.6e} {level}")
-    text = f"Vref refsrc refpre PWL({' '.join(points)})\nRref refsrc ref_in 100\n"
-    if preamble is None:
-        return text + "Vpre refpre 0 0\n"
-    jump = corner.vdd if rising else -corner.vdd
-    return text + (f"Vpre refpre 0 PWL(0 {jump} {preamble:.6e} {jump} "
-                   f"{preamble + EDGE:.6e} 0)\n")
+    points = [(0.0, level)]
+    for moment, up in reference_edges(first_edge, rising, stop, step_at, step, duty):
+        new = corner.vdd if up else 0.0
+        if moment + REF_RAMP <= 0:
+            raise ValueError(f"a reference edge at {moment:.4e} s ends before the run starts")
+
+        # Start on the ramp of an edge under way at zero
+        if moment > 0:
+            points.append((moment, level))
+        else:
+            points[0] = (0.0, level + (new - level) * -moment / REF_RAMP)
+        points.append((moment + REF_RAMP, new))
+        level = new
+    text = " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points)
+    return f"Vref refsrc 0 PWL({text})\nRref refsrc ref_in 100\n"
 
 
 def tolerance():
@@ -151,22 +160,22 @@ def tolerance():
 
 
 def starts_high(reference):
-    """Whether a reference plan (first edge, rising, preamble) starts at VDD."""
-    rising = reference[1]
-    preamble = reference[2] if len(reference) > 2 else None
-    return (not rising) != (preamble is not None)
+    """Whether a reference plan (first edge, rising, preset) starts at VDD."""
+    return not reference[1]
 
 
-def reference_path_ic(reference, dcc="xdcc", ref="ref", pfd="xpfd"):
-    """.ic of the corrector's inverters and the detector's ref delay line at the starting level.
+def detector_ic(reference, pfd="xpfd"):
+    """.ic of the detector's latches and its ref delay line at the reference's starting level.
 
     The whole transistor deck found no operating point at tt, with any nudge of vctrl,
-    until these nodes were seeded. Each level is the one the circuit settles to, so the
-    seeds move the operating point nowhere.
+    until the delay line was seeded. Each level is the one the circuit settles to, so
+    the seeds move the operating point nowhere. A latch preset by the plan stands for
+    one earlier edge of its input.
     """
     high = starts_high(reference)
+    preset = reference[2] if len(reference) > 2 else None
     level = {True: "{vdd}", False: "0"}
-    nodes = {f"{dcc}.a1": not high, f"{dcc}.a2": high, f"{dcc}.a3": not high, ref: high}
+    nodes = {f"{pfd}.ref_q": preset == "ref", f"{pfd}.fb_q": preset == "fb"}
     for stage in range(1, 6):
         nodes[f"{pfd}.ref_d{stage}"] = high if stage % 2 == 0 else not high
     return ".ic " + " ".join(f"v({net})={level[value]}" for net, value in nodes.items()) + "\n"
@@ -180,24 +189,34 @@ def edges_of(waves, name, level):
 
 # Duty corrector preset
 
-def dcc_probes():
-    """Waveform names of the duty corrector's inner nets and its integrator port.
+# Ports the corrector drives, and the nets they join in the settling deck
+CORRECTOR_OUTPUTS = {"ref": "ref", "vint": "vint"}
 
-    Every inner net is preset from the settled run (corrector_state), because an
+
+def dcc_probes():
+    """Waveform names of every net of the duty corrector that its own devices drive.
+
+    Every one is preset from the settled run (corrector_state), because an
     integrator preset on its capacitor alone starts from an operating point that
     is not its own and slews away at once.
     """
     _, inner = decks.block_nodes("dcc")
     probes = {node: f"v(xdcc.{node})" for node in inner}
-    probes["vint"] = "v(vint)"
+    probes.update({port: f"v({net})" for port, net in CORRECTOR_OUTPUTS.items()})
     return probes
 
 
-def settle_corrector(corner, folder):
+def corrector_ports(prefix=""):
+    """Where each driven port of the corrector goes in a deck whose macro sits at prefix."""
+    return {port: f"{prefix}{net}" for port, net in CORRECTOR_OUTPUTS.items()}
+
+
+def settle_corrector(corner, folder, max_step_ps):
     """The duty corrector's last cycles after DCC_SETTLE_NS on the 45% reference.
 
-    Returns the waves of its nets over the last 40 ns, the duty of its output there
-    and the integrator's mean level.
+    It runs at the time step of the transistor runs and drives the detector, as in
+    the whole deck. Returns the waves of its nets over the last 40 ns, the duty of
+    its output there and the integrator's mean level.
     """
     probes = dcc_probes()
     deck = spice.header(corner, "duty corrector settling") + tolerance()
@@ -207,8 +226,8 @@ def settle_corrector(corner, folder):
     deck += "Xdcc ref_in en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fbq up upb dn dnb vdd 0 pfd\nVfbq fbq 0 0\n"
     deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
-    deck += f".tran 2p {DCC_SETTLE_NS}n 0 2p\n"
-    deck += spice.control([], waves=["v(ref)", *probes.values()], wave_file="dcc.txt")
+    deck += f".tran {max_step_ps}p {DCC_SETTLE_NS}n 0 {max_step_ps}p\n"
+    deck += spice.control([], waves=list(probes.values()), wave_file="dcc.txt")
     result = spice.run(deck, folder, "dcc_settle", stop_time=DCC_SETTLE_NS * 1e-9)
     waves = result.waveform("dcc.txt")
 
@@ -229,28 +248,31 @@ def settle_corrector(corner, folder):
             float(np.mean(waves["v(vint)"][late])))
 
 
-# The corrector's nets that reference_path_ic seeds at their levels
-REFERENCE_PATH_NETS = ("a1", "a2", "a3")
+def corrector_state(settled, reference, duty=REF_DUTY):
+    """Every driven net of the settled corrector at the phase of the reference at which
+    a run with this reference plan starts.
 
-
-def corrector_state(settled, reference):
-    """Every net of the settled corrector at the phase of the reference at which a run
-    with this reference plan starts.
-
-    The run's reference holds its level until its first edge (or the preamble's), so
-    the corrector is taken from its settled run that long before an edge of the same
-    kind. Its detector nodes ripple by up to 0.25 V and its integrator by 54 mV over a
-    cycle (ff, -20 C), so means in their place started the whole deck's corrected
-    reference at 52.2% duty, down to 48.4% three cycles later and back over 60 ns.
+    The run plays the settled run's reference from its first edge's phase on, and
+    the level it holds before that edge lasts no longer than the same level of the
+    settled run (judge.align_reference). The corrector is therefore taken from its
+    settled run that long before an edge of the same kind, and from then on it sees
+    the same input as there, so its every net follows its settled waveform and the
+    duty of ref holds from the first cycle, whatever the divider ratio or the
+    reference duty. Means in place of these values had started the whole deck's
+    corrected reference at 52.2% duty, down to 48.4% three cycles later and back
+    over 60 ns (ff, -20 C), and a level held longer than in the settled run left it
+    at 51.2%, settling with about 20 ns through the judged cycles (tt).
     """
     first_edge, rising = reference[0], reference[1]
-    preamble = reference[2] if len(reference) > 2 else None
-    kind, lead = (rising, first_edge) if preamble is None else (not rising, preamble)
+    held = (1 - duty) * REF_PERIOD if rising else duty * REF_PERIOD
+    if not -REF_RAMP < first_edge <= held:
+        raise measure.MeasureError(f"the reference's first edge at {first_edge:.4e} s leaves a "
+                                   f"level the settled corrector never held that long")
     edges = [moment for moment, up in
-             reference_edges(PLACE_FIRST_EDGE, True, DCC_SETTLE_NS * 1e-9) if up == kind]
-    signals = {node: settled[probe] for node, probe in dcc_probes().items()
-               if node not in REFERENCE_PATH_NETS}
-    _, state = judge.state_at_phase(settled["time"], signals, edges, lead,
+             reference_edges(PLACE_FIRST_EDGE, True, DCC_SETTLE_NS * 1e-9, duty=duty)
+             if up == rising]
+    signals = {node: settled[probe] for node, probe in dcc_probes().items()}
+    _, state = judge.state_at_phase(settled["time"], signals, edges, first_edge,
                                     settled["time"][0])
     return state
 
@@ -299,18 +321,17 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
                   pump_at_ns=None, max_step_ps=2.0, name="settle"):
     deck = spice.header(corner, "loop settling run") + tolerance()
     deck += behavioural_block(fit)
-    deck += reference_source(corner, *reference, stop=stop_ns * 1e-9)
+    deck += reference_source(corner, reference[0], reference[1], stop=stop_ns * 1e-9)
     deck += "Vsup vdd 0 {vdd}\n"
     deck += "Vdccen dcc_en 0 {vdd}\nVpreset preset 0 0\nVp25 p25 0 0\nVp75 p75 0 0\n"
     deck += decks.code_sources("gain", gain)
     deck += f".ic v(vctrl)={spice.NUDGE} v(xlf.nz)={vctrl:.6f} v(xvco.dev)={DEV0}\n"
-    deck += decks.state_ic(dcc.state(reference), "xdcc", {"vint": "vint"})
+    deck += decks.state_ic(dcc.state(reference), "xdcc", corrector_ports())
     deck += decks.state_ic(pump, "xcp", {})
     deck += f"Vpump pump_en 0 {pump_source(pump_at_ns)}\n"
     deck += "Xdcc ref_in dcc_en ref vint vdd 0 dcc\n"
     deck += "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
-    deck += ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0\n"
-    deck += reference_path_ic(reference)
+    deck += detector_ic(reference)
     deck += "Xcp up upb dn dnb vctrl pump_en gain0 gain1 gain2 vdd 0 cp\n"
     deck += "Xlf vctrl preset p25 p75 vdd 0 lf\n"
     deck += "Xvco vctrl fb vdd 0 vcodiv\n"
@@ -358,18 +379,20 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     }
 
 
-def step_mismatch(loop, times, offsets, baseline=0.0):
+def step_mismatch(loop, times, offsets, step, baseline=0.0):
     """Largest gap between a step response and the model's, in % of the step.
 
-    Both are taken as the mean of the rising and falling comparisons of each
-    reference cycle, less the settled baseline.
+    The step (in offset, positive when fb lags) reaches the detector at the first
+    comparison. The model is taken at the instant of every rising and falling
+    comparison, and both are averaged over each reference cycle in the same way,
+    the measured one less the settled baseline, so that the two are read like for like.
     """
-    times, means = judge.cycle_means(times, offsets)
-    means = means - baseline
-    step = means[0]
-    elapsed = times - times[0]
-    predicted = model.phase_error_step(loop, elapsed, step)
-    return measure.step_mismatch_pct(elapsed, means, elapsed, predicted, step), step
+    times = measure._times(times, "comparison times", least=4)
+    predicted = model.phase_error_step(loop, times - times[0], step)
+    cycle_times, means = judge.cycle_means(times, offsets)
+    _, predicted_means = judge.cycle_means(times, predicted)
+    elapsed = cycle_times - times[0]
+    return measure.step_mismatch_pct(elapsed, means - baseline, elapsed, predicted_means, step)
 
 
 # Transistor run: every block on transistors
@@ -432,8 +455,8 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
                stop_ns, max_step_ps, name, step_at=None):
     deck = spice.header(corner, "loop on transistors", divider=True) + tolerance()
     deck += f".include {ROOT / 'circuits' / 'sahel.sp'}\n"
-    deck += reference_source(corner, *reference, stop=stop_ns * 1e-9, step_at=step_at,
-                             step=PHASE_STEP)
+    deck += reference_source(corner, reference[0], reference[1], stop=stop_ns * 1e-9,
+                             step_at=step_at, step=PHASE_STEP)
     deck += "Vsup vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\n"
     deck += "Vdccen dcc_en 0 {vdd}\nVpreset preset 0 0\nVp25 p25 0 0\nVp75 p75 0 0\n"
     deck += "Vfast fast 0 0\nVrst ring_rst 0 PWL(0 {vdd} 50p {vdd} 70p 0)\n"
@@ -446,13 +469,12 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     for clock in decks.CLOCKS:
         deck += decks.SAMPLER.format(name=clock, node=clock)
     deck += decks.divider_ic("xs.xdiv57")
-    deck += ".ic v(xs.xpfd.ref_q)=0 v(xs.xpfd.fb_q)=0\n"
-    deck += reference_path_ic(reference, "xs.xdcc", "xs.ref", "xs.xpfd")
+    deck += detector_ic(reference, "xs.xpfd")
     deck += (f".ic v(xs.vctrl)={spice.NUDGE} v(xs.xlf.nz)={nz:.6f} "
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
     deck += decks.ring_bias_ic("xs.xring", regulator["vreg"])
     deck += decks.ring_reset_ic("xs.", regulator["vreg"])
-    deck += decks.state_ic(dcc.state(reference), "xs.xdcc", {"vint": "xs.vint"})
+    deck += decks.state_ic(dcc.state(reference), "xs.xdcc", corrector_ports("xs."))
     deck += decks.state_ic(pump, "xs.xcp", {})
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=["v(xs.ref)", "v(xs.fb)", "v(clk0)", "v(xs.vctrl)",
@@ -585,7 +607,8 @@ def main():
         # the regulator and ring are trimmed, which need nothing from it
         corrector = None
         if not arguments.model_only:
-            corrector = background.submit(settle_corrector, corner, folder / "dcc")
+            corrector = background.submit(settle_corrector, corner, folder / "dcc",
+                                          arguments.step_ps)
         loads = {}
         if arguments.model_only:
             # The model covers every band
@@ -652,14 +675,15 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
         figure("cpu_s", blocks.cpu_seconds())
         return 0
 
-    # The transistor runs hand over at a zero offset and pre-roll into their own lock, so
-    # they need nothing from the settling run and start beside it. The unstepped run
-    # lasts as long as the stepped one: the ten judged cycles are its first, and the
-    # rest is the base that the stepped run is taken from.
+    # The transistor runs align ref and fb and wake the pump six cycles later, so they
+    # need nothing from the settling run and start beside it. Both run at one time
+    # step, because the stepped run is read against the unstepped one comparison by
+    # comparison. The unstepped run lasts as long as the stepped one: the ten judged
+    # cycles are its first, and the rest is the base that the stepped run is taken from.
     print("settling run, and the open-loop trim and transistor runs, side by side", flush=True)
     length = max(TRANSISTOR_CYCLES, BEFORE_STEP + STEP_CYCLES)
     runs = [("cycles", length, None, max_step_ps),
-            ("step", length, BEFORE_STEP, STEP_RUN_STEP_PS)]
+            ("step", length, BEFORE_STEP, max_step_ps)]
     settled, transistor = blocks.side_by_side([
         (settling_run, (corner, folder / "settle", fit, band, gain, vctrl, dcc, pump)),
         (trimmed_runs, (corner, folder, fit, band, gain, dcc, pump, loads[band], runs))])
@@ -673,13 +697,13 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     figure("settle_locked", int(settled["locked"]))
     r, c1, c2 = passives(corner)
     loop = model.Loop(icp=icp, kvco=kvco, n=N_LOCK, r=r, c1=c1, c2=c2)
-    settle_mismatch, _ = step_mismatch(loop, settled["times"], settled["offsets"])
-    figure("settle_step_mismatch_pct", settle_mismatch)
+    figure("settle_step_mismatch_pct",
+           step_mismatch(loop, settled["times"], settled["offsets"], INITIAL_ERROR))
 
     print("judging the ten transistor cycles and the phase step", flush=True)
-    (waves, _, judge_at, _), (step_waves, _, _, step_at) = transistor
+    (waves, pump_at, judge_at, _), (step_waves, _, _, step_at) = transistor
     judged_end = judge_at + (TRANSISTOR_CYCLES + 0.25) * REF_PERIOD + 0.5e-9
-    cycles = judge_cycles(corner, until(waves, judged_end), judge_at)
+    cycles = judge_cycles(corner, until(waves, judged_end), pump_at, judge_at)
     step = judge_step(corner, step_waves, waves, step_at, icp, loop)
     figure("locked", int(settled["locked"] and cycles and step))
     figure("cpu_s", blocks.cpu_seconds())
@@ -702,7 +726,7 @@ def until(waves, end):
     return {name: values[kept] for name, values in waves.items()}
 
 
-def judge_cycles(corner, waves, judge_at):
+def judge_cycles(corner, waves, pump_at, judge_at):
     """Checks and figures of the ten judged cycles; True when every check passed."""
     level = corner.vdd / 2
     t = waves["time"]
@@ -711,6 +735,23 @@ def judge_cycles(corner, waves, judge_at):
     clk0 = measure.crossings(t, waves["v(clk0)"], level, "rise")
     end = t[-1]
 
+    # Duty of the corrector's output from the wake to the end of the judged cycles
+    duty_change, duty_cycles = judge.duty_change(*ref, pump_at, end, REF_PERIOD)
+    figure("ref_duty_change_pct", duty_change)
+    figure("ref_duty_cycles", duty_cycles)
+    duty_held = abs(duty_change) <= REF_DUTY_HOLD
+    figure("ref_duty_ok", int(duty_held))
+
+    # Offsets of the first comparisons after the wake
+    for name, ref_edges, fb_edges in (("rise", ref[0], fb[0]), ("fall", ref[1], fb[1])):
+        offsets, at = measure.signed_offsets(ref_edges, fb_edges)
+        figure(f"wake_offset_{name}_ps", offsets[at > pump_at][0] * 1e12)
+
+    # Open-loop frequency handed to the loop, over the last cycles before the wake
+    figure("open_loop_frequency_error_pct",
+           judge.frequency_error(clk0, pump_at - OPEN_LOOP_CYCLES * REF_PERIOD, pump_at,
+                                 F_TARGET) * 100)
+
     # Output cycles in every period of the transistor divider's fb
     count = judge.cycles_per_feedback(clk0, fb[0], judge_at, N_LOCK, TRANSISTOR_CYCLES - 1)
     figure("fb_periods_counted", count.counts.size)
@@ -718,7 +759,7 @@ def judge_cycles(corner, waves, judge_at):
     figure("clk0_per_fb_max", int(np.max(count.counts)))
     figure("count_ok", int(count.passed))
 
-    # Offsets of the judged cycles: drift, final offset, static phase error
+    # Offsets of the judged cycles: drift and final offset
     times, offsets = judge.comparisons(ref, fb)
     judged = times > judge_at
     drift = judge.offset_drift(times[judged], offsets[judged], REF_PERIOD)
@@ -727,18 +768,28 @@ def judge_cycles(corner, waves, judge_at):
     last = judge.final_offset(times[judged], offsets[judged], REF_PERIOD, STATIC_LIMIT)
     figure("final_offset_ps", last.figure * 1e12)
     figure("final_ok", int(last.passed))
-    inside = [edges[edges > judge_at] for edges in (*ref, *fb)]
-    signed = measure.signed_static_phase_error(*inside, last=5)
+
+    # Static phase error over the settled cycles at the end
+    settled = judge.settled_cycles(times[judged], offsets[judged], REF_PERIOD)
+    figure("settled_cycles", settled.starts.size)
+    figure("settled_ok", int(settled.enough))
+    signed = float(np.mean(settled.means))
     figure("static_phase_error_ps", abs(signed) * 1e12)
     figure("signed_static_phase_error_ps", signed * 1e12)
-    ref_rise = ref[0][ref[0] > judge_at]
-    figure("handover_frequency_error_pct",
-           judge.handover_frequency_error(clk0, ref_rise[0], ref_rise[-1], F_TARGET) * 100)
 
-    # Spurs from clk0 over the whole judged reference periods
-    window = (clk0 >= ref_rise[0]) & (clk0 < ref_rise[0] + (len(ref_rise) - 1) * REF_PERIOD)
-    figure("spur_250_dbc", measure.spur_dbc(clk0[window], decks.F_REF))
-    figure("spur_500_dbc", measure.spur_dbc(clk0[window], 2 * decks.F_REF))
+    # Spurs from clk0 over an even number of settled reference cycles, at least two
+    whole = max(2, settled.starts.size - settled.starts.size % 2)
+    ref_rise = ref[0][ref[0] > judge_at]
+    first = ref_rise[-1 - whole]
+    window = (clk0 >= first) & (clk0 < first + whole * REF_PERIOD)
+    figure("spur_cycles", whole)
+    for harmonic in (1, 2):
+        spur = measure.spur_above_floor(clk0[window], harmonic * decks.F_REF, SPUR_FLOOR_AT)
+        tag = f"spur_{harmonic * 250}"
+        figure(f"{tag}_dbc", spur.figure)
+        figure(f"{tag}_level_dbc", spur.level)
+        figure(f"{tag}_floor_dbc", spur.floor)
+        figure(f"{tag}_below_floor", int(spur.below_floor))
 
     # Power over the judged reference cycles
     span = (t >= ref_rise[0]) & (t <= ref_rise[-1])
@@ -746,7 +797,8 @@ def judge_cycles(corner, waves, judge_at):
     figure("power_mw", current * corner.vdd * 1e3)
     vreg = waves["v(xs.vreg)"]
     figure("vreg_judged_change_mv", (vreg[-1] - np.interp(judge_at, t, vreg)) * 1e3)
-    return count.passed and drift.passed and last.passed and end > ref_rise[-1]
+    return (count.passed and drift.passed and last.passed and duty_held and settled.enough
+            and end > ref_rise[-1])
 
 
 def judge_step(corner, waves, base_waves, step_at, icp, loop):
@@ -785,8 +837,8 @@ def judge_step(corner, waves, base_waves, step_at, icp, loop):
     figure("sign_ok", int(correction.sign_ok))
     figure("correction_ok", int(correction.passed))
     after = times > step_at
-    mismatch, step = step_mismatch(loop, times[after], difference[after], balance)
-    figure("step_ps", step * 1e12)
+    mismatch = step_mismatch(loop, times[after], difference[after], -PHASE_STEP, balance)
+    figure("step_first_difference_ps", (difference[after][0] - balance) * 1e12)
     figure("step_response_ns", (times[after][-1] - times[after][0]) * 1e9)
     figure("step_mismatch_pct", mismatch)
     return correction.passed

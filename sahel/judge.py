@@ -10,7 +10,13 @@ from .measure import MeasureError, _count, _number, _samples, _times
 REF_PERIOD = 1.0 / decks.F_REF
 REF_DUTY = 0.45
 PLACE_FIRST_EDGE = 1e-9
+REF_RAMP = 20e-12
 DRIFT_LIMIT = 1e-12
+
+# Cycles whose mean offsets span under 1 ps are settled, and a static phase error or
+# a spur needs at least four of them
+SETTLED_SPREAD = 1e-12
+SETTLED_LEAST = 4
 
 # The pump current comes from its DC table at the corner, and the transistor loop at
 # tt read 0.95 over four periods after a 40 ps step. A charge halved by a dead
@@ -75,27 +81,31 @@ def detector_idle_before(ref_edges, fb_edges, at):
     return not (up or down)
 
 
-def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
+def align_reference(waves, ref_name, fb_name, level, offset, anchor_after, duty=REF_DUTY):
     """Reference plan for a run in which ref leads fb by 'offset' at the anchor.
 
     The anchor is the first fb rising edge after anchor_after in a run with the pump
     off and the reference starting with a rising edge at PLACE_FIRST_EDGE. The whole
-    reference grid moves by one shift. The detector pairs each edge with the next
-    edge of the other input, so an fb edge that comes before any reference edge, as
-    the divider's first edges can, would leave it pairing every fb edge with the
-    following reference edge. The plan is the earliest start of the grid, with at
-    most one preamble edge in a gap between fb edges, after which the detector is
-    idle at the anchor. Returns the plan (first edge, whether it rises, preamble),
-    the first fb edge and the time of the reference edge at the anchor.
+    reference grid moves by one shift, and the run plays the grid from time zero:
+    its first edge is the first whose ramp ends after zero, so every level the
+    corrector sees, the one at zero included, lasts no longer than in its settled
+    run. The detector pairs each edge with the next edge of the other input, so an
+    fb edge that comes before the first reference edge, as the divider's first
+    edges can, would leave it pairing every fb edge with the following reference
+    edge. Where the grid alone leaves the detector busy at the anchor, the run
+    presets one of its two latches, which stands for one earlier edge of that input.
+    Returns the plan (first edge, whether it rises, preset latch "ref", "fb" or
+    None), the first fb edge and the time of the reference edge at the anchor.
     """
     t = waves["time"]
     ref = {kind: measure.crossings(t, waves[f"v({ref_name})"], level, kind)
            for kind in ("rise", "fall")}
     fb = {kind: measure.crossings(t, waves[f"v({fb_name})"], level, kind)
           for kind in ("rise", "fall")}
+    duty = _number(duty, "duty", positive=True)
 
     # Delay of the corrector on each edge, against the source's own edges
-    source = {"rise": PLACE_FIRST_EDGE, "fall": PLACE_FIRST_EDGE + REF_DUTY * REF_PERIOD}
+    source = {"rise": PLACE_FIRST_EDGE, "fall": PLACE_FIRST_EDGE + duty * REF_PERIOD}
     delay = {kind: float(np.min((ref[kind] - source[kind]) % REF_PERIOD)) for kind in ref}
 
     # Shift the grid so that a ref rise lands 'offset' ahead of the anchor
@@ -103,30 +113,27 @@ def align_reference(waves, ref_name, fb_name, level, offset, anchor_after):
     if later.size == 0:
         raise MeasureError(f"no fb rising edge after {anchor_after:.4e} s to anchor the reference")
     anchor = later[0]
-    shift = (anchor - offset - delay["rise"]) - PLACE_FIRST_EDGE
-    grid = sorted((base + shift + k * REF_PERIOD, kind) for kind, base in source.items()
-                  for k in range(-4, 12))
-    grid = [edge for edge in grid if edge[0] >= 0.1e-9]
-    fb_edges = np.sort(np.concatenate([fb["rise"], fb["fall"]]))
     anchor_ref = anchor - offset
-    other = {"rise": "fall", "fall": "rise"}
+    shift = (anchor_ref - delay["rise"]) - PLACE_FIRST_EDGE
+    cycles = int(np.ceil(anchor_ref / REF_PERIOD)) + 2
+    grid = sorted((base + shift + k * REF_PERIOD, kind) for kind, base in source.items()
+                  for k in range(-cycles, 2))
+    grid = [edge for edge in grid if edge[0] > -REF_RAMP]
+    first_edge, kind = grid[0]
+    if first_edge + delay[kind] > anchor_ref - 1e-12:
+        raise spice.SimulationError("no reference edge reaches the detector before the anchor")
+    arrivals = [edge + delay[edge_kind] for edge, edge_kind in grid]
+    fb_edges = np.sort(np.concatenate([fb["rise"], fb["fall"]]))
 
     # The detector must be idle before the first of the two anchor edges, which is
     # the fb edge when fb leads (a negative offset)
     idle_at = min(anchor, anchor_ref) - 1e-12
-
-    # Earliest start of the grid, then the fewest preamble edges
-    for index, (first_edge, kind) in enumerate(grid):
-        if first_edge + delay[kind] > anchor_ref - 1e-12:
-            break
-        arrivals = [edge + delay[edge_kind] for edge, edge_kind in grid[index:]]
-        gaps = [0.05e-9] + [float(a + b) / 2 for a, b in zip(fb_edges[:-1], fb_edges[1:])]
-        options = [None] + [gap for gap in gaps if gap < first_edge - 0.2e-9]
-        for preamble in options:
-            extra = [] if preamble is None else [preamble + delay[other[kind]]]
-            if detector_idle_before(extra + arrivals, fb_edges, idle_at):
-                return (first_edge, kind == "rise", preamble), fb_edges[0], anchor_ref
-    raise spice.SimulationError("no reference start leaves the detector idle at the anchor")
+    for preset in (None, "ref", "fb"):
+        extra_ref = [0.0] if preset == "ref" else []
+        extra_fb = [0.0] if preset == "fb" else []
+        if detector_idle_before(extra_ref + arrivals, extra_fb + list(fb_edges), idle_at):
+            return (first_edge, kind == "rise", preset), fb_edges[0], anchor_ref
+    raise spice.SimulationError("no detector preset leaves the detector idle at the anchor")
 
 
 # Checks of the ten judged cycles
@@ -235,7 +242,7 @@ def final_offset(times, offsets, period, bound):
     return Check(final, abs(final) <= bound)
 
 
-def handover_frequency_error(clk0_rise, start, stop, target):
+def frequency_error(clk0_rise, start, stop, target):
     """Signed fractional error of the clk0 frequency over exactly start to stop."""
     clk0 = _times(clk0_rise, "clk0 rising edges", least=2)
     start = _number(start, "start")
@@ -245,12 +252,67 @@ def handover_frequency_error(clk0_rise, start, stop, target):
         raise MeasureError(f"span ends at {stop:.4e} s, not after its start {start:.4e} s")
     if start < clk0[0] or stop > clk0[-1]:
         raise MeasureError(f"clk0 edges span {clk0[0]:.4e} to {clk0[-1]:.4e} s, "
-                           f"not the judged span {start:.4e} to {stop:.4e} s")
+                           f"not the span {start:.4e} to {stop:.4e} s")
 
     # Interpolate the cycle count at both ends of the span
     index = np.arange(clk0.size, dtype=float)
     cycles = np.interp(stop, clk0, index) - np.interp(start, clk0, index)
     return float(cycles / (stop - start) / target - 1.0)
+
+
+class Settled(typing.NamedTuple):
+    starts: np.ndarray
+    means: np.ndarray
+    enough: bool
+
+
+def settled_cycles(times, offsets, period, spread=SETTLED_SPREAD, least=SETTLED_LEAST):
+    """The last reference cycles whose mean offsets lie within 'spread' of each other.
+
+    The run grows back from the last cycle while the means of the cycles taken
+    span no more than 'spread' in all. Returns their start times and means, and
+    whether there are at least 'least' of them.
+    """
+    starts, means = _judged_cycles(times, offsets, period)
+    spread = _number(spread, "spread", positive=True)
+    least = _count(least, "least")
+    first = means.size - 1
+    while first > 0:
+        taken = means[first - 1:]
+        if np.max(taken) - np.min(taken) > spread:
+            break
+        first -= 1
+    return Settled(starts[first:], means[first:], bool(means.size - first >= least))
+
+
+def duty_change(rise, fall, start, stop, period):
+    """Largest change of the duty (in %) of a clock from its first whole cycle in a span.
+
+    Each cycle opens at a rise inside start to stop and holds the next fall, and its
+    duty is the high time over the period. Returns the change of the farthest
+    cycle, with its sign, and the number of cycles.
+    """
+    rise = _times(rise, "rising edges", least=2)
+    fall = _times(fall, "falling edges", least=2)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    period = _number(period, "period", positive=True)
+    opens = rise[(rise >= start) & (rise <= stop)]
+    following = np.searchsorted(fall, opens, side="right")
+    whole = (following < fall.size)
+    opens, closes = opens[whole], fall[following[whole]]
+    closes_in_time = closes <= stop
+    opens, closes = opens[closes_in_time], closes[closes_in_time]
+    if opens.size < 2:
+        raise MeasureError(f"{opens.size} whole cycles from {start:.4e} to {stop:.4e} s, "
+                           "at least 2 are needed for a change of duty")
+    high = closes - opens
+    if np.any(high >= period) or np.any(np.diff(opens) < period / 2):
+        raise MeasureError("an edge is missing or doubled inside the span")
+    duty = high / period * 100.0
+    change = duty - duty[0]
+    farthest = int(np.argmax(np.abs(change)))
+    return float(change[farthest]), int(opens.size)
 
 
 def window_mean_change(t, values, end, span):
@@ -381,15 +443,14 @@ def state_at_phase(t, signals, edges, lead, earliest):
     at or after 'earliest' and inside the waveform.
 
     A block that a periodic input drives is handed over at the phase of that input at
-    which the next run starts: 'lead' before its first edge of the same kind.
+    which the next run starts: 'lead' before its first edge of the same kind. A
+    negative lead is an instant after the edge, for a run that starts inside a ramp.
     Returns the instant and a mapping of each signal's name to its value there.
     """
     t = _times(t, "time", least=2)
     edges = _times(edges, "edges")
     lead = _number(lead, "lead")
     earliest = _number(earliest, "earliest")
-    if lead < 0:
-        raise MeasureError(f"lead {lead:.4e} s is negative")
     instants = edges - lead
     inside = instants[(instants >= max(earliest, t[0])) & (instants <= t[-1])]
     if inside.size == 0:

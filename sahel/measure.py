@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import typing
 
 import numpy as np
 
@@ -228,6 +229,28 @@ def spur_dbc(edge_times, f_mod, f_out=None, detrend=2):
     if amplitude == 0.0:
         raise MeasureError("no displacement at f_mod, spur level is minus infinity")
     return 20.0 * math.log10(math.pi * f_out * amplitude)
+
+
+class Spur(typing.NamedTuple):
+    figure: float
+    level: float
+    floor: float
+    below_floor: bool
+
+
+def spur_above_floor(edge_times, f_mod, floor_at, f_out=None, detrend=2):
+    """Sideband at f_mod, held against the same fit's floor at tone-free frequencies.
+
+    The floor is the highest reading of spur_dbc at the frequencies floor_at on the
+    same edges, where the clock carries no tone, so it is what the record's own
+    residue (a transient the trend leaves, the time step) reads as a spur. A level
+    under the floor is not resolved, so the figure is then the floor. Returns the
+    figure, the level, the floor and whether the level lay under the floor.
+    """
+    frequencies = _samples(floor_at, "floor frequencies")
+    level = spur_dbc(edge_times, f_mod, f_out, detrend)
+    floor = max(spur_dbc(edge_times, float(f), f_out, detrend) for f in frequencies)
+    return Spur(max(level, floor), level, floor, bool(level < floor))
 
 
 def _response(t, e, name):

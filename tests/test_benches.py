@@ -46,11 +46,21 @@ def test_reference_edges_step_moves_later_edges_only(step):
         assert after == pytest.approx(expected, abs=1e-18)
 
 
+CORNER = spice.Corner("tt", "tt", 0.7, 25.0, pathlib.Path("h"), pathlib.Path("n"),
+                     pathlib.Path("."), 1.0, 1.0, 1.0)
+
+
+def source_points(text):
+    """Times and values of the reference source's PWL."""
+    values = np.array(text.split("PWL(")[1].split(")")[0].split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
 @pytest.mark.parametrize("reference, high", [
     ((1 * NS, True), False),
     ((1 * NS, False), True),
-    ((1 * NS, True, 0.5 * NS), True),
-    ((1 * NS, False, 0.5 * NS), False),
+    ((1 * NS, True, "ref"), False),
+    ((1 * NS, False, "fb"), True),
 ])
 def test_reference_starting_level(reference, high):
     print(f"reference plan {reference} starts {'high' if high else 'low'}")
@@ -59,27 +69,49 @@ def test_reference_starting_level(reference, high):
 
 def test_reference_starting_level_matches_the_source():
     print("starting level against the source's first value")
-    corner = spice.Corner("tt", "tt", 0.7, 25.0, pathlib.Path("h"), pathlib.Path("n"),
-                          pathlib.Path("."), 1.0, 1.0, 1.0)
     for rising in (True, False):
-        for preamble in (None, 0.5 * NS):
-            text = loop.reference_source(corner, 1 * NS, rising, preamble, stop=10 * NS)
-            level = float(text.split("PWL(0 ")[1].split()[0])
-            jump = text.split("Vpre refpre 0 ")[1]
-            level += float(jump.split("PWL(0 ")[1].split()[0]) if preamble else 0.0
-            assert (level > 0.35) is loop.starts_high((1 * NS, rising, preamble))
+        text = loop.reference_source(CORNER, 1 * NS, rising, stop=10 * NS)
+        _, values = source_points(text)
+        assert bool(values[0] > 0.35) is loop.starts_high((1 * NS, rising))
 
 
-def test_reference_path_seeds_follow_the_level():
-    print("corrector and detector seeds with the reference low, then high")
-    low = loop.reference_path_ic((1 * NS, True), "xs.xdcc", "xs.ref", "xs.xpfd")
-    assert "v(xs.xdcc.a1)={vdd}" in low and "v(xs.xdcc.a2)=0" in low
-    assert "v(xs.ref)=0" in low
+@pytest.mark.parametrize("first", [-15 * PS, -5 * PS, 0.0, 3 * PS])
+def test_reference_source_starts_on_a_ramp_under_way(first):
+    print(f"first edge at {first / PS:+.0f} ps")
+    times, values = source_points(loop.reference_source(CORNER, first, True, stop=10 * NS))
+    assert times[0] == 0.0 and np.all(np.diff(times) > 0)
+    # The source at zero sits where the rising ramp from first to first + 20 ps is
+    expected = 0.7 * min(1.0, max(0.0, -first / (20 * PS)))
+    assert values[0] == pytest.approx(expected, abs=1e-6)
+    assert np.interp(first + 20 * PS, times, values) == pytest.approx(0.7)
+    assert np.interp(first + 1.8 * NS, times, values) == pytest.approx(0.7)
+    assert np.interp(first + 20 * PS + 1.8 * NS, times, values) == pytest.approx(0.0)
+
+
+def test_reference_source_refuses_an_edge_over_before_zero():
+    with pytest.raises(ValueError):
+        loop.reference_source(CORNER, -25 * PS, True, stop=10 * NS)
+
+
+def test_detector_seeds_follow_the_level_and_the_preset():
+    print("detector seeds with the reference low, then high, and its latch presets")
+    low = loop.detector_ic((1 * NS, True), "xs.xpfd")
     assert "v(xs.xpfd.ref_d1)={vdd}" in low and "v(xs.xpfd.ref_d2)=0" in low
     assert "v(xs.xpfd.ref_d5)={vdd}" in low
-    high = loop.reference_path_ic((1 * NS, False))
-    assert "v(xdcc.a1)=0" in high and "v(xdcc.a3)=0" in high
-    assert "v(ref)={vdd}" in high and "v(xpfd.ref_d4)={vdd}" in high
+    assert "v(xs.xpfd.ref_q)=0" in low and "v(xs.xpfd.fb_q)=0" in low
+    high = loop.detector_ic((1 * NS, False, "ref"))
+    assert "v(xpfd.ref_d4)={vdd}" in high and "v(xpfd.ref_d1)=0" in high
+    assert "v(xpfd.ref_q)={vdd}" in high and "v(xpfd.fb_q)=0" in high
+    fb = loop.detector_ic((1 * NS, True, "fb"))
+    assert "v(xpfd.ref_q)=0" in fb and "v(xpfd.fb_q)={vdd}" in fb
+
+
+def test_corrector_probes_cover_every_driven_net():
+    _, inner = decks.block_nodes("dcc")
+    probes = loop.dcc_probes()
+    assert set(inner) <= set(probes) and {"ref", "vint"} <= set(probes)
+    assert probes["ref"] == "v(ref)" and probes[inner[0]] == f"v(xdcc.{inner[0]})"
+    assert loop.corrector_ports("xs.") == {"ref": "xs.ref", "vint": "xs.vint"}
 
 
 # Netlist reading and waveform files

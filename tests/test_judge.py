@@ -7,7 +7,7 @@ from sahel import spice
 from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
-    final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift,
+    final_offset, first_correction, frequency_error, next_trim_vctrl, offset_drift,
     state_at_phase, superposed, trim_from_pair, window_mean_change)
 from sahel.measure import MeasureError
 
@@ -101,7 +101,7 @@ def test_healthy_loop_passes_every_check(report):
     corrected = correction(case)
     drift = offset_drift(case["times"], case["offsets"], T_REF)
     final = final_offset(case["times"], case["offsets"], T_REF, STATIC_LIMIT)
-    error = handover_frequency_error(case["clk0"], case["start"], case["stop"], N / T_REF)
+    error = frequency_error(case["clk0"], case["start"], case["stop"], N / T_REF)
     report(f"\nhealthy: {counted.counts.size} fb periods of {set(counted.counts.tolist())}, "
            f"step {corrected.measured / UV:.2f} uV of {corrected.expected / UV:.2f} uV, "
            f"drift {drift.figure / PS:+.3f} ps/cycle, final {final.figure / PS:+.2f} ps, "
@@ -389,12 +389,12 @@ def test_final_offset_rejects_bad_limits(period, bound):
         final_offset(JUDGED["times"], JUDGED["offsets"], period, bound)
 
 
-# Hand-over frequency error
+# Frequency error over a span
 
 @pytest.mark.parametrize("error", [0.0, 1e-3, -2e-4])
 def test_frequency_error_known(report, error):
     clk0 = 0.37 * NS + np.arange(200) / (F_OUT * (1 + error))
-    measured = handover_frequency_error(clk0, 3.1 * NS, 43.1 * NS, F_OUT)
+    measured = frequency_error(clk0, 3.1 * NS, 43.1 * NS, F_OUT)
     report(f"\nclk0 {error:+.1e} from 3.0 GHz reads {measured:+.4e}")
     assert measured == pytest.approx(error, abs=1e-12)
 
@@ -405,9 +405,9 @@ def test_frequency_error_over_exactly_the_span():
     span = before[-1] + np.arange(1, 121) * period
     after = span[-1] + np.arange(1, 40) * period * 0.98
     clk0 = np.concatenate([before, span, after])
-    assert handover_frequency_error(clk0, before[-1], span[-1], F_OUT) == pytest.approx(0.0, abs=1e-12)
-    assert handover_frequency_error(clk0, 0.0, span[-1], F_OUT) < -1e-3
-    assert handover_frequency_error(clk0, before[-1], clk0[-1], F_OUT) > 1e-3
+    assert frequency_error(clk0, before[-1], span[-1], F_OUT) == pytest.approx(0.0, abs=1e-12)
+    assert frequency_error(clk0, 0.0, span[-1], F_OUT) < -1e-3
+    assert frequency_error(clk0, before[-1], clk0[-1], F_OUT) > 1e-3
 
 
 @pytest.mark.parametrize("clk0, start, stop, target", [
@@ -422,7 +422,7 @@ def test_frequency_error_over_exactly_the_span():
 ])
 def test_frequency_error_rejects_bad_input(clk0, start, stop, target):
     with pytest.raises(MeasureError):
-        handover_frequency_error(clk0, start, stop, target)
+        frequency_error(clk0, start, stop, target)
 
 
 # Comparisons and their reference-cycle means
@@ -529,7 +529,7 @@ def test_reference_plan_without_preamble(report):
     waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
     (first, rising, preamble), first_fb, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
-    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preamble {preamble}")
+    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preset {preamble}")
     assert REF_PERIOD == pytest.approx(T_REF)
     assert first == pytest.approx(2.14 * NS, abs=1e-15)
     assert rising and preamble is None
@@ -555,15 +555,26 @@ def test_reference_plan_with_feedback_leading(report, offset):
 def test_reference_plan_clears_an_early_feedback_edge(report):
     waves = placement(2.3 * NS + T_REF * np.arange(3),
                       np.concatenate([[0.3 * NS], 4.3 * NS + T_REF * np.arange(2)]), fb_high=True)
-    (first, rising, preamble), first_fb, anchor_ref = align_reference(
+    (first, rising, preset), first_fb, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
-    report(f"\nplan after an early fb edge: first edge {first / NS:.3f} ns, "
-           f"preamble {preamble / NS:.3f} ns")
+    report(f"\nplan after an early fb edge: first edge {first / NS:.3f} ns, preset {preset}")
     assert first == pytest.approx(2.14 * NS, abs=1e-15)
     assert rising
-    assert preamble == pytest.approx(0.05 * NS, abs=1e-15)
+    assert preset == "ref"
     assert first_fb == pytest.approx(0.3 * NS, abs=1e-15)
     assert anchor_ref == pytest.approx(10.29 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("anchor", np.linspace(8.05, 11.95, 14))
+def test_reference_plan_never_holds_a_level_longer_than_the_train(anchor):
+    fb_rises = anchor * NS - T_REF * np.arange(3)[::-1]
+    waves = placement(fb_rises, fb_rises + T_REF / 2)
+    (first, rising, _), _, _ = align_reference(waves, "ref", "fb", VDD / 2, 0.0, 7.9 * NS)
+    held = (0.55 if rising else 0.45) * T_REF
+    assert -20 * PS < first <= held
+    # The edge before the first one is gone by zero
+    before = first - (0.55 if rising else 0.45) * T_REF
+    assert before <= -20 * PS
 
 
 def test_reference_plan_fails_with_no_room_before_the_anchor():
@@ -888,7 +899,7 @@ def test_state_at_phase_lead_sign_and_unsorted_edges():
 
 
 @pytest.mark.parametrize("change", [
-    {"lead": -1e-9},
+    {"lead": np.nan},
     {"earliest": 50e-9},
     {"edges": np.array([100e-9])},
     {"signals": {"short": np.ones(3)}},

@@ -7,8 +7,9 @@ from sahel import spice
 from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
-    final_offset, first_correction, frequency_error, next_trim_vctrl, offset_drift,
-    state_at_phase, superposed, trim_from_pair, window_mean_change)
+    duty_change, final_offset, first_correction, frequency_error, next_trim_vctrl,
+    offset_drift, settled_cycles, state_at_phase, superposed, trim_from_pair,
+    window_mean_change)
 from sahel.measure import MeasureError
 
 PS = 1e-12
@@ -940,3 +941,96 @@ def test_superposed_correction_of_a_dead_pump_with_creep_fails():
     assert not found.passed
     # The two synthetic runs wake their pumps 40 ps apart, so the creep leaves 10 nV
     assert abs(found.ratio) < 1e-3
+
+
+# Settled cycles at the end of the judged span
+
+def settling(tail, cycles=10):
+    """Comparisons of cycles whose mean offsets follow 'tail', duty error aside."""
+    starts = 7 * NS + T_REF * np.arange(cycles)
+    times = np.sort(np.concatenate([starts, starts + 0.45 * T_REF]))
+    means = np.repeat(np.asarray(tail, dtype=float), 2)
+    duty_error = np.tile([3 * PS, -3 * PS], cycles)
+    return times, means + duty_error
+
+
+def test_settled_cycles_grow_back_while_within_a_picosecond(report):
+    tail = [-12, -6, -3, -1.5, 0.2, 0.6, 0.1, 0.9, 0.5, 0.4]
+    times, offsets = settling(np.array(tail) * PS)
+    settled = settled_cycles(times, offsets, T_REF)
+    report(f"\nsettled cycles: {settled.starts.size}, means {settled.means / PS}")
+    assert settled.starts.size == 6 and settled.enough
+    np.testing.assert_allclose(settled.means, np.array(tail[4:]) * PS, atol=1e-18)
+    assert settled.starts[0] == pytest.approx(7 * NS + 4 * T_REF)
+
+
+def test_settled_cycles_of_a_drift_too_fast_are_too_few():
+    times, offsets = settling(np.arange(10) * -0.98 * PS)
+    settled = settled_cycles(times, offsets, T_REF)
+    assert settled.starts.size == 2 and not settled.enough
+
+
+def test_settled_cycles_of_a_flat_record_take_every_cycle():
+    times, offsets = settling(np.full(10, 1.7 * PS))
+    settled = settled_cycles(times, offsets, T_REF)
+    assert settled.starts.size == 10
+    assert float(np.mean(settled.means)) == pytest.approx(1.7 * PS)
+
+
+@pytest.mark.parametrize("change", [{"spread": 0.0}, {"least": 0}, {"period": -1.0}])
+def test_settled_cycles_reject_bad_input(change):
+    times, offsets = settling(np.zeros(10))
+    arguments = {"times": times, "offsets": offsets, "period": T_REF}
+    arguments.update(change)
+    with pytest.raises(MeasureError):
+        settled_cycles(**arguments)
+
+
+# Duty of the corrected reference over a span
+
+def corrected(duties, start=1 * NS):
+    rise = start + T_REF * np.arange(len(duties))
+    return rise, rise + np.asarray(duties) / 100 * T_REF
+
+
+@pytest.mark.parametrize("duties, change", [
+    ([51.2, 51.0, 50.6, 50.3, 50.1, 50.0], -1.2),
+    ([50.0, 50.1, 50.3, 50.2], 0.3),
+    ([49.91, 49.91, 49.92, 49.91], 0.01),
+])
+def test_duty_change_reads_the_farthest_cycle_with_its_sign(duties, change, report):
+    rise, fall = corrected(duties)
+    measured, cycles = duty_change(rise, fall, 0.0, 30 * NS, T_REF)
+    report(f"\nduties {duties}: change {measured:+.3f}% over {cycles} cycles")
+    assert measured == pytest.approx(change, abs=1e-9)
+    assert cycles == len(duties)
+
+
+def test_duty_change_counts_whole_cycles_inside_the_span():
+    rise, fall = corrected([52.0, 50.0, 50.0, 50.2, 50.0, 55.0])
+    measured, cycles = duty_change(rise, fall, 4.5 * NS, 21 * NS, T_REF)
+    assert cycles == 4 and measured == pytest.approx(0.2)
+
+
+def test_duty_change_rejects_a_missing_edge():
+    rise, fall = corrected([50.0] * 6)
+    with pytest.raises(MeasureError):
+        duty_change(rise, np.delete(fall, 2), 0.0, 30 * NS, T_REF)
+    with pytest.raises(MeasureError):
+        duty_change(rise[:1], fall[:1], 0.0, 30 * NS, T_REF)
+
+
+# Open-loop frequency before the wake
+
+def test_open_loop_frequency_reads_the_ring_not_the_closed_loop_drift(report):
+    # The ring runs 2e-4 fast open loop; after the wake the loop pulls fb in by
+    # 0.98 ps a cycle, which over the judged span reads as a frequency error too
+    wake = 16 * NS
+    before = 0.05 * NS + np.arange(int(wake * F_OUT) + 2) / (F_OUT * (1 + 2e-4))
+    after = before[-1] + np.cumsum(np.full(480, 1 / F_OUT) + 0.98 * PS / N)
+    clk0 = np.concatenate([before, after])
+    open_loop = frequency_error(clk0, wake - 2 * T_REF, wake, F_OUT)
+    judged = frequency_error(clk0, wake + 6 * T_REF, wake + 16 * T_REF, F_OUT)
+    report(f"\nopen loop {open_loop:+.5%}, over the judged span {judged:+.5%}")
+    assert open_loop == pytest.approx(2e-4, rel=1e-3)
+    assert judged == pytest.approx(-0.98 * PS / N / (1 / F_OUT), rel=1e-3)

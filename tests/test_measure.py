@@ -9,7 +9,7 @@ from sahel.measure import (
     MeasureError, band_overlap_pct, crossings, duty_pct, holds_lock, lock_index,
     period_and_frequency, quadrature_error_deg, range_figures, signed_offsets,
     signed_static_phase_error,
-    spur_dbc, static_phase_error, step_mismatch_pct)
+    spur_above_floor, spur_dbc, static_phase_error, step_mismatch_pct)
 
 PS = 1e-12
 NS = 1e-9
@@ -522,3 +522,77 @@ def test_quadrature_swapped_phases_read_large():
 def test_quadrature_rejects_bad_input(phases):
     with pytest.raises(MeasureError):
         quadrature_error_deg(phases)
+
+
+# Spurs on a settled record, against the fit's own floor
+
+FLOOR_AT = (375e6, 625e6)
+RECORD_CYCLES = 40
+OUTPUT = np.arange(RECORD_CYCLES * 12) / F_OUT
+REFERENCE = np.arange(RECORD_CYCLES) * T_REF
+
+
+def transient(t):
+    """A loop's settling: 8 ps ringing at 25 MHz, decaying with 15 ns."""
+    return 8 * PS * np.exp(-t / (15 * NS)) * np.cos(2 * np.pi * 25e6 * t)
+
+
+def tone_dbc(amplitude):
+    return 20 * math.log10(math.pi * F_OUT * amplitude)
+
+
+def settled_record(amplitude):
+    """clk0 edges of the settled cycles at the end, with a tone at 250 MHz."""
+    from sahel.judge import settled_cycles
+    times = np.sort(np.concatenate([REFERENCE, REFERENCE + 0.45 * T_REF]))
+    settled = settled_cycles(times, transient(times), T_REF)
+    whole = settled.starts.size - settled.starts.size % 2
+    first = REFERENCE[-whole]
+    edges = OUTPUT + transient(OUTPUT) + amplitude * np.sin(2 * np.pi * 250e6 * OUTPUT + 0.4)
+    window = OUTPUT >= first
+    return edges[window], whole
+
+
+def test_transient_alone_reads_as_a_spur_over_unsettled_cycles(report):
+    early = OUTPUT[:120]
+    level = spur_dbc(early + transient(early), 250e6)
+    report(f"\ntransient alone over its first ten cycles: {level:.1f} dBc")
+    assert level > -65.0
+
+
+@pytest.mark.parametrize("amplitude", [300e-15, 22e-15])
+def test_tone_over_the_transient_reads_on_the_settled_record(amplitude, report):
+    edges, whole = settled_record(amplitude)
+    spur = spur_above_floor(edges, 250e6, FLOOR_AT)
+    report(f"\n{amplitude / 1e-15:.0f} fs tone ({tone_dbc(amplitude):.1f} dBc) over {whole} "
+           f"settled cycles: {spur.level:.1f} dBc, floor {spur.floor:.1f} dBc")
+    assert whole >= 10
+    assert spur.level == pytest.approx(tone_dbc(amplitude), abs=1.0)
+    assert spur.figure == spur.level and not spur.below_floor
+    assert spur.floor < spur.level - 10.0
+
+
+def test_tone_under_the_floor_of_unsettled_cycles_reads_as_the_floor(report):
+    early = OUTPUT[:144]
+    edges = early + transient(early) + 22e-15 * np.sin(2 * np.pi * 250e6 * early)
+    spur = spur_above_floor(edges, 250e6, FLOOR_AT)
+    report(f"\n22 fs tone over the first twelve cycles: level {spur.level:.1f} dBc, "
+           f"floor {spur.floor:.1f} dBc, figure {spur.figure:.1f} dBc")
+    assert spur.floor > tone_dbc(22e-15) + 10.0
+    assert spur.figure == max(spur.level, spur.floor) >= spur.floor
+    assert spur.below_floor is (spur.level < spur.floor)
+
+
+def test_floor_is_the_worst_of_its_frequencies():
+    edges = OUTPUT + 1 * PS * np.sin(2 * np.pi * 625e6 * OUTPUT)
+    spur = spur_above_floor(edges, 250e6, FLOOR_AT)
+    assert spur.floor == pytest.approx(tone_dbc(1 * PS), abs=0.1)
+    assert spur.below_floor and spur.figure == spur.floor
+    swapped = spur_above_floor(edges, 250e6, FLOOR_AT[::-1])
+    assert swapped.floor == spur.floor
+
+
+@pytest.mark.parametrize("floor_at", [(), (np.nan,), (1.6e9,), "garbled"])
+def test_spur_floor_rejects_bad_frequencies(floor_at):
+    with pytest.raises(MeasureError):
+        spur_above_floor(OUTPUT + transient(OUTPUT), 250e6, floor_at)

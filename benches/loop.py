@@ -34,8 +34,9 @@ STEP_CYCLES = 14
 BEFORE_STEP = 0
 BALANCE_CYCLES = 2
 
-# The transistor loop settles at an offset a few ps from the behavioural one, so the
-# pump wakes six cycles ahead of the judged ones, which then start in its own lock
+# The transistor runs start with ref and fb aligned, a few ps from the loop's own
+# offset, so the pump wakes six cycles ahead of the judged ones to let it move there.
+# What is left shows in the wake offsets and the count of settled cycles.
 PREROLL_CYCLES = 6
 PHASE_STEP = 40e-12
 # The corrector's output must hold its duty to 0.05% from the pump's wake to the end

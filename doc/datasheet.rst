@@ -107,24 +107,55 @@ the table's lock point, over the span of the judged cycles after the same lead-i
 and pre-roll. The straight line through the two gives ``vctrl`` for 3.0 GHz; the
 band's fitted curvature gives an estimate of the line's error
 (``trim_line_bound_pct``), which must stay under 0.01%, or check runs follow until
-the ring is within 0.02%. The run starts from the corrector's settled run, taken at
-the instant whose phase in the reference cycle matches the run's start, a zero phase
-offset and the trimmed ``vctrl``, with the regulator and the ring's bias seeded
-from their own operating points, and runs at 1.67 ps steps. The pump wakes six
-reference cycles before the ten judged ones. Every period of the transistor
-divider's ``fb`` must hold exactly 12 output cycles, the per-cycle mean offset must
-drift by at most 1 ps a cycle, and the last cycle's mean offset must stay within
-25 ps. The static phase error, spurs, power and the frequency error at hand-over come
-from these cycles. The run then goes on for four more cycles as the base of the step
-run: a second run from the same state and plan, at 2 ps steps, in which the reference
-moves 40 ps later at the start of the judged cycles and which runs 14 cycles after
-that. The step's own response is the stepped run's offsets and filter voltages
-less the base run's, comparison by comparison (``judge.superposed``), so the loop's
-own settling after the hand-over drops out; the two runs' difference over the last
-two pre-roll cycles, from their time steps alone, is taken as its zero. The change of the filter's charge over
-the first four periods after the step must have the right sign and lie within 0.7
-to 1.4 times the pump charge that the offsets imply, and the per-cycle response is
-held against the model's step response (``step_mismatch_pct``). The loop counts as
+the ring is within 0.02%.
+
+The reference of the transistor run plays its regular train from the first instant
+of the run. Its first edge is the first of the train whose ramp ends after zero, so
+no level lasts longer than the same level in the corrector's settled run, and every
+net of the corrector (detector filters, integrator and edge nodes alike) starts at
+its value in that settled run at the same phase of the reference. The corrector
+then sees the input it saw there, and its output keeps its settled duty from the
+first cycle. Where the train alone would leave the detector pairing each feedback
+edge with the wrong reference edge, one of the detector's latches is preset, which
+stands for one earlier edge of that input. Reference and ``fb`` edges are aligned
+at the trimmed ``vctrl``, the regulator and the ring's bias are seeded from their
+own operating points, and the run goes at 1.67 ps steps.
+
+This start is not the loop's own lock. The transistor loop settles a few ps from
+the aligned offset, and the pump wakes six reference cycles before the ten judged
+ones so that it can move there. The offsets at the wake are printed as
+``wake_offset_rise_ps`` and ``wake_offset_fall_ps``, and the open-loop frequency
+handed to the loop, over the last two reference cycles before the wake, as
+``open_loop_frequency_error_pct``. The following checks apply to the run:
+
+- The duty of the corrected reference must stay within 0.05% of its first cycle
+  from the wake to the end of the judged cycles (``ref_duty_change_pct``).
+- Every period of the transistor divider's ``fb`` must hold exactly 12 output
+  cycles.
+- The per-cycle mean offset must drift by at most 1 ps a cycle, and the last
+  cycle's mean offset must stay within 25 ps.
+- At least four of the last judged cycles must have mean offsets within 1 ps of
+  each other in all (``settled_cycles``). The static phase error is the mean over
+  those cycles.
+
+The spurs are read from ``clk0`` over an even number of the settled cycles, at
+least two, and the same fit is made at 375 and 625 MHz, where no reference harmonic
+falls. The higher of those two readings is the floor of the record, and a level
+under it is given as the floor and flagged (``spur_250_below_floor``,
+``spur_500_below_floor``). The power comes from the judged cycles.
+
+The run then goes on for four more cycles as the base of the step run. This is a
+second run from the same state and plan, at the same time step, in which the
+reference moves 40 ps later at the start of the judged cycles and which runs 14
+cycles after that. The step's own response is the stepped run's offsets and filter
+voltages less the base run's, comparison by comparison (``judge.superposed``), so
+the loop's own settling after the hand-over drops out. The two runs' difference
+over the last two pre-roll cycles is taken as its zero. The change of the filter's
+charge over the first four periods after the step must have the right sign and lie
+within 0.7 to 1.4 times the pump charge that the offsets imply. The response is
+held against the model's step response to the applied 40 ps, taken at the same
+rising and falling comparisons and averaged over each reference cycle in the same
+way (``step_mismatch_pct``). The loop counts as
 locked only when the settling run locked and every check of the transistor runs
 passed.
 

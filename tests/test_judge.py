@@ -526,14 +526,14 @@ def placement(fb_rises, fb_falls, fb_high=False):
     return {"time": PLACE_T, "v(ref)": ref, "v(fb)": square(fb_rises, fb_falls, fb_high)}
 
 
-def test_reference_plan_without_preamble(report):
+def test_reference_plan_without_preset(report):
     waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
-    (first, rising, preamble), first_fb, anchor_ref = align_reference(
+    (first, rising, preset), first_fb, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
-    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preset {preamble}")
+    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preset {preset}")
     assert REF_PERIOD == pytest.approx(T_REF)
     assert first == pytest.approx(2.14 * NS, abs=1e-15)
-    assert rising and preamble is None
+    assert rising and preset is None
     assert first_fb == pytest.approx(2.3 * NS, abs=1e-15)
     assert anchor_ref == pytest.approx(10.29 * NS, abs=1e-15)
 
@@ -545,12 +545,12 @@ def test_reference_plan_without_preamble(report):
 @pytest.mark.parametrize("offset", [-2 * PS, -20 * PS])
 def test_reference_plan_with_feedback_leading(report, offset):
     waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
-    (first, rising, preamble), _, anchor_ref = align_reference(
+    (first, rising, preset), _, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, offset, 8 * NS)
     report(f"\nplan with fb leading by {-offset / PS:.0f} ps: first edge {first / NS:.4f} ns")
     assert anchor_ref == pytest.approx(10.3 * NS - offset, abs=1e-15)
     assert first == pytest.approx(2.15 * NS - offset, abs=1e-15)
-    assert rising and preamble is None
+    assert rising and preset is None
 
 
 def test_reference_plan_clears_an_early_feedback_edge(report):

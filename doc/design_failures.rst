@@ -364,3 +364,120 @@ Fix
    fell to 2.2%. ``signoff sim`` of the ``loop`` bench at ff after the change,
    with the step still two cycles into the judged ones: 2.30% over 54 ns of
    response, first correction 0.94 of expected.
+
+Reference started off the corrector's settled train
+---------------------------------------------------
+
+Symptom
+   In the tt transistor run of the clean-clone CI of 0cb0d89 the high time of the
+   corrected reference was 2047 ps (51.2%) at 8 ns and 2037 ps at the wake, and
+   came down to 1998 ps with a time constant near 20 ns through the judged cycles,
+   while ``ref_in`` held 1800 ps. The falling offsets started at -47 to -41 ps
+   against +0.5 to +2.0 ps rising, and the judged cycles carried the loop's
+   response to that (drift -0.98 ps a cycle, static phase error 1.7 ps).
+Cause
+   The corrector was handed over at the phase of the run's first edge as if its
+   input had followed the settled train up to then, but the plan of the run could
+   hold the first level longer than any level of the settled run, by starting the
+   grid later or after a preamble edge, and a preamble also cut short the level
+   that followed it. The detector and integrator then took in a false duty error
+   in the first nanoseconds and worked it off with the integrator's time
+   constant. A corrector and detector run at tt from the settled state shows the
+   size: with the reference held low 3.5 ns before its first rise, the output
+   started at 57.9% and was still at 50.09% 72 ns later, and from a plan that
+   plays the settled train it held 49.912% within 0.0003% over 80 ns (ngspice 45,
+   2 ps steps, schematic). The CI run's own plan is not kept. On the present tt
+   deck the old planning picks the same plan as the new one, a first rise 0.27 ns
+   in, so that run cannot show which start the CI run had.
+Fix
+   The reference of every loop run plays its regular train from zero, its first
+   edge being the first whose ramp ends after zero (``judge.align_reference``).
+   Where the detector would be left pairing the wrong edges, one of its latches is
+   preset in place of a preamble. Every net the corrector drives, its edge nodes
+   and ``ref`` included, is taken from the settled run at that phase, and the
+   settled run goes at the transistor runs' time step. The bench fails where the
+   duty of ``ref`` moves more than 0.05% from the wake to the end of the judged
+   cycles. Tested on a synthetic corrector at 45, 50 and 55% reference duty and six
+   start phases over a period (``tests/test_handover.py``, moves under 0.00001%),
+   and ``signoff sim`` of ``loop`` at tt on 0.7 V, 25 C (schematic, junction
+   areas): ``ref_duty_change_pct`` 0.0006% over 16 cycles.
+
+Ring still settling at the wake
+-------------------------------
+
+Symptom
+   In the same ``signoff sim`` of ``loop`` at tt the offsets at the wake were
+   +23.9 ps rising and +29.4 ps falling, eight nanoseconds after ref and ``fb``
+   were aligned. The loop pulled them in through the judged cycles (drift
+   -2.27 ps a cycle, final offset -11.0 ps), only the last two cycles lay within
+   1 ps of each other, and ``locked`` read 0.
+Cause
+   The ring runs slow after its start and is still speeding up. Over the last two
+   reference cycles before the wake it ran 0.31% slow
+   (``open_loop_frequency_error_pct``), -0.54% at 4 ns and -0.21% at 16 ns, with
+   ``vctrl`` and ``vreg`` flat to 1 uV. The trim runs show the same motion, from
+   2.930 GHz at 2 ns to 2.957 GHz at 70 ns (trim0), still 0.015% a 10 ns at the
+   end, so the trim, taken over the judged span, cannot cover the wake. The CI of
+   0cb0d89, before the junction areas, woke with rising offsets of +0.5 to +2 ps.
+Fix
+   Not made. The ring's start state in the loop decks (``decks.ring_bias_ic``,
+   ``decks.ring_reset_ic``) must put the ring where it settles, so that its
+   frequency is flat before the wake. Whether the junction areas moved it is not
+   shown yet.
+
+Model read a quarter period apart
+---------------------------------
+
+Symptom
+   Fed the model's own exact response, ``step_mismatch`` read 4.54% (2.7 to 5.6%
+   for loops of 9 to 23 MHz). A loop with 0.65 times the model's gain read 19.9%,
+   where like for like it reads 22.5%, and one with 1.4 times read 22.7% against
+   18.6%.
+Cause
+   The cycle means of the offsets, stamped at the rising comparison, were held
+   against the model at the rising instant alone, and the model was scaled to the
+   first measured mean instead of the applied step. The stepped run also went at
+   2.0 ps steps against 1.67 ps in its base run.
+Fix
+   The model is taken at every rising and falling comparison, averaged over each
+   cycle in the same way, and scaled to the applied step, and both runs go at one
+   time step. Tested against the closed-form response (``tests/test_step_model.py``):
+   the model against itself reads 0.0000%, loops at 0.5 and 2 times its gain read
+   35.75% and 38.96%, equal to their like-for-like figures. ``signoff sim`` of
+   ``loop`` at tt: 4.15% for the 40 ps step, 4.57% for the settling run.
+
+Frequency error at hand-over read from the closed loop
+------------------------------------------------------
+
+Symptom
+   On a perfectly trimmed synthetic ring, offsets drifting -0.98, +0.04 and
+   -0.18 ps a cycle read +0.0245%, -0.0010% and +0.0045% of frequency error.
+Cause
+   The figure was taken over the judged cycles, where the loop holds the ring,
+   so it was the change of the offsets over the span.
+Fix
+   The bench prints ``open_loop_frequency_error_pct``, the ring's error against
+   3.0 GHz over the last two reference cycles before the wake, with the loop
+   still open (tested in ``tests/test_judge.py``). At tt it reads -0.31%; see
+   "Ring still settling at the wake".
+
+Spurs read on an unsettled record
+---------------------------------
+
+Symptom
+   The spur fit took 120 edges of the judged cycles while the loop was still
+   settling. On synthetic records a loop-shaped transient alone read -55.0 dBc
+   at 250 MHz, and a 22 fs tone, the tt figure of -73.5 dBc, read -54.0 dBc with
+   it. An FFT of the same tt record read -80.2 and -92.1 dBc against the bench's
+   -73.5 and -78.5 dBc.
+Cause
+   The quadratic trend of the fit leaves the curvature of a ringing transient,
+   which leaks into the tone, and the fit gave no floor to hold a level against.
+Fix
+   The spurs are read over an even number of the settled cycles at the end of the
+   judged span, and the same fit at 375 and 625 MHz, where no reference harmonic
+   falls, gives the floor of that record. A level under the floor is given as the
+   floor and flagged (``spur_250_below_floor``). Tested with 8 ps of 25 MHz
+   ringing that decays with 15 ns (``tests/test_measure.py``): over its first ten
+   cycles it reads -60.3 dBc alone, and over the 32 settled cycles a 22 fs tone
+   reads -73.6 dBc against its -73.7 dBc, with the floor at -107.9 dBc.

@@ -261,9 +261,12 @@ Cause
    real ``fb`` edges meet the detector with other delays, and the hand-over
    started at the behavioural offset plus 10 ps.
 Fix
-   The hand-over starts at the settled offset, and the pump wakes six reference
-   cycles before the judged ones, so they start in the transistor loop's own
-   lock. Shown by ``make loop CORNER=tt``.
+   The hand-over starts with ref and ``fb`` aligned, and the pump wakes six
+   reference cycles before the judged ones so that the loop can move toward its
+   own offset first. That start is not the loop's own lock. What is left at the
+   wake and through the judged cycles is printed as ``wake_offset_rise_ps``,
+   ``wake_offset_fall_ps`` and ``settled_cycles`` (see "Reference started off the
+   corrector's settled train" and "Ring still settling at the wake").
 
 Trim aimed outside its bracket
 ------------------------------

@@ -72,6 +72,9 @@ Fix
    The reference starts with its first edge after 100 ps, ahead of the partner of
    the first feedback edge, and the pump wakes only after that first feedback edge
    has cleared the detector. Reference edges before the partner only hold UP.
+   The reference now plays its train from zero, and a detector latch preset
+   takes the place of an early edge (see "Reference started off the corrector's
+   settled train").
 
 Operating points that fail for one control voltage in a thousand
 ----------------------------------------------------------------

@@ -51,29 +51,68 @@ runs in all); `model` and `loop` run at the corner itself.
 | Settling run: lock after the pump wakes, from 200 ps |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
 | Reference spur at 250 MHz | -35 dBc | -73.5 dBc | -83.7 dBc | -72.1 dBc | `loop` |
 | Reference spur at 500 MHz | -35 dBc | -78.5 dBc | -84.3 dBc | -93.7 dBc | `loop` |
-| Static phase error, last five judged cycles | 25 ps | 1.7 ps | 1.9 ps | 4.1 ps | `loop` |
+| Static phase error, last five judged cycles (old reading) | 25 ps | 1.7 ps | 1.9 ps | 4.1 ps | `loop` |
 | Drift of the judged offsets | 1 ps a cycle | -0.98 ps | 0.04 ps | -0.18 ps | `loop` |
 | First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 0.99 | 0.98 | 0.97 | `loop` |
 | Model against the transistor loop, 40 ps phase step | 20% | 7.8% | 4.4% | 4.1% | `loop` |
 | Model against the settling run |  | 10.2% | 10.4% | 8.1% | `loop` |
-| Frequency error left at hand-over |  | 0.035% | -0.0003% | 0.004% | `loop` |
+| Frequency error over the judged cycles (old reading) |  | 0.035% | -0.0003% | 0.004% | `loop` |
 | Power at 3.0 GHz | 12 mW | 1.04 mW | 0.89 mW | 1.32 mW | `loop` |
 
 The transistor loop's response to the 40 ps phase step is the stepped run's
 offsets less those of an unstepped run from the same hand-over, comparison by
-comparison, so the loop's own settling after the hand-over drops out; it is held
+comparison, so the loop's own settling after the hand-over drops out. It is held
 against the model over 54 ns (14 reference cycles). Read without the unstepped run,
 the same step had given 23.1% at ff in the CI of 806e852, over the 20% row
-(doc/design_failures.rst, "Phase step read with the loop's own settling"). The
-corrector is handed over at the phase of the reference at which each run starts;
-with its nets preset at their means, its duty had moved from 52.2% to 48.4% and
-back over 80 ns at ff, through the judged cycles (`signoff sim` of the `loop` bench
-at ff before the change, schematic; "Corrector handed over at its means"). Against the CI of 806e852 this moved the ff static phase error from 9.4 to
-4.1 ps, the ff spurs from -65.2 and -75.0 to -72.1 and -93.7 dBc, and the tt drift
-of the judged offsets from +0.27 to -0.98 ps a cycle, 2% inside its 1 ps bound: at
-tt the pump wakes with the -17 ps offset that eight open-loop nanoseconds left after
-the reference was aligned, and the judged cycles carry the loop's response to it.
-`signoff/pending` holds that as `handover-offset`.
+(doc/design_failures.rst, "Phase step read with the loop's own settling").
+
+In the CI of 0cb0d89 the transistor runs did not start settled. The corrected
+reference started at 51.2% duty at tt and settled with about 20 ns through the
+pre-roll and the judged cycles, so the pump woke with the falling offsets at -47 to
+-41 ps, and the tt drift of -0.98 ps a cycle and static phase error of 1.7 ps were
+read off the loop's response to that. The model rows read the model a quarter
+period apart from the transistor data, the spurs were fitted to the unsettled
+cycles without a floor, and the frequency error at hand-over was the drift of the
+closed-loop offsets (doc/design_failures.rst, from "Reference started off the
+corrector's settled train" on). The bench has since changed:
+
+- Each run plays the reference's train from its first instant, and every net of
+  the corrector starts at its settled value at that phase. The run fails where the
+  duty of `ref` moves by more than 0.05% from the wake to the end of the judged
+  cycles.
+- The static phase error is taken over the last judged cycles whose mean offsets
+  lie within 1 ps of each other, and at least four are needed.
+- The spurs are read over those cycles against the fit's floor at 375 and 625 MHz.
+- The model is taken at the same comparisons as the transistor data and scaled to
+  the applied step, and both step runs go at 1.67 ps.
+- The frequency error is the ring's, open loop, over the two reference cycles before
+  the wake.
+
+The table below is one `signoff sim signoff/sahel.toml loop --corner tt` after the
+change (commit e8749e5, schematic, junction areas on every FinFET, `SAHEL_JOBS=2`,
+3414 CPU-s and 27 minutes of wall time). The corrector now holds its duty, but the
+ring is still speeding up when the pump wakes, 0.31% slow over the last two cycles
+before it, so the loop wakes 24 to 29 ps behind and is still pulling in through the
+judged cycles. Only two cycles are settled and the drift check fails, so `locked`
+reads 0 at tt ("Ring still settling at the wake"). The loop rows of the table above
+are from the CI of 0cb0d89, read the old way, and ss and ff have not been run since
+the change.
+
+| Figure | Limit | tt | Bench figure |
+|---|---|---|---|
+| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0006% (16 cycles) | `ref_duty_change_pct` |
+| Offsets at the wake, rising and falling |  | +23.9 ps, +29.4 ps | `wake_offset_rise_ps`, `wake_offset_fall_ps` |
+| Open-loop frequency error before the wake |  | -0.31% | `open_loop_frequency_error_pct` |
+| Drift of the judged offsets | 1 ps a cycle | -2.27 ps (fails) | `offset_drift_ps_per_cycle` |
+| Settled judged cycles | at least 4 | 2 (fails) | `settled_cycles` |
+| Static phase error, settled judged cycles | 25 ps | 10.7 ps | `static_phase_error_ps` |
+| Reference spur at 250 MHz, floor | -35 dBc | -83.7 dBc, floor -94.6 dBc | `spur_250_dbc` |
+| Reference spur at 500 MHz, floor | -35 dBc | -77.6 dBc, floor -94.6 dBc | `spur_500_dbc` |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.00 | `first_correction_ratio` |
+| Model against the transistor loop, 40 ps phase step | 20% | 4.15% | `step_mismatch_pct` |
+| Model against the settling run |  | 4.57% | `settle_step_mismatch_pct` |
+| Power at 3.0 GHz | 12 mW | 1.06 mW | `power_mw` |
+| Lock: settling run and every check of the transistor runs | 1 | 0 | `locked` |
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor

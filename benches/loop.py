@@ -44,7 +44,7 @@ PHASE_STEP = 40e-12
 REF_DUTY_HOLD = 0.05
 # Spur floors are read where no reference harmonic falls, over an even number of
 # reference cycles so that both frequencies fit whole periods
-SPUR_FLOOR_AT = (1.5 * 250e6, 2.5 * 250e6)
+SPUR_FLOOR_AT = (1.5 * decks.F_REF, 2.5 * decks.F_REF)
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
 TRIM_TOLERANCE = 2e-4

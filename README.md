@@ -90,7 +90,7 @@ corrector's settled train" on). The bench has since changed:
 
 The table below is one `signoff sim signoff/sahel.toml loop --corner tt` after the
 change (commit e8749e5, schematic, junction areas on every FinFET, `SAHEL_JOBS=2`,
-3414 CPU-s and 27 minutes of wall time). The corrector now holds its duty, but the
+3414 CPU-s and about 27 minutes of wall time). The corrector now holds its duty, but the
 ring is still speeding up when the pump wakes, 0.31% slow over the last two cycles
 before it, so the loop wakes 24 to 29 ps behind and is still pulling in through the
 judged cycles. Only two cycles are settled and the drift check fails, so `locked`

@@ -117,9 +117,10 @@ its value in that settled run at the same phase of the reference. The corrector
 then sees the input it saw there, and its output keeps its settled duty from the
 first cycle. Where the train alone would leave the detector pairing each feedback
 edge with the wrong reference edge, one of the detector's latches is preset, which
-stands for one earlier edge of that input. Reference and ``fb`` edges are aligned
-at the trimmed ``vctrl``, the regulator and the ring's bias are seeded from their
-own operating points, and the run goes at 1.67 ps steps.
+stands for one earlier edge of that input. The run starts at the trimmed
+``vctrl`` with the pump off, the regulator and the ring's bias are seeded from
+their own operating points, and the run goes at 1.67 ps steps. Reference and ``fb``
+edges are aligned two reference cycles before the wake, from a placing run.
 
 This start is not the loop's own lock. The transistor loop settles a few ps from
 the aligned offset, and the pump wakes six reference cycles before the ten judged
@@ -155,9 +156,8 @@ charge over the first four periods after the step must have the right sign and l
 within 0.7 to 1.4 times the pump charge that the offsets imply. The response is
 held against the model's step response to the applied 40 ps, taken at the same
 rising and falling comparisons and averaged over each reference cycle in the same
-way (``step_mismatch_pct``). The loop counts as
-locked only when the settling run locked and every check of the transistor runs
-passed.
+way (``step_mismatch_pct``). The loop counts as locked only when the settling
+run locked and every check of the transistor runs passed.
 
 The ``osc`` bench runs the ring with its output and divider buffers and the
 divider, every band at five ``vctrl`` levels, at both ends of supply and temperature

@@ -182,6 +182,20 @@ def detector_ic(reference, pfd="xpfd"):
     return ".ic " + " ".join(f"v({net})={level[value]}" for net, value in nodes.items()) + "\n"
 
 
+def read_waves(result, name):
+    """A run's waveform file, with a repeated time point dropped.
+
+    ngspice can write the last time point twice, which the crossing search refuses
+    (the settling run at ss). A time that goes back is still an error.
+    """
+    waves = result.waveform(name)
+    step = np.diff(waves["time"])
+    if np.any(step < 0):
+        raise measure.MeasureError(f"time goes back in {name}")
+    kept = np.concatenate([[True], step > 0])
+    return {signal: values[kept] for signal, values in waves.items()}
+
+
 def edges_of(waves, name, level):
     signal = waves[f"v({name})"]
     return (measure.crossings(waves["time"], signal, level, "rise"),
@@ -230,7 +244,7 @@ def settle_corrector(corner, folder, max_step_ps):
     deck += f".tran {max_step_ps}p {DCC_SETTLE_NS}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=list(probes.values()), wave_file="dcc.txt")
     result = spice.run(deck, folder, "dcc_settle", stop_time=DCC_SETTLE_NS * 1e-9)
-    waves = result.waveform("dcc.txt")
+    waves = read_waves(result, "dcc.txt")
 
     # Average over the last ten reference cycles
     late = waves["time"] > (DCC_SETTLE_NS - 40) * 1e-9
@@ -351,7 +365,7 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, (PLACE_FIRST_EDGE, True),
                          14.0, name="place")
     result = spice.run(deck, folder, "place", stop_time=14e-9, nudge=vctrl)
-    plan, _, aligned = judge.align_reference(result.waveform("place.txt"), "ref", "fb", level,
+    plan, _, aligned = judge.align_reference(read_waves(result, "place.txt"), "ref", "fb", level,
                                              INITIAL_ERROR, 3e-9)
 
     # Wake the pump just before the first counted comparison
@@ -361,7 +375,7 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     started = time.monotonic()
     result = spice.run(deck, folder, "settle", stop_time=SETTLE_NS * 1e-9, nudge=vctrl)
     seconds = time.monotonic() - started
-    waves = result.waveform("settle.txt")
+    waves = read_waves(result, "settle.txt")
     times, offsets = judge.comparisons(edges_of(waves, "ref", level), edges_of(waves, "fb", level))
     times, offsets = times[times > pump_at], offsets[times > pump_at]
 
@@ -515,7 +529,7 @@ def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
     deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator,
                       (PLACE_FIRST_EDGE, True), None, place_ns, runs[0][3], "place")
     result = spice.run(deck, folder / "place", "place", stop_time=place_ns * 1e-9, nudge=vctrl)
-    plan, _, aligned = judge.align_reference(result.waveform("place.txt"), "xs.ref", "xs.fb",
+    plan, _, aligned = judge.align_reference(read_waves(result, "place.txt"), "xs.ref", "xs.fb",
                                              level, offset, WARMUP_NS * 1e-9)
 
     # Wake the pump a whole number of periods later, once the corrector has recovered
@@ -534,7 +548,7 @@ def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
                           pump_at * 1e9, stop_ns, max_step_ps, tag, step_at)
         result = spice.run(deck, folder / tag, tag, stop_time=stop_ns * 1e-9, nudge=vctrl)
         figure(f"{tag}_run_s", time.monotonic() - started)
-        return result.waveform(f"{tag}.txt"), pump_at, judge_at, step_at
+        return read_waves(result, f"{tag}.txt"), pump_at, judge_at, step_at
 
     return blocks.side_by_side([(one, run) for run in runs])
 

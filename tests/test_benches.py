@@ -195,3 +195,27 @@ def test_lock_band_agrees_with_nearest_band_on_fitted_bands():
     fits = {band: np.polynomial.Polynomial([2.0e9 + 0.3e9 * band, 7e9]) for band in range(8)}
     middle = decks.LOCK_POINTS[50]
     assert lock_band(fits) == nearest_band({b: fit(middle) for b, fit in fits.items()})
+
+
+# Waveform files with a repeated time point
+
+class Written:
+    def __init__(self, waves):
+        self.waves = waves
+
+    def waveform(self, name):
+        return self.waves
+
+
+def test_read_waves_drops_a_repeated_last_point():
+    time = np.array([0.0, 1e-12, 2e-12, 2e-12])
+    waves = loop.read_waves(Written({"time": time, "v(a)": np.array([0.0, 0.1, 0.2, 0.2])}),
+                            "settle.txt")
+    np.testing.assert_allclose(waves["time"], [0.0, 1e-12, 2e-12])
+    np.testing.assert_allclose(waves["v(a)"], [0.0, 0.1, 0.2])
+
+
+def test_read_waves_refuses_time_going_back():
+    time = np.array([0.0, 2e-12, 1e-12])
+    with pytest.raises(MeasureError):
+        loop.read_waves(Written({"time": time, "v(a)": np.zeros(3)}), "settle.txt")

@@ -487,3 +487,17 @@ Fix
    ringing that decays with 15 ns (``tests/test_measure.py``): over its first ten
    cycles it reads -60.3 dBc alone, and over the 32 settled cycles a 22 fs tone
    reads -73.6 dBc against its -73.7 dBc, with the floor at -107.9 dBc.
+
+Settling run ended on a repeated time point
+-------------------------------------------
+
+Symptom
+   The first ``signoff sim`` of ``loop`` at ss after the hand-over change stopped
+   after its transistor runs with "t is not strictly increasing".
+Cause
+   ngspice wrote the settling run's last time point (600 ns) twice, and the
+   crossing search refuses a time axis that does not rise.
+Fix
+   The loop bench drops an exactly repeated time point from every waveform it
+   reads and still fails where time goes back (``read_waves``, tested in
+   ``tests/test_benches.py``).

@@ -88,31 +88,39 @@ corrector's settled train" on). The bench has since changed:
 - The frequency error is the ring's, open loop, over the two reference cycles before
   the wake.
 
-The table below is one `signoff sim signoff/sahel.toml loop --corner tt` after the
-change (commit e8749e5, schematic, junction areas on every FinFET, `SAHEL_JOBS=2`,
-3414 CPU-s and about 27 minutes of wall time). The corrector now holds its duty, but the
-ring is still speeding up when the pump wakes, 0.31% slow over the last two cycles
-before it, so the loop wakes 24 to 29 ps behind and is still pulling in through the
-judged cycles. Only two cycles are settled and the drift check fails, so `locked`
+The table below is from `signoff sim signoff/sahel.toml loop` after the change, at
+tt (commit e8749e5, 3414 CPU-s and about 27 minutes of wall time) and at ss (commit
+29d3065, which only drops a repeated time point from the waveforms, 3236 CPU-s and
+about 20 minutes), each schematic, with junction areas on every FinFET and
+`SAHEL_JOBS=2`. The corrector now holds its duty at both corners. At ss the loop
+wakes within 5 ps and every judged cycle is settled. At tt the ring is still
+speeding up when the pump wakes, 0.31% slow over the last two cycles before it, so
+the loop wakes 24 to 29 ps behind and is still pulling in through the judged
+cycles. Only two cycles are settled there and the drift check fails, so `locked`
 reads 0 at tt ("Ring still settling at the wake"). The loop rows of the table above
-are from the CI of 0cb0d89, read the old way, and ss and ff have not been run since
-the change.
+are from the CI of 0cb0d89, read the old way, and ff has not been run since the
+change.
 
-| Figure | Limit | tt | Bench figure |
-|---|---|---|---|
-| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0006% (16 cycles) | `ref_duty_change_pct` |
-| Offsets at the wake, rising and falling |  | +23.9 ps, +29.4 ps | `wake_offset_rise_ps`, `wake_offset_fall_ps` |
-| Open-loop frequency error before the wake |  | -0.31% | `open_loop_frequency_error_pct` |
-| Drift of the judged offsets | 1 ps a cycle | -2.27 ps (fails) | `offset_drift_ps_per_cycle` |
-| Settled judged cycles | at least 4 | 2 (fails) | `settled_cycles` |
-| Static phase error, settled judged cycles | 25 ps | 10.7 ps | `static_phase_error_ps` |
-| Reference spur at 250 MHz, floor | -35 dBc | -83.7 dBc, floor -94.6 dBc | `spur_250_dbc` |
-| Reference spur at 500 MHz, floor | -35 dBc | -77.6 dBc, floor -94.6 dBc | `spur_500_dbc` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.00 | `first_correction_ratio` |
-| Model against the transistor loop, 40 ps phase step | 20% | 4.15% | `step_mismatch_pct` |
-| Model against the settling run |  | 4.57% | `settle_step_mismatch_pct` |
-| Power at 3.0 GHz | 12 mW | 1.06 mW | `power_mw` |
-| Lock: settling run and every check of the transistor runs | 1 | 0 | `locked` |
+| Figure | Limit | tt | ss | Bench figure |
+|---|---|---|---|---|
+| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0006% | 0.0008% | `ref_duty_change_pct` |
+| Offsets at the wake, rising and falling |  | +23.9, +29.4 ps | -0.5, +4.9 ps | `wake_offset_rise_ps`, `wake_offset_fall_ps` |
+| Open-loop frequency error before the wake |  | -0.31% | +0.002% | `open_loop_frequency_error_pct` |
+| Drift of the judged offsets | 1 ps a cycle | -2.27 ps (fails) | 0.03 ps | `offset_drift_ps_per_cycle` |
+| Settled judged cycles | at least 4 | 2 (fails) | 10 | `settled_cycles` |
+| Static phase error, settled judged cycles | 25 ps | 10.7 ps | 0.5 ps | `static_phase_error_ps` |
+| Reference spur at 250 MHz | -35 dBc | -83.7 dBc | -82.4 dBc | `spur_250_dbc` |
+| Floor of the 250 MHz reading |  | -94.6 dBc | -84.0 dBc | `spur_250_floor_dbc` |
+| Reference spur at 500 MHz | -35 dBc | -77.6 dBc | -84.0 dBc, the floor (level -86.8 dBc) | `spur_500_dbc` |
+| Floor of the 500 MHz reading |  | -94.6 dBc | -84.0 dBc | `spur_500_floor_dbc` |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.00 | 0.99 | `first_correction_ratio` |
+| Model against the transistor loop, 40 ps phase step | 20% | 4.15% | 4.55% | `step_mismatch_pct` |
+| Model against the settling run |  | 4.57% | 4.31% | `settle_step_mismatch_pct` |
+| Power at 3.0 GHz | 12 mW | 1.06 mW | 0.91 mW | `power_mw` |
+| Lock: settling run and every check of the transistor runs | 1 | 0 | 1 | `locked` |
+
+At tt the spurs come from two cycles (24 edges) only, so their floor says little
+about the loop.
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor

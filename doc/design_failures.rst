@@ -424,7 +424,7 @@ Cause
    ``vctrl`` and ``vreg`` flat to 1 uV. The trim runs show the same motion, from
    2.930 GHz at 2 ns to 2.957 GHz at 70 ns (trim0), still 0.015% a 10 ns at the
    end, so the trim, taken over the judged span, cannot cover the wake. At ss
-   (band 0) the same start settles within 8 ns and stays within 0.0004% from 16
+   (band 0) the same start settles within 8 ns and stays within 0.003% from 16
    to 70 ns in the trim run, and the loop there wakes within 5 ps. The CI of
    0cb0d89, before the junction areas, woke at tt with rising offsets of +0.5 to
    +2 ps.

@@ -7,8 +7,9 @@ from sahel import spice
 from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
-    final_offset, first_correction, handover_frequency_error, next_trim_vctrl, offset_drift,
-    state_at_phase, superposed, trim_from_pair, window_mean_change)
+    duty_change, final_offset, first_correction, frequency_error, next_trim_vctrl,
+    offset_drift, settled_cycles, state_at_phase, superposed, trim_from_pair,
+    window_mean_change)
 from sahel.measure import MeasureError
 
 PS = 1e-12
@@ -101,7 +102,7 @@ def test_healthy_loop_passes_every_check(report):
     corrected = correction(case)
     drift = offset_drift(case["times"], case["offsets"], T_REF)
     final = final_offset(case["times"], case["offsets"], T_REF, STATIC_LIMIT)
-    error = handover_frequency_error(case["clk0"], case["start"], case["stop"], N / T_REF)
+    error = frequency_error(case["clk0"], case["start"], case["stop"], N / T_REF)
     report(f"\nhealthy: {counted.counts.size} fb periods of {set(counted.counts.tolist())}, "
            f"step {corrected.measured / UV:.2f} uV of {corrected.expected / UV:.2f} uV, "
            f"drift {drift.figure / PS:+.3f} ps/cycle, final {final.figure / PS:+.2f} ps, "
@@ -389,12 +390,12 @@ def test_final_offset_rejects_bad_limits(period, bound):
         final_offset(JUDGED["times"], JUDGED["offsets"], period, bound)
 
 
-# Hand-over frequency error
+# Frequency error over a span
 
 @pytest.mark.parametrize("error", [0.0, 1e-3, -2e-4])
 def test_frequency_error_known(report, error):
     clk0 = 0.37 * NS + np.arange(200) / (F_OUT * (1 + error))
-    measured = handover_frequency_error(clk0, 3.1 * NS, 43.1 * NS, F_OUT)
+    measured = frequency_error(clk0, 3.1 * NS, 43.1 * NS, F_OUT)
     report(f"\nclk0 {error:+.1e} from 3.0 GHz reads {measured:+.4e}")
     assert measured == pytest.approx(error, abs=1e-12)
 
@@ -405,9 +406,9 @@ def test_frequency_error_over_exactly_the_span():
     span = before[-1] + np.arange(1, 121) * period
     after = span[-1] + np.arange(1, 40) * period * 0.98
     clk0 = np.concatenate([before, span, after])
-    assert handover_frequency_error(clk0, before[-1], span[-1], F_OUT) == pytest.approx(0.0, abs=1e-12)
-    assert handover_frequency_error(clk0, 0.0, span[-1], F_OUT) < -1e-3
-    assert handover_frequency_error(clk0, before[-1], clk0[-1], F_OUT) > 1e-3
+    assert frequency_error(clk0, before[-1], span[-1], F_OUT) == pytest.approx(0.0, abs=1e-12)
+    assert frequency_error(clk0, 0.0, span[-1], F_OUT) < -1e-3
+    assert frequency_error(clk0, before[-1], clk0[-1], F_OUT) > 1e-3
 
 
 @pytest.mark.parametrize("clk0, start, stop, target", [
@@ -422,7 +423,7 @@ def test_frequency_error_over_exactly_the_span():
 ])
 def test_frequency_error_rejects_bad_input(clk0, start, stop, target):
     with pytest.raises(MeasureError):
-        handover_frequency_error(clk0, start, stop, target)
+        frequency_error(clk0, start, stop, target)
 
 
 # Comparisons and their reference-cycle means
@@ -525,14 +526,14 @@ def placement(fb_rises, fb_falls, fb_high=False):
     return {"time": PLACE_T, "v(ref)": ref, "v(fb)": square(fb_rises, fb_falls, fb_high)}
 
 
-def test_reference_plan_without_preamble(report):
+def test_reference_plan_without_preset(report):
     waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
-    (first, rising, preamble), first_fb, anchor_ref = align_reference(
+    (first, rising, preset), first_fb, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
-    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preamble {preamble}")
+    report(f"\nplan: first edge {first / NS:.3f} ns, rising {rising}, preset {preset}")
     assert REF_PERIOD == pytest.approx(T_REF)
     assert first == pytest.approx(2.14 * NS, abs=1e-15)
-    assert rising and preamble is None
+    assert rising and preset is None
     assert first_fb == pytest.approx(2.3 * NS, abs=1e-15)
     assert anchor_ref == pytest.approx(10.29 * NS, abs=1e-15)
 
@@ -544,26 +545,37 @@ def test_reference_plan_without_preamble(report):
 @pytest.mark.parametrize("offset", [-2 * PS, -20 * PS])
 def test_reference_plan_with_feedback_leading(report, offset):
     waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
-    (first, rising, preamble), _, anchor_ref = align_reference(
+    (first, rising, preset), _, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, offset, 8 * NS)
     report(f"\nplan with fb leading by {-offset / PS:.0f} ps: first edge {first / NS:.4f} ns")
     assert anchor_ref == pytest.approx(10.3 * NS - offset, abs=1e-15)
     assert first == pytest.approx(2.15 * NS - offset, abs=1e-15)
-    assert rising and preamble is None
+    assert rising and preset is None
 
 
 def test_reference_plan_clears_an_early_feedback_edge(report):
     waves = placement(2.3 * NS + T_REF * np.arange(3),
                       np.concatenate([[0.3 * NS], 4.3 * NS + T_REF * np.arange(2)]), fb_high=True)
-    (first, rising, preamble), first_fb, anchor_ref = align_reference(
+    (first, rising, preset), first_fb, anchor_ref = align_reference(
         waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
-    report(f"\nplan after an early fb edge: first edge {first / NS:.3f} ns, "
-           f"preamble {preamble / NS:.3f} ns")
+    report(f"\nplan after an early fb edge: first edge {first / NS:.3f} ns, preset {preset}")
     assert first == pytest.approx(2.14 * NS, abs=1e-15)
     assert rising
-    assert preamble == pytest.approx(0.05 * NS, abs=1e-15)
+    assert preset == "ref"
     assert first_fb == pytest.approx(0.3 * NS, abs=1e-15)
     assert anchor_ref == pytest.approx(10.29 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("anchor", np.linspace(8.05, 11.95, 14))
+def test_reference_plan_never_holds_a_level_longer_than_the_train(anchor):
+    fb_rises = anchor * NS - T_REF * np.arange(3)[::-1]
+    waves = placement(fb_rises, fb_rises + T_REF / 2)
+    (first, rising, _), _, _ = align_reference(waves, "ref", "fb", VDD / 2, 0.0, 7.9 * NS)
+    held = (0.55 if rising else 0.45) * T_REF
+    assert -20 * PS < first <= held
+    # The edge before the first one is gone by zero
+    before = first - (0.55 if rising else 0.45) * T_REF
+    assert before <= -20 * PS
 
 
 def test_reference_plan_fails_with_no_room_before_the_anchor():
@@ -888,7 +900,7 @@ def test_state_at_phase_lead_sign_and_unsorted_edges():
 
 
 @pytest.mark.parametrize("change", [
-    {"lead": -1e-9},
+    {"lead": np.nan},
     {"earliest": 50e-9},
     {"edges": np.array([100e-9])},
     {"signals": {"short": np.ones(3)}},
@@ -929,3 +941,96 @@ def test_superposed_correction_of_a_dead_pump_with_creep_fails():
     assert not found.passed
     # The two synthetic runs wake their pumps 40 ps apart, so the creep leaves 10 nV
     assert abs(found.ratio) < 1e-3
+
+
+# Settled cycles at the end of the judged span
+
+def settling(tail, cycles=10):
+    """Comparisons of cycles whose mean offsets follow 'tail', duty error aside."""
+    starts = 7 * NS + T_REF * np.arange(cycles)
+    times = np.sort(np.concatenate([starts, starts + 0.45 * T_REF]))
+    means = np.repeat(np.asarray(tail, dtype=float), 2)
+    duty_error = np.tile([3 * PS, -3 * PS], cycles)
+    return times, means + duty_error
+
+
+def test_settled_cycles_grow_back_while_within_a_picosecond(report):
+    tail = [-12, -6, -3, -1.5, 0.2, 0.6, 0.1, 0.9, 0.5, 0.4]
+    times, offsets = settling(np.array(tail) * PS)
+    settled = settled_cycles(times, offsets, T_REF)
+    report(f"\nsettled cycles: {settled.starts.size}, means {settled.means / PS}")
+    assert settled.starts.size == 6 and settled.enough
+    np.testing.assert_allclose(settled.means, np.array(tail[4:]) * PS, atol=1e-18)
+    assert settled.starts[0] == pytest.approx(7 * NS + 4 * T_REF)
+
+
+def test_settled_cycles_of_a_drift_too_fast_are_too_few():
+    times, offsets = settling(np.arange(10) * -0.98 * PS)
+    settled = settled_cycles(times, offsets, T_REF)
+    assert settled.starts.size == 2 and not settled.enough
+
+
+def test_settled_cycles_of_a_flat_record_take_every_cycle():
+    times, offsets = settling(np.full(10, 1.7 * PS))
+    settled = settled_cycles(times, offsets, T_REF)
+    assert settled.starts.size == 10
+    assert float(np.mean(settled.means)) == pytest.approx(1.7 * PS)
+
+
+@pytest.mark.parametrize("change", [{"spread": 0.0}, {"least": 0}, {"period": -1.0}])
+def test_settled_cycles_reject_bad_input(change):
+    times, offsets = settling(np.zeros(10))
+    arguments = {"times": times, "offsets": offsets, "period": T_REF}
+    arguments.update(change)
+    with pytest.raises(MeasureError):
+        settled_cycles(**arguments)
+
+
+# Duty of the corrected reference over a span
+
+def corrected(duties, start=1 * NS):
+    rise = start + T_REF * np.arange(len(duties))
+    return rise, rise + np.asarray(duties) / 100 * T_REF
+
+
+@pytest.mark.parametrize("duties, change", [
+    ([51.2, 51.0, 50.6, 50.3, 50.1, 50.0], -1.2),
+    ([50.0, 50.1, 50.3, 50.2], 0.3),
+    ([49.91, 49.91, 49.92, 49.91], 0.01),
+])
+def test_duty_change_reads_the_farthest_cycle_with_its_sign(duties, change, report):
+    rise, fall = corrected(duties)
+    measured, cycles = duty_change(rise, fall, 0.0, 30 * NS, T_REF)
+    report(f"\nduties {duties}: change {measured:+.3f}% over {cycles} cycles")
+    assert measured == pytest.approx(change, abs=1e-9)
+    assert cycles == len(duties)
+
+
+def test_duty_change_counts_whole_cycles_inside_the_span():
+    rise, fall = corrected([52.0, 50.0, 50.0, 50.2, 50.0, 55.0])
+    measured, cycles = duty_change(rise, fall, 4.5 * NS, 21 * NS, T_REF)
+    assert cycles == 4 and measured == pytest.approx(0.2)
+
+
+def test_duty_change_rejects_a_missing_edge():
+    rise, fall = corrected([50.0] * 6)
+    with pytest.raises(MeasureError):
+        duty_change(rise, np.delete(fall, 2), 0.0, 30 * NS, T_REF)
+    with pytest.raises(MeasureError):
+        duty_change(rise[:1], fall[:1], 0.0, 30 * NS, T_REF)
+
+
+# Open-loop frequency before the wake
+
+def test_open_loop_frequency_reads_the_ring_not_the_closed_loop_drift(report):
+    # The ring runs 2e-4 fast open loop; after the wake the loop pulls fb in by
+    # 0.98 ps a cycle, which over the judged span reads as a frequency error too
+    wake = 16 * NS
+    before = 0.05 * NS + np.arange(int(wake * F_OUT) + 2) / (F_OUT * (1 + 2e-4))
+    after = before[-1] + np.cumsum(np.full(480, 1 / F_OUT) + 0.98 * PS / N)
+    clk0 = np.concatenate([before, after])
+    open_loop = frequency_error(clk0, wake - 2 * T_REF, wake, F_OUT)
+    judged = frequency_error(clk0, wake + 6 * T_REF, wake + 16 * T_REF, F_OUT)
+    report(f"\nopen loop {open_loop:+.5%}, over the judged span {judged:+.5%}")
+    assert open_loop == pytest.approx(2e-4, rel=1e-3)
+    assert judged == pytest.approx(-0.98 * PS / N / (1 / F_OUT), rel=1e-3)

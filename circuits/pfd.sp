@@ -37,11 +37,11 @@ Nref_l8 ref_m rstb vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_
 * up and upb drivers
 Nup_n1p up_n ref_q vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: drives the output stage only
 Nup_n1n up_n ref_q vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
-Nup_p up up_n vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: 3 ps edges into 1.5 fF of pump gates
+Nup_p up up_n vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: the pump gives 7 or 8 gate fins (about 0.2 fF) and 0.15 fF of wire, tb_pfd a 1.5 fF stand-in
 Nup_n up up_n vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
 Nref_tn ref_q vdd ref_qd vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ always-on pass gate in place of the extra inverter on the other output
 Nref_tp ref_q vss ref_qd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nupb_p upb ref_qd vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: 3 ps edges into 1.5 fF of pump gates
+Nupb_p upb ref_qd vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: the pump gives 7 or 8 gate fins (about 0.2 fF) and 0.15 fF of wire, tb_pfd a 1.5 fF stand-in
 Nupb_n upb ref_qd vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
 
 * fb edge delay line
@@ -79,11 +79,11 @@ Nfb_l8 fb_m rstb vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_ar
 * dn and dnb drivers
 Ndn_n1p dn_n fb_q vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: drives the output stage only
 Ndn_n1n dn_n fb_q vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
-Ndn_p dn dn_n vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: 3 ps edges into 1.5 fF of pump gates
+Ndn_p dn dn_n vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: the pump gives 7 or 8 gate fins (about 0.2 fF) and 0.15 fF of wire, tb_pfd a 1.5 fF stand-in
 Ndn_n dn dn_n vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
 Nfb_tn fb_q vdd fb_qd vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ always-on pass gate in place of the extra inverter on the other output
 Nfb_tp fb_q vss fb_qd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Ndnb_p dnb fb_qd vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: 3 ps edges into 1.5 fF of pump gates
+Ndnb_p dnb fb_qd vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: the pump gives 7 or 8 gate fins (about 0.2 fF) and 0.15 fF of wire, tb_pfd a 1.5 fF stand-in
 Ndnb_n dnb fb_qd vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
 
 * reset when both are set
@@ -93,14 +93,14 @@ Nboth_n1 both_b ref_q both_s vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={
 Nboth_n2 both_s fb_q vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
 
 * reset delay against the dead zone
-Nrst_d1p rst_d1 both_b vdd vdd pmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 30n: four stages centre the reset pulse between 30 and 50 ps
-Nrst_d1n rst_d1 both_b vss vss nmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nrst_d2p rst_d2 rst_d1 vdd vdd pmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nrst_d2n rst_d2 rst_d1 vss vss nmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nrst_d3p rst_d3 rst_d2 vdd vdd pmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nrst_d3n rst_d3 rst_d2 vss vss nmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nrst_d4p rstb rst_d3 vdd vdd pmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
-Nrst_d4n rstb rst_d3 vss vss nmos_slvt l=30n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
+Nrst_d1p rst_d1 both_b vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 20n: four stages keep the reset pulse 31 to 48 ps with junction areas, 30n gave 56 ps at ss
+Nrst_d1n rst_d1 both_b vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
+Nrst_d2p rst_d2 rst_d1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ 6 fins: wire load a smaller share, 1.6 ps less at ss than 4 fins
+Nrst_d2n rst_d2 rst_d1 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
+Nrst_d3p rst_d3 rst_d2 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
+Nrst_d3n rst_d3 rst_d2 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
+Nrst_d4p rstb rst_d3 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
+Nrst_d4n rstb rst_d3 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
 
 * wire loads
 Cw_ref_d1 ref_d1 vss {0.15f*wire_scale}

@@ -364,3 +364,23 @@ Fix
    fell to 2.2%. ``signoff sim`` of the ``loop`` bench at ff after the change,
    with the step still two cycles into the judged ones: 2.30% over 54 ns of
    response, first correction 0.94 of expected.
+
+Detector reset pulse too long with junction areas
+-------------------------------------------------
+
+Symptom
+   With the junction areas of ``circuits/junctions.inc`` on every device, the
+   detector's reset pulse at zero error grew from 37.8 to 43.3 ps at tt and from
+   47.8 to 55.7 ps at ss, over the 50 ps limit (``tb_pfd`` at tt and ss,
+   schematic with junction areas, before the change).
+Cause
+   The reset delay was four inverters of 4 fins with 30 nm channels. The two
+   drains of such an inverter add about 0.14 fF of junction at zero bias, mostly
+   sidewall, against about 0.5 fF of 30 nm gate and wire on the node, so the whole
+   loop slowed by about 15%. The window had been met with only 2 ps to spare.
+Fix
+   The four delay inverters have 20 nm channels, and the last three have 6 fins so
+   that the wire load is a smaller share of each node. Two inverters with 40 nm
+   channels gave 48.7 ps at ss and 31.6 ps at ff, but the operating point of
+   ``tb_pfd`` at ff then failed ("Transient op failed, timestep too small"), so the
+   four-stage loop was kept. The results are in the detector's section.

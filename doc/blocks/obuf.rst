@@ -64,7 +64,8 @@ With ``wire_scale`` = 2 the total is 50.6 fF at tt. The gate charge was taken
 from a 0 to VDD ramp on the gate. The load of one phase is written as
 follows (here ``clk0``)::
 
-   Nsmp_clk0 vmid clk0 vmid 0 nmos_lvt l=20n nfin=400
+   Nsmp_clk0 vmid clk0 vmid 0 nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area}
+   + psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge}
    Csmp_clk0 clk0 0 {20f*wire_scale}
 
 ``vmid`` is a source at VDD/2. Note that this reads the gate 15% low against
@@ -163,41 +164,52 @@ was not found".
 Results
 -------
 
-All figures below are from schematic simulations of ``tb_obuf``
-(``signoff sim signoff/sahel.toml tb_obuf --corner CORNER``) with ``vring``
+All figures below are from schematic simulations of ``tb_obuf`` with the
+junction areas of ``circuits/junctions.inc`` on every device
+(``signoff sim signoff/sahel.toml tb_obuf --corner CORNER``), with ``vring``
 0.45 V, ``tring`` 35 ps and ``wire_scale`` 1, at the corner's own supply and
-temperature.
+temperature. Each run took 38 to 44 s of CPU time.
 
 ===================================== ======= ======= =======
 Figure                                tt      ss      ff
 ===================================== ======= ======= =======
-Rise time, 20 to 80% (ps)             6.44    9.10    4.83
-Fall time, 80 to 20% (ps)             5.61    7.66    4.35
-Duty at 3.0 GHz (%)                   49.98   50.04   49.89
-Duty at 2.4 GHz (%)                   49.98   50.03   49.90
-Duty at 3.6 GHz (%)                   49.99   50.04   49.90
-Duty, 20 ps ring edges (%)            49.83   49.80   49.82
-Duty, 48% input (%)                   50.81   50.91   50.70
-Duty, 52% input (%)                   49.15   49.16   49.09
-Delay, input to output (ps)           30.4    37.4    24.8
-Rising edge shift, load +5% (ps)      0.175   0.243   0.127
-Falling edge shift, load +5% (ps)     0.183   0.242   0.143
-Larger shift, load +5% (degrees)      0.198   0.262   0.155
-Delay sensitivity to VDD (ps/mV)      0.038   0.044   0.029
-Jitter, 5 mV at 100 MHz (ps pp)       0.79    0.95    0.59
-Power, one buffer (uW)                79.0    68.2    96.9
-Power, one dummy (uW)                 37.1    32.4    49.7
-Power, four of each (mW)              0.464   0.402   0.587
-Input load, buffer (fF)               0.618   0.587   0.647
-Input load, dummy (fF)                0.619   0.587   0.647
-Input load, dummy against buffer (%)  0.07    0.02    -0.08
+Rise time, 20 to 80% (ps)             6.90    9.80    5.18
+Fall time, 80 to 20% (ps)             5.70    7.76    4.43
+Duty at 3.0 GHz (%)                   49.06   48.82   49.11
+Duty at 2.4 GHz (%)                   49.24   49.06   49.27
+Duty at 3.6 GHz (%)                   48.89   48.59   48.97
+Duty, 20 ps ring edges (%)            48.95   48.60   49.09
+Duty, 48% input (%)                   49.90   49.69   49.92
+Duty, 52% input (%)                   48.23   47.96   48.31
+Delay, input to output (ps)           33.4    41.0    27.4
+Rising edge shift, load +5% (ps)      0.171   0.242   0.127
+Falling edge shift, load +5% (ps)     0.174   0.231   0.141
+Larger shift, load +5% (degrees)      0.188   0.261   0.153
+Delay sensitivity to VDD (ps/mV)      0.041   0.048   0.033
+Jitter, 5 mV at 100 MHz (ps pp)       0.84    1.02    0.62
+Power, one buffer (uW)                85.3    73.9    104.0
+Power, one dummy (uW)                 41.8    36.6    54.7
+Power, four of each (mW)              0.508   0.442   0.635
+Input load, buffer (fF)               0.615   0.584   0.644
+Input load, dummy (fF)                0.615   0.584   0.644
+Input load, dummy against buffer (%)  -0.01   0.02    0.07
 ===================================== ======= ======= =======
 
-At tt, four buffers and four dummies draw 0.46 mW at 3.0 GHz against the
+Every edge stays under half of the 20 ps limit. The duty on this testbench's
+trapezoid drive reads 0.9 to 1.2% below 50%, as it did before the junction
+areas were added, because stage 2 is centred on the ring's own slower edges
+(see "Duty off centre on the ring's own edges" below). The systematic duty of
+the phases is therefore judged by the ``osc`` bench, which has not been run
+with the junction areas yet. Stage 2 moves the duty by about 0.1% a PMOS fin:
+with 26 fins the same three runs read 49.96% (tt), 50.00% (ss) and 49.88% (ff).
+
+At tt, four buffers and four dummies draw 0.51 mW at 3.0 GHz against the
 2.0 mW allocation. A 2% error of input duty reaches the output as about
 0.8%, so you must correct duty errors ahead of the buffer.
 
-The ranges below cover ``vring`` of 0.35, 0.45 and 0.50 V at the corner's own
+The ranges and the passives table below were taken before the junction areas
+were added, with 26 PMOS fins in stage 2, and have not been rerun. The ranges
+cover ``vring`` of 0.35, 0.45 and 0.50 V at the corner's own
 supply and temperature and at -20 and 105 C with 0.665 and 0.735 V, which is
 15 runs a corner (``--at temp=-20,105 --at vdd=0.665,0.735 --at
 vring=0.35,0.45,0.5``). With ``wire_scale`` = 2 they cover the three swings at
@@ -240,8 +252,6 @@ Case                                 Duty   Rise   Cin   Duty,
 ss transistors, passives at 0.8      50.20  9.3    0.561 49.93
 ff transistors, passives at 1.2      49.90  4.9    0.766 49.83
 ==================================== ====== ====== ===== ========
-
-A run of the bench takes about 40 CPU seconds.
 
 Open problems
 -------------

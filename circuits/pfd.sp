@@ -93,7 +93,7 @@ Nboth_n1 both_b ref_q both_s vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={
 Nboth_n2 both_s fb_q vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
 
 * reset delay against the dead zone
-Nrst_d1p rst_d1 both_b vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 20n: four stages keep the reset pulse 31 to 48 ps with junction areas, 30n gave 56 ps at ss
+Nrst_d1p rst_d1 both_b vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 20n: four stages keep the reset pulse 30.8 to 47.8 ps with junction areas, 30n gave 55.7 ps at ss
 Nrst_d1n rst_d1 both_b vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
 Nrst_d2p rst_d2 rst_d1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ 6 fins: wire load a smaller share, 1.6 ps less at ss than 4 fins
 Nrst_d2n rst_d2 rst_d1 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above

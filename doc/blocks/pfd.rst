@@ -35,7 +35,7 @@ inverter delays long (14 to 19 ps at tt).
 
 The set pulse drives a set-dominant latch made of two NAND gates,
 ``q = NAND(setb, x)`` and ``x = NAND(q, rstb)``. A NAND of ``ref_q`` and
-``fb_q`` followed by four inverters produces the active-low reset ``rstb``.
+``fb_q`` followed by two inverters produces the active-low reset ``rstb``.
 When both latches are set, ``rstb`` falls, ``x`` rises in both halves and both
 latches clear. The time from the later set to the clear is the reset pulse,
 which appears on both UP and DN. It keeps both pump switches fully on for
@@ -75,16 +75,17 @@ following was changed for the ASAP7 FinFET process:
   which would have to hold for 2 ns with SLVT leakage at 105 C. Rising and
   falling edges pass through the same latch and output stage, so both
   comparisons see the same delay.
-* The reset delay is four inverters with 30 nm channels, sized so that the
-  reset pulse stays between 30 and 50 ps at every corner. Gate delay in ASAP7
-  spreads about 1.5 to 1 between ss and ff, which leaves only about 2 ps of
-  margin at each end of that window. SLVT devices are used throughout because
-  their delay spreads least over the corners of the three flavours.
+* The reset delay is two inverters with 40 nm channels, sized so that the
+  reset pulse stays between 30 and 50 ps at every corner with the junction
+  areas of ``circuits/junctions.inc`` on every device. Gate delay in ASAP7
+  spreads about 1.5 to 1 between ss and ff, which leaves under 2 ps of margin
+  at each end of that window. SLVT devices are used throughout because their
+  delay spreads least over the corners of the three flavours.
 * The detector drives complementary outputs, with matched delay, because the
   pump steers its currents with complementary switch pairs.
 * Every device except the input inverter is four times the size first
   chosen, so that the 0.15 fF wire load of each net is a small part of its
-  capacitance. This also brings the small-signal gain within 3.3% of the
+  capacitance. This also brings the small-signal gain within 4.8% of the
   large-signal gain (see the design failures below).
 
 Sizing
@@ -95,16 +96,18 @@ the divider near 0.25 fF. The set gate, latches and output drivers have 8 fins.
 The last three inverters of each delay line have 40 nm channels, so that the
 set pulse lasts until the latch has settled. The set pulse still ends 10 to
 20 ps before ``rstb`` falls, so it never holds a latch against the reset at
-zero error. The reset NAND and delay inverters have 4 fins. The output drivers
-switch 1.5 fF of pump gates with 20 to 80% edges of 3.2 ps at tt and 4.5 ps
-at ss.
+zero error. The reset NAND and delay inverters have 4 fins. Each output drives 7 or 8
+gate fins of the pump (``circuits/cp.sp``, about 0.2 fF) and 0.15 fF of wire.
+The testbench loads each output with a 1.5 fF stand-in instead, so that the
+pump's input stage can grow without resizing the detector.
 
 Results
 -------
 
 The figures below are from the ``tb_pfd`` testbench, a schematic simulation
-with estimated wire loads, run with
-``signoff sim signoff/wip_pfd.toml tb_pfd --corner tt`` (and ``ss``, ``ff``).
+with estimated wire loads and the junction areas of ``circuits/junctions.inc``
+on every device, run with ``signoff sim signoff/sahel.toml tb_pfd --corner tt``
+(and ``ss``, ``ff``).
 The testbench drives ``ref`` and ``fb`` at 250 MHz through 200 Ohm with 20 ps
 edges. Each output drives a 56-fin NMOS gate (about 1.5 fF) in place of the pump's
 switch gates. One more detector at zero error drives the real pump (mid band
@@ -114,46 +117,57 @@ over two rising and two falling comparisons. The gain is taken between
 smaller offset, measured from the zero point, from that gain. The dead zone
 is the smallest tested offset (100, 20, 5 or 1 ps) at which the output and
 every larger output has the right sign, is monotonic and has a gain within
-25% of the large-signal gain. Each run takes 54 to 90 s of CPU time.
+25% of the large-signal gain. The CPU time of each run is in the last row,
+taken on a shared machine.
 
-.. table:: Results from ``tb_pfd`` (schematic simulation)
+.. table:: Results from ``tb_pfd`` (schematic simulation with junction areas)
 
    ============================================ ========= ========= =========
    Figure                                       tt        ss        ff
    ============================================ ========= ========= =========
-   Reset pulse at zero error (ps)               37.8      47.8      32.0
-   Reset pulse into the real pump (ps)          37.4      47.5      31.5
+   Reset pulse at zero error (ps)               37.1      47.8      30.8
+   Reset pulse, shorter comparison (ps)         37.1      47.7      30.8
+   Reset pulse, longer comparison (ps)          37.1      47.9      30.9
+   Reset pulse into the real pump (ps)          36.8      47.5      30.4
    UP and DN skew (ps)                          0.10      0.13      0.08
-   Complementary output skew (ps)               0.48      0.55      0.51
-   Net output at zero error (ps)                0.14      0.18      0.13
-   Net output at +1 / -1 ps (ps)                1.17 /    1.21 /    1.16 /
-                                                -0.87     -0.84     -0.90
-   Net output at +5 / -5 ps (ps)                5.29 /    5.33 /    5.21 /
-                                                -4.91     -4.92     -4.93
-   Net output at +20 / -20 ps (ps)              20.36 /   20.44 /   20.29 /
-                                                -19.97    -19.98    -19.97
-   Net output at +100 / -100 ps (ps)            100.44 /  100.53 /  100.35 /
-                                                -99.99    -100.01   -99.98
-   Gain (ps per ps)                             1.002     1.003     1.002
-   Gain linearity (%)                           2.8       2.6       3.3
+   Complementary output skew (ps)               0.69      0.85      0.67
+   Net output at zero error (ps)                0.14      0.17      0.12
+   Net output at +1 / -1 ps (ps)                1.19 /    1.21 /    1.16 /
+                                                -0.92     -0.87     -0.92
+   Net output at +5 / -5 ps (ps)                5.36 /    5.39 /    5.32 /
+                                                -5.04     -5.00     -5.04
+   Net output at +20 / -20 ps (ps)              20.53 /   20.63 /   20.46 /
+                                                -20.20    -20.23    -20.17
+   Net output at +100 / -100 ps (ps)            100.65 /  100.83 /  100.54 /
+                                                -100.28   -100.37   -100.20
+   Gain (ps per ps)                             1.005     1.006     1.004
+   Gain linearity (%)                           4.8       3.8       3.7
    Dead zone (ps)                               1         1         1
-   45% ref, net on rising comparisons (ps)      0.15      0.18      0.13
-   45% ref, net on falling comparisons (ps)     200.4     200.5     200.3
-   45% ref, mean net (ps)                       100.3     100.3     100.2
-   fb at 240 MHz, UP high (%)                   60.1      44.3      59.8
+   45% ref, net on rising comparisons (ps)      0.14      0.17      0.12
+   45% ref, net on falling comparisons (ps)     200.7     200.8     200.6
+   45% ref, mean net (ps)                       100.4     100.5     100.3
+   fb at 240 MHz, UP high (%)                   60.1      60.7      59.8
    fb at 240 MHz, DN high (%)                   1.8       2.3       1.5
    Frequency detection                          pass      pass      pass
-   Supply current at zero error (uA)            16.8      16.9      20.0
-   Power at zero error (mW)                     0.012     0.011     0.015
+   Supply current at zero error (uA)            19.6      19.8      22.9
+   Power at zero error (mW)                     0.014     0.013     0.017
    ``ref`` input capacitance (fF)               0.25      0.22      0.29
+   CPU time of the run (s)                      314       313       348
    ============================================ ========= ========= =========
 
 The supply current includes the charging of the 1.5 fF stand-in loads. The
 detector uses about 3% of the 0.5 mW that the detector, pump and duty
 corrector share.
 
+The reset pulse lies 0.4 ps inside the 30 ps limit into the real pump at ff
+and 2.1 ps inside the 50 ps limit at ss. The spread of the reset loop from ff
+to ss, about 1.56 to 1, leaves little more than 1 ps to share between the two
+ends of the window.
+
 The same testbench was run outside CI at the crossings of the corners, by
-editing the generated deck where signoff does not offer the setting.
+editing the generated deck where signoff does not offer the setting. These
+runs were made before the junction areas were added, on the earlier reset
+delay of four 30 nm inverters, and have not been repeated.
 
 .. table:: Reset pulse at the corner crossings (schematic simulation)
 
@@ -169,15 +183,17 @@ editing the generated deck where signoff does not offer the setting.
 Open problems
 -------------
 
-* With wire loads doubled (``make wires2x``) the reset pulse at ss is 53.8 ps,
-  above the 50 ps limit. At the nominal wire load the margin is about 2 ps at
-  both ss and ff. Mismatch has not been simulated for this block.
+* The reset pulse has not been run at the crossings of the corners or with
+  wire loads doubled since the junction areas were added. With 0.4 ps of
+  margin at ff and 2.1 ps at ss, doubled wires will take ss over 50 ps, as
+  they did before (53.8 ps). Mismatch has not been simulated for this block.
 * An edge that arrives while the reset is active is lost. This blind zone is
   about one reset pulse plus one set pulse wide and lies near half a
-  reference period of phase error. At ss the frequency case lost one
-  comparison this way, so UP was high 44% of the time against 60% at tt.
-  UP still dominated, and the loop starts well inside this range.
-* The net output at zero error is 0.13 to 0.18 ps, from the input order of
+  reference period of phase error. Before the junction areas were added,
+  the frequency case at ss lost one comparison this way (UP high 44% of the
+  time against 60% at tt). With the present reset delay it loses none at any
+  corner, and the loop starts well inside this range.
+* The net output at zero error is 0.12 to 0.17 ps, from the input order of
   the reset NAND. It is small against the 25 ps static phase error limit.
 * The inputs were tested with 20 ps edges. Slower edges from the duty
   corrector or divider have not been tried.
@@ -216,3 +232,10 @@ Design failures
 * Operating point with the pump. When the pump and filter were added to the
   testbench, the operating point at ff failed. Raising ``itl1`` to 1000 fixed
   it. Shown by ``tb_pfd`` at ff.
+* Reset pulse with junction areas. With the junction areas on every device,
+  the reset delay of four 30 nm inverters gave 43.3 ps at tt and 55.7 ps at
+  ss. The four inverters now have 20 nm channels and the last three 6 fins.
+  Two 40 nm inverters met the window too, but the operating point of
+  ``tb_pfd`` failed at ff. Shown by ``tb_pfd`` at tt, ss and ff
+  (doc/design_failures.rst, "Detector reset pulse too long with junction
+  areas").

@@ -79,7 +79,7 @@ Vcheckflat checkflat 0 {0.3*vdd}
 .ic v(xdiv2.m1)={(1-pq4)*vdd} v(xdiv2.m2)={pq4*vdd} v(xdiv2.m3)={(1-pq4)*vdd}
 .ic v(xpfd.ref_q)=0 v(xpfd.ref_x)={vdd} v(xpfd.ref_setb)={vdd} v(xpfd.ref_s2)={vdd}
 .ic v(xpfd.fb_q)=0 v(xpfd.fb_x)={vdd} v(xpfd.fb_setb)={vdd} v(xpfd.fb_s2)={vdd}
-.ic v(xpfd.both_s)=0 v(xpfd.rstb)={vdd}
+.ic v(xpfd.both_s)=0 v(xpfd.rst_d1)=0 v(xpfd.rst_d2)={vdd} v(xpfd.rst_d3)=0 v(xpfd.rstb)={vdd}
 
 * The 1 GOhm shunt on every node leaks under 1 mV from a dynamic node in a half cycle at
 * 1.4 GHz. With 10 GOhm one start state in 48 still failed at ff, -20 C and 0.665 V.

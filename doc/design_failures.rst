@@ -384,3 +384,19 @@ Fix
    channels gave 48.7 ps at ss and 31.6 ps at ff, but the operating point of
    ``tb_pfd`` at ff then failed ("Transient op failed, timestep too small"), so the
    four-stage loop was kept. The results are in the detector's section.
+
+Divider bench at ff after the detector's reset delay changed
+------------------------------------------------------------
+
+Symptom
+   ``tb_div`` at ff lost 3 of its 24 cases. The operating point read 6e20 A from
+   ``vdl``, the supply of the detector and output buffers, and the transient
+   stopped at its first step ("Timestep too small; initial timepoint: trouble
+   with node ringb"). The same case with the earlier detector ran.
+Cause
+   The bench seeds the detector's latches and ``rstb`` but left the three inner
+   nodes of the reset delay free. With the 20 nm delay inverters of 6 fins,
+   Newton found no path from that start at ff and -20 C.
+Fix
+   ``tb_div`` seeds ``rst_d1`` to ``rst_d3`` at the levels of a cleared detector.
+   A single-case deck of the first failed case at ff then ran.

@@ -47,6 +47,20 @@ period above VDD/2. The table gives the largest departure from 50% over the
 24 cases of each run, which is always a case at 6.6 GHz and N = 10. At
 1.4 GHz every run read 49.98 to 49.99%.
 
+With the junction areas of ``circuits/junctions.inc`` on every device
+(``tb_div`` at the corner's own temperature and supply), the largest errors
+were as follows. The run at ff is open (see the feedback divider results
+under ``div57``).
+
+================== ======================
+Run                Largest duty error (%)
+================== ======================
+tt, 25 C, 0.700 V  0.087
+ss, 105 C, 0.665 V 0.061
+================== ======================
+
+Before the junction areas were added, the same bench gave:
+
 ================== ======================
 Run                Largest duty error (%)
 ================== ======================

@@ -110,12 +110,24 @@ the run (``check_failures``). Copies of the deck with the test of the high
 half inverted, the period halved, the input period doubled or the least
 error picked in place of the worst each failed these checks.
 
-Each row below is ``signoff sim signoff/sahel.toml tb_div --corner CORNER -j 1``,
-with ``--at temp=`` or ``--at vdd=`` (both in the last row) where the row
-differs from the corner's own temperature and supply. The largest ratio error
-is the largest distance of any of the 24 ratios from its N. The power and
-delay are taken at 3.0 GHz and N = 12 with both swings, and the CPU time is
+The rows of the first table are ``signoff sim signoff/sahel.toml tb_div --corner
+CORNER``, schematic with the junction areas of ``circuits/junctions.inc`` on every
+device, at the corner's own temperature and supply. The run at ff is open (see
+below). The largest ratio error is the largest distance of any of the 24 ratios from its N. The power
+and delay are taken at 3.0 GHz and N = 12 with both swings, and the CPU time is
 that of the whole run on a shared machine.
+
+================== ======== =========== ============= ============= =======
+Run                Correct  Largest     Power (uW)    Delay (ps)    CPU (s)
+                   cases    ratio error 0.35 / 0.50 V 0.35 / 0.50 V
+================== ======== =========== ============= ============= =======
+tt, 25 C, 0.700 V  24 of 24 0.0009      30.1 / 28.5   81.7 / 79.5   603
+ss, 105 C, 0.665 V 24 of 24 0.0020      26.9 / 25.2   108.3 / 105.5 471
+================== ======== =========== ============= ============= =======
+
+The second table is from the same bench before the junction areas were added
+(``-j 1``, with ``--at temp=`` or ``--at vdd=`` where the row differs from the
+corner's own temperature and supply). It has not been repeated.
 
 ================== ======== =========== ============= ============= =======
 Run                Correct  Largest     Power (uW)    Delay (ps)    CPU (s)
@@ -135,7 +147,18 @@ ff, -20 C, 0.665 V 24 of 24 0.0011      23.3 / 22.6   62.7 / 60.8   579
 ff, 105 C, 0.665 V 24 of 24 0.0016      30.9 / 27.1   66.5 / 65.0   594
 ================== ======== =========== ============= ============= =======
 
-Every one of the 24 cases divided correctly in every run. The ratios fall
+With the junction areas every case divided correctly at tt and ss, from 1.4 to
+6.6 GHz, and the delay at ss grew from 91.8 to 108.3 ps. The first run at ff
+lost 3 of its 24 cases (N = 10 and 12 at 1.4 GHz, N = 12 at 6.6 GHz, all at
+0.35 V) to an operating point that read 6e20 A from the detector's supply, after
+which the transient stopped at its first step ("trouble with node ringb"). The 21
+cases that ran divided correctly (largest ratio error 0.0009, 563 s of CPU time).
+The detector's resized reset delay left its inner nodes free, and seeding them
+with ``.ic`` cleared the first failed case at ff in a single-case deck. The whole
+run at ff has not been repeated with that seed yet.
+
+Before the junction areas were added, every one of the 24 cases divided
+correctly in every run. The ratios fall
 short of N by at most 0.0018 input periods (0.3 ps at 6.6 GHz), far inside
 the 0.25 that a miscount would exceed. The power is that of
 ``divbuf``, ``div57``, ``div2`` and seven ``divbuf_dummy`` copies at 3.0 GHz

@@ -59,6 +59,21 @@ over one ``fb`` period, divided by twice the swing and the frequency, that
 is the charge drawn on each edge over the swing. It is taken at 3.0 GHz and
 N = 12 for both the real buffer and the dummy.
 
+With the junction areas of ``circuits/junctions.inc`` on every device
+(``tb_div`` at the corner's own temperature and supply), the input loads
+were as follows. The run at ff is open (see the feedback divider results
+under ``div57``).
+
+================== ============= =================
+Run                divbuf (fF)   divbuf_dummy (fF)
+                   0.35 / 0.50 V 0.35 / 0.50 V
+================== ============= =================
+tt, 25 C, 0.700 V  0.314 / 0.289 0.314 / 0.289
+ss, 105 C, 0.665 V 0.291 / 0.271 0.291 / 0.271
+================== ============= =================
+
+Before the junction areas were added, the same bench gave:
+
 ================== ============= =================
 Run                divbuf (fF)   divbuf_dummy (fF)
                    0.35 / 0.50 V 0.35 / 0.50 V

@@ -113,9 +113,9 @@ error picked in place of the worst each failed these checks.
 The rows of the first table are ``signoff sim signoff/sahel.toml tb_div --corner
 CORNER``, schematic with the junction areas of ``circuits/junctions.inc`` on every
 device, at the corner's own temperature and supply. The run at ff is open (see
-below). The largest ratio error is the largest distance of any of the 24 ratios from its N. The power
-and delay are taken at 3.0 GHz and N = 12 with both swings, and the CPU time is
-that of the whole run on a shared machine.
+below). The largest ratio error is the largest distance of any of the 24 ratios
+from its N. The power and delay are taken at 3.0 GHz and N = 12 with both
+swings, and the CPU time is that of the whole run on a shared machine.
 
 ================== ======== =========== ============= ============= =======
 Run                Correct  Largest     Power (uW)    Delay (ps)    CPU (s)

@@ -396,7 +396,9 @@ Symptom
 Cause
    The bench seeds the detector's latches and ``rstb`` but left the three inner
    nodes of the reset delay free. With the 20 nm delay inverters of 6 fins,
-   Newton found no path from that start at ff and -20 C.
+   Newton found no path from that start at ff and -20 C in some start states
+   of the counter.
 Fix
-   ``tb_div`` seeds ``rst_d1`` to ``rst_d3`` at the levels of a cleared detector.
-   A single-case deck of the first failed case at ff then ran.
+   Not found yet. ``tb_div`` now seeds ``rst_d1`` to ``rst_d3`` at the levels of
+   a cleared detector, which cleared the first failed case, but a rerun at ff
+   (stopped after 12 cases) still lost N = 12 at 1.4 GHz and 0.35 V the same way.

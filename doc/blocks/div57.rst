@@ -153,9 +153,10 @@ lost 3 of its 24 cases (N = 10 and 12 at 1.4 GHz, N = 12 at 6.6 GHz, all at
 0.35 V) to an operating point that read 6e20 A from the detector's supply, after
 which the transient stopped at its first step ("trouble with node ringb"). The 21
 cases that ran divided correctly (largest ratio error 0.0009, 563 s of CPU time).
-The detector's resized reset delay left its inner nodes free, and seeding them
-with ``.ic`` cleared the first failed case at ff in a single-case deck. The whole
-run at ff has not been repeated with that seed yet.
+The detector's resized reset delay left its inner nodes free. Seeding them with
+``.ic`` cleared the first failed case, but a rerun at ff with the seed, stopped
+after 12 of its 24 cases, lost N = 12 at 1.4 GHz and 0.35 V in the same way,
+and the 11 other cases divided correctly. The divider at ff is therefore open.
 
 Before the junction areas were added, every one of the 24 cases divided
 correctly in every run. The ratios fall

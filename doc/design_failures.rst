@@ -504,3 +504,41 @@ Fix
    The loop bench drops an exactly repeated time point from every waveform it
    reads and still fails where time goes back (``read_waves``, tested in
    ``tests/test_benches.py``).
+
+Detector reset pulse too long with junction areas
+-------------------------------------------------
+
+Symptom
+   With the junction areas of ``circuits/junctions.inc`` on every device, the
+   detector's reset pulse at zero error grew from 37.8 to 43.3 ps at tt and from
+   47.8 to 55.7 ps at ss, over the 50 ps limit (``tb_pfd`` at tt and ss,
+   schematic with junction areas, before the change).
+Cause
+   The reset delay was four inverters of 4 fins with 30 nm channels. The two
+   drains of such an inverter add about 0.14 fF of junction at zero bias, mostly
+   sidewall, against about 0.5 fF of 30 nm gate and wire on the node, so the whole
+   loop slowed by about 15%. The window had been met with only 2 ps to spare.
+Fix
+   The four delay inverters have 20 nm channels, and the last three have 6 fins so
+   that the wire load is a smaller share of each node. Two inverters with 40 nm
+   channels gave 48.7 ps at ss and 31.6 ps at ff, but the operating point of
+   ``tb_pfd`` at ff then failed ("Transient op failed, timestep too small"), so the
+   four-stage loop was kept. The results are in the detector's section.
+
+Divider bench at ff after the detector's reset delay changed
+------------------------------------------------------------
+
+Symptom
+   ``tb_div`` at ff lost 3 of its 24 cases. The operating point read 6e20 A from
+   ``vdl``, the supply of the detector and output buffers, and the transient
+   stopped at its first step ("Timestep too small; initial timepoint: trouble
+   with node ringb"). The same case with the earlier detector ran.
+Cause
+   The bench seeds the detector's latches and ``rstb`` but left the three inner
+   nodes of the reset delay free. With the 20 nm delay inverters of 6 fins,
+   Newton found no path from that start at ff and -20 C in some start states
+   of the counter.
+Fix
+   Not found yet. ``tb_div`` now seeds ``rst_d1`` to ``rst_d3`` at the levels of
+   a cleared detector, which cleared the first failed case, but a rerun at ff
+   (stopped after 12 cases) still lost N = 12 at 1.4 GHz and 0.35 V the same way.

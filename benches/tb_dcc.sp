@@ -30,9 +30,18 @@ X55 ref55 vint55 vs55 en vdd dcc_case duty=0.55
 X42 ref42 vint42 vs42 en vdd dcc_case duty=0.42
 X58 ref58 vint58 vs58 en vdd dcc_case duty=0.58
 
+* Edge noise corrector, its ramp node held at the first inverter's threshold.
+* Vhold carries the ramp current, and Hnoise turns its noise into a voltage.
+Vnoise_in noise_in 0 dc 0 ac 1
+Vnoise_vint noise_vint 0 {0.56*vdd}
+Xnoise noise_in vdd noise_ref noise_vint vdd 0 dcc
+Vhold xnoise.a1 0 {vdd/2}
+Hnoise noise_out 0 Vhold 1
+
 * Loosen vntol to 10 uV because the operating point at ff and -20 C fails
 * to converge at the default 1 uV with five correctors in the deck.
-.options method=trap vntol=1e-5
+* Use the sparse solver because .noise reads wrong under KLU.
+.options method=trap vntol=1e-5 sparse
 
 .control
 set num_threads=1
@@ -142,6 +151,94 @@ let iavg = 0
 meas tran iavg avg i(v.x45.vsup) from=$&t0 to=$&tstop
 let ivdd = -1e6*iavg
 echo "ivdd_ua = $&ivdd"
+
+* ramp time and settled vint of the 45% and 55% cases
+let tk = tstop - period - 0.5n
+let t0 = tstop - 10*period
+let ramps = vector(4)
+let vints = vector(2)
+let n = 0
+foreach case 45 55
+  let a = -1
+  let b = -1
+  let c = -1
+  let d = -1
+  meas tran a when v(x{$case}.ref_in)=$&vh rise=1 td=$&tk
+  meas tran b when v(x{$case}.xdut.a1)=$&vh fall=1 td=$&a
+  meas tran c when v(x{$case}.ref_in)=$&vh fall=1 td=$&tk
+  meas tran d when v(x{$case}.xdut.a1)=$&vh rise=1 td=$&c
+  if a < 0 | b < 0 | c < 0 | d < 0
+    let failed = 1
+  end
+  let ramps[2*n] = b - a
+  let ramps[2*n+1] = d - c
+  let vmean = -1
+  meas tran vmean avg v(vint$case) from=$&t0 to=$&tstop
+  let vints[n] = vmean
+  let rise = 1e12*(b - a)
+  let fall = 1e12*(d - c)
+  echo "ramp_rise_{$case}_ps = $&rise"
+  echo "ramp_fall_{$case}_ps = $&fall"
+  let n = n + 1
+end
+
+* Estimate the timing noise of each corrected edge from .noise of the
+* corrector with vint at its settled mean and the ramp node held at vdd/2.
+* The ramp charge noise is the current noise through Vhold weighted by
+* the ramp window, |sin(pi f T)/(pi f)|^2 from 100 kHz, the low end of
+* the jitter band. Dividing by the held current gives seconds. The ASAP7
+* cards carry no noise parameters, so BSIM-CMG defaults set the flicker
+* noise and the figures are estimates.
+let level = vector(2)
+let level[0] = v(vdd)[0]
+let level[1] = 0
+let n = 0
+foreach case 45 55
+  foreach edge rise fall
+    let k = floor(n/2)
+    let value = level[n - 2*k]
+    set level = $&value
+    let value = vints[k]
+    set vmean = $&value
+    let value = ramps[n]
+    set ramp = $&value
+    alter vnoise_in dc = $level
+    alter vnoise_vint dc = $vmean
+    unset ihold sigma
+    op
+    let ihold = i(vhold)
+    set ihold = $&ihold
+    noise v(noise_out) vnoise_in dec 100 100k 100G
+    setplot previous
+    let window = (sin(pi*frequency*$ramp)/(pi*frequency))^2
+    let charge = integ(onoise_spectrum^2*window)
+    let sigma = 1e12*sqrt(charge[length(charge)-1])/abs($ihold)
+    set sigma = $&sigma
+    setplot tran1
+
+    * check the ramp, the held current's direction and the result
+    let bad = 1
+    if $?sigma
+      let sign = $ihold
+      if $edge = fall
+        let sign = -sign
+      end
+      let bad = 0
+      if $ramp <= 0 | sign > -1e-6 | $sigma <= 0 | $sigma > 100
+        let bad = 1
+      end
+    end
+    if bad > 0
+      echo "error: no edge noise for the $edge edge of the $case% case"
+      let failed = 1
+    else
+      echo "edge_noise_{$edge}_{$case}_ps = $sigma"
+      let current = 1e6*abs($ihold)
+      echo "ramp_current_{$edge}_{$case}_ua = $&current"
+    end
+    let n = n + 1
+  end
+end
 
 if failed > 0
   echo "error: a measurement failed"

@@ -3,25 +3,32 @@
 .subckt dcc ref_in en ref vint vdd vss
 
 * duty-adjust stage
-Nswn a1 ref_in xn vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ switch, well above the starve current
-Nswp a1 ref_in xp vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ switch, well above the starve current
-Nstn xn vsn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 3 uA at balance, about 50 ps to mid-rail at a1
-Nstp xp vsp vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 3 uA at balance, about 50 ps to mid-rail at a1
+Nswn a1 ref_in xn vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ switch, a few tens of mV at the fast edge's 0.3 mA
+Nswp a1 ref_in xp vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ same as Nswn
+Nstn xn gn vss vss nmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 32 times Ndiosn, 0.19 mA at balance
+Nstp xp gp vdd vdd pmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 32 times Ndiop, 0.19 mA at balance
+Ca1 a1 vss {50f*cap_scale} $ 20 fC to mid-rail, so shot noise moves an edge well under 2 ps
 
 * starve currents, split by vint against vref
-Natail tadj vbn vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 6 uA, twice the reference
-Nadjp vsp vref tadj vss nmos_slvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ slvt leaves about 0.15 V on the tail
-Nadjn dn vint tadj vss nmos_slvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Nadjp
-Ndiop vsp vsp vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ sets the Nstp current, 1:1
-Ndion dn dn vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ same as Ndiop
-Nmirn vsn dn vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ turns the Nadjn current around, 1:1
-Ndiosn vsn vsn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ sets the Nstn current, 1:1
+Natail tadj vbn vss vss nmos_lvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 12 uA, four times the reference
+Nadjp vsp vref tadj vss nmos_slvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ slvt leaves about 0.15 V on the tail
+Nadjn dn vint tadj vss nmos_slvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ same as Nadjp
+Ndiop vsp vsp vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ carries the whole tail when vint is low, at ss too
+Ndion dn dn vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Ndiop
+Nmirn vsn dn vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ turns the Nadjn current around, 1:1
+Ndiosn vsn vsn vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Ndiop
+
+* starve gate filters
+Rfn vsn gn {20k*res_scale} $ with Cfn, 16 MHz, well above the integrator crossover
+Cfn gn vss {500f*cap_scale} $ kT/C on the gate is 0.1% of the starve current
+Rfp vsp gp {20k*res_scale} $ same as Rfn
+Cfp gp vdd {500f*cap_scale} $ same as Cfn, to vdd so the gate follows the source
 
 * output buffer
-Ninv2n a2 a1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ small, its input ramp is slow
-Ninv2p a2 a1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ same as Ninv2n
-Ninv3n a3 a2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ taper of two
-Ninv3p a3 a2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Ninv3n
+Ninv2n a2 a1 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ low input-referred noise on the slow ramp
+Ninv2p a2 a1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ same as Ninv2n
+Ninv3n a3 a2 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ fan-out of one
+Ninv3p a3 a2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ same as Ninv3n
 Nbufn ref a3 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ edges under 20 ps into 1 fF and the detector
 Nbufp ref a3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ same as Nbufn
 
@@ -72,6 +79,8 @@ Cw_xp xp vss {0.15f*wire_scale}
 Cw_tadj tadj vss {0.15f*wire_scale}
 Cw_vsp vsp vss {0.15f*wire_scale}
 Cw_vsn vsn vss {0.15f*wire_scale}
+Cw_gn gn vss {0.15f*wire_scale}
+Cw_gp gp vss {0.15f*wire_scale}
 Cw_dn dn vss {0.15f*wire_scale}
 Cw_a2 a2 vss {0.15f*wire_scale}
 Cw_a3 a3 vss {0.15f*wire_scale}

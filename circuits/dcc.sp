@@ -3,11 +3,11 @@
 .subckt dcc ref_in en ref vint vdd vss
 
 * duty-adjust stage
-Nswn a1 ref_in xn vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ switch, a few tens of mV at the fast edge's 0.3 mA
+Nswn a1 ref_in xn vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ switch, leaves the starve device saturated at mid-rail with the fast edge's 0.25 mA
 Nswp a1 ref_in xp vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ same as Nswn
-Nstn xn gn vss vss nmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 32 times Ndiosn, 0.19 mA at balance
-Nstp xp gp vdd vdd pmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 32 times Ndiop, 0.19 mA at balance
-Ca1 a1 vss {50f*cap_scale} $ 20 fC to mid-rail, so shot noise moves an edge well under 2 ps
+Nstn xn gn vss vss nmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 32 times Ndiosn, 0.15 mA at balance (tt)
+Nstp xp gp vdd vdd pmos_lvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 32 times Ndiop, 0.15 mA at balance (tt)
+Ca1 a1 vss {50f*cap_scale} $ 18 fC to mid-rail with the devices on a1, so shot noise moves an edge well under 2 ps
 
 * starve currents, split by vint against vref
 Natail tadj vbn vss vss nmos_lvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 12 uA, four times the reference
@@ -19,8 +19,8 @@ Nmirn vsn dn vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} p
 Ndiosn vsn vsn vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Ndiop
 
 * starve gate filters
-Rfn vsn gn {20k*res_scale} $ with Cfn, 16 MHz, well above the integrator crossover
-Cfn gn vss {500f*cap_scale} $ kT/C on the gate is 0.1% of the starve current
+Rfn vsn gn {20k*res_scale} $ with Cfn, a 10 ns pole, short against the settling
+Cfn gn vss {500f*cap_scale} $ kT/C on the gate, 90 uV, is about 0.1% of the starve current
 Rfp vsp gp {20k*res_scale} $ same as Rfn
 Cfp gp vdd {500f*cap_scale} $ same as Cfn, to vdd so the gate follows the source
 

@@ -167,18 +167,22 @@ foreach case 45 55
   meas tran b when v(x{$case}.xdut.a1)=$&vh fall=1 td=$&a
   meas tran c when v(x{$case}.ref_in)=$&vh fall=1 td=$&tk
   meas tran d when v(x{$case}.xdut.a1)=$&vh rise=1 td=$&c
-  if a < 0 | b < 0 | c < 0 | d < 0
-    let failed = 1
-  end
-  let ramps[2*n] = b - a
-  let ramps[2*n+1] = d - c
   let vmean = -1
   meas tran vmean avg v(vint$case) from=$&t0 to=$&tstop
+  let ramps[2*n] = b - a
+  let ramps[2*n+1] = d - c
   let vints[n] = vmean
-  let rise = 1e12*(b - a)
-  let fall = 1e12*(d - c)
-  echo "ramp_rise_{$case}_ps = $&rise"
-  echo "ramp_fall_{$case}_ps = $&fall"
+  if a < 0 | b < 0 | c < 0 | d < 0 | vmean < 0
+    echo "error: no ramp times for the $case% case"
+    let ramps[2*n] = -1
+    let ramps[2*n+1] = -1
+    let failed = 1
+  else
+    let rise = 1e12*(b - a)
+    let fall = 1e12*(d - c)
+    echo "ramp_rise_{$case}_ps = $&rise"
+    echo "ramp_fall_{$case}_ps = $&fall"
+  end
   let n = n + 1
 end
 

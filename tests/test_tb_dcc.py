@@ -117,7 +117,7 @@ def test_ramp_without_crossing_fails(tmp_path):
     standin_edits = (("Ra1 drive a1 10k", "Ra1 vss a1 10k"),)
     figures, _ = simulate(build_deck(standin_edits=standin_edits), tmp_path, "stuck")
     assert figures.get("run_ok") != 1
-    assert not [name for name in figures if name.startswith("edge_noise")]
+    assert not [name for name in figures if name.startswith(("edge_noise", "ramp_"))]
 
 
 def test_swapped_drive_fails(tmp_path):

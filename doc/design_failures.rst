@@ -364,3 +364,54 @@ Fix
    fell to 2.2%. ``signoff sim`` of the ``loop`` bench at ff after the change,
    with the step still two cycles into the judged ones: 2.30% over 54 ns of
    response, first correction 0.94 of expected.
+
+Corrector edge made from a thousand electrons
+---------------------------------------------
+
+Symptom
+   The corrector moved its edge on a slow ramp of very little charge. In a run
+   of the corrector alone at tt with a 45% reference through 100 Ohm and 20 ps
+   edges, ``vint`` was at 0.495 V and ``ref`` at 49.9% after 240 ns, and
+   ``a1`` fell (20 to 80%) in 43.6 ps and rose in 517 ps. With 0.43 to 0.58 fF
+   on ``a1``, the charge to mid-rail was 1.5 to 2.0e-16 C, or 940 to 1270
+   electrons. Their shot noise of about 3% put 12 to 14 ps rms on every
+   corrected edge from the output starve device alone, and 17 to 20 ps with
+   its diode. The detector compares both edges at 500 MHz, so this is in-band
+   reference noise of 2.2 to 4.5 ps rms at the output over loops of 13 to
+   21 MHz. The jitter budget gives the corrector, divider and detector 0.7 ps
+   together.
+Cause
+   The starve devices had 1 fin and 3 uA at balance, sized for the delay
+   alone, and ``a1`` had no capacitance of its own. A ramp of N electrons
+   built in a time T crosses with a spread of about T / sqrt(N), and at 45%
+   the slow edge had both a long T and a small N.
+Fix
+   ``a1`` carries 50 fF, and 64-fin starve devices run at 32 times the current
+   of their diodes through a 20 kOhm and 500 fF filter on each gate, about
+   0.15 mA at balance (tt). The slow edge of a 45% input now holds about 18 fC
+   at mid-rail. ``tb_dcc`` estimates every corrected edge from ``.noise`` of
+   the held ramp (``edge_noise_*``). The slow edges at 45% and 55% carry 1.16
+   to 1.35 ps rms and the fast ones 0.12 to 0.32 ps over tt, ss and ff
+   (``signoff sim`` of ``tb_dcc`` at each corner, schematic, estimates with
+   the BSIM-CMG default flicker noise because the ASAP7 cards carry no noise
+   parameters).
+
+Corrector diodes too small for the tail
+---------------------------------------
+
+Symptom
+   With the starve mirrors of the previous note on 1-fin diodes, the 42% case
+   stopped at 49.1% with ``vint`` at 0.63 V on the SS models at 0.7 V and 25 C
+   (exploration run of the 42% and 58% cases, 400 ns). A DC sweep of ``vint``
+   there showed the pull-up current stopping at 46 uA instead of falling
+   toward zero.
+Cause
+   The 12 uA tail needed a gate-source voltage of about 0.49 V on a 1-fin PMOS
+   diode there, which left the pair's drain at 0.21 V and pushed its ``vint``
+   side into triode. The tail node could not rise, and the ``vref`` side kept
+   conducting.
+Fix
+   The diodes and the PMOS mirror have 2 fins and the starve devices 64, which
+   keeps the 32:1 ratio. The pull-up current then falls to 8 uA at 0.65 V, and
+   the 42% case reached 50.01% in the same exploration run.
+

@@ -6,8 +6,8 @@ phase detector. The detector compares falling edges as well as rising ones, so
 any duty error on ``ref`` turns into a phase error every half cycle. The
 corrector measures the duty of its own output and moves one edge of the
 reference until the duty is 50%. It is an integrating loop built from a
-current-starved inverter, an output buffer, an RC duty detector and a two-stage
-Gm-C integrator.
+current-starved inverter with a loaded ramp node, an output buffer, an RC duty
+detector and a two-stage Gm-C integrator.
 
 .. table:: Ports
 
@@ -29,20 +29,22 @@ Gm-C integrator.
 Operation
 ---------
 
-``ref_in`` drives a current-starved inverter (node ``a1``). Its pull-down
-current sets the delay of the ``ref`` rising edge and its pull-up current sets
-the delay of the falling edge. Three inverters of 1, 2 and 4 fins restore the
-slow ramp on ``a1`` to edges of about 5 ps. The path has four inversions, so
-``ref`` has the polarity of ``ref_in``.
+``ref_in`` drives a current-starved inverter whose output ``a1`` carries a
+50 fF capacitor (``Ca1``). Its pull-down current sets the delay of the ``ref``
+rising edge and its pull-up current sets the delay of the falling edge. Three
+inverters of 4 fins restore the ramp on ``a1`` to edges of about 5 ps. The path
+has four inversions, so ``ref`` has the polarity of ``ref_in``.
 
-The two starve currents come from a differential pair that splits a 6 uA tail
-according to ``vint`` minus ``vref``. One half feeds the PMOS starve device
-through a diode and the other half feeds the NMOS starve device through a
-PMOS mirror and an NMOS diode. When ``vint`` equals ``vref`` both currents are
-3 uA and the stage delays both edges by the same amount. Raising ``vint``
-speeds the falling edge of ``a1`` and slows its rising edge, which lengthens
-the high time of ``ref``. Because both currents are mirrored from diodes
-referred to their own rail, a step on VDD does not change them directly.
+The two starve currents come from a differential pair that splits a 12 uA tail
+according to ``vint`` minus ``vref``. One half feeds a PMOS diode (``vsp``) and
+the other half feeds an NMOS diode (``vsn``) through a PMOS mirror. Each diode
+drives its starve device at 32 times its own current through an RC filter
+(20 kOhm and 500 fF, nets ``gp`` and ``gn``). When ``vint`` equals ``vref``
+both starve devices carry about 0.15 mA at tt and the stage delays both edges by the
+same amount. Raising ``vint`` speeds the falling edge of ``a1`` and slows its
+rising edge, which lengthens the high time of ``ref``. Because both currents
+are mirrored from diodes referred to their own rail, and the PMOS gate filter
+returns to VDD, a step on VDD does not change them directly.
 
 The detector low-pass filters ``ref`` and its complement ``a3`` (the input of
 the last inverter) through identical two-pole RC networks. A 400 kOhm
@@ -71,11 +73,24 @@ of the integrator.
 Sizing
 ------
 
-The starve devices carry 3 uA at balance, so the ramp on ``a1`` reaches
-mid-rail in about 50 ps. A smaller current would give more duty per volt of
-``vint`` but a slower ramp and more supply sensitivity at 50% input. Full
-correction of 42% and 58% needs ``vint`` to move by about +0.12 V and -0.10 V
-from ``vref``.
+The ramp on ``a1`` is sized for its timing noise. When a ramp of N electrons
+is built in a time T, shot noise spreads its crossing by about T / sqrt(N).
+The corrected edge of a 45% input takes about 285 ps from ``ref_in`` to the
+mid-rail crossing of ``a1`` at tt. ``Ca1`` and the devices on ``a1`` hold about
+18 fC there (1.1e5 electrons), which keeps the starve device's own share
+under 1 ps. The fast edge then needs a large current (0.23 mA for the 45% case
+at tt), so each starve device has 64 fins and each switch 16.
+
+The starve devices run at 32 times the current of their diodes, so the pair,
+the diodes and the mirror carry only the 12 uA tail. Unfiltered, the noise of
+each diode would reach the ramp 32 times as strong as that of the starve
+device itself. The RC filter on each starve gate passes it only below about
+12 MHz, and 500 fF keeps the filter's own kT/C noise at about 90 uV on the
+gate. The diodes have 2 fins so that one of them can take the whole tail at
+ss without pushing the pair into triode.
+
+Full correction of 42% and 58% needs ``vint`` to move by about 0.07 V either
+side of ``vref`` at tt.
 
 The integrator input pair (LVT) and its mirror (RVT) use 64 fins each, so
 that the input offset stays small against the detector gain. They carry only
@@ -93,7 +108,7 @@ Results
 -------
 
 All figures are from schematic simulation of ``tb_dcc`` with
-``signoff sim signoff/wip_dcc.toml tb_dcc --corner CORNER``. The testbench
+``signoff sim signoff/sahel.toml tb_dcc --corner CORNER``. The testbench
 drives five correctors at once from 250 MHz pulses with 20 ps edges through
 200 Ohm, at 45, 50, 55, 42 and 58% duty. ``en`` rises at 20 ns and the run
 ends at 600 ns. Each output is loaded by an inverter of 4+4 fins with 0.5 fF,
@@ -105,58 +120,109 @@ delay is taken from ``ref_in`` at the block pin to ``ref``, rising edges, in
 the 50% case. The supply current is the mean over the last ten periods of the
 45% case and includes the output load.
 
+The edge noise is estimated from a noise analysis of a sixth corrector
+(``Xnoise``). Its ``vint`` is held at the mean of the 45% or 55% case over the
+last ten periods and its ``a1`` at VDD/2 by a source, and ``ref_in`` sits at
+VDD for the rising edge of ``ref`` or at 0 for the falling edge. The current
+noise in the holding source is weighted by the ramp window
+abs(sin(pi f T) / (pi f))^2 and integrated from 100 kHz, the low end of the
+jitter band, to 100 GHz. T is the ramp time from the VDD/2 crossing of
+``ref_in`` to that of ``a1`` in the last period (``ramp_*_ps``). The root of
+the integral is the charge spread at the crossing, and dividing it by the held
+current (``ramp_current_*_ua``) gives the spread of the edge. The estimate
+covers the starve devices, their diodes and filters, the pair, the tail, the
+bias and ``vref``. The integrator, whose output is held, and the output
+inverters are left out. The figures are estimates from simulated device
+noise. The ASAP7 cards carry no noise parameters, so BSIM-CMG defaults set the
+flicker noise. The testbench prints no noise figure for a ramp it could not
+read or a held current that flows the wrong way, and then fails the run.
+The same analysis of the 45% falling edge at tt, run in ngspice alone with
+finer steps up to 1 THz, gave 1.158 ps against 1.157 ps. Split by frequency, 0.91 ps of
+it comes from below 20 MHz, where the loop passes reference noise, and
+0.48 ps from below 1 MHz. Starting the integral at 10 kHz gives 1.172 ps.
+
 .. table:: ``tb_dcc`` results, schematic
 
-   ======================== ======= ======= ======= ==============================
-   Figure                   tt      ss      ff      Note
-   ======================== ======= ======= ======= ==============================
-   ``duty_out_45_pct``      49.92   49.85   50.05
-   ``duty_out_50_pct``      49.92   49.86   50.07
-   ``duty_out_55_pct``      49.88   49.79   50.03
-   ``duty_out_42_pct``      49.93   49.86   50.05
-   ``duty_out_58_pct``      49.87   49.77   50.03
-   ``duty_err_max_pct``     0.13    0.23    0.07    target 0.5
-   ``settle_ns``            137     225     97      target 500, 45% case
-   ``delay_ps``             69.4    88.4    52.5    50% case
-   ``delay_45_ps``          50.1    60.8    41.5    45% case
-   ``rise_ps``              4.3     5.7     3.5     20 to 80%, 45% case
-   ``fall_ps``              5.3     6.9     4.4     80 to 20%, 45% case
-   ``ivdd_ua``              21.4    16.8    28.7    45% case
-   ``vint_42_mv``           502     504     516
-   ``vint_58_mv``           285     254     304
-   ======================== ======= ======= ======= ==============================
+   ============================= ======= ======= ======= ==============================
+   Figure                        tt      ss      ff      Note
+   ============================= ======= ======= ======= ==============================
+   ``duty_out_45_pct``           50.04   50.01   50.14
+   ``duty_out_50_pct``           50.03   50.00   50.14
+   ``duty_out_55_pct``           50.02   49.99   50.14
+   ``duty_out_42_pct``           50.04   50.00   50.14
+   ``duty_out_58_pct``           50.02   49.96   50.14
+   ``duty_err_max_pct``          0.039   0.043   0.142   target 0.5
+   ``settle_ns``                 137     185     125     target 500, 45% case
+   ``delay_ps``                  148.2   216.2   92.2    50% case
+   ``delay_45_ps``               104.4   158.5   64.0    45% case
+   ``rise_ps``                   3.9     5.8     3.4     20 to 80%, 45% case
+   ``fall_ps``                   4.2     5.5     3.6     80 to 20%, 45% case
+   ``ivdd_ua``                   38.6    33.4    48.0    45% case
+   ``vint_42_mv``                462     450     485
+   ``vint_58_mv``                316     299     330
+   ``ramp_rise_45_ps``           80      126     47      ``ref_in`` to ``a1``
+   ``ramp_fall_45_ps``           285     326     257
+   ``ramp_rise_55_ps``           266     324     224
+   ``ramp_fall_55_ps``           90      143     52
+   ``ramp_current_rise_45_ua``   228     161     338     held at VDD/2
+   ``ramp_current_fall_45_ua``   61      61      55
+   ``ramp_current_rise_55_ua``   66      61      64
+   ``ramp_current_fall_55_ua``   200     137     299
+   ``edge_noise_rise_45_ps``     0.21    0.32    0.13    target 2, estimate
+   ``edge_noise_fall_45_ps``     1.16    1.06    1.35    target 2, estimate
+   ``edge_noise_rise_55_ps``     1.18    1.22    1.24    target 2, estimate
+   ``edge_noise_fall_55_ps``     0.19    0.27    0.12    target 2, estimate
+   ============================= ======= ======= ======= ==============================
 
-The testbench takes about 2.6 minutes of CPU at tt and 2.8 at ss. The input capacitance of
-``ref_in`` is about 0.5 fF (two 2-fin gates, estimated from an AC
-measurement of a 4+4-fin inverter). The corrector draws 15 uW at tt, well
+Each corner runs at the supply and temperature that ``signoff`` gives it:
+0.7 V and 25 C at tt, 0.665 V and 105 C at ss, 0.735 V and -20 C at ff. The
+testbench took 906, 833 and 891 s of CPU at tt, ss and ff. The input
+capacitance of ``ref_in`` is about 4 fF (two 16-fin gates, scaled from an AC
+measurement of a 4+4-fin inverter). The corrector draws 27 uW at tt, well
 inside the 0.5 mW shared with the detector and the pump.
 
-At ff and 105 C (``--corner ff --at temp=105``), ``duty_err_max_pct`` is
-0.27 and ``settle_ns`` is 125.
+At ff every operating point of the deck, those of the noise analysis
+included, is found only by ngspice's transient operating point, after gmin
+and source stepping have failed.
 
 Open problems
 -------------
 
-- When the corrector moves an edge, that edge is made on a slow ramp (about
-  250 ps on ``a1`` for a 45% input). Its sensitivity to supply noise and
-  device noise has not been simulated, so the corrector's share of the
-  jitter budget is not confirmed.
+- The edge noise estimate leaves out the integrator and the output inverters,
+  and the ramp's sensitivity to supply noise has not been simulated.
+- The share of the edge noise at the loop output is not computed, because the
+  loop model has no noise part yet.
 - The mismatch run has not been made. The offset figure above is an estimate.
 - The testbench loads ``ref`` with a stand-in, not with ``pfd``. With the
   real detector on one of the five cases, the operating point failed at ss
-  and the run took 4.5 minutes at tt.
+  and the run took 4.5 minutes at tt (both with the corrector before its
+  ramp was rebuilt).
 - The operating point of the five-corrector deck at ff and -20 C converges
   only with ``vntol`` relaxed to 10 uV. A single corrector converges with the
   defaults. The cause has not been found, and a larger deck that holds the
   corrector may meet the same problem.
-- At ss and -20 C the operating point of the five-corrector deck fails, even
-  with the relaxed ``vntol``. A single corrector converges there.
+- At ss and -20 C the operating point of the five-corrector deck failed, even
+  with the relaxed ``vntol``, before the ramp was rebuilt. A single corrector
+  converged there. Neither has been run on the current netlist.
+- The corrector has not been run at ff and 105 C since its ramp was rebuilt.
 - The point at ff, 105 C and 0.665 V has not been run (``--at vdd=0.665``
   stopped with a signoff error), nor have passives of one extreme against
   transistors of the other.
 
 Design failures
 ---------------
+
+Edge made from a thousand electrons
+   The corrected edge was made by 1-fin starve devices on a bare ``a1`` and
+   carried 12 to 20 ps rms of shot noise. ``Ca1``, the 32:1 filtered starve
+   mirrors and the larger switches were added (doc/design_failures.rst,
+   "Corrector edge made from a thousand electrons").
+
+Diodes too small for the tail
+   With 1-fin diodes, the 42% case stopped at 49.1% with ``vint`` at 0.63 V
+   on the SS models at 0.7 V and 25 C (exploration run of the 42% and 58%
+   cases, 400 ns). The diodes have
+   2 fins (doc/design_failures.rst, "Corrector diodes too small for the tail").
 
 Slow output edges
    With only one inverter after the starved stage, the falling edge of

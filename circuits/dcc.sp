@@ -11,7 +11,7 @@ Ca1 a1 vss {50f*cap_scale} $ 18 fC to mid-rail with the devices on a1, so shot n
 
 * starve currents, split by vint against vref
 Natail tadj vbn vss vss nmos_lvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 12 uA, four times the reference
-Nadjp vsp vref tadj vss nmos_slvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ slvt leaves about 0.15 V on the tail
+Nadjp vsp vref tadj vss nmos_slvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ slvt leaves about 0.2 V on the tail at 12 uA
 Nadjn dn vint tadj vss nmos_slvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ same as Nadjp
 Ndiop vsp vsp vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ carries the whole tail when vint is low, at ss too
 Ndion dn dn vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ same as Ndiop

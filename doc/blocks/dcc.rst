@@ -185,6 +185,11 @@ At ff every operating point of the deck, those of the noise analysis
 included, is found only by ngspice's transient operating point, after gmin
 and source stepping have failed.
 
+At ff and 105 C (``--corner ff --at temp=105``, 874 s of CPU),
+``duty_err_max_pct`` is 0.38 (the 50% case reads 50.35%), ``settle_ns`` is
+105, and the edge noise is at most 1.25 ps (45% falling edge). The offset is
+the integrator's, near its leakage when hot.
+
 Open problems
 -------------
 
@@ -204,7 +209,6 @@ Open problems
 - At ss and -20 C the operating point of the five-corrector deck failed, even
   with the relaxed ``vntol``, before the ramp was rebuilt. A single corrector
   converged there. Neither has been run on the current netlist.
-- The corrector has not been run at ff and 105 C since its ramp was rebuilt.
 - The point at ff, 105 C and 0.665 V has not been run (``--at vdd=0.665``
   stopped with a signoff error), nor have passives of one extreme against
   transistors of the other.

@@ -187,8 +187,9 @@ and source stepping have failed.
 
 At ff and 105 C (``--corner ff --at temp=105``, 874 s of CPU),
 ``duty_err_max_pct`` is 0.38 (the 50% case reads 50.35%), ``settle_ns`` is
-105, and the edge noise is at most 1.25 ps (45% falling edge). The 0.35%
-offset, 0.27% before the ramp was rebuilt, has not been traced.
+105, and the edge noise is at most 1.25 ps (45% falling edge). Before the
+ramp was rebuilt, ``duty_err_max_pct`` was 0.27 there. The cause of the
+larger offset has not been traced.
 
 Open problems
 -------------

@@ -2,7 +2,7 @@
 .subckt lf vctrl preset p25 p75 vdd vss
 
 * filter
-Rz vctrl nz {4.0k*res_scale} $ with the calibrated pump: 13 to 21.5 MHz, at most 1.7 dB over bands and corners
+Rz vctrl nz {4.0k*res_scale} $ with the calibrated pump: 12.7 to 21.8 MHz, at most 1.7 dB over bands and corners (model bench)
 C1 nz vss {25p*cap_scale} $ zero near 1.6 MHz at tt, a tenth of the bandwidth
 C2 vctrl vss {1.4p*cap_scale} $ pole near 30 MHz, twice the bandwidth, against the reference ripple
 

@@ -364,3 +364,38 @@ Fix
    fell to 2.2%. ``signoff sim`` of the ``loop`` bench at ff after the change,
    with the step still two cycles into the judged ones: 2.30% over 54 ns of
    response, first correction 0.94 of expected.
+
+Band ratio lost to junction areas
+---------------------------------
+
+Symptom
+   Once every FinFET carried junction areas (``circuits/junctions.inc``), the
+   ring's fastest band fell from 4.63 to 3.51 GHz and its slowest from 2.40 to
+   2.26 GHz (tt, 0.325 V, the oscillator deck of ``sahel/decks.py`` with an
+   ideal 0.549 V rail), so the ratio of band 0 to band 7 fell from 1.93 to
+   1.55. In the same deck the fastest band at 0.3775 V gave 3.32 GHz at ss,
+   105 C, under the 3.6 GHz row.
+Cause
+   Each bit's capacitors had their sources and drains on a node that a series
+   switch tied to a rail. With the bit off that node floated, and the two
+   junctions of the capacitor and the drain junction of its switch stayed in
+   series with the gate, about 0.8 fF for every 24-fin capacitor at 75 nm. The
+   off bank therefore still loaded every node, on top of the new drain
+   junctions of the inverters, keepers and reset devices. Longer capacitors
+   with fewer fins did not restore the ratio while the switches stayed: at
+   300 nm with a quarter of the fins the ratio stayed 1.55, and with the
+   switches also cut to a quarter it reached 1.64.
+Fix
+   The switches are gone. The capacitors' sources and drains sit on one line
+   per bit and polarity, which an inverter on ``vreg`` drives to the rail that
+   turns the capacitor off when the bit is low, so no junction is left in
+   series with a gate. The capacitors are 300 nm long (9 NMOS and 6 PMOS fins
+   per LSB), which gives more gate capacitance for the same overlap. This alone
+   gave a ratio of 1.83 (7 fins each side, tt). The PMOS share and a stronger
+   main NMOS (108 fins against 96) then centred the phases' duty, which had
+   read 49.48% at ss, 105 C and 0.735 V with equal shares. ``signoff sim`` of
+   ``osc`` at tt, ss and ff after the fix, schematic with junction areas: every
+   ``osc`` row met, with fmax 3.947 GHz (ss, 105 C, 0.665 V), fmin 2.295 GHz
+   and overlap 14.10% (ff, 105 C, 0.735 V), drift margin 14.9 mV or more and
+   duty 49.58 to 50.38%. Shown again with the junction areas halved and
+   doubled in ``doc/blocks/ring.rst``.

@@ -18,7 +18,6 @@ source, so that the UP current equals the DN current at the present ``vctrl``.
    ``dn``, ``dnb``              input     DN pulse and its complement from the detector
    ``vctrl``                    output    Pump output into the loop filter
    ``en``                       input     High enables the pump, low steers both currents to ``dum``
-   ``band0`` to ``band2``       input     Band code, ``band0`` is the LSB
    ``gain0`` to ``gain2``       input     Gain code, ``gain0`` is the LSB
    ``vdd``, ``vss``             supply    0.7 V and ground
    ============================ ========= =================================================
@@ -32,20 +31,21 @@ The pump current follows
 
 .. math::
 
-   I_{cp} = 25\,\mu\mathrm{A} \cdot (0.52 + 0.12\,g) \cdot \frac{7 + b}{11}
+   I_{cp} = 27.6\,\mu\mathrm{A} \cdot \frac{13 + 3\,g}{25}
 
-where *g* is the gain code and *b* the band code. Band code 4 and gain code 4
-give 25 uA. Band 7, the slowest oscillator band, gets twice the current of
-band 0. The chain is built from binary-weighted mirrors, so you can change the
-band law by changing fin counts only:
+where *g* is the gain code, so code 0 gives 0.52 and code 7 1.36 of the
+mid-code current (code 4, 27.6 uA at tt). The band code does not scale the
+pump, because the ring's gain over its division ratio is nearly the same in
+every band at its lock point, and the gain calibration at each start takes up
+the rest. The chain is built from mirrors:
 
 #. A self-biased reference forces the difference between the gate-source
-   voltages of a 4-fin and a 32-fin NMOS across ``Rref`` (19.3 kOhm times
-   ``res_scale``). This gives about 4 uA.
+   voltages of a 4-fin and a 32-fin NMOS across ``Rref`` (17.55 kOhm times
+   ``res_scale``). This gives about 4.4 uA, 1.1 uA a fin.
 #. The gain DAC mirrors the reference into 13 fixed units plus 3, 6 and 12
-   switched units (1 uA each) and sums them into an 11-fin PMOS diode.
-#. The band DAC mirrors that diode into 7 fixed units plus 1, 2 and 4 switched
-   units and feeds the 16-fin NMOS diode that biases the DN source 1:1.
+   switched units and sums them into an 11-fin PMOS diode.
+#. A fixed 11-fin mirror of that diode feeds the 16-fin NMOS diode that
+   biases the DN source 1:1.
 
 Each switched leg has a series NMOS switch, and each fixed leg has an
 always-on switch of the same size, so all legs see the same drain drop.
@@ -53,11 +53,10 @@ always-on switch of the same size, so all legs see the same drain drop.
 Because the reference current is set by a resistor of the filter's kind, the
 product of pump current and filter resistance does not follow the 20% passive
 spread. The voltage across ``Rref`` is proportional to absolute temperature,
-so I_cp times R is 22% above typical at ss (105 C) and 11% below it at ff
+so I_cp times R is 21% above typical at ss (105 C) and 11% below it at ff
 (-20 C), from the mid-code currents below. The loop's gain calibration at
 start-up removes this, but drift after lock does not. VDD enters through the
-4 MOhm start-up trickle and the output resistance of the mirrors. At tt the mid-code current is 24.1 uA at 0.665 V and 26.1 uA at
-0.735 V, so it moves about 0.8% for each 1% of VDD.
+4 MOhm start-up trickle and the output resistance of the mirrors.
 
 ``en`` gates the four switch drives through NAND and NOR gates. With ``en`` low
 both sources feed ``dum`` and no current reaches ``vctrl``. The sources and
@@ -86,50 +85,40 @@ NOR (3 to 6 PMOS fins and 2 to 4 NMOS fins).
 Results
 -------
 
-All figures come from schematic simulation of ``tb_cp`` (run with
-``signoff sim signoff/wip_cplf.toml tb_cp --corner CORNER``). DC currents are
-taken with ``vctrl`` forced, at mid code (band 4, gain 4) unless stated. The
-mismatch is the largest of the five code settings over ``vctrl`` from 0.20 to
-0.45 V in 25 mV steps. The transient drives equal 40 ps UP and DN pulses on
-every reference edge (every 2 ns) into the real filter.
+The figures come from ``make tb_cp`` (``signoff sim signoff/sahel.toml tb_cp
+--corner CORNER``, schematic with junction areas) at tt, ss and ff. DC currents
+are taken with ``vctrl`` forced at 0.325 V, at mid code (gain 4) unless stated.
+The mismatch is the largest of three code settings (gain 4, 0 and 7) over
+``vctrl`` from 0.20 to 0.45 V in 25 mV steps. The transient drives equal 40 ps
+UP and DN pulses on every reference edge (every 2 ns) into the real filter.
 
-.. table:: ``tb_cp`` results, schematic
+.. table:: ``tb_cp`` results, schematic with junction areas
 
    ======================= ======== ======== ======== ===========================
    Figure                  tt       ss       ff       Note
    ======================= ======== ======== ======== ===========================
-   ``iup_ua``              25.11    25.62    27.97    at 0.325 V
-   ``idn_ua``              25.11    25.63    27.97    at 0.325 V
-   ``mismatch_max_pct``    0.15     1.40     0.10     limit 3%
-   ``ien_off_na``          0.01     0.20     0.02     ``en`` low, UP asserted
-   ``i_gain0_ua``          13.59    14.24    15.05    ideal 0.52 of mid
-   ``i_gain7_ua``          33.27    32.92    37.32    ideal 1.36 of mid
-   ``i_band0_ua``          16.20    16.69    18.00    ideal 0.636 of mid
-   ``i_band7_ua``          31.69    32.10    35.37    ideal 1.273 of mid
-   ``qnet_fc``             0.011    -0.0002  0.022    net charge per comparison
-   ``ripple_mv``           0.098    0.066    0.180    ``vctrl`` peak to peak
-   ``ivdd_ua``             119      123      131      pump supply, pulsing
+   ``iup_ua``              27.62    27.95    30.81    at 0.325 V
+   ``idn_ua``              27.63    27.96    30.81    at 0.325 V
+   ``mismatch_max_pct``    0.18     1.70     0.09     limit 3%
+   ``ien_off_na``          0.01     0.23     0.02     ``en`` low, UP asserted
+   ``i_gain0_ua``          14.98    15.65    16.59    ideal 0.52 of mid
+   ``i_gain7_ua``          36.49    35.45    41.05    ideal 1.36 of mid
+   ``qnet_fc``             -0.020   -0.046   -0.008   net charge per comparison
+   ``ripple_mv``           0.060    0.039    0.123    ``vctrl`` peak to peak
+   ``ivdd_ua``             131      135      145      pump supply, pulsing
    ======================= ======== ======== ======== ===========================
 
-The charge of one 40 ps pulse is 1.0 fC, so the net charge is about 1% of it.
+The charge of one 40 ps pulse is 1.1 fC, so the net charge is 1 to 4% of it.
 ``ien_off_na`` is the largest current into ``vctrl`` over the window with
 ``en`` low. It is below the bench's ``abstol`` of 0.1 nA at tt and ff, so
-read it as an upper bound. At tt the supply current is 119 uA (83 uW). The
-bench takes about 26 s of CPU at tt.
+read it as an upper bound. At tt the supply current is 131 uA (92 uW). The
+bench prints no CPU time, and each of the three runs took one to two minutes
+of wall time beside other simulations.
 
-The crossings of the corner ranges were run once with the same bench. The
-mismatch stays under 3% in every case, with 2.99% in the worst.
-
-.. table:: ``tb_cp`` at the crossings, schematic
-
-   ====================================== ========== ==================== ==========
-   Case                                   ``iup_ua`` ``mismatch_max_pct`` ``ivdd_ua``
-   ====================================== ========== ==================== ==========
-   SS, 0.665 V, -20 C, passives +20%      16.77      0.16                 80
-   FF, 0.665 V, 105 C, passives -20%      39.69      1.63                 188
-   SS, 0.665 V, 105 C, passives -20%      36.49      2.99                 182
-   FF, 0.735 V, -20 C, passives +20%      18.39      0.16                 86
-   ====================================== ========== ==================== ==========
+The model bench (``make model``) takes the pump's currents for the eight gain
+codes from the same netlist. With them and the present ring, the gain
+calibration held every band and lock point within its tolerance at tt, ss and
+ff, and the loop's bandwidth and peaking are those of ``doc/blocks/lf.rst``.
 
 Open problems
 -------------
@@ -138,21 +127,17 @@ Open problems
   ngspice's default options (NaN during gmin and source stepping). ``tb_cp``
   sets ``.options itl1=500 abstol=1e-10 vntol=1e-5 gmin=1e-11``, and a deck
   that holds the pump will need the same.
-* With SS transistors at 0.665 V and 105 C but low passives the mismatch
-  reaches 2.99%. The current is then 36 uA at mid code, and the worst code is
-  band 7 at 44 uA, where the UP source has the least headroom. The gain-7
-  current also compresses there (41 uA against the ideal 50 uA).
-* The gain steps are compressed slightly (0.54 to 1.32 of mid against 0.52 to
+* The crossings of the corner ranges (ss or ff transistors with the other
+  end of temperature and of the passive spread) have not been run with the
+  present reference and without the band DAC. With the earlier ones the
+  mismatch reached 2.99% with ss transistors at 0.665 V, 105 C and low
+  passives, where the UP source has the least headroom.
+* The gain steps are compressed (0.54 to 1.32 of mid at tt against 0.52 to
   1.36) by the drain-voltage differences of the mirrors.
-* The band law is the placeholder (7 + b) / 11. It must be set from the
-  measured oscillator gain per band.
 * The stability of the replica loop was checked only in the tt transient,
   where ``vbp`` stays within 0.1 mV and ``dum`` within 0.2 mV of their
   levels. No loop-gain analysis has been run.
 * No mismatch (``delvtrand``) run has been made.
-* The crossings were run with the bench deck and a header written by hand,
-  because ``signoff sim --at vdd=...`` stopped with an error on this
-  configuration.
 
 Design failures
 ---------------

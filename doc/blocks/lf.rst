@@ -1,8 +1,8 @@
 Loop filter (``lf``)
 ====================
 
-The loop filter is a passive second-order network on ``vctrl``: R of 3.5 kOhm
-in series with C1 of 29 pF to ground, and C2 of 0.93 pF directly to ground.
+The loop filter is a passive second-order network on ``vctrl``: R of 4.0 kOhm
+in series with C1 of 25 pF to ground, and C2 of 1.4 pF directly to ground.
 All three scale with ``res_scale`` and ``cap_scale``. A preset holds
 ``vctrl`` at 25%, 50% or 75% of the 0.22 to 0.43 V window while the loop is
 open.
@@ -41,6 +41,26 @@ Because the ladder is a divider of VDD, the levels follow VDD. At 0.665 V the
 The foot switch has 64 fins so that its resistance (about 80 Ohm) changes the
 taps by only a few millivolts over the corners. ``Rbot`` is reduced by 80 Ohm
 to make up for it.
+
+Loop figures
+------------
+
+The ``model`` bench (``make model``, that is ``signoff sim signoff/sahel.toml
+model --corner CORNER``, schematic with junction areas) fits the ring's bands
+and the pump's gain codes at the corner and runs the phase-domain model at 25,
+50 and 75% of the window in every band, after the gain calibration.
+
+.. table:: ``model`` results, schematic with junction areas
+
+   ============================ ======== ======== ======== =============
+   Figure                       tt       ss       ff       Limit
+   ============================ ======== ======== ======== =============
+   ``bw_min_mhz``               16.05    18.60    12.71    at least 10
+   ``bw_max_mhz``               19.89    21.76    16.05    at most 25
+   ``peaking_db``               1.09     1.25     1.68     at most 2
+   ``gain_calibration_misses``  0        0        0
+   ``cpu_s``                    213      192      261
+   ============================ ======== ======== ======== =============
 
 Results
 -------

@@ -5,8 +5,9 @@ The regulator supplies the ring oscillator rail ``vreg`` at 0.55 V from VDD
 (0.665 to 0.735 V). A reference that does not follow VDD, temperature or the
 passive spread sets the level. A five-transistor OTA drives a PMOS pass device
 of 384 fins, and 200 pF on ``vreg`` inside the block sets the dominant pole of
-the loop. The block is sized for the current-fed ring, which draws 0.37 to
-0.87 mA from ``vreg`` through its header and its mirror. The regulator holds
+the loop. The block is sized for the current-fed ring, which draws 0.27 to
+1.01 mA from ``vreg`` through its header and its mirror (``osc`` bench at tt,
+ss and ff, schematic with junction areas). The regulator holds
 ``vreg`` within 2% of 0.55 V from 0.2 to 1.0 mA at every corner and at both
 ends of the temperature range, and it draws 38 to 60 uA itself.
 

@@ -11,13 +11,13 @@ Rbias_top vreg vbias {30k*res_scale} $ 0.40 V gate bias from vreg, 5 uA
 Rbias_bot vbias vss {80k*res_scale} $ see Rbias_top
 Cbias vbias vss {10p*cap_scale} $ pole near 730 kHz keeps supply ripple on vreg out of the floor current
 Nmirror d1 d1 vreg vreg pmos_slvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 64 fins: 1.9 mV threshold sigma, d1 leaves the V-I devices 0.15 V
-Nheader vhigh d1 vreg vreg pmos_slvt l=40n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_edge+end_edge} pdej={256*fin_edge+end_edge} $ 4 times the mirror: 0.23 to 0.75 mA into the ring over the corners
+Nheader vhigh d1 vreg vreg pmos_slvt l=40n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_edge+end_edge} pdej={256*fin_edge+end_edge} $ 4 times the mirror: 0.22 to 0.81 mA into the ring over the osc runs
 Cvhigh vhigh vss {2p*cap_scale} $ holds vhigh over a cycle, pole near 370 MHz with the ring's 220 Ohm
 
 * Drive the band capacitors' source and drain lines
 Nband_n0 band0_b band0 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: static gate load only
 Nband_p0 band0_b band0 vreg vreg pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: static gate load only
-Nline_nn0 capn0 band0 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 4 fins per LSB: the eight nodes' currents cancel on the line, 2 fins moved band 7 by 0.1%
+Nline_nn0 capn0 band0 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 4 fins per LSB: the eight nodes' currents cancel on the line, 2 fins against 32 moved band 7 by 0.1%
 Nline_np0 capn0 band0 vreg vreg pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ lifts the NMOS capacitors' line to vreg when the bit is off
 Nline_pn0 capp0 band0_b vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ drops the PMOS capacitors' line to vss when the bit is off
 Nline_pp0 capp0 band0_b vreg vreg pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ matches Nline_nn

@@ -373,8 +373,10 @@ Symptom
    ring's fastest band fell from 4.63 to 3.51 GHz and its slowest from 2.40 to
    2.26 GHz (tt, 0.325 V, the oscillator deck of ``sahel/decks.py`` with an
    ideal 0.549 V rail), so the ratio of band 0 to band 7 fell from 1.93 to
-   1.55. In the same deck the fastest band at 0.3775 V gave 3.32 GHz at ss,
-   105 C, under the 3.6 GHz row.
+   1.55. The ``osc`` bench on that ring (``signoff sim`` at ss with ``--at
+   temp=105 --at vdd=0.665``, schematic) read fmax 3.328 GHz, under the
+   3.6 GHz row, and at ff, 105 C and 0.735 V fmin 2.230 GHz and overlap
+   18.23%.
 Cause
    Each bit's capacitors had their sources and drains on a node that a series
    switch tied to a rail. With the bit off that node floated, and the two

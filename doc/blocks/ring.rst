@@ -24,15 +24,16 @@ The control current flows from ``vreg`` through the diode-connected
 ``Nmirror`` (64 fins) into node ``d1``, and ``Nheader`` (256 fins) mirrors four
 times that current into ``vhigh``. ``Cvhigh`` (2 pF) holds ``vhigh`` over a
 cycle. The ring settles ``vhigh`` at the level where its inverters draw the
-header current at the frequency they run at, which is 0.33 to 0.38 V over the
-window at tt. The current taken from ``vreg`` is five times the control
+header current at the frequency they run at, which was 0.33 to 0.38 V over
+the window at tt with the previous bank (``tb_ring``). The current taken from ``vreg`` is five times the control
 current plus the 5 uA of the bias divider.
 
 The header stays saturated only while ``vreg`` - ``vhigh`` is larger than its
-own saturation voltage. The main inverters are ``slvt`` devices of 96 fins, so
-the ring draws its current with ``vhigh`` at or below about 0.39 V, and the
-header keeps 0.16 V or more at the top of the window in every run (see
-Results).
+own saturation voltage. The main inverters are ``slvt`` devices (96 PMOS
+fins), so the ring draws its current with ``vhigh`` at or below about 0.39 V,
+and the header kept 0.16 V or more at the top of the window in every
+``tb_ring`` run of the previous bank, which had the same rail and PMOS
+devices.
 
 Control current
 ---------------
@@ -40,29 +41,31 @@ Control current
 The control current is the sum of two branches that meet at ``d1``:
 
 * The V-I branch, ``Nvi`` (16 fins) with its gate on ``vctrl`` and ``Rvi``
-  (1.5 kOhm) in its source. The resistor sets the slope and keeps it nearly
+  (1.0 kOhm) in its source. The resistor sets the slope and keeps it nearly
   constant over the window.
-* The floor branch, ``Nfix`` (32 fins) with ``Rfix`` (2 kOhm) in its source
+* The floor branch, ``Nfix`` (22 fins) with ``Rfix`` (2 kOhm) in its source
   and its gate at 0.40 V. ``Rbias_top`` and ``Rbias_bot`` (30 and 80 kOhm)
   divide ``vreg`` to make that bias, and ``Cbias`` (10 pF) filters it with a
   pole near 730 kHz.
 
-At the middle of the window the floor branch carries about 60% of the
-current. It limits the tuning of each band to 33 to 39% of its frequency over
-the window at tt, and the gain stays nearly flat from 25 to 75% of the
-window.
+At the middle of the window the floor branch carries about 56% of the
+current. It limits the tuning of each band over the window, and the gain stays
+nearly flat from 25 to 75% of the window (``gain_ratio_min`` in Results).
 
 Both branches run at low overdrive. At a fixed gate voltage their current then
 rises with temperature, because the fall of the threshold outweighs the fall
 of the mobility. At a fixed current the ring slows when hot. The two effects
-cancel, so a fixed band holds its frequency within 0.7% from -20 to 105 C at
-the middle of the window. The slope does not cancel in the same way, and the
-gain at 105 C is lower than at -20 C (see Results).
+cancel, so at the middle of the window the 3.0 GHz band moves by 0.2 to 0.3%
+at tt, 0.8 to 0.9% at ff and 1.6 to 1.7% at ss from one end of the temperature
+range to the other (``drift_temp_pct`` of the ``osc`` bench). The slope does
+not cancel in the same way, and the gain at 105 C is lower than at -20 C (see
+Results).
 
 The floor bias is a fraction of ``vreg``, so the floor current follows
-``vreg``. The frequency moves with ``vreg`` by about 0.7 times as much as with
-``vctrl`` (see Results), and the regulator's noise and ripple below the
-``Cbias`` pole reach the ring much as a ``vctrl`` disturbance would.
+``vreg``. The frequency moved with ``vreg`` by about 0.7
+times as much as with ``vctrl`` in one-off runs of the previous bank, and the
+regulator's noise and ripple below the ``Cbias`` pole reach the ring much as a
+``vctrl`` disturbance would.
 
 Gain and the pump
 -----------------
@@ -74,6 +77,13 @@ at a given ``vctrl``. At a given output frequency, the ring's gain therefore
 depends on where the lock point sits in the window, and not on which band
 holds it. For this reason the pump current no longer scales with the band
 code. The pump's gain calibration at each start covers what remains.
+
+The relative gain at the middle of the window is 2.24 per volt in band 0 and
+2.44 per volt in band 7 at tt, -20 C and 0.735 V, and 1.40 and 1.50 per volt
+at 105 C and 0.665 V (``osc`` bench). The previous bank gave 1.41 and 1.67 per
+volt at tt and 25 C (``tb_ring``), so the calibration now picks lower gain
+codes. The ``model`` bench found every band and lock point inside the
+calibration's tolerance at tt, ss and ff (``doc/blocks/lf.rst``).
 
 Ports
 -----
@@ -103,7 +113,7 @@ Ports
    * - ``vreg``
      - supply
      - Regulated supply, 0.55 V from the ``ldo``. It feeds the mirror, the
-       bias divider, the band-bit inverters and the PMOS capacitors.
+       bias divider, the band-bit inverters and the capacitor line drivers.
    * - ``vss``
      - supply
      - Ground.
@@ -111,17 +121,33 @@ Ports
 Band capacitors
 ---------------
 
-Each node carries, for bit *b*, an NMOS capacitor switched to ``vss`` by an
-NMOS switch and a PMOS capacitor switched to ``vreg`` by a PMOS switch, with
-24 x 2^b capacitor fins at 75 nm and 16 x 2^b switch fins. Three inverters on
-``vreg`` drive the PMOS switches with the inverted band bits.
+Each node carries, for bit *b*, an NMOS capacitor of 9 x 2^b fins and a PMOS
+capacitor of 6 x 2^b fins, both ``lvt`` at 300 nm. Their gates are on the
+node. Their sources and drains are not switched one by one. They sit on two
+lines a bit, ``capn<b>`` for the NMOS devices and ``capp<b>`` for the PMOS
+devices, which small inverters on ``vreg`` drive:
+
+* With the bit at VDD, ``capn<b>`` is at ``vss`` and ``capp<b>`` at ``vreg``.
+  Each capacitor is then biased toward inversion over part of the swing and
+  loads the node with its gate capacitance.
+* With the bit low, ``capn<b>`` is at ``vreg`` and ``capp<b>`` at ``vss``. Both
+  devices are then off over the whole swing, because the NMOS gate stays below
+  its source and the PMOS gate above its source, and little more than their
+  overlap capacitance loads the node.
+
+No node of the bank floats. The source and drain junctions of every capacitor
+sit on a driven line, not between the gate and ground, so an off bit adds
+only the overlap capacitance to the node. The eight nodes drive each line in
+four antiphase pairs, so the line current nearly cancels. With 2 instead of 32
+fins per LSB in the line drivers, band 7 moved by 0.1% (design run at tt).
 
 The capacitors are transistor gates, not ideal capacitors, so the band ratio
 tracks the process corner together with the fixed node capacitance (see
 Design notes). The NMOS capacitor loads the upper part of the swing and the
-PMOS capacitor the lower part. With the nodes swinging only to ``vhigh`` the
-two no longer balance by construction, but the edges of ``n0`` keep the same
-ratio, and its duty moves by 0.2%, from band 0 to band 7 (see Results).
+PMOS capacitor the lower part, and their ratio moves the phases' duty (see
+Sizing). A 300 nm channel gives each fin about four times the gate
+capacitance of a 75 nm one for the same overlap, which keeps the off state
+small against the on state.
 
 Start-up
 --------
@@ -141,8 +167,8 @@ with its gate on ``vss``, so every node sees the same load.
 You must hold ``rst`` high while ``vreg`` rises. Note that ``Cbias`` charges
 through the bias divider with a time constant near 0.22 us, so after power-up
 the floor branch takes about 1 us to reach its current. Until then the ring
-draws the V-I current alone and runs at about half its frequency (see
-``f_ramp_ghz`` below). The band search must not start before ``vbias`` has
+draws the V-I current alone and runs at about half its frequency
+(``f_ramp_ghz`` of ``tb_ring``, 1.38 to 1.98 GHz with the previous bank). The band search must not start before ``vbias`` has
 settled. A deck that starts the ring from a transient operating point or with
 ``uic`` must seed ``vbias`` (0.40 V).
 
@@ -164,15 +190,15 @@ Sizing
    * - ``Nheader``
      - 256 fins, ``pmos_slvt``, 40 nm
      - Four times the diode, so four fifths of the current from ``vreg``
-       (0.30 to 0.94 mA over the runs below) feed the ring.
+       feed the ring.
    * - ``Cvhigh``
      - 2 pF
      - Holds ``vhigh`` over a cycle, pole near 370 MHz with the ring's slope
        resistance.
    * - ``Nvi``, ``Rvi``
      - 16 fins, ``nmos_slvt``, 40 nm, 1.0 kOhm
-     - Moderate inversion. The degeneration sets the slope and keeps it
-       steady over the window.
+     - Moderate inversion, gm R near 0.8 at the tt operating point. The
+       degeneration sets the slope and keeps it steady over the window.
    * - ``Nfix``, ``Rfix``
      - 22 fins, ``nmos_slvt``, 40 nm, 2 kOhm
      - Floor current, 56% of the total at the middle of the window. Its
@@ -183,10 +209,13 @@ Sizing
      - 0.40 V on the floor gate, which keeps ``Nfix`` saturated. The capacitor
        keeps regulator ripple above 730 kHz out of the floor current.
    * - Main inverter
-     - 96 fins each side, ``slvt``, 75 nm
-     - Draws up to 0.75 mA with ``vhigh`` at or below 0.386 V, which leaves
-       the header 0.16 V. The long channel sets the frequency range without
-       ideal capacitance.
+     - 108 fins NMOS, 96 fins PMOS, ``slvt``, 75 nm
+     - The PMOS side draws the ring's current with ``vhigh`` at or below
+       about 0.39 V (``tb_ring`` of the previous bank), which leaves the
+       header about 0.16 V. The NMOS side is an eighth
+       stronger. This centres the phases' duty between ss at 105 C and ff at
+       -20 C and lowers ``vhigh``, which keeps the top of the tuning curve
+       when hot (see Design notes).
    * - Keeper
      - 16 fins each side, ``slvt``, 75 nm
      - A sixth of the main inverter, enough to hold the pairs in antiphase.
@@ -195,300 +224,286 @@ Sizing
      - Holds ``n4`` to ``n7`` low against the main PMOS. An idle copy is on
        ``n0`` to ``n3``.
    * - Band capacitor, bit 0
-     - 24 fins NMOS and 24 fins PMOS, ``lvt``, 75 nm
-     - Band 7 about 1.9 times slower than band 0.
-   * - Band switch, bit 0
-     - 16 fins NMOS and 16 fins PMOS, ``lvt``, 20 nm
-     - Switch resistance times capacitance well under a stage delay.
+     - 9 fins NMOS and 6 fins PMOS, ``lvt``, 300 nm
+     - Band 7 about 1.75 times slower than band 0 at tt. More PMOS share
+       raises the duty at ff three times as much as at ss, so two thirds
+       keeps the spread small.
+   * - Line drivers, bit 0
+     - 4 fins each, ``lvt``, 20 nm
+     - Static bias of the capacitors' sources and drains. The nodes' currents
+       cancel on the line.
+   * - Band-bit inverters
+     - 2 fins each, ``lvt``, 20 nm
+     - Drive only the gates of the PMOS-line drivers.
 
 Results
 -------
 
-The figures come from schematic simulations of ``tb_ring`` (``signoff sim
-signoff/sahel.toml tb_ring --corner tt``, and likewise ``ss`` and ``ff``, with
-``--at temp=-20`` or ``--at temp=105`` for the other end of the temperature
-range). The testbench feeds ``vreg`` from an ideal 0.55 V source through
-0.5 Ohm with 200 pF, the regulator's output capacitor, and ``vctrl`` through
-1 kOhm. Every node carries the loads it has in ``sahel``: ``obuf`` on ``n0``,
-``n2``, ``n4`` and ``n6``, each driving a sampler (a 400-fin NMOS gate and
-20 fF of route), ``obuf_dummy`` on the odd nodes, ``divbuf`` on ``n0`` and
-``divbuf_dummy`` on the others. The counter behind ``divbuf`` is left out (see
-Design notes).
+The figures come from the ``osc`` bench (``make osc``, that is ``signoff sim
+signoff/sahel.toml osc --corner CORNER``, schematic with junction areas), which
+runs each corner at both ends of supply (0.665 and 0.735 V) and temperature
+(-20 and 105 C). The ring runs from a source at the transistor regulator's DC
+output for its load, with the output buffers, their samplers and the divider
+buffer on its nodes. Every band is swept over ``vctrl`` from 0.22 to 0.43 V in
+five steps.
 
-Each band is one run. Reset is released at 70 ps, and ``vctrl`` steps through
-0.22, 0.2725, 0.325, 0.3775 and 0.43 V every 2.5 ns from 1 ns. The frequency is
-counted from the rising zero crossings of ``n0`` - ``n4`` over the whole cycles
-in the last 70% of each step, and the rail current and levels are averaged over
-the same cycles. The sweep runs with the gear method at a 2 ps maximum step and
-a relative tolerance of 1e-3. The 3.0 GHz point is then run for 4.5 ns at 1 ps
-and 1e-4, and its figures are averages over three cycles from 2 ns.
+``fmin_ghz`` is the slowest band at 25% of the window (0.2725 V), and
+``fmax_ghz`` the fastest band at 75% (0.3775 V). ``overlap_min_pct`` is the
+least overlap of adjacent bands over the whole window. ``gain_ratio_min`` is the
+least over the bands of the least over the greatest gain from 25 to 75% of the
+window, from a cubic fit. ``drift_margin_mv`` is the least distance from the
+window's edges of the lock points 10% either side of the middle of the 3.0 GHz
+band when supply, temperature or both move to their other end. The duty and
+quadrature figures are those of the four phases at the 3.0 GHz lock point with
+no mismatch, and ``quad_error_load_step_deg`` the quadrature error with the
+sampler of ``clk90`` 5% heavier. ``ring_current_max_ma`` is the largest current
+from ``vreg`` over the sweep, and ``cpu_s`` the CPU time of the run.
 
-The figures are defined as follows:
-
-* ``fmin_ghz`` is the slowest band at 0.2725 V (25% of the window), and
-  ``fmax_ghz`` the fastest band at 0.3775 V (75%).
-* ``overlap_min_pct`` is the least over adjacent bands of 100 x (f(k+1, 0.43 V)
-  - f(k, 0.22 V)) divided by the mean of the two band centres, where a band's
-  centre is the mean of its frequencies at 0.22 and 0.43 V. This is the ``osc``
-  bench's definition.
-* ``gain_ratio_min`` is the least over the bands of the least over the greatest
-  gain at 0.2725, 0.325 and 0.3775 V, each gain a central difference over the
-  sweep points, and ``gain_ratio_band`` is that band. The ``osc`` bench
-  differentiates a cubic fit instead, so its figure can differ.
-* ``lock_band`` is the band whose frequency at 0.325 V is nearest 3.0 GHz, as
-  the band search picks it. ``lock_pos_pct`` is its 3.0 GHz point, by linear
-  interpolation, as a share of the 0.22 to 0.43 V window, and
-  ``kvco_ghz_per_v`` its slope between 0.2725 and 0.3775 V.
-* At the 3.0 GHz point, ``f_lock_ghz`` is the frequency. ``spacing_err_ps`` is
-  the worst over ``n1`` to ``n7`` of abs(t(k) - k T / 8), where t(k) is the
-  mean delay of the rising zero crossing of ``n(k)`` - ``n(k+4)`` after that of
-  ``n0`` - ``n4``. ``duty_n0_pct`` is the duty of ``n0`` - ``n4``, and
-  ``duty_n0_single_pct`` the duty of ``n0`` at the middle of its own swing.
-  ``rise_n0_ps`` and ``fall_n0_ps`` are the 20 to 80% edges of ``n0``.
-  ``ivreg_ma`` is the mean current from ``vreg`` and ``vhigh_lock_v`` the mean
-  of ``vhigh``.
-* Over the sweep, ``ivreg_min_ma`` and ``ivreg_max_ma`` bound the current from
-  ``vreg``. ``vhigh_b0_v`` and ``vhigh_b7_v`` are ``vhigh`` at 0.43 V in bands
-  0 and 7, ``headroom_b0_mv`` and ``headroom_b7_mv`` the header's headroom
-  ``vreg`` - ``vhigh`` there, and ``headroom_min_mv`` the least headroom at any
-  point.
-* ``latch_without_reset`` is 1 when the ring, started in its equal-pair latch
-  in band 4 at 0.325 V, holds ``n0`` - ``n4`` within 50 mV from 0.2 to 1 ns
-  with ``rst`` low. ``start_latched_ok`` is 1 when it then runs regularly from
-  3 to 5 ns after ``rst`` is high from 1 to 2 ns. ``start_ramp_ok`` is 1 when
-  the ring runs regularly from 14 to 18 ns after ``vreg`` ramps from 0 V over
-  10 ns with ``rst`` released at 12 ns, and ``f_ramp_ghz`` is its frequency
-  there.
-
-The limits in parentheses are the specification's, which the ``osc`` bench
-judges. ``tb_ring`` judges no row.
+``osc`` at tt:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt 25 C
-     - tt -20 C
-     - tt 105 C
-     - ss 105 C
-     - ss -20 C
-     - ff -20 C
-     - ff 105 C
+     - -20 C, 0.665 V
+     - -20 C, 0.735 V
+     - 105 C, 0.665 V
+     - 105 C, 0.735 V
    * - ``fmin_ghz`` (at most 2.4)
-     - 2.162
-     - 2.133
-     - 2.224
-     - 2.054
-     - 1.946
-     - 2.269
-     - 2.351
+     - 2.074
+     - 2.083
+     - 2.178
+     - 2.188
    * - ``fmax_ghz`` (at least 3.6)
-     - 4.946
-     - 5.027
-     - 4.839
-     - 4.362
-     - 4.490
-     - 5.542
-     - 5.275
+     - 4.594
+     - 4.630
+     - 4.452
+     - 4.482
    * - ``overlap_min_pct`` (at least 8)
-     - 16.4
-     - 21.1
-     - 9.5
-     - 12.7
-     - 24.7
-     - 17.9
-     - 7.0
-   * - ``gain_ratio_min``
-     - 0.925
-     - 0.900
-     - 0.884
-     - 0.858
-     - 0.890
-     - 0.923
-     - 0.883
-   * - ``gain_ratio_band``
+     - 32.9
+     - 32.3
+     - 17.2
+     - 17.0
+   * - ``gain_ratio_min`` (at least 0.7)
+     - 0.901
+     - 0.895
+     - 0.872
+     - 0.878
+   * - ``drift_margin_mv`` (at least 0)
+     - 31.6
+     - 29.6
+     - 31.6
+     - 26.6
+   * - ``duty_sys_min_pct`` (at least 49.5)
+     - 50.249
+     - 50.223
+     - 49.857
+     - 49.716
+   * - ``duty_sys_max_pct`` (at most 50.5)
+     - 50.273
+     - 50.239
+     - 49.870
+     - 49.724
+   * - ``start_ok`` (at least 1)
      - 1
-     - 6
-     - 2
-     - 3
-     - 6
-     - 7
      - 1
+     - 1
+     - 1
+   * - ``quad_error_sys_deg``
+     - 0.040
+     - 0.025
+     - 0.022
+     - 0.014
+   * - ``quad_error_load_step_deg``
+     - 0.20
+     - 0.18
+     - 0.23
+     - 0.21
    * - ``lock_band``
      - 4
      - 4
      - 4
-     - 3
-     - 3
-     - 5
-     - 5
-   * - ``lock_pos_pct``
-     - 51.9
-     - 51.0
-     - 51.0
-     - 48.4
-     - 51.4
-     - 54.6
-     - 60.8
-   * - ``kvco_ghz_per_v``
-     - 4.78
-     - 5.60
-     - 3.44
-     - 3.71
-     - 5.82
-     - 5.40
-     - 3.32
-   * - ``f_lock_ghz``
-     - 3.0059
-     - 3.0046
-     - 3.0018
-     - 2.9903
-     - 3.0096
-     - 3.0029
-     - 3.0040
-   * - ``spacing_err_ps``
-     - 0.065
-     - 0.088
-     - 0.030
-     - 0.092
-     - 0.084
-     - 0.042
-     - 0.020
-   * - ``duty_n0_pct``
-     - 49.99
-     - 49.98
-     - 50.00
-     - 50.02
-     - 50.00
-     - 49.99
-     - 49.99
-   * - ``duty_n0_single_pct``
-     - 48.71
-     - 48.33
-     - 49.20
-     - 49.38
-     - 48.58
-     - 48.05
-     - 49.02
-   * - ``rise_n0_ps``
-     - 38.9
-     - 36.8
-     - 42.7
-     - 43.1
+     - 4
+   * - ``lock_vctrl_v``
+     - 0.3400
+     - 0.3384
+     - 0.3487
+     - 0.3447
+   * - ``ring_current_max_ma``
+     - 0.734
+     - 0.744
+     - 0.778
+     - 0.790
+   * - ``cpu_s``
+     - 374
+     - 470
+     - 399
+     - 403
+
+``osc`` at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -20 C, 0.665 V
+     - -20 C, 0.735 V
+     - 105 C, 0.665 V
+     - 105 C, 0.735 V
+   * - ``fmin_ghz`` (at most 2.4)
+     - 1.892
+     - 1.902
+     - 2.012
+     - 2.024
+   * - ``fmax_ghz`` (at least 3.6)
+     - 4.041
+     - 4.067
+     - 3.947
+     - 3.976
+   * - ``overlap_min_pct`` (at least 8)
      - 36.7
-     - 36.7
-     - 42.4
-   * - ``fall_n0_ps``
-     - 25.5
-     - 23.6
-     - 28.6
+     - 35.8
+     - 20.3
+     - 19.9
+   * - ``gain_ratio_min`` (at least 0.7)
+     - 0.839
+     - 0.836
+     - 0.886
+     - 0.896
+   * - ``drift_margin_mv`` (at least 0)
+     - 23.4
+     - 28.4
+     - 34.4
+     - 30.7
+   * - ``duty_sys_min_pct`` (at least 49.5)
+     - 50.020
+     - 50.032
+     - 49.700
+     - 49.582
+   * - ``duty_sys_max_pct`` (at most 50.5)
+     - 50.175
+     - 50.147
+     - 49.804
+     - 49.654
+   * - ``start_ok`` (at least 1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``quad_error_sys_deg``
+     - 0.265
+     - 0.194
+     - 0.168
+     - 0.121
+   * - ``quad_error_load_step_deg``
+     - 0.26
+     - 0.23
+     - 0.30
+     - 0.27
+   * - ``lock_band``
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ``lock_vctrl_v``
+     - 0.3224
+     - 0.3193
+     - 0.3100
+     - 0.3058
+   * - ``ring_current_max_ma``
+     - 0.579
+     - 0.588
+     - 0.614
+     - 0.624
+   * - ``cpu_s``
+     - 437
+     - 418
+     - 377
+     - 395
+
+``osc`` at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -20 C, 0.665 V
+     - -20 C, 0.735 V
+     - 105 C, 0.665 V
+     - 105 C, 0.735 V
+   * - ``fmin_ghz`` (at most 2.4)
+     - 2.196
+     - 2.204
+     - 2.286
+     - 2.295
+   * - ``fmax_ghz`` (at least 3.6)
+     - 5.138
+     - 5.171
+     - 4.918
+     - 4.951
+   * - ``overlap_min_pct`` (at least 8)
      - 29.0
-     - 24.1
-     - 23.2
-     - 28.6
-   * - ``ivreg_ma``
-     - 0.549
-     - 0.518
-     - 0.606
-     - 0.471
-     - 0.407
-     - 0.686
-     - 0.811
-   * - ``vhigh_lock_v``
-     - 0.359
-     - 0.358
-     - 0.357
-     - 0.357
-     - 0.359
-     - 0.358
-     - 0.360
-   * - ``ivreg_min_ma``
-     - 0.409
-     - 0.377
-     - 0.475
-     - 0.373
-     - 0.295
-     - 0.490
-     - 0.611
-   * - ``ivreg_max_ma``
-     - 0.696
-     - 0.679
-     - 0.736
-     - 0.583
-     - 0.538
-     - 0.873
-     - 0.941
-   * - ``vhigh_b0_v``
-     - 0.382
-     - 0.381
-     - 0.380
-     - 0.384
-     - 0.385
-     - 0.379
-     - 0.378
-   * - ``vhigh_b7_v``
-     - 0.383
-     - 0.382
-     - 0.380
-     - 0.384
-     - 0.386
-     - 0.380
-     - 0.377
-   * - ``headroom_b0_mv``
-     - 167.5
-     - 168.4
-     - 169.4
-     - 165.7
-     - 165.1
-     - 171.2
-     - 172.0
-   * - ``headroom_b7_mv``
-     - 166.8
-     - 167.3
-     - 169.7
-     - 166.0
-     - 164.1
-     - 169.8
-     - 172.1
-   * - ``headroom_min_mv``
-     - 166.8
-     - 167.3
-     - 169.4
-     - 165.7
-     - 164.1
-     - 169.8
-     - 172.0
-   * - ``f_ramp_ghz``
-     - 1.67
-     - 1.58
-     - 1.83
-     - 1.63
-     - 1.38
-     - 1.72
-     - 1.98
-   * - ``latch_without_reset``, ``start_latched_ok``, ``start_ramp_ok``
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
+     - 28.5
+     - 14.3
+     - 14.1
+   * - ``gain_ratio_min`` (at least 0.7)
+     - 0.915
+     - 0.922
+     - 0.855
+     - 0.863
+   * - ``drift_margin_mv`` (at least 0)
+     - 17.2
+     - 14.9
+     - 26.7
+     - 22.3
+   * - ``duty_sys_min_pct`` (at least 49.5)
+     - 50.377
+     - 50.331
+     - 49.956
+     - 49.816
+   * - ``duty_sys_max_pct`` (at most 50.5)
+     - 50.379
+     - 50.331
+     - 49.958
+     - 49.816
+   * - ``start_ok`` (at least 1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``quad_error_sys_deg``
+     - 0.002
+     - 0.001
+     - 0.002
+     - 0.000
+   * - ``quad_error_load_step_deg``
+     - 0.16
+     - 0.14
+     - 0.18
+     - 0.16
+   * - ``lock_band``
+     - 4
+     - 5
+     - 4
+     - 4
+   * - ``lock_vctrl_v``
+     - 0.3087
+     - 0.3420
+     - 0.3050
+     - 0.3019
+   * - ``ring_current_max_ma``
+     - 0.942
+     - 0.955
+     - 0.992
+     - 1.007
+   * - ``cpu_s``
+     - 403
+     - 433
+     - 415
+     - 359
 
-The testbench checks its own measurements in every run and stops with an error
-when one misreads. Idle sources with known answers are switched on in band 0
-and at the 3.0 GHz point: a 3.1546 GHz clock that the count must read, one
-that stops after nine cycles and one with uneven periods that it must reject,
-an edge with 20 ps and 30 ps ramps and a 48.896% duty, and two sets of eight
-phases 45 degrees apart with offsets of 0.8 ps and -1.5 ps in either order,
-which must read 1.5 ps. Five synthetic band tables test the range, overlap,
-gain ratio and lock point: two with their worst band early and late in the code
-order, one with two bands out of order, one with a missing point and one with
-no 3.0 GHz point, which must be rejected. Every ``meas`` is checked, and every
-run must reach its end time.
-
-At tt the bands run from 1.98 GHz (code 7, 0.22 V) to 5.25 GHz (code 0,
-0.43 V):
+The bands at tt, 105 C and 0.665 V (``osc`` bench, schematic with junction
+areas), in GHz:
 
 .. list-table::
    :header-rows: 1
@@ -500,85 +515,95 @@ At tt the bands run from 1.98 GHz (code 7, 0.22 V) to 5.25 GHz (code 0,
      - 0.3775 V
      - 0.43 V
    * - 0
-     - 3.949
-     - 4.261
-     - 4.612
-     - 4.946
-     - 5.246
+     - 3.563
+     - 3.851
+     - 4.165
+     - 4.452
+     - 4.692
    * - 1
+     - 3.207
      - 3.464
      - 3.754
-     - 4.076
-     - 4.386
-     - 4.661
+     - 4.021
+     - 4.240
    * - 2
-     - 3.076
-     - 3.332
-     - 3.630
-     - 3.917
-     - 4.172
+     - 2.918
+     - 3.156
+     - 3.419
+     - 3.664
+     - 3.867
    * - 3
-     - 2.774
-     - 3.014
-     - 3.291
-     - 3.555
-     - 3.793
+     - 2.675
+     - 2.895
+     - 3.138
+     - 3.364
+     - 3.556
    * - 4
-     - 2.509
-     - 2.729
-     - 2.981
-     - 3.231
-     - 3.451
+     - 2.471
+     - 2.675
+     - 2.903
+     - 3.113
+     - 3.290
    * - 5
-     - 2.304
-     - 2.511
-     - 2.749
-     - 2.982
-     - 3.187
+     - 2.297
+     - 2.491
+     - 2.702
+     - 2.899
+     - 3.063
    * - 6
-     - 2.126
-     - 2.323
-     - 2.537
-     - 2.759
-     - 2.952
+     - 2.143
+     - 2.325
+     - 2.524
+     - 2.709
+     - 2.865
    * - 7
-     - 1.979
-     - 2.162
-     - 2.367
-     - 2.576
-     - 2.758
+     - 2.011
+     - 2.178
+     - 2.369
+     - 2.544
+     - 2.690
 
-The ring draws nearly the same current in every band, 0.41, 0.47, 0.54, 0.62 and
-0.70 mA from ``vreg`` at the five points at tt. The relative gain at the
-middle of the window is 1.41 per volt in band 0 and 1.67 per volt in band 7.
+The ring draws the same current in every band, 0.45 to 0.78 mA from ``vreg``
+over the window in this run. At -20 C and 0.735 V band 0 runs from 3.290 to
+5.040 GHz, and the gain at the middle of the window is 9.3 GHz/V in band 0 and
+5.8 GHz/V in band 7, against 5.8 and 3.6 GHz/V at 105 C.
 
-From -20 to 105 C at tt, the frequency at 0.325 V moves by -0.7% (band 0) to
-+0.4% (band 7). At 0.22 V it rises by 5.4 to 8.0%, and at 0.43 V it falls by
-6.3 to 6.6%, so the tuning curve turns about the middle of the window and the
-gain falls when hot (``kvco_ghz_per_v`` 5.60 at -20 C, 3.44 at 105 C).
+The range and overlap were also run once with every value of
+``circuits/junctions.inc`` halved and doubled (a temporary copy, outside CI),
+at the points where each figure is tightest: ``signoff sim signoff/sahel.toml
+osc --corner ss --at temp=105 --at vdd=0.665`` for ``fmax_ghz`` and ``--corner
+ff --at temp=105 --at vdd=0.735`` for ``fmin_ghz`` and the overlap, schematic.
+The x1 row is from the runs above.
 
-The runs made during the design (schematic, the oscillator deck of
-``sahel/decks.py`` with an ideal 0.55 V rail and the counter in place) agree
-with these within 1%. In them, band 3 at 0.325 V gave 3.314, 3.303 and
-3.308 GHz at -20, 25 and 105 C (tt). The slowest band at 0.2725 V gave 2.062
-and 2.276 GHz at ss and ff, and the fastest band at 0.3775 V gave 4.387 and
-5.578 GHz.
+.. list-table::
+   :header-rows: 1
 
-One-off runs at tt, made directly in ngspice with the circuit of ``tb_ring``
-and not part of it, gave the following:
+   * - Junction areas
+     - ``fmax_ghz``, ss, 105 C, 0.665 V
+     - ``fmin_ghz``, ff, 105 C, 0.735 V
+     - ``overlap_min_pct``, ff, 105 C, 0.735 V
+     - ``overlap_min_pct``, ss, 105 C, 0.665 V
+   * - x0.5
+     - 4.170
+     - 2.348
+     - 13.19
+     - 19.32
+   * - x1
+     - 3.947
+     - 2.295
+     - 14.10
+     - 20.32
+   * - x2
+     - 3.552
+     - 2.193
+     - 15.73
+     - 22.18
 
-* Band 3 at 0.325 V runs at 3.260, 3.297 and 3.334 GHz with ``vreg`` at 0.54,
-  0.55 and 0.56 V (3.7 GHz/V), and at 3.299 and 3.295 GHz with VDD at 0.665
-  and 0.735 V.
-* In band 4 at 0.329 V, after the output buffers' self-bias has settled (20 to
-  26 ns), ``clk0`` to ``clk270`` run at 50.27 to 50.28% duty at VDD / 2, while
-  ``n0`` to ``n6`` run at 48.76% at the middle of their swing.
-* At 0.325 V, ``n0`` rises in 25.1 ps and falls in 16.5 ps in band 0, and
-  rises in 48.9 ps and falls in 32.4 ps in band 7. The ratio is 1.5 in both,
-  so it comes from the inverters and not from the capacitor bank.
-
-``tb_ring`` takes 307 to 361 s of CPU per run, measured while the machine ran
-other simulations on every core. The buffer loads take about two thirds of it.
+With the junction areas doubled, ``fmax_ghz`` at ss falls to 3.552 GHz, under
+the 3.6 GHz row, because the drains of the main inverters, keepers and reset
+devices (268 fins) still load every node. Halved, ``fmin_ghz``
+at ff rises to 2.348 GHz, inside the 2.4 GHz row. The four runs took 349 to
+414 s of CPU each.
 
 
 Design notes
@@ -658,34 +683,51 @@ ones from its testbench.
   the drift margin is 16.8 mV (-20 C, 0.665 V) and 13.8 mV (-20 C, 0.735 V).
   The least header headroom falls from 164.1 to 157.3 mV (``tb_ring``, ss,
   -20 C), and the model at ff uses gain code 0 in most bands, with one
-  calibration miss (band 7 at 25%, +12.2%). The Results above are still those
-  of the 1.5 kOhm ring.
+  calibration miss (band 7 at 25%, +12.2%).
+* Junction areas took the band ratio from 1.93 to 1.55, because an off bit's
+  floating source and drain kept three junctions in series with its gate
+  (``doc/design_failures.rst``, "Band ratio lost to junction areas"). The
+  series switches were replaced by driven source and drain lines, and the
+  capacitors were made 300 nm long.
+* Equal NMOS and PMOS shares (7 fins each at 300 nm) read a duty of 49.48% at
+  ss, 105 C and 0.735 V, under the 49.5% row (``osc`` bench, schematic), and
+  50.40% at ff, -20 C. The runs made during the design (the bench's quadrature
+  deck at those two points, one change at a time) gave these sensitivities:
+  two PMOS fins per LSB fewer lowered the duty by 0.07% at ss and 0.22% at ff,
+  eight main PMOS fins fewer raised it by 0.15% and 0.11%, and twelve main
+  NMOS fins more raised it by 0.16% and 0.14%. The spread between the two
+  points therefore shrinks with the PMOS share, and the main inverter centres
+  it.
+* A weaker main PMOS (84 fins) centred the duty too, but the drift check at ff
+  then left its high lock point 5 mV outside the window, because ``vhigh``
+  rose and the header lost headroom when hot (design estimate from band 4 at
+  -20 and 105 C, 0.735 V). A stronger main NMOS lowers ``vhigh`` instead. With
+  96 NMOS fins the ``osc`` bench had given a drift margin of 8.96 mV at ff,
+  -20 C and 0.735 V.
 
 Open problems
 -------------
 
-* The tables of the Results section are those of the 1.5 kOhm, 32-fin ring.
-  The figures of the present sizes are in the last design note.
-* ``fmin_ghz`` at ff and 105 C is 2.351 GHz, 2% inside the 2.4 GHz limit.
-* The gain falls when hot. In the band that holds 3.0 GHz it is 5.60 GHz/V at
-  -20 C and 3.44 GHz/V at 105 C (tt), and 3.32 to 5.82 GHz/V over all runs. The
-  pump's gain is calibrated at start, so a later change of temperature moves
-  the loop gain with it.
-* The edges are unequal. ``n0`` rises about 1.5 times slower than it falls in
-  every run, in bands 0 and 7 alike, and its duty at the middle of its swing
-  is 48.1 to 49.4%. The differential duty is 50.0%, and the AC-coupled output
-  buffers bring the phases to 50.28% at tt, inside the 0.5% systematic share
-  of the duty budget. The ``osc`` bench judges the phases at every corner.
-* The ring moves by 3.7 GHz/V of ``vreg`` in band 3 at tt (DC), about 0.7
-  times its gain on ``vctrl``. ``Cbias`` filters the floor's share of it above
-  730 kHz, and the ``supply`` bench has to show what reaches the ring at
-  higher frequencies.
-* Mismatch of the mirror, the two branches and the stages is left to the
-  ``match`` bench.
-* Phase noise and jitter have not been estimated. The ring draws 0.55 mA from
-  ``vreg`` at 3.0 GHz at tt (0.30 mW).
-* ``f_lock_ghz`` lands within 0.33% of 3.0 GHz in every run, which bounds the
-  error of the swept table, its settling after each step and its
-  interpolation.
-* The testbench leaves the counter out, and its CPU time has grown from about
-  2.5 minutes with the first ring and stand-in loads to 5 to 6 minutes.
+* ``fmax_ghz`` at ss, 105 C and 0.665 V is 3.947 GHz with the junction rule,
+  9.6% over the 3.6 GHz row, but 3.552 GHz with the junction areas doubled.
+  A layout whose diffusions come out larger than the rule's must be checked
+  against this row first.
+* The duty of the phases has 0.08% of margin at ss, 105 C and 0.735 V
+  (49.582% against 49.5%). The spread between ss at 105 C and ff at -20 C
+  takes about 0.8% of the 1% budget.
+* ``tb_ring`` has not been run on this bank. The ``tb_ring`` figures and the
+  one-off ``vreg`` sensitivity quoted above are those of the previous bank.
+* The relative gain is higher than with the previous bank. At ff the gain
+  calibration picks code 0, its lowest, at 13 of the 24 lock points of the
+  ``model`` bench, all inside its tolerance (the largest error +7.8%, band 7
+  at 25%). A pump current about a tenth lower would centre the codes. It was
+  left as it is, because every model row holds with the margins it had
+  before the junction areas.
+* The gain falls when hot, so a change of temperature after the calibration
+  moves the loop gain with it.
+* The ring moves with ``vreg``. ``Cbias`` filters the floor's share of it above
+  730 kHz, and a supply bench has to show what reaches the ring at higher
+  frequencies.
+* Mismatch of the mirror, the two branches, the stages and the band lines has
+  not been simulated.
+* Phase noise and jitter have not been estimated.

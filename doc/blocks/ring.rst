@@ -24,16 +24,15 @@ The control current flows from ``vreg`` through the diode-connected
 ``Nmirror`` (64 fins) into node ``d1``, and ``Nheader`` (256 fins) mirrors four
 times that current into ``vhigh``. ``Cvhigh`` (2 pF) holds ``vhigh`` over a
 cycle. The ring settles ``vhigh`` at the level where its inverters draw the
-header current at the frequency they run at, which was 0.33 to 0.38 V over
-the window at tt with the previous bank (``tb_ring``). The current taken from ``vreg`` is five times the control
+header current at the frequency they run at, which is 0.32 to 0.39 V over
+the window at tt (``tb_ring``). The current taken from ``vreg`` is five times the control
 current plus the 5 uA of the bias divider.
 
 The header stays saturated only while ``vreg`` - ``vhigh`` is larger than its
 own saturation voltage. The main inverters are ``slvt`` devices (96 PMOS
 fins), so the ring draws its current with ``vhigh`` at or below about 0.39 V,
-and the header kept 0.16 V or more at the top of the window in every
-``tb_ring`` run of the previous bank, which had the same rail and PMOS
-devices.
+and the header keeps 164 mV or more at every point of the ``tb_ring`` runs at
+tt, ss and ff.
 
 Control current
 ---------------
@@ -168,7 +167,7 @@ You must hold ``rst`` high while ``vreg`` rises. Note that ``Cbias`` charges
 through the bias divider with a time constant near 0.22 us, so after power-up
 the floor branch takes about 1 us to reach its current. Until then the ring
 draws the V-I current alone and runs at about half its frequency
-(``f_ramp_ghz`` of ``tb_ring``, 1.38 to 1.98 GHz with the previous bank). The band search must not start before ``vbias`` has
+(``f_ramp_ghz`` of ``tb_ring``, 1.77 to 1.90 GHz at tt, ss and ff). The band search must not start before ``vbias`` has
 settled. A deck that starts the ring from a transient operating point or with
 ``uic`` must seed ``vbias`` (0.40 V).
 
@@ -211,8 +210,8 @@ Sizing
    * - Main inverter
      - 108 fins NMOS, 96 fins PMOS, ``slvt``, 75 nm
      - The PMOS side draws the ring's current with ``vhigh`` at or below
-       about 0.39 V (``tb_ring`` of the previous bank), which leaves the
-       header about 0.16 V. The NMOS side is an eighth
+       about 0.39 V, which leaves the header at least 164 mV
+       (``tb_ring``). The NMOS side is an eighth
        stronger. This centres the phases' duty between ss at 105 C and ff at
        -20 C and lowers ``vhigh``, which keeps the top of the tuning curve
        when hot (see Design notes).
@@ -605,6 +604,42 @@ devices (268 fins) still load every node. Halved, ``fmin_ghz``
 at ff rises to 2.348 GHz, inside the 2.4 GHz row. The four runs took 349 to
 414 s of CPU each.
 
+The block testbench ``tb_ring`` (``make tb_ring``, that is ``signoff sim
+signoff/sahel.toml tb_ring --corner CORNER``, schematic with junction areas)
+runs the ring at the corner's own supply and temperature from an ideal 0.55 V
+rail, with the same loads but the counter left out. It checks its own
+measurements against known answers in every run. Its range agrees with the
+``osc`` bench at the same supply and temperature within 1% at ss and ff, and
+it gives besides:
+
+.. table:: ``tb_ring`` results, schematic with junction areas
+
+   ============================ ======== ======== ========
+   Figure                       tt       ss       ff
+   ============================ ======== ======== ========
+   ``headroom_min_mv``          164.5    164.6    167.1
+   ``ivreg_min_ma``             0.383    0.351    0.458
+   ``ivreg_max_ma``             0.747    0.617    0.947
+   ``vhigh_b0_v``               0.385    0.385    0.382
+   ``f_lock_ghz``               3.0147   3.0050   3.0055
+   ``lock_band``                4        2        5
+   ``kvco_ghz_per_v``           5.73     4.72     6.50
+   ``spacing_err_ps``           0.050    0.088    0.024
+   ``duty_n0_pct``              49.98    50.03    49.99
+   ``duty_n0_single_pct``       48.99    49.41    48.38
+   ``rise_n0_ps``               39.0     42.9     37.0
+   ``fall_n0_ps``               24.3     27.4     22.4
+   ``f_ramp_ghz``               1.83     1.77     1.90
+   ``latch_without_reset``      1        1        1
+   ``start_latched_ok``         1        1        1
+   ``start_ramp_ok``            1        1        1
+   ============================ ======== ======== ========
+
+``headroom_min_mv`` is the least ``vreg`` - ``vhigh`` over every band and
+sweep point, ``f_lock_ghz`` the 3.0 GHz point run at 1 ps, and the start
+figures those of the latch and ramp runs. Each run took 257 to 291 s of
+ngspice time.
+
 
 Design notes
 ------------
@@ -715,8 +750,7 @@ Open problems
 * The duty of the phases has 0.08% of margin at ss, 105 C and 0.735 V
   (49.582% against 49.5%). The spread between ss at 105 C and ff at -20 C
   takes about 0.8% of the 1% budget.
-* ``tb_ring`` has not been run on this bank. The ``tb_ring`` figures and the
-  one-off ``vreg`` sensitivity quoted above are those of the previous bank.
+* The one-off ``vreg`` sensitivity quoted above is that of the previous bank.
 * The relative gain is higher than with the previous bank. At ff the gain
   calibration picks code 0, its lowest, at 13 of the 24 lock points of the
   ``model`` bench, all inside its tolerance (the largest error +7.8%, band 7

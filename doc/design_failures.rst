@@ -381,7 +381,8 @@ Cause
    Each bit's capacitors had their sources and drains on a node that a series
    switch tied to a rail. With the bit off that node floated, and the two
    junctions of the capacitor and the drain junction of its switch stayed in
-   series with the gate, about 0.8 fF for every 24-fin capacitor at 75 nm. The
+   series with the gate, about 0.9 fF at zero bias for every 24-fin capacitor
+   at 75 nm by the junction rule. The
    off bank therefore still loaded every node, on top of the new drain
    junctions of the inverters, keepers and reset devices. Longer capacitors
    with fewer fins did not restore the ratio while the switches stayed: at

@@ -213,8 +213,7 @@ Sizing
        about 0.39 V, which leaves the header at least 164 mV
        (``tb_ring``). The NMOS side is an eighth
        stronger. This centres the phases' duty between ss at 105 C and ff at
-       -20 C and lowers ``vhigh``, which keeps the top of the tuning curve
-       when hot (see Design notes).
+       -20 C and widens the drift margin at ff (see Design notes).
    * - Keeper
      - 16 fins each side, ``slvt``, 75 nm
      - A sixth of the main inverter, enough to hold the pairs in antiphase.
@@ -734,11 +733,11 @@ ones from its testbench.
   points therefore shrinks with the PMOS share, and the main inverter centres
   it.
 * A weaker main PMOS (84 fins) centred the duty too, but the drift check at ff
-  then left its high lock point 5 mV outside the window, because ``vhigh``
-  rose and the header lost headroom when hot (design estimate from band 4 at
-  -20 and 105 C, 0.735 V). A stronger main NMOS lowers ``vhigh`` instead. With
-  96 NMOS fins the ``osc`` bench had given a drift margin of 8.96 mV at ff,
-  -20 C and 0.735 V.
+  then left its high lock point 5 mV outside the window, as the hot tuning
+  curve flattened at the top (design estimate from band 4 at -20 and 105 C,
+  0.735 V). A stronger main NMOS raised the duty as much and widened the
+  margin instead: the ``osc`` bench gave a drift margin of 8.96 mV at ff,
+  -20 C and 0.735 V with 96 NMOS fins and 14.9 mV with 108.
 
 Open problems
 -------------

@@ -470,3 +470,124 @@ reviewer worked by arithmetic and ran no circuit simulation.
        points at once and one check, and the judged cycles (1.67 ps steps) and the
        phase step (2 ps steps) run side by side from one hand-over.
      - The ``cpu_s`` figure of every bench, printed by ``.ci/run``.
+
+Review after the ring repair
+----------------------------
+
+The current-fed ring, the resized regulator, the flat pump and the loop evidence
+that landed with them were read again against their netlists and benches. The
+ring, the corrector and the ring's bias network were run alone at one corner at a
+time, and the loop bench's judging code was fed synthetic records with known
+answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - No FinFET carried junction areas, so every source and drain junction
+       simulated as zero. With areas of nfin x 27 nm x 33 nm on every terminal the
+       ring alone (tt, ``vctrl`` 0.325 V) went from 4.785 to 3.009 GHz in band 0
+       and from 2.432 to 2.172 GHz in band 7, because an off bank bit kept its
+       switch's and its capacitor's junctions floating in series with its gate.
+       The fastest band at ss would fall below 3.6 GHz.
+     - high
+     - One per-fin rule from the kit's gate and fin pitch with shared diffusion
+       (``circuits/junctions.inc``, stated in the datasheet) on every instance of
+       every block and deck. The band bank has no switch and no floating node:
+       the capacitors' sources and drains sit on one driven line per bit, which
+       turns an off capacitor fully off, and the capacitors are 300 nm long. The
+       main NMOS went from 96 to 108 fins to centre the phases' duty. The pump
+       and filter keep their values, because the ``model`` rows kept their
+       margins.
+     - ``tests/test_junctions.py`` (every FinFET instance in the circuits, the
+       block testbenches and the deck strings carries the four areas at its own
+       fin count), every bench at every corner, and the range with the areas
+       halved and doubled in the ring's section.
+   * - E2
+     - The corrector's delayed edge was made from about a thousand electrons on
+       ``a1``: 12 to 20 ps rms on every corrected edge, 2.2 to 4.5 ps rms at the
+       output through a 13 to 21 MHz loop, against 0.7 ps for the corrector,
+       divider and detector together.
+     - high
+     - ``a1`` carries 50 fF (about 1.1e5 electrons to mid-rail), driven by 64-fin
+       starve devices at 32 times the current of their diodes, with an RC filter
+       on each starve gate against the diodes' noise.
+     - ``make tb_dcc`` at every corner: ``edge_noise_*`` figures, estimates of at
+       most 1.35 ps rms, ``tests/test_tb_dcc.py``.
+   * - E3
+     - The corrector was not settled in the transistor runs. The high time of
+       ``ref`` went from 2047 ps at 8 ns to 1998 ps at 92 ns (tt), so the pump
+       woke with about -20 ps of mean offset and the judged cycles carried the
+       loop's answer to it (drift -0.98 ps a cycle against a 1 ps bound).
+     - high
+     - Every transistor run plays the reference train from time zero at the
+       phase of the corrector's settled run, and every net the corrector drives
+       is preset from that run at the same phase. The duty change of ``ref`` over
+       the pre-roll and judged cycles must stay under 0.05%
+       (``ref_duty_change_pct``), the offsets at the wake are printed, and the
+       static phase error and spurs are taken only over cycles whose mean offset
+       moves by less than 1 ps in all, at least four of them.
+     - ``tests/test_handover.py`` (a synthetic corrector at 45, 50 and 55% duty
+       and six start phases), ``tests/test_judge.py`` (settled cycles, duty
+       change), the ``loop`` figures ``ref_duty_change_pct``,
+       ``wake_offset_rise_ps``, ``wake_offset_fall_ps`` and ``settled_cycles``.
+   * - E4
+     - ``step_mismatch`` paired cycle means stamped at the rising comparison with
+       the model at the rising instant and scaled the model to the first mean.
+       The model against itself read 4.54%, a loop at 0.65 times the gain passed
+       at 19.9% (22.5% like for like) and one at 1.4 times failed at 22.7%
+       (18.6%).
+     - high
+     - The model is evaluated at every rising and falling comparison, averaged
+       per cycle as the offsets are, and scaled to the applied step. The stepped
+       and base runs take one time step.
+     - ``tests/test_step_model.py`` (the model against itself reads 0%, loops at
+       0.5, 0.65, 1.4 and 2 times the gain read their like-for-like figures from
+       the closed-form response).
+   * - E5
+     - The frequency error at hand-over was taken in closed loop over the judged
+       cycles, where it restates the drift of the offsets (-0.98 ps a cycle read
+       +0.0245% on a perfectly trimmed record).
+     - medium
+     - The open-loop frequency error over the last two reference cycles before
+       the pump wakes (``open_loop_frequency_error_pct``).
+     - ``tests/test_judge.py`` (open-loop frequency of a record whose closed
+       loop drifts).
+   * - E6
+     - The spur figures had no floor. A loop-shaped transient alone read -55 dBc
+       at 250 MHz, and the bench's -73.5 and -78.5 dBc (tt) were a few
+       femtoseconds of edge displacement against -80.2 and -92.1 dBc from an FFT
+       of the same record.
+     - low
+     - Spurs are read over the settled cycles only. The same fit at 375 and
+       625 MHz gives the record's floor, and a level under it is printed as the
+       floor with a ``_below_floor`` flag.
+     - ``tests/test_measure.py`` (a ringing transient with a known tone, floor
+       frequencies), the ``loop`` figures ``spur_*_floor_dbc`` and
+       ``spur_*_below_floor``.
+   * - E7
+     - Block sections and comments described earlier circuits: the pump's band
+       ports, band law and ``Rref``, the ring's ``Rvi``, ``Nfix`` and results
+       tables, its gm R comment, and the detector's 1.5 fF of pump gates.
+     - medium
+     - Each section and comment follows its netlist, and each results table comes
+       from its make target's run at tt, ss and ff, named.
+     - The block sections of the datasheet (``doc/blocks``).
+   * - E8
+     - The ring's control current is the largest noise source on the oscillator
+       side. ``.noise`` of the V-I and mirror network (tt) gives 21.3 pA/rtHz in
+       the header current with a flicker corner near 1 to 2 MHz (``Nmirror`` 52%
+       at 20 MHz), about 1.7 to 2.0 ps at tt and 2.3 ps at ss and -20 C against
+       the 1.5 ps of the jitter budget. The filter resistor adds 0.8 to 1.2 ps.
+     - medium
+     - None yet. If the jitter row misses once the model has its noise part, the
+       floor current gets its own mirror with a filtered gate, and the filter
+       resistor is lowered with more pump current.
+     - The noise part of the model, pending under ``model-noise`` and
+       ``sahel:spec:jitter``.

@@ -429,10 +429,15 @@ Cause
    0cb0d89, before the junction areas, woke at tt with rising offsets of +0.5 to
    +2 ps.
 Fix
-   Not made. The ring's start state in the loop decks (``decks.ring_bias_ic``,
-   ``decks.ring_reset_ic``) must put the ring where it settles, so that its
-   frequency is flat before the wake. Whether the junction areas moved it is not
-   shown yet.
+   The band bank on driven lines, which has no floating node. The old bank's off
+   bits left each capacitor's source and drain floating behind a switch, at a level
+   that the ring's swing moves through the junctions and that settles only by
+   leakage. That is the likely cause, because the same start settled within 8 ns
+   at 105 C (ss), where leakage is far larger, but no node was isolated. With the
+   new bank the ``loop`` bench at tt (``signoff sim``, commit 2725922, schematic
+   with junction areas) read the ring 0.0055% from its target before the wake and
+   woke at -0.7 ps rising and -3.5 ps falling, and all ten judged cycles were
+   settled. The ring's start state in the decks was not changed.
 
 Model read a quarter period apart
 ---------------------------------

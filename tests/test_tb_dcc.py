@@ -3,12 +3,10 @@
 import math
 import os
 import pathlib
-import shutil
-import subprocess
-import time
 
 import pytest
 
+from ngspice_batch import run_batch
 from sahel import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -49,22 +47,10 @@ def build_deck(edits=(), standin_edits=()):
 
 
 def simulate(deck, folder, name):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {spice.osdi_path()}\n")
-    (folder / f"{name}.sp").write_text(deck)
-
-    start = time.monotonic()
-    process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                             capture_output=True, text=True, timeout=300)
-    seconds = time.monotonic() - start
-
-    log = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(log)
+    init = f"set num_threads=1\nset ng_nomodcheck\nosdi {spice.osdi_path()}\n"
+    log, code, seconds = run_batch(deck, folder, name, init, timeout=300)
     figures = spice.parse_figures(log)
-    print(f"  ngspice {name}: exit {process.returncode}, {len(figures)} figures, "
-          f"{seconds:.1f} s")
+    print(f"  ngspice {name}: exit {code}, {len(figures)} figures, {seconds:.1f} s")
     return figures, log
 
 

@@ -5,13 +5,11 @@ import functools
 import math
 import pathlib
 import re
-import shutil
-import subprocess
-import time
 
 import numpy as np
 import pytest
 
+from ngspice_batch import run_batch
 from sahel import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -93,24 +91,13 @@ class Run:
 
 
 def simulate(deck, folder, name):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-
-    start = time.monotonic()
-    process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                             capture_output=True, text=True, timeout=120)
-    seconds = time.monotonic() - start
-
-    log = process.stdout + process.stderr
+    log, code, seconds = run_batch(deck, folder, name, "set num_threads=1\n", timeout=120)
     log_path = folder / f"{name}.log"
-    log_path.write_text(log)
     errors = [line.strip() for line in log.splitlines() if line.lower().startswith("error")]
     figures = spice.parse_figures(log)
-    print(f"  ngspice {name}: exit {process.returncode}, {len(figures)} figures, "
+    print(f"  ngspice {name}: exit {code}, {len(figures)} figures, "
           f"{len(errors)} error lines, {seconds:.1f} s")
-    return Run(figures, errors, process.returncode, log_path)
+    return Run(figures, errors, code, log_path)
 
 
 def clean_run(standin, folder, name, res_scale=1.0):

@@ -763,9 +763,10 @@ def judge_cycles(corner, waves, pump_at, judge_at):
         figure(f"wake_offset_{name}_ps", offsets[at > pump_at][0] * 1e12)
 
     # Open-loop frequency handed to the loop, over the last cycles before the wake
-    figure("open_loop_frequency_error_pct",
-           judge.frequency_error(clk0, pump_at - OPEN_LOOP_CYCLES * REF_PERIOD, pump_at,
-                                 F_TARGET) * 100)
+    handed = judge.handed_over(clk0, pump_at, OPEN_LOOP_CYCLES, REF_PERIOD, F_TARGET,
+                               TRIM_TOLERANCE)
+    figure("open_loop_frequency_error_pct", handed.figure * 100)
+    figure("open_loop_ok", int(handed.passed))
 
     # Output cycles in every period of the transistor divider's fb
     count = judge.cycles_per_feedback(clk0, fb[0], judge_at, N_LOCK, TRANSISTOR_CYCLES - 1)
@@ -813,7 +814,7 @@ def judge_cycles(corner, waves, pump_at, judge_at):
     vreg = waves["v(xs.vreg)"]
     figure("vreg_judged_change_mv", (vreg[-1] - np.interp(judge_at, t, vreg)) * 1e3)
     return (count.passed and drift.passed and last.passed and duty_held and settled.enough
-            and end > ref_rise[-1])
+            and handed.passed and end > ref_rise[-1])
 
 
 def judge_step(corner, waves, base_waves, step_at, icp, loop):

@@ -260,6 +260,20 @@ def frequency_error(clk0_rise, start, stop, target):
     return float(cycles / (stop - start) / target - 1.0)
 
 
+def handed_over(clk0_rise, wake, cycles, period, target, limit):
+    """Open-loop frequency error over the last cycles before the wake, held against limit.
+
+    The judged cycles are shorter than the loop's slowest pole, so a ring handed
+    over off frequency is still being pulled in there, and its offsets can lie flat
+    enough to pass as settled while they carry part of that error.
+    """
+    cycles = _count(cycles, "cycles")
+    period = _number(period, "period", positive=True)
+    limit = _number(limit, "limit", positive=True)
+    error = frequency_error(clk0_rise, wake - cycles * period, wake, target)
+    return Check(error, abs(error) <= limit)
+
+
 class Settled(typing.NamedTuple):
     starts: np.ndarray
     means: np.ndarray

@@ -8,7 +8,7 @@ from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
     duty_change, final_offset, first_correction, frequency_error, next_trim_vctrl,
-    offset_drift, settled_cycles, state_at_phase, superposed, trim_from_pair,
+    handed_over, offset_drift, settled_cycles, state_at_phase, superposed, trim_from_pair,
     window_mean_change)
 from sahel.measure import MeasureError
 
@@ -1034,3 +1034,35 @@ def test_open_loop_frequency_reads_the_ring_not_the_closed_loop_drift(report):
     report(f"\nopen loop {open_loop:+.5%}, over the judged span {judged:+.5%}")
     assert open_loop == pytest.approx(2e-4, rel=1e-3)
     assert judged == pytest.approx(-0.98 * PS / N / (1 / F_OUT), rel=1e-3)
+
+
+def ring_at(error, wake=16 * NS):
+    """clk0 rising edges of a ring running error off F_OUT up to the wake."""
+    return 0.05 * NS + np.arange(int(wake * F_OUT) + 2) / (F_OUT * (1 + error))
+
+
+@pytest.mark.parametrize("error, passed", [(1e-4, True), (-1e-4, True), (3e-4, False),
+                                           (-3e-4, False)])
+def test_handed_over_ring_held_to_the_trim_tolerance(error, passed, report):
+    check = handed_over(ring_at(error), 16 * NS, 2, T_REF, F_OUT, 2e-4)
+    report(f"\nring {error:+.4%} off: read {check.figure:+.5%}, passed {check.passed}")
+    assert check.figure == pytest.approx(error, rel=1e-3)
+    assert check.passed is passed
+
+
+def test_handed_over_reads_the_last_cycles_only():
+    # Off by 0.1% until three cycles before the wake, then on frequency
+    wake = 16 * NS
+    early = ring_at(1e-3, wake - 3 * T_REF)
+    late = early[-1] + np.arange(1, int(3 * T_REF * F_OUT) + 3) / F_OUT
+    check = handed_over(np.concatenate([early, late]), wake, 2, T_REF, F_OUT, 2e-4)
+    assert abs(check.figure) < 1e-5
+    assert check.passed
+
+
+@pytest.mark.parametrize("cycles, limit", [(0, 2e-4), (2, 0.0), (2, float("nan"))])
+def test_handed_over_rejects_bad_input(cycles, limit):
+    with pytest.raises(MeasureError):
+        handed_over(ring_at(0.0), 16 * NS, cycles, T_REF, F_OUT, limit)
+    with pytest.raises(MeasureError):
+        handed_over(ring_at(0.0)[:3], 16 * NS, 2, T_REF, F_OUT, 2e-4)

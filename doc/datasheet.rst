@@ -155,6 +155,11 @@ ones so that it can move there. The offsets at the wake are printed as
 handed to the loop, over the last two reference cycles before the wake, as
 ``open_loop_frequency_error_pct``. The following checks apply to the run:
 
+- The open-loop frequency handed to the loop must be within 0.02% of N times
+  250 MHz, the trim's own tolerance (``open_loop_ok``). The judged cycles are
+  shorter than the loop's slow closed-loop pole, so a ring handed over further off
+  is still being pulled in there, and its offsets can lie flat enough to read as
+  settled (the design review, G1).
 - The duty of the corrected reference must stay within 0.05% of its first cycle
   from the wake to the end of the judged cycles (``ref_duty_change_pct``).
 - Every period of the transistor divider's ``fb`` must hold exactly 12 output

@@ -591,3 +591,91 @@ answers.
        resistor is lowered with more pump current.
      - The noise part of the model, pending under ``model-noise`` and
        ``sahel:spec:jitter``.
+
+Review of the junction rule, the band bank and the corrector's edge
+-------------------------------------------------------------------
+
+The junction rule, the band bank on driven lines, the corrector's rebuilt edge
+and the changed loop evidence were given, with the specification only and
+excerpts of the two changed netlists, to a reviewer who had no part in them. The
+reviewer worked by arithmetic, a linear loop model and ngspice runs of a rebuild
+of the excerpts (no buffers, an ideal ``vreg``, and neither the reset devices nor
+the PMOS keepers, which the excerpts left out). Each disposition below was checked
+against the project's own benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The judged cycles are shorter than the loop's slow closed-loop pole (about
+       85 ns). A ring handed over 0.10% off frequency pulls in through them, and
+       the last four cycles lie within 1 ps, so 12.1 ps of static phase error is
+       read for a loop whose true error is zero. At 0.15% no window settles and a
+       good loop counts as unlocked.
+     - high
+     - The loop counts as locked only when the open-loop frequency over the last
+       two cycles before the wake is within the trim's 0.02% tolerance
+       (``open_loop_ok``). Scaled from the same case, 0.02% reads about 2.4 ps. The
+       ``loop`` runs at tt, ss and ff read 0.0055, -0.0003 and 0.0025%. The
+       ring's bias tap is seeded at its divider's exact DC level
+       (``decks.ring_bias_ic``). A dead pump still fails the first-correction
+       check, which gates ``locked``.
+     - ``tests/test_judge.py`` (a ring 0.01% and 0.03% off in both signs, a ring
+       off only before the span, bad input), the ``loop`` figures
+       ``open_loop_frequency_error_pct`` and ``open_loop_ok``.
+   * - G2
+     - The rebuild put band 7 at 25% of the window at 2.45 GHz at ff and 105 C
+       with the passives at -20%, over the 2.4 GHz row.
+     - high
+     - None needed. The ``osc`` bench runs the ff corner with the passives at
+       -20% (``res_scale`` and ``cap_scale`` 0.8) and the output and divider
+       buffers on every node, which the rebuild left out, and reads 2.295 GHz
+       there. The margin is 4%.
+     - ``range_low`` at ff, 105 C and 0.735 V (``osc``).
+   * - G3
+     - Started from equal pairs, or from a ramped ``vreg``, the rebuilt ring stays
+       static in band 0 and band 7 at every corner.
+     - high
+     - None needed in the ring. The reset devices that the excerpt left out pull
+       ``n4`` to ``n7`` low while ``rst`` is high, which forces a differential
+       state, and the ring starts on release from its equal-pair latch at every
+       corner and both ends of supply and temperature. A ring that stops later
+       must re-assert ``rst`` from the logic.
+     - ``ring_start`` (``osc``, 12 runs). The logic's restart is pending under
+       ``C11``.
+   * - G4
+     - The 40 ps phase step is put into the reference train mid-run, so one half
+       period of ``ref_in`` is 1% longer. The corrector answers with a duty change
+       of about 0.10 to 0.15% that decays with its own time constant (27 to 40 ns),
+       which moves the falling comparisons by 4 to 6 ps. The model does not hold
+       the corrector, so this enters ``step_mismatch_pct``.
+     - medium
+     - Open. Apply the step on the feedback side, or play the stepped train
+       shifted from time zero with the corrector handed over at the shifted
+       phase. The ``loop`` runs read 2.1 to 3.8% against the 20% row.
+     - Pending under ``G4``.
+   * - G5
+     - The band lines are driven from ``vreg``, which gives ``vreg`` a second
+       path into the frequency: -2.4 MHz/mV from the lines against the ring's own
+       +1.8 MHz/mV in band 5, so the net sensitivity depends on the band (band 0
+       +2.8, band 7 -0.9 MHz/mV).
+     - low
+     - The supply bench runs the band that carries 3.0 GHz at each corner, and
+       bands 0 and 7 as well.
+     - Pending under ``supply-bench``.
+   * - G6
+     - The corrector's slow edge carries 1.35 ps rms (ff), 77% of its power below
+       20 MHz where the loop passes it. After the dual-edge averaging that is 0.6
+       to 1.2 ps at the output, against the 0.7 ps line of the corrector, divider
+       and detector.
+     - low
+     - The noise part of the model carries the corrector's edge noise through the
+       loop, both edges and their correlated part, and the budget line is split
+       again from it.
+     - Pending under ``model-noise``.

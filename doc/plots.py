@@ -52,7 +52,8 @@ def tuning_curves(folder, corner, output):
 
 def lock_transient(folder, corner, output):
     """Phase error and vctrl of the settling run."""
-    waves = spice.read_wrdata(folder / "settle" / "settle.txt")
+    run = spice.Result(figures={}, log="", seconds=0.0, folder=folder / "settle")
+    waves = loop.read_waves(run, "settle.txt")
     level = float(np.median(waves["v(fb)"]))
     times, offsets = judge.comparisons(loop.edges_of(waves, "ref", level),
                                        loop.edges_of(waves, "fb", level))

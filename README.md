@@ -21,122 +21,104 @@ ref_in --> dcc --ref--> pfd --up/dn--> cp --vctrl--+--> ring (vhigh <- mirror <-
 
 ## Results
 
-Every figure below is from a schematic simulation (nothing is drawn on ASAP7,
-and every run uses `wire_scale` = 1), and each names the run that made it. The
-rows are those of the specification and the project's own rows.
+Every figure below is from a schematic simulation (nothing is drawn on ASAP7, and
+every run uses `wire_scale` = 1), with source and drain junction areas on every
+FinFET under one per-fin rule (`circuits/junctions.inc`, stated in the datasheet).
+Each figure names the run that made it. The rows are those of the specification
+and the project's own rows.
 
-The figures come from the clean-clone CI run of commit 0cb0d89 (`.ci/run` with
-an empty HOME and the stock ngspice 45 on 8 cores; the CI of 81c0c90 before it gave
-every figure of the table the same), in which `signoff run
+The figures come from the clean-clone CI run of commit 96459e1 (`.ci/run` with
+an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
 signoff/sahel.toml` runs `make osc`, `make model` and `make loop` at every corner.
 An `osc` cell spans the four ends of supply and temperature at that corner (12
 runs in all); `model` and `loop` run at the corner itself.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.08 to 2.20 GHz | 1.89 to 2.02 GHz | 2.23 to 2.33 GHz | `osc` |
-| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.92 to 5.22 GHz | 4.41 to 4.67 GHz | 5.36 to 5.75 GHz | `osc` |
-| Least band overlap | 8% | 14.62 to 29.16% | 17.22 to 32.38% | 12.01 to 25.79% | `osc` |
-| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.860 to 0.898 | 0.844 to 0.891 | 0.843 to 0.914 | `osc` |
-| Drift margin of the farthest lock points | 0 mV | 23.8 to 33.4 mV | 33.9 to 37.4 mV | 13.8 to 30.7 mV | `osc` |
-| Least systematic duty of the phases, no mismatch | 49.5% | 49.731 to 50.316% | 49.553 to 50.061% | 49.859 to 50.472% | `osc` |
-| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.739 to 50.345% | 49.630 to 50.215% | 49.859 to 50.479% | `osc` |
-| Systematic quadrature error, no mismatch |  | 0.014 to 0.118 degrees | 0.127 to 0.307 degrees | 0.000 to 0.037 degrees | `osc` |
-| Quadrature error, one sampler 5% heavier |  | 0.21 to 0.25 degrees | 0.24 to 0.31 degrees | 0.17 to 0.19 degrees | `osc` |
+| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.07 to 2.19 GHz | 1.89 to 2.02 GHz | 2.20 to 2.30 GHz | `osc` |
+| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.45 to 4.63 GHz | 3.95 to 4.07 GHz | 4.92 to 5.17 GHz | `osc` |
+| Least band overlap | 8% | 17.03 to 32.86% | 19.90 to 36.68% | 14.10 to 28.96% | `osc` |
+| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.872 to 0.901 | 0.836 to 0.896 | 0.855 to 0.922 | `osc` |
+| Drift margin of the farthest lock points | 0 mV | 26.6 to 31.6 mV | 23.4 to 34.4 mV | 14.9 to 26.7 mV | `osc` |
+| Least systematic duty of the phases, no mismatch | 49.5% | 49.716 to 50.249% | 49.582 to 50.032% | 49.816 to 50.377% | `osc` |
+| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.724 to 50.273% | 49.654 to 50.175% | 49.816 to 50.379% | `osc` |
+| Systematic quadrature error, no mismatch |  | 0.014 to 0.040 degrees | 0.121 to 0.265 degrees | 0.000 to 0.002 degrees | `osc` |
+| Quadrature error, one sampler 5% heavier |  | 0.18 to 0.23 degrees | 0.23 to 0.30 degrees | 0.14 to 0.18 degrees | `osc` |
 | Ring start from its equal-pair latch | 1 | 1 | 1 | 1 | `osc` |
-| Bandwidth, least over bands | 10 MHz | 15.9 MHz | 18.3 MHz | 12.8 MHz | `model` |
-| Bandwidth, greatest over bands | 25 MHz | 19.8 MHz | 21.3 MHz | 16.0 MHz | `model` |
-| Peaking, worst over bands | 2 dB | 1.09 dB | 1.20 dB | 1.67 dB | `model` |
+| Bandwidth, least over bands | 10 MHz | 16.1 MHz | 18.6 MHz | 12.7 MHz | `model` |
+| Bandwidth, greatest over bands | 25 MHz | 19.9 MHz | 21.8 MHz | 16.1 MHz | `model` |
+| Peaking, worst over bands | 2 dB | 1.09 dB | 1.25 dB | 1.68 dB | `model` |
 | Lock: settling run and every check of the transistor runs | 1 | 1 | 1 | 1 | `loop` |
 | Settling run: lock after the pump wakes, from 200 ps |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
-| Reference spur at 250 MHz | -35 dBc | -73.5 dBc | -83.7 dBc | -72.1 dBc | `loop` |
-| Reference spur at 500 MHz | -35 dBc | -78.5 dBc | -84.3 dBc | -93.7 dBc | `loop` |
-| Static phase error, last five judged cycles (old reading) | 25 ps | 1.7 ps | 1.9 ps | 4.1 ps | `loop` |
-| Drift of the judged offsets | 1 ps a cycle | -0.98 ps | 0.04 ps | -0.18 ps | `loop` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 0.99 | 0.98 | 0.97 | `loop` |
-| Model against the transistor loop, 40 ps phase step | 20% | 7.8% | 4.4% | 4.1% | `loop` |
-| Model against the settling run |  | 10.2% | 10.4% | 8.1% | `loop` |
-| Frequency error over the judged cycles (old reading) |  | 0.035% | -0.0003% | 0.004% | `loop` |
-| Power at 3.0 GHz | 12 mW | 1.04 mW | 0.89 mW | 1.32 mW | `loop` |
+| Open-loop frequency error handed to the loop | 0.02% | 0.0055% | -0.0003% | 0.0025% | `loop` |
+| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0016% | -0.0031% | 0.0029% | `loop` |
+| Offsets at the wake, rising and falling |  | -0.7, -3.5 ps | -0.3, -1.4 ps | -0.2, -7.2 ps | `loop` |
+| Settled judged cycles | 4 | 10 | 10 | 10 | `loop` |
+| Reference spur at 250 MHz, and the record's floor | -35 dBc | -77.9 (floor -109.5) dBc | -92.7 (floor -98.4) dBc | -65.9 (floor -89.6) dBc | `loop` |
+| Reference spur at 500 MHz, and the record's floor | -35 dBc | -95.6 (floor -109.5) dBc | -95.2 (floor -98.4) dBc | under the floor, -89.6 dBc | `loop` |
+| Static phase error, settled judged cycles | 25 ps | 1.5 ps | 0.5 ps | 1.8 ps | `loop` |
+| Drift of the judged offsets | 1 ps a cycle | 0.05 ps | -0.01 ps | 0.06 ps | `loop` |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.01 | 1.00 | 1.00 | `loop` |
+| Model against the transistor loop, 40 ps phase step | 20% | 2.1% | 3.8% | 2.2% | `loop` |
+| Model against the settling run |  | 5.8% | 5.2% | 6.4% | `loop` |
+| Power at 3.0 GHz | 12 mW | 1.11 mW | 0.93 mW | 1.41 mW | `loop` |
 
-The transistor loop's response to the 40 ps phase step is the stepped run's
-offsets less those of an unstepped run from the same hand-over, comparison by
-comparison, so the loop's own settling after the hand-over drops out. It is held
-against the model over 54 ns (14 reference cycles). Read without the unstepped run,
-the same step had given 23.1% at ff in the CI of 806e852, over the 20% row
-(doc/design_failures.rst, "Phase step read with the loop's own settling").
+The transistor runs start from a settled hand-over. Each plays the reference train
+from time zero at the phase of the corrector's settled run, and every net that the
+corrector drives starts at its value in that run at the same phase, so the duty of
+`ref` held within 0.005% from the pump's wake to the end of the judged cycles at
+every corner. The static phase error and the spurs are taken over the judged cycles
+whose mean offsets lie within 1 ps of each other (ten of ten at every corner), and
+the spurs are held against the estimator's floor on the same record, the same fit
+at 375 and 625 MHz. The model is compared with the transistor loop's response to a
+40 ps phase step at the same rising and falling comparisons, averaged per cycle in
+the same way and scaled to the applied step. The loop counts as locked only when
+the ring handed to it was within the trim's 0.02% of 3.0 GHz, open loop, over the
+last two reference cycles before the wake (doc/design_review.rst, E3 to E6 and G1).
+In the CI of 0cb0d89, before these changes, the corrected reference had started at
+51.2% duty at tt and settled through the judged cycles, and the tt drift of -0.98 ps
+a cycle and static phase error of 1.7 ps were read off the loop's answer to it
+(doc/design_failures.rst, from "Reference started off the corrector's settled
+train" on).
 
-In the CI of 0cb0d89 the transistor runs did not start settled. The corrected
-reference started at 51.2% duty at tt and settled with about 20 ns through the
-pre-roll and the judged cycles, so the pump woke with the falling offsets at -47 to
--41 ps, and the tt drift of -0.98 ps a cycle and static phase error of 1.7 ps were
-read off the loop's response to that. The model rows read the model a quarter
-period apart from the transistor data, the spurs were fitted to the unsettled
-cycles without a floor, and the frequency error at hand-over was the drift of the
-closed-loop offsets (doc/design_failures.rst, from "Reference started off the
-corrector's settled train" on). The bench has since changed:
+The 250 MHz spur at ff, -65.9 dBc against -72.1 dBc in the CI of 0cb0d89, follows
+the corrector's residual duty there: its settled run reads 50.14% at ff against
+50.04% at tt and 50.01% at ss (`dcc_duty_pct`), and the rebuilt corrector's tt, ss
+and ff block runs give the same order (`make tb_dcc`).
 
-- Each run plays the reference's train from its first instant, and every net of
-  the corrector starts at its settled value at that phase. The run fails where the
-  duty of `ref` moves by more than 0.05% from the wake to the end of the judged
-  cycles.
-- The static phase error is taken over the last judged cycles whose mean offsets
-  lie within 1 ps of each other, and at least four are needed.
-- The spurs are read over those cycles against the fit's floor at 375 and 625 MHz.
-- The model is taken at the same comparisons as the transistor data and scaled to
-  the applied step, and both step runs go at 1.67 ps.
-- The frequency error is the ring's, open loop, over the two reference cycles before
-  the wake.
+The band bank has no switch and no floating node. The sources and drains of its
+MOS capacitors sit on one driven line per bit, which turns an off capacitor fully
+off. With junction areas, the switched bank of the CI of 0cb0d89 had fallen from a
+band ratio of 1.93 to 1.55 (tt, `vctrl` 0.325 V, ring alone), and its fastest band
+at ss would have missed 3.6 GHz (doc/design_failures.rst, "Band ratio lost to
+junction areas"). The range with the junction areas halved and doubled was run
+once, outside CI, at the tightest point of each figure (`signoff sim` of `osc`,
+schematic): fmax at ss, 105 C and 0.665 V reads 4.170, 3.947 and 3.552 GHz for
+half, the rule and twice the areas, so the highest band misses 3.6 GHz with
+doubled junctions. fmin at ff, 105 C and 0.735 V reads 2.348, 2.295 and 2.193 GHz,
+and the least overlap there 13.19, 14.10 and 15.73% (the ring's section of the
+datasheet).
 
-The table below is from `signoff sim signoff/sahel.toml loop` after the change, at
-tt (commit e8749e5, 3414 CPU-s and about 27 minutes of wall time) and at ss (commit
-29d3065, which only drops a repeated time point from the waveforms, 3236 CPU-s and
-about 20 minutes), each schematic, with junction areas on every FinFET and
-`SAHEL_JOBS=2`. The corrector now holds its duty at both corners. At ss the loop
-wakes within 5 ps and every judged cycle is settled. At tt the ring is still
-speeding up when the pump wakes, 0.31% slow over the last two cycles before it, so
-the loop wakes 24 to 29 ps behind and is still pulling in through the judged
-cycles. Only two cycles are settled there and the drift check fails, so `locked`
-reads 0 at tt ("Ring still settling at the wake"). The loop rows of the table above
-are from the CI of 0cb0d89, read the old way, and ff has not been run since the
-change.
-
-| Figure | Limit | tt | ss | Bench figure |
-|---|---|---|---|---|
-| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0006% | 0.0008% | `ref_duty_change_pct` |
-| Offsets at the wake, rising and falling |  | +23.9, +29.4 ps | -0.5, +4.9 ps | `wake_offset_rise_ps`, `wake_offset_fall_ps` |
-| Open-loop frequency error before the wake |  | -0.31% | +0.002% | `open_loop_frequency_error_pct` |
-| Drift of the judged offsets | 1 ps a cycle | -2.27 ps (fails) | 0.03 ps | `offset_drift_ps_per_cycle` |
-| Settled judged cycles | at least 4 | 2 (fails) | 10 | `settled_cycles` |
-| Static phase error, settled judged cycles | 25 ps | 10.7 ps | 0.5 ps | `static_phase_error_ps` |
-| Reference spur at 250 MHz | -35 dBc | -83.7 dBc | -82.4 dBc | `spur_250_dbc` |
-| Floor of the 250 MHz reading |  | -94.6 dBc | -84.0 dBc | `spur_250_floor_dbc` |
-| Reference spur at 500 MHz | -35 dBc | -77.6 dBc | -84.0 dBc, the floor (level -86.8 dBc) | `spur_500_dbc` |
-| Floor of the 500 MHz reading |  | -94.6 dBc | -84.0 dBc | `spur_500_floor_dbc` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.00 | 0.99 | `first_correction_ratio` |
-| Model against the transistor loop, 40 ps phase step | 20% | 4.15% | 4.55% | `step_mismatch_pct` |
-| Model against the settling run |  | 4.57% | 4.31% | `settle_step_mismatch_pct` |
-| Power at 3.0 GHz | 12 mW | 1.06 mW | 0.91 mW | `power_mw` |
-| Lock: settling run and every check of the transistor runs | 1 | 0 | 1 | `locked` |
-
-At tt the spurs come from two cycles (24 edges) only, so their floor says little
-about the loop.
+The corrector's slow edge is built from about 1.1e5 electrons on a 50 fF ramp. Its
+timing noise, estimated from a noise analysis of the held ramp (`make tb_dcc`,
+schematic), is at most 1.35 ps rms at any corner against 2 ps, from 12 to 20 ps
+before. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set
+the flicker. The loop's integrated jitter is not estimated yet.
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor
-regulator, set `vctrl` for 3.0 GHz -2.64 mV (tt), -7.97 mV (ss) and -0.65 mV (ff)
-from that table (`trim_fit_error_mv`), from two points 14 mV apart whose straight
-line the band's fitted curvature puts within 0.0025% of 3.0 GHz
-(`trim_line_bound_pct`, an estimate).
+regulator, set `vctrl` for 3.0 GHz -2.10 mV (tt), -7.48 mV (ss) and -0.39 mV (ff) from that
+table (`trim_fit_error_mv`).
 
 `doc/tuning_tt.png` (the ring table of the `model` run at tt) and `doc/lock_tt.png`
 (the settling run of the `loop` run at tt) are drawn by `doc/plots.py` from the tt
-runs of the CI of 81c0c90.
+runs of that CI.
 
 The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
-reason in the output buffer's section, and the divider's range (1.4 to 6.6 GHz
-at every corner) in its own section. Noise and jitter are not estimated yet.
+reason in the output buffer's section, and the divider's range in its own section.
+`make tb_div` at ff loses some of its cases to the operating point since the
+detector's reset delay was resized, and stands in `signoff/pending`.
 `make loop-full` has not been run on the current ring.
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
@@ -156,23 +138,21 @@ make loop CORNER=tt     # closed loop at 3.0 GHz: lock, spurs, static phase erro
 make test               # unit tests, then signoff run signoff/sahel.toml, then the open items
 ```
 
-`.ci/run` installs the Python packages, runs `make test` and prints the CPU time
-of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
+`.ci/run` installs the Python packages into a virtual environment under `build/`
+(Debian's Python refuses them in the system), runs `make test` and prints the CPU
+time of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
 simulations side by side (default 4, also in CI).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 0cb0d89 with
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 96459e1 with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,
-took 47.5 minutes of wall time (`make test` 2849 s, `signoff run` 2843 s of it) and
-374 CPU-minutes, and ended in SIGNOFF OPEN; 533 tests passed. The CPU time of each
-bench run: `loop` 4171 (tt), 4090 (ss) and 4657 s (ff); `osc` 621 to 815 s a run;
-`model` 409 to 502 s. The run of 81c0c90 before it took 48.9 minutes. The oscillator
-and model runs take the lowest scheduling priority (`blocks.run_in_background`), so
-that the loop bench's chain of runs goes first; the CI's 30-minute aim is not met. The CI of 806e852 had taken 75.7 minutes
-and about 526 CPU-minutes; since then the trim takes two points instead of four, the
-loop bench sweeps only the band its search picks, the corrector's settling run goes
-on beside the ring runs and the trim, and the phase step comes at the start of the
-judged cycles (doc/design_failures.rst, "Transistor loop too slow for CI", with
-what was tried and dropped).
+took 32.9 minutes of wall time (`make test` 1953 s, of which the specification
+check of `signoff run` took 1915 s) and ended in SIGNOFF OPEN; 639 tests passed.
+The bench runs took 283 CPU-minutes: `loop` 2971 (tt), 2977 (ss) and 3158 s (ff),
+`osc` 400 to 478 s a run, `model` 176 to 224 s. The CI of 0cb0d89 before it took
+47.5 minutes and 374 CPU-minutes. The loop bench's runs took about 30% less CPU
+than there; the ring has fewer devices and nets since its bank lost its switches
+and their private nodes, but the share of each change in the saving was not
+measured. The CI's 30-minute aim is not met.
 
 ## Other targets
 
@@ -192,6 +172,6 @@ what was tried and dropped).
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
 | `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py` and `loop.py` |
 | `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
-| `tests/` | Unit tests of the measurements, the judging code, the model and the regulator bench |
+| `tests/` | Unit tests of the measurements, the judging code, the model, the regulator and corrector benches and the junction areas |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `doc/` | Datasheet, design review, failure notes and plots |

@@ -80,6 +80,8 @@ Vcheckflat checkflat 0 {0.3*vdd}
 .ic v(xpfd.ref_q)=0 v(xpfd.ref_x)={vdd} v(xpfd.ref_setb)={vdd} v(xpfd.ref_s2)={vdd}
 .ic v(xpfd.fb_q)=0 v(xpfd.fb_x)={vdd} v(xpfd.fb_setb)={vdd} v(xpfd.fb_s2)={vdd}
 .ic v(xpfd.both_s)=0 v(xpfd.rst_d1)=0 v(xpfd.rst_d2)={vdd} v(xpfd.rst_d3)=0 v(xpfd.rstb)={vdd}
+.ic v(xpfd.ref_d1)={vdd} v(xpfd.ref_d2)=0 v(xpfd.ref_d3)={vdd} v(xpfd.ref_d4)=0 v(xpfd.ref_d5)={vdd}
+.ic v(xpfd.fb_d1)={vdd} v(xpfd.fb_d2)=0 v(xpfd.fb_d3)={vdd} v(xpfd.fb_d4)=0 v(xpfd.fb_d5)={vdd}
 
 * The 1 GOhm shunt on every node leaks under 1 mV from a dynamic node in a half cycle at
 * 1.4 GHz. With 10 GOhm one start state in 48 still failed at ff, -20 C and 0.665 V.

@@ -544,9 +544,10 @@ Cause
    Newton found no path from that start at ff and -20 C in some start states
    of the counter.
 Fix
-   Not found yet. ``tb_div`` now seeds ``rst_d1`` to ``rst_d3`` at the levels of
-   a cleared detector, which cleared the first failed case, but a rerun at ff
-   (stopped after 12 cases) still lost N = 12 at 1.4 GHz and 0.35 V the same way.
+   ``tb_div`` seeds ``rst_d1`` to ``rst_d3`` at the levels of a cleared detector,
+   and the five nodes of each of the detector's ``ref`` and ``fb`` delay lines at
+   the levels that the held inputs give. The reset-delay seeds alone cleared one
+   case, and with the delay lines seeded too all 24 cases at ff divided correctly.
 
 Corrector edge made from a thousand electrons
 ---------------------------------------------

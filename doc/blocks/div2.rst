@@ -49,14 +49,14 @@ period above VDD/2. The table gives the largest departure from 50% over the
 
 With the junction areas of ``circuits/junctions.inc`` on every device
 (``tb_div`` at the corner's own temperature and supply), the largest errors
-were as follows. The run at ff is open (see the feedback divider results
-under ``div57``).
+were as follows.
 
 ================== ======================
 Run                Largest duty error (%)
 ================== ======================
 tt, 25 C, 0.700 V  0.087
 ss, 105 C, 0.665 V 0.061
+ff, -20 C, 0.735 V 0.085
 ================== ======================
 
 Before the junction areas were added, the same bench gave:

@@ -112,8 +112,7 @@ error picked in place of the worst each failed these checks.
 
 The rows of the first table are ``signoff sim signoff/sahel.toml tb_div --corner
 CORNER``, schematic with the junction areas of ``circuits/junctions.inc`` on every
-device, at the corner's own temperature and supply. The run at ff is open (see
-below). The largest ratio error is the largest distance of any of the 24 ratios
+device, at the corner's own temperature and supply. The largest ratio error is the largest distance of any of the 24 ratios
 from its N. The power and delay are taken at 3.0 GHz and N = 12 with both
 swings, and the CPU time is that of the whole run on a shared machine.
 
@@ -123,6 +122,7 @@ Run                Correct  Largest     Power (uW)    Delay (ps)    CPU (s)
 ================== ======== =========== ============= ============= =======
 tt, 25 C, 0.700 V  24 of 24 0.0009      30.1 / 28.5   81.7 / 79.5   603
 ss, 105 C, 0.665 V 24 of 24 0.0020      26.9 / 25.2   108.3 / 105.5 471
+ff, -20 C, 0.735 V 24 of 24 0.0009      37.3 / 34.6   63.7 / 62.1   (1)
 ================== ======== =========== ============= ============= =======
 
 The second table is from the same bench before the junction areas were added
@@ -156,7 +156,11 @@ cases that ran divided correctly (largest ratio error 0.0009, 563 s of CPU time)
 The detector's resized reset delay left its inner nodes free. Seeding them with
 ``.ic`` cleared the first failed case, but a rerun at ff with the seed, stopped
 after 12 of its 24 cases, lost N = 12 at 1.4 GHz and 0.35 V in the same way,
-and the 11 other cases divided correctly. The divider at ff is therefore open.
+and the 11 other cases divided correctly. The detector's ``ref`` and ``fb``
+delay lines were free as well, and with them seeded at the levels that the held
+inputs give, every case at ff divided correctly (the ff row above, ``signoff sim``
+at commit 2725922 with the seeds, run at low priority beside the CI, so its CPU
+time (1) was not taken).
 
 Before the junction areas were added, every one of the 24 cases divided
 correctly in every run. The ratios fall

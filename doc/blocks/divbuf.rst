@@ -61,8 +61,7 @@ N = 12 for both the real buffer and the dummy.
 
 With the junction areas of ``circuits/junctions.inc`` on every device
 (``tb_div`` at the corner's own temperature and supply), the input loads
-were as follows. The run at ff is open (see the feedback divider results
-under ``div57``).
+were as follows.
 
 ================== ============= =================
 Run                divbuf (fF)   divbuf_dummy (fF)
@@ -70,6 +69,7 @@ Run                divbuf (fF)   divbuf_dummy (fF)
 ================== ============= =================
 tt, 25 C, 0.700 V  0.314 / 0.289 0.314 / 0.289
 ss, 105 C, 0.665 V 0.291 / 0.271 0.291 / 0.271
+ff, -20 C, 0.735 V 0.342 / 0.312 0.342 / 0.312
 ================== ============= =================
 
 Before the junction areas were added, the same bench gave:

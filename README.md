@@ -116,9 +116,8 @@ runs of that CI.
 
 The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
-reason in the output buffer's section, and the divider's range in its own section.
-`make tb_div` at ff loses some of its cases to the operating point since the
-detector's reset delay was resized, and stands in `signoff/pending`.
+reason in the output buffer's section, and the divider's range (every case from
+1.4 to 6.6 GHz at tt, ss and ff, `make tb_div`) in its own section.
 `make loop-full` has not been run on the current ring.
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,

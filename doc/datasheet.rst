@@ -206,9 +206,11 @@ Design failures met while closing the loop are noted in ``doc/design_failures.rs
 and those of each block in its own section below. The findings of the design
 reviews, with the test or run that covers each, are in ``doc/design_review.rst``.
 
-Noise figures are not given yet. When they are, they will be estimates from
-simulated sensitivities and device noise. The ASAP7 model cards carry no noise
-parameters, so flicker noise comes from the BSIM-CMG defaults.
+The loop's integrated jitter and phase noise are not given yet. The only noise
+figures so far are the corrector's edge noise (its section below) and the
+regulator's output noise. Every noise figure is an estimate from simulated
+sensitivities and device noise. The ASAP7 model cards carry no noise parameters,
+so flicker noise comes from the BSIM-CMG defaults.
 
 .. include:: blocks/dcc.rst
 .. include:: blocks/pfd.rst

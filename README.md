@@ -81,10 +81,12 @@ a cycle and static phase error of 1.7 ps were read off the loop's answer to it
 (doc/design_failures.rst, from "Reference started off the corrector's settled
 train" on).
 
-The 250 MHz spur at ff, -65.9 dBc against -72.1 dBc in the CI of 0cb0d89, follows
-the corrector's residual duty there: its settled run reads 50.14% at ff against
-50.04% at tt and 50.01% at ss (`dcc_duty_pct`), and the rebuilt corrector's tt, ss
-and ff block runs give the same order (`make tb_dcc`).
+The 250 MHz spur at ff reads -65.9 dBc against -72.1 dBc in the CI of 0cb0d89. The
+rebuilt corrector leaves its largest residual duty at ff: its settled run in the
+loop bench reads 50.14% there against 50.04% at tt and 50.01% at ss
+(`dcc_duty_pct`), and its block runs give 0.14% at ff against 0.04% at tt and ss
+(`make tb_dcc`). The dual-edge detector turns such a residual into a 250 MHz tone,
+but no run has separated the two.
 
 The band bank has no switch and no floating node. The sources and drains of its
 MOS capacitors sit on one driven line per bit, which turns an off capacitor fully

@@ -61,33 +61,9 @@ OPEN_LOOP_CYCLES = 2
 
 # Relative tolerance of the loop's transient runs; --reltol sets it for a comparison
 RELTOL = 1e-4
-R_FILTER, C1_FILTER, C2_FILTER = 4.0e3, 25e-12, 1.4e-12
 
 
 # Model
-
-def passives(corner):
-    return (R_FILTER * corner.res_scale, C1_FILTER * corner.cap_scale,
-            C2_FILTER * corner.cap_scale)
-
-
-def calibrated_loop(corner, fit, currents, band, vctrl):
-    """Loop at a lock point after the two-point gain calibration of the logic."""
-    low, high = decks.LOCK_POINTS[25], decks.LOCK_POINTS[75]
-    kvco_counted = (fit(high) - fit(low)) / (high - low)
-    frequency = fit(vctrl)
-    n = frequency / decks.F_REF
-    per_code = [blocks.pump_current(currents, gain) for gain in range(8)]
-    calibration = model.gain_code(per_code, kvco_counted, n)
-    r, c1, c2 = passives(corner)
-    kvco = fit.deriv()(vctrl)
-    if kvco <= 0:
-        raise spice.SimulationError(f"band {band}: gain {kvco:.3e} Hz/V is not positive at "
-                                    f"{vctrl} V")
-    loop = model.Loop(icp=per_code[calibration.code], kvco=float(kvco), n=float(n),
-                      r=r, c1=c1, c2=c2)
-    return loop, calibration
-
 
 def model_figures(corner, fits, currents):
     loops = []
@@ -95,7 +71,7 @@ def model_figures(corner, fits, currents):
     print("model: band, lock point, K_vco, gain code, bandwidth, peaking", flush=True)
     for band, fit in fits.items():
         for percent, vctrl in decks.LOCK_POINTS.items():
-            loop, calibration = calibrated_loop(corner, fit, currents, band, vctrl)
+            loop, calibration = blocks.calibrated_loop(corner, fit, currents, band, vctrl)
             misses += 0 if calibration.calibrated else 1
             loops.append(loop)
             print(f"  band {band} at {percent}%: {loop.kvco / 1e9:.2f} GHz/V, code "
@@ -710,7 +686,7 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     figure("settle_frequency_error_pct", settled["frequency_error"] * 100)
     figure("settle_final_offset_ps", final["offset"] * 1e12)
     figure("settle_locked", int(settled["locked"]))
-    r, c1, c2 = passives(corner)
+    r, c1, c2 = blocks.passives(corner)
     loop = model.Loop(icp=icp, kvco=kvco, n=N_LOCK, r=r, c1=c1, c2=c2)
     figure("settle_step_mismatch_pct",
            step_mismatch(loop, settled["times"], settled["offsets"], INITIAL_ERROR))

@@ -3,10 +3,11 @@
 import concurrent.futures
 import os
 import resource
+import typing
 
 import numpy as np
 
-from . import decks, spice
+from . import decks, model, spice
 
 N_LOCK = 12
 F_TARGET = N_LOCK * decks.F_REF
@@ -265,3 +266,55 @@ def pump_state(corner, folder, gain, vctrl):
 def pump_current(currents, gain):
     """Mean of UP and DN at a gain code."""
     return float(np.mean(currents[gain]))
+
+
+# Loop filter, R and C1 in series with C2 across
+R_FILTER, C1_FILTER, C2_FILTER = 4.0e3, 25e-12, 1.4e-12
+
+
+def passives(corner):
+    return (R_FILTER * corner.res_scale, C1_FILTER * corner.cap_scale,
+            C2_FILTER * corner.cap_scale)
+
+
+def calibrated_loop(corner, fit, currents, band, vctrl):
+    """Loop at a lock point after the two-point gain calibration of the logic."""
+    low, high = decks.LOCK_POINTS[25], decks.LOCK_POINTS[75]
+    kvco_counted = (fit(high) - fit(low)) / (high - low)
+    frequency = fit(vctrl)
+    n = frequency / decks.F_REF
+    per_code = [pump_current(currents, gain) for gain in range(8)]
+    calibration = model.gain_code(per_code, kvco_counted, n)
+    r, c1, c2 = passives(corner)
+    kvco = fit.deriv()(vctrl)
+    if kvco <= 0:
+        raise spice.SimulationError(f"band {band}: gain {kvco:.3e} Hz/V is not positive at "
+                                    f"{vctrl} V")
+    loop = model.Loop(icp=per_code[calibration.code], kvco=float(kvco), n=float(n),
+                      r=r, c1=c1, c2=c2)
+    return loop, calibration
+
+
+class LockPoint(typing.NamedTuple):
+    band: int
+    vctrl: float
+    vreg: float
+    fit: np.polynomial.Polynomial
+    loads: np.ndarray
+
+
+def lock_point(corner, folder, tag="lock"):
+    """The 3.0 GHz lock point as the band search and the loop find it.
+
+    The band search runs each band at the middle of the window, the chosen band is
+    swept over the window, and the rail level is the regulator's DC output at the
+    ring's current there.
+    """
+    band = band_search(corner, folder, f"{tag}_search")
+    loads = {}
+    table = ring_table(corner, folder, [band], None, None, f"{tag}_ring", loads)
+    fit = ring_fit(table[band])
+    vctrl = lock_vctrl(fit)
+    regulator = Regulator(corner, folder, corner.vdd, tag=f"{tag}_ldo")
+    load = float(np.interp(vctrl, decks.SWEEP_VCTRL, loads[band]))
+    return LockPoint(band, vctrl, regulator.level(load), fit, np.asarray(loads[band]))

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sahel import blocks, decks, judge, measure, model, spice  # noqa: E402
+from sahel import blocks, decks, judge, loop_noise, measure, model, noise, spice  # noqa: E402
 from sahel.blocks import F_TARGET, N_LOCK, figure  # noqa: E402
 from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD, REF_RAMP  # noqa: E402
 
@@ -83,6 +83,108 @@ def model_figures(corner, fits, currents):
     figure("bw_max_mhz", result.bw_max / 1e6)
     figure("peaking_db", result.peaking_db)
     figure("gain_calibration_misses", misses)
+    return result
+
+
+# Noise
+
+PHASE_NOISE_TABLE = "phase_noise.txt"
+PHASE_NOISE_GRID = np.logspace(4, 9, 101)
+
+
+def noise_modules():
+    """The ring's and the edges' noise sources, which the estimate cannot go without."""
+    try:
+        from sahel.edge_noise import edge_noise
+        from sahel.ring_noise import ring_noise
+    except ModuleNotFoundError as error:
+        raise spice.SimulationError(f"the noise model needs {error.name}") from None
+    return ring_noise, edge_noise
+
+
+def jitter_figures(corner, folder, fits, currents, loads):
+    """Integrated jitter and phase noise at the 3.0 GHz lock point, from device noise."""
+    ring_noise, edge_noise = noise_modules()
+
+    # Find the lock point as the logic does
+    band = blocks.lock_band(fits)
+    fit = fits[band]
+    vctrl = blocks.lock_vctrl(fit)
+    loop, calibration = blocks.calibrated_loop(corner, fit, currents, band, vctrl)
+    load = float(np.interp(vctrl, decks.SWEEP_VCTRL, loads[band]))
+    vreg = blocks.Regulator(corner, folder, corner.vdd, tag="noise_ldo").level(load)
+    point = blocks.LockPoint(band, vctrl, vreg, fit, np.asarray(loads[band]))
+    print(f"noise at 3.0 GHz: band {band}, vctrl {vctrl:.4f} V, gain code {calibration.code}, "
+          f"vreg {vreg:.4f} V at {load * 1e3:.3f} mA; pump, detector, regulator and rail "
+          f"runs side by side with the ring and edge sources", flush=True)
+
+    # Run every independent simulation side by side
+    work = folder / "noise"
+    step = loop_noise.RAIL_STEP
+    rail_runs = [(loop_noise.ring_point, (corner, work, band, vctrl, vreg + sign * step,
+                                          f"rail{tag}_{side}", tap))
+                 for tag, tap in (("", None), ("_held", vreg))
+                 for side, sign in (("low", -1), ("high", 1))]
+    results = blocks.side_by_side([
+        (loop_noise.pump_noise, (corner, work, calibration.code, vctrl)),
+        (loop_noise.reset_pulse, (corner, work, calibration.code, vctrl)),
+        (loop_noise.regulator_noise, (corner, work, load)),
+        *rail_runs,
+        (ring_noise, (corner, folder, point)),
+        (edge_noise, (corner, folder, point))])
+    pump, fraction, regulator, low, high, held_low, held_high, ring_sources, edge_sources = results
+
+    # Detector and pump
+    figure("reset_pulse_ps", fraction / (2 * decks.F_REF) * 1e12)
+    figure("pump_on_fraction", fraction)
+    for label, at in (("100khz", 1e5), ("1mhz", 1e6), ("100mhz", 1e8)):
+        density = np.interp(at, pump.frequencies, pump.on)
+        figure(f"pump_noise_{label}_pa", math.sqrt(density) * 1e12)
+    pump_source = noise.pump_source(pump.frequencies, pump.on, pump.off, fraction, loop.icp,
+                                    decks.F_REF)
+
+    # Regulator on the ring's rail
+    k_reg = loop_noise.rail_sensitivity(low, high)
+    k_held = loop_noise.rail_sensitivity(held_low, held_high)
+    pole = loop_noise.tap_pole_hz(corner)
+    figure("rail_low_ghz", low.frequency / 1e9)
+    figure("rail_high_ghz", high.frequency / 1e9)
+    figure("kreg_ghz_per_v", k_reg / 1e9)
+    figure("kreg_held_tap_ghz_per_v", k_held / 1e9)
+    figure("ring_tap_pole_khz", pole / 1e3)
+    for label, at in (("1mhz", 1e6), ("10mhz", 1e7)):
+        density = np.interp(at, regulator.frequencies, regulator.psd)
+        figure(f"regulator_noise_{label}_nv", math.sqrt(density) * 1e9)
+    rail_source = noise.rail_source(regulator.frequencies, regulator.psd, k_reg, k_held, pole,
+                                    F_TARGET)
+
+    # Integrate every source through the loop
+    sources = [pump_source, noise.resistor_source(loop, corner.temp, F_TARGET), rail_source,
+               *ring_sources, *edge_sources]
+    print("jitter estimate, 100 kHz to 125 MHz: device noise through the model, flicker "
+          "from the BSIM-CMG defaults", flush=True)
+    result = noise.jitter(loop, sources)
+    for name, sigma in result.by_source.items():
+        figure(f"jitter_{name}_ps", sigma * 1e12)
+    figure("jitter_ps", result.total * 1e12)
+
+    # Phase noise by source, and the table for the plots
+    levels = noise.phase_noise_dbc(loop, sources, PHASE_NOISE_GRID, F_TARGET)
+    spot = noise.phase_noise_dbc(loop, sources, np.array([1e6, 1e7]), F_TARGET)["total"]
+    figure("pn_1mhz_dbc", spot[0])
+    figure("pn_10mhz_dbc", spot[1])
+    names = list(levels)
+    np.savetxt(folder / PHASE_NOISE_TABLE,
+               np.column_stack([PHASE_NOISE_GRID] + [levels[name] for name in names]),
+               fmt="%.6g", header="frequency_hz " + " ".join(names))
+    print(f"  phase noise by source in {folder / PHASE_NOISE_TABLE}", flush=True)
+
+    # Power of the regulator, ring and buffers for the figure of merit
+    supply = (low.supply_current + high.supply_current) / 2
+    rail = (low.rail_current + high.rail_current) / 2
+    power = corner.vdd * (supply + rail + regulator.quiescent)
+    figure("noise_power_mw", power * 1e3)
+    figure("jitter_fom_db", noise.figure_of_merit_db(result.total, power))
     return result
 
 
@@ -616,6 +718,7 @@ def main():
             print(f"  gain {gain}: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA", flush=True)
         if arguments.model_only:
             model_figures(corner, fits, currents)
+            jitter_figures(corner, folder, fits, currents, loads)
             figure("cpu_s", blocks.cpu_seconds())
             return 0
         return run_loop(corner, folder, fits, currents, loads, Corrector(corrector), arguments)

@@ -118,6 +118,10 @@ def jitter_figures(corner, folder, fits, currents, loads):
           f"vreg {vreg:.4f} V at {load * 1e3:.3f} mA; pump, detector, regulator and rail "
           f"runs side by side with the ring and edge sources", flush=True)
 
+    figure("noise_kvco_ghz_per_v", loop.kvco / 1e9)
+    figure("noise_icp_ua", loop.icp * 1e6)
+    figure("noise_bw_mhz", model.bandwidth_hz(loop) / 1e6)
+
     # Run every independent simulation side by side
     work = folder / "noise"
     step = loop_noise.RAIL_STEP

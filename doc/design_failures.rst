@@ -637,3 +637,21 @@ Fix
    and overlap 14.10% (ff, 105 C, 0.735 V), drift margin 14.9 mV or more and
    duty 49.58 to 50.38%. Shown again with the junction areas halved and
    doubled in ``doc/blocks/ring.rst``.
+
+
+Pump noise analysis without an operating point
+----------------------------------------------
+
+Symptom
+   The pump's ``.noise`` deck at its lock bias (tt, ``vctrl`` 0.33 V, UP and DN
+   on, Sparse 1.3) stopped with "doAnalyses: Too many iterations without
+   convergence" and wrote no spectrum, although an ``op`` in the same deck
+   converged.
+Cause
+   The ``op`` reached its solution only by dynamic gmin stepping, and the
+   operating point that ``.noise`` computes for itself does not fall back to it.
+Fix
+   A plain operating point of the same deck runs first, and the noise deck
+   starts from every inner net of the pump as a ``.nodeset``
+   (``sahel/loop_noise.py``). The noise deck then converges without stepping
+   at tt. ``signoff sim`` of ``model`` at tt, schematic.

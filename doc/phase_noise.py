@@ -32,7 +32,7 @@ def read_table(path):
         raise SystemExit(f"{path} does not start with the table's header")
     names = first.split()[2:]
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 2 or "total" not in names:
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 2 or noise.TOTAL not in names:
         raise SystemExit(f"{path} is garbled")
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
@@ -40,13 +40,13 @@ def read_table(path):
 def draw(frequencies, levels, corner, output):
     figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
     for name, values in levels.items():
-        if name == "total":
+        if name == noise.TOTAL:
             continue
         axes.semilogx(frequencies, values, linewidth=1.0, label=name.replace("_", " "))
-    axes.semilogx(frequencies, levels["total"], color="black", linewidth=1.6, label="total")
+    axes.semilogx(frequencies, levels[noise.TOTAL], color="black", linewidth=1.6, label="total")
     axes.axvspan(noise.BAND[0], noise.BAND[1], color="0.94", zorder=0)
     axes.set_xlim(*SPAN)
-    top = float(np.max(levels["total"]))
+    top = float(np.max(levels[noise.TOTAL]))
     axes.set_ylim(top - 90, top + 10)
     axes.set_xlabel("offset from 3.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

@@ -1,4 +1,4 @@
-"""Noise sources of the loop model"""
+"""Noise part of the loop model"""
 
 import dataclasses
 import math
@@ -79,6 +79,8 @@ def tabulated(name, place, frequencies, psd):
 BAND = (100e3, 125e6)
 F_CARRIER = 3.0e9
 
+TOTAL = "total"
+
 # Points a decade of the integration grid; the peaking spans about half a decade
 PER_DECADE = 400
 
@@ -99,12 +101,12 @@ def _checked(sources):
     sources = list(sources)
     if not sources:
         raise ValueError("no noise sources")
-    names = [source.name for source in sources]
-    if len(set(names)) != len(names):
-        raise ValueError(f"source names repeat: {names}")
     for source in sources:
         if not isinstance(source, Source):
             raise ValueError(f"not a noise source: {source!r}")
+    names = [source.name for source in sources]
+    if len(set(names)) != len(names) or TOTAL in names:
+        raise ValueError(f"source names must differ from each other and from {TOTAL!r}: {names}")
     return sources
 
 
@@ -145,7 +147,7 @@ def jitter(loop, sources, band=BAND):
 def phase_noise_dbc(loop, sources, f, f0=F_CARRIER):
     """Output phase noise L(f) = (2 pi f0)^2 S_t / 2 in dBc/Hz, by source and in total."""
     densities = output_psd(loop, sources, f)
-    densities["total"] = sum(densities.values())
+    densities[TOTAL] = sum(densities.values())
     scale = (2 * math.pi * f0) ** 2 / 2
     with np.errstate(divide="ignore"):
         return {name: 10 * np.log10(scale * level) for name, level in densities.items()}

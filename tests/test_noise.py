@@ -203,3 +203,10 @@ def test_read_spectrum_squares_the_density():
 def test_read_spectrum_refuses_bad_files(name):
     with pytest.raises((spice.SimulationError, ValueError)):
         spectrum_case(name)
+
+
+def test_sources_named_total_or_not_sources_are_refused():
+    with pytest.raises(ValueError):
+        noise.jitter(LOOP, [flat("total", OUTPUT, 1e-30)])
+    with pytest.raises(ValueError):
+        noise.jitter(LOOP, [lambda f: f])

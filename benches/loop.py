@@ -102,9 +102,9 @@ def noise_modules():
     return ring_noise, edge_noise
 
 
-def jitter_figures(corner, folder, fits, currents, loads):
+def jitter_figures(corner, folder, fits, currents, loads, modules):
     """Integrated jitter and phase noise at the 3.0 GHz lock point, from device noise."""
-    ring_noise, edge_noise = noise_modules()
+    ring_noise, edge_noise = modules
 
     # Find the lock point as the logic does
     band = blocks.lock_band(fits)
@@ -693,8 +693,12 @@ def main():
 
     corner = spice.corner_from_environment()
     folder = corner.folder
+    modules = None
     if arguments.model_only:
         blocks.run_in_background()
+
+        # Fail before the ring table when a source module is missing
+        modules = noise_modules()
     print(f"loop bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C",
           flush=True)
 
@@ -722,7 +726,7 @@ def main():
             print(f"  gain {gain}: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA", flush=True)
         if arguments.model_only:
             model_figures(corner, fits, currents)
-            jitter_figures(corner, folder, fits, currents, loads)
+            jitter_figures(corner, folder, fits, currents, loads, modules)
             figure("cpu_s", blocks.cpu_seconds())
             return 0
         return run_loop(corner, folder, fits, currents, loads, Corrector(corrector), arguments)

@@ -6,7 +6,7 @@ import typing
 
 import numpy as np
 
-from . import blocks, decks, noise, spice
+from . import blocks, decks, spice
 
 # Noise grid of the .noise decks, 20 points a decade from 10 kHz to 1 GHz
 NOISE_GRID = "dec 20 10k 1g"

@@ -1,5 +1,5 @@
 Loop noise and jitter
-====================
+=====================
 
 The model bench (``make model``) estimates the integrated jitter of the 3.0 GHz
 output from the noise of the devices, carried through the phase-domain loop
@@ -179,6 +179,10 @@ only and is not the jitter of the part.
    ``jitter_fom_db``                          -240.2      -240.5      -238.5
    Model bench CPU (s)                        221         214         263
    ========================================== =========== =========== ===========
+
+The ``K_vco``, ``Icp``, bandwidth and peaking of the lock point at tt and ss,
+and the peaking at ff, were computed afterwards with the bench's own functions
+from the ring table and pump currents that the runs printed.
 
 The filter resistor is the largest of the three at every corner. Its share
 lies near the loop's bandwidth, where ``1 - H`` no longer holds the ring's

@@ -637,3 +637,29 @@ Fix
    and overlap 14.10% (ff, 105 C, 0.735 V), drift margin 14.9 mV or more and
    duty 49.58 to 50.38%. Shown again with the junction areas halved and
    doubled in ``doc/blocks/ring.rst``.
+
+
+Buffer delay sensitivity read on the start-up tail
+--------------------------------------------------
+
+Symptom
+   The first small-signal route of the supply bench gave the output buffers a
+   delay sensitivity to VDD of -0.153, -0.173 and -0.173 ps/mV for ``clk0``,
+   ``clk90`` and ``clk180`` and -0.008 ps/mV for ``clk270``, though the four
+   buffers are alike. At 100 MHz the route read 1.74 ps peak-to-peak against
+   0.90 ps from the ripple transient (tt, lock point in band 4, schematic).
+Cause
+   The route compared segments of one run in which VDD and the rail were stepped
+   in turn. The buffers' self-bias was still settling from the operating point:
+   the delay of ``clk0`` fell from 69 ps at the start to 34.6 ps at 6 ns, still by
+   about 0.1 ps a cycle, while that of ``clk270`` rose from 22 ps. The segment
+   means held the tail, with a sign that depended on the phase.
+Fix
+   Each move runs on its own, and all runs are measured over the same span, so
+   the tail cancels. The base run steps VDD at the end of that span, and the
+   delay's settling against the run held at the higher VDD gives the fast
+   sensitivity and the self-bias pole. Edges within 0.1 ns of the step are left
+   out of that fit, because an output edge there can follow a ring edge from
+   before the step (it had read a 37 MHz pole for ``clk0`` against 112 to
+   124 MHz for the others). The route then read 0.94 ps against 0.90 ps from the
+   transient at 100 MHz (``make supply CORNER=tt``).

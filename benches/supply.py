@@ -27,17 +27,21 @@ C_DECOUPLING = 2e-9
 # Transient: the ripple starts at zero, and the fit starts once the supply
 # network and the ring have settled. The buffers' self-bias is still settling
 # then, but the run without ripple carries the same tail.
-FIT_START_NS = 4.0
+FIT_START_NS = 3.0
 PERIODS = 2
+
+# The fit counts whole periods from the first edge after FIT_START_NS, so the run
+# goes on for more than one ring period (0.42 ns at 2.4 GHz) after them
+RING_PERIOD_MARGIN_NS = 0.5
 STEP_PS = 2.0
 
 # Sensitivity runs: each is measured over the same span, so the buffers' slow
 # start-up tail cancels between runs. The base run then steps VDD, and it and the
 # run at the higher VDD go on long enough for the buffers' self-bias to settle.
 DELTA = 10e-3
-SPAN_NS = (2.0, 4.5)
-STEP_AT_NS = 4.5
-LONG_STOP_NS = 7.5
+SPAN_NS = (1.5, 4.0)
+STEP_AT_NS = 4.0
+LONG_STOP_NS = 7.0
 
 # An output edge within this of the step may follow a ring edge from before it
 SETTLE_FROM_NS = 0.1
@@ -79,7 +83,7 @@ def ripple_deck(corner, band, vctrl, regulator, amplitude, stop_ns, name):
 
 def ripple_run(corner, folder, band, vctrl, regulator, name, amplitude, moved_uv=None):
     """One ripple deck; moved_uv fixes the vctrl nudge to that of another run."""
-    stop_ns = FIT_START_NS + PERIODS / F_RIPPLE * 1e9 + 0.5
+    stop_ns = FIT_START_NS + PERIODS / F_RIPPLE * 1e9 + RING_PERIOD_MARGIN_NS
     deck = ripple_deck(corner, band, vctrl, regulator, amplitude, stop_ns, name)
     nudge = vctrl
     if moved_uv is not None:
@@ -114,19 +118,21 @@ MOVES = {"base": (0.0, 0.0, False), "supply": (DELTA, 0.0, False),
          "rail": (0.0, DELTA, False), "bias": (0.0, DELTA, True)}
 
 
-def sensitivity_deck(corner, band, vctrl, vreg, name, move):
+def sensitivity_deck(corner, band, vctrl, vreg, name, move, settling):
     """Ring with its loads from a rail source, with VDD or the rail moved by DELTA.
 
     The bias tap starts at the unmoved rail's level unless the move says otherwise,
     and its 220 ns time constant holds it there over the run, which gives the
-    rail's fast reach. The base run steps VDD by DELTA at STEP_AT_NS, so that the
-    buffers' self-bias can be seen settling against the run held at that level.
+    rail's fast reach. With settling set, the base run steps VDD by DELTA at
+    STEP_AT_NS, so that the buffers' self-bias can be seen settling against the
+    supply run held at that level.
     """
     vdd = corner.vdd
     supply_offset, rail_offset, moved_bias = MOVES[move]
-    stop = LONG_STOP_NS if move in ("base", "supply") else SPAN_NS[1]
+    long = settling and move in ("base", "supply")
+    stop = LONG_STOP_NS if long else SPAN_NS[1]
     supply = f"{vdd + supply_offset}"
-    if move == "base":
+    if long and move == "base":
         supply = (f"PWL(0 {vdd} {STEP_AT_NS}n {vdd} {STEP_AT_NS + 0.02:.2f}n {vdd + DELTA} "
                   f"{stop}n {vdd + DELTA})")
     rail = vreg + rail_offset
@@ -147,8 +153,8 @@ def sensitivity_deck(corner, band, vctrl, vreg, name, move):
     return deck, stop * 1e-9
 
 
-def sensitivity_run(corner, folder, band, vctrl, vreg, name, move):
-    deck, stop = sensitivity_deck(corner, band, vctrl, vreg, name, move)
+def sensitivity_run(corner, folder, band, vctrl, vreg, name, move, settling):
+    deck, stop = sensitivity_deck(corner, band, vctrl, vreg, name, move, settling)
     result = spice.run(deck, folder / name, name, stop_time=stop, nudge=vctrl,
                        transient_op=True)
     return result.waveform(f"{name}.txt")
@@ -193,7 +199,7 @@ def buffer_delays(waves, level, begin_ns, end_ns):
 class Sensitivity:
     """Ring and buffer sensitivities of one band at one vctrl."""
 
-    def __init__(self, corner, runs):
+    def __init__(self, corner, runs, buffers=None):
         span, level = SPAN_NS, corner.vdd / 2
         base = runs["base"]
         self.frequency = ring_frequency(base, *span)
@@ -210,10 +216,16 @@ class Sensitivity:
         self.bias_pole = 1.0 / (2 * math.pi * BIAS_R * corner.res_scale * BIAS_C *
                                 corner.cap_scale)
 
-        # Buffers: settled from the two steady runs, and the step's own settling
+        # Buffers: settled from the two steady runs, and the step's own settling, or
+        # the fast share and pole of another band's buffers
         still = buffer_delays(base, level, *span)
         moved = buffer_delays(runs["supply"], level, *span)
         self.delay_dc = {clock: (moved[clock] - still[clock]) / DELTA for clock in DRIVERS}
+        if buffers is not None:
+            self.delay_fast = {clock: self.delay_dc[clock] * buffers.delay_fast[clock] /
+                               buffers.delay_dc[clock] for clock in DRIVERS}
+            self.buffer_pole = dict(buffers.buffer_pole)
+            return
         self.delay_fast, self.buffer_pole = {}, {}
         for clock in DRIVERS:
             times, stepped = delay_series(base, level, clock)
@@ -363,21 +375,26 @@ def main():
              (ripple_run, (corner, folder, point.band, point.vctrl, state, "base", 0.0))]
     names = []
     for label, (band, vctrl, vreg) in cases.items():
-        moves = MOVES if label == "lock" else [move for move in MOVES if move != "bias"]
+        # Bands 0 and 7 take the lock point's fast buffer share, and skip the bias run,
+        # to keep the bench within its CPU time
+        lock = label == "lock"
+        moves = MOVES if lock else [move for move in MOVES if move != "bias"]
         for move in moves:
             names.append((label, move))
             calls.append((sensitivity_run, (corner, folder, band, vctrl, vreg,
-                                            f"{label}_{move}", move)))
+                                            f"{label}_{move}", move, lock)))
     results = blocks.side_by_side(calls)
     sine, base = results[0], same_nudge(corner, folder, point.band, point.vctrl, state,
                                         results[0], results[1])
     runs = {}
     for (label, move), waves in zip(names, results[2:]):
         runs.setdefault(label, {})[move] = waves
-    sensitivities = {}
-    for label in cases:
-        sensitivities[label] = Sensitivity(corner, runs[label])
-        sensitivities[label].show(label)
+    sensitivities = {"lock": Sensitivity(corner, runs["lock"])}
+    for band in BANDS_APART:
+        sensitivities[f"band{band}"] = Sensitivity(corner, runs[f"band{band}"],
+                                                   sensitivities["lock"])
+    for label, sensitivity in sensitivities.items():
+        sensitivity.show(label)
 
     # Regulator transfer with each case's ring load
     transfers = blocks.side_by_side([

@@ -101,7 +101,8 @@ OPTRAN_LINE = "optran 0 0 0 1p 1n 0"
 SOLVER = "@SOLVER@"
 
 
-def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_op=False):
+def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_op=False,
+        sparse_first=False):
     """Run one deck in batch mode and return the figures that it prints.
 
     The deck must echo 'sim_end_s = <last time point>' after a transient, so
@@ -116,8 +117,12 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_
     1.3. What was needed is returned among the figures. A deck without the
     regulator can take the transient operating point as its second try, with
     transient_op set, which saves the nudges where they fail together (at -20 C).
+    A deck whose operating point KLU does not find takes Sparse 1.3 first, with
+    sparse_first set.
     """
     attempts = [(0.0, "", "klu"), (0.0, "", "sparse")]
+    if sparse_first:
+        attempts.reverse()
     nudged = [(step, "", "klu") for step in NUDGES[1:]] if nudge is not None else []
     optran = [(0.0, OPTRAN_LINE, "sparse")]
     attempts += optran + nudged if transient_op else nudged + optran

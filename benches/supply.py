@@ -26,8 +26,9 @@ C_DECOUPLING = 2e-9
 
 # Transient: the ripple starts at zero, and the fit starts once the supply
 # network and the ring have settled. The buffers' self-bias is still settling
-# then, but the run without ripple carries the same tail.
-FIT_START_NS = 3.0
+# then, and the run without ripple carries the same tail, but from 3 ns clk270
+# read 3% above the other phases at tt.
+FIT_START_NS = 4.0
 PERIODS = 2
 
 # The fit counts whole periods from the first edge after FIT_START_NS, so the run

@@ -661,5 +661,6 @@ Fix
    sensitivity and the self-bias pole. Edges within 0.1 ns of the step are left
    out of that fit, because an output edge there can follow a ring edge from
    before the step (it had read a 37 MHz pole for ``clk0`` against 112 to
-   124 MHz for the others). The route then read 0.94 ps against 0.90 ps from the
-   transient at 100 MHz (``make supply CORNER=tt``).
+   124 MHz for the others). The route's buffer share then read 0.98 ps against
+   0.90 ps from the transient at 100 MHz, and 1.08 against 1.03 ps in all
+   (``make supply CORNER=tt``).

@@ -667,8 +667,11 @@ against the project's own benches.
        +2.8, band 7 -0.9 MHz/mV).
      - low
      - The supply bench runs the band that carries 3.0 GHz at each corner, and
-       bands 0 and 7 as well.
-     - Pending under ``supply-bench``.
+       bands 0 and 7 as well. Its fast rail sensitivity at 0.325 V reads +2.26
+       and -0.82 MHz/mV in bands 0 and 7 at tt, +2.41 and +0.33 MHz/mV at ss, and
+       +2.29 and -1.86 MHz/mV at ff. The 100 MHz figure stays at or under
+       1.43 ps in both bands (doc/supply.rst).
+     - ``jitter_pp_band0_ps`` and ``jitter_pp_band7_ps`` (``supply``).
    * - G6
      - The corrector's slow edge carries 1.35 ps rms (ff), 77% of its power below
        20 MHz where the loop passes it. After the dual-edge averaging that is 0.6

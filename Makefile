@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
-.PHONY: loop loop-full model osc test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc edge-noise test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -20,6 +20,9 @@ model:
 
 osc:
 	$(SIM) osc --corner $(CORNER)
+
+edge-noise:
+	$(SIM) edge_noise --corner $(CORNER)
 
 # 10 ns of the whole transistor deck, timed
 slice:

@@ -637,3 +637,39 @@ Fix
    and overlap 14.10% (ff, 105 C, 0.735 V), drift margin 14.9 mV or more and
    duty 49.58 to 50.38%. Shown again with the junction areas halved and
    doubled in ``doc/blocks/ring.rst``.
+
+Held stages without an operating point
+--------------------------------------
+
+Symptom
+   The held-stage decks of the edge noise bench found no operating point
+   ("Transient op failed, timestep too small", or NaN on every node) for the
+   corrector's inverters with the detector as their load, for the divider
+   buffer with the counter behind it and for the counter's output stage with
+   the divide-by-2 behind it.
+Cause
+   A stage held with its output at mid-rail puts the input of the next block
+   there too. The detector's latches, the divide-by-2's latch loop and the
+   counter's dynamic nodes then have no DC solution that gmin or source
+   stepping can reach.
+Fix
+   The next block is stood in for by its input stages, as listed under
+   "Timing noise" in the block's section. The counter's clocked stage from
+   ``clk`` to ``b4`` cannot be held with its clock at mid-rail at all and is
+   left out of the estimate. Shown by ``make edge-noise CORNER=tt``.
+
+Operating point lost after the switching level was set
+------------------------------------------------------
+
+Symptom
+   After the sweep of a held input had found the level that puts the output
+   at mid-swing, ``alter`` and a plain ``op`` at that level failed, and ngspice
+   fell back to its own transient operating point, which the runner refuses
+   (corrector inverters at tt).
+Cause
+   A plain operating point starts again from zero, and the held stage then
+   sits in its high-gain region with the rest of the deck undecided.
+Fix
+   The level is set by a one-point sweep, which starts from the last point of
+   the sweep before it and converges at once. The noise analysis that follows
+   starts from that solution.

@@ -329,7 +329,11 @@ def stage_deck(corner, stage):
              f"meas dc trip when v({stage.output})={vdd / 2:.6f}\n"
              'echo "trip_v = $&trip"\n'
              "let level = trip\nset level = $&level\n"
-             # A one-point sweep from the last one converges where a plain op did not
+             # The noise analysis runs at the source's own value. A one-point sweep
+             # there converges where a plain op did not, and the noise starts from it.
+             "alter Vheld dc = $level\n"
+             "let held = @Vheld[dc]\n"
+             'echo "held_v = $&held"\n'
              "dc Vheld $level $level 1\n"
              f"let level_out = v({stage.output})\n"
              'echo "output_v = $&level_out"\n'
@@ -344,8 +348,12 @@ def stage_deck(corner, stage):
 def held_stage(corner, folder, stage):
     """Output noise of one stage held at its switching point."""
     result = spice.run(stage_deck(corner, stage), folder / stage.name, stage.name)
-    figures, noise_v2, flicker_v2 = parse_noise_log(result.log, stage.name)
+    figures, noise_v2, flicker_v2 = parse_noise_log(result.log, stage.name,
+                                                    ("trip_v", "held_v", "output_v"))
     trip, level = figures["trip_v"], figures["output_v"]
+    if abs(figures["held_v"] - trip) > 1e-6:
+        raise EdgeNoiseError(f"{stage.name}: noise taken at {figures['held_v']:.6f} V, "
+                             f"not at the switching level {trip:.6f} V")
     if abs(level - corner.vdd / 2) > MID_TOLERANCE:
         raise EdgeNoiseError(f"{stage.name}: held output at {level:.4f} V, not mid-swing")
     frequency, density = read_spectrum(result, stage.name)

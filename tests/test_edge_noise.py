@@ -203,8 +203,9 @@ def test_three_kinds_raise():
 
 def test_noise_log_is_read():
     figures, noise_v2, flicker_v2 = edge_noise.parse_noise_log(
-        (CASES / "edge_noise_good.log").read_text(), "ob_n1")
+        (CASES / "edge_noise_good.log").read_text(), "ob_n1", ("trip_v", "held_v", "output_v"))
     assert figures["trip_v"] == pytest.approx(0.355058)
+    assert figures["held_v"] == pytest.approx(0.355058)
     assert figures["output_v"] == pytest.approx(0.350012)
     assert noise_v2 == pytest.approx(25e-6)
     assert flicker_v2 == pytest.approx(0.3e-3 ** 2 + 0.4e-3 ** 2)
@@ -214,7 +215,8 @@ def test_noise_log_is_read():
                                   "edge_noise_no_sources.log"])
 def test_bad_noise_logs_raise(case):
     with pytest.raises(EdgeNoiseError):
-        edge_noise.parse_noise_log((CASES / case).read_text(), case)
+        edge_noise.parse_noise_log((CASES / case).read_text(), case,
+                                   ("trip_v", "held_v", "output_v"))
 
 
 def test_empty_log_raises():

@@ -585,7 +585,7 @@ def corrector(corner, folder):
 # Ring, dividers and output buffer under real edges
 
 DIVIDER_PROBES = ("v(xob4.x)", "v(xob4.n1)", "v(xob4.n2)", "v(clk0)", "v(xdb0.a)",
-                  "v(xdb0.b)", "v(xdb0.c)", "v(dclk)", "v(xdiv.b4)", "v(xdiv.q4)",
+                  "v(xdb0.b)", "v(xdb0.c)", "v(dclk)", "v(xdiv.q4)",
                   "v(xdiv.outb)", "v(d57)", "v(xd2.ckb)", "v(xd2.ck)", "v(xd2.s1)", "v(fb)")
 
 

@@ -191,6 +191,50 @@ At ff and 105 C (``--corner ff --at temp=105``, 874 s of CPU),
 ramp was rebuilt, ``duty_err_max_pct`` was 0.27 there. The cause of the
 larger offset has not been traced.
 
+Timing noise
+------------
+
+The loop's noise model takes the corrected edges from the edge noise bench
+(``make edge-noise CORNER=c``, schematic), which drives the corrector as the
+loop bench does: the 45% reference with 20 ps edges through 100 Ohm, with the
+detector's first two input stages as the load. The integrator is held by a
+source at the level that gives 50% duty, interpolated from three runs of
+three reference cycles with ``vint`` held 20, 45 and 70 mV above ``vref``
+(scaled with the supply). It stands for the loop bench's settled mean, from
+which it differs by the integrator's residual duty error (0.04% at tt, well
+under 1 mV of ``vint``). The ramp of each edge is held at VDD/2 as in
+``tb_dcc`` above. The three inverters behind the ramp are added as switching
+stages, each the integrated output noise at its switching point over the
+square of its output slope (the method is given in the detector's section),
+and the parts add in root-sum-square.
+
+.. table:: Corrected edges, edge noise bench, schematic (estimates)
+
+   ===================================== ======= ======= =======
+   Figure                                tt      ss      ff
+   ===================================== ======= ======= =======
+   ``edge_corrector_vint_v``             0.448   @ss_vint@ @ff_vint@
+   ``edge_corrector_ramp_rise_fs``       214     @ss_rr@ @ff_rr@
+   ``edge_corrector_ramp_fall_fs``       1138    @ss_rf@ @ff_rf@
+   ``edge_corrector_inverters_rise_fs``  294     @ss_ir@ @ff_ir@
+   ``edge_corrector_inverters_fall_fs``  615     @ss_if@ @ff_if@
+   ``edge_corrector_rise_fs``            364     @ss_r@ @ff_r@
+   ``edge_corrector_fall_fs``            1294    @ss_f@ @ff_f@
+   ``edge_corrector_fs``                 950     @ss_s@ @ff_s@
+   ``edge_corrector_flicker_pct``        1.1     @ss_fl@ @ff_fl@
+   ===================================== ======= ======= =======
+
+The ramp figures at tt agree with ``edge_noise_rise_45_ps`` and
+``edge_noise_fall_45_ps`` of ``tb_dcc`` (0.21 and 1.16 ps). Thermal noise
+dominates, and flicker is about 1% of the variance. Most of the slow edge's
+noise still lies below 20 MHz, because the starve gate filters pass the
+thermal noise of the diodes only below about 12 MHz. The source
+``corrector`` (place REFERENCE) keeps that shape: each edge's excess-time
+density is folded at 250 MHz, and the two edges take turns at 500 MHz as
+independent errors. For white edges this is the level of white edges at
+500 MHz with the mean square of the two sigmas (``edge_corrector_fs``).
+The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+
 Open problems
 -------------
 

@@ -95,6 +95,43 @@ ff, 105 C, 0.665 V 0.328 / 0.303 0.328 / 0.303
 The dummy matches the real buffer within 0.02% at every corner, although only
 the real one drives the counter.
 
+Timing noise
+------------
+
+The feedback edge that the detector compares carries the timing noise of
+the divider buffer, the counter's output stage and the divide-by-2 (N = 12).
+The edge noise bench (``make edge-noise CORNER=c``, schematic) holds each
+stage on that path at its switching point, as described in the detector's
+section, and divides its integrated output noise by the square of its slope.
+The slopes come from a 9 ns run of the ring at the 3.0 GHz lock point with
+all its loads, the counter at N = 12, the divide-by-2 and the detector's
+feedback input. The path is stages 1 to 3 of ``divbuf`` on the falling ring
+edge, the counter's last stage from ``b4`` to ``q4`` (clock high) and its two
+output inverters, the divide-by-2's clock inverters ``ckb`` and ``ck``, the
+slave's pass gates into ``s1`` (``ck`` and ``ckb`` moving together, ``m2`` at
+the new and ``s3`` at the old level) and the output inverter to ``fb``. A
+held stage drives a stand-in for the next block's input, because the
+counter, the divide-by-2 and the detector have no operating point with their
+input at mid-rail: the gates of the counter's 20 clock fins, the
+divide-by-2's two clock inverters, and the detector's first two input
+stages. For the same reason the counter's clocked stage from ``clk`` to
+``b4`` is left out.
+
+.. table:: Feedback edges, edge noise bench, schematic (estimates)
+
+   ============================== ======= ======= =======
+   Figure                         tt      ss      ff
+   ============================== ======= ======= =======
+   ``edge_divider_rise_fs``       753     @ss_r@ @ff_r@
+   ``edge_divider_fall_fs``       779     @ss_f@ @ff_f@
+   ``edge_divider_fs``            766     @ss_s@ @ff_s@
+   ``edge_divider_flicker_pct``   0.5     @ss_fl@ @ff_fl@
+   ============================== ======= ======= =======
+
+The source ``divider`` (place REFERENCE) takes the rising and falling
+feedback edges in turns at 500 MHz, as for the corrector. Thermal noise
+dominates. The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+
 Design failures
 ---------------
 

@@ -253,6 +253,34 @@ ss transistors, passives at 0.8      50.20  9.3    0.561 49.93
 ff transistors, passives at 1.2      49.90  4.9    0.766 49.83
 ==================================== ====== ====== ===== ========
 
+Timing noise
+------------
+
+The edge noise bench (``make edge-noise CORNER=c``, schematic) holds each of
+the three stages with its input at the level that puts its output at VDD/2,
+with the sampler (``decks.SAMPLER``) on ``out``, and divides the output
+noise, integrated from 100 kHz to 10 THz, by the square of the output slope.
+The slopes come from the buffer on ``n4`` (``clk0``) in a 9 ns run of the
+ring at the 3.0 GHz lock point with all its loads. The stages add in
+root-sum-square.
+
+.. table:: Output edges, edge noise bench, schematic (estimates)
+
+   ============================== ======= ======= =======
+   Figure                         tt      ss      ff
+   ============================== ======= ======= =======
+   ``edge_buffers_rise_fs``       156     @ss_r@ @ff_r@
+   ``edge_buffers_fall_fs``       175     @ss_f@ @ff_f@
+   ``edge_buffers_fs``            175     @ss_s@ @ff_s@
+   ``edge_buffers_flicker_pct``   1.3     @ss_fl@ @ff_fl@
+   ============================== ======= ======= =======
+
+The sampling edge of a phase is its falling edge, which opens the NMOS
+switch, but the source ``buffers`` (place OUTPUT) takes the worse of the two
+edges, once a 3.0 GHz cycle (``edge_buffers_fs``). Most of it comes from the
+first stage, whose input is the ring's slow edge. Thermal noise dominates.
+The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+
 Open problems
 -------------
 

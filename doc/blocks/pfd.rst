@@ -180,6 +180,47 @@ delay of four 30 nm inverters, and have not been repeated.
    ff, wire loads doubled                 35.0                1
    ====================================== =================== ================
 
+Timing noise
+------------
+
+The detector adds timing noise between an input edge and the UP or DN edge
+that it sets. The edge noise bench (``make edge-noise CORNER=c``, schematic)
+estimates it stage by stage. Each stage is held with its input at the level
+that puts its output at VDD/2 and the other inputs of its devices at their
+levels of that instant, and ``.noise`` of its output is integrated from
+100 kHz to 10 THz, well above its output pole (the run fails if a 1/f^2 tail
+beyond 10 THz would add 1%). This noise over the square of the output slope
+at VDD/2 is the stage's spread, and the stages of a path add in
+root-sum-square. The slopes come from a transient of the detector under
+``ref`` and ``fb`` edges 20 ps apart, with the 20 to 80% times of the
+corrector's and the divide-by-2's outputs in the same bench. A rising input
+passes ``d1``, ``d2``, ``setb``, ``q``, ``up_n`` and ``up``, and a falling
+input ``d1``, ``setb`` through its own stack, ``q``, ``up_n`` and ``up``. The
+``fb`` side is the same with ``dn``. Each output drives a stand-in for the
+pump's NAND input (3 PMOS and 4 NMOS fins). The reset edge that ends UP and
+DN is common to both and is left out.
+
+.. table:: Detector edges, edge noise bench, schematic (estimates)
+
+   ================================ ======= ======= =======
+   Figure                           tt      ss      ff
+   ================================ ======= ======= =======
+   ``edge_detector_ref_rise_fs``    182     @ss_rr@ @ff_rr@
+   ``edge_detector_fb_rise_fs``     188     @ss_fr@ @ff_fr@
+   ``edge_detector_ref_fall_fs``    222     @ss_rf@ @ff_rf@
+   ``edge_detector_fb_fall_fs``     225     @ss_ff@ @ff_ff@
+   ``edge_detector_rise_fs``        262     @ss_r@ @ff_r@
+   ``edge_detector_fall_fs``        316     @ss_f@ @ff_f@
+   ``edge_detector_fs``             290     @ss_s@ @ff_s@
+   ``edge_detector_flicker_pct``    0.9     @ss_fl@ @ff_fl@
+   ================================ ======= ======= =======
+
+A comparison's error is the reference path's against the feedback path's,
+so the two add in root-sum-square. The source ``detector`` (place
+REFERENCE) takes the rising and falling comparisons in turns at 500 MHz, as
+for the corrector. Thermal noise dominates, and flicker is under 1% of the
+variance. The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+
 Open problems
 -------------
 

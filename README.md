@@ -163,6 +163,7 @@ measured. The CI's 30-minute aim is not met.
 | `make osc CORNER=c` | Ring, output buffers and divider buffer (the start-up run also the counter) at both ends of supply and temperature: range, overlap, gain flatness, drift, systematic quadrature and duty, start-up |
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
+| `make edge-noise CORNER=c` | Timing noise of the duty corrector, detector, divider path and output buffer at the 3.0 GHz lock point, the sources of the loop's noise model (estimates) |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
 | `make plots` | Tuning curves from the last `make model` run and lock transient from the last `make loop` run (`doc/plots.py --folder` and `--model-folder` name other runs) |
 

@@ -47,8 +47,8 @@ NOISE_OPTIONS = (".options method=trap klu=0 sparse itl1=1000 vntol=1e-5 abstol=
 
 
 def fins(count):
-    return (f"nfin={count} asej={{{{{count}*fin_area}}}} adej={{{{{count}*fin_area}}}} "
-            f"psej={{{{{count}*fin_edge+end_edge}}}} pdej={{{{{count}*fin_edge+end_edge}}}}")
+    return (f"nfin={count} asej={{{count}*fin_area}} adej={{{count}*fin_area}} "
+            f"psej={{{count}*fin_edge+end_edge}} pdej={{{count}*fin_edge+end_edge}}")
 
 
 def input_load(name, node, first, second, flavor):

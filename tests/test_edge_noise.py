@@ -238,3 +238,20 @@ def test_bad_spectrum_files_raise(name):
     result = spice.Result({}, "", 0.0, CASES)
     with pytest.raises((EdgeNoiseError, spice.SimulationError, ValueError)):
         edge_noise.read_spectrum(result, name)
+
+
+# Stand-in loads
+
+@pytest.mark.parametrize("text", [edge_noise.detector_input("a", "x"),
+                                  edge_noise.halver_input("b", "x"),
+                                  edge_noise.pump_input("c", "x"),
+                                  edge_noise.counter_clock("d", "x")])
+def test_stand_in_devices_carry_the_junction_rule(text):
+    import re
+    devices = [line for line in text.splitlines() if line.startswith("N")]
+    assert devices
+    for line in devices:
+        count = re.search(r"nfin=(\d+)", line).group(1)
+        for key, tail in (("asej", "fin_area"), ("adej", "fin_area"),
+                          ("psej", "fin_edge+end_edge"), ("pdej", "fin_edge+end_edge")):
+            assert f" {key}={{{count}*{tail}}}" in line

@@ -669,6 +669,7 @@ def divider(corner, folder, waves):
     counter = (select_sources() + "Xdiv dclk s0 s1 d57 vdd 0 div57\n"
                + halver_input("d2", "d57"))
     halver = "Xd2 d57 fb fbb vdd 0 div2\n" + detector_input("fb", "fb")
+    latches = (("xd2.m1", 1.0), ("xd2.s1", 1.0))
     stages = [
         Stage("db_b", buffer, "xdb.a", "xdb.b", divider=True),
         Stage("db_c", buffer, "xdb.b", "xdb.c", divider=True),
@@ -676,8 +677,10 @@ def divider(corner, folder, waves):
         Stage("cnt_q4", counter, "xdiv.b4", "xdiv.q4", (("dclk", 1.0),), divider=True),
         Stage("cnt_outb", counter, "xdiv.q4", "xdiv.outb", (("dclk", 1.0),), divider=True),
         Stage("cnt_out", counter, "xdiv.outb", "d57", (("dclk", 1.0),), divider=True),
-        Stage("d2_ckb", halver, "d57", "xd2.ckb", divider=True),
-        Stage("d2_ck", halver, "xd2.ckb", "xd2.ck", (("d57", 1.0),), divider=True),
+        # The latches are held as before a rising input, because with the clocks near
+        # mid-rail their loop had no operating point at ff
+        Stage("d2_ckb", halver, "d57", "xd2.ckb", latches, divider=True),
+        Stage("d2_ck", halver, "xd2.ckb", "xd2.ck", (("d57", 1.0),) + latches, divider=True),
         # The slave's pass gates switch with ck rising and ckb falling together
         Stage("d2_s1_fall", halver, "xd2.ck", "xd2.s1",
               (("d57", 1.0), ("xd2.ckb", "vdd xd2.ck 1"), ("xd2.m2", 0.0), ("xd2.s3", 1.0)),

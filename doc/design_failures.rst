@@ -673,3 +673,19 @@ Fix
    The level is set by a one-point sweep, which starts from the last point of
    the sweep before it and converges at once. The noise analysis that follows
    starts from that solution.
+
+Divide-by-2 clock stages without an operating point at ff
+---------------------------------------------------------
+
+Symptom
+   At ff the held-stage deck of the divide-by-2's first clock inverter found
+   no plain operating point, and its sweep jumped over mid-swing (the output
+   read 0.368 V at the switching level), while tt and ss had passed.
+Cause
+   With its clocks near mid-rail, both latches of the divide-by-2 are half
+   open, and their toggle loop regenerates.
+Fix
+   The two clock stages are held with the master and slave nodes (``m1`` and
+   ``s1``) at their levels before a rising input, which opens the loop and
+   keeps the pass gates as the clocks' load. Shown by ``make edge-noise`` at
+   tt, ss and ff.

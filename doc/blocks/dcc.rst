@@ -213,15 +213,15 @@ and the parts add in root-sum-square.
    ===================================== ======= ======= =======
    Figure                                tt      ss      ff
    ===================================== ======= ======= =======
-   ``edge_corrector_vint_v``             0.448   @ss_vint@ @ff_vint@
-   ``edge_corrector_ramp_rise_fs``       214     @ss_rr@ @ff_rr@
-   ``edge_corrector_ramp_fall_fs``       1138    @ss_rf@ @ff_rf@
-   ``edge_corrector_inverters_rise_fs``  294     @ss_ir@ @ff_ir@
-   ``edge_corrector_inverters_fall_fs``  615     @ss_if@ @ff_if@
-   ``edge_corrector_rise_fs``            364     @ss_r@ @ff_r@
-   ``edge_corrector_fall_fs``            1294    @ss_f@ @ff_f@
-   ``edge_corrector_fs``                 950     @ss_s@ @ff_s@
-   ``edge_corrector_flicker_pct``        1.1     @ss_fl@ @ff_fl@
+   ``edge_corrector_vint_v``             0.448   0.427   0.478
+   ``edge_corrector_ramp_rise_fs``       214     320     129
+   ``edge_corrector_ramp_fall_fs``       1138    1062    1285
+   ``edge_corrector_inverters_rise_fs``  294     480     178
+   ``edge_corrector_inverters_fall_fs``  615     857     467
+   ``edge_corrector_rise_fs``            364     577     220
+   ``edge_corrector_fall_fs``            1294    1364    1367
+   ``edge_corrector_fs``                 950     1047    979
+   ``edge_corrector_flicker_pct``        1.1     1.2     0.8
    ===================================== ======= ======= =======
 
 The ramp figures at tt agree with ``edge_noise_rise_45_ps`` and

@@ -115,7 +115,9 @@ counter, the divide-by-2 and the detector have no operating point with their
 input at mid-rail: the gates of the counter's 20 clock fins, the
 divide-by-2's two clock inverters, and the detector's first two input
 stages. For the same reason the counter's clocked stage from ``clk`` to
-``b4`` is left out.
+``b4`` is left out, and the divide-by-2's latch nodes ``m1`` and ``s1`` are
+held at their levels before a rising input while its clock inverters are
+held.
 
 .. table:: Feedback edges, edge noise bench, schematic (estimates)
 

@@ -124,15 +124,19 @@ held.
    ============================== ======= ======= =======
    Figure                         tt      ss      ff
    ============================== ======= ======= =======
-   ``edge_divider_rise_fs``       753     @ss_r@ @ff_r@
-   ``edge_divider_fall_fs``       779     @ss_f@ @ff_f@
-   ``edge_divider_fs``            766     @ss_s@ @ff_s@
-   ``edge_divider_flicker_pct``   0.5     @ss_fl@ @ff_fl@
+   ``edge_divider_rise_fs``       742     1057    538
+   ``edge_divider_fall_fs``       769     1108    558
+   ``edge_divider_fs``            756     1083    548
+   ``edge_divider_flicker_pct``   0.5     0.5     0.4
    ============================== ======= ======= =======
 
-The source ``divider`` (place REFERENCE) takes the rising and falling
-feedback edges in turns at 500 MHz, as for the corrector. Thermal noise
-dominates. The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+The source ``divider`` (place REFERENCE) takes the rising and falling feedback
+edges in turns at 500 MHz, as for the corrector. Thermal noise dominates. The
+figures are estimates from simulated device noise and sensitivities. The ASAP7
+cards carry no noise parameters, so the BSIM-CMG defaults set the flicker
+noise. The estimate took 107, 103 and 91 s of CPU at tt, ss and ff (ngspice 45
+through ``signoff sim``), and the whole bench with its lock point 209, 201 and
+214 s.
 
 Design failures
 ---------------

@@ -269,17 +269,21 @@ root-sum-square.
    ============================== ======= ======= =======
    Figure                         tt      ss      ff
    ============================== ======= ======= =======
-   ``edge_buffers_rise_fs``       156     @ss_r@ @ff_r@
-   ``edge_buffers_fall_fs``       175     @ss_f@ @ff_f@
-   ``edge_buffers_fs``            175     @ss_s@ @ff_s@
-   ``edge_buffers_flicker_pct``   1.3     @ss_fl@ @ff_fl@
+   ``edge_buffers_rise_fs``       156     255     109
+   ``edge_buffers_fall_fs``       175     273     129
+   ``edge_buffers_fs``            175     273     129
+   ``edge_buffers_flicker_pct``   1.3     0.9     1.3
    ============================== ======= ======= =======
 
-The sampling edge of a phase is its falling edge, which opens the NMOS
-switch, but the source ``buffers`` (place OUTPUT) takes the worse of the two
-edges, once a 3.0 GHz cycle (``edge_buffers_fs``). Most of it comes from the
-first stage, whose input is the ring's slow edge. Thermal noise dominates.
-The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+The sampling edge of a phase is its falling edge, which opens the NMOS switch,
+but the source ``buffers`` (place OUTPUT) takes the worse of the two edges,
+once a 3.0 GHz cycle (``edge_buffers_fs``). Most of it comes from the first
+stage, whose input is the ring's slow edge. Thermal noise dominates. The
+figures are estimates from simulated device noise and sensitivities. The ASAP7
+cards carry no noise parameters, so the BSIM-CMG defaults set the flicker
+noise. The estimate took 107, 103 and 91 s of CPU at tt, ss and ff (ngspice 45
+through ``signoff sim``), and the whole bench with its lock point 209, 201 and
+214 s.
 
 Open problems
 -------------

@@ -205,21 +205,25 @@ DN is common to both and is left out.
    ================================ ======= ======= =======
    Figure                           tt      ss      ff
    ================================ ======= ======= =======
-   ``edge_detector_ref_rise_fs``    182     @ss_rr@ @ff_rr@
-   ``edge_detector_fb_rise_fs``     188     @ss_fr@ @ff_fr@
-   ``edge_detector_ref_fall_fs``    222     @ss_rf@ @ff_rf@
-   ``edge_detector_fb_fall_fs``     225     @ss_ff@ @ff_ff@
-   ``edge_detector_rise_fs``        262     @ss_r@ @ff_r@
-   ``edge_detector_fall_fs``        316     @ss_f@ @ff_f@
-   ``edge_detector_fs``             290     @ss_s@ @ff_s@
-   ``edge_detector_flicker_pct``    0.9     @ss_fl@ @ff_fl@
+   ``edge_detector_ref_rise_fs``    182     255     137
+   ``edge_detector_fb_rise_fs``     188     257     139
+   ``edge_detector_ref_fall_fs``    222     343     158
+   ``edge_detector_fb_fall_fs``     225     339     159
+   ``edge_detector_rise_fs``        262     362     196
+   ``edge_detector_fall_fs``        316     482     225
+   ``edge_detector_fs``             290     426     211
+   ``edge_detector_flicker_pct``    0.9     0.7     0.8
    ================================ ======= ======= =======
 
-A comparison's error is the reference path's against the feedback path's,
-so the two add in root-sum-square. The source ``detector`` (place
-REFERENCE) takes the rising and falling comparisons in turns at 500 MHz, as
-for the corrector. Thermal noise dominates, and flicker is under 1% of the
-variance. The figures are estimates from simulated device noise and sensitivities. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker noise.
+A comparison's error is the reference path's against the feedback path's, so
+the two add in root-sum-square. The source ``detector`` (place REFERENCE)
+takes the rising and falling comparisons in turns at 500 MHz, as for the
+corrector. Thermal noise dominates, and flicker is under 1% of the variance.
+The figures are estimates from simulated device noise and sensitivities. The
+ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the
+flicker noise. The estimate took 107, 103 and 91 s of CPU at tt, ss and ff
+(ngspice 45 through ``signoff sim``), and the whole bench with its lock point
+209, 201 and 214 s.
 
 Open problems
 -------------

@@ -255,3 +255,16 @@ def test_stand_in_devices_carry_the_junction_rule(text):
         for key, tail in (("asej", "fin_area"), ("adej", "fin_area"),
                           ("psej", "fin_edge+end_edge"), ("pdej", "fin_edge+end_edge")):
             assert f" {key}={{{count}*{tail}}}" in line
+
+
+def test_interleaved_source_keeps_the_mean_square():
+    # A shaped pair of kinds integrates to their mean square over 0 to rate / 2
+    from scipy import integrate
+    first = 1e-30 / (1 + (GRID / 5e6) ** 2)
+    second = 4e-31 / (1 + (GRID / 2e10) ** 2)
+    mean_square = (edge_noise.integrate_density(GRID, first)
+                   + edge_noise.integrate_density(GRID, second)) / 2
+    psd = edge_noise.interleaved_psd(GRID, [first, second], 500e6)
+    points = np.concatenate([np.geomspace(1e4, 125e6, 2000), np.linspace(125e6, 250e6, 2000)])
+    total = integrate.trapezoid(psd(points), points)
+    assert total == pytest.approx(mean_square, rel=0.03)

@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
-.PHONY: loop loop-full model osc supply test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc supply edge-noise test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -23,6 +23,8 @@ osc:
 
 supply:
 	$(SIM) supply --corner $(CORNER)
+edge-noise:
+	$(SIM) edge_noise --corner $(CORNER)
 
 # 10 ns of the whole transistor deck, timed
 slice:

@@ -681,3 +681,55 @@ Fix
    124 MHz for the others). The route's buffer share then read 0.98 ps against
    0.90 ps from the transient at 100 MHz, and 1.08 against 1.03 ps in all
    (``make supply CORNER=tt``).
+
+Held stages without an operating point
+--------------------------------------
+
+Symptom
+   The held-stage decks of the edge noise bench found no operating point
+   ("Transient op failed, timestep too small", or NaN on every node) for the
+   corrector's inverters with the detector as their load, for the divider
+   buffer with the counter behind it and for the counter's output stage with
+   the divide-by-2 behind it.
+Cause
+   A stage held with its output at mid-rail puts the input of the next block
+   there too. The detector's latches, the divide-by-2's latch loop and the
+   counter's dynamic nodes then have no DC solution that gmin or source
+   stepping can reach.
+Fix
+   The next block is stood in for by its input stages, as listed under
+   "Timing noise" in the block's section. The counter's clocked stage from
+   ``clk`` to ``b4`` cannot be held with its clock at mid-rail at all and is
+   left out of the estimate. Shown by ``make edge-noise CORNER=tt``.
+
+Operating point lost after the switching level was set
+------------------------------------------------------
+
+Symptom
+   After the sweep of a held input had found the level that puts the output
+   at mid-swing, ``alter`` and a plain ``op`` at that level failed, and ngspice
+   fell back to its own transient operating point, which the runner refuses
+   (corrector inverters at tt).
+Cause
+   A plain operating point starts again from zero, and the held stage then
+   sits in its high-gain region with the rest of the deck undecided.
+Fix
+   The level is set by a one-point sweep, which starts from the last point of
+   the sweep before it and converges at once. The noise analysis that follows
+   starts from that solution.
+
+Divide-by-2 clock stages without an operating point at ff
+---------------------------------------------------------
+
+Symptom
+   At ff the held-stage deck of the divide-by-2's first clock inverter found
+   no plain operating point, and its sweep jumped over mid-swing (the output
+   read 0.368 V at the switching level), while tt and ss had passed.
+Cause
+   With its clocks near mid-rail, both latches of the divide-by-2 are half
+   open, and their toggle loop regenerates.
+Fix
+   The two clock stages are held with the master and slave nodes (``m1`` and
+   ``s1``) at their levels before a rising input, which opens the loop and
+   keeps the pass gates as the clocks' load. Shown by ``make edge-noise`` at
+   tt, ss and ff.

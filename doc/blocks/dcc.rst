@@ -191,6 +191,53 @@ At ff and 105 C (``--corner ff --at temp=105``, 874 s of CPU),
 ramp was rebuilt, ``duty_err_max_pct`` was 0.27 there. The cause of the
 larger offset has not been traced.
 
+Timing noise
+------------
+
+The loop's noise model takes the corrected edges from the edge noise bench
+(``make edge-noise CORNER=c``, schematic), which drives the corrector as the
+loop bench does: the 45% reference with 20 ps edges through 100 Ohm, with the
+detector's first two input stages as the load. The integrator is held by a
+source at the level that gives 50% duty, interpolated from three runs of
+three reference cycles with ``vint`` held 20, 45 and 70 mV above ``vref``
+(scaled with the supply). It stands for the loop bench's settled mean, from
+which it differs by the integrator's residual duty error (0.04% at tt, well
+under 1 mV of ``vint``). The ramp of each edge is held at VDD/2 as in
+``tb_dcc`` above. The three inverters behind the ramp are added as switching
+stages, each the integrated output noise at its switching point over the
+square of its output slope (the method is given in the detector's section),
+and the parts add in root-sum-square.
+
+.. table:: Corrected edges, edge noise bench, schematic (estimates)
+
+   ===================================== ======= ======= =======
+   Figure                                tt      ss      ff
+   ===================================== ======= ======= =======
+   ``edge_corrector_vint_v``             0.448   0.427   0.478
+   ``edge_corrector_ramp_rise_fs``       214     320     129
+   ``edge_corrector_ramp_fall_fs``       1138    1062    1285
+   ``edge_corrector_inverters_rise_fs``  294     480     178
+   ``edge_corrector_inverters_fall_fs``  615     857     467
+   ``edge_corrector_rise_fs``            364     577     220
+   ``edge_corrector_fall_fs``            1294    1364    1367
+   ``edge_corrector_fs``                 950     1047    979
+   ``edge_corrector_flicker_pct``        1.1     1.2     0.8
+   ===================================== ======= ======= =======
+
+The ramp figures agree with ``edge_noise_rise_45_ps`` and
+``edge_noise_fall_45_ps`` of ``tb_dcc`` within 5% at every corner. Thermal
+noise dominates, and flicker is about 1% of the variance. Most of the slow
+edge's noise still lies below 20 MHz, because the starve gate filters pass the
+thermal noise of the diodes only below about 12 MHz. The source ``corrector``
+(place REFERENCE) keeps that shape: each edge's excess-time density is folded
+at 250 MHz, and the two edges take turns at 500 MHz as independent errors. For
+white edges this is the level of white edges at 500 MHz with the mean square
+of the two sigmas (``edge_corrector_fs``). The figures are estimates from
+simulated device noise and sensitivities. The ASAP7 cards carry no noise
+parameters, so the BSIM-CMG defaults set the flicker noise. The estimate took
+107, 103 and 91 s of CPU at tt, ss and ff (ngspice 45 through ``signoff
+sim``), and the whole bench with its lock point 209, 201 and 214 s.
+
 Open problems
 -------------
 

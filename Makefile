@@ -23,6 +23,7 @@ osc:
 
 supply:
 	$(SIM) supply --corner $(CORNER)
+
 edge-noise:
 	$(SIM) edge_noise --corner $(CORNER)
 

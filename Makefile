@@ -6,7 +6,9 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
-.PHONY: loop loop-full model osc test pytest signoff pending plots slice $(BLOCK_BENCHES)
+SEED ?=
+
+.PHONY: loop loop-full model osc match test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -20,6 +22,10 @@ model:
 
 osc:
 	$(SIM) osc --corner $(CORNER)
+
+# fixed seeds, or one with SEED=n
+match:
+	SAHEL_SEED=$(SEED) $(SIM) match --corner $(CORNER)
 
 # 10 ns of the whole transistor deck, timed
 slice:

@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
 SEED ?=
 
-.PHONY: loop loop-full model osc match test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc match match-split test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -26,6 +26,10 @@ osc:
 # fixed seeds, or one with SEED=n
 match:
 	SAHEL_SEED=$(SEED) $(SIM) match --corner $(CORNER)
+
+# one seed with the ring's and the buffers' offsets apart
+match-split:
+	SAHEL_SEED=$(SEED) SAHEL_SPLIT=1 $(SIM) match --corner $(CORNER)
 
 # 10 ns of the whole transistor deck, timed
 slice:

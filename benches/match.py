@@ -31,6 +31,7 @@ DCC_STEP_PS = 5.0
 DCC_READ_NS = 40.0
 DCC_SETTLED_MV = 0.5
 DCC_SETTLED_PCT = 0.01
+DCC_RUNS = 5
 
 HEADER = "@n.xring.nheader[vdssat]"
 
@@ -65,12 +66,12 @@ def ring_deck(corner, lock, vreg_top, name):
     return deck, stop_ns * 1e-9
 
 
-def ring_run(corner, folder, lock, vreg_top, seed):
+def ring_run(corner, folder, lock, vreg_top, seed, cells=mismatch.VARIED, tag=""):
     """Spacing, duty and frequency at the lock point and the headroom at the window's top."""
-    name = "ring_nominal" if seed is None else f"ring_s{seed}"
+    name = ("ring_nominal" if seed is None else f"ring_s{seed}") + tag
     deck, stop = ring_deck(corner, lock, vreg_top, name)
     if seed is not None:
-        deck, count = mismatch.vary(deck, seed)
+        deck, count = mismatch.vary(deck, seed, cells)
         print(f"  seed {seed}: {count} offsets in the ring deck", flush=True)
     result = spice.run(deck, folder / name, name, stop_time=stop, nudge=lock.vctrl,
                        transient_op=True)
@@ -157,28 +158,59 @@ def settle_corrector(corner, folder):
 
 
 def corrector_run(corner, folder, state, seed):
-    """Residual duty error of the corrected reference, once it has settled."""
-    name = "dcc_nominal" if seed is None else f"dcc_s{seed}"
-    deck = corrector_deck(corner, state, name, DCC_RUN_NS, ["v(ref)", "v(vint)"])
-    if seed is not None:
-        deck, count = mismatch.vary(deck, seed)
-        print(f"  seed {seed}: {count} offsets in the corrector deck", flush=True)
-    result = spice.run(deck, folder / name, name, stop_time=DCC_RUN_NS * 1e-9)
-    waves = loop.read_waves(result, f"{name}.txt")
-    end = DCC_RUN_NS * 1e-9
-    span = DCC_READ_NS * 1e-9
+    """Residual duty error of the corrected reference, once it has settled.
 
-    # Duty over the last span and the one before it
-    duties = [mismatch.window_duty_pct(waves["time"], waves["v(ref)"], corner.vdd / 2,
-                                       end - (index + 1) * span, end - index * span)
-              for index in (1, 0)]
-    change_mv = judge.window_mean_change(waves["time"], waves["v(vint)"], end, span) * 1e3
-    change_pct = duties[1] - duties[0]
-    if abs(change_mv) > DCC_SETTLED_MV or abs(change_pct) > DCC_SETTLED_PCT:
-        raise spice.SimulationError(f"{name}: not settled, the integrator moved {change_mv:.3f} mV "
-                                    f"and the duty {change_pct:+.4f}% over the last {DCC_READ_NS} ns")
-    return {"ref_duty_pct": duties[1], "ref_duty_error_pct": abs(duties[1] - 50.0),
-            "vint_change_mv": change_mv, "ref_duty_change_pct": change_pct}
+    A seed that has not settled by the end of a run goes on in a new run from its
+    own state at the matching phase of the reference, up to DCC_RUNS runs.
+    """
+    probes = list(loop.dcc_probes().values())
+    base = "dcc_nominal" if seed is None else f"dcc_s{seed}"
+    for run in range(1, DCC_RUNS + 1):
+        name = base if run == 1 else f"{base}_{run}"
+        deck = corrector_deck(corner, state, name, DCC_RUN_NS, probes)
+        if seed is not None:
+            deck, count = mismatch.vary(deck, seed)
+            print(f"  seed {seed}: {count} offsets in the corrector deck", flush=True)
+        result = spice.run(deck, folder / name, name, stop_time=DCC_RUN_NS * 1e-9)
+        waves = loop.read_waves(result, f"{name}.txt")
+        end = DCC_RUN_NS * 1e-9
+        span = DCC_READ_NS * 1e-9
+
+        # Duty over the last span and the one before it
+        duties = [mismatch.window_duty_pct(waves["time"], waves["v(ref)"], corner.vdd / 2,
+                                           end - (index + 1) * span, end - index * span)
+                  for index in (1, 0)]
+        change_mv = judge.window_mean_change(waves["time"], waves["v(vint)"], end, span) * 1e3
+        change_pct = duties[1] - duties[0]
+        if abs(change_mv) <= DCC_SETTLED_MV and abs(change_pct) <= DCC_SETTLED_PCT:
+            return {"ref_duty_pct": duties[1], "ref_duty_error_pct": abs(duties[1] - 50.0),
+                    "vint_change_mv": change_mv, "ref_duty_change_pct": change_pct,
+                    "dcc_runs": run}
+        print(f"  {name}: the integrator moved {change_mv:.3f} mV and the duty "
+              f"{change_pct:+.4f}% over the last {DCC_READ_NS} ns, at {duties[1]:.3f}%", flush=True)
+
+        # Go on from the state at the end of this run
+        late = waves["time"] > end - span
+        state = loop.corrector_state({key: values[late] for key, values in waves.items()},
+                                     (PLACE_FIRST_EDGE, True))
+    raise spice.SimulationError(f"{base}: not settled after {DCC_RUNS} runs of {DCC_RUN_NS} ns")
+
+
+# Offsets of the ring alone and of the buffers alone, for a seed that misses a row
+SPLITS = {"ring": ("ring",), "buffers": ("obuf", "obuf_dummy", "divbuf", "divbuf_dummy")}
+
+
+def split_runs(corner, folder, lock, vreg_top, seeds):
+    """Spacing and duty of each seed with the ring's offsets alone and the buffers' alone."""
+    calls = [(ring_run, (corner, folder, lock, vreg_top, seed, cells, f"_{part}"))
+             for seed in seeds for part, cells in SPLITS.items()]
+    results = iter(blocks.side_by_side(calls))
+    for seed in seeds:
+        for part in SPLITS:
+            figures = next(results)
+            print(f"  seed {seed}, {part} offsets only: quad_error_deg "
+                  f"{figures['quad_error_deg']:.4g}, duty {figures['duty_min_pct']:.4g} to "
+                  f"{figures['duty_max_pct']:.4g}%, freq_ghz {figures['freq_ghz']:.4g}", flush=True)
 
 
 def chosen_seeds(text):
@@ -212,6 +244,11 @@ def main():
     figure("lock_vctrl_v", lock.vctrl)
     figure("vreg_v", lock.vreg)
     figure("vreg_top_v", vreg_top)
+    if os.environ.get("SAHEL_SPLIT"):
+        print("ring deck with the ring's and the buffers' offsets apart", flush=True)
+        split_runs(corner, folder, lock, vreg_top, seeds)
+        figure("cpu_s", blocks.cpu_seconds())
+        return 0
 
     # Settle the corrector beside the ring decks, then run its decks from that state
     print("corrector's settled run, and the ring deck of each seed and without mismatch",

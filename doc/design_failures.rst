@@ -637,3 +637,49 @@ Fix
    and overlap 14.10% (ff, 105 C, 0.735 V), drift margin 14.9 mV or more and
    duty 49.58 to 50.38%. Shown again with the junction areas halved and
    doubled in ``doc/blocks/ring.rst``.
+
+Corrector under mismatch still ringing after 300 ns
+---------------------------------------------------
+
+Symptom
+   The ``match`` bench at tt (seed 7) failed its settling check on the corrector
+   deck: started from the settled state without mismatch, the corrected
+   reference read 51.26% duty over the first 20 ns, 52.52% near 20 ns, 49.45%
+   near 100 ns and 50.19% near 200 ns, and still moved 0.083% between the last
+   two 40 ns windows of a 300 ns run.
+Cause
+   The offsets move the corrector's balance point by about 24 mV of ``vint``
+   (455 to 431 mV), and the integrator answers a step with an underdamped swing
+   of about 160 ns period, each peak about a quarter of the one before.
+Fix
+   The deck runs 440 ns. ``signoff sim`` of ``match`` at tt, seed 7: the duty
+   moved -0.0027% and ``vint`` -0.056 mV over the last 40 ns, against 0.01% and
+   0.5 mV.
+
+Output buffers read before their bias had settled
+--------------------------------------------------
+
+Symptom
+   Read from 5 to 8 ns, the four phases without mismatch at tt gave 0.417
+   degrees of spacing error and 50.18% duty on ``clk270``, where the same run
+   read 0.006 degrees and 50.08% from 11 to 14 ns.
+Cause
+   The buffers' self-bias starts at its level without signal and settles with
+   a time constant of about 1.5 ns, so 3 ns after the ring starts it still
+   holds about a tenth of its first error.
+Fix
+   The phases are read from 8.5 to 11 ns. Without mismatch this gave 0.043
+   degrees and 50.06 to 50.09% at tt (``match``, schematic).
+
+Corrector deck at 10 and 20 ps steps
+------------------------------------
+
+Symptom
+   With a largest time step of 10 or 20 ps, the corrector deck (with the whole
+   detector on ``ref``) stopped at 1.11 ns with "Timestep too small" at
+   ``ref_in``, with trapezoidal and with Gear integration.
+Cause
+   Not found. The stop comes just after the reference's first 20 ps edge.
+Fix
+   The deck runs at 5 ps, as the loop bench's settling run does at 1.67 ps. A
+   7 ps run of the same deck completed and took 17% less CPU.

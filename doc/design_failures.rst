@@ -683,3 +683,42 @@ Cause
 Fix
    The deck runs at 5 ps, as the loop bench's settling run does at 1.67 ps. A
    7 ps run of the same deck completed and took 17% less CPU.
+
+Quadrature spacing over 2.5 degrees under mismatch
+--------------------------------------------------
+
+Symptom
+   The ``match`` bench (20 seeds, schematic) read a worst spacing error of
+   2.59, 2.51 and 2.76 degrees at tt, ss and ff, each time on seed 12, against
+   the 2.5 degree row. Every other seed read 2.06 degrees or less.
+Cause
+   With the same seed at tt, the ring's offsets alone give 1.02 degrees and
+   the output and divider buffers' offsets alone 1.59 degrees (``make
+   match-split CORNER=tt SEED=12``), so the buffers take the larger share. The
+   smallest devices on a phase's path are each buffer's first stage (5 NMOS
+   fins, 2 and 3 PMOS fins), at 6.7 mV sigma for 5 fins. Which of the buffer's
+   devices dominates was not run.
+Fix
+   None yet. The circuits were not changed, and the row stands open in
+   ``signoff/pending``.
+
+Header out of saturation at the top of the window
+-------------------------------------------------
+
+Symptom
+   At 0.43 V the header ``Nheader`` keeps 158.8 to 167.2 mV over the seeds at
+   tt and 159.0 to 166.1 mV at ss, while its saturation voltage (the model's
+   ``vdssat``) reads 155.7 to 160.6 mV at tt and 201.5 to 206.6 mV at ss
+   (``match``, schematic). Three seeds at tt, and every seed and the circuit
+   without mismatch at ss, leave the header at or below its own saturation
+   voltage. At ff it keeps about 30 mV above it.
+Cause
+   The ring draws its current with ``vhigh`` near 0.39 V, so the headroom from
+   a 0.55 V rail is about 0.16 V at every corner. The header's threshold is
+   higher at ss, and it needs more overdrive for the same current. Seeds
+   whose offsets raise the ring's current (3.10 to 3.13 GHz at the lock point)
+   raise ``vhigh`` and the saturation voltage together.
+Fix
+   None yet. The project row ``header_headroom`` holds the worst seed's
+   headroom at 210 mV, above the largest saturation voltage measured, and
+   stands open in ``signoff/pending``.

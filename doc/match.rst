@@ -76,13 +76,14 @@ level at the ring's current there, and the header headroom ``vreg`` -
 ``vhigh`` and the header's saturation voltage (the model's ``vdssat``) are
 averaged over the last 0.5 ns of the 2 ns step. The run takes 2 ps steps.
 
-The offsets move the ring's frequency with each seed (by 1.3% for seed 7 at tt),
-because the mirror, V-I and floor devices set the ring's current. The
-spacing and duty are read as fractions of the ring's own period, and in the
-closed loop the loop pulls ``vctrl`` back by a few millivolts to restore
-3.0 GHz, which moves the systematic spacing and duty far less than the offsets
-do. The bench prints the frequency of every seed (``freq_ghz``), so you can see
-how far it went.
+The offsets move the ring's frequency with each seed (2.95 to 3.13 GHz at tt),
+because the mirror, V-I and floor devices set the ring's current. This does not
+matter for the spacing and duty, which are read as fractions of the ring's own
+period. In the closed loop, ``vctrl`` would move back by up to about 22 mV
+(seed 12 at tt, at the band's 5.7 GHz/V) to restore 3.0 GHz, and over so small
+a step the systematic spacing and duty change far less than the offsets move
+them (0.04 degrees and 50.06 to 50.09% without mismatch at tt). That change was
+not run. The bench prints the frequency of every seed (``freq_ghz``).
 
 The corrector deck runs the duty corrector on the 45% reference into the load
 of the detector's ``ref`` input. The corrector is first settled without
@@ -132,14 +133,109 @@ Figure                       Meaning
 Results
 -------
 
-RESULTS
+All figures below are from ``signoff sim signoff/sahel.toml match`` (``make match``),
+schematic, with the 20 seeds, at each corner's own supply and temperature (tt at
+0.7 V and 25 C, ss at 0.665 V and 105 C, ff at 0.735 V and -20 C).
+
+=============================== ======= ======== ======== ========
+Figure                          Limit   tt       ss       ff
+=============================== ======= ======== ======== ========
+Spacing error, worst seed (deg) 2.5     2.59     2.51     2.76
+Least duty of any phase (%)     48      49.29    48.77    49.63
+Greatest duty of any phase (%)  52      51.03    50.76    51.22
+Reference duty error (%)        1       1.08     0.84     1.76
+Spacing, no mismatch (deg)              0.04     0.23     0.001
+Least duty, no mismatch (%)             50.06    49.68    50.33
+Greatest duty, no mismatch (%)          50.09    49.82    50.33
+Ref. error, no mismatch (%)             0.03     0.01     0.13
+Header headroom, worst (mV)     210     158.8    159.0    163.6
+Headroom, no mismatch (mV)              163.9    163.6    169.0
+Header vdssat, worst seed (mV)          160.6    206.6    134.2
+Header vdssat, no mismatch (mV)         157.5    203.2    131.3
+Lowest ring frequency (GHz)             2.953    2.987    2.932
+Highest ring frequency (GHz)            3.127    3.126    3.143
+Lock band and ``vctrl`` (V)             4, 0.344 2, 0.310 5, 0.342
+CPU seconds                             1568     1812     1447
+=============================== ======= ======== ======== ========
+
+The spacing row misses at every corner, each time on seed 12, and every other
+seed stays at 2.06 degrees or less. The duty rows are met at every corner. The
+reference duty, a stretch row, misses at tt and ff on seed 10.
+
+With only the ring's offsets of seed 12, the spacing error reads 1.02 degrees
+at tt, and with only the buffers' offsets 1.59 degrees (``make match-split
+CORNER=tt SEED=12``), so the output and divider buffers take the larger share.
+FF_SPLIT The circuits were not changed.
+
+The seeds at tt, one line each. Runs counts the corrector decks that the seed
+needed to settle.
+
+==== ======= ====== ====== ======= ======== ====== ===== ====
+Seed Spacing Least  Most   Ref.    Headroom vdssat Freq. Runs
+     (deg)   duty % duty % error % (mV)     (mV)   (GHz)
+==== ======= ====== ====== ======= ======== ====== ===== ====
+1    1.38    49.29  49.96  0.15    162.8    158.1  3.029 1
+2    1.05    49.91  50.27  0.27    161.4    158.8  3.057 3
+3    1.20    49.72  50.60  0.84    163.1    158.0  3.027 2
+4    0.68    49.75  50.11  0.04    160.5    159.7  3.089 1
+5    1.41    49.41  50.42  0.40    164.9    156.9  2.988 1
+6    1.72    49.52  50.36  0.08    166.3    155.9  2.953 1
+7    1.52    49.99  50.42  0.06    162.4    158.5  3.051 1
+8    1.40    49.51  49.96  0.05    165.0    157.1  3.007 1
+9    0.46    50.32  50.46  0.17    165.0    156.6  2.980 1
+10   1.23    49.66  50.53  1.08    163.7    157.4  3.000 1
+11   1.08    49.86  51.03  0.24    167.2    155.7  2.962 1
+12   2.59    49.43  50.03  0.16    158.8    160.6  3.127 3
+13   1.33    49.37  50.40  0.02    165.2    156.5  2.974 1
+14   0.61    49.67  50.22  0.51    159.9    159.9  3.103 1
+15   1.09    49.54  50.18  0.80    158.8    160.3  3.108 1
+16   1.45    49.74  50.65  0.46    163.5    157.8  3.023 1
+17   1.76    49.73  50.12  0.60    162.4    158.4  3.052 1
+18   0.88    49.87  50.39  0.35    165.0    157.1  3.005 1
+19   0.79    49.82  50.78  0.73    166.1    156.3  2.985 1
+20   1.95    49.79  50.33  0.30    165.9    156.4  2.971 1
+==== ======= ====== ====== ======= ======== ====== ===== ====
+
+Seeds 2 and 12 swung far when the corrector's offsets were switched on from the
+state without mismatch: seed 2 reached 62.4% duty after 80 ns and 43.5% after
+180 ns, and was still moving 0.73% over its last 40 ns at 440 ns. In the part,
+the corrector starts from its enable and settles before the loop is closed, so
+this swing is a matter of the bench's start, not of operation. The swing itself
+shows that the corrector's loop is underdamped at large errors, which is open.
 
 Header headroom row
 -------------------
 
-HEADROOM
+The header is the 256-fin PMOS that carries the ring's current from ``vreg``
+into ``vhigh``. It stays a current source only while ``vreg`` - ``vhigh``
+exceeds its saturation voltage, and the least headroom comes at the top of the
+window, where the ring draws most current. The bench reads the saturation
+voltage from the BSIM-CMG model's operating-point output ``vdssat`` of
+``Nheader`` (``@n.xring.nheader[vdssat]``), saved with the transient and
+averaged over the same 0.5 ns as the headroom. It reads 157.5 mV without
+mismatch at tt and 203.2 mV at ss, and 155.7 to 160.6 mV and 201.5 to
+206.6 mV over the seeds. At ff they read 131.3 mV and 129.5 to
+134.2 mV.
+
+The project row ``header_headroom`` in ``signoff/sahel.toml`` holds
+``match.headroom_min_mv`` at 210 mV or more, which clears the largest
+saturation voltage measured (seed 12 at ss). The row fails at every corner run.
+The headroom is about 0.16 V at each corner (158.8, 159.0 and 163.6 mV at tt, ss
+and ff on the worst seed), because the ring draws its current with ``vhigh`` near
+0.39 V. At tt, seeds 12, 14 and 15 leave the header at or below its own
+saturation voltage (158.8 against 160.6 mV, 159.9 against 159.9 mV, 158.8
+against 160.3 mV). These are the seeds whose offsets raise the ring's current
+most (3.10 to 3.13 GHz at the lock point). At ss every seed, and the circuit
+without mismatch, leaves the header about 40 mV under its saturation voltage.
+At ff the header keeps about 30 mV above it on every seed.
 
 Cost
 ----
 
-COST
+At tt one seed with the runs without mismatch took 281 CPU seconds. The 20
+seeds took 1568 CPU seconds at tt, 1812 at ss and 1447 at ff (24 to 30 minutes),
+against an aim of 15 minutes a corner, so the aim is not met. Each ring deck
+takes about 25 s and each corrector deck about 35 s, and the lock point with
+the corrector's 500 ns settled run takes about 130 s. The rest is the corrector
+decks of seeds that had not settled after 440 ns: 5 at tt, 12 at ss and 1 at
+ff. The split run of one seed took 141 CPU seconds at tt.

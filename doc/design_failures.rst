@@ -694,7 +694,8 @@ Symptom
 Cause
    With the same seed at tt, the ring's offsets alone give 1.02 degrees and
    the output and divider buffers' offsets alone 1.59 degrees (``make
-   match-split CORNER=tt SEED=12``), so the buffers take the larger share. The
+   match-split CORNER=tt SEED=12``), so the buffers take the larger share. At
+   ff the two read 1.41 and 1.33 degrees, and neither dominates. The
    smallest devices on a phase's path are each buffer's first stage (5 NMOS
    fins, 2 and 3 PMOS fins), at 6.7 mV sigma for 5 fins. Which of the buffer's
    devices dominates was not run.

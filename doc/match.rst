@@ -24,6 +24,15 @@ A seed that is not a non-negative integer stops the bench. Every seed's runs
 and the same runs without mismatch go side by side, up to ``SAHEL_JOBS`` at a
 time, in ``build/signoff/sahel.sim.match/spec/match/CORNER/``.
 
+To find which part of a seed's offsets moves the phases, you run its ring deck
+twice, once with the ring's offsets alone and once with the buffers' alone:
+
+::
+
+   make match-split CORNER=tt SEED=12
+
+This prints the spacing, duty and frequency of each and runs no corrector deck.
+
 Mismatch model
 --------------
 
@@ -55,8 +64,8 @@ Block              Instances in the decks                                 Device
 ``dcc``            ``Xdcc``                                               33
 ================== ====================================================== =======
 
-The regulator, the detector and the sampler loads carry no offsets. The ring deck holds 214
-offsets and the corrector deck 33.
+The regulator, the detector and the sampler loads carry no offsets. The ring
+deck holds 214 offsets and the corrector deck 33.
 
 Runs
 ----
@@ -165,7 +174,9 @@ reference duty, a stretch row, misses at tt and ff on seed 10.
 With only the ring's offsets of seed 12, the spacing error reads 1.02 degrees
 at tt, and with only the buffers' offsets 1.59 degrees (``make match-split
 CORNER=tt SEED=12``), so the output and divider buffers take the larger share.
-FF_SPLIT The circuits were not changed.
+At ff the two read 1.41 degrees (ring) and 1.33 degrees (buffers), so there
+neither dominates (``make match-split CORNER=ff SEED=12``, 183 CPU seconds).
+The circuits were not changed.
 
 The seeds at tt, one line each. Runs counts the corrector decks that the seed
 needed to settle.

@@ -105,7 +105,7 @@ DETECTOR_INPUT = ("Nref_d1p", "Nref_d1n", "Nref_d2p", "Nref_d2n", "Cw_ref_d1", "
 def detector_input():
     """The detector's first ref delay stage and the stage it drives, as the load on ref.
 
-    The whole detector took about 60% of the corrector deck's time. Only the first
+    The whole detector took about two thirds of the corrector deck's time. Only the first
     stage's gates sit on ref, and the second stage gives that stage its load.
     """
     lines = []

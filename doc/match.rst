@@ -101,16 +101,22 @@ that settled state, at the phase of the reference at which the deck starts
 (``loop.corrector_state``), and runs 440 ns at 5 ps steps. The residual
 ``ref_duty_error_pct`` is the largest distance from 50% of the corrected
 reference's duty, read over the last 40 ns (ten cycles). In place of the whole
-detector, which took about 60% of the deck's time, the deck carries the
+detector, which took about two thirds of the deck's time at tt, the deck carries the
 detector's first ``ref`` delay stage and the stage that it drives, copied from
 ``circuits/pfd.sp``. Only the first stage's gates sit on ``ref``.
 
 The corrector settles with an underdamped swing of about 160 ns period. The
 bench knows that a seed's residual has settled from two checks over the last
-two 40 ns windows: the duty may move by no more than 0.01%, and the mean of
-``vint`` by no more than 0.5 mV. A seed that misses either stops the bench. The
-changes are printed for every seed (``ref_duty_change_pct``,
-``vint_change_mv``).
+two 40 ns windows of a run: the duty may move by no more than 0.01%, and the
+mean of ``vint`` by no more than 0.5 mV. A seed that misses either goes on in a
+new 440 ns run from its own state at the end of the last one, taken at the
+matching phase of the reference, and a seed still moving after five runs stops
+the bench. The changes and the number of runs are printed for every seed
+(``ref_duty_change_pct``, ``vint_change_mv``, ``dcc_runs``).
+
+Without mismatch the settled run reads 50.028% duty at tt, against 50.04% in
+the loop bench's settling run, which takes 1.67 ps steps and the whole
+detector.
 
 Figures
 -------

@@ -140,7 +140,8 @@ def worst_seed(figures, seeds, key, pick):
     values = {}
     for seed in seeds:
         value = figures.get(seed, {}).get(key)
-        if value is None or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
             raise MismatchError(f"seed {seed} has no {key}")
         values[seed] = float(value)
     return pick(values, key=values.get)

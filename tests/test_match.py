@@ -35,6 +35,8 @@ def test_worst_fails_on_a_missing_figure():
         mismatch.worst(figures, [1, 3], "quad_error_deg", max)
     with pytest.raises(mismatch.MismatchError, match="seed 1"):
         mismatch.worst({1: {"x": math.nan}}, [1], "x", max)
+    with pytest.raises(mismatch.MismatchError, match="seed 1"):
+        mismatch.worst({1: {"x": "garbled"}}, [1], "x", max)
     with pytest.raises(mismatch.MismatchError):
         mismatch.worst(figures, [], "quad_error_deg", max)
     with pytest.raises(mismatch.MismatchError):

@@ -733,3 +733,89 @@ Fix
    ``s1``) at their levels before a rising input, which opens the loop and
    keeps the pass gates as the clocks' load. Shown by ``make edge-noise`` at
    tt, ss and ff.
+
+Corrector under mismatch still ringing after 300 ns
+---------------------------------------------------
+
+Symptom
+   The ``match`` bench at tt (seed 7) failed its settling check on the corrector
+   deck: started from the settled state without mismatch, the corrected
+   reference read 51.26% duty over the first 20 ns, 52.52% near 20 ns, 49.45%
+   near 100 ns and 50.19% near 200 ns, and still moved 0.083% between the last
+   two 40 ns windows of a 300 ns run.
+Cause
+   The offsets move the corrector's balance point by about 24 mV of ``vint``
+   (455 to 431 mV), and the integrator answers a step with an underdamped swing
+   of about 160 ns period, each peak about a quarter of the one before.
+Fix
+   The deck runs 440 ns. ``signoff sim`` of ``match`` at tt, seed 7: the duty
+   moved -0.0027% and ``vint`` -0.056 mV over the last 40 ns, against 0.01% and
+   0.5 mV.
+
+Output buffers read before their bias had settled
+--------------------------------------------------
+
+Symptom
+   Read from 5 to 8 ns, the four phases without mismatch at tt gave 0.417
+   degrees of spacing error and 50.18% duty on ``clk270``, where the same run
+   read 0.006 degrees and 50.08% from 11 to 14 ns.
+Cause
+   The buffers' self-bias starts at its level without signal and settles with
+   a time constant of about 1.5 ns, so 3 ns after the ring starts it still
+   holds about a tenth of its first error.
+Fix
+   The phases are read from 8.5 to 11 ns. Without mismatch this gave 0.043
+   degrees and 50.06 to 50.09% at tt (``match``, schematic).
+
+Corrector deck at 10 and 20 ps steps
+------------------------------------
+
+Symptom
+   With a largest time step of 10 or 20 ps, the corrector deck (with the whole
+   detector on ``ref``) stopped at 1.11 ns with "Timestep too small" at
+   ``ref_in``, with trapezoidal and with Gear integration.
+Cause
+   Not found. The stop comes just after the reference's first 20 ps edge.
+Fix
+   The deck runs at 5 ps, as the loop bench's settling run does at 1.67 ps. A
+   7 ps run of the same deck completed and took 17% less CPU.
+
+Quadrature spacing over 2.5 degrees under mismatch
+--------------------------------------------------
+
+Symptom
+   The ``match`` bench (20 seeds, schematic) read a worst spacing error of
+   2.59, 2.51 and 2.76 degrees at tt, ss and ff, each time on seed 12, against
+   the 2.5 degree row. Every other seed read 2.06 degrees or less.
+Cause
+   With the same seed at tt, the ring's offsets alone give 1.02 degrees and
+   the output and divider buffers' offsets alone 1.59 degrees (``make
+   match-split CORNER=tt SEED=12``), so the buffers take the larger share. At
+   ff the two read 1.41 and 1.33 degrees, and neither dominates. The
+   smallest devices on a phase's path are each buffer's first stage (5 NMOS
+   fins, 2 and 3 PMOS fins), at 6.7 mV sigma for 5 fins. Which of the buffer's
+   devices dominates was not run.
+Fix
+   None yet. The circuits were not changed, and the row stands open in
+   ``signoff/pending``.
+
+Header out of saturation at the top of the window
+-------------------------------------------------
+
+Symptom
+   At 0.43 V the header ``Nheader`` keeps 158.8 to 167.2 mV over the seeds at
+   tt and 159.0 to 166.1 mV at ss, while its saturation voltage (the model's
+   ``vdssat``) reads 155.7 to 160.6 mV at tt and 201.5 to 206.6 mV at ss
+   (``match``, schematic). Three seeds at tt, and every seed and the circuit
+   without mismatch at ss, leave the header at or below its own saturation
+   voltage. At ff it keeps about 30 mV above it.
+Cause
+   The ring draws its current with ``vhigh`` near 0.39 V, so the headroom from
+   a 0.55 V rail is about 0.16 V at every corner. The header's threshold is
+   higher at ss, and it needs more overdrive for the same current. Seeds
+   whose offsets raise the ring's current (3.10 to 3.13 GHz at the lock point)
+   raise ``vhigh`` and the saturation voltage together.
+Fix
+   None yet. The project row ``header_headroom`` holds the worst seed's
+   headroom at 210 mV, above the largest saturation voltage measured, and
+   stands open in ``signoff/pending``.

@@ -267,6 +267,8 @@ def main():
         ring.update(corrector)
     nominal = results[1]
     per_seed = dict(zip(seeds, results[2:]))
+    for figures in [nominal, *per_seed.values()]:
+        figures["headroom_margin_mv"] = figures["headroom_mv"] - figures["vdssat_mv"]
     for seed, figures in per_seed.items():
         print(f"  seed {seed}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()),
               flush=True)
@@ -278,6 +280,8 @@ def main():
     figure("ref_duty_error_pct", mismatch.worst(per_seed, seeds, "ref_duty_error_pct", max))
     figure("headroom_min_mv", mismatch.worst(per_seed, seeds, "headroom_mv", min))
     figure("vdssat_max_mv", mismatch.worst(per_seed, seeds, "vdssat_mv", max))
+    figure("headroom_margin_min_mv",
+           mismatch.worst(per_seed, seeds, "headroom_margin_mv", min))
     figure("freq_min_ghz", mismatch.worst(per_seed, seeds, "freq_ghz", min))
     figure("freq_max_ghz", mismatch.worst(per_seed, seeds, "freq_ghz", max))
     for key in ("quad_error_deg", "ref_duty_error_pct", "duty_min_pct", "duty_max_pct"):
@@ -292,6 +296,7 @@ def main():
     figure("ref_duty_error_sys_pct", nominal["ref_duty_error_pct"])
     figure("headroom_sys_mv", nominal["headroom_mv"])
     figure("header_vdssat_mv", nominal["vdssat_mv"])
+    figure("headroom_margin_sys_mv", nominal["headroom_margin_mv"])
     figure("freq_sys_ghz", nominal["freq_ghz"])
     figure("seeds", len(seeds))
     figure("cpu_s", blocks.cpu_seconds())

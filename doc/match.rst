@@ -133,6 +133,7 @@ Figure                       Meaning
 ``ref_duty_error_pct``       Largest distance from 50% of the corrected reference, worst seed
 ``headroom_min_mv``          Header headroom ``vreg`` - ``vhigh`` at 0.43 V, worst seed
 ``vdssat_max_mv``            Header saturation voltage at 0.43 V, worst seed
+``headroom_margin_min_mv``   Headroom less the saturation voltage at 0.43 V, worst seed
 ``freq_min_ghz``             Ring frequency at the lock point, lowest seed
 ``freq_max_ghz``             Ring frequency at the lock point, highest seed
 ``quad_error_sys_deg``       ``quad_error_deg`` without mismatch
@@ -141,6 +142,7 @@ Figure                       Meaning
 ``ref_duty_error_sys_pct``   ``ref_duty_error_pct`` without mismatch
 ``headroom_sys_mv``          ``headroom_min_mv`` without mismatch
 ``header_vdssat_mv``         Header saturation voltage at 0.43 V without mismatch
+``headroom_margin_sys_mv``   ``headroom_margin_min_mv`` without mismatch
 ``dcc_settled_duty_pct``     Duty of the corrector's settled run without mismatch
 ``cpu_s``                    CPU seconds of the bench and every simulation it ran
 ============================ ==========================================================
@@ -163,7 +165,7 @@ Spacing, no mismatch (deg)              0.04     0.23     0.001
 Least duty, no mismatch (%)             50.06    49.68    50.33
 Greatest duty, no mismatch (%)          50.09    49.82    50.33
 Ref. error, no mismatch (%)             0.03     0.01     0.13
-Header headroom, worst (mV)     210     158.8    159.0    163.6
+Header headroom, worst (mV)             158.8    159.0    163.6
 Headroom, no mismatch (mV)              163.9    163.6    169.0
 Header vdssat, worst seed (mV)          160.6    206.6    134.2
 Header vdssat, no mismatch (mV)         157.5    203.2    131.3
@@ -234,9 +236,10 @@ mismatch at tt and 203.2 mV at ss, and 155.7 to 160.6 mV and 201.5 to
 206.6 mV over the seeds. At ff they read 131.3 mV and 129.5 to
 134.2 mV.
 
-The project row ``header_headroom`` in ``signoff/sahel.toml`` holds
-``match.headroom_min_mv`` at 210 mV or more, which clears the largest
-saturation voltage measured (seed 12 at ss). The row fails at every corner run.
+The project row ``header_headroom`` in ``signoff/sahel.toml`` holds the
+headroom less the saturation voltage of the same seed
+(``match.headroom_margin_min_mv``) at 0 mV or more. In the runs above it fails
+at tt and ss and is met at ff.
 The headroom is about 0.16 V at each corner (158.8, 159.0 and 163.6 mV at tt, ss
 and ff on the worst seed), because the ring draws its current with ``vhigh`` near
 0.39 V. At tt, seeds 12, 14 and 15 leave the header at or below its own

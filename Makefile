@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
-.PHONY: loop loop-full model osc test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -20,6 +20,13 @@ model:
 
 osc:
 	$(SIM) osc --corner $(CORNER)
+
+ring-noise:
+	$(SIM) ring_noise --corner $(CORNER)
+
+# outside CI, about 20 CPU-minutes at tt
+isf-check:
+	$(SIM) isf_check --corner $(CORNER)
 
 # 10 ns of the whole transistor deck, timed
 slice:

@@ -13,7 +13,7 @@ from sahel import blocks, measure, ring_noise, spice  # noqa: E402
 from sahel.blocks import figure  # noqa: E402
 
 # Seeds of the injected currents, one run each
-SEEDS = (1101, 1102, 1103)
+SEEDS = (1101, 1102, 1103, 1104)
 
 # A few inverters' worth of thermal noise on n0 (one-sided), which walks the
 # edges by about 0.15 ps a cycle, far above the numerical floor and still linear
@@ -28,17 +28,57 @@ STOP_NS = 75.0
 # Lags of the variance fit, in cycles, past the 4 cycles that a shift takes to settle
 LAGS = np.arange(6, 31)
 
+# Cycles over which measured and predicted shifts are compared, twice the settling
+BLOCK = 8
+
 
 def injected(corner, folder, point, name, seed):
     """Rising n0 - n4 crossings of the ring with the seeded current on n0 (none without a seed)."""
-    count = int(round((STOP_NS - START_NS) * 1e-9 / STEP))
-    if seed is None:
-        values = np.zeros(count)
-    else:
-        values = ring_noise.white_current(seed, DENSITY, STEP, count)
-    source = ring_noise.pwl_source("inject", "n0", START_NS * 1e-9, STEP, values)
+    source = ring_noise.pwl_source("inject", "n0", START_NS * 1e-9, STEP, current(seed))
     waves = ring_noise.run_ring(corner, folder, point, name, [source], STOP_NS * 1e-9)
     return ring_noise.differential_edges(waves)[0]
+
+
+def current(seed):
+    count = int(round((STOP_NS - START_NS) * 1e-9 / STEP))
+    if seed is None:
+        return np.zeros(count)
+    return ring_noise.white_current(seed, DENSITY, STEP, count)
+
+
+def compare(isf, period, quiet, trains, start):
+    """Edges of the seeded runs against the sensitivity's prediction, and the floor."""
+    # Compare each run's edges with what the sensitivity predicts for its own current
+    samples = START_NS * 1e-9 + np.arange(current(None).size) * STEP
+    measured, predicted = [], []
+    for seed, train in zip(SEEDS, trains):
+        edges, excess = ring_noise.excess_time(train, quiet, period, start)
+        expected = ring_noise.predicted_walk(isf, samples, current(seed) * STEP, train, edges)
+        slope, correlation = ring_noise.block_fit(excess, expected, BLOCK)
+        figure(f"isf_check_seed{seed}_ratio", slope)
+        figure(f"isf_check_seed{seed}_correlation", correlation)
+        measured.append(np.diff(excess[::BLOCK]))
+        predicted.append(np.diff(expected[::BLOCK]))
+    measured = np.concatenate(measured)
+    predicted = np.concatenate(predicted)
+    figure("isf_check_ratio", np.sum(measured * predicted) / np.sum(predicted ** 2))
+    figure("isf_check_correlation", np.corrcoef(measured, predicted)[0, 1])
+
+    # Compare the growth of the variance with the mean rate, and show the floor
+    white = ring_noise.white_rate(isf.at(ring_noise.grid(period)),
+                                  np.full(ring_noise.GRID, DENSITY)) / 2
+    rate = ring_noise.pwl_rate(isf, DENSITY, STEP)
+    rates = [ring_noise.walk_rate(train, quiet, period, LAGS, start) for train in trains]
+    late = quiet[quiet > start]
+    floor = ring_noise.structure_slope(ring_noise.detrended(late), period, LAGS)
+    figure("isf_check_pwl_share", rate / white)
+    figure("isf_check_period_ps", period * 1e12)
+    figure("isf_check_cycles", late.size)
+    figure("isf_check_predicted_fs_per_cycle", np.sqrt(rate * period) * 1e15)
+    for seed, found in zip(SEEDS, rates):
+        figure(f"isf_check_seed{seed}_walk_ratio", found / rate)
+    figure("isf_check_walk_ratio", np.mean(rates) / rate)
+    figure("isf_check_floor_ratio", floor / rate)
 
 
 def main():
@@ -63,27 +103,9 @@ def main():
     runs = [("quiet", None)] + [(f"seed{seed}", seed) for seed in SEEDS]
     trains = blocks.side_by_side([(injected, (corner, folder / "isf_check", point, name, seed))
                                   for name, seed in runs])
-    quiet = trains[0]
     start = (START_NS + 1.0) * 1e-9
 
-    # Compare the walk with what the sensitivity predicts
-    white = ring_noise.white_rate(isf.at(ring_noise.grid(period)),
-                                  np.full(ring_noise.GRID, DENSITY)) / 2
-    predicted = ring_noise.pwl_rate(isf, DENSITY, STEP)
-    figure("isf_check_pwl_share", predicted / white)
-    rates = [ring_noise.walk_rate(train, quiet, period, LAGS, start) for train in trains[1:]]
-    for seed, rate in zip(SEEDS, rates):
-        figure(f"isf_check_seed{seed}_ratio", rate / predicted)
-    measured = float(np.mean(rates))
-    late = quiet[quiet > start]
-    floor = ring_noise.structure_slope(ring_noise.detrended(late), period, LAGS)
-    figure("isf_check_period_ps", period * 1e12)
-    figure("isf_check_cycles", late.size)
-    figure("isf_check_predicted_fs_per_cycle", np.sqrt(predicted * period) * 1e15)
-    figure("isf_check_measured_fs_per_cycle", np.sqrt(max(measured, 0.0) * period) * 1e15)
-    figure("isf_check_floor_fs_per_cycle", np.sqrt(abs(floor) * period) * 1e15)
-    figure("isf_check_ratio", measured / predicted)
-    figure("isf_check_seed_spread_pct", np.std(rates, ddof=1) / measured * 100)
+    compare(isf, period, trains[0], trains[1:], start)
     figure("cpu_s", blocks.cpu_seconds())
     return 0
 

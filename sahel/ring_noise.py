@@ -592,6 +592,40 @@ def pwl_rate(isf, density, step):
     return float(np.sum(np.abs(coefficients) ** 2 * shape) * density / 2)
 
 
+def predicted_walk(isf, sample_times, charges, rising, edges):
+    """Excess time at each edge that the sensitivity predicts for the injected charges.
+
+    Each sample's charge moves the edges by h at its phase after the last rising
+    edge of the same run. The slow part of a shift is taken as settled at once.
+    """
+    sample_times = _series(sample_times, "sample times", 2)
+    charges = _series(charges, "charges", 2)
+    if sample_times.size != charges.size:
+        raise NoiseError(f"{sample_times.size} sample times but {charges.size} charges")
+    rising = _series(rising, "rising edges", 2)
+    edges = _series(edges, "edges", 2)
+    last = np.searchsorted(rising, sample_times) - 1
+    if np.any(last < 0):
+        raise NoiseError("a sample falls before the first rising edge")
+    moves = isf.at(sample_times - rising[last]) * charges
+    total = np.concatenate([[0.0], np.cumsum(moves)])
+    return total[np.searchsorted(sample_times, edges)]
+
+
+def block_fit(measured, predicted, block):
+    """Slope and correlation of measured against predicted changes over blocks of edges."""
+    measured = _series(measured, "measured", 3)
+    predicted = _series(predicted, "predicted", 3)
+    if measured.size != predicted.size:
+        raise NoiseError(f"{measured.size} measured edges but {predicted.size} predicted")
+    moved = np.diff(measured[::block])
+    expected = np.diff(predicted[::block])
+    if moved.size < 3 or not np.any(expected):
+        raise NoiseError(f"too few blocks of {block} edges")
+    slope = float(np.sum(moved * expected) / np.sum(expected ** 2))
+    return slope, float(np.corrcoef(moved, expected)[0, 1])
+
+
 def structure_slope(excess, period, lags):
     """Growth of the variance of the excess-time difference against the lag (s^2/s)."""
     excess = _series(excess, "excess time", 3)
@@ -602,21 +636,27 @@ def structure_slope(excess, period, lags):
     return float(np.polyfit(lags * period, variance, 1)[0])
 
 
-def detrended(times):
-    """Edge times less the straight line through them."""
-    times = _series(times, "edge times", 3)
+def detrended(times, order=2):
+    """Edge times less a fitted polynomial, which takes the settling of the bias as well."""
+    times = _series(times, "edge times", order + 2)
     index = np.arange(times.size, dtype=float)
-    return times - np.polyval(np.polyfit(index, times, 1), index)
+    return times - np.polyval(np.polyfit(index, times, order), index)
 
 
-def walk_rate(noisy, quiet, period, lags, start):
-    """Random-walk rate (s^2/s) of the edges of a noisy run against the same run without noise."""
+def excess_time(noisy, quiet, period, start):
+    """Edges of a noisy run after start and their shifts against the same run without noise."""
     noisy = _series(noisy, "noisy edges", 3)
     quiet = _series(quiet, "quiet edges", 3)
     noisy = noisy[noisy > start]
     chosen, excess = matched_shifts(quiet, noisy, period)
     if np.any(np.diff(chosen) <= 0):
         raise NoiseError("two noisy edges fell on one quiet edge")
+    return noisy, excess
+
+
+def walk_rate(noisy, quiet, period, lags, start):
+    """Random-walk rate (s^2/s) of the edges of a noisy run against the same run without noise."""
+    _, excess = excess_time(noisy, quiet, period, start)
     return structure_slope(excess, period, lags)
 
 

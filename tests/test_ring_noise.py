@@ -285,3 +285,34 @@ def test_bias_noise_reader_takes_a_good_file_and_refuses_a_short_one():
         ring_noise.read_bias_noise(CASES / "bias_noise_good.txt", dict(figures, bias_points=4))
     with pytest.raises(spice.SimulationError):
         ring_noise.read_bias_noise(CASES / "bias_noise_garbled.txt", figures)
+
+
+def test_predicted_walk_sums_the_charges_before_each_edge():
+    print("flat 1 ps/fC: 0.1 fC, -0.3 fC and 0.2 fC read back at the edges after them")
+    rising = np.arange(0, 10) * PERIOD
+    samples = np.array([1.5, 2.5, 4.5]) * PERIOD
+    charges = np.array([0.1e-15, -0.3e-15, 0.2e-15])
+    edges = np.array([1.0, 2.0, 3.0, 5.0]) * PERIOD
+    walk = ring_noise.predicted_walk(flat(1e3), samples, charges, rising, edges)
+    assert np.allclose(walk, [0.0, 0.1e-12, -0.2e-12, 0.0], atol=1e-20)
+
+
+def test_predicted_walk_reads_the_phase_of_each_sample():
+    rising = np.arange(0, 10) * PERIOD
+    isf = Sensitivity([0.0, PERIOD / 2], [0.0, 2e3], PERIOD)
+    walk = ring_noise.predicted_walk(isf, np.array([3.5 * PERIOD]), np.array([1e-15]), rising,
+                                     np.array([4.0 * PERIOD]))
+    assert walk[0] == pytest.approx(2e-12)
+
+
+def test_block_fit_catches_scale_and_sign():
+    generator = np.random.default_rng(3)
+    predicted = np.cumsum(generator.normal(0.0, 1e-13, 400))
+    assert ring_noise.block_fit(2 * predicted, predicted, 8)[0] == pytest.approx(2.0)
+    slope, correlation = ring_noise.block_fit(-predicted, predicted, 8)
+    assert slope == pytest.approx(-1.0) and correlation == pytest.approx(-1.0)
+    with pytest.raises(NoiseError):
+        ring_noise.block_fit(predicted[:-1], predicted, 8)
+    with pytest.raises(NoiseError):
+        ring_noise.predicted_walk(flat(1e3), [1e-9, 2e-9], [1e-16], np.arange(5) * PERIOD,
+                                  np.arange(5) * PERIOD)

@@ -598,12 +598,12 @@ def predicted_walk(isf, sample_times, charges, rising, edges):
     Each sample's charge moves the edges by h at its phase after the last rising
     edge of the same run. The slow part of a shift is taken as settled at once.
     """
-    sample_times = _series(sample_times, "sample times", 2)
-    charges = _series(charges, "charges", 2)
+    sample_times = _series(sample_times, "sample times")
+    charges = _series(charges, "charges")
     if sample_times.size != charges.size:
         raise NoiseError(f"{sample_times.size} sample times but {charges.size} charges")
-    rising = _series(rising, "rising edges", 2)
-    edges = _series(edges, "edges", 2)
+    rising = _series(rising, "rising edges")
+    edges = _series(edges, "edges")
     last = np.searchsorted(rising, sample_times) - 1
     if np.any(last < 0):
         raise NoiseError("a sample falls before the first rising edge")

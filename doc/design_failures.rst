@@ -637,3 +637,26 @@ Fix
    and overlap 14.10% (ff, 105 C, 0.735 V), drift margin 14.9 mV or more and
    duty 49.58 to 50.38%. Shown again with the junction areas halved and
    doubled in ``doc/blocks/ring.rst``.
+
+
+Sensitivity check read from the spread of one run
+-------------------------------------------------
+
+Symptom
+   The first ``isf_check`` run at tt (schematic) compared the growth of the
+   variance of the excess time with the rate that the sensitivity of ``n0``
+   predicts for a white current of 1e-22 A^2/Hz. The three seeds read 0.68,
+   1.64 and 1.48 of the prediction, and the run without injection, less a
+   straight line through its edges, read 37 fs a cycle.
+Cause
+   A 75 ns run holds 213 cycles, or about 26 independent blocks of the 8
+   cycles over which a shift settles, so the variance of each run carries about
+   30% of statistical error. The floor run's edges follow the slow settling
+   of the ring's bias, which a straight line leaves as a curve.
+Fix
+   Each seeded run is compared with the walk that its own injected current
+   predicts through the sensitivity, block by block, which removes the
+   statistics of the draw. On the same runs the ratios became 1.006, 1.006
+   and 0.931, and the correlation 0.96 to 0.98. The floor run is read against
+   a parabola, which leaves 6e-5 of the predicted rate. The variance figures
+   are still printed beside the comparison.

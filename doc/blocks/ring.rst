@@ -763,4 +763,7 @@ Open problems
   frequencies.
 * Mismatch of the mirror, the two branches, the stages and the band lines has
   not been simulated.
-* Phase noise and jitter have not been estimated.
+* The free-running phase noise is estimated (section "Phase noise"), but the
+  loop's jitter with it is not, and the check of the method ran at tt only.
+  The bias chain sets the ring's phase noise, but the share of each of its
+  devices has not been read.

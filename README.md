@@ -162,6 +162,8 @@ measured. The CI's 30-minute aim is not met.
 | `make model CORNER=c` | Ring and pump at the corner, then the phase-domain model over every band |
 | `make osc CORNER=c` | Ring, output buffers and divider buffer (the start-up run also the counter) at both ends of supply and temperature: range, overlap, gain flatness, drift, systematic quadrature and duty, start-up |
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
+| `make ring-noise CORNER=c` | The ring's free-running noise sources at the 3.0 GHz lock point, from charge kicks and device noise |
+| `make isf-check CORNER=c` | Known-answer check of the ring's noise method with a seeded white current (about 15 CPU-minutes at tt, outside CI) |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
 | `make plots` | Tuning curves from the last `make model` run and lock transient from the last `make loop` run (`doc/plots.py --folder` and `--model-folder` name other runs) |
@@ -171,7 +173,7 @@ measured. The CI's 30-minute aim is not met.
 | Path | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
-| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py` and `loop.py` |
+| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `ring_noise.py` and `isf_check.py` |
 | `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
 | `tests/` | Unit tests of the measurements, the judging code, the model, the regulator and corrector benches and the junction areas |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |

@@ -192,6 +192,13 @@ def phase_noise_dbc(psd, f0, offset=OFFSET):
     return 10 * math.log10((2 * math.pi * f0) ** 2 * value / 2)
 
 
+def shown_dbc(psd, f0, offset=OFFSET):
+    """L(f) for a printout, minus infinity for a source that is exactly zero."""
+    if float(psd(np.array([offset]))[0]) == 0.0:
+        return -math.inf
+    return phase_noise_dbc(psd, f0, offset)
+
+
 def split_density(frequencies, density):
     """Thermal level (A^2/Hz) and flicker coefficient K (A^2) of K/f plus a floor.
 
@@ -373,10 +380,12 @@ def sources_for(plans, live, share=None):
 
 def sensitivities(corner, folder, point, kinds=tuple(KICKS)):
     """Sensitivity of the edges to charge on the node kinds, and the reference waves."""
-    period = 1.0 / blocks.F_TARGET
-    plans = {kind: plan for kind, plan in plan_kicks(point, period).items() if kind in kinds}
+    nominal = 1.0 / blocks.F_TARGET
+    plans = {kind: plan for kind, plan in plan_kicks(point, nominal).items() if kind in kinds}
     stop = max(plan.end for plan in plans.values()) + 2 * GUARD
     flipped = np.array([-1.0] * LINEAR_KICKS + [0.0] * (max(KICKS.values()) - LINEAR_KICKS))
+
+    # Run the reference, one kicked run per kind and the short runs of opposite sign
     calls = [(run_ring, (corner, folder, point, "isf_reference", sources_for(plans, None), stop))]
     for kind, plan in plans.items():
         calls.append((run_ring, (corner, folder, point, f"isf_{kind}",
@@ -387,6 +396,8 @@ def sensitivities(corner, folder, point, kinds=tuple(KICKS)):
         calls.append((run_ring, (corner, folder, point, f"isf_{kind}_linear",
                                  sources_for(plans, kind, share), short)))
     waves = blocks.side_by_side(calls)
+
+    # Read each kick's settled shift and its phase
     reference = waves[0]
     trains = differential_edges(reference)
     period = ring_period(trains[0], FIRST_KICK_NS * 1e-9 / 2)
@@ -696,6 +707,8 @@ def device_terms(found, tau_noise, devices, period):
 def ring_noise(corner, folder, point):
     """Free-running excess-time noise of the ring at a lock point, by source."""
     folder = pathlib.Path(folder) / "ring_noise"
+
+    # Read the sensitivities from charge kicks
     print("ring noise: sensitivities from charge kicks", flush=True)
     start = blocks.cpu_seconds()
     found, reference, period = sensitivities(corner, folder, point)
@@ -713,12 +726,14 @@ def ring_noise(corner, folder, point):
     blocks.figure("table_gain_ghz_per_ma", gain / (HEADER_SHARE * slope) / 1e12)
     blocks.figure("ring_noise_isf_cpu_s", blocks.cpu_seconds() - start)
 
+    # Take the device noise over the cycle
     print("ring noise: device noise over the cycle", flush=True)
     start = blocks.cpu_seconds()
     tau_noise, devices = device_noise(corner, folder, reference, period)
     terms = device_terms(found, tau_noise, devices, period)
     blocks.figure("ring_noise_device_cpu_s", blocks.cpu_seconds() - start)
 
+    # Take the bias chain's noise at vhigh's mean level
     print("ring noise: bias chain", flush=True)
     start = blocks.cpu_seconds()
     late = reference["time"] > FIRST_KICK_NS * 1e-9 / 2
@@ -728,17 +743,20 @@ def ring_noise(corner, folder, point):
     blocks.figure("ring_noise_bias_cpu_s", blocks.cpu_seconds() - start)
     blocks.figure("ring_bias_current_ma", bias_current * 1e3)
 
+    # Add the eight nodes' devices into the sources
     white = sum(value for value, _ in terms.values())
     flicker = sum(value for _, value in terms.values())
     sources = [noise.Source("ring_thermal", noise.OSCILLATOR, white_psd(white)),
                noise.Source("ring_flicker", noise.OSCILLATOR, flicker_psd(flicker)),
                noise.Source("ring_bias", noise.OSCILLATOR,
                             shaped_psd(found["vhigh"].mean(), frequencies, density))]
+
+    # Print the share of each device kind and of each source at 1 MHz
     for kind, (rate, gain_squared) in terms.items():
-        print(f"  {kind}: thermal {phase_noise_dbc(white_psd(rate), f0) if rate > 0 else -math.inf:.1f}"
-              f" dBc/Hz, flicker "
-              f"{phase_noise_dbc(flicker_psd(gain_squared), f0) if gain_squared > 0 else -math.inf:.1f}"
-              " dBc/Hz at 1 MHz", flush=True)
+        thermal = shown_dbc(white_psd(rate), f0)
+        flicker_level = shown_dbc(flicker_psd(gain_squared), f0)
+        print(f"  {kind}: thermal {thermal:.1f} dBc/Hz, flicker {flicker_level:.1f} dBc/Hz "
+              "at 1 MHz", flush=True)
     total = 0.0
     for source in sources:
         level = float(source.psd(np.array([OFFSET]))[0])

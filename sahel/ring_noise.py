@@ -538,7 +538,8 @@ def bias_noise(corner, folder, point, vhigh):
     deck += f"Vreg vreg 0 dc {point.vreg:.6f}\n"
     deck += f"Vhigh vhigh 0 dc {vhigh:.6f}\n"
     deck += "Hout out 0 Vhigh 1\n"
-    deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nop\n"
+    deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    deck += "option numdgt=10\nop\n"
     deck += "let ih = i(Vhigh)\necho \"bias_current = $&ih\"\n"
     deck += f"noise v(out) Vctrl {BIAS_POINTS}\nsetplot noise1\n"
     deck += "let count = length(frequency)\necho \"bias_points = $&count\"\n"
@@ -560,7 +561,8 @@ def read_bias_noise(path, figures):
     if frequencies is None or density is None:
         raise NoiseError(f"{path} lacks frequency or onoise_spectrum")
     if frequencies.size != figures["bias_points"]:
-        raise NoiseError(f"{path} has {frequencies.size} points, the run {figures['bias_points']:.0f}")
+        raise NoiseError(f"{path} has {frequencies.size} points, "
+                         f"the run {figures['bias_points']:.0f}")
     return frequencies, density ** 2, figures["bias_current"]
 
 

@@ -37,6 +37,7 @@ INSTANTS = 16
 NOISE_POINTS = "dec 1 1k 1g"
 NOISE_FREQUENCIES = tuple(10.0 ** k for k in range(3, 10))
 BIAS_POINTS = "dec 10 1k 1g"
+BIAS_MHZ_INDEX = 30
 
 # Devices of one ring node: instance, the net at its gate and at its source
 DEVICES = {
@@ -48,6 +49,8 @@ DEVICES = {
 }
 BIAS_CHAIN = ("Nvi", "Rvi", "Nfix", "Rfix", "Rbias_top", "Rbias_bot", "Cbias", "Nmirror",
               "Nheader", "Cw_d1", "Cw_svi", "Cw_sfix", "Cw_vbias")
+
+BIAS_NOISY = ("Nvi", "Rvi", "Nfix", "Rfix", "Rbias_top", "Rbias_bot", "Nmirror", "Nheader")
 
 # Share of the ring's rail current that the header carries (four times the mirror)
 HEADER_SHARE = 0.8
@@ -541,11 +544,27 @@ def bias_noise(corner, folder, point, vhigh):
     deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     deck += "option numdgt=10\nop\n"
     deck += "let ih = i(Vhigh)\necho \"bias_current = $&ih\"\n"
-    deck += f"noise v(out) Vctrl {BIAS_POINTS}\nsetplot noise1\n"
+    deck += f"noise v(out) Vctrl {BIAS_POINTS} 1\nsetplot noise1\n"
     deck += "let count = length(frequency)\necho \"bias_points = $&count\"\n"
+    deck += f"let share_f = frequency[{BIAS_MHZ_INDEX}]\necho \"bias_share_hz = $&share_f\"\n"
+    for instance in BIAS_NOISY:
+        deck += (f"let share_x = 100 * onoise_{instance.lower()}[{BIAS_MHZ_INDEX}]^2"
+                 f" / onoise_spectrum[{BIAS_MHZ_INDEX}]^2\n"
+                 f"echo \"bias_share_{instance.lower()} = $&share_x\"\n")
     deck += "wrdata bias_noise.txt onoise_spectrum\n.endc\n.end\n"
     result = spice.run_once(deck, folder / "bias_noise", "bias_noise", None, 600)
-    return read_bias_noise(result.folder / "bias_noise.txt", result.figures)
+    return (*read_bias_noise(result.folder / "bias_noise.txt", result.figures), result.figures)
+
+
+def print_bias_shares(figures):
+    """Share of each device of the bias chain in its current noise at 1 MHz."""
+    if abs(figures.get("bias_share_hz", 0.0) / 1e6 - 1) > 1e-6:
+        raise NoiseError("the bias noise grid misses 1 MHz")
+    for instance in BIAS_NOISY:
+        key = f"bias_share_{instance.lower()}"
+        if key not in figures:
+            raise NoiseError(f"bias noise run printed no share of {instance}")
+        blocks.figure(f"ring_bias_share_{instance.lower()}_pct", figures[key])
 
 
 def read_bias_noise(path, figures):
@@ -741,9 +760,10 @@ def ring_noise(corner, folder, point):
     late = reference["time"] > FIRST_KICK_NS * 1e-9 / 2
     span = reference["time"][late]
     vhigh = float(np.trapezoid(reference["v(xring.vhigh)"][late], span) / (span[-1] - span[0]))
-    frequencies, density, bias_current = bias_noise(corner, folder, point, vhigh)
+    frequencies, density, bias_current, figures = bias_noise(corner, folder, point, vhigh)
     blocks.figure("ring_noise_bias_cpu_s", blocks.cpu_seconds() - start)
     blocks.figure("ring_bias_current_ma", bias_current * 1e3)
+    print_bias_shares(figures)
 
     # Add the eight nodes' devices into the sources
     white = sum(value for value, _ in terms.values())

@@ -316,3 +316,15 @@ def test_block_fit_catches_scale_and_sign():
     with pytest.raises(NoiseError):
         ring_noise.predicted_walk(flat(1e3), [1e-9, 2e-9], [1e-16], np.arange(5) * PERIOD,
                                   np.arange(5) * PERIOD)
+
+
+def test_bias_shares_need_the_1mhz_point_and_every_device(capsys):
+    figures = {f"bias_share_{name.lower()}": 12.5 for name in ring_noise.BIAS_NOISY}
+    figures["bias_share_hz"] = 1e6
+    ring_noise.print_bias_shares(figures)
+    assert "ring_bias_share_nheader_pct = 12.5" in capsys.readouterr().out
+    with pytest.raises(NoiseError):
+        ring_noise.print_bias_shares(dict(figures, bias_share_hz=1.2589e6))
+    del figures["bias_share_nmirror"]
+    with pytest.raises(NoiseError):
+        ring_noise.print_bias_shares(figures)

@@ -640,6 +640,213 @@ figures those of the latch and ramp runs. Each run took 257 to 291 s of
 ngspice time.
 
 
+Phase noise
+-----------
+
+The ring's share of the output jitter is its free-running excess time, which
+the loop passes as 1 - H. ngspice has no periodic noise analysis and its
+devices are silent in transient, so this share is estimated from the
+sensitivity of the edges to charge on the ring's nets and from the noise of
+each device at its bias points over the cycle. Every figure in this section
+is such an estimate. The ASAP7 cards carry no noise parameters, so the
+BSIM-CMG defaults set the flicker noise.
+
+``ring_noise`` in ``sahel/ring_noise.py`` returns the ring's sources for the
+loop model, each placed at the oscillator:
+
+.. table:: Oscillator noise sources of the ring
+
+   ================ ============================================================ ===========
+   Source           Noise                                                        Shape
+   ================ ============================================================ ===========
+   ``ring_thermal`` Channel noise of the inverters, keepers and reset devices    1/f^2
+   ``ring_flicker`` Flicker noise of the same devices                            1/f^3
+   ``ring_bias``    Noise of the current that the bias chain drives into         its current
+                    ``vhigh`` (``Nvi``, ``Rvi``, ``Nfix``, ``Rfix``,             density
+                    ``Rbias_top``, ``Rbias_bot`` with ``Cbias``, ``Nmirror``,    over f^2
+                    ``Nheader``)
+   ================ ============================================================ ===========
+
+You can run it alone at the 3.0 GHz lock point with ``make ring-noise
+CORNER=tt``, which prints the figures below and the CPU time of each part.
+
+Conventions
+~~~~~~~~~~~
+
+Excess time is the delay of the ring's edges against a noiseless ring, so a
+late edge is positive. Every density is one-sided. The sensitivity h(tau) is
+the settled edge shift in seconds per coulomb of charge put into a net, and
+tau is the time after the rising zero crossing of v(n0) - v(n4). With the
+cycle mean written as <.>, a white current of density S(tau) (A^2/Hz) gives
+the excess-time density
+
+   S_t(f) = <h^2 S> / (2 pi f)^2,
+
+and a flicker current K(tau)/f, which is coherent over a cycle, gives
+
+   S_t(f) = <h s sqrt(K)>^2 / ((2 pi f)^2 f),
+
+where s is the sign of the drain current at tau. The phase noise is
+L(f) = (2 pi f0)^2 S_t(f) / 2 at the ring's own frequency f0.
+
+Method
+~~~~~~
+
+The ring runs at the lock point of ``blocks.lock_point`` with its rail from a
+source at the regulator's DC level and its output buffers, samplers and
+divider buffer, as in the oscillator runs. The sensitivity is read from
+charge kicks, one transient for each kind of net:
+
+* ``n0`` stands for all eight nodes, which carry the same devices and lag
+  ``n0`` by k/8 of a cycle. It takes 24 kicks, 4 cycles apart.
+* ``vhigh`` takes 20 kicks, 6 cycles apart.
+
+Each kick is a 4 ps triangular current pulse whose charge is 1% of what the
+net takes in a cycle (the ring current times the period, over eight for a
+node), with alternating signs so that the phase stays near that of the
+reference. Successive kicks step 7/24 (7/20) of a cycle further into the
+cycle. The reference run carries the same sources with zero charge, so it has
+the same breakpoints and time steps up to the first kick, and a kicked run
+that leaves it before that kick fails. The shift of a kick is the change in
+the mean shift of the eight zero crossings of the four node pairs over the
+cycle before it and over the cycle before the next kick. A short run repeats
+the first three kicks with the opposite sign, and the printed nonlinearity is
+the largest sum of the two shifts over their half difference.
+
+A kick on ``n0`` does not settle at once. About 70% of its shift comes within
+the cycle, and the rest follows over about 1.3 ns as the charge that the
+kick pushed into ``vhigh`` leaks away, which sets the 4-cycle spacing (2% of
+a shift is left for the next kick). A kick on ``vhigh`` settles over about
+2 ns.
+
+The devices of ``n0`` are then taken one at a time in a ``.noise`` analysis
+(Sparse 1.3, because KLU breaks ``.noise``), with their terminals held at the
+voltages of 16 instants of one cycle of the reference run and the drain
+current read through a CCVS. Flicker is read at 1 kHz and the thermal floor
+at 1 GHz. A PMOS carries its current from ``vhigh`` into the node, so its
+coupling is h_vhigh - h_n0, and an NMOS couples through -h_n0. Every node adds
+its own devices, shifted by its lag. The bias chain is run at the DC bias of
+the lock point with ``vhigh`` held at its mean level in the reference run, and
+the noise of the current into ``vhigh`` (1 kHz to 1 GHz) enters through the
+mean of h_vhigh. Below 1 kHz that density is carried on as 1/f.
+
+The band capacitors are left out, because their sources and drains sit on one
+line, so their channel noise stays inside the device, and the noise of their
+line drivers reaches all eight nodes alike. The buffers' noise is added after
+the loop. The regulator and ``vctrl`` are ideal sources here, and their
+noise belongs to their own sources.
+
+Figures by corner
+~~~~~~~~~~~~~~~~~
+
+All figures come from ``make ring-noise`` (``signoff sim`` of ``ring_noise``,
+schematic with junction areas) at each corner's own supply and temperature.
+
+.. table:: Free-running ring noise at the 3.0 GHz lock point, schematic
+
+   ================================ ======== ======== ========
+   Figure                           tt       ss       ff
+   ================================ ======== ======== ========
+   Lock band                        4        2        5
+   ``ring_noise_f0_ghz``            3.0118   3.0344   3.0029
+   ``isf_n0_rms_ps_per_fc``         1.007    1.249    0.853
+   ``isf_n0_mean_ps_per_fc``        -0.532   -0.587   -0.500
+   ``isf_vhigh_rms_ps_per_fc``      1.144    1.159    1.012
+   ``isf_vhigh_mean_ps_per_fc``     -1.144   -1.159   -1.012
+   ``isf_n0_nonlinear_pct``         2.01     1.74     2.41
+   ``isf_vhigh_nonlinear_pct``      0.24     0.19     0.57
+   ``isf_n0_kick_fc``               0.245    0.191    0.305
+   ``isf_vhigh_kick_fc``            1.96     1.53     2.44
+   ``ring_thermal_pn_1mhz_dbc``     -91.1    -89.0    -92.8
+   ``ring_flicker_pn_1mhz_dbc``     -112.5   -110.3   -115.3
+   ``ring_bias_pn_1mhz_dbc``        -83.8    -84.8    -83.5
+   ``ring_pn_1mhz_dbc``             -83.1    -83.4    -83.0
+   ``ring_noise_isf_cpu_s``         280      261      294
+   ================================ ======== ======== ========
+
+The device noise and the bias chain took under 0.2 s of CPU together at every
+corner, and ``blocks.lock_point`` 82 to 118 s besides. The shares of
+the device kinds at 1 MHz, over the eight nodes, are:
+
+.. table:: Phase noise at 1 MHz by device kind (dBc/Hz), thermal and flicker
+
+   ============ ================ ================ ================
+   Device       tt               ss               ff
+   ============ ================ ================ ================
+   ``Ninv_n``   -96.4, -116.0    -94.0, -113.9    -99.0, -120.2
+   ``Ninv_p``   -96.0, -115.1    -92.9, -112.8    -97.7, -117.1
+   ``Nkeep_n``  -97.5, -131.7    -97.1, -133.0    -98.4, -133.4
+   ``Nkeep_p``  -99.6, -145.1    -97.8, -137.5    -100.7, -143.3
+   ``Nrst``     -134.3, -192.5   -122.1, -169.9   -143.8, -210.8
+   ============ ================ ================ ================
+
+The bias chain sets the free-running phase noise at every corner, 7.3 dB
+above the ring's own devices at tt, 4.2 dB at ss and 9.3 dB at ff. Its
+current noise into ``vhigh`` is nearly white above 1 MHz (2.6e-11 A/rtHz at
+1 MHz and 2.2e-11 A/rtHz at 10 MHz at tt), so it falls as 1/f^2 like the
+thermal part, and the loop, which passes the oscillator's noise as 1 - H,
+suppresses both below its bandwidth. The flicker of the ring's devices lies 21 to 23 dB under their
+thermal noise at 1 MHz, so it takes over only below about 7 kHz.
+
+A current into ``vhigh`` moves the frequency by -f0 <h_vhigh> for each
+ampere, 3.45 GHz/mA at tt (``isf_vhigh_gain_ghz_per_ma``). The ring table of
+the lock point gives 3.91 GHz/mA (``table_gain_ghz_per_ma``), taking four
+fifths of the rail current's slope against ``vctrl`` as the header's. At ss
+the two read 3.52 and 4.56 GHz/mA, and at ff 3.04 and 3.28 GHz/mA. The
+kicks include the header's output conductance, which takes back part of a
+current put into ``vhigh``, while the table's figure takes the header as
+exactly four fifths of the rail current. The difference has not been separated further.
+
+Check of the method
+~~~~~~~~~~~~~~~~~~~
+
+``make isf-check CORNER=tt`` (``benches/isf_check.py``, outside CI) runs the
+ring at the same lock point with a white current of 1e-22 A^2/Hz (one-sided)
+on ``n0``. The current is a PWL with a sample every 5 ps from
+``numpy.random.default_rng`` with the seeds 1101 to 1104, one run each, from
+3 to 75 ns. A fifth run carries the same source at zero. The excess time of
+each seeded run is its rising n0 - n4 crossings less those of the quiet run.
+The check predicts each run's walk from its own samples through the
+sensitivity of ``n0`` (the same kicks, in a run of ``n0`` alone) and fits the
+measured changes over blocks of 8 cycles against the predicted ones. It also
+compares the growth of the variance over lags of 6 to 30 cycles with the
+mean rate <h^2> S / 2, with the PWL's sinc^4 shaping applied at every
+harmonic of h, and reads the quiet run against a parabola through its edges
+as the numerical floor.
+
+.. table:: ``isf_check`` at tt, schematic with junction areas
+
+   ======================================== ==============================
+   Figure                                   tt
+   ======================================== ==============================
+   ``isf_check_ratio``, all seeds           0.975
+   ``isf_check_correlation``, all seeds     0.969
+   Ratio per seed (1101 to 1104)            1.006, 1.006, 0.931, 0.935
+   Correlation per seed                     0.961, 0.979, 0.970, 0.952
+   ``isf_check_predicted_fs_per_cycle``     129.6
+   ``isf_check_walk_ratio``, mean of seeds  1.146
+   Walk ratio per seed                      0.683, 1.641, 1.478, 0.782
+   ``isf_check_floor_ratio``                6.4e-5
+   ``isf_check_pwl_share``                  0.998
+   ``isf_check_cycles``                     213
+   ``isf_check_period_ps``                  332.0
+   ``isf_n0_rms_ps_per_fc``                 1.007
+   ``cpu_s``                                889.5
+   ======================================== ==============================
+
+The ratio is the measured change of the excess time over the predicted one,
+fitted over every 8-cycle block of the four runs. The sensitivity predicts
+each run's own walk within 7%, and all four together within 2.5%. The
+prediction takes the slow part of each shift as settled at once, which
+leaves some of the scatter at the block edges. The growth of the variance
+scatters far more from seed to seed (0.68 to 1.64 of the mean rate),
+because one 213-cycle run holds only about 26 independent blocks, so it is
+printed but not used as the check. The quiet run sits 6.4e-5 of the
+predicted rate above its parabola, so the numerical floor plays no part.
+The whole check took 889.5 s of CPU, of which the lock point and the kicks
+took 222 s.
+
+
 Design notes
 ------------
 

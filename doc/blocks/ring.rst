@@ -761,12 +761,13 @@ schematic with junction areas) at each corner's own supply and temperature.
    ``ring_flicker_pn_1mhz_dbc``     -112.5   -110.3   -115.3
    ``ring_bias_pn_1mhz_dbc``        -83.8    -84.8    -83.5
    ``ring_pn_1mhz_dbc``             -83.1    -83.4    -83.0
-   ``ring_noise_isf_cpu_s``         280      261      294
+   ``ring_noise_isf_cpu_s``         255      239      346
    ================================ ======== ======== ========
 
-The device noise and the bias chain took under 0.2 s of CPU together at every
-corner, and ``blocks.lock_point`` 82 to 118 s besides. The shares of
-the device kinds at 1 MHz, over the eight nodes, are:
+The kicks took 255, 239 and 346 s of CPU (an earlier run of the same kicks
+at ff, on a less loaded machine, took 294 s), the device noise and the bias
+chain under 0.2 s together, and ``blocks.lock_point`` 73 to 147 s besides.
+The shares of the device kinds at 1 MHz, over the eight nodes, are:
 
 .. table:: Phase noise at 1 MHz by device kind (dBc/Hz), thermal and flicker
 
@@ -785,8 +786,30 @@ above the ring's own devices at tt, 4.2 dB at ss and 9.3 dB at ff. Its
 current noise into ``vhigh`` is nearly white above 1 MHz (2.6e-11 A/rtHz at
 1 MHz and 2.2e-11 A/rtHz at 10 MHz at tt), so it falls as 1/f^2 like the
 thermal part, and the loop, which passes the oscillator's noise as 1 - H,
-suppresses both below its bandwidth. The flicker of the ring's devices lies 21 to 23 dB under their
-thermal noise at 1 MHz, so it takes over only below about 7 kHz.
+suppresses both below its bandwidth. The flicker of the ring's devices lies
+21 to 23 dB under their thermal noise at 1 MHz, so it takes over only below
+about 7 kHz.
+
+The diode of the mirror gives the largest share of the bias chain's current
+noise, because the header copies its noise four times over. ``Rbias_top``
+and ``Rbias_bot`` still reach ``vhigh`` at 1 MHz, just above the 730 kHz
+pole of ``Cbias``. The shares at 1 MHz (``ring_bias_share_*_pct``, same
+runs) are:
+
+.. table:: Shares of the bias chain's current noise at 1 MHz (%)
+
+   ============== ====== ====== ======
+   Device         tt     ss     ff
+   ============== ====== ====== ======
+   ``Nmirror``    41.3   42.8   38.1
+   ``Rbias_top``  16.2   11.8   22.6
+   ``Nheader``    13.2   13.9   11.5
+   ``Nvi``        7.1    8.0    5.6
+   ``Rfix``       6.8    8.5    5.8
+   ``Rvi``        6.5    6.5    5.6
+   ``Rbias_bot``  6.1    4.4    8.5
+   ``Nfix``       2.9    4.1    2.3
+   ============== ====== ====== ======
 
 A current into ``vhigh`` moves the frequency by -f0 <h_vhigh> for each
 ampere, 3.45 GHz/mA at tt (``isf_vhigh_gain_ghz_per_ma``). The ring table of
@@ -795,7 +818,8 @@ fifths of the rail current's slope against ``vctrl`` as the header's. At ss
 the two read 3.52 and 4.56 GHz/mA, and at ff 3.04 and 3.28 GHz/mA. The
 kicks include the header's output conductance, which takes back part of a
 current put into ``vhigh``, while the table's figure takes the header as
-exactly four fifths of the rail current. The difference has not been separated further.
+exactly four fifths of the rail current. The difference has not been
+separated further.
 
 Check of the method
 ~~~~~~~~~~~~~~~~~~~
@@ -972,5 +996,8 @@ Open problems
   not been simulated.
 * The free-running phase noise is estimated (section "Phase noise"), but the
   loop's jitter with it is not, and the check of the method ran at tt only.
-  The bias chain sets the ring's phase noise, but the share of each of its
-  devices has not been read.
+  The bias chain sets the ring's free-running phase noise, its mirror diode
+  first.
+* The kicks of ``ring_noise`` took 346 s of CPU at ff on a loaded machine,
+  close to the 6 minutes that the ``model`` bench allows them at each
+  corner. Six cycles between the kicks on ``vhigh`` set most of it.

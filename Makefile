@@ -24,7 +24,7 @@ osc:
 ring-noise:
 	$(SIM) ring_noise --corner $(CORNER)
 
-# outside CI, about 20 CPU-minutes at tt
+# outside CI, about 15 CPU-minutes at tt
 isf-check:
 	$(SIM) isf_check --corner $(CORNER)
 

@@ -999,5 +999,6 @@ Open problems
   The bias chain sets the ring's free-running phase noise, its mirror diode
   first.
 * The kicks of ``ring_noise`` took 346 s of CPU at ff on a loaded machine,
-  close to the 6 minutes that the ``model`` bench allows them at each
-  corner. Six cycles between the kicks on ``vhigh`` set most of it.
+  close to the 6 CPU-minutes a corner that the ``model`` bench can spend on
+  them. The reference run and the kicks on ``vhigh`` (45 ns each) take about
+  60% of it.

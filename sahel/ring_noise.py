@@ -12,9 +12,10 @@ RING_NETLIST = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "ring.
 
 # Kicks per node kind and the cycles between two kicks. A kick on n0 moves
 # vhigh too, and its shift keeps growing for about 1.3 ns while vhigh returns
-# (4 cycles leave 2% of it to the next kick); a kick on vhigh takes 2 ns.
+# (4 cycles leave 2% of it to the next kick). A kick on vhigh leaves 2% after
+# 5 cycles, and 6 cycles took the kicks to 346 CPU-s at ff.
 KICKS = {"n0": 24, "vhigh": 20}
-SPACING_CYCLES = {"n0": 4, "vhigh": 6}
+SPACING_CYCLES = {"n0": 4, "vhigh": 5}
 NETS = {"n0": "n0", "vhigh": "xring.vhigh"}
 
 # Steps through the phase index from one kick to the next (coprime with every

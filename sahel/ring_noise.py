@@ -22,7 +22,10 @@ NETS = {"n0": "n0", "vhigh": "xring.vhigh"}
 # count), so the first kicks, which the linearity run repeats, span the cycle
 PHASE_STRIDE = 7
 
-# Kick charge as a share of what a node (or the rail) takes in a cycle
+# Kick charge as a share of what a node (or the rail) takes in a cycle. Every
+# kick has the same sign, so the part of a shift that is left at the next kick
+# is read there and the mean of h stays whole. Alternating signs had taken
+# twice that part off every kick (the mean of h_vhigh fell 9% at ss).
 KICK_SHARE = 0.01
 KICK_WIDTH = 4e-12
 FIRST_KICK_NS = 3.0
@@ -365,9 +368,8 @@ def plan_kicks(point, period):
     plans = {}
     for kind, count in KICKS.items():
         times, _ = kick_plan(count, SPACING_CYCLES[kind], period, FIRST_KICK_NS * 1e-9)
-        signs = (-1.0) ** np.arange(count)
         end = times[-1] + SPACING_CYCLES[kind] * period
-        plans[kind] = Kicks(kind, times, KICK_SHARE * swing[kind] * signs, end)
+        plans[kind] = Kicks(kind, times, np.full(count, KICK_SHARE * swing[kind]), end)
     return plans
 
 

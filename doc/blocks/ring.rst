@@ -699,7 +699,7 @@ charge kicks, one transient for each kind of net:
 
 * ``n0`` stands for all eight nodes, which carry the same devices and lag
   ``n0`` by k/8 of a cycle. It takes 24 kicks, 4 cycles apart.
-* ``vhigh`` takes 20 kicks, 6 cycles apart.
+* ``vhigh`` takes 20 kicks, 5 cycles apart.
 
 Each kick is a 4 ps triangular current pulse whose charge is 1% of what the
 net takes in a cycle (the ring current times the period, over eight for a
@@ -717,7 +717,7 @@ A kick on ``n0`` does not settle at once. About 70% of its shift comes within
 the cycle, and the rest follows over about 1.3 ns as the charge that the
 kick pushed into ``vhigh`` leaks away, which sets the 4-cycle spacing (2% of
 a shift is left for the next kick). A kick on ``vhigh`` settles over about
-2 ns.
+2 ns, and 5 cycles leave 2% of it for the next kick.
 
 The devices of ``n0`` are then taken one at a time in a ``.noise`` analysis
 (Sparse 1.3, because KLU breaks ``.noise``), with their terminals held at the

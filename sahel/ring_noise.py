@@ -262,6 +262,12 @@ def matched_shifts(reference, moved, period):
     """Shift of every edge of a train against the nearest edge of the same train."""
     reference = _series(reference, "reference edges", 2)
     moved = _series(moved, "moved edges", 1)
+
+    # Drop moved edges whose partners lie past either end of the reference
+    inside = (moved > reference[0] - period / 2) & (moved < reference[-1] + period / 2)
+    moved = moved[inside]
+    if moved.size == 0:
+        raise NoiseError("no moved edge lies within the reference run")
     nearest = np.clip(np.searchsorted(reference, moved), 1, reference.size - 1)
     before = reference[nearest - 1]
     after = reference[nearest]

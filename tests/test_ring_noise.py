@@ -328,3 +328,12 @@ def test_bias_shares_need_the_1mhz_point_and_every_device(capsys):
     del figures["bias_share_nmirror"]
     with pytest.raises(NoiseError):
         ring_noise.print_bias_shares(figures)
+
+
+def test_edges_past_the_reference_are_dropped():
+    print("an edge 0.15 periods early at the end has no partner in the reference")
+    reference = np.arange(1, 20) * PERIOD
+    moved = np.arange(1, 21) * PERIOD - 0.15 * PERIOD
+    chosen, shifts = ring_noise.matched_shifts(reference, moved, PERIOD)
+    assert chosen.size == 19
+    assert np.allclose(shifts, -0.15 * PERIOD)

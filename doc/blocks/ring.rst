@@ -703,8 +703,8 @@ charge kicks, one transient for each kind of net:
 
 Each kick is a 4 ps triangular current pulse whose charge is 1% of what the
 net takes in a cycle (the ring current times the period, over eight for a
-node), with alternating signs so that the phase stays near that of the
-reference. Successive kicks step 7/24 (7/20) of a cycle further into the
+node). Every kick has the same sign, so the part of a shift that is still to
+come at the next kick is read with that kick and the mean of h stays whole. Successive kicks step 7/24 (7/20) of a cycle further into the
 cycle. The reference run carries the same sources with zero charge, so it has
 the same breakpoints and time steps up to the first kick, and a kicked run
 that leaves it before that kick fails. The shift of a kick is the change in

@@ -660,3 +660,24 @@ Fix
    and 0.931, and the correlation 0.96 to 0.98. The floor run is read against
    a parabola, which leaves 6e-5 of the predicted rate. The variance figures
    are still printed beside the comparison.
+
+
+Alternating kicks cut the mean sensitivity
+------------------------------------------
+
+Symptom
+   With the kicks of ``ring_noise`` in alternating signs, the mean sensitivity
+   of ``vhigh`` at ss read -1.159 ps/fC with the kicks 6 cycles apart and
+   -1.057 ps/fC with them 5 cycles apart (``make ring-noise``, schematic). The
+   mean of ``n0`` at tt read -0.532 ps/fC.
+Cause
+   A kick's shift is read from the cycle before the next kick, so the part
+   still to come is read with the next kick. With alternating signs that part
+   counts against the next kick's charge, and every kick loses it twice.
+Fix
+   Every kick has the same sign, so the part left over moves to the next kick
+   and the mean stays whole. The mean of ``n0`` at tt then read -0.603 ps/fC
+   and that of ``vhigh`` -1.175 ps/fC (5 cycles apart). The accumulated shift
+   of the kicked run (up to about 50 ps on ``vhigh``) left edges near the end
+   of the run without a partner in the reference, which edge matching now
+   drops.

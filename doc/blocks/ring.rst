@@ -843,32 +843,33 @@ as the numerical floor.
    ======================================== ==============================
    Figure                                   tt
    ======================================== ==============================
-   ``isf_check_ratio``, all seeds           0.975
-   ``isf_check_correlation``, all seeds     0.969
-   Ratio per seed (1101 to 1104)            1.006, 1.006, 0.931, 0.935
-   Correlation per seed                     0.961, 0.979, 0.970, 0.952
-   ``isf_check_predicted_fs_per_cycle``     129.6
-   ``isf_check_walk_ratio``, mean of seeds  1.146
-   Walk ratio per seed                      0.683, 1.641, 1.478, 0.782
+   ``isf_check_ratio``, all seeds           0.986
+   ``isf_check_correlation``, all seeds     0.965
+   Ratio per seed (1101 to 1104)            1.030, 1.029, 0.919, 0.948
+   Correlation per seed                     0.963, 0.976, 0.966, 0.942
+   ``isf_check_predicted_fs_per_cycle``     129.5
+   ``isf_check_walk_ratio``, mean of seeds  1.149
+   Walk ratio per seed                      0.685, 1.645, 1.482, 0.784
    ``isf_check_floor_ratio``                6.4e-5
    ``isf_check_pwl_share``                  0.998
    ``isf_check_cycles``                     213
    ``isf_check_period_ps``                  332.0
-   ``isf_n0_rms_ps_per_fc``                 1.007
-   ``cpu_s``                                889.5
+   ``isf_n0_rms_ps_per_fc``                 1.006
+   ``isf_n0_mean_ps_per_fc``                -0.603
+   ``cpu_s``                                850.5
    ======================================== ==============================
 
 The ratio is the measured change of the excess time over the predicted one,
 fitted over every 8-cycle block of the four runs. The sensitivity predicts
-each run's own walk within 7%, and all four together within 2.5%. The
+each run's own walk within 9%, and all four together within 1.5%. The
 prediction takes the slow part of each shift as settled at once, which
 leaves some of the scatter at the block edges. The growth of the variance
 scatters far more from seed to seed (0.68 to 1.64 of the mean rate),
 because one 213-cycle run holds only about 26 independent blocks, so it is
 printed but not used as the check. The quiet run sits 6.4e-5 of the
 predicted rate above its parabola, so the numerical floor plays no part.
-The whole check took 889.5 s of CPU, of which the lock point and the kicks
-took 222 s.
+The whole check took 850.5 s of CPU, of which the lock point and the kicks
+took 211 s.
 
 
 Design notes

@@ -209,7 +209,7 @@ reviews, with the test or run that covers each, are in ``doc/design_review.rst``
 The loop's integrated jitter and phase noise are not given yet. The only noise
 figures so far are the corrector's edge noise (its section below), the
 regulator's output noise and the ring's free-running phase noise by source
-(``make ring-noise``, the ring's section below, -83.0 to -83.4 dBc/Hz at 1 MHz
+(``make ring-noise``, the ring's section below, -82.5 to -83.0 dBc/Hz at 1 MHz
 at tt, ss and ff). Every noise figure is an estimate from simulated
 sensitivities and device noise. The ASAP7 model cards carry no noise parameters,
 so flicker noise comes from the BSIM-CMG defaults.

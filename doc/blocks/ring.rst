@@ -749,24 +749,23 @@ schematic with junction areas) at each corner's own supply and temperature.
    ================================ ======== ======== ========
    Lock band                        4        2        5
    ``ring_noise_f0_ghz``            3.0118   3.0344   3.0029
-   ``isf_n0_rms_ps_per_fc``         1.007    1.249    0.853
-   ``isf_n0_mean_ps_per_fc``        -0.532   -0.587   -0.500
-   ``isf_vhigh_rms_ps_per_fc``      1.144    1.159    1.012
-   ``isf_vhigh_mean_ps_per_fc``     -1.144   -1.159   -1.012
-   ``isf_n0_nonlinear_pct``         2.01     1.74     2.41
-   ``isf_vhigh_nonlinear_pct``      0.24     0.19     0.57
+   ``isf_n0_rms_ps_per_fc``         1.005    1.233    0.853
+   ``isf_n0_mean_ps_per_fc``        -0.604   -0.696   -0.512
+   ``isf_vhigh_rms_ps_per_fc``      1.176    1.353    1.012
+   ``isf_vhigh_mean_ps_per_fc``     -1.175   -1.351   -1.012
+   ``isf_n0_nonlinear_pct``         1.30     1.03     1.71
+   ``isf_vhigh_nonlinear_pct``      0.25     0.43     0.49
    ``isf_n0_kick_fc``               0.245    0.191    0.305
    ``isf_vhigh_kick_fc``            1.96     1.53     2.44
-   ``ring_thermal_pn_1mhz_dbc``     -91.1    -89.0    -92.8
-   ``ring_flicker_pn_1mhz_dbc``     -112.5   -110.3   -115.3
-   ``ring_bias_pn_1mhz_dbc``        -83.8    -84.8    -83.5
-   ``ring_pn_1mhz_dbc``             -83.1    -83.4    -83.0
-   ``ring_noise_isf_cpu_s``         255      239      346
+   ``ring_thermal_pn_1mhz_dbc``     -91.7    -89.5    -92.9
+   ``ring_flicker_pn_1mhz_dbc``     -114.0   -112.4   -115.6
+   ``ring_bias_pn_1mhz_dbc``        -83.6    -83.5    -83.5
+   ``ring_pn_1mhz_dbc``             -83.0    -82.5    -83.0
+   ``ring_noise_isf_cpu_s``         210      196      250
    ================================ ======== ======== ========
 
-The kicks took 255, 239 and 346 s of CPU (an earlier run of the same kicks
-at ff, on a less loaded machine, took 294 s), the device noise and the bias
-chain under 0.2 s together, and ``blocks.lock_point`` 73 to 147 s besides.
+The kicks took 210, 196 and 250 s of CPU, the device noise and the bias
+chain under 0.2 s together, and ``blocks.lock_point`` 75 to 117 s besides.
 The shares of the device kinds at 1 MHz, over the eight nodes, are:
 
 .. table:: Phase noise at 1 MHz by device kind (dBc/Hz), thermal and flicker
@@ -774,20 +773,20 @@ The shares of the device kinds at 1 MHz, over the eight nodes, are:
    ============ ================ ================ ================
    Device       tt               ss               ff
    ============ ================ ================ ================
-   ``Ninv_n``   -96.4, -116.0    -94.0, -113.9    -99.0, -120.2
-   ``Ninv_p``   -96.0, -115.1    -92.9, -112.8    -97.7, -117.1
-   ``Nkeep_n``  -97.5, -131.7    -97.1, -133.0    -98.4, -133.4
-   ``Nkeep_p``  -99.6, -145.1    -97.8, -137.5    -100.7, -143.3
-   ``Nrst``     -134.3, -192.5   -122.1, -169.9   -143.8, -210.8
+   ``Ninv_n``   -98.0, -119.8    -94.8, -116.4    -99.1, -121.0
+   ``Ninv_p``   -96.3, -115.4    -93.6, -114.8    -97.9, -117.2
+   ``Nkeep_n``  -97.5, -130.9    -97.0, -131.0    -98.3, -133.4
+   ``Nkeep_p``  -100.1, -144.8   -97.8, -146.2    -100.9, -143.1
+   ``Nrst``     -134.3, -191.5   -122.2, -168.9   -143.8, -210.6
    ============ ================ ================ ================
 
-The bias chain sets the free-running phase noise at every corner, 7.3 dB
-above the ring's own devices at tt, 4.2 dB at ss and 9.3 dB at ff. Its
+The bias chain sets the free-running phase noise at every corner, 8.2 dB
+above the ring's own devices at tt, 6.0 dB at ss and 9.4 dB at ff. Its
 current noise into ``vhigh`` is nearly white above 1 MHz (2.6e-11 A/rtHz at
 1 MHz and 2.2e-11 A/rtHz at 10 MHz at tt), so it falls as 1/f^2 like the
 thermal part, and the loop, which passes the oscillator's noise as 1 - H,
 suppresses both below its bandwidth. The flicker of the ring's devices lies
-21 to 23 dB under their thermal noise at 1 MHz, so it takes over only below
+22 to 23 dB under their thermal noise at 1 MHz, so it takes over only below
 about 7 kHz.
 
 The diode of the mirror gives the largest share of the bias chain's current
@@ -812,10 +811,10 @@ runs) are:
    ============== ====== ====== ======
 
 A current into ``vhigh`` moves the frequency by -f0 <h_vhigh> for each
-ampere, 3.45 GHz/mA at tt (``isf_vhigh_gain_ghz_per_ma``). The ring table of
+ampere, 3.54 GHz/mA at tt (``isf_vhigh_gain_ghz_per_ma``). The ring table of
 the lock point gives 3.91 GHz/mA (``table_gain_ghz_per_ma``), taking four
 fifths of the rail current's slope against ``vctrl`` as the header's. At ss
-the two read 3.52 and 4.56 GHz/mA, and at ff 3.04 and 3.28 GHz/mA. The
+the two read 4.10 and 4.56 GHz/mA, and at ff 3.04 and 3.28 GHz/mA. The
 kicks include the header's output conductance, which takes back part of a
 current put into ``vhigh``, while the table's figure takes the header as
 exactly four fifths of the rail current. The difference has not been
@@ -999,7 +998,7 @@ Open problems
   loop's jitter with it is not, and the check of the method ran at tt only.
   The bias chain sets the ring's free-running phase noise, its mirror diode
   first.
-* The kicks of ``ring_noise`` took 346 s of CPU at ff on a loaded machine,
-  close to the 6 CPU-minutes a corner that the ``model`` bench can spend on
-  them. The reference run and the kicks on ``vhigh`` (45 ns each) take about
-  60% of it.
+* The kicks of ``ring_noise`` took 346 s of CPU at ff on a loaded machine
+  with the kicks on ``vhigh`` 6 cycles apart, close to the 6 CPU-minutes a
+  corner that the ``model`` bench can spend on them. With 5 cycles they took
+  196 to 250 s.

@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
 SEED ?=
 
-.PHONY: loop loop-full model osc supply edge-noise match match-split test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc supply edge-noise match match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -36,6 +36,13 @@ match:
 # one seed with the ring's and the buffers' offsets apart
 match-split:
 	SAHEL_SEED=$(SEED) SAHEL_SPLIT=1 $(SIM) match --corner $(CORNER)
+
+ring-noise:
+	$(SIM) ring_noise --corner $(CORNER)
+
+# outside CI, about 15 CPU-minutes at tt
+isf-check:
+	$(SIM) isf_check --corner $(CORNER)
 
 # 10 ns of the whole transistor deck, timed
 slice:

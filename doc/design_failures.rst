@@ -819,3 +819,46 @@ Fix
    None yet. The project row ``header_headroom`` holds the worst seed's
    headroom at 210 mV, above the largest saturation voltage measured, and
    stands open in ``signoff/pending``.
+
+Sensitivity check read from the spread of one run
+-------------------------------------------------
+
+Symptom
+   The first ``isf_check`` run at tt (schematic) compared the growth of the
+   variance of the excess time with the rate that the sensitivity of ``n0``
+   predicts for a white current of 1e-22 A^2/Hz. The three seeds read 0.68,
+   1.64 and 1.48 of the prediction, and the run without injection, less a
+   straight line through its edges, read 37 fs a cycle.
+Cause
+   A 75 ns run holds 213 cycles, or about 26 independent blocks of the 8
+   cycles over which a shift settles, so the variance of each run carries about
+   30% of statistical error. The floor run's edges follow the slow settling
+   of the ring's bias, which a straight line leaves as a curve.
+Fix
+   Each seeded run is compared with the walk that its own injected current
+   predicts through the sensitivity, block by block, which removes the
+   statistics of the draw. On the same runs the ratios became 1.006, 1.006
+   and 0.931, and the correlation 0.96 to 0.98. The floor run is read against
+   a parabola, which leaves 6e-5 of the predicted rate. The variance figures
+   are still printed beside the comparison.
+
+
+Alternating kicks cut the mean sensitivity
+------------------------------------------
+
+Symptom
+   With the kicks of ``ring_noise`` in alternating signs, the mean sensitivity
+   of ``vhigh`` at ss read -1.159 ps/fC with the kicks 6 cycles apart and
+   -1.057 ps/fC with them 5 cycles apart (``make ring-noise``, schematic). The
+   mean of ``n0`` at tt read -0.532 ps/fC.
+Cause
+   A kick's shift is read from the cycle before the next kick, so the part
+   still to come is read with the next kick. With alternating signs that part
+   counts against the next kick's charge, and every kick loses it twice.
+Fix
+   Every kick has the same sign, so the part left over moves to the next kick
+   and the mean stays whole. The mean of ``n0`` at tt then read -0.603 ps/fC
+   and that of ``vhigh`` -1.175 ps/fC (5 cycles apart). The accumulated shift
+   of the kicked run (up to about 50 ps on ``vhigh``) left edges near the end
+   of the run without a partner in the reference, which edge matching now
+   drops.

@@ -164,6 +164,8 @@ measured. The CI's 30-minute aim is not met.
 | `make supply CORNER=c` | Regulator, ring and buffers under a 5 mV, 100 MHz sine on VDD at the 3.0 GHz lock point, through the loop model; 1 and 10 MHz and bands 0 and 7 by a small-signal route (`doc/supply.rst`) |
 | `make match CORNER=c` | Ring, buffers and duty corrector with fixed-seed threshold mismatch at the 3.0 GHz lock point, 20 seeds or one with `SEED=n` (`doc/match.rst`) |
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
+| `make ring-noise CORNER=c` | The ring's free-running noise sources at the 3.0 GHz lock point, from charge kicks and device noise |
+| `make isf-check CORNER=c` | Known-answer check of the ring's noise method with a seeded white current (about 15 CPU-minutes at tt, outside CI) |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make edge-noise CORNER=c` | Timing noise of the duty corrector, detector, divider path and output buffer at the 3.0 GHz lock point, the sources of the loop's noise model (estimates) |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
@@ -174,7 +176,7 @@ measured. The CI's 30-minute aim is not met.
 | Path | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
-| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py` and `edge_noise.py` |
+| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py`, `edge_noise.py`, `ring_noise.py` and `isf_check.py` |
 | `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
 | `tests/` | Unit tests of the measurements, the judging code, the model, the regulator and corrector benches and the junction areas |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |

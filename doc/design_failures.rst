@@ -862,3 +862,31 @@ Fix
    of the kicked run (up to about 50 ps on ``vhigh``) left edges near the end
    of the run without a partner in the reference, which edge matching now
    drops.
+
+
+Spacing error on the worst mismatch seed
+----------------------------------------
+
+Symptom
+   The first ``match`` runs (20 seeds, schematic) read a worst spacing error of
+   2.59, 2.51 and 2.76 degrees at tt, ss and ff against 2.5, each time on
+   seed 12. With only that seed's buffer offsets the error read 1.59 degrees
+   at tt and 1.33 at ff, and with only its ring offsets 1.02 and 1.41.
+Cause
+   The output buffer's first stage had 5 NMOS and 2 plus 3 PMOS fins, so its
+   threshold offsets were 6.7 to 10.6 mV sigma. Its input ``x`` carries the
+   ring's slow swing through the coupling capacitor, at about 8 mV/ps, so an
+   offset there moves the edge by about 1 ps, which is 1.1 degrees at 3.0 GHz.
+   The later stages see edges several times faster and add little.
+Fix
+   The first stage and its coupling capacitor were doubled (10 NMOS fins,
+   4 ``lvt`` and 6 ``slvt`` PMOS fins, 4 fF), which cuts its offsets by the
+   square root of two and keeps the swing on ``x``. The feedback resistor went
+   to 500 kOhm to keep the 3 ns bias time constant. The larger stage moved the
+   duty up by about 0.17% (50.23% against 50.07% at tt without mismatch), so
+   stage 2 has 38 PMOS fins in place of 36. Seed 12 then read 1.82 degrees
+   (tt), 1.68 (ss) and 2.06 (ff), and the 20 seeds at ff 2.06 degrees at worst
+   (``make match``). The ``osc`` rows at ss and ff held: fmax 3.878 GHz at ss,
+   105 C and 0.665 V (3.947 before), systematic duty 49.61 to 50.29% at ss and
+   49.77 to 50.46% at ff. The ring's band 0 at 0.325 V moved from 4.141 to
+   4.075 GHz at tt under the heavier input.

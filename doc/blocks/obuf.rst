@@ -9,8 +9,8 @@ see equal loads.
 
 The ring node swings from 0 V to the starved ring rail, which lies between
 0.35 and 0.50 V depending on band and corner, with 20 to 80% edges of 20 to
-35 ps. The buffer runs from VDD. A 2 fF coupling capacitor passes the swing to
-node ``x``, the input of the first inverter, and a 1 MOhm resistor from that
+35 ps. The buffer runs from VDD. A 4 fF coupling capacitor passes the swing to
+node ``x``, the input of the first inverter, and a 500 kOhm resistor from that
 inverter's output back to ``x`` sets the bias, so the DC level of the ring node
 has no effect on the output. Two further inverters drive the sampler. The
 buffer has three inverting stages, so ``out`` is the complement of ``in``. Every
@@ -92,9 +92,10 @@ was then set so that ss and ff give the same duty.
 ========== ======= =================== =============================================
 Stage      NMOS    PMOS                Reason
 ========== ======= =================== =============================================
-1 (``x``)  5 fins  2 ``lvt`` fins and  Trip point near VDD/2 with the least drift
-                   3 ``slvt`` fins     over temperature and supply
-2          20 fins 36 fins             Fanout near 4, duty centred on the ring's
+1 (``x``)  10 fins 4 ``lvt`` fins and  Trip point near VDD/2 with the least drift
+                   6 ``slvt`` fins     over temperature and supply, threshold
+                                       offset within the spacing budget
+2          20 fins 38 fins             Fanout near 4, duty centred on the ring's
                                        own edges (see Design failures)
 3          90 fins 100 fins            Edges under 14 ps into the sampler at ss with
                                        wires doubled, 5% load step under 0.3 degrees

@@ -169,31 +169,32 @@ All figures below are from schematic simulations of ``tb_obuf`` with the
 junction areas of ``circuits/junctions.inc`` on every device
 (``signoff sim signoff/sahel.toml tb_obuf --corner CORNER``), with ``vring``
 0.45 V, ``tring`` 35 ps and ``wire_scale`` 1, at the corner's own supply and
-temperature. Each run took 38 to 44 s of CPU time.
+temperature, with the first stage of 10 and 4 plus 6 fins and 38 PMOS fins in
+stage 2. Each run took 32 to 36 s of ngspice time.
 
 ===================================== ======= ======= =======
 Figure                                tt      ss      ff
 ===================================== ======= ======= =======
-Rise time, 20 to 80% (ps)             6.90    9.80    5.18
-Fall time, 80 to 20% (ps)             5.70    7.76    4.43
-Duty at 3.0 GHz (%)                   49.06   48.82   49.11
-Duty at 2.4 GHz (%)                   49.24   49.06   49.27
-Duty at 3.6 GHz (%)                   48.89   48.59   48.97
-Duty, 20 ps ring edges (%)            48.95   48.60   49.09
-Duty, 48% input (%)                   49.90   49.69   49.92
-Duty, 52% input (%)                   48.23   47.96   48.31
-Delay, input to output (ps)           33.4    41.0    27.4
-Rising edge shift, load +5% (ps)      0.171   0.242   0.127
-Falling edge shift, load +5% (ps)     0.174   0.231   0.141
-Larger shift, load +5% (degrees)      0.188   0.261   0.153
-Delay sensitivity to VDD (ps/mV)      0.041   0.048   0.033
-Jitter, 5 mV at 100 MHz (ps pp)       0.84    1.02    0.62
-Power, one buffer (uW)                85.3    73.9    104.0
-Power, one dummy (uW)                 41.8    36.6    54.7
-Power, four of each (mW)              0.508   0.442   0.635
-Input load, buffer (fF)               0.615   0.584   0.644
-Input load, dummy (fF)                0.615   0.584   0.644
-Input load, dummy against buffer (%)  -0.01   0.02    0.07
+Rise time, 20 to 80% (ps)             6.73    9.54    5.02
+Fall time, 80 to 20% (ps)             5.51    7.48    4.28
+Duty at 3.0 GHz (%)                   49.19   49.08   49.18
+Duty at 2.4 GHz (%)                   49.35   49.27   49.32
+Duty at 3.6 GHz (%)                   49.03   48.88   49.04
+Duty, 20 ps ring edges (%)            49.11   48.90   49.18
+Duty, 48% input (%)                   50.02   49.95   49.99
+Duty, 52% input (%)                   48.36   48.20   48.37
+Delay, input to output (ps)           25.8    32.5    20.4
+Rising edge shift, load +5% (ps)      0.168   0.241   0.125
+Falling edge shift, load +5% (ps)     0.171   0.226   0.134
+Larger shift, load +5% (degrees)      0.184   0.260   0.144
+Delay sensitivity to VDD (ps/mV)      0.034   0.040   0.026
+Jitter, 5 mV at 100 MHz (ps pp)       0.73    0.91    0.53
+Power, one buffer (uW)                89.2    76.6    111.4
+Power, one dummy (uW)                 44.9    38.5    61.2
+Power, four of each (mW)              0.536   0.460   0.690
+Input load, buffer (fF)               1.162   1.086   1.238
+Input load, dummy (fF)                1.162   1.087   1.239
+Input load, dummy against buffer (%)  -0.03   0.02    0.07
 ===================================== ======= ======= =======
 
 Every edge stays under half of the 20 ps limit. The duty on this testbench's
@@ -204,7 +205,7 @@ the phases is therefore judged by the ``osc`` bench, which has not been run
 with the junction areas yet. Stage 2 moves the duty by about 0.1% a PMOS fin:
 with 26 fins the same three runs read 49.96% (tt), 50.00% (ss) and 49.88% (ff).
 
-At tt, four buffers and four dummies draw 0.51 mW at 3.0 GHz against the
+At tt, four buffers and four dummies draw 0.54 mW at 3.0 GHz against the
 2.0 mW allocation. A 2% error of input duty reaches the output as about
 0.8%, so you must correct duty errors ahead of the buffer.
 

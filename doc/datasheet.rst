@@ -110,7 +110,8 @@ the widest margin (the design review, N2).
 The ``model`` bench measures the ring in every band (regulator, buffers and divider
 loads included) and the pump at every gain code, then runs the phase-domain model
 of ``sahel/model.py`` at 25, 50 and 75% of every band's window after the
-calibration. The model has no noise part yet.
+calibration. At the 3.0 GHz lock point it also estimates the integrated jitter
+from device noise and simulated sensitivities (Jitter below).
 
 Results
 -------
@@ -206,13 +207,46 @@ Design failures met while closing the loop are noted in ``doc/design_failures.rs
 and those of each block in its own section below. The findings of the design
 reviews, with the test or run that covers each, are in ``doc/design_review.rst``.
 
-The loop's integrated jitter and phase noise are not given yet. The only noise
-figures so far are the corrector's edge noise (its section below), the
-regulator's output noise and the ring's free-running phase noise by source
-(``make ring-noise``, the ring's section below, -82.5 to -83.0 dBc/Hz at 1 MHz
-at tt, ss and ff). Every noise figure is an estimate from simulated
-sensitivities and device noise. The ASAP7 model cards carry no noise parameters,
-so flicker noise comes from the BSIM-CMG defaults.
+Jitter
+------
+
+The integrated jitter from 100 kHz to 125 MHz at 3.0 GHz is 2.53 ps (tt),
+2.46 ps (ss) and 2.52 ps (ff) against the 5 ps row and its 4 ps stretch
+(``model`` runs of the CI of 9e34d70, schematic). It is an estimate: the
+``model`` bench takes every source's noise from ``.noise`` of its own block and
+its sensitivity from charge kicks or short transients at the corner, and carries
+each through the phase-domain model. The ASAP7 model cards carry no noise
+parameters, so flicker noise comes from the BSIM-CMG defaults. The largest source
+is the ring's bias chain (1.8 to 2.0 ps), then the filter resistor and the ring's
+own devices (about 1 ps each). ``doc/noise.rst`` gives the method, every source
+and the known-answer check of the ring's method, and ``doc/phase_noise_tt.png``
+the output phase noise by source at tt.
+
+Supply rejection
+----------------
+
+A 5 mV, 100 MHz sine on the VDD pin gives 0.97 ps (tt), 1.12 ps (ss) and
+0.75 ps (ff) peak-to-peak at the outputs through the loop, against the 5 ps row
+(``supply`` runs of the CI of 9e34d70, schematic). The output buffers on VDD give
+most of it, because the regulator rejects 37 to 40 dB at 100 MHz. At 10 MHz the
+same ripple gives up to 3.3 ps, and at 1 MHz up to 1.6 ps, by a small-signal
+route, because the ring's floor current follows its rail below the bias tap's
+pole and the loop's error transfer is still 0.9 at 10 MHz. ``doc/supply.rst`` gives the
+supply network assumed and the method.
+
+Mismatch
+--------
+
+Over 20 fixed seeds of threshold mismatch (15 mV for one fin, over the square
+root of the fin count) on every device of the ring, output and divider buffers
+and duty corrector, the worst spacing error of the four phases is 1.83 degrees
+(tt), 1.68 (ss) and 2.07 (ff) against 2.5, and the duty of every phase lies
+within 49.17 to 51.18% against 48 to 52% (``match`` runs of the CI of 9e34d70,
+schematic). The corrector leaves at most 1.08% (tt), 0.84% (ss) and 1.76% (ff)
+of reference duty error, against the 1% stretch row. At the top of the ``vctrl``
+window the ring's header has too little headroom to stay saturated at ss, with
+or without mismatch, which stands in ``signoff/pending``. ``doc/match.rst``
+gives the seeds and every figure.
 
 .. include:: blocks/dcc.rst
 .. include:: blocks/pfd.rst

@@ -150,69 +150,75 @@ Figure                       Meaning
 Results
 -------
 
-All figures below are from ``signoff sim signoff/sahel.toml match`` (``make match``),
-schematic, with the 20 seeds, at each corner's own supply and temperature (tt at
-0.7 V and 25 C, ss at 0.665 V and 105 C, ff at 0.735 V and -20 C).
+All figures below are from the ``match`` runs of the clean-clone CI of commit
+9e34d70 (``signoff run``), schematic, with the 20 seeds, at each corner's own
+supply and temperature (tt at 0.7 V and 25 C, ss at 0.665 V and 105 C, ff at
+0.735 V and -20 C). The output buffer's first stage has 10 NMOS and 4 plus 6
+PMOS fins in these runs.
 
 =============================== ======= ======== ======== ========
 Figure                          Limit   tt       ss       ff
 =============================== ======= ======== ======== ========
-Spacing error, worst seed (deg) 2.5     2.59     2.51     2.76
-Least duty of any phase (%)     48      49.29    48.77    49.63
-Greatest duty of any phase (%)  52      51.03    50.76    51.22
+Spacing error, worst seed (deg) 2.5     1.83     1.68     2.07
+Least duty of any phase (%)     48      49.55    49.17    49.75
+Greatest duty of any phase (%)  52      50.78    50.49    51.18
 Reference duty error (%)        1       1.08     0.84     1.76
-Spacing, no mismatch (deg)              0.04     0.23     0.001
-Least duty, no mismatch (%)             50.06    49.68    50.33
-Greatest duty, no mismatch (%)          50.09    49.82    50.33
+Spacing, no mismatch (deg)              0.04     0.24     0.001
+Least duty, no mismatch (%)             50.11    49.76    50.39
+Greatest duty, no mismatch (%)          50.13    49.92    50.39
 Ref. error, no mismatch (%)             0.03     0.01     0.13
-Header headroom, worst (mV)             158.8    159.0    163.6
-Headroom, no mismatch (mV)              163.9    163.6    169.0
-Header vdssat, worst seed (mV)          160.6    206.6    134.2
+Header headroom, worst (mV)             158.9    158.9    163.7
+Headroom, no mismatch (mV)              164.1    163.5    169.1
+Header vdssat, worst seed (mV)          160.6    206.6    134.3
 Header vdssat, no mismatch (mV)         157.5    203.2    131.3
-Lowest ring frequency (GHz)             2.953    2.987    2.932
-Highest ring frequency (GHz)            3.127    3.126    3.143
-Lock band and ``vctrl`` (V)             4, 0.344 2, 0.310 5, 0.342
-CPU seconds                             1568     1812     1447
+Headroom margin, worst (mV)     0       -1.7     -47.6    29.5
+Headroom margin, no mismatch            6.6      -39.6    37.9
+Lowest ring frequency (GHz)             2.952    2.987    2.928
+Highest ring frequency (GHz)            3.147    3.123    3.157
+Lock band and ``vctrl`` (V)             3, 0.312 2, 0.319 4, 0.312
+CPU seconds                             1745     1928     1670
 =============================== ======= ======== ======== ========
 
-The spacing row misses at every corner, each time on seed 12, and every other
-seed stays at 2.06 degrees or less. The duty rows are met at every corner. The
-reference duty, a stretch row, misses at tt and ff on seed 10.
+The spacing and duty rows are met at every corner. Seed 12 is still the worst for
+spacing at every corner. The reference duty, a stretch row, misses at tt and ff on
+seed 10.
 
-With only the ring's offsets of seed 12, the spacing error reads 1.02 degrees
-at tt, and with only the buffers' offsets 1.59 degrees (``make match-split
-CORNER=tt SEED=12``), so the output and divider buffers take the larger share.
-At ff the two read 1.41 degrees (ring) and 1.33 degrees (buffers), so there
-neither dominates (``make match-split CORNER=ff SEED=12``, 183 CPU seconds).
-The circuits were not changed.
+The first runs of this bench, with the output buffer's first stage at 5 NMOS and
+2 plus 3 PMOS fins, read 2.59, 2.51 and 2.76 degrees on seed 12 at tt, ss and ff.
+With only the ring's offsets of seed 12 the spacing error read 1.02 degrees at tt,
+and with only the buffers' offsets 1.59 degrees (``make match-split CORNER=tt
+SEED=12``, 141 CPU seconds). At ff the two read 1.41 degrees (ring) and 1.33
+degrees (buffers) (``make match-split CORNER=ff SEED=12``, 183 CPU seconds).
+Doubling the first stage brought seed 12 to the figures above
+(doc/design_failures.rst, "Spacing error on the worst mismatch seed").
 
-The seeds at tt, one line each. Runs counts the corrector decks that the seed
+The seeds at tt in the same CI, one line each. Runs counts the corrector decks that the seed
 needed to settle.
 
 ==== ======= ====== ====== ======= ======== ====== ===== ====
 Seed Spacing Least  Most   Ref.    Headroom vdssat Freq. Runs
      (deg)   duty % duty % error % (mV)     (mV)   (GHz)
 ==== ======= ====== ====== ======= ======== ====== ===== ====
-1    1.38    49.29  49.96  0.15    162.8    158.1  3.029 1
-2    1.05    49.91  50.27  0.27    161.4    158.8  3.057 3
-3    1.20    49.72  50.60  0.84    163.1    158.0  3.027 2
-4    0.68    49.75  50.11  0.04    160.5    159.7  3.089 1
-5    1.41    49.41  50.42  0.40    164.9    156.9  2.988 1
-6    1.72    49.52  50.36  0.08    166.3    155.9  2.953 1
-7    1.52    49.99  50.42  0.06    162.4    158.5  3.051 1
-8    1.40    49.51  49.96  0.05    165.0    157.1  3.007 1
-9    0.46    50.32  50.46  0.17    165.0    156.6  2.980 1
-10   1.23    49.66  50.53  1.08    163.7    157.4  3.000 1
-11   1.08    49.86  51.03  0.24    167.2    155.7  2.962 1
-12   2.59    49.43  50.03  0.16    158.8    160.6  3.127 3
-13   1.33    49.37  50.40  0.02    165.2    156.5  2.974 1
-14   0.61    49.67  50.22  0.51    159.9    159.9  3.103 1
-15   1.09    49.54  50.18  0.80    158.8    160.3  3.108 1
-16   1.45    49.74  50.65  0.46    163.5    157.8  3.023 1
-17   1.76    49.73  50.12  0.60    162.4    158.4  3.052 1
-18   0.88    49.87  50.39  0.35    165.0    157.1  3.005 1
-19   0.79    49.82  50.78  0.73    166.1    156.3  2.985 1
-20   1.95    49.79  50.33  0.30    165.9    156.4  2.971 1
+1    1.15    49.62  50.19  0.15    162.9    158.2  3.042 1
+2    0.77    50.04  50.31  0.27    161.5    158.8  3.071 3
+3    0.91    49.89  50.46  0.84    163.2    158.0  3.044 2
+4    0.72    49.70  50.15  0.04    160.6    159.7  3.099 1
+5    0.56    49.62  50.38  0.40    165.1    156.9  2.990 1
+6    1.20    49.84  50.42  0.08    166.5    155.9  2.952 1
+7    0.79    50.22  50.50  0.06    162.6    158.5  3.060 1
+8    1.21    49.66  50.04  0.05    165.2    157.1  3.010 1
+9    0.42    50.30  50.46  0.17    165.2    156.6  2.976 1
+10   0.76    49.83  50.43  1.08    163.9    157.4  3.018 1
+11   0.73    50.05  50.77  0.24    167.3    155.8  2.961 1
+12   1.83    49.55  50.11  0.16    159.0    160.6  3.147 3
+13   0.67    49.62  50.25  0.02    165.4    156.5  2.986 1
+14   0.50    49.89  50.12  0.51    160.0    159.9  3.117 1
+15   1.38    49.67  50.11  0.80    158.9    160.3  3.132 1
+16   0.60    50.01  50.55  0.46    163.7    157.8  3.027 1
+17   1.40    49.98  50.19  0.60    162.6    158.4  3.074 1
+18   0.63    49.94  50.34  0.35    165.2    157.1  3.008 1
+19   0.69    50.02  50.78  0.73    166.2    156.3  2.987 1
+20   1.57    49.92  50.29  0.30    166.0    156.4  2.974 1
 ==== ======= ====== ====== ======= ======== ====== ===== ====
 
 Seeds 2 and 12 swung far when the corrector's offsets were switched on from the
@@ -240,22 +246,23 @@ The project row ``header_headroom`` in ``signoff/sahel.toml`` holds the
 headroom less the saturation voltage of the same seed
 (``match.headroom_margin_min_mv``) at 0 mV or more. In the runs above it fails
 at tt and ss and is met at ff.
-The headroom is about 0.16 V at each corner (158.8, 159.0 and 163.6 mV at tt, ss
+The headroom is about 0.16 V at each corner (158.9, 158.9 and 163.7 mV at tt, ss
 and ff on the worst seed), because the ring draws its current with ``vhigh`` near
-0.39 V. At tt, seeds 12, 14 and 15 leave the header at or below its own
-saturation voltage (158.8 against 160.6 mV, 159.9 against 159.9 mV, 158.8
-against 160.3 mV). These are the seeds whose offsets raise the ring's current
-most (3.10 to 3.13 GHz at the lock point). At ss every seed, and the circuit
-without mismatch, leaves the header about 40 mV under its saturation voltage.
-At ff the header keeps about 30 mV above it on every seed.
+0.39 V. At tt, seeds 12 and 15 leave the header below its own saturation voltage
+(159.0 against 160.6 mV and 158.9 against 160.3 mV), and seed 14 within 0.1 mV of
+it. These are the seeds whose offsets raise the ring's current most (3.12 to
+3.15 GHz at the lock point). At ss every seed, and the circuit without
+mismatch, leaves the header about 40 mV under its saturation voltage. At ff the
+header keeps about 30 mV above it on every seed. The row stands in
+``signoff/pending``. No change to the ring has been tried for it yet.
 
 Cost
 ----
 
-At tt one seed with the runs without mismatch took 281 CPU seconds. The 20
-seeds took 1568 CPU seconds at tt, 1812 at ss and 1447 at ff (24 to 30 minutes),
-against an aim of 15 minutes a corner, so the aim is not met. Each ring deck
-takes about 25 s and each corrector deck about 35 s, and the lock point with
-the corrector's 500 ns settled run takes about 130 s. The rest is the corrector
-decks of seeds that had not settled after 440 ns: 5 at tt, 12 at ss and 1 at
-ff. The split run of one seed took 141 CPU seconds at tt.
+At tt one seed with the runs without mismatch took 281 CPU seconds. In the CI
+of 9e34d70 the 20 seeds took 1745 CPU seconds at tt, 1928 at ss and 1670 at ff
+(28 to 32 minutes), against an aim of 15 minutes a corner, so the aim is not met.
+Each ring deck takes about 25 s and each corrector deck about 35 s, and the lock
+point with the corrector's 500 ns settled run takes about 130 s. The rest is the
+corrector decks of seeds that had not settled after 440 ns. The split run of one
+seed took 141 CPU seconds at tt.

@@ -146,52 +146,49 @@ divider's counters, the duty corrector, the band lines' drivers and the logic.
 Results
 -------
 
-The runs below are ``signoff sim`` of ``model`` at each corner (schematic with
-junction areas, ngspice 45, one job). They were made before the ring's and the
-edges' sources were in the bench, with both modules returning no source, so
-``jitter_ps``                              in them covers the pump, the filter resistor and the regulator
-only and is not the jitter of the part.
+The runs below are the ``model`` runs of the clean-clone CI of commit 9e34d70
+(``signoff run``, schematic with junction areas, ngspice 45), with every source
+in the bench. Every figure is an estimate from simulated sensitivities and
+device noise, with flicker from the BSIM-CMG defaults, because the ASAP7 cards
+carry no noise parameters.
 
-.. table:: Noise estimate at the 3.0 GHz lock point, ``signoff sim`` of ``model``, schematic, BSIM-CMG default flicker
+.. table:: Noise estimate at the 3.0 GHz lock point, ``model`` bench, schematic, BSIM-CMG default flicker
 
    ========================================== =========== =========== ===========
    Figure                                     tt          ss          ff
    ========================================== =========== =========== ===========
-   Band and ``vctrl`` at lock                 4, 0.344 V  2, 0.310 V  5, 0.342 V
-   Gain code and ``Icp`` (uA)                 2, 21.4     3, 25.1     1, 20.2
-   ``K_vco`` (GHz/V)                          5.78        4.76        6.59
-   Bandwidth (MHz) and peaking (dB)           18.7, 1.00  20.4, 1.11  16.1, 1.43
+   ``K_vco`` (GHz/V) and ``Icp`` (uA)         6.22, 18.2  4.74, 25.1  7.01, 16.6
+   Bandwidth at the lock point (MHz)          17.2        20.3        14.1
    Reset pulse (ps)                           36.8        47.5        30.4
-   Pump density, both on, 100 kHz (pA/rtHz)   9.60        11.44       8.50
-   Pump density, both on, 1 MHz (pA/rtHz)     6.74        7.29        6.61
    Regulator density, 1 MHz (nV/rtHz)         37.2        40.0        38.3
-   Regulator density, 10 MHz (nV/rtHz)        12.2        12.9        12.7
-   ``K_low`` (GHz/V)                          2.76        3.92        1.77
-   ``K_high`` (GHz/V)                         -0.08       1.32        -1.44
-   ``f_tap`` (kHz)                            729         507         1140
-   Jitter, ``pump`` (ps)                      0.40        0.44        0.37
-   Jitter, ``filter_resistor`` (ps)           0.86        0.81        0.87
-   Jitter, ``regulator`` (ps)                 0.23        0.49        0.47
-   Jitter, these three (ps)                   0.97        1.04        1.05
-   Phase noise at 1 MHz (dBc/Hz)              -111.6      -109.1      -113.1
-   Phase noise at 10 MHz (dBc/Hz)             -111.0      -110.5      -110.3
-   ``noise_power_mw``                         1.00        0.82        1.27
-   ``jitter_fom_db``                          -240.2      -240.5      -238.5
-   Model bench CPU (s)                        221         214         263
+   ``K_low`` and ``K_high`` (GHz/V)           3.44, 0.10  3.90, 1.40  2.53, -1.20
+   Free-running ring at 1 MHz (dBc/Hz)        -82.0       -82.6       -82.1
+   Jitter, ``ring_bias`` (ps)                 2.00        1.82        2.00
+   Jitter, ``ring_thermal`` (ps)              0.92        1.11        0.79
+   Jitter, ``ring_flicker`` (ps)              0.02        0.02        0.02
+   Jitter, ``filter_resistor`` (ps)           0.97        0.81        0.99
+   Jitter, ``corrector`` (ps)                 0.52        0.51        0.57
+   Jitter, ``pump`` (ps)                      0.42        0.44        0.39
+   Jitter, ``regulator`` (ps)                 0.31        0.51        0.50
+   Jitter, ``divider`` (ps)                   0.23        0.35        0.15
+   Jitter, ``detector`` (ps)                  0.09        0.14        0.06
+   Jitter, ``buffers`` (ps)                   0.04        0.06        0.03
+   Jitter, every source (ps)                  2.53        2.46        2.52
+   Phase noise at 1 MHz (dBc/Hz)              -104.3      -104.4      -105.2
+   Phase noise at 10 MHz (dBc/Hz)             -103.1      -103.5      -103.0
+   ``noise_power_mw``                         1.00        0.85        1.30
+   ``jitter_fom_db``                          -231.9      -232.9      -230.8
+   Model bench CPU (s)                        655         648         783
    ========================================== =========== =========== ===========
 
-The ``K_vco``, ``Icp``, bandwidth and peaking of the lock point at tt and ss,
-and the peaking at ff, were computed afterwards with the bench's own functions
-from the ring table and pump currents that the runs printed.
+The jitter row (5 ps, stretch 4 ps) is met at every corner with about half of
+the limit to spare. The ring's bias chain is the largest source at every
+corner. Its current noise enters ``vhigh`` directly and is held down only by
+``1 - H``, and the mirror's diode gives about 40% of it at 1 MHz (the ring's
+section). The filter resistor and the ring's own devices come next, each near
+1 ps. The corrector's corrected edges give about 0.5 ps, and with the divider and
+the detector the three come to 0.58 to 0.63 ps, inside the 0.7 ps line of the
+jitter budget.
 
-The filter resistor is the largest of the three at every corner. Its share
-lies near the loop's bandwidth, where ``1 - H`` no longer holds the ring's
-frequency noise down. The regulator's share follows the rail sensitivity
-above the tap's pole, which is near zero at tt and about 1.4 GHz/V at ss and
-ff (of opposite signs). ``doc/phase_noise_tt.png`` is drawn from the tt run of
-this table and shows these three sources only.
-
-The noise runs took 38 s (tt), 35 s (ss) and 42 s (ff) of ngspice time in
-these runs, most of it the detector run (12 s) and the four ring runs (6 s
-each). The model bench took 221 CPU seconds at tt against 178 s before the
-noise part was added.
+``doc/phase_noise_tt.png`` is drawn by ``doc/phase_noise.py`` from the tt run
+of this table.

@@ -144,48 +144,48 @@ Figure                     Meaning
 Results
 -------
 
-All figures come from schematic simulations with junction areas, run with
-``signoff sim signoff/sahel.toml supply --corner CORNER`` and ``SAHEL_JOBS=2``
-(ngspice 45).
+All figures come from the ``supply`` runs of the clean-clone CI of commit
+9e34d70 (``signoff run``, schematic with junction areas, ngspice 45).
 
 =============================== ============ ============ ============
 Figure                          tt           ss           ff
 =============================== ============ ============ ============
-Lock band and ``vctrl``         4, 0.344 V   2, 0.310 V   5, 0.342 V
-``ripple_pin_mv``               4.750        4.111        5.192
-``regulator_gain_db``           -38.67       -37.00       -39.80
-``regulator_gain_ac_db``        -38.75       -37.14       -39.84
-Error transfer at 100 MHz       1.036        1.030        1.043
-``ring_pp_open_ps``             0.182        0.157        0.218
-``ring_pp_ps``                  0.188        0.162        0.227
-``buffer_pp_ps``                0.903        1.210        0.627
-``jitter_pp_open_ps``           1.028        1.266        0.782
-``jitter_pp_ps`` (row, 5 ps)    1.031        1.267        0.786
-``jitter_pp_small_ps``          1.081        1.350        0.772
-``jitter_pp_1mhz_ps``           0.883        1.926        0.752
-``jitter_pp_10mhz_ps``          1.413        1.447        1.653
-``jitter_pp_band0_ps``          1.008        1.280        0.709
-``jitter_pp_band7_ps``          1.159        1.434        0.813
-``cpu_s``                       306          292          306
+Lock band and ``vctrl``         3, 0.312 V   2, 0.319 V   4, 0.312 V
+``ripple_pin_mv``               4.749        4.110        5.190
+``regulator_gain_db``           -39.74       -36.66       -40.34
+``regulator_gain_ac_db``        -39.83       -36.81       -40.37
+Error transfer at 100 MHz       1.033        1.030        1.038
+``ring_pp_open_ps``             0.342        0.303        0.332
+``ring_pp_ps``                  0.353        0.312        0.345
+``buffer_pp_ps``                0.715        0.959        0.484
+``jitter_pp_open_ps``           0.967        1.119        0.742
+``jitter_pp_ps`` (row, 5 ps)    0.974        1.124        0.750
+``jitter_pp_small_ps``          0.978        1.154        0.731
+``jitter_pp_1mhz_ps``           1.567        1.109        1.219
+``jitter_pp_10mhz_ps``          3.335        1.027        3.109
+``jitter_pp_band0_ps``          0.942        1.126        0.727
+``jitter_pp_band7_ps``          1.016        1.194        0.755
+``cpu_s``                       354          314          372
 =============================== ============ ============ ============
 
-The row is met at every corner. Each run took under 3 minutes of wall time with
-two simulations side by side.
+The row is met at every corner, with at least 3.8 ps to spare.
 
 At every corner the buffers on VDD dominate at 100 MHz. Their delay falls by
-0.10 to 0.16 ps for each mV of VDD before their self-bias answers and by 0.04 to
-0.08 ps/mV once it has settled, with a pole of 94 MHz (ss) to 174 MHz (ff), so
-at 100 MHz they give 0.63 to 1.21 ps peak-to-peak per 5 mV. The ring's share is
-0.16 to 0.23 ps, because the regulator rejects 37 to 40 dB at 100 MHz. The band
-lines' path and the ring's own path partly cancel, so the ring's fast rail
-sensitivity depends on the band: at tt it reads -0.12 MHz/mV in the lock band
-against +2.26 MHz/mV in band 0 and -0.82 MHz/mV in band 7.
+about 0.10 ps for each mV of VDD before their self-bias answers and by about
+0.05 ps/mV once it has settled, with a pole near 115 MHz at tt. The ring's share
+is 0.30 to 0.35 ps, because the regulator rejects 37 to 40 dB at 100 MHz. The
+band lines' path and the ring's own path partly cancel, so the ring's rail
+sensitivity depends on the band: at tt the settled sensitivity reads
++3.43 MHz/mV in the lock band (band 3) against +2.42 MHz/mV in band 0 and
+-0.78 MHz/mV in band 7.
 
-At 1 and 10 MHz the ring's share open loop is far larger (16.1 and 2.1 ps
+At 1 and 10 MHz the ring's share open loop is far larger (34.0 and 4.0 ps
 peak-to-peak at tt), because the floor current follows the rail there. The loop
-takes 1 MHz down by 0.044, but at 10 MHz the error transfer is still 0.87. At ss
-the regulator rejects least at 1 MHz and the settled rail sensitivity is
-highest (3.9 MHz/mV), so 1 MHz is the worst case there at 1.93 ps.
+takes 1 MHz down by 0.049, but at 10 MHz the error transfer is still 0.92, so
+10 MHz is the worst of the three frequencies at tt and ff (3.3 and 3.1 ps).
+These figures depend on the band that the lock point falls in. Before the output
+buffer's first stage was doubled, the lock point at tt lay in band 4, where the
+settled rail sensitivity is lower, and the same route read 1.41 ps at 10 MHz.
 
 Limits of the bench
 -------------------

@@ -243,9 +243,10 @@ Open problems
 
 - The edge noise estimate leaves out the integrator and the output inverters,
   and the ramp's sensitivity to supply noise has not been simulated.
-- The share of the edge noise at the loop output is not computed, because the
-  loop model has no noise part yet.
-- The mismatch run has not been made. The offset figure above is an estimate.
+- The mismatch run (``make match``, 20 seeds) leaves up to 1.08% (tt), 0.84%
+  (ss) and 1.76% (ff) of reference duty error, against the 1% stretch row, and
+  its corrector rings for hundreds of nanoseconds after a large error
+  (``doc/match.rst``).
 - The testbench loads ``ref`` with a stand-in, not with ``pfd``. With the
   real detector on one of the five cases, the operating point failed at ss
   and the run took 4.5 minutes at tt (both with the corrector before its

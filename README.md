@@ -27,41 +27,62 @@ FinFET under one per-fin rule (`circuits/junctions.inc`, stated in the datasheet
 Each figure names the run that made it. The rows are those of the specification
 and the project's own rows.
 
-The figures come from the clean-clone CI run of commit 96459e1 (`.ci/run` with
+The figures come from the clean-clone CI run of commit 9e34d70 (`.ci/run` with
 an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
-signoff/sahel.toml` runs `make osc`, `make model` and `make loop` at every corner.
-An `osc` cell spans the four ends of supply and temperature at that corner (12
-runs in all); `model` and `loop` run at the corner itself.
+signoff/sahel.toml` runs `make osc`, `make model`, `make loop`, `make supply` and
+`make match` at every corner. An `osc` cell spans the four ends of supply and
+temperature at that corner (12 runs in all); the other benches run at the corner
+itself. Jitter and phase noise are estimates from simulated sensitivities and
+device noise (`doc/noise.rst`), with flicker from the BSIM-CMG defaults, because
+the ASAP7 cards carry no noise parameters.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.07 to 2.19 GHz | 1.89 to 2.02 GHz | 2.20 to 2.30 GHz | `osc` |
-| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.45 to 4.63 GHz | 3.95 to 4.07 GHz | 4.92 to 5.17 GHz | `osc` |
-| Least band overlap | 8% | 17.03 to 32.86% | 19.90 to 36.68% | 14.10 to 28.96% | `osc` |
-| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.872 to 0.901 | 0.836 to 0.896 | 0.855 to 0.922 | `osc` |
-| Drift margin of the farthest lock points | 0 mV | 26.6 to 31.6 mV | 23.4 to 34.4 mV | 14.9 to 26.7 mV | `osc` |
-| Least systematic duty of the phases, no mismatch | 49.5% | 49.716 to 50.249% | 49.582 to 50.032% | 49.816 to 50.377% | `osc` |
-| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.724 to 50.273% | 49.654 to 50.175% | 49.816 to 50.379% | `osc` |
-| Systematic quadrature error, no mismatch |  | 0.014 to 0.040 degrees | 0.121 to 0.265 degrees | 0.000 to 0.002 degrees | `osc` |
-| Quadrature error, one sampler 5% heavier |  | 0.18 to 0.23 degrees | 0.23 to 0.30 degrees | 0.14 to 0.18 degrees | `osc` |
+| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.05 to 2.17 GHz | 1.87 to 2.00 GHz | 2.18 to 2.28 GHz | `osc` |
+| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.39 to 4.55 GHz | 3.88 to 3.98 GHz | 4.85 to 5.09 GHz | `osc` |
+| Least band overlap | 8% | 17.39 to 33.34% | 20.44 to 37.10% | 14.48 to 29.47% | `osc` |
+| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.876 to 0.905 | 0.834 to 0.901 | 0.856 to 0.920 | `osc` |
+| Drift margin of the farthest lock points | 0 mV | 26.7 to 31.9 mV | 22.9 to 34.2 mV | 16.2 to 27.1 mV | `osc` |
+| Least systematic duty of the phases, no mismatch | 49.5% | 49.71 to 50.33% | 49.61 to 50.12% | 49.77 to 50.45% | `osc` |
+| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.72 to 50.36% | 49.69 to 50.29% | 49.77 to 50.45% | `osc` |
+| Systematic quadrature error, no mismatch |  | 0.011 to 0.049 degrees | 0.126 to 0.268 degrees | 0.001 to 0.013 degrees | `osc` |
+| Quadrature error, one sampler 5% heavier |  | 0.18 to 0.23 degrees | 0.23 to 0.29 degrees | 0.14 to 0.17 degrees | `osc` |
 | Ring start from its equal-pair latch | 1 | 1 | 1 | 1 | `osc` |
-| Bandwidth, least over bands | 10 MHz | 16.1 MHz | 18.6 MHz | 12.7 MHz | `model` |
-| Bandwidth, greatest over bands | 25 MHz | 19.9 MHz | 21.8 MHz | 16.1 MHz | `model` |
-| Peaking, worst over bands | 2 dB | 1.09 dB | 1.25 dB | 1.68 dB | `model` |
+| Quadrature spacing error, worst of 20 mismatch seeds | 2.5 degrees | 1.83 degrees | 1.68 degrees | 2.07 degrees | `match` |
+| Least duty of any phase, 20 seeds | 48% | 49.55% | 49.17% | 49.75% | `match` |
+| Greatest duty of any phase, 20 seeds | 52% | 50.78% | 50.49% | 51.18% | `match` |
+| Corrector's residual reference duty error, 20 seeds (stretch) | 1% | 1.08% | 0.84% | 1.76% | `match` |
+| Header headroom less its saturation voltage, top of the window, 20 seeds | 0 mV | -1.7 mV | -47.6 mV | 29.5 mV | `match` |
+| Bandwidth, least over bands | 10 MHz | 15.9 MHz | 18.8 MHz | 12.8 MHz | `model` |
+| Bandwidth, greatest over bands | 25 MHz | 19.9 MHz | 21.6 MHz | 16.1 MHz | `model` |
+| Peaking, worst over bands | 2 dB | 1.09 dB | 1.23 dB | 1.67 dB | `model` |
+| Integrated jitter, 100 kHz to 125 MHz at 3.0 GHz (estimate) | 5 ps (stretch 4) | 2.53 ps | 2.46 ps | 2.52 ps | `model` |
+| Largest jitter source, the ring's bias chain (estimate) |  | 2.00 ps | 1.82 ps | 2.00 ps | `model` |
+| Output phase noise at 1 MHz (estimate) |  | -104.3 dBc/Hz | -104.4 dBc/Hz | -105.2 dBc/Hz | `model` |
+| Jitter-power figure of merit (regulator, ring and buffers) |  | -231.9 dB | -232.9 dB | -230.8 dB | `model` |
+| Supply-induced jitter, 5 mV at 100 MHz on the VDD pin | 5 ps pp | 0.97 ps | 1.12 ps | 0.75 ps | `supply` |
+| The same at 1 MHz and 10 MHz (small-signal route) |  | 1.57, 3.33 ps | 1.11, 1.03 ps | 1.22, 3.11 ps | `supply` |
 | Lock: settling run and every check of the transistor runs | 1 | 1 | 1 | 1 | `loop` |
 | Settling run: lock after the pump wakes, from 200 ps |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
-| Open-loop frequency error handed to the loop | 0.02% | 0.0055% | -0.0003% | 0.0025% | `loop` |
-| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0016% | -0.0031% | 0.0029% | `loop` |
-| Offsets at the wake, rising and falling |  | -0.7, -3.5 ps | -0.3, -1.4 ps | -0.2, -7.2 ps | `loop` |
+| Open-loop frequency error handed to the loop | 0.02% | -0.0003% | 0.0016% | -0.0011% | `loop` |
+| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0015% | -0.0031% | -0.0013% | `loop` |
+| Offsets at the wake, rising and falling |  | -0.2, -3.0 ps | -0.4, -1.6 ps | 0.1, -7.0 ps | `loop` |
 | Settled judged cycles | 4 | 10 | 10 | 10 | `loop` |
-| Reference spur at 250 MHz, and the record's floor | -35 dBc | -77.9 (floor -109.5) dBc | -92.7 (floor -98.4) dBc | -65.9 (floor -89.6) dBc | `loop` |
-| Reference spur at 500 MHz, and the record's floor | -35 dBc | -95.6 (floor -109.5) dBc | -95.2 (floor -98.4) dBc | under the floor, -89.6 dBc | `loop` |
-| Static phase error, settled judged cycles | 25 ps | 1.5 ps | 0.5 ps | 1.8 ps | `loop` |
-| Drift of the judged offsets | 1 ps a cycle | 0.05 ps | -0.01 ps | 0.06 ps | `loop` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.01 | 1.00 | 1.00 | `loop` |
-| Model against the transistor loop, 40 ps phase step | 20% | 2.1% | 3.8% | 2.2% | `loop` |
-| Model against the settling run |  | 5.8% | 5.2% | 6.4% | `loop` |
-| Power at 3.0 GHz | 12 mW | 1.11 mW | 0.93 mW | 1.41 mW | `loop` |
+| Reference spur at 250 MHz, and the record's floor | -35 dBc | -77.4 (floor -117.5) dBc | -89.3 (floor -98.0) dBc | -66.3 (floor -99.4) dBc | `loop` |
+| Reference spur at 500 MHz, and the record's floor | -35 dBc | -99.6 (floor -117.5) dBc | under the floor, -98.0 dBc | -96.6 (floor -99.4) dBc | `loop` |
+| Static phase error, settled judged cycles | 25 ps | 1.7 ps | 0.6 ps | 2.5 ps | `loop` |
+| Drift of the judged offsets | 1 ps a cycle | -0.008 ps | -0.003 ps | -0.002 ps | `loop` |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.00 | 1.00 | 1.02 | `loop` |
+| Model against the transistor loop, 40 ps phase step | 20% | 2.5% | 3.4% | 3.2% | `loop` |
+| Model against the settling run |  | 5.3% | 5.3% | 5.9% | `loop` |
+| Power at 3.0 GHz | 12 mW | 1.10 mW | 0.96 mW | 1.43 mW | `loop` |
+
+The output buffer's first stage was doubled in this commit against threshold
+mismatch (doc/design_failures.rst, "Spacing error on the worst mismatch seed").
+Before it, the first `match` runs read 2.59, 2.51 and 2.76 degrees on seed 12 at
+tt, ss and ff. The header headroom row is the project's own. At ss the ring's
+header leaves saturation at the top of the `vctrl` window even without mismatch
+(-39.6 mV), so that row stands in `signoff/pending`.
 
 The transistor runs start from a settled hand-over. Each plays the reference train
 from time zero at the phase of the corrector's settled run, and every net that the
@@ -81,7 +102,7 @@ a cycle and static phase error of 1.7 ps were read off the loop's answer to it
 (doc/design_failures.rst, from "Reference started off the corrector's settled
 train" on).
 
-The 250 MHz spur at ff reads -65.9 dBc against -72.1 dBc in the CI of 0cb0d89. The
+The 250 MHz spur at ff reads -66.3 dBc against -72.1 dBc in the CI of 0cb0d89. The
 rebuilt corrector leaves its largest residual duty at ff: its settled run in the
 loop bench reads 50.14% there against 50.04% at tt and 50.01% at ss
 (`dcc_duty_pct`), and its block runs give 0.14% at ff against 0.04% at tt and ss
@@ -105,16 +126,18 @@ The corrector's slow edge is built from about 1.1e5 electrons on a 50 fF ramp. I
 timing noise, estimated from a noise analysis of the held ramp (`make tb_dcc`,
 schematic), is at most 1.35 ps rms at any corner against 2 ps, from 12 to 20 ps
 before. The ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set
-the flicker. The loop's integrated jitter is not estimated yet.
+the flicker. Carried through the loop it gives 0.51 to 0.57 ps of the output's
+integrated jitter (`doc/noise.rst`).
 
 The oscillator figures take the ring from a source at the transistor regulator's
 DC output for the ring's load. The loop bench's open-loop trim, with the transistor
-regulator, set `vctrl` for 3.0 GHz -2.10 mV (tt), -7.48 mV (ss) and -0.39 mV (ff) from that
+regulator, set `vctrl` for 3.0 GHz -3.08 mV (tt), -7.31 mV (ss) and -0.57 mV (ff) from that
 table (`trim_fit_error_mv`).
 
 `doc/tuning_tt.png` (the ring table of the `model` run at tt) and `doc/lock_tt.png`
-(the settling run of the `loop` run at tt) are drawn by `doc/plots.py` from the tt
-runs of that CI.
+(the settling run of the `loop` run at tt) are drawn by `doc/plots.py`, and
+`doc/phase_noise_tt.png` (the output phase noise by source, an estimate) by
+`doc/phase_noise.py`, from the tt runs of that CI.
 
 The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
@@ -144,16 +167,17 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 time of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
 simulations side by side (default 4, also in CI).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 96459e1 with
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 9e34d70 with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,
-took 32.9 minutes of wall time (`make test` 1953 s, of which the specification
-check of `signoff run` took 1915 s) and ended in SIGNOFF OPEN; 639 tests passed.
-The bench runs took 283 CPU-minutes: `loop` 2971 (tt), 2977 (ss) and 3158 s (ff),
-`osc` 400 to 478 s a run, `model` 176 to 224 s. The CI of 0cb0d89 before it took
-47.5 minutes and 374 CPU-minutes. The loop bench's runs took about 30% less CPU
-than there; the ring has fewer devices and nets since its bank lost its switches
-and their private nodes, but the share of each change in the saving was not
-measured. The CI's 30-minute aim is not met.
+took 46.2 minutes of wall time (`make test` 2753 s, of which the specification
+check of `signoff run` took 2714 s) and ended in SIGNOFF OPEN; 785 tests passed.
+The bench runs took 355 CPU-minutes: `loop` 2710 (tt), 2720 (ss) and 2981 s (ff),
+`match` 1745, 1928 and 1670 s, `model` 655, 648 and 783 s, `osc` 346 to 407 s a
+run, and `supply` 354, 314 and 372 s. The CI of 96459e1 before the noise, supply
+and match benches took 32.9 minutes and 283 CPU-minutes. The `match` bench is now
+the largest after `loop`. Most of its time goes to the corrector's runs under
+mismatch, which need 440 ns or more at 5 ps steps to settle. The CI's 30-minute
+aim is not met.
 
 ## Other targets
 

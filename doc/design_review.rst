@@ -85,7 +85,9 @@ Findings of the first review
      - The output buffer was allowed 2.5% of duty error against a 2% limit.
      - medium
      - At most 0.5% systematic and 1.0% at three sigma for ring and buffers.
-     - Systematic part in the F7 run. The ``match`` bench is pending under ``F8``.
+     - Systematic part in the F7 run. The ``match`` bench prints both parts at
+       every corner: 49.17 to 51.18% with mismatch and 49.76 to 50.39% without
+       (CI of 9e34d70).
 
 Cases of the second reading
 ---------------------------
@@ -460,8 +462,11 @@ reviewer worked by arithmetic and ran no circuit simulation.
      - medium
      - A 64-fin diode (ratio 4), V-I and floor devices four times wider, and the
        regulator sized for 1.0 mA.
-     - The ``match`` bench with the mirror and a headroom row, pending under
-       ``match-bench`` and ``N4``.
+     - The ``match`` bench gives offsets to the mirror and prints the headroom
+       less the header's saturation voltage as the project row
+       ``header_headroom``. It misses at tt (-1.7 mV) and ss (-47.6 mV, -39.6 mV
+       without mismatch) and stands in ``signoff/pending``; the regulator's
+       devices carry no offsets yet (``match-bench``).
    * - N5
      - The serial chain of settling run, trim and transistor run does not fit the
        CI budget at about 14 s of CPU per ns of the whole deck.
@@ -681,4 +686,8 @@ against the project's own benches.
      - The noise part of the model carries the corrector's edge noise through the
        loop, both edges and their correlated part, and the budget line is split
        again from it.
-     - Pending under ``model-noise``.
+     - ``model`` prints ``jitter_corrector_ps``: 0.52, 0.51 and 0.57 ps at tt,
+       ss and ff, and with the divider and detector 0.58 to 0.63 ps (CI of
+       9e34d70, estimate). The rising and falling edges are taken as
+       independent, because flicker is at most 1.3% of their variance
+       (doc/noise.rst).

@@ -203,7 +203,7 @@ def test_three_kinds_raise():
 
 def test_noise_log_is_read():
     figures, noise_v2, flicker_v2 = edge_noise.parse_noise_log(
-        (CASES / "edge_noise_good.log").read_text(), "ob_n1", ("trip_v", "held_v", "output_v"))
+        (CASES / "edge_noise_good.txt").read_text(), "ob_n1", ("trip_v", "held_v", "output_v"))
     assert figures["trip_v"] == pytest.approx(0.355058)
     assert figures["held_v"] == pytest.approx(0.355058)
     assert figures["output_v"] == pytest.approx(0.350012)
@@ -211,8 +211,8 @@ def test_noise_log_is_read():
     assert flicker_v2 == pytest.approx(0.3e-3 ** 2 + 0.4e-3 ** 2)
 
 
-@pytest.mark.parametrize("case", ["edge_noise_garbled.log", "edge_noise_missing.log",
-                                  "edge_noise_no_sources.log"])
+@pytest.mark.parametrize("case", ["edge_noise_garbled.txt", "edge_noise_missing.txt",
+                                  "edge_noise_no_sources.txt"])
 def test_bad_noise_logs_raise(case):
     with pytest.raises(EdgeNoiseError):
         edge_noise.parse_noise_log((CASES / case).read_text(), case,

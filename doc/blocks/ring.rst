@@ -740,7 +740,10 @@ Figures by corner
 ~~~~~~~~~~~~~~~~~
 
 All figures come from ``make ring-noise`` (``signoff sim`` of ``ring_noise``,
-schematic with junction areas) at each corner's own supply and temperature.
+schematic with junction areas) at each corner's own supply and temperature, made
+before the output buffer's first stage was doubled. With it, the ``model`` runs
+of the CI of 9e34d70 place the lock point in bands 3, 2 and 4 and read
+``ring_pn_1mhz_dbc`` of -82.0, -82.6 and -82.1 dBc/Hz at tt, ss and ff.
 
 .. table:: Free-running ring noise at the 3.0 GHz lock point, schematic
 
@@ -992,12 +995,13 @@ Open problems
 * The ring moves with ``vreg``. ``Cbias`` filters the floor's share of it above
   730 kHz, and a supply bench has to show what reaches the ring at higher
   frequencies.
-* Mismatch of the mirror, the two branches, the stages and the band lines has
-  not been simulated.
-* The free-running phase noise is estimated (section "Phase noise"), but the
-  loop's jitter with it is not, and the check of the method ran at tt only.
-  The bias chain sets the ring's free-running phase noise, its mirror diode
-  first.
+* The ``match`` bench gives offsets to every device of the ring (mirror,
+  branches, stages and band lines). At the top of the ``vctrl`` window the
+  header has too little headroom to stay saturated at ss, with or without
+  mismatch (``doc/match.rst``).
+* The check of the noise method ran at tt only. The bias chain sets the ring's
+  free-running phase noise, its mirror diode first, and it is the largest
+  source of the loop's jitter, 1.8 to 2.0 ps of 2.5 ps (``doc/noise.rst``).
 * The kicks of ``ring_noise`` took 346 s of CPU at ff on a loaded machine
   with the kicks on ``vhigh`` 6 cycles apart, close to the 6 CPU-minutes a
   corner that the ``model`` bench can spend on them. With 5 cycles they took

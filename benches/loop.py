@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sahel import blocks, decks, judge, loop_noise, measure, model, noise, spice  # noqa: E402
+from sahel import blocks, cosim, decks, judge, loop_noise, measure, model, noise, spice  # noqa: E402
 from sahel.blocks import F_TARGET, N_LOCK, figure  # noqa: E402
 from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD, REF_RAMP  # noqa: E402
 
@@ -414,8 +414,34 @@ def pump_source(pump_at_ns):
 DEV0 = 0.75
 
 
+# Lock window code of the settling run, 80 ps (the register's reset value)
+WINDOW_CODE = 2
+# The lock detector leaves reset as the run starts
+LOGIC_RESET_NS = 0.2
+
+
+def window_sources(code=WINDOW_CODE):
+    win0, win1 = decks.bits(code, 2)
+    return f"Vwin0 win0 0 {'{vdd}' if win0 else 0}\nVwin1 win1 0 {'{vdd}' if win1 else 0}\n"
+
+
+def lock_logic(window_code=WINDOW_CODE):
+    """Lock window code, the logic's reset, the vctrl comparators and the lock detector.
+
+    The window block and the comparators are transistors. The lock detector is the
+    control logic's own module, run by Icarus through d_cosim, and it is enabled
+    with the pump, as the sequencer does when the preset opens.
+    """
+    lines = window_sources(window_code)
+    lines += (f"Vrstn rst_n 0 PWL(0 0 {LOGIC_RESET_NS}n 0 {LOGIC_RESET_NS + 0.02:.2f}n "
+              "{vdd})\n")
+    lines += "Xlw up dn win0 win1 late vdd 0 lockwin\n"
+    lines += "Xvc vctrl vc_hi vc_lo vdd 0 vcomp\n"
+    return lines
+
+
 def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
-                  pump_at_ns=None, max_step_ps=2.0, name="settle"):
+                  pump_at_ns=None, max_step_ps=2.0, name="settle", detector=""):
     deck = spice.header(corner, "loop settling run") + tolerance()
     deck += behavioural_block(fit)
     deck += reference_source(corner, reference[0], reference[1], stop=stop_ns * 1e-9)
@@ -432,20 +458,23 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
     deck += "Xcp up upb dn dnb vctrl pump_en gain0 gain1 gain2 vdd 0 cp\n"
     deck += "Xlf vctrl preset p25 p75 vdd 0 lf\n"
     deck += "Xvco vctrl fb vdd 0 vcodiv\n"
+    deck += lock_logic() + detector
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.nz)",
-                                     "v(xvco.dev)", *dcc_probes().values()],
+                                     "v(xvco.dev)", "v(late)", "v(lock)",
+                                     *dcc_probes().values()],
                           wave_file=f"{name}.txt")
     return deck
 
 
 def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
-    """Start 200 ps behind, settle for 600 ns, and judge lock."""
+    """Start 200 ps behind, settle for 600 ns, and read the lock detector."""
     level = corner.vdd / 2
+    detector = cosim.lock_detector(folder, corner.vdd, enable="pump_en")
 
     # Put a ref edge 200 ps ahead of an fb edge, by a short open-loop run
     deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, (PLACE_FIRST_EDGE, True),
-                         14.0, name="place")
+                         14.0, name="place", detector=detector)
     result = spice.run(deck, folder, "place", stop_time=14e-9, nudge=vctrl)
     plan, _, aligned = judge.align_reference(read_waves(result, "place.txt"), "ref", "fb", level,
                                              INITIAL_ERROR, 3e-9)
@@ -453,7 +482,7 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     # Wake the pump just before the first counted comparison
     pump_at = aligned - 0.6e-9
     deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, plan, SETTLE_NS,
-                         pump_at_ns=pump_at * 1e9, name="settle")
+                         pump_at_ns=pump_at * 1e9, name="settle", detector=detector)
     started = time.monotonic()
     result = spice.run(deck, folder, "settle", stop_time=SETTLE_NS * 1e-9, nudge=vctrl)
     seconds = time.monotonic() - started
@@ -461,7 +490,11 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     times, offsets = judge.comparisons(edges_of(waves, "ref", level), edges_of(waves, "fb", level))
     times, offsets = times[times > pump_at], offsets[times > pump_at]
 
-    # Lock: 32 reference cycles, both comparisons inside the window, then held
+    # Lock as the lock detector declares it, raised and then held to the end
+    flag = measure.lock_flag(waves["time"], waves["v(lock)"], level)
+
+    # The same rule judged from the edges, for comparison: 32 reference cycles with
+    # both comparisons inside the window, then held
     start = measure.lock_index(offsets, LOCK_WINDOW, 2 * LOCK_CYCLES)
     held = start is not None and measure.holds_lock(offsets, LOCK_WINDOW, start)
     fb_rise = edges_of(waves, "fb", level)[0]
@@ -469,8 +502,10 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     frequency_error = abs(measure.period_and_frequency(late)[1] / decks.F_REF - 1)
     final = {"offset": float(np.mean(offsets[-16:]))}
     return {
-        "locked": bool(held and frequency_error < 1e-3),
-        "lock_ns": (times[start] - pump_at) * 1e9 if start is not None else None,
+        "locked": flag.held,
+        "lock_ns": (flag.rise - pump_at) * 1e9,
+        "edge_locked": bool(held and frequency_error < 1e-3),
+        "edge_lock_ns": (times[start] - pump_at) * 1e9 if start is not None else None,
         "frequency_error": frequency_error, "first_offset": float(offsets[0]),
         "times": times, "offsets": offsets, "final": final, "seconds": seconds,
     }
@@ -561,8 +596,10 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     s0, s1 = decks.DIVIDER_SELECT[N_LOCK]
     deck += f"Vns0 nsel0 0 {{{'vdd' if s0 else 0}}}\nVns1 nsel1 0 {{{'vdd' if s1 else 0}}}\n"
     deck += decks.code_sources("band", band) + decks.code_sources("gain", gain)
+    deck += window_sources()
     deck += ("Xs ref_in clk0 clk90 clk180 clk270 nsel0 nsel1 band0 band1 band2 gain0 gain1 "
-             "gain2 dcc_en pump_en preset p25 p75 fast ring_rst vdd 0 sahel\n")
+             "gain2 dcc_en pump_en preset p25 p75 fast ring_rst win0 win1 late vc_hi vc_lo "
+             "vdd 0 sahel\n")
     for clock in decks.CLOCKS:
         deck += decks.SAMPLER.format(name=clock, node=clock)
     deck += decks.divider_ic("xs.xdiv57")
@@ -793,9 +830,12 @@ def run_loop(corner, folder, fits, currents, loads, dcc, arguments):
     dcc.print_figures()
     figure("settle_run_s", settled["seconds"])
     figure("settle_first_offset_ps", settled["first_offset"] * 1e12)
-    figure("settle_lock_ns", settled["lock_ns"] if settled["lock_ns"] is not None else math.nan)
+    figure("settle_lock_ns", settled["lock_ns"])
+    figure("settle_edge_lock_ns",
+           settled["edge_lock_ns"] if settled["edge_lock_ns"] is not None else math.nan)
     figure("settle_frequency_error_pct", settled["frequency_error"] * 100)
     figure("settle_final_offset_ps", final["offset"] * 1e12)
+    figure("settle_edge_locked", int(settled["edge_locked"]))
     figure("settle_locked", int(settled["locked"]))
     r, c1, c2 = blocks.passives(corner)
     loop = model.Loop(icp=icp, kvco=kvco, n=N_LOCK, r=r, c1=c1, c2=c2)

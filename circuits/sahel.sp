@@ -5,13 +5,18 @@
 * pick the ring's capacitor bank (code 0 is the fastest band), and
 * gain2..gain0 trim the pump in 12% steps.
 .subckt sahel ref_in clk0 clk90 clk180 clk270 nsel0 nsel1 band0 band1 band2
-+ gain0 gain1 gain2 dcc_en pump_en preset p25 p75 fast ring_rst vdd vss
++ gain0 gain1 gain2 dcc_en pump_en preset p25 p75 fast ring_rst win0 win1 late vc_hi vc_lo
++ vdd vss
 
 * reference path
 Xdcc ref_in dcc_en ref vint vdd vss dcc
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb vctrl pump_en gain0 gain1 gain2 vdd vss cp
 Xlf vctrl preset p25 p75 vdd vss lf
+
+* lock window and vctrl window, read by the logic
+Xlw up dn win0 win1 late vdd vss lockwin
+Xvc vctrl vc_hi vc_lo vdd vss vcomp
 
 * oscillator
 Xldo vreg fast vdd vss ldo

@@ -355,3 +355,28 @@ def quadrature_error_deg(phases):
             raise MeasureError(f"phase {((index + 1) % 4) * 90} misses an edge")
         errors.append(float(np.mean(spacing)) / period * 360.0 - 90.0)
     return float(np.max(np.abs(errors)))
+
+
+class LockFlag(typing.NamedTuple):
+    rise: float
+    held: bool
+
+
+def lock_flag(time, flag, level):
+    """First rise of a lock flag and whether it stays high from there to the end.
+
+    rise is nan when the flag never rises, and then held is False.
+    """
+    time = _times(time, "time", least=2)
+    flag = _samples(flag, "flag", least=2)
+    if time.shape != flag.shape:
+        raise MeasureError(f"time and flag differ in length: {time.size} and {flag.size}")
+    level = _number(level, "level")
+    if flag[0] > level:
+        raise MeasureError("the lock flag is high at the start of the run")
+    rises = crossings(time, flag, level, "rise")
+    if rises.size == 0:
+        return LockFlag(math.nan, False)
+    falls = crossings(time, flag, level, "fall")
+    held = not np.any(falls > rises[0]) and bool(flag[-1] > level)
+    return LockFlag(float(rises[0]), held)

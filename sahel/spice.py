@@ -202,7 +202,9 @@ def run_once(deck, folder, name, stop_time, timeout):
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log_path}")
     for line in log.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered:
+        # d_cosim only warns when its compiled logic is missing or has other ports,
+        # and then runs with its outputs held low
+        if lowered.startswith("error") or "fatal" in lowered or "mismatched xspice" in lowered:
             raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
     figures = parse_figures(log)
     if stop_time is not None:

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sahel.measure import (
-    MeasureError, band_overlap_pct, crossings, duty_pct, holds_lock, lock_index,
+    MeasureError, band_overlap_pct, crossings, duty_pct, holds_lock, lock_flag, lock_index,
     period_and_frequency, quadrature_error_deg, range_figures, signed_offsets,
     signed_static_phase_error,
     spur_above_floor, spur_dbc, static_phase_error, step_mismatch_pct)
@@ -596,3 +596,38 @@ def test_floor_is_the_worst_of_its_frequencies():
 def test_spur_floor_rejects_bad_frequencies(floor_at):
     with pytest.raises(MeasureError):
         spur_above_floor(OUTPUT + transient(OUTPUT), 250e6, floor_at)
+
+
+# Lock flag
+
+FLAG_T = [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
+
+
+def test_lock_flag_rise_and_hold():
+    found = lock_flag(FLAG_T, [0, 0, 0, 0.7, 0.7, 0.7, 0.7], 0.35)
+    assert found.rise == pytest.approx(2.5e-9, abs=1e-15)
+    assert found.held
+
+
+def test_lock_flag_dropped_is_not_held():
+    found = lock_flag(FLAG_T, [0, 0.7, 0.7, 0, 0.7, 0.7, 0.7], 0.35)
+    assert found.rise == pytest.approx(0.5e-9, abs=1e-15)
+    assert not found.held
+
+
+def test_lock_flag_low_at_the_end_is_not_held():
+    assert not lock_flag(FLAG_T, [0, 0, 0, 0, 0, 0.7, 0.3], 0.35).held
+
+
+def test_lock_flag_never_rising():
+    found = lock_flag(FLAG_T, [0] * 7, 0.35)
+    assert math.isnan(found.rise) and not found.held
+
+
+def test_lock_flag_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        lock_flag(FLAG_T, [0.7] * 7, 0.35)
+    with pytest.raises(MeasureError):
+        lock_flag(FLAG_T, [0, 0.7], 0.35)
+    with pytest.raises(MeasureError):
+        lock_flag(FLAG_T, ["x"] * 7, 0.35)

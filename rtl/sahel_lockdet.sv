@@ -22,15 +22,16 @@ module sahel_lockdet #(
 
   logic [3:0] count_fb;
   logic [3:0] gray_fb;
-  logic       toggle_meta;
-  logic       toggle_sync;
-  logic       toggle_last;
+  logic [3:0] tick_meta;
+  logic [3:0] tick_sync;
+  logic [3:0] tick_last;
   logic       ack_meta;
   logic       ack_sync;
   logic [3:0] watchdog;
-  logic       toggle_seen;
+  logic       tick_seen;
 
-  logic       ref_toggle;
+  logic [3:0] ref_count;
+  logic [3:0] ref_tick;
   logic       lost_meta;
   logic       lost_seen;
   logic       ack_ref;
@@ -73,25 +74,27 @@ module sahel_lockdet #(
     end
   end
 
-  // Crossing: reference toggle and loss acknowledge into the fb domain
+  // Crossing: reference tick count and loss acknowledge into the fb domain.
+  // The tick is a 4-bit Gray count rather than a toggle, because a toggle
+  // aliases when fb runs slower than half the reference (slow bands).
   always_ff @(posedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      toggle_meta <= 1'b0;
-      toggle_sync <= 1'b0;
-      toggle_last <= 1'b0;
-      ack_meta    <= 1'b0;
-      ack_sync    <= 1'b0;
+      tick_meta <= 4'd0;
+      tick_sync <= 4'd0;
+      tick_last <= 4'd0;
+      ack_meta  <= 1'b0;
+      ack_sync  <= 1'b0;
     end else begin
-      toggle_meta <= ref_toggle;
-      toggle_sync <= toggle_meta;
-      toggle_last <= toggle_sync;
-      ack_meta    <= ack_ref;
-      ack_sync    <= ack_meta;
+      tick_meta <= ref_tick;
+      tick_sync <= tick_meta;
+      tick_last <= tick_sync;
+      ack_meta  <= ack_ref;
+      ack_sync  <= ack_meta;
     end
   end
-  assign toggle_seen = toggle_sync ^ toggle_last;
+  assign tick_seen = tick_sync != tick_last;
 
-  // Watchdog: fb edges since the last reference toggle. ref_lost is held
+  // Watchdog: fb edges since the last reference tick. ref_lost is held
   // until the reference domain has acknowledged it, so that lock_reg is
   // already clear when the gate on lock opens again.
   always_ff @(posedge fb_clk or negedge fb_rst_n) begin
@@ -99,27 +102,29 @@ module sahel_lockdet #(
       watchdog <= 4'd0;
       ref_lost <= 1'b0;
     end else begin
-      if (toggle_seen)
+      if (tick_seen)
         watchdog <= 4'd0;
       else if (watchdog != 4'(WATCHDOG_EDGES))
         watchdog <= watchdog + 4'd1;
 
-      if (!toggle_seen && watchdog == 4'(WATCHDOG_EDGES - 1))
+      if (!tick_seen && watchdog == 4'(WATCHDOG_EDGES - 1))
         ref_lost <= 1'b1;
       else if (ack_sync && watchdog != 4'(WATCHDOG_EDGES))
         ref_lost <= 1'b0;
     end
   end
 
-  // Reference domain: toggle for the watchdog, loss seen and acknowledged
+  // Reference domain: tick for the watchdog, loss seen and acknowledged
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      ref_toggle <= 1'b0;
+      ref_count  <= 4'd0;
+      ref_tick   <= 4'd0;
       lost_meta  <= 1'b0;
       lost_seen  <= 1'b0;
       ack_ref    <= 1'b0;
     end else begin
-      ref_toggle <= ~ref_toggle;
+      ref_count  <= ref_count + 4'd1;
+      ref_tick   <= (ref_count + 4'd1) ^ ((ref_count + 4'd1) >> 1);
       lost_meta  <= ref_lost;
       lost_seen  <= lost_meta;
       ack_ref    <= lost_seen & ~lock_reg;

@@ -890,3 +890,22 @@ Fix
    105 C and 0.665 V (3.947 before), systematic duty 49.61 to 50.29% at ss and
    49.77 to 50.46% at ff. The ring's band 0 at 0.325 V moved from 4.141 to
    4.075 GHz at tt under the heavier input.
+
+Watchdog blind to the reference with a slow feedback
+----------------------------------------------------
+
+Symptom
+   In the directed logic test (``tests/logic/directed_test.sv``) the band
+   search restarted every 42 cycles, forever, when every band ran slower than
+   the target: ``ref_lost`` rose at the first trial with a feedback period of
+   8.4 ns although the reference never stopped.
+Cause
+   The watchdog was cleared by a reference toggle synchronised into the fb
+   domain. A toggle has a period of two reference cycles, so a feedback
+   slower than half the reference undersamples it, and at 8.4 ns the samples
+   stayed equal for eight feedback edges.
+Fix
+   The reference domain sends a 4-bit Gray count that advances every cycle,
+   and any change of it clears the watchdog. It aliases only below about
+   16 MHz of feedback. The directed test passes with every band at 1.6 to
+   12.5 ns of feedback period and shows no false loss.

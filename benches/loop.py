@@ -416,8 +416,9 @@ DEV0 = 0.75
 
 # Lock window code of the settling run, 80 ps (the register's reset value)
 WINDOW_CODE = 2
-# The lock detector leaves reset as the run starts
-LOGIC_RESET_NS = 0.2
+# The lock detector's reset is held over two reference edges. In simulation a reset
+# that is low from time zero makes no edge, so its flops take it on a clock edge.
+LOGIC_RESET_NS = 9.0
 
 
 def window_sources(code=WINDOW_CODE):

@@ -427,17 +427,18 @@ def window_sources(code=WINDOW_CODE):
 
 
 def lock_logic(window_code=WINDOW_CODE):
-    """Lock window code, the logic's reset, the vctrl comparators and the lock detector.
+    """Lock window code, the logic's reset and the lock window block.
 
-    The window block and the comparators are transistors. The lock detector is the
-    control logic's own module, run by Icarus through d_cosim, and it is enabled
-    with the pump, as the sequencer does when the preset opens.
+    The window block is transistors, and the lock detector that reads it is the
+    control logic's own module, run by Icarus through d_cosim and enabled with the
+    pump, as the sequencer does when the preset opens. The vctrl comparators take
+    their thresholds from vreg, which this run's behavioural oscillator does not
+    have, so they are in the transistor runs only.
     """
     lines = window_sources(window_code)
     lines += (f"Vrstn rst_n 0 PWL(0 0 {LOGIC_RESET_NS}n 0 {LOGIC_RESET_NS + 0.02:.2f}n "
               "{vdd})\n")
     lines += "Xlw up dn win0 win1 late vdd 0 lockwin\n"
-    lines += "Xvc vctrl vc_hi vc_lo vdd 0 vcomp\n"
     return lines
 
 

@@ -16,7 +16,7 @@ Xlf vctrl preset p25 p75 vdd vss lf
 
 * lock window and vctrl window, read by the logic
 Xlw up dn win0 win1 late vdd vss lockwin
-Xvc vctrl vc_hi vc_lo vdd vss vcomp
+Xvc vctrl vc_hi vc_lo vreg vdd vss vcomp
 
 * oscillator
 Xldo vreg fast vdd vss ldo

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sahel import blocks, cosim, decks, judge, loop_noise, measure, model, noise, spice  # noqa: E402
+from sahel import blocks, dcosim, decks, judge, loop_noise, measure, model, noise, spice  # noqa: E402
 from sahel.blocks import F_TARGET, N_LOCK, figure  # noqa: E402
 from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD, REF_RAMP  # noqa: E402
 
@@ -472,7 +472,7 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
 def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     """Start 200 ps behind, settle for 600 ns, and read the lock detector."""
     level = corner.vdd / 2
-    detector = cosim.lock_detector(folder, corner.vdd, enable="pump_en")
+    detector = dcosim.lock_detector(folder, corner.vdd, enable="pump_en")
 
     # Put a ref edge 200 ps ahead of an fb edge, by a short open-loop run
     deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, (PLACE_FIRST_EDGE, True),

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from sahel import cosim, measure, spice
+from sahel import dcosim, measure, spice
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 0.7
@@ -15,14 +15,14 @@ def toggle_deck(compiled):
     deck = "toggle flip-flop through d_cosim\n"
     deck += f"Vclk clk 0 PULSE(0 {VDD} 1n 20p 20p 1.98n 4n)\n"
     deck += f"Vrst rst_n 0 PWL(0 0 3n 0 3.02n {VDD})\n"
-    deck += cosim.cosim_lines("tog", compiled, ["clk", "rst_n"], ["q", "qb"], VDD)
+    deck += dcosim.cosim_lines("tog", compiled, ["clk", "rst_n"], ["q", "qb"], VDD)
     deck += ".tran 10p 40n\n"
     deck += spice.control([], waves=["v(q)", "v(qb)"], wave_file="toggle.txt")
     return deck
 
 
 def test_toggle_halves_the_clock(tmp_path):
-    compiled = cosim.compile_module([CASES / "toggle.sv"], "toggle", tmp_path)
+    compiled = dcosim.compile_module([CASES / "toggle.sv"], "toggle", tmp_path)
     result = spice.run(toggle_deck(compiled), tmp_path, "toggle", stop_time=40e-9)
     waves = result.waveform("toggle.txt")
     rise = measure.crossings(waves["time"], waves["v(q)"], VDD / 2, "rise")
@@ -35,12 +35,12 @@ def test_toggle_halves_the_clock(tmp_path):
 
 def test_garbled_source_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="iverilog failed"):
-        cosim.compile_module([CASES / "toggle_garbled.sv"], "toggle", tmp_path)
+        dcosim.compile_module([CASES / "toggle_garbled.sv"], "toggle", tmp_path)
 
 
 def test_missing_source_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing Verilog source"):
-        cosim.compile_module([CASES / "nothing_here.sv"], "toggle", tmp_path)
+        dcosim.compile_module([CASES / "nothing_here.sv"], "toggle", tmp_path)
 
 
 def test_missing_compiled_file_fails_the_run(tmp_path):
@@ -51,4 +51,4 @@ def test_missing_compiled_file_fails_the_run(tmp_path):
 
 def test_bridges_need_both_sides():
     with pytest.raises(ValueError):
-        cosim.cosim_lines("x", "x.vvp", [], ["q"], VDD)
+        dcosim.cosim_lines("x", "x.vvp", [], ["q"], VDD)

@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
 
 SEED ?=
 
-.PHONY: loop loop-full model osc supply edge-noise match match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: loop loop-full model osc supply plant logic edge-noise match match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -47,6 +47,14 @@ isf-check:
 # 10 ns of the whole transistor deck, timed
 slice:
 	$(SIM) slice --corner $(CORNER)
+
+# plant parameters of the logic bench, written to benches/logic/plant_$(CORNER).json
+plant:
+	$(SIM) plant --corner $(CORNER)
+
+# logic bench around the plant, and the reset test
+logic:
+	$(SIM) logic
 
 # block testbenches
 $(BLOCK_BENCHES):

@@ -96,6 +96,82 @@ class Regulator:
                 for name in self.states[0]}
 
 
+# Regulator start-up: the logic closes the fast-start switch for 64 reference
+# cycles from reset and releases the ring after 512 more, while the ring in
+# reset loads the rail with about 0.05 mA
+START_FAST_NS = 256.0
+START_LOAD = 0.05e-3
+START_RUNS = {"fast": 2400.0, "slow": 3000.0}
+START_STEP_NS = 0.5
+
+
+class RegulatorStart(typing.NamedTuple):
+    delay: float
+    tau_fast: float
+    tau_slow: float
+    level: float
+    fit_error: float
+
+
+def regulator_start_run(corner, folder, kind):
+    """vreg from a supply ramp, with the fast-start switch closed for START_FAST_NS or never."""
+    stop = START_RUNS[kind]
+    name = f"ldo_start_{kind}"
+    deck = spice.header(corner, f"regulator start-up, fast start {kind}")
+    deck += "Vsup vsup 0 PWL(0 0 10n {vdd})\nRsup vsup vdd 0.5\n"
+    if kind == "fast":
+        deck += (f"Vfast fast 0 PWL(0 0 10n {{vdd}} {START_FAST_NS}n {{vdd}} "
+                 f"{START_FAST_NS + 0.02}n 0)\n")
+    else:
+        deck += "Vfast fast 0 0\n"
+    deck += "Xldo vreg fast vdd 0 ldo\n"
+    deck += f"Iload vreg 0 PWL(0 0 10n {START_LOAD})\n"
+    deck += f".tran {START_STEP_NS}n {stop}n 0 {START_STEP_NS}n\n"
+    deck += spice.control([], waves=["v(vreg)"], wave_file=f"{name}.txt")
+    result = spice.run(deck, folder / name, name, stop_time=stop * 1e-9, sparse_first=True)
+    waves = result.waveform(f"{name}.txt")
+    return waves["time"], waves["v(vreg)"]
+
+
+def regulator_start(corner, folder):
+    """Start-up of vreg as a delay and two time constants of its reference filter.
+
+    The fast run gives the delay and the time constant with the switch closed
+    (from its 10 and 90% crossings), the run without the switch gives the slow
+    pole (a line through the origin of log(1 - vreg / level) from the delay on,
+    the form the plant uses). Levels are shares of
+    the fast run's level over its last 100 ns.
+    """
+    (fast_t, fast_v), (slow_t, slow_v) = side_by_side(
+        [(regulator_start_run, (corner, folder, kind)) for kind in ("fast", "slow")])
+    level = float(np.mean(fast_v[fast_t > fast_t[-1] - 100e-9]))
+    if not 0.3 < level < corner.vdd:
+        raise spice.SimulationError(f"regulator start: vreg ends at {level:.4f} V")
+    share = fast_v / level
+    crossings = []
+    for threshold in (0.1, 0.9):
+        above = np.flatnonzero(share >= threshold)
+        if above.size == 0 or above[0] == 0:
+            raise spice.SimulationError(f"regulator start: vreg never crosses {threshold:.0%}")
+        i = above[0]
+        crossings.append(np.interp(threshold, share[i - 1:i + 1], fast_t[i - 1:i + 1]))
+    tau_fast = (crossings[1] - crossings[0]) / np.log(9)
+    delay = crossings[0] - tau_fast * np.log(1 / 0.9)
+
+    # Fit the slow pole where the share is between 5 and 90%
+    slow_share = slow_v / level
+    used = (slow_share > 0.05) & (slow_share < 0.9) & (slow_t > delay)
+    if np.count_nonzero(used) < 20:
+        raise spice.SimulationError("regulator start: too few points for the slow pole")
+    since = slow_t[used] - delay
+    logs = np.log(1 - slow_share[used])
+    slope = float(np.dot(since, logs) / np.dot(since, since))
+    if slope >= 0:
+        raise spice.SimulationError("regulator start: vreg does not rise without the fast start")
+    fit_error = float(np.max(np.abs(np.exp(slope * since) - (1 - slow_share[used]))))
+    return RegulatorStart(float(delay), float(tau_fast), float(-1 / slope), level, fit_error)
+
+
 # Ring
 
 def ring_band(corner, folder, band, supply, temp, tag, vreg, points=decks.SWEEP_VCTRL):

@@ -97,10 +97,11 @@ class Regulator:
 
 
 # Regulator start-up: the logic closes the fast-start switch for 64 reference
-# cycles from reset and releases the ring after 512 more, while the ring in
-# reset loads the rail with about 0.05 mA
+# cycles from reset and releases the ring after 512 more. The ring in reset
+# draws about 0.05 mA at 0.55 V, taken as a resistor, because a current sink
+# drove the unstarted rail to -0.43 V in 2 us without the fast start.
 START_FAST_NS = 256.0
-START_LOAD = 0.05e-3
+START_LOAD_OHM = 0.55 / 0.05e-3
 START_RUNS = {"fast": 2400.0, "slow": 3000.0}
 START_STEP_NS = 0.5
 
@@ -125,7 +126,7 @@ def regulator_start_run(corner, folder, kind):
     else:
         deck += "Vfast fast 0 0\n"
     deck += "Xldo vreg fast vdd 0 ldo\n"
-    deck += f"Iload vreg 0 PWL(0 0 10n {START_LOAD})\n"
+    deck += f"Rload vreg 0 {START_LOAD_OHM:.0f}\n"
     deck += f".tran {START_STEP_NS}n {stop}n 0 {START_STEP_NS}n\n"
     deck += spice.control([], waves=["v(vreg)"], wave_file=f"{name}.txt")
     result = spice.run(deck, folder / name, name, stop_time=stop * 1e-9, sparse_first=True)

@@ -239,12 +239,22 @@ class Plant:
         self.frequency_override = None
         self.control_cut = False
         self.fb_edges = 0
+        self.fb_rises = []
+
+        # A ring that does not start after its first releases from reset stays
+        # still until it is reset again
+        self.dead_starts = 0
+        self.releases = 0
+        self.dead = False
 
     # Logic outputs
 
     def apply(self, controls):
         if controls.nsel not in DIVIDERS:
             raise PlantError(f"divider select {controls.nsel:02b} at {self.t * 1e9:.3f} ns")
+        if self.controls.ring_rst and not controls.ring_rst:
+            self.releases += 1
+            self.dead = self.releases <= self.dead_starts
         if controls.dcc_en and not self.controls.dcc_en:
             self.dcc_on_at = self.t
         if not controls.dcc_en:
@@ -293,7 +303,7 @@ class Plant:
 
     def fb_rate(self, dt, current):
         """fb cycles a second, dt after self.t."""
-        if self.controls.ring_rst:
+        if self.controls.ring_rst or self.dead:
             return 0.0
         vctrl = self.cut_vctrl if self.control_cut else self.vctrl_at(dt, current)
         n = DIVIDERS[self.controls.nsel]
@@ -362,6 +372,7 @@ class Plant:
         events.append((time, "fb_clk", self.fb))
         if rising:
             self.fb_edges += 1
+            self.fb_rises.append(time)
         detector = self.detectors[rising]
         if detector.edge(time, False):
             self.schedule(detector, rising)
@@ -394,7 +405,7 @@ class Plant:
                 stop = self.checks[0][0]
             stop = max(stop, self.t)
             hit = None
-            if not self.controls.ring_rst:
+            if not self.controls.ring_rst and not self.dead:
                 target = math.floor(2 * self.phase + 1e-9) / 2 + 0.5
                 hit = self.crossing(stop - self.t, current, target)
             if hit is not None:

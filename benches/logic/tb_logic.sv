@@ -20,7 +20,7 @@ module tb_logic;
   logic [25:0] unknown = 0;
   logic checking = 0;
 
-  // Collect output bits that are ever X or Z once reset has been applied
+  // Collect output bits that are ever X or Z once reset has taken hold
   always @(outputs)
     if (checking) mark_unknown();
 
@@ -32,23 +32,25 @@ module tb_logic;
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
   endtask
 
-  // Apply one input change from the plant
-  task automatic apply(input string name, input longint value);
-    case (name)
-      "ref": ref_clk = value[0];
-      "fb": fb_clk = value[0];
-      "late": late = value[0];
-      "hi": vc_hi = value[0];
-      "lo": vc_lo = value[0];
-      "rst": begin
-        rst_n = value[0];
-        checking = 1;
+  // Apply one input change: 0 ref, 1 fb, 2 late, 3 vc_hi, 4 vc_lo, 5 rst_n, 6 addr, 7 wdata,
+  // 8 we, 9 start checking the outputs
+  task automatic apply(input int code, input longint value);
+    case (code)
+      0: ref_clk = value[0];
+      1: fb_clk = value[0];
+      2: late = value[0];
+      3: vc_hi = value[0];
+      4: vc_lo = value[0];
+      5: rst_n = value[0];
+      6: addr = value[3:0];
+      7: wdata = value[7:0];
+      8: we = value[0];
+      9: begin
+        checking = value[0];
+        if (checking) mark_unknown();
       end
-      "addr": addr = value[3:0];
-      "wdata": wdata = value[7:0];
-      "we": we = value[0];
       default: begin
-        $display("F unknown input %s", name);
+        $display("F unknown input %0d", code);
         $fflush();
         $finish(1);
       end
@@ -57,9 +59,10 @@ module tb_logic;
 
   // Serve the plant's requests until it quits
   initial begin
-    string line, name;
+    string line;
     longint at;
     longint value;
+    int code;
     int count;
     forever begin
       line = "";
@@ -69,14 +72,14 @@ module tb_logic;
         $finish(1);
       end
       if (line.substr(0, 1) == "E ") begin
-        count = $sscanf(line, "E %d %s %d", at, name, value);
+        count = $sscanf(line, "E %d %d %d", at, code, value);
         if (count != 3 || at < $time) begin
           $display("F bad event at %0d: %s", $time, line);
           $fflush();
           $finish(1);
         end
         #(at - $time);
-        apply(name, value);
+        apply(code, value);
       end else if (line.substr(0, 1) == "G ") begin
         count = $sscanf(line, "G %d", at);
         if (count != 1 || at < $time) begin

@@ -110,12 +110,15 @@ class RegulatorStart(typing.NamedTuple):
     delay: float
     tau_fast: float
     tau_slow: float
+    wake: float
     level: float
     fit_error: float
 
 
 def regulator_start_run(corner, folder, kind):
-    """vreg from a supply ramp, with the fast-start switch closed for START_FAST_NS or never."""
+    """vreg and the filtered reference from a supply ramp, with the fast-start switch
+    closed for START_FAST_NS or never.
+    """
     stop = START_RUNS[kind]
     name = f"ldo_start_{kind}"
     deck = spice.header(corner, f"regulator start-up, fast start {kind}")
@@ -128,26 +131,31 @@ def regulator_start_run(corner, folder, kind):
     deck += "Xldo vreg fast vdd 0 ldo\n"
     deck += f"Rload vreg 0 {START_LOAD_OHM:.0f}\n"
     deck += f".tran {START_STEP_NS}n {stop}n 0 {START_STEP_NS}n\n"
-    deck += spice.control([], waves=["v(vreg)"], wave_file=f"{name}.txt")
+    deck += spice.control([], waves=["v(vreg)", "v(xldo.vf)"], wave_file=f"{name}.txt")
     result = spice.run(deck, folder / name, name, stop_time=stop * 1e-9, sparse_first=True)
     waves = result.waveform(f"{name}.txt")
-    return waves["time"], waves["v(vreg)"]
+    return waves["time"], waves["v(vreg)"], waves["v(xldo.vf)"]
 
 
 def regulator_start(corner, folder):
-    """Start-up of vreg as a delay and two time constants of its reference filter.
+    """Start-up of vreg as a delay, two time constants of its reference filter and the
+    share of the filtered reference at which the amplifier wakes.
 
-    The fast run gives the delay and the time constant with the switch closed
-    (from its 10 and 90% crossings), the run without the switch gives the slow
-    pole (a line through the origin of log(1 - vreg / level) from the delay on,
-    the form the plant uses). Levels are shares of
-    the fast run's level over its last 100 ns.
+    The fast run gives the delay and the time constant with the switch closed (from
+    the 10 and 90% crossings of vreg). The run without the switch gives the slow pole
+    (a line through the origin of log(1 - share) of the filtered reference from the
+    delay on) and the wake: vreg stays near zero until the filtered reference reaches
+    a share of its level, and then follows it. Shares are of the fast run's levels
+    over its last 100 ns.
     """
-    (fast_t, fast_v), (slow_t, slow_v) = side_by_side(
+    (fast_t, fast_v, fast_f), (slow_t, slow_v, slow_f) = side_by_side(
         [(regulator_start_run, (corner, folder, kind)) for kind in ("fast", "slow")])
-    level = float(np.mean(fast_v[fast_t > fast_t[-1] - 100e-9]))
-    if not 0.3 < level < corner.vdd:
-        raise spice.SimulationError(f"regulator start: vreg ends at {level:.4f} V")
+    late = fast_t > fast_t[-1] - 100e-9
+    level = float(np.mean(fast_v[late]))
+    reference = float(np.mean(fast_f[late]))
+    if not 0.3 < level < corner.vdd or not 0.05 < reference < level:
+        raise spice.SimulationError(f"regulator start: vreg ends at {level:.4f} V and its "
+                                    f"reference at {reference:.4f} V")
     share = fast_v / level
     crossings = []
     for threshold in (0.1, 0.9):
@@ -159,18 +167,27 @@ def regulator_start(corner, folder):
     tau_fast = (crossings[1] - crossings[0]) / np.log(9)
     delay = crossings[0] - tau_fast * np.log(1 / 0.9)
 
-    # Fit the slow pole where the share is between 5 and 90%
-    slow_share = slow_v / level
-    used = (slow_share > 0.05) & (slow_share < 0.9) & (slow_t > delay)
+    # Fit the slow pole to the filtered reference where its share is 2 to 90%
+    filtered = slow_f / reference
+    used = (filtered > 0.02) & (filtered < 0.9) & (slow_t > delay)
     if np.count_nonzero(used) < 20:
         raise spice.SimulationError("regulator start: too few points for the slow pole")
     since = slow_t[used] - delay
-    logs = np.log(1 - slow_share[used])
+    logs = np.log(1 - filtered[used])
     slope = float(np.dot(since, logs) / np.dot(since, since))
     if slope >= 0:
-        raise spice.SimulationError("regulator start: vreg does not rise without the fast start")
-    fit_error = float(np.max(np.abs(np.exp(slope * since) - (1 - slow_share[used]))))
-    return RegulatorStart(float(delay), float(tau_fast), float(-1 / slope), level, fit_error)
+        raise spice.SimulationError("regulator start: the reference does not rise without "
+                                    "the fast start")
+    fit_error = float(np.max(np.abs(np.exp(slope * since) - (1 - filtered[used]))))
+
+    # Find where vreg reaches half the share of the filtered reference
+    awake = np.flatnonzero((slow_v / level >= 0.5 * filtered) & (filtered > 0.02))
+    if awake.size == 0:
+        raise spice.SimulationError("regulator start: vreg never follows its reference "
+                                    "without the fast start")
+    wake = float(filtered[awake[0]])
+    return RegulatorStart(float(delay), float(tau_fast), float(-1 / slope), wake, level,
+                          fit_error)
 
 
 # Ring

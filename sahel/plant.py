@@ -34,7 +34,7 @@ V_FLOOR, V_CEILING = 0.0, 0.7
 
 REQUIRED = ("source", "f_ref", "bands", "pump", "r", "c1", "c2", "k_reg", "vreg_settled",
             "start")
-START_KEYS = ("delay", "tau_fast", "tau_slow")
+START_KEYS = ("delay", "tau_fast", "tau_slow", "wake")
 
 
 class PlantError(ValueError):
@@ -64,6 +64,7 @@ class Parameters:
     delay: float
     tau_fast: float
     tau_slow: float
+    wake: float
 
     @classmethod
     def from_dict(cls, data):
@@ -100,7 +101,10 @@ class Parameters:
             vreg_settled=_number(data["vreg_settled"], "vreg_settled"),
             delay=_number(start["delay"], "start delay", positive=False),
             tau_fast=_number(start["tau_fast"], "tau_fast"),
-            tau_slow=_number(start["tau_slow"], "tau_slow"))
+            tau_slow=_number(start["tau_slow"], "tau_slow"),
+            wake=_number(start["wake"], "wake", positive=False))
+        if not 0 <= parameters.wake < 1:
+            raise PlantError(f"wake share must lie in [0, 1), got {parameters.wake}")
         middles = [parameters.band_frequency(band, decks.LOCK_POINTS[50]) for band in range(8)]
         if any(f <= 0 for f in middles):
             raise PlantError("a band has no positive frequency at the middle of the window")
@@ -112,7 +116,7 @@ class Parameters:
                 "c1": self.c1, "c2": self.c2, "k_reg": self.k_reg,
                 "vreg_settled": self.vreg_settled,
                 "start": {"delay": self.delay, "tau_fast": self.tau_fast,
-                          "tau_slow": self.tau_slow}}
+                          "tau_slow": self.tau_slow, "wake": self.wake}}
 
     def band_frequency(self, band, vctrl):
         coefficients = self.bands[band]
@@ -145,7 +149,7 @@ def parameters(fits, currents, passives, k_reg, vreg_settled, start, source):
             "r": float(r), "c1": float(c1), "c2": float(c2), "k_reg": float(k_reg),
             "vreg_settled": float(vreg_settled),
             "start": {"delay": float(start.delay), "tau_fast": float(start.tau_fast),
-                      "tau_slow": float(start.tau_slow)}}
+                      "tau_slow": float(start.tau_slow), "wake": float(start.wake)}}
     Parameters.from_dict(data)
     return data
 
@@ -296,6 +300,8 @@ class Plant:
     def ring_frequency(self, vctrl, rail):
         if self.frequency_override is not None:
             return self.frequency_override
+        if rail < self.p.wake:
+            rail = 0.0
         c = self.controls
         frequency = (self.p.band_frequency(c.band, vctrl)
                      + self.p.k_reg * self.p.vreg_settled * (rail - 1))

@@ -18,8 +18,10 @@ HOLD_CYCLES = 2000
 RETURN_LIMIT = 9000
 
 # Fixed part of the sequence before the loop closes: regulator 64 + 512, corrector
-# 256, three band trials of 64 and the two 1024-cycle gain counts
-SEQUENCE_MIN = 64 + 512 + 256 + 3 * 64 + 2 * 1024
+# 256, three band trials of 64 and the two 1024-cycle gain counts; a restart skips
+# the regulator and the corrector
+RESTART_MIN = 3 * 64 + 2 * 1024
+SEQUENCE_MIN = 64 + 512 + 256 + RESTART_MIN
 
 # Cycles that the lock detector needs inside the window, and the allowance on the
 # model's settling time for the sampled loop and the lock detector's synchronisers
@@ -178,20 +180,22 @@ def cold_lock(run, n, limit=COLD_LIMIT, window_code=None, corrector=1):
     return count if run.locked() else None
 
 
-def check_lock(run, n, cycles, band=None, expect_gain=True):
-    """Checks of a lock from reset against the model's expectations."""
+def check_lock(run, n, cycles, band=None, since=None):
+    """Checks of a lock against the model's expectations, from reset or from a restart
+    at cycle since.
+    """
     p = run.parameters
     if not run.check(f"locks at N = {n} within {COLD_LIMIT} cycles", cycles is not None,
-                     f"lock at cycle {cycles}" if cycles else "no lock"):
+                     f"after {cycles} cycles" if cycles else "no lock"):
         return
+    locked_at = run.history[-1].cycle
     band = expected_band(p, n) if band is None else band
     out = run.outputs
     run.check("band nearest the target at 50%", out.band == band,
               f"band {out.band}, model {band}")
     code = expected_gain(p, out.band, n)
-    if expect_gain:
-        run.check("gain code within one of the model's", abs(out.gain - code.code) <= 1,
-                  f"code {out.gain}, model {code.code} ({code.error * 100:+.1f}%)")
+    run.check("gain code within one of the model's", abs(out.gain - code.code) <= 1,
+              f"code {out.gain}, model {code.code} ({code.error * 100:+.1f}%)")
     run.run(STATUS_DELAY)
     status = run.history[-1].status
     run.check("STATUS shows lock, calibration done and the band",
@@ -199,16 +203,20 @@ def check_lock(run, n, cycles, band=None, expect_gain=True):
               and not status >> cosim.CAL_FAILED & 1 and status & 7 == out.band,
               f"STATUS {status:08b}" if status is not None else "STATUS not read")
     closing = run.last_closing()
-    run.check("loop closes after the whole sequence", closing is not None
-              and closing + 1 >= SEQUENCE_MIN, f"closed at cycle {closing}")
-    if closing is None:
+    first, least = (0, SEQUENCE_MIN) if since is None else (since, RESTART_MIN)
+    closed_at = run.history[closing].cycle if closing is not None else None
+    run.check("loop closes after the whole sequence", closed_at is not None
+              and closed_at - first >= least,
+              f"closed {closed_at - first} cycles after the start, at least {least}"
+              if closed_at is not None else "never closed")
+    if closed_at is None:
         return
     window = plant.WINDOWS[out.win]
     settle = settling_cycles(p, out.band, out.gain, n, window)
     if settle is None:
         run.check("model has a lock point in the band", False)
         return
-    after = cycles - (closing + 1)
+    after = locked_at - closed_at
     allowed = LOCK_CYCLES + settle * (1 + SETTLE_ALLOWANCE[1]) + SETTLE_ALLOWANCE[0]
     run.check("lock time after closing within the model's settling",
               LOCK_CYCLES <= after <= allowed,
@@ -377,12 +385,13 @@ def case_write_n(run, n=12, new=14):
     run.run(20)
     run.session.write(cosim.CTRL, ctrl_word(new))
     start = len(run.history)
+    written = run.session.cycle
     run.run(6)
     run.check("lock drops on the write", not run.locked())
     run.check("restart with the pump off and the preset on", any(
         r.outputs.preset and not r.outputs.pump_en for r in run.history[start:]))
     count = run.run(COLD_LIMIT, until=Run.locked)
-    check_lock(run, new, count if run.locked() else None)
+    check_lock(run, new, count if run.locked() else None, since=written)
 
 
 def case_zero_count(run, n=12):
@@ -396,9 +405,11 @@ def case_zero_count(run, n=12):
 
 
 def case_duty(run, duty, window_code, expect, n=12):
+    shift = abs(duty - 0.5) * cosim.PERIOD
     run.note(f"reference duty {duty * 100:g}%, corrector off, window "
-             f"{plant.WINDOWS[window_code] * 1e12:.0f} ps: {'locks' if expect else 'no lock'} "
-             f"expected, the falling comparison is off by {abs(duty - 0.5) * 4e3:.0f} ps")
+             f"{plant.WINDOWS[window_code] * 1e12:.0f} ps: {'lock' if expect else 'no lock'} "
+             f"expected, the falling edge is {shift * 1e12:.1f} ps off, so the comparisons "
+             f"settle {shift / 2 * 1e12:.1f} ps either side")
     cycles = cold_lock(run, n, window_code=window_code, corrector=0)
     if expect:
         run.check("locks", cycles is not None, f"cycle {cycles}")
@@ -425,8 +436,8 @@ CASES = {
     "zero_count": (case_zero_count, {}, {}),
     "duty_45_w20": (case_duty, {"duty": 0.45, "window_code": 0, "expect": False},
                     {"duty": 0.45}),
-    "duty_49p5_w20": (case_duty, {"duty": 0.495, "window_code": 0, "expect": True},
-                      {"duty": 0.495}),
+    "duty_49p12_w20": (case_duty, {"duty": 0.4912, "window_code": 0, "expect": True},
+                       {"duty": 0.4912}),
 }
 
 

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sahel import blocks, decks, judge, loop_noise, measure, model, noise, spice  # noqa: E402
+from sahel import (blocks, cosim, decks, judge, logic_cases, loop_noise, measure,  # noqa: E402
+                   model, noise, plant, spice)
 from sahel.blocks import F_TARGET, N_LOCK, figure  # noqa: E402
 from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD, REF_RAMP  # noqa: E402
 
@@ -103,7 +104,10 @@ def noise_modules():
 
 
 def jitter_figures(corner, folder, fits, currents, loads, modules):
-    """Integrated jitter and phase noise at the 3.0 GHz lock point, from device noise."""
+    """Integrated jitter and phase noise at the 3.0 GHz lock point, from device noise.
+
+    Returns the ring's rail sensitivity and the rail level there, for the cold start.
+    """
     ring_noise, edge_noise = modules
 
     # Find the lock point as the logic does
@@ -189,7 +193,26 @@ def jitter_figures(corner, folder, fits, currents, loads, modules):
     power = corner.vdd * (supply + rail + regulator.quiescent)
     figure("noise_power_mw", power * 1e3)
     figure("jitter_fom_db", noise.figure_of_merit_db(result.total, power))
-    return result
+    return k_reg, vreg
+
+
+def cold_start_figures(corner, folder, fits, currents, k_reg, vreg):
+    """Lock time from reset at N = 12 with the register defaults: the logic in Icarus
+    around the plant built from this run's fits, pump currents and rail sensitivity.
+    """
+    print("cold start: regulator start-up, then the logic around the plant", flush=True)
+    start = blocks.regulator_start(corner, folder / "cold_ldo")
+    figure("start_tau_slow_us", start.tau_slow * 1e6)
+    figure("start_wake_share", start.wake)
+    source = {"generator": "python3 benches/loop.py --model-only", "corner": corner.name,
+              "commit": "model run"}
+    parameters = plant.Parameters.from_dict(plant.parameters(
+        fits, currents, blocks.passives(corner), k_reg, vreg, start, source))
+    vvp = cosim.compile_bench(folder / "cold")
+    lock_ns, run = logic_cases.cold_start_ns(vvp, parameters, folder / "cold")
+    figure("cold_band", run.outputs.band)
+    figure("cold_gain_code", run.outputs.gain)
+    figure("lock_time_ns", lock_ns)
 
 
 # Reference
@@ -726,7 +749,8 @@ def main():
             print(f"  gain {gain}: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA", flush=True)
         if arguments.model_only:
             model_figures(corner, fits, currents)
-            jitter_figures(corner, folder, fits, currents, loads, modules)
+            k_reg, vreg = jitter_figures(corner, folder, fits, currents, loads, modules)
+            cold_start_figures(corner, folder, fits, currents, k_reg, vreg)
             figure("cpu_s", blocks.cpu_seconds())
             return 0
         return run_loop(corner, folder, fits, currents, loads, Corrector(corrector), arguments)
@@ -950,6 +974,6 @@ def judge_step(corner, waves, base_waves, step_at, icp, loop):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasureError, ValueError, cosim.LogicError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -49,6 +49,7 @@ def main():
     figure("start_delay_ns", start.delay * 1e9)
     figure("start_tau_fast_ns", start.tau_fast * 1e9)
     figure("start_tau_slow_us", start.tau_slow * 1e6)
+    figure("start_tau_reg_ns", start.tau_reg * 1e9)
     figure("start_wake_share", start.wake)
     figure("start_fit_error_pct", start.fit_error * 100)
 

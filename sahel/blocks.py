@@ -110,9 +110,20 @@ class RegulatorStart(typing.NamedTuple):
     delay: float
     tau_fast: float
     tau_slow: float
+    tau_reg: float
     wake: float
     level: float
     fit_error: float
+
+
+def follow(time, target, tau):
+    """A first-order lag of time constant tau driven by target, sampled at time."""
+    out = np.zeros_like(target)
+    for i in range(1, time.size):
+        step = time[i] - time[i - 1]
+        decay = np.exp(-step / tau)
+        out[i] = target[i - 1] + (out[i - 1] - target[i - 1]) * decay
+    return out
 
 
 def regulator_start_run(corner, folder, kind):
@@ -138,15 +149,15 @@ def regulator_start_run(corner, folder, kind):
 
 
 def regulator_start(corner, folder):
-    """Start-up of vreg as a delay, two time constants of its reference filter and the
-    share of the filtered reference at which the amplifier wakes.
+    """Start-up of vreg as its filtered reference and the regulator's own lag.
 
-    The fast run gives the delay and the time constant with the switch closed (from
-    the 10 and 90% crossings of vreg). The run without the switch gives the slow pole
-    (a line through the origin of log(1 - share) of the filtered reference from the
-    delay on) and the wake: vreg stays near zero until the filtered reference reaches
-    a share of its level, and then follows it. Shares are of the fast run's levels
-    over its last 100 ns.
+    The filtered reference starts after a delay (the core's start-up) and rises as
+    one pole: the switch's with the fast start (10 and 90% crossings of the fast
+    run), the filter's without it (a line through the origin of log(1 - share) of
+    the run without the switch). vreg stays near zero until the filtered reference
+    reaches a share of its level (the wake, where the amplifier starts to follow),
+    and then follows the reference's share through a lag fitted to the fast run.
+    Shares are of the fast run's levels over its last 100 ns.
     """
     (fast_t, fast_v, fast_f), (slow_t, slow_v, slow_f) = side_by_side(
         [(regulator_start_run, (corner, folder, kind)) for kind in ("fast", "slow")])
@@ -156,18 +167,19 @@ def regulator_start(corner, folder):
     if not 0.3 < level < corner.vdd or not 0.05 < reference < level:
         raise spice.SimulationError(f"regulator start: vreg ends at {level:.4f} V and its "
                                     f"reference at {reference:.4f} V")
-    share = fast_v / level
+    share = fast_f / reference
     crossings = []
     for threshold in (0.1, 0.9):
         above = np.flatnonzero(share >= threshold)
         if above.size == 0 or above[0] == 0:
-            raise spice.SimulationError(f"regulator start: vreg never crosses {threshold:.0%}")
+            raise spice.SimulationError(f"regulator start: the reference never crosses "
+                                        f"{threshold:.0%}")
         i = above[0]
         crossings.append(np.interp(threshold, share[i - 1:i + 1], fast_t[i - 1:i + 1]))
     tau_fast = (crossings[1] - crossings[0]) / np.log(9)
     delay = crossings[0] - tau_fast * np.log(1 / 0.9)
 
-    # Fit the slow pole to the filtered reference where its share is 2 to 90%
+    # Fit the slow pole where the share is 2 to 90%
     filtered = slow_f / reference
     used = (filtered > 0.02) & (filtered < 0.9) & (slow_t > delay)
     if np.count_nonzero(used) < 20:
@@ -186,9 +198,22 @@ def regulator_start(corner, folder):
         raise spice.SimulationError("regulator start: vreg never follows its reference "
                                     "without the fast start")
     wake = float(filtered[awake[0]])
-    return RegulatorStart(float(delay), float(tau_fast), float(-1 / slope), wake, level,
-                          fit_error)
 
+    # Fit the regulator's lag behind its reference over the first 400 ns of the fast run
+    # (least squares; the largest error, at the slewing edge, is printed)
+    early = fast_t < 400e-9
+    model_share = np.where(fast_t[early] > delay,
+                           1 - np.exp(-(fast_t[early] - delay) / tau_fast), 0.0)
+    model_share = np.where(model_share >= wake, model_share, 0.0)
+    measured = fast_v[early] / level
+    candidates = np.geomspace(1e-9, 1e-6, 121)
+    errors = [follow(fast_t[early], model_share, tau) - measured for tau in candidates]
+    best = int(np.argmin([np.sqrt(np.mean(error ** 2)) for error in errors]))
+    if best in (0, candidates.size - 1):
+        raise spice.SimulationError("regulator start: the lag fit ends on its grid's edge")
+    fit_error = max(fit_error, float(np.max(np.abs(errors[best]))))
+    return RegulatorStart(float(delay), float(tau_fast), float(-1 / slope),
+                          float(candidates[best]), wake, level, fit_error)
 
 # Ring
 

@@ -34,7 +34,7 @@ V_FLOOR, V_CEILING = 0.0, 0.7
 
 REQUIRED = ("source", "f_ref", "bands", "pump", "r", "c1", "c2", "k_reg", "vreg_settled",
             "start")
-START_KEYS = ("delay", "tau_fast", "tau_slow", "wake")
+START_KEYS = ("delay", "tau_fast", "tau_slow", "tau_reg", "wake")
 
 
 class PlantError(ValueError):
@@ -64,6 +64,7 @@ class Parameters:
     delay: float
     tau_fast: float
     tau_slow: float
+    tau_reg: float
     wake: float
 
     @classmethod
@@ -102,6 +103,7 @@ class Parameters:
             delay=_number(start["delay"], "start delay", positive=False),
             tau_fast=_number(start["tau_fast"], "tau_fast"),
             tau_slow=_number(start["tau_slow"], "tau_slow"),
+            tau_reg=_number(start["tau_reg"], "tau_reg"),
             wake=_number(start["wake"], "wake", positive=False))
         if not 0 <= parameters.wake < 1:
             raise PlantError(f"wake share must lie in [0, 1), got {parameters.wake}")
@@ -116,7 +118,8 @@ class Parameters:
                 "c1": self.c1, "c2": self.c2, "k_reg": self.k_reg,
                 "vreg_settled": self.vreg_settled,
                 "start": {"delay": self.delay, "tau_fast": self.tau_fast,
-                          "tau_slow": self.tau_slow, "wake": self.wake}}
+                          "tau_slow": self.tau_slow, "tau_reg": self.tau_reg,
+                          "wake": self.wake}}
 
     def band_frequency(self, band, vctrl):
         coefficients = self.bands[band]
@@ -149,7 +152,8 @@ def parameters(fits, currents, passives, k_reg, vreg_settled, start, source):
             "r": float(r), "c1": float(c1), "c2": float(c2), "k_reg": float(k_reg),
             "vreg_settled": float(vreg_settled),
             "start": {"delay": float(start.delay), "tau_fast": float(start.tau_fast),
-                      "tau_slow": float(start.tau_slow), "wake": float(start.wake)}}
+                      "tau_slow": float(start.tau_slow), "tau_reg": float(start.tau_reg),
+                      "wake": float(start.wake)}}
     Parameters.from_dict(data)
     return data
 
@@ -229,6 +233,7 @@ class Plant:
         self.controls = Controls()
         self.t = 0.0
         self.v = self.z = PRESETS[(0, 0)]
+        self.reference = 0.0
         self.rail = 0.0
         self.phase = 0.0
         self.detectors = {True: Detector(), False: Detector()}
@@ -281,16 +286,37 @@ class Plant:
         dn = any(d.state < 0 for d in self.detectors.values())
         return self.p.pump[c.gain] * (int(up) - int(dn))
 
-    def rail_tau(self):
-        return self.p.tau_fast if self.controls.fast else self.p.tau_slow
-
-    def rail_at(self, dt):
-        """Share of the settled rail dt after self.t."""
+    def reference_at(self, dt):
+        """Share of the regulator's filtered reference dt after self.t."""
         start = max(self.t, self.p.delay)
         span = self.t + dt - start
         if span <= 0:
+            return self.reference
+        tau = self.p.tau_fast if self.controls.fast else self.p.tau_slow
+        return 1 - (1 - self.reference) * math.exp(-span / tau)
+
+    def rail_at(self, dt):
+        """Share of the settled rail dt after self.t.
+
+        The rail follows its reference through the regulator's lag once the
+        reference has reached the wake share, and decays to zero below it. The
+        choice between the two is made at the start of a step (250 ps at most).
+        """
+        if dt <= 0:
             return self.rail
-        return 1 - (1 - self.rail) * math.exp(-span / self.rail_tau())
+        lag = self.p.tau_reg
+        if self.reference < self.p.wake:
+            return self.rail * math.exp(-dt / lag)
+        start = max(self.t, self.p.delay)
+        if self.t + dt <= start:
+            return self.rail
+        tau = self.p.tau_fast if self.controls.fast else self.p.tau_slow
+        if abs(tau - lag) < 1e-3 * lag:
+            tau = lag * 1.001
+        gap = 1 - self.reference
+        a = gap * tau / (tau - lag)
+        decay = math.exp(-dt / lag)
+        return 1 - a * math.exp(-dt / tau) + (self.rail - 1 + a) * decay
 
     def vctrl_at(self, dt, current):
         if self.controls.preset:
@@ -300,8 +326,6 @@ class Plant:
     def ring_frequency(self, vctrl, rail):
         if self.frequency_override is not None:
             return self.frequency_override
-        if rail < self.p.wake:
-            rail = 0.0
         c = self.controls
         frequency = (self.p.band_frequency(c.band, vctrl)
                      + self.p.k_reg * self.p.vreg_settled * (rail - 1))
@@ -334,6 +358,7 @@ class Plant:
             return
         self.phase += self.phase_gain(dt, current)
         self.rail = self.rail_at(dt)
+        self.reference = self.reference_at(dt)
         c = self.controls
         if c.preset:
             self.v = self.z = PRESETS.get((c.p25, c.p75), PRESETS[(0, 0)])

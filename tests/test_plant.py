@@ -16,7 +16,8 @@ def table(**changes):
             "f_ref": F_REF, "bands": [[c * 0.9 ** band for c in BAND] for band in range(8)],
             "pump": [25e-6 * 1.12 ** (code - 4) for code in range(8)],
             "r": 4e3, "c1": 25e-12, "c2": 1.4e-12, "k_reg": 3e9, "vreg_settled": 0.55,
-            "start": {"delay": 0.0, "tau_fast": 40e-9, "tau_slow": 6e-6, "wake": 0.0}}
+            "start": {"delay": 0.0, "tau_fast": 40e-9, "tau_slow": 6e-6, "tau_reg": 30e-9,
+                      "wake": 0.0}}
     data.update(changes)
     return data
 
@@ -24,7 +25,7 @@ def table(**changes):
 def settled_plant(**controls):
     p = plant.Parameters.from_dict(table())
     model = plant.Plant(p)
-    model.rail = 1.0
+    model.reference = model.rail = 1.0
     model.apply(plant.Controls(ring_rst=0, fast=0, **controls))
     return model
 
@@ -103,14 +104,26 @@ def test_stopped_ring_gives_no_edges():
     assert not [e for e in model.run(20e-9, [], 4e-9) if e[1] == "fb_clk"]
 
 
-def test_rail_below_the_wake_share_slows_the_ring():
+def test_rail_follows_its_reference_through_the_lag():
+    model = settled_plant(preset=1)
+    model.rail = 0.0
+    assert model.rail_at(30e-9) == pytest.approx(1 - np.exp(-1), rel=1e-9)
+
+
+def test_rail_stays_down_below_the_wake_share():
     p = plant.Parameters.from_dict(table(start={"delay": 0.0, "tau_fast": 40e-9,
-                                                "tau_slow": 6e-6, "wake": 0.3}))
+                                                "tau_slow": 6e-6, "tau_reg": 30e-9,
+                                                "wake": 0.3}))
     model = plant.Plant(p)
-    model.rail = 0.2
-    low = model.ring_frequency(0.325, 0.2)
+    model.apply(plant.Controls(fast=0))
+    model.reference, model.rail = 0.2, 0.0
+    assert model.rail_at(100e-9) == 0.0
+    model.reference = 0.4
+    assert model.rail_at(100e-9) > 0.35
+
+    # An unstarted rail slows the ring by k_reg times the missing volts
+    low = model.ring_frequency(0.325, 0.0)
     assert low == pytest.approx(p.band_frequency(4, 0.325) - p.k_reg * p.vreg_settled)
-    assert model.ring_frequency(0.325, 0.5) > low
 
 
 def test_parameters_from_fits_keep_the_curve():
@@ -118,7 +131,7 @@ def test_parameters_from_fits_keep_the_curve():
     fits = {band: blocks.ring_fit(np.polyval([-0.2e9, 0.5e9, 3e9, 2e9 - band * 1e8], points))
             for band in range(8)}
     currents = {code: (20e-6 + code * 1e-6, 22e-6 + code * 1e-6) for code in range(8)}
-    start = blocks.RegulatorStart(50e-9, 40e-9, 6e-6, 0.27, 0.55, 0.01)
+    start = blocks.RegulatorStart(50e-9, 40e-9, 6e-6, 30e-9, 0.27, 0.55, 0.01)
     source = {"generator": "test", "corner": "tt", "commit": "none"}
     data = plant.parameters(fits, currents, (4e3, 25e-12, 1.4e-12), 3e9, 0.55, start, source)
     p = plant.Parameters.from_dict(json.loads(json.dumps(data)))
@@ -145,7 +158,7 @@ def test_garbled_parameter_file_fails(tmp_path, text):
     {"pump": [25e-6] * 7},
     {"r": "4k"},
     {"c1": -1e-12},
-    {"start": {"delay": 0.0, "tau_fast": 40e-9}},
+    {"start": {"delay": 0.0, "tau_fast": 40e-9, "tau_slow": 6e-6, "wake": 0.3}},
     {"extra": 1},
 ])
 def test_bad_parameter_table_fails(changes):

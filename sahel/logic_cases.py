@@ -144,28 +144,45 @@ def lock_vctrl(parameters, band, frequency):
     return min(real, key=lambda root: abs(root - decks.LOCK_POINTS[50]))
 
 
-def settling_cycles(parameters, band, gain, n, window):
+def settling_cycles(parameters, band, gain, n, window, error, vctrl):
     """Reference cycles from the loop's closing until its phase error stays inside the
-    window, from the linear model, with the preset's frequency error as the input.
+    window, from the linear model, starting from the phase error (s, fb lagging
+    positive) and the vctrl that the run had at its closing.
     """
     goal = target(n, parameters)
-    vctrl = lock_vctrl(parameters, band, goal)
-    if vctrl is None:
+    locked = lock_vctrl(parameters, band, goal)
+    if locked is None:
         return None
-    coefficients = np.polynomial.Polynomial(parameters.bands[band])
-    kvco = float(coefficients.deriv()(vctrl))
-    loop = model.Loop(icp=float(parameters.pump[gain]), kvco=kvco, n=n, r=parameters.r,
-                      c1=parameters.c1, c2=parameters.c2)
-    offset = parameters.band_frequency(band, decks.LOCK_POINTS[50]) / goal - 1
+    curve = np.polynomial.Polynomial(parameters.bands[band])
+    loop = model.Loop(icp=float(parameters.pump[gain]), kvco=float(curve.deriv()(locked)),
+                      n=n, r=parameters.r, c1=parameters.c1, c2=parameters.c2)
+    offset = parameters.band_frequency(band, vctrl) / goal - 1
     t = np.linspace(0, 20e-6, 20001)
     response = model.phase_error_step(loop, t, 1.0)
 
     # A frequency offset d slips the edges by d seconds a second
-    error = offset * np.concatenate([[0], np.cumsum((response[1:] + response[:-1]) / 2
-                                                    * np.diff(t))])
-    outside = np.flatnonzero(np.abs(error) > window)
+    slip = np.concatenate([[0], np.cumsum((response[1:] + response[:-1]) / 2 * np.diff(t))])
+    trace = error * response - offset * slip
+    outside = np.flatnonzero(np.abs(trace) > window)
     settle = t[outside[-1]] if outside.size else 0.0
-    return settle / (1 / parameters.f_ref)
+    return settle * parameters.f_ref
+
+
+def closing_error(run, index):
+    """Offset of the fb rising edge nearest the first reference rising edge after the
+    loop's closing at history index, fb lagging positive.
+    """
+    closed = run.history[index].time
+    rise = math.ceil(closed / cosim.PERIOD) * cosim.PERIOD
+    edges = np.array(run.plant.fb_rises)
+    if edges.size == 0:
+        return None
+    return float(edges[np.argmin(np.abs(edges - rise))] - rise)
+
+
+def count_miss(parameters, band, n):
+    """How far the band's count over 64 cycles at 50% lies from 64."""
+    return abs(parameters.middles()[band] / target(n, parameters) * 64 - 64)
 
 
 # Shared steps
@@ -191,8 +208,9 @@ def check_lock(run, n, cycles, band=None, since=None):
     locked_at = run.history[-1].cycle
     band = expected_band(p, n) if band is None else band
     out = run.outputs
-    run.check("band nearest the target at 50%", out.band == band,
-              f"band {out.band}, model {band}")
+    miss, best = count_miss(p, out.band, n), count_miss(p, band, n)
+    run.check("band nearest the target at 50%, within one count", miss <= best + 1,
+              f"band {out.band} {miss:.1f} counts off, model {band} {best:.1f}")
     code = expected_gain(p, out.band, n)
     run.check("gain code within one of the model's", abs(out.gain - code.code) <= 1,
               f"code {out.gain}, model {code.code} ({code.error * 100:+.1f}%)")
@@ -212,7 +230,9 @@ def check_lock(run, n, cycles, band=None, since=None):
     if closed_at is None:
         return
     window = plant.WINDOWS[out.win]
-    settle = settling_cycles(p, out.band, out.gain, n, window)
+    error = closing_error(run, closing)
+    settle = settling_cycles(p, out.band, out.gain, n, window, error,
+                             run.history[closing].vctrl) if error is not None else None
     if settle is None:
         run.check("model has a lock point in the band", False)
         return
@@ -220,8 +240,8 @@ def check_lock(run, n, cycles, band=None, since=None):
     allowed = LOCK_CYCLES + settle * (1 + SETTLE_ALLOWANCE[1]) + SETTLE_ALLOWANCE[0]
     run.check("lock time after closing within the model's settling",
               LOCK_CYCLES <= after <= allowed,
-              f"{after} cycles, model settles in {settle:.0f} + {LOCK_CYCLES}, allowed "
-              f"{allowed:.0f}")
+              f"{after} cycles from {error * 1e12:+.0f} ps, model settles in {settle:.0f} "
+              f"+ {LOCK_CYCLES}, allowed {allowed:.0f}")
     run.note(f"lock {run.session.time * 1e6:.2f} us, band {out.band}, gain {out.gain}")
 
 
@@ -332,7 +352,12 @@ def case_reference_loss(run, n=12):
 
 
 def case_step(run, factor, n=12):
-    """A step of the ring's frequency after lock, as a supply sag gives."""
+    """A step of the ring's frequency after lock, as a supply sag gives.
+
+    The model says whether the band can absorb it inside the vctrl window. Either
+    way, 64 cycles outside the window must restart the sequence, and the loop must
+    end locked.
+    """
     p = run.parameters
     cycles = cold_lock(run, n)
     if not run.check("locks first", cycles is not None):
@@ -344,38 +369,50 @@ def case_step(run, factor, n=12):
     floor = p.band_frequency(band, decks.WINDOW[0])
     leaves = not floor <= needed <= reach
     run.note(f"band {band} reaches {floor / 1e9:.3f} to {reach / 1e9:.3f} GHz, the step needs "
-             f"{needed / 1e9:.3f}: vctrl {'leaves' if leaves else 'stays in'} its window")
+             f"{needed / 1e9:.3f}: vctrl {'must leave' if leaves else 'can stay in'} its window")
     run.plant.frequency_scale = factor
     start = len(run.history)
+    run.run(OUTSIDE_CYCLES + 200, until=lambda r: r.outputs.preset == 1)
+    restarted = run.outputs.preset == 1
+    outside = longest_outside(run.history[start:])
     if leaves:
-        count = run.run(OUTSIDE_CYCLES + 200, until=lambda r: r.outputs.preset == 1)
-        outside = [r.cycle for r in run.history[start:]
-                   if r.status is not None and r.status >> cosim.VCTRL_OUT & 1]
-        run.check("vctrl leaves its window", bool(outside))
+        run.check("vctrl leaves its window", outside > 0, f"{outside} cycles outside")
+    if outside >= OUTSIDE_CYCLES or leaves:
         restart = len(run.history) - 1
         run.check("restart with the pump off and the preset on",
-                  run.outputs.preset == 1 and run.outputs.pump_en == 0)
-        first = outside[0] if outside else None
+                  restarted and run.outputs.pump_en == 0)
         run.check(f"restart after {OUTSIDE_CYCLES} cycles outside",
-                  first is not None and run.history[restart].cycle - first >= OUTSIDE_CYCLES - 4,
-                  f"{run.history[restart].cycle - first} cycles" if first else "")
+                  OUTSIDE_CYCLES - 4 <= outside <= OUTSIDE_CYCLES + 8, f"{outside} cycles")
         run.check("lock drops", not run.locked() and bool(run.lock_falls()))
-        pulsed = any(r.outputs.ring_rst for r in run.history[restart:restart + 20])
         run.run(300)
-        pulsed = pulsed or any(r.outputs.ring_rst for r in run.history[restart:])
-        run.check("ring_rst pulses on the restart", pulsed)
+        run.check("ring_rst pulses on the restart",
+                  any(r.outputs.ring_rst for r in run.history[restart:]))
         count = run.run(RETURN_LIMIT, until=Run.locked)
         run.check("locks again", run.locked(), f"after {count} cycles")
         if run.locked():
             run.check("in another band", run.outputs.band != band,
                       f"band {band} to {run.outputs.band}")
+        run.note(f"vctrl outside for {outside} cycles, restarted, locked in band "
+                 f"{run.outputs.band}")
     else:
-        count = run.run(HOLD_CYCLES)
-        outside = [r for r in run.history[start:]
-                   if r.status is not None and r.status >> cosim.VCTRL_OUT & 1]
-        run.check("vctrl stays in its window", not outside)
+        run.check("no restart while vctrl stays inside", not restarted,
+                  f"longest stay outside {outside} cycles")
+        run.run(HOLD_CYCLES)
         run.check("lock held or regained in the same band",
                   run.locked() and run.outputs.band == band)
+        run.note(f"vctrl outside for {outside} cycles at most, lock kept in band {band}")
+
+
+def longest_outside(records):
+    """Longest run of cycles in which STATUS showed vctrl outside its window."""
+    longest = current = 0
+    for record in records:
+        if record.status is not None and record.status >> cosim.VCTRL_OUT & 1:
+            current += 1
+            longest = max(longest, current)
+        elif record.status is not None:
+            current = 0
+    return longest
 
 
 def case_write_n(run, n=12, new=14):

@@ -18,13 +18,14 @@ COMMAND = "python3 benches/plant.py"
 
 
 def commit():
-    """Commit of the worktree, marked when files differ from it."""
+    """Commit of the worktree, marked when files other than the plant tables differ from it."""
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
     try:
         head = git("rev-parse", "HEAD")
-        changed = git("status", "--porcelain", "--untracked-files=no")
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                      ":(exclude)benches/logic/plant_*.json")
     except (OSError, subprocess.CalledProcessError) as error:
         raise spice.SimulationError(f"cannot read the commit: {error}") from None
     return head + ("+changes" if changed else "")

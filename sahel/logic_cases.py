@@ -180,9 +180,13 @@ def closing_error(run, index):
     return float(edges[np.argmin(np.abs(edges - rise))] - rise)
 
 
-def count_miss(parameters, band, n):
-    """How far the band's count over 64 cycles at 50% lies from 64."""
-    return abs(parameters.middles()[band] / target(n, parameters) * 64 - 64)
+def count_misses(parameters, band, n):
+    """Least and greatest miss from 64 of the band's count at 50%, which can fall on
+    either integer around the expected count.
+    """
+    expected = parameters.middles()[band] / target(n, parameters) * 64
+    misses = [abs(math.floor(expected) - 64), abs(math.ceil(expected) - 64)]
+    return min(misses), max(misses)
 
 
 # Shared steps
@@ -208,9 +212,10 @@ def check_lock(run, n, cycles, band=None, since=None):
     locked_at = run.history[-1].cycle
     band = expected_band(p, n) if band is None else band
     out = run.outputs
-    miss, best = count_miss(p, out.band, n), count_miss(p, band, n)
-    run.check("band nearest the target at 50%, within one count", miss <= best + 1,
-              f"band {out.band} {miss:.1f} counts off, model {band} {best:.1f}")
+    miss, best = count_misses(p, out.band, n), count_misses(p, band, n)
+    run.check("band nearest the target at 50%, counts as integers", miss[0] <= best[1],
+              f"band {out.band} counts {miss[0]} to {miss[1]} off, model {band} "
+              f"{best[0]} to {best[1]}")
     code = expected_gain(p, out.band, n)
     run.check("gain code within one of the model's", abs(out.gain - code.code) <= 1,
               f"code {out.gain}, model {code.code} ({code.error * 100:+.1f}%)")

@@ -909,3 +909,37 @@ Fix
    and any change of it clears the watchdog. It aliases only below about
    16 MHz of feedback. The directed test passes with every band at 1.6 to
    12.5 ns of feedback period and shows no false loss.
+
+Regulator start with a current-sink load
+----------------------------------------
+
+Symptom
+   The regulator's start-up run without the fast start (``make plant``) drove
+   ``vreg`` to -0.43 V in 2 us at tt.
+Cause
+   The ring in reset was loaded as a 0.05 mA current sink, which pulls the
+   200 pF output below ground while the pass device is still off.
+Fix
+   The ring in reset is an 11 kOhm resistor (0.05 mA at 0.55 V). ``vreg`` then
+   stays near zero until the filtered reference reaches 15 to 38% of its
+   level, depending on the corner, and follows it from there.
+
+Rail of the plant still low in the band search
+----------------------------------------------
+
+Symptom
+   At the ss plant the logic bench picked band 4 for N = 10 (2.8 counts from
+   64) where band 5 was 1.5 counts away, and band 6 where the target was band
+   7's centre.
+Cause
+   The plant's rail was one pole fitted to the rise of ``vreg``, including the
+   regulator's own lag (65 ns at ss), and the slow pole took over from 91% of
+   it when ``fast`` opened. The rail was still 6% low at the search, which
+   slowed the ring by about 5%.
+Fix
+   The filtered reference and the regulator's lag are separate states of the
+   plant, the reference fitted to ``v(xldo.vf)`` of the start-up runs. With the
+   switch the reference settles in tens of nanoseconds, and the rail is within
+   1.1% of its level when the search starts. Every band case then passed at
+   every corner (``make logic``).
+

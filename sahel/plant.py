@@ -247,6 +247,7 @@ class Plant:
         self.frequency_scale = 1.0
         self.frequency_override = None
         self.control_cut = False
+        self.cut_vctrl = None
         self.fb_edges = 0
         self.fb_rises = []
 
@@ -395,7 +396,7 @@ class Plant:
     def reference_edge(self, time, rising):
         detector = self.detectors[rising]
         if detector.edge(time, True):
-            self.schedule(detector, rising)
+            self.schedule(detector)
 
     def feedback_edge(self, time, events):
         rising = self.fb == 0
@@ -406,9 +407,9 @@ class Plant:
             self.fb_rises.append(time)
         detector = self.detectors[rising]
         if detector.edge(time, False):
-            self.schedule(detector, rising)
+            self.schedule(detector)
 
-    def schedule(self, detector, rising):
+    def schedule(self, detector):
         at = detector.lead + self.windows[self.controls.win]
         self.checks.append((at, detector, detector.lead))
         self.checks.sort(key=lambda check: check[0])

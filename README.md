@@ -193,6 +193,8 @@ aim is not met.
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make edge-noise CORNER=c` | Timing noise of the duty corrector, detector, divider path and output buffer at the 3.0 GHz lock point, the sources of the loop's noise model (estimates) |
 | `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
+| `make logic` | The control logic in Icarus around the loop's phase-domain plant at tt, ss and ff, every case, and the reset test (`doc/logic_bench.rst`) |
+| `make plant CORNER=c` | Ring bands, pump currents, regulator start-up and rail sensitivity at the corner, written to `benches/logic/plant_c.json` for the logic bench |
 | `make plots` | Tuning curves from the last `make model` run and lock transient from the last `make loop` run (`doc/plots.py --folder` and `--model-folder` name other runs) |
 
 ## Layout of the repository
@@ -200,7 +202,7 @@ aim is not met.
 | Path | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
-| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py`, `edge_noise.py`, `ring_noise.py` and `isf_check.py` |
+| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py`, `edge_noise.py`, `ring_noise.py`, `isf_check.py`, `plant.py` and `logic.py`, and the logic bench's testbench and plant tables under `logic/` |
 | `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
 | `tests/` | Unit tests of the measurements, the judging code, the model, the regulator and corrector benches and the junction areas |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |

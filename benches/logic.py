@@ -29,6 +29,17 @@ def describe(result):
     return "pass" + (f" ({'; '.join(result.notes)})" if result.notes else "")
 
 
+def write_checks(path, result):
+    """Every check of a case with its detail, in the case's run folder."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"{'pass' if passed else 'MISS'}  {label}" + (f": {detail}" if detail else "")
+             for label, passed, detail in result.checks]
+    lines += [f"note  {note}" for note in result.notes]
+    if result.error:
+        lines.append(f"error {result.error}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
@@ -54,6 +65,7 @@ def main():
             name, corner = futures[future]
             result = future.result()
             results.append(result)
+            write_checks(folder / corner / name / "checks.txt", result)
             print(f"  {name} at {corner}: {result.failures} failed checks, {result.cycles} "
                   f"cycles, {result.cpu:.1f} s", flush=True)
 

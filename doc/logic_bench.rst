@@ -76,7 +76,7 @@ Field               Source
 =================== =============================================================
 
 The tables in the repository come from ``make plant`` at commit 07f830d, one
-corner at a time on three cores (tt 243 s, ss 195 s and ff CPU_FF s of CPU):
+corner at a time on three cores (tt 243 s, ss 195 s and ff 212 s of CPU):
 
 ========================= ======== ======== ========
 Figure                    tt       ss       ff
@@ -164,14 +164,43 @@ Case                Checks
                     loop splits into 17.6 ps either side (C12)
 =================== ==========================================================
 
-The 13% step of F6 leaves ``vctrl`` inside its window at tt and ff, because a
-lock point near the band's centre is what the ±20% band range was sized to hold.
-The 25% step makes the restart path run at every corner.
+The 13% step of F6 leaves ``vctrl`` inside its window when the lock point is
+near the band's centre, which is what the band range of about ±20% was sized to
+hold, so the 25% step is there to make the restart path run at every corner.
 
 Results
 -------
 
-RESULTS
+The figures below are from ``make logic`` at commit 2c47053, with the plant
+tables of 07f830d. They are from the plant model, not the schematic. All 57 runs
+passed every check (``failures = 0``), no output bit was ever X or Z
+(``unknown_outputs = 0``, the reset test included), and the bench took 268 s of
+CPU and 95 s of wall time on three workers.
+
+Lock from reset, with the band and gain code the logic chose:
+
+============== ===================== ===================== =====================
+Case           tt                    ss                    ff
+============== ===================== ===================== =====================
+``lock_n10``   14.41 us, band 6, 2   14.39 us, band 5, 4   14.26 us, band 7, 1
+``lock_n12``   14.25 us, band 3, 2   14.26 us, band 2, 4   14.29 us, band 4, 1
+``lock_n14``   14.39 us, band 2, 3   14.60 us, band 0, 4   14.28 us, band 2, 1
+``only_band0`` 14.66 us, band 0, 3   14.54 us, band 0, 4   14.65 us, band 0, 2
+``only_band7`` 14.28 us, band 7, 2   14.23 us, band 7, 4   14.36 us, band 7, 1
+``zero_count`` 14.83 us, band 3, 2   14.86 us, band 2, 4   14.86 us, band 4, 1
+``write_n``    26.18 us, band 2, 3   26.36 us, band 0, 4   26.13 us, band 3, 2
+============== ===================== ===================== =====================
+
+The lock time is set by the sequence, 3516 cycles (14.06 us) to the loop's
+closing, and the loop then locks in 40 to 150 cycles. In ``write_n`` the time
+includes the first lock at N = 12 and the 20 cycles before the write.
+
+The 13% step stays inside the window at every corner. At ss the chosen band
+reaches 3.462 GHz at 0.43 V against the 3.448 GHz that the step needs, and
+``vctrl`` overshoots the window for 29 cycles at most, under the 64 that
+restart the sequence. The 25% step restarts the sequence after 65 cycles
+outside at every corner, and the loop locks again in band 0 (tt, ss) or band 1
+(ff).
 
 Cold start in the model bench
 -----------------------------

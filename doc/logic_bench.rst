@@ -61,19 +61,26 @@ simulates the blocks at the corner and writes the table with the command, the
 corner and the commit that made it. ``sahel.plant.parameters`` builds the same
 table from any set of fits, so the model bench builds its own.
 
-=================== =============================================================
-Field               Source
-=================== =============================================================
-``bands``           Cubic of each band's frequency against vctrl, ``blocks.ring_fit``
-                    of ``blocks.ring_table`` (ring, buffers, regulator level)
-``pump``            Mean of UP and DN for each gain code, ``blocks.pump_table``
-``r``, ``c1``,      ``blocks.passives`` at the corner
-``c2``
-``k_reg``           Ring at the 3.0 GHz lock point with vreg 5 mV low and high
-``vreg_settled``    Regulator's DC level at the ring's load at that point
-``start``           ``blocks.regulator_start``: supply ramp with ``fast`` high for
-                    256 ns, and without it, ring in reset as an 11 kOhm load
-=================== =============================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Source
+   * - ``bands``
+     - Cubic of each band's frequency against vctrl, ``blocks.ring_fit`` of
+       ``blocks.ring_table`` (ring and buffers at the regulator's level)
+   * - ``pump``
+     - Mean of UP and DN for each gain code, ``blocks.pump_table``
+   * - ``r``, ``c1``, ``c2``
+     - ``blocks.passives`` at the corner
+   * - ``k_reg``
+     - Ring at the 3.0 GHz lock point with vreg 5 mV low and high
+   * - ``vreg_settled``
+     - Regulator's DC level at the ring's load at that point
+   * - ``start``
+     - ``blocks.regulator_start``: supply ramp with ``fast`` high for 256 ns, and
+       without it, the ring in reset as an 11 kOhm load
 
 The tables in the repository come from ``make plant`` at commit 07f830d, one
 corner at a time on three cores (tt 243 s, ss 195 s and ff 212 s of CPU):
@@ -120,49 +127,59 @@ Every case starts from reset, released at 2 ns, with the register defaults
 unless it says otherwise. The model's expectations come from the plant's own
 table.
 
-=================== ==========================================================
-Case                Checks
-=================== ==========================================================
-``lock_n10``,       Lock within 9000 cycles. Band nearest the target at 50%,
-``lock_n12``,       with each count taken on either integer around its
-``lock_n14``        expected value. Gain code within one of
-                    ``model.gain_code`` from the band's counted gain. STATUS
-                    shows lock, calibration done and the band. The loop closes
-                    no earlier than the contract's fixed cycles allow (3072).
-                    Lock comes at least 32 cycles after closing and within
-                    the linear model's settling from the run's own phase error
-                    and ``vctrl`` at closing, plus 32, plus 50% and 50 cycles
-``midway``          Bands scaled so the target is midway between two band
-                    centres: lock in one of them, calibration never failed
-``only_band0``,     Bands scaled so the target is the end band's centre: the
-``only_band7``      search picks it, and the lock checks above
-``no_band``         Bands scaled so band 0's centre is 30% below the target:
-                    STATUS reports the failed calibration, lock never comes
-``fast_*``          From the loop's closing, the ring runs 0.5% or 5% above
-                    N f_ref whatever ``vctrl`` does: no lock over 2000 cycles,
-                    with the window at 80 ps (reset) and at 160 ps
-``reference_loss``  After lock the reference stops for 40 cycles: lock drops
-                    within 16 ``fb`` edges of the last reference edge, STATUS
-                    shows the loss after its return, and lock comes back
-``step_13``,        After lock the ring's frequency steps by -13% (F6) or -25%.
-``step_25``         When the band cannot reach the target inside the window,
-                    ``vctrl`` must leave it. After 64 cycles outside (60 to 72
-                    accepted) the sequence restarts with the pump off and the
-                    preset on, ``ring_rst`` pulses, and the loop locks again
-                    in another band. A step the band absorbs must not restart
-``write_n``         N = 14 written while locked at 12: lock drops, the sequence
-                    restarts with the pump off and the preset on, and the lock
-                    checks above hold from the write
-``zero_count``      The ring does not start on its first release: ``ring_rst``
-                    is asserted again (C11), then the lock checks
-``duty_45_w20``     45% reference, corrector off, 20 ps window: no lock, since
-                    the falling edge is 200 ps off and the comparisons settle
-                    100 ps either side
-``duty_49p12_w20``  49.12% reference, corrector off, 20 ps window: lock. This
-                    is the match bench's worst residual (1.76% of the half
-                    period at ff), 35.2 ps on the falling edge, which the
-                    loop splits into 17.6 ps either side (C12)
-=================== ==========================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - Checks
+   * - ``lock_n10``, ``lock_n12``, ``lock_n14``
+     - Lock within 9000 cycles. Band nearest the target at 50%, with each count
+       taken on either integer around its expected value. Gain code within one
+       of ``model.gain_code`` from the band's counted gain. STATUS shows lock,
+       calibration done and the band. The loop closes no earlier than the
+       contract's fixed cycles allow (3072). Lock comes at least 32 cycles after
+       closing and within the linear model's settling from the run's own phase
+       error and ``vctrl`` at closing, plus 32, plus 50% and 50 cycles.
+   * - ``midway``
+     - Bands scaled so the target is midway between two band centres: lock in
+       one of them, calibration never failed.
+   * - ``only_band0``, ``only_band7``
+     - Bands scaled so the target is the end band's centre: the search picks it,
+       and the lock checks above.
+   * - ``no_band``
+     - Bands scaled so band 0's centre is 30% below the target: STATUS reports
+       the failed calibration, and lock never comes.
+   * - ``fast_0p5_w80``, ``fast_0p5_w160``, ``fast_5_w80``, ``fast_5_w160``
+     - From the loop's closing, the ring runs 0.5% or 5% above N f_ref whatever
+       ``vctrl`` does: no lock over 2000 cycles, with the window at 80 ps (reset)
+       and at 160 ps.
+   * - ``reference_loss``
+     - After lock the reference stops for 40 cycles: lock drops within 16 ``fb``
+       edges of the last reference edge, STATUS shows the loss after its return,
+       and lock comes back.
+   * - ``step_13``, ``step_25``
+     - After lock the ring's frequency steps by -13% (F6) or -25%. When the band
+       cannot reach the target inside the window, ``vctrl`` must leave it. After
+       64 cycles outside (60 to 72 accepted) the sequence restarts with the pump
+       off and the preset on, ``ring_rst`` pulses, and the loop locks again in
+       another band. A step that the band absorbs must not restart it.
+   * - ``write_n``
+     - N = 14 written while locked at 12: lock drops, the sequence restarts with
+       the pump off and the preset on, and the lock checks above hold from the
+       write.
+   * - ``zero_count``
+     - The ring does not start on its first release: ``ring_rst`` is asserted
+       again (C11), then the lock checks.
+   * - ``duty_45_w20``
+     - 45% reference, corrector off, 20 ps window: no lock, since the falling
+       edge is 200 ps off and the comparisons settle 100 ps either side.
+   * - ``duty_49p12_w20``
+     - 49.12% reference, corrector off, 20 ps window: lock. This is the match
+       bench's worst residual (1.76% of the half period at ff), 35.2 ps on the
+       falling edge, which the loop splits into 17.6 ps either side (C12). The
+       plant's window is exactly 20 ps, so the case does not cover the lock
+       window's spread.
 
 The 13% step of F6 leaves ``vctrl`` inside its window when the lock point is
 near the band's centre, which is what the band range of about ±20% was sized to
@@ -171,11 +188,12 @@ hold, so the 25% step is there to make the restart path run at every corner.
 Results
 -------
 
-The figures below are from ``make logic`` at commit 2c47053, with the plant
+The figures below are from ``make logic`` at commit bea9b24, with the plant
 tables of 07f830d. They are from the plant model, not the schematic. All 57 runs
 passed every check (``failures = 0``), no output bit was ever X or Z
-(``unknown_outputs = 0``, the reset test included), and the bench took 268 s of
-CPU and 95 s of wall time on three workers.
+(``unknown_outputs = 0``, the reset test included), and the bench took 214 s of
+CPU and 76 s of wall time on three workers. Each case's checks with their
+figures are written to ``checks.txt`` in its run folder.
 
 Lock from reset, with the band and gain code the logic chose:
 
@@ -191,9 +209,12 @@ Case           tt                    ss                    ff
 ``write_n``    26.18 us, band 2, 3   26.36 us, band 0, 4   26.13 us, band 3, 2
 ============== ===================== ===================== =====================
 
-The lock time is set by the sequence, 3516 cycles (14.06 us) to the loop's
-closing, and the loop then locks in 40 to 150 cycles. In ``write_n`` the time
-includes the first lock at N = 12 and the 20 cycles before the write.
+The lock time is set by the sequence. The loop closes 3516 cycles (14.06 us)
+after reset with three band trials, 3598 with a fourth and 3661 after the ring's
+second start in ``zero_count``, and then locks in 33 to 88 cycles, against 82 to
+162 allowed by the model. In ``write_n`` the time includes the first lock at
+N = 12 and the 20 cycles before the write, and the loop closes 2876 or 2958
+cycles after the write.
 
 The 13% step stays inside the window at every corner. At ss the chosen band
 reaches 3.462 GHz at 0.43 V against the 3.448 GHz that the step needs, and
@@ -212,11 +233,34 @@ the regulator's start-up runs for the start constants, and then the cold start
 ``lock_time_ns``, the time from the release of reset to lock, for the stretch
 row ``lock_time``, with the band and gain code that the logic chose.
 
-COLD
+The ``make model`` runs at tt (commit 4644e00) and at ss and ff (2c47053), from
+the model's own fits and not the committed plant tables, gave:
+
+====== ================ ==== ========= ===========
+Corner ``lock_time_ns`` Band Gain code Bench CPU
+====== ================ ==== ========= ===========
+tt     14230            3    2         568 s
+ss     14238            2    4         568 s
+ff     14270            4    1         643 s
+====== ================ ==== ========= ===========
+
+The cold start itself (two regulator runs and the co-simulation) takes a few
+seconds of that.
 
 Planted fault
 -------------
 
 ``tests/faults/band_no_neighbour.patch`` makes the band search look for step 3
 where its three binary trials leave step 2, so the untried neighbour of the best
-band is never counted (F5). FAULT
+band is never counted (F5). It is the ``[[fault]]`` of ``signoff/sahel.toml``
+with ``fails = "spec:logic_bench"``. Applied with ``patch -p1`` to a clone of
+commit bea9b24, ``make logic`` gave ``failures = 7``:
+
+* ``only_band0`` picks band 1 at every corner (6 to 7 counts from 64), and at ff
+  the gain code is also two away from the model's.
+* ``lock_n14`` and ``write_n`` at ss pick band 1 where band 0 is nearer.
+* ``step_25`` at ss never locks again in 9000 cycles, because band 0, the one
+  band that reaches the target after the step, is never counted.
+
+``only_band7`` still passes, because the binary trials 4, 6 and 7 reach band 7
+without the neighbour.

@@ -96,6 +96,125 @@ class Regulator:
                 for name in self.states[0]}
 
 
+# Regulator start-up: the logic closes the fast-start switch for 64 reference
+# cycles from reset and releases the ring after 512 more. The ring in reset
+# draws about 0.05 mA at 0.55 V, taken as a resistor, because a current sink
+# drove the unstarted rail to -0.43 V in 2 us without the fast start.
+START_FAST_NS = 256.0
+START_LOAD_OHM = 0.55 / 0.05e-3
+START_RUNS = {"fast": 2400.0, "slow": 3000.0}
+START_STEP_NS = 0.5
+
+
+class RegulatorStart(typing.NamedTuple):
+    delay: float
+    tau_fast: float
+    tau_slow: float
+    tau_reg: float
+    wake: float
+    level: float
+    fit_error: float
+
+
+def follow(time, target, tau):
+    """A first-order lag of time constant tau driven by target, sampled at time."""
+    out = np.zeros_like(target)
+    for i in range(1, time.size):
+        step = time[i] - time[i - 1]
+        decay = np.exp(-step / tau)
+        out[i] = target[i - 1] + (out[i - 1] - target[i - 1]) * decay
+    return out
+
+
+def regulator_start_run(corner, folder, kind):
+    """vreg and the filtered reference from a supply ramp, with the fast-start switch
+    closed for START_FAST_NS or never.
+    """
+    stop = START_RUNS[kind]
+    name = f"ldo_start_{kind}"
+    deck = spice.header(corner, f"regulator start-up, fast start {kind}")
+    deck += "Vsup vsup 0 PWL(0 0 10n {vdd})\nRsup vsup vdd 0.5\n"
+    if kind == "fast":
+        deck += (f"Vfast fast 0 PWL(0 0 10n {{vdd}} {START_FAST_NS}n {{vdd}} "
+                 f"{START_FAST_NS + 0.02}n 0)\n")
+    else:
+        deck += "Vfast fast 0 0\n"
+    deck += "Xldo vreg fast vdd 0 ldo\n"
+    deck += f"Rload vreg 0 {START_LOAD_OHM:.0f}\n"
+    deck += f".tran {START_STEP_NS}n {stop}n 0 {START_STEP_NS}n\n"
+    deck += spice.control([], waves=["v(vreg)", "v(xldo.vf)"], wave_file=f"{name}.txt")
+    result = spice.run(deck, folder / name, name, stop_time=stop * 1e-9, sparse_first=True)
+    waves = result.waveform(f"{name}.txt")
+    return waves["time"], waves["v(vreg)"], waves["v(xldo.vf)"]
+
+
+def regulator_start(corner, folder):
+    """Start-up of vreg as its filtered reference and the regulator's own lag.
+
+    The filtered reference starts after a delay (the core's start-up) and rises as
+    one pole: the switch's with the fast start (10 and 90% crossings of the fast
+    run), the filter's without it (a line through the origin of log(1 - share) of
+    the run without the switch). vreg stays near zero until the filtered reference
+    reaches a share of its level (the wake, where the amplifier starts to follow),
+    and then follows the reference's share through a lag fitted to the fast run.
+    Shares are of the fast run's levels over its last 100 ns.
+    """
+    (fast_t, fast_v, fast_f), (slow_t, slow_v, slow_f) = side_by_side(
+        [(regulator_start_run, (corner, folder, kind)) for kind in ("fast", "slow")])
+    late = fast_t > fast_t[-1] - 100e-9
+    level = float(np.mean(fast_v[late]))
+    reference = float(np.mean(fast_f[late]))
+    if not 0.3 < level < corner.vdd or not 0.05 < reference < level:
+        raise spice.SimulationError(f"regulator start: vreg ends at {level:.4f} V and its "
+                                    f"reference at {reference:.4f} V")
+    share = fast_f / reference
+    crossings = []
+    for threshold in (0.1, 0.9):
+        above = np.flatnonzero(share >= threshold)
+        if above.size == 0 or above[0] == 0:
+            raise spice.SimulationError(f"regulator start: the reference never crosses "
+                                        f"{threshold:.0%}")
+        i = above[0]
+        crossings.append(np.interp(threshold, share[i - 1:i + 1], fast_t[i - 1:i + 1]))
+    tau_fast = (crossings[1] - crossings[0]) / np.log(9)
+    delay = crossings[0] - tau_fast * np.log(1 / 0.9)
+
+    # Fit the slow pole where the share is 2 to 90%
+    filtered = slow_f / reference
+    used = (filtered > 0.02) & (filtered < 0.9) & (slow_t > delay)
+    if np.count_nonzero(used) < 20:
+        raise spice.SimulationError("regulator start: too few points for the slow pole")
+    since = slow_t[used] - delay
+    logs = np.log(1 - filtered[used])
+    slope = float(np.dot(since, logs) / np.dot(since, since))
+    if slope >= 0:
+        raise spice.SimulationError("regulator start: the reference does not rise without "
+                                    "the fast start")
+    fit_error = float(np.max(np.abs(np.exp(slope * since) - (1 - filtered[used]))))
+
+    # Find where vreg reaches half the share of the filtered reference
+    awake = np.flatnonzero((slow_v / level >= 0.5 * filtered) & (filtered > 0.02))
+    if awake.size == 0:
+        raise spice.SimulationError("regulator start: vreg never follows its reference "
+                                    "without the fast start")
+    wake = float(filtered[awake[0]])
+
+    # Fit the regulator's lag behind its reference over the first 400 ns of the fast run
+    # (least squares; the largest error, at the slewing edge, is printed)
+    early = fast_t < 400e-9
+    model_share = np.where(fast_t[early] > delay,
+                           1 - np.exp(-(fast_t[early] - delay) / tau_fast), 0.0)
+    model_share = np.where(model_share >= wake, model_share, 0.0)
+    measured = fast_v[early] / level
+    candidates = np.geomspace(1e-9, 1e-6, 121)
+    errors = [follow(fast_t[early], model_share, tau) - measured for tau in candidates]
+    best = int(np.argmin([np.sqrt(np.mean(error ** 2)) for error in errors]))
+    if best in (0, candidates.size - 1):
+        raise spice.SimulationError("regulator start: the lag fit ends on its grid's edge")
+    fit_error = max(fit_error, float(np.max(np.abs(errors[best]))))
+    return RegulatorStart(float(delay), float(tau_fast), float(-1 / slope),
+                          float(candidates[best]), wake, level, fit_error)
+
 # Ring
 
 def ring_band(corner, folder, band, supply, temp, tag, vreg, points=decks.SWEEP_VCTRL):

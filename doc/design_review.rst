@@ -55,15 +55,18 @@ Findings of the first review
      - Fast-start switch across the filter resistor for 64 cycles, then 512 cycles
        of settling.
      - ``make tb_ldo`` (start-up with VDD and reset together, fast-start for
-       256 ns, settled within 1% by 2 us). The model's cold start is pending
-       under ``F4``.
+       256 ns, settled within 1% by 2 us). The plant of the logic bench holds the
+       reference filter and the fast start, and the model bench prints the cold
+       start's ``lock_time_ns`` at every corner (``doc/logic_bench.rst``).
    * - F5
      - The binary band search never counts an end band, and its failure threshold
        is under half a band step.
      - high
      - Count the untried neighbour of the best band, fail only beyond half the
        largest step plus two counts.
-     - Not built yet (logic): pending key ``F5``.
+     - Logic-bench cases ``midway``, ``only_band0``, ``only_band7`` and
+       ``no_band`` at the tt, ss and ff plant (``make logic``), and the planted
+       fault ``band_no_neighbour``, which the bench catches.
    * - F6
      - Supply and temperature drift after lock push ``vctrl`` out of its window with
        no way back.
@@ -226,7 +229,7 @@ arithmetic and ran no circuit simulation.
      - A stopped ring is never reset again by the restart path.
      - low
      - The logic asserts ``ring_rst`` again on a zero count or a restart.
-     - Pending under ``C11``.
+     - Logic-bench case ``zero_count`` (``make logic``).
    * - C12
      - The 20 ps lock-window code cannot hold lock against a 1% duty residual.
      - low
@@ -652,8 +655,8 @@ against the project's own benches.
        state, and the ring starts on release from its equal-pair latch at every
        corner and both ends of supply and temperature. A ring that stops later
        must re-assert ``rst`` from the logic.
-     - ``ring_start`` (``osc``, 12 runs). The logic's restart is pending under
-       ``C11``.
+     - ``ring_start`` (``osc``, 12 runs). The logic's restart: logic-bench case
+       ``zero_count``.
    * - G4
      - The 40 ps phase step is put into the reference train mid-run, so one half
        period of ``ref_in`` is 1% longer. The corrector answers with a duty change

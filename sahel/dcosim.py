@@ -42,6 +42,10 @@ def cosim_lines(name, compiled, inputs, outputs, vdd, load=None):
     """
     if not inputs or not outputs:
         raise ValueError("a co-simulated module needs inputs and outputs")
+
+    # ngspice can hang on a compiled file that is not there, so it is never asked to
+    if not pathlib.Path(compiled).is_file():
+        raise SimulationError(f"missing compiled logic {compiled}")
     digital_in = [f"{name}_d_{net}" for net in inputs]
     digital_out = [f"{name}_q_{net}" for net in outputs]
     threshold = vdd / 2

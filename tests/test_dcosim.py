@@ -43,9 +43,17 @@ def test_missing_source_fails(tmp_path):
         dcosim.compile_module([CASES / "nothing_here.sv"], "toggle", tmp_path)
 
 
-def test_missing_compiled_file_fails_the_run(tmp_path):
-    deck = toggle_deck(tmp_path / "absent.vvp")
-    with pytest.raises(spice.SimulationError):
+def test_missing_compiled_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing compiled logic"):
+        toggle_deck(tmp_path / "absent.vvp")
+
+
+def test_other_ports_fail_the_run(tmp_path):
+    compiled = dcosim.compile_module([CASES / "toggle.sv"], "toggle", tmp_path)
+    deck = toggle_deck(compiled).replace("[tog_q_q tog_q_qb] [q qb]", "[tog_q_q] [q]")
+    deck = deck.replace("[tog_d_clk tog_d_rst_n] [tog_q_q tog_q_qb]",
+                        "[tog_d_clk tog_d_rst_n] [tog_q_q]")
+    with pytest.raises(spice.SimulationError, match="mismatched"):
         spice.run(deck, tmp_path, "toggle", stop_time=40e-9)
 
 

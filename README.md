@@ -152,9 +152,11 @@ that covers each finding are in `doc/design_review.rst`.
 
 ## Getting started
 
-You need the tools of this machine's image on the PATH: `ngspice` (45, with OSDI),
-the ASAP7 models under `$PDK_ROOT`, `make`, Python 3 with numpy, scipy, matplotlib
-and pytest, and `signoff`, the sign-off command that judges the project. Only a
+You need the tools of this machine's image on the PATH: `ngspice` (45, with OSDI
+and the `d_cosim` code model with its Icarus interface), Icarus Verilog 13
+(`iverilog`, `vvp`), the ASAP7 models under `$PDK_ROOT`, `make`, Python 3 with
+numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command that
+judges the project. Only a
 verdict of SIGNOFF PASS, on the last line of `signoff run`, is signed off.
 
 ```
@@ -202,6 +204,7 @@ aim is not met.
 | Path | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
+| `rtl/` | The control logic in SystemVerilog (`doc/logic.rst`) |
 | `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py`, `edge_noise.py`, `ring_noise.py`, `isf_check.py`, `plant.py` and `logic.py`, and the logic bench's testbench and plant tables under `logic/` |
 | `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
 | `tests/` | Unit tests of the measurements, the judging code, the model, the regulator and corrector benches and the junction areas |

@@ -49,8 +49,10 @@ Macro ports
 -----------
 
 The macro ``circuits/sahel.sp`` holds the analog blocks. Its codes and enables come
-from the control logic at VDD levels. The logic is not built yet, so the benches
-drive these ports from sources.
+from the control logic (``rtl/``, Control logic below) at VDD levels, and the lock
+window and ``vctrl`` comparator outputs go back to it. The transistor benches drive
+the codes from sources; the loop's settling run reads the lock window through the
+logic's own lock detector.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +94,16 @@ drive these ports from sources.
    * - ``ring_rst``
      - input
      - Holds the ring out of its equal-pair latch until ``vreg`` has settled
+   * - ``win1``, ``win0``
+     - input
+     - Lock window code: 00 for 20 ps, 01 for 40, 10 for 80, 11 for 160
+   * - ``late``
+     - output
+     - High when the last comparison's UP or DN outlasted the reset pulse plus
+       the window
+   * - ``vc_hi``, ``vc_lo``
+     - output
+     - ``vctrl`` above 0.43 V, below 0.22 V
 
 Loop
 ----
@@ -233,6 +245,25 @@ same ripple gives up to 3.3 ps, and at 1 MHz up to 1.6 ps, by a small-signal
 route, because the ring's floor current follows its rail below the bias tap's
 pole and the loop's error transfer is still 0.9 at 10 MHz. ``doc/supply.rst`` gives the
 supply network assumed and the method.
+
+Control logic
+-------------
+
+The logic runs on the reference ahead of the corrector. After reset it holds the
+regulator's fast start for 64 cycles, lets it settle for 512 with the ring held,
+releases the ring, runs the corrector for 256, searches the band by counting
+feedback edges over 64 cycles a trial, counts the ring's gain at the 25% and 75%
+presets over 1024 cycles each to set the pump gain, then opens the preset and
+enables the pump. Lock is declared after 32 reference cycles with both
+comparisons inside the window and one feedback edge a cycle, and dropped after four
+cycles outside or at once when a watchdog on the feedback clock sees the reference
+stop. ``vctrl`` outside its window for 64 cycles, a write to N or to the band, or
+the restart bit restart the sequence from the band search. ``doc/logic.rst`` gives
+the registers, the sequence and the clock crossings, and ``doc/logic_bench.rst``
+the self-checking bench that closes the logic around the loop model at tt, ss and
+ff (``make logic``) with its cases and their results. From reset to lock at 3.0 GHz
+the model's cold start takes 14.23 us (tt), 14.24 us (ss) and 14.27 us (ff)
+(``model`` bench at the logic bench's commit bc66813, model).
 
 Mismatch
 --------

@@ -47,7 +47,10 @@ Findings of the first review
      - The window delay starts at the leading edge of UP or DN and samples both,
        lock also needs the feedback count, and a watchdog clears lock when the
        reference stops.
-     - Not built yet (lock window and logic): pending key ``F3``.
+     - Project row ``lock_window`` (``tb_lockwin`` at tt, ss and ff, feedback
+       leading and lagging by 10, 30 and 60 ps and each code's threshold), and
+       logic-bench cases with the oscillator 0.5% and 5% fast and with the
+       reference lost and back (``make logic``).
    * - F4
      - The regulator's reference filter (pole under 100 kHz) has not settled when
        the band search runs, so every trial reads slow.
@@ -74,8 +77,9 @@ Findings of the first review
      - Plus or minus 20% per band by ``vctrl``, two comparators on ``vctrl`` that
        restart the band search after 64 cycles outside.
      - ``osc`` prints the drift and ``drift_margin_mv`` (project row
-       ``drift_window``). The comparators and the restart are pending under
-       ``F6``.
+       ``drift_window``). The comparators: ``tb_vcomp`` (``make tb_vcomp``). The
+       restart: logic-bench cases with a 25% step of the oscillator and with N
+       written while locked (``make logic``).
    * - F7
      - The divider buffer loads one ring stage only, so every 90 degree spacing
        holds one loaded and one unloaded stage.
@@ -234,7 +238,7 @@ arithmetic and ran no circuit simulation.
      - The 20 ps lock-window code cannot hold lock against a 1% duty residual.
      - low
      - The smallest usable code is to be stated with the lock window.
-     - Pending under ``C12``.
+     - Pending under ``C12``, with the figures that point to 80 ps.
 
 Results of the review tests
 ---------------------------

@@ -4,11 +4,11 @@ CORNER ?= tt
 CONFIG := signoff/sahel.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
-BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf
+BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf tb_lockwin tb_vcomp
 
 SEED ?=
 
-.PHONY: loop loop-full model osc supply edge-noise match match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: lockwin-deck loop loop-full model osc supply edge-noise match match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -54,6 +54,10 @@ $(BLOCK_BENCHES):
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the lock-window deck is generated
+lockwin-deck:
+	$(PYTHON) benches/make_tb_lockwin.py
 
 # checks
 pytest:

@@ -258,3 +258,5 @@ gives the seeds and every figure.
 .. include:: blocks/div57.rst
 .. include:: blocks/div2.rst
 .. include:: blocks/obuf.rst
+.. include:: blocks/lockwin.rst
+.. include:: blocks/vcomp.rst

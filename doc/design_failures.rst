@@ -890,3 +890,114 @@ Fix
    105 C and 0.665 V (3.947 before), systematic duty 49.61 to 50.29% at ss and
    49.77 to 50.46% at ff. The ring's band 0 at 0.325 V moved from 4.141 to
    4.075 GHz at tt under the heavier input.
+
+
+Lock-window dummy loads stop the operating point
+------------------------------------------------
+
+Symptom
+   The first lock-window deck at ff found no operating point ("singular
+   matrix" at ``nr4_lp#t`` and ``nrq_ln1#di``, then "Transient op failed").
+Cause
+   The replica's gate loads were single devices with drain, source and bulk on
+   one rail, which leaves the internal nodes of the BSIM-CMG instance without a
+   path that Newton can resolve.
+Fix
+   Each load is an inverter of the same fins driving its own wired node.
+   Shown by the development decks of ``tb_lockwin`` at ff.
+
+Four detectors with pumps in one deck at ff
+-------------------------------------------
+
+Symptom
+   A deck with one detector, pump, filter and lock window for each window
+   code found no operating point at ff, whatever ``gmin``, ``vntol``,
+   ``rshunt``, ``.nodeset`` or the sparse solver. One copy converged with
+   ``gmin`` 1e-11 and ``vntol`` 1e-5.
+Cause
+   Not traced. The pumps' bias loops are the common part of every failing
+   deck, and the first design failure of ``tb_pfd`` at ff was of the same
+   kind.
+Fix
+   ``tb_lockwin`` holds one copy and steps the window code between
+   comparisons, with the relaxed ``gmin`` and ``vntol``. Shown by
+   ``tb_lockwin`` at tt, ss and ff.
+
+Lock window too short on the first chain
+----------------------------------------
+
+Symptom
+   With a chain of single 4-fin inverters after the replica, the thresholds
+   at tt were about 11, 27, 59 and 117 ps against 20, 40, 80 and 160 ps.
+Cause
+   A 4-fin inverter at fanout one gives 3.3 to 3.7 ps, and the replica ends
+   two gate delays short of the reset pulse seen on UP.
+Fix
+   Cells of a 2-fin and a 5-fin inverter, each with a 6-fin load, give about
+   9.5 ps, and taps 1, 3, 7 and 15 the doubling. Three 8-fin offset inverters
+   set the 20 ps code. The taps sit a little under the nominal windows at tt,
+   because gate delay spreads 1.54 to 1 from ff to ss. Shown by ``tb_lockwin``
+   (``window_error_pct`` 7.4, 20.6 and 22.7% at tt, ss and ff).
+
+Lock-window search lost its state and its bracket
+-------------------------------------------------
+
+Symptom
+   The first full ``tb_lockwin`` runs flagged all 16 searches as outside their
+   bracket, while every fixed case read right.
+Cause
+   Two faults. Vectors made with ``let`` belong to the plot of the analysis
+   that was current, and each ``reset`` and ``tran`` opens a new one, so the
+   search state must live in the ``const`` plot. And the first estimate
+   assumed the sampler flips 2.5 ps before ``ck``; at tt it flips at about
+   zero, so the true thresholds lay 0.5 ps above a bracket of plus or minus
+   2 ps.
+Fix
+   The state is made in the ``const`` plot, the estimate assumes no setup
+   time, and the bracket is plus or minus 4 ps with five bisection steps.
+   Shown by ``tb_lockwin`` at tt, ss and ff.
+
+Kit flip-flop as the comparators' load
+--------------------------------------
+
+Symptom
+   ``DFFHQNx1_ASAP7_75t_R`` from the kit netlist would not load under the OSDI
+   models ("incorrect model type"), and a copy with its transistors renamed
+   from M to N stopped the operating point of ``tb_vcomp`` at the project's
+   reltol of 1e-4. It converged at the default reltol.
+Cause
+   The kit names its transistors with M, which ngspice keeps for built-in
+   models. The cell's extracted RC network with the relaxed reltol was not
+   traced further.
+Fix
+   Both benches load the outputs with the D pin of the cell alone (NM2 and
+   NM14, 3 RVT fins each, and 0.13 fF of extracted wiring). Shown by
+   ``tb_vcomp`` and ``tb_lockwin`` at every corner.
+
+Regulator in the comparator bench
+---------------------------------
+
+Symptom
+   With the transistor regulator supplying ``vreg``, ``tb_vcomp`` failed its
+   operating point at -20 C and stopped with "Timestep too small" on ``fast``
+   at 105 C.
+Cause
+   Not traced. ``tb_ldo`` reaches its operating point from a ramped supply.
+Fix
+   ``vreg`` comes from sources at 0.55 V and at both ends of the range that
+   ``tb_ldo`` measures (0.5440 and 0.5574 V), and the row takes the worst of
+   the three. Shown by ``tb_vcomp`` at every corner.
+
+Comparator trip at -20 C
+------------------------
+
+Symptom
+   ``tb_vcomp`` stopped with "Timestep too small" on ``vctrl`` as a comparator
+   tripped, in one to four of the twelve runs, all at -20 C.
+Cause
+   Not found. Each change moved the failure to another -20 C run.
+Fix
+   None complete. A 0.2 ns step limit, the filter's 1.4 pF on ``vctrl`` and
+   ``xmu`` 0.1 leave one run (ss, -20 C, 0.735 V) without a result, which
+   stands in ``signoff/pending``. The leakage is read 5 mV either side of each
+   threshold, because the operating point at the balance point failed too.

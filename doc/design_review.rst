@@ -47,7 +47,9 @@ Findings of the first review
      - The window delay starts at the leading edge of UP or DN and samples both,
        lock also needs the feedback count, and a watchdog clears lock when the
        reference stops.
-     - Not built yet (lock window and logic): pending key ``F3``.
+     - ``tb_lockwin`` at tt, ss and ff with ``fb`` 10, 30 and 60 ps late and
+       early on both edges at every code (row ``lock_window``). The logic-bench
+       cases are pending under ``F3``.
    * - F4
      - The regulator's reference filter (pole under 100 kHz) has not settled when
        the band search runs, so every trial reads slow.
@@ -71,7 +73,8 @@ Findings of the first review
      - Plus or minus 20% per band by ``vctrl``, two comparators on ``vctrl`` that
        restart the band search after 64 cycles outside.
      - ``osc`` prints the drift and ``drift_margin_mv`` (project row
-       ``drift_window``). The comparators and the restart are pending under
+       ``drift_window``). The comparators: ``tb_vcomp`` (row
+       ``vctrl_window_trip``). The restart in the logic is pending under
        ``F6``.
    * - F7
      - The divider buffer loads one ring stage only, so every 90 degree spacing
@@ -230,8 +233,10 @@ arithmetic and ran no circuit simulation.
    * - C12
      - The 20 ps lock-window code cannot hold lock against a 1% duty residual.
      - low
-     - The smallest usable code is to be stated with the lock window.
-     - Pending under ``C12``.
+     - The least usable code is 40 ps at every corner: the 20 ps code holds
+       16.0 ps at ff against 17.6 ps of duty residual on each comparison.
+     - ``doc/blocks/lockwin.rst``, section Usable window codes, from
+       ``tb_lockwin`` and the match bench.
 
 Results of the review tests
 ---------------------------

@@ -192,7 +192,7 @@ aim is not met.
 | `make isf-check CORNER=c` | Known-answer check of the ring's noise method with a seeded white current (about 15 CPU-minutes at tt, outside CI) |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make edge-noise CORNER=c` | Timing noise of the duty corrector, detector, divider path and output buffer at the 3.0 GHz lock point, the sources of the loop's noise model (estimates) |
-| `make tb_dcc` ... `make tb_obuf` | One block testbench at `CORNER` |
+| `make tb_dcc` ... `make tb_vcomp` | One block testbench at `CORNER` |
 | `make plots` | Tuning curves from the last `make model` run and lock transient from the last `make loop` run (`doc/plots.py --folder` and `--model-folder` name other runs) |
 
 ## Layout of the repository

@@ -43,8 +43,8 @@ def comparisons():
                     plan.append((code, edge, lag, error))
     rows = []
     for index, (code, edge, lag, error) in enumerate(plan):
-        expected = "rise" if index % 2 == 0 else "fall"
-        assert edge == expected, "the comparisons must alternate"
+        if edge != ("rise" if index % 2 == 0 else "fall"):
+            raise ValueError(f"comparison {index} is {edge}: rising and falling must alternate")
         rows.append((index, code, edge, lag, error))
     return rows
 

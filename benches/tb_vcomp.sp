@@ -184,10 +184,12 @@ if failed eq 0
 else
   echo "error: no threshold error, $&failed measurements failed"
 end
-let hyst_hi = (hi_rise_v - hi_fall_v) * 1e3
-let hyst_lo = (lo_rise_v - lo_fall_v) * 1e3
-echo "hysteresis_hi_mv = $&hyst_hi"
-echo "hysteresis_lo_mv = $&hyst_lo"
+if failed eq 0
+  let updown_hi = (hi_rise_v - hi_fall_v) * 1e3
+  let updown_lo = (lo_fall_v - lo_rise_v) * 1e3
+  echo "updown_hi_mv = $&updown_hi"
+  echo "updown_lo_mv = $&updown_lo"
+end
 
 echo "tb_vcomp: supply current"
 let i_dd = -1

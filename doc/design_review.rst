@@ -77,9 +77,9 @@ Findings of the first review
      - Plus or minus 20% per band by ``vctrl``, two comparators on ``vctrl`` that
        restart the band search after 64 cycles outside.
      - ``osc`` prints the drift and ``drift_margin_mv`` (project row
-       ``drift_window``). The comparators: ``tb_vcomp`` (``make tb_vcomp``). The
-       restart: logic-bench cases with a 25% step of the oscillator and with N
-       written while locked (``make logic``).
+       ``drift_window``). The comparators: ``tb_vcomp`` (row
+       ``vctrl_window_trip``). The restart: logic-bench cases with a 25% step of
+       the oscillator and with N written while locked (``make logic``).
    * - F7
      - The divider buffer loads one ring stage only, so every 90 degree spacing
        holds one loaded and one unloaded stage.
@@ -237,8 +237,10 @@ arithmetic and ran no circuit simulation.
    * - C12
      - The 20 ps lock-window code cannot hold lock against a 1% duty residual.
      - low
-     - The smallest usable code is to be stated with the lock window.
-     - Pending under ``C12``, with the figures that point to 80 ps.
+     - The least usable code is 40 ps at every corner: the 20 ps code holds
+       16.0 ps at ff against 17.6 ps of duty residual on each comparison.
+     - ``doc/blocks/lockwin.rst``, section Usable window codes, from
+       ``tb_lockwin`` and the match bench.
 
 Results of the review tests
 ---------------------------

@@ -99,7 +99,7 @@ def parse_outputs(bits):
     return Outputs(**values)
 
 
-class Session:
+class Cosimulation:
     """One run of the logic and the plant, exchanged one reference period at a time.
 
     The reference rises at every multiple of the period and the exchange closes an
@@ -221,7 +221,7 @@ class Session:
         self.cycle += 1
 
     def run(self, cycles, until=None):
-        """Run a count of cycles, or fewer when until(session) turns true; returns the count."""
+        """Run a count of cycles, or fewer when until(cosimulation) turns true; returns the count."""
         for count in range(cycles):
             self.step()
             if until is not None and until(self):

@@ -55,10 +55,10 @@ class Record:
 
 
 class Run:
-    """A session with its history and the checks of one case."""
+    """A co-simulation with its history and the checks of one case."""
 
     def __init__(self, vvp, parameters, folder, duty=0.5):
-        self.session = cosim.Session(vvp, parameters, folder, duty=duty)
+        self.cosim_run = cosim.Cosimulation(vvp, parameters, folder, duty=duty)
         self.parameters = parameters
         self.history = []
         self.checks = []
@@ -66,11 +66,11 @@ class Run:
 
     @property
     def plant(self):
-        return self.session.plant
+        return self.cosim_run.plant
 
     def step(self):
-        self.session.step()
-        s = self.session
+        self.cosim_run.step()
+        s = self.cosim_run
         self.history.append(Record(s.cycle, s.time, s.outputs, s.status(), s.plant.v))
 
     def run(self, cycles, until=None):
@@ -89,7 +89,7 @@ class Run:
 
     @property
     def outputs(self):
-        return self.session.outputs
+        return self.cosim_run.outputs
 
     def locked(self):
         return self.outputs.lock == 1
@@ -98,10 +98,10 @@ class Run:
         return self.outputs.pump_en == 1 and self.outputs.preset == 0
 
     def lock_rises(self, after=0.0):
-        return [t for t in self.session.lock_times(True) if t > after]
+        return [t for t in self.cosim_run.lock_times(True) if t > after]
 
     def lock_falls(self, after=0.0):
-        return [t for t in self.session.lock_times(False) if t > after]
+        return [t for t in self.cosim_run.lock_times(False) if t > after]
 
     def statuses(self, first=0):
         return [r.status for r in self.history[first:] if r.status is not None]
@@ -194,9 +194,9 @@ def count_misses(parameters, band, n):
 def cold_lock(run, n, limit=COLD_LIMIT, window_code=None, corrector=1):
     """Reset, the writes a case needs, and the run to lock; returns the lock cycle or None."""
     if n != 12 or corrector != 1:
-        run.session.write(cosim.CTRL, ctrl_word(n, corrector=corrector))
+        run.cosim_run.write(cosim.CTRL, ctrl_word(n, corrector=corrector))
     if window_code is not None:
-        run.session.write(cosim.LOCKWIN, window_code)
+        run.cosim_run.write(cosim.LOCKWIN, window_code)
     count = run.run(limit, until=Run.locked)
     return count if run.locked() else None
 
@@ -247,7 +247,7 @@ def check_lock(run, n, cycles, band=None, since=None):
               LOCK_CYCLES <= after <= allowed,
               f"{after} cycles from {error * 1e12:+.0f} ps, model settles in {settle:.0f} "
               f"+ {LOCK_CYCLES}, allowed {allowed:.0f}")
-    run.note(f"lock {run.session.time * 1e6:.2f} us, band {out.band}, gain {out.gain}")
+    run.note(f"lock {run.cosim_run.time * 1e6:.2f} us, band {out.band}, gain {out.gain}")
 
 
 def holds_no_lock(run, cycles, label):
@@ -279,7 +279,7 @@ def case_midway(run, n=12):
     band = band_pair(p, n)
     middles = p.middles()
     factor = target(n, p) / ((middles[band] + middles[band + 1]) / 2)
-    run.session.plant.p = p = p.scaled(factor)
+    run.cosim_run.plant.p = p = p.scaled(factor)
     run.parameters = p
     run.note(f"bands {band} and {band + 1} scaled by {factor:.4f}")
     cycles = cold_lock(run, n)
@@ -294,7 +294,7 @@ def case_midway(run, n=12):
 def case_end_band(run, band, n=12):
     p = run.parameters
     factor = target(n, p) / p.middles()[band]
-    run.session.plant.p = p = p.scaled(factor)
+    run.cosim_run.plant.p = p = p.scaled(factor)
     run.parameters = p
     run.note(f"bands scaled by {factor:.4f}, band {band} centred on the target")
     check_lock(run, n, cold_lock(run, n), band=band)
@@ -304,7 +304,7 @@ def case_no_band(run, n=12):
     p = run.parameters
     top = p.band_frequency(0, decks.WINDOW[1])
     factor = target(n, p) / (1.3 * p.middles()[0])
-    run.session.plant.p = p = p.scaled(factor)
+    run.cosim_run.plant.p = p = p.scaled(factor)
     run.parameters = p
     run.note(f"bands scaled by {factor:.4f}: band 0 reaches {top * factor / 1e9:.3f} GHz "
              f"at {decks.WINDOW[1]} V against {target(n, p) / 1e9:.3f} GHz")
@@ -321,7 +321,7 @@ def case_no_band(run, n=12):
 def case_fast(run, offset, window_code, n=12):
     """The ring runs offset above N f_ref from the loop's closing on, and cannot be pulled."""
     if window_code != 2:
-        run.session.write(cosim.LOCKWIN, window_code)
+        run.cosim_run.write(cosim.LOCKWIN, window_code)
     run.run(COLD_LIMIT, until=Run.closed)
     if not run.check("loop closes", run.closed()):
         return
@@ -335,7 +335,7 @@ def case_reference_loss(run, n=12):
     if not run.check("locks first", cycles is not None):
         return
     run.run(20)
-    s = run.session
+    s = run.cosim_run
     s.stop_reference()
     run.run(LOSS_CYCLES)
     last = s.last_reference_edge
@@ -425,9 +425,9 @@ def case_write_n(run, n=12, new=14):
     if not run.check("locks first", cycles is not None):
         return
     run.run(20)
-    run.session.write(cosim.CTRL, ctrl_word(new))
+    run.cosim_run.write(cosim.CTRL, ctrl_word(new))
     start = len(run.history)
-    written = run.session.cycle
+    written = run.cosim_run.cycle
     run.run(6)
     run.check("lock drops on the write", not run.locked())
     run.check("restart with the pump off and the preset on", any(
@@ -508,17 +508,17 @@ def run_case(name, corner, vvp, folder, parameters=None):
     error = ""
     try:
         function(run, **arguments)
-        run.session.close()
+        run.cosim_run.close()
     except (cosim.LogicError, plant.PlantError) as failure:
         error = str(failure)
     except Exception:
         error = traceback.format_exc()
     finally:
-        run.session.kill()
+        run.cosim_run.kill()
     if not run.checks and not error:
         error = "the case made no check"
-    return Result(name, corner, run.checks, run.notes, error, run.session.unknown,
-                  run.session.cycle, time.process_time() - start)
+    return Result(name, corner, run.checks, run.notes, error, run.cosim_run.unknown,
+                  run.cosim_run.cycle, time.process_time() - start)
 
 
 def cold_start_ns(vvp, parameters, folder, n=12):
@@ -526,9 +526,9 @@ def cold_start_ns(vvp, parameters, folder, n=12):
     run = Run(vvp, parameters, folder)
     try:
         cycles = cold_lock(run, n)
-        run.session.close()
+        run.cosim_run.close()
     finally:
-        run.session.kill()
+        run.cosim_run.kill()
     rises = run.lock_rises()
     if cycles is None or not rises:
         return math.nan, run

@@ -17,9 +17,9 @@ def standin(tmp_path, *defines):
     return path
 
 
-def session(tmp_path, source):
+def cosimulation(tmp_path, source):
     vvp = cosim.compile_bench(tmp_path / "build", [source])
-    return cosim.Session(vvp, plant.Parameters.from_dict(table()), tmp_path / "run")
+    return cosim.Cosimulation(vvp, plant.Parameters.from_dict(table()), tmp_path / "run")
 
 
 def test_output_vector_fields():
@@ -41,7 +41,7 @@ def test_compile_error_fails(tmp_path):
 
 
 def test_clean_standin_runs_and_ends(tmp_path):
-    run = session(tmp_path, standin(tmp_path, "DRIVE_WINDOW"))
+    run = cosimulation(tmp_path, standin(tmp_path, "DRIVE_WINDOW"))
     try:
         run.run(5)
         assert run.outputs.win == 2 and run.unknown == 0
@@ -51,7 +51,7 @@ def test_clean_standin_runs_and_ends(tmp_path):
 
 
 def test_undriven_output_fails_and_is_counted(tmp_path):
-    run = session(tmp_path, standin(tmp_path))
+    run = cosimulation(tmp_path, standin(tmp_path))
     try:
         with pytest.raises(cosim.LogicError, match="unknown output bits"):
             run.run(5)
@@ -61,7 +61,7 @@ def test_undriven_output_fails_and_is_counted(tmp_path):
 
 
 def test_stray_line_fails(tmp_path):
-    run = session(tmp_path, standin(tmp_path, "DRIVE_WINDOW", "CHATTER"))
+    run = cosimulation(tmp_path, standin(tmp_path, "DRIVE_WINDOW", "CHATTER"))
     try:
         with pytest.raises(cosim.LogicError, match="unparsed line"):
             run.run(5)
@@ -70,7 +70,7 @@ def test_stray_line_fails(tmp_path):
 
 
 def test_dead_logic_fails(tmp_path):
-    run = session(tmp_path, standin(tmp_path, "DRIVE_WINDOW"))
+    run = cosimulation(tmp_path, standin(tmp_path, "DRIVE_WINDOW"))
     try:
         run.process.kill()
         run.process.wait()

@@ -287,6 +287,42 @@ def detector_ic(reference, pfd="xpfd"):
     return ".ic " + " ".join(f"v({net})={level[value]}" for net, value in nodes.items()) + "\n"
 
 
+# Taps of the lock window's delay line, and the ones whose stage drives a dummy load
+LOCKWIN_TAPS = 15
+LOCKWIN_DUMMIES = (2, 4, 5, 6, 8, 9, 10, 11, 12, 13, 14)
+
+
+def lockwin_ic(reference, path="xlw"):
+    """.ic of the lock window's driven nets, with a detector pulse held or with none.
+
+    With a pulse (a preset detector latch) the NOR's output is low and every stage
+    after it has settled; without one the line is idle and the sampler's clock is
+    low. The output stage holds 'late' low, as after a cycle inside the window.
+    The whole transistor deck at tt found no operating point with KLU or Sparse
+    1.3 at any nudge of vctrl until these seeds were added, and then its transient
+    fallback left the duty corrector stuck. Each level is the one the block
+    settles to, so the seeds move the operating point nowhere. The window code's
+    own decode is static and left to the solver.
+    """
+    pulse = (reference[2] if len(reference) > 2 else None) is not None
+    chain = {"sn": not pulse, "sl": pulse, "sd": pulse, "rb": not pulse, "r1": pulse,
+             "r2": not pulse, "r3": pulse, "r4": not pulse, "r4_l": pulse, "rx": pulse,
+             "rq": not pulse, "rq_l1": pulse, "rq_l2": pulse, "rq_d": not pulse,
+             "rq_dd": pulse, "o1": pulse, "o2": not pulse, "o3": pulse}
+    for tap in range(1, LOCKWIN_TAPS + 1):
+        chain[f"a{tap}"] = not pulse
+        chain[f"t{tap}"] = pulse
+    for tap in LOCKWIN_DUMMIES:
+        chain[f"d{tap}"] = not pulse
+    # Sampling clock high while a pulse is held past the chosen tap; the master
+    # follows the data only while the clock is low, and the slave holds 'late' low
+    chain.update({"ck": pulse, "ckb": not pulse, "ckd": pulse,
+                  "m": False, "mb": True, "mf": False, "sl_q": True, "qn": False, "sf": True})
+    level = {True: "{vdd}", False: "0"}
+    return ".ic " + " ".join(f"v({path}.{net})={level[value]}"
+                             for net, value in chain.items()) + "\n"
+
+
 def read_waves(result, name):
     """A run's waveform file, with a repeated time point dropped.
 
@@ -483,7 +519,7 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
     deck += "Xcp up upb dn dnb vctrl pump_en gain0 gain1 gain2 vdd 0 cp\n"
     deck += "Xlf vctrl preset p25 p75 vdd 0 lf\n"
     deck += "Xvco vctrl fb vdd 0 vcodiv\n"
-    deck += lock_logic() + detector
+    deck += lock_logic() + lockwin_ic(reference) + detector
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     deck += spice.control([], waves=["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.nz)",
                                      "v(xvco.dev)", "v(late)", "v(lock)",
@@ -629,6 +665,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
         deck += decks.SAMPLER.format(name=clock, node=clock)
     deck += decks.divider_ic("xs.xdiv57")
     deck += detector_ic(reference, "xs.xpfd")
+    deck += lockwin_ic(reference, "xs.xlw")
     deck += (f".ic v(xs.vctrl)={spice.NUDGE} v(xs.xlf.nz)={nz:.6f} "
              f"v(xs.vreg)={regulator['vreg']:.6f} {decks.ldo_ic(regulator, 'xs.xldo.')}\n")
     deck += decks.ring_bias_ic("xs.xring", regulator["vreg"])

@@ -103,6 +103,10 @@ def align_reference(waves, ref_name, fb_name, level, offset, anchor_after, duty=
     fb = {kind: measure.crossings(t, waves[f"v({fb_name})"], level, kind)
           for kind in ("rise", "fall")}
     duty = _number(duty, "duty", positive=True)
+    for name, edges in ((ref_name, ref), (fb_name, fb)):
+        for kind, times in edges.items():
+            if times.size == 0:
+                raise MeasureError(f"{name} has no {kind} edge in the placing run")
 
     # Delay of the corrector on each edge, against the source's own edges
     source = {"rise": PLACE_FIRST_EDGE, "fall": PLACE_FIRST_EDGE + duty * REF_PERIOD}

@@ -106,6 +106,54 @@ def test_detector_seeds_follow_the_level_and_the_preset():
     assert "v(xpfd.ref_q)=0" in fb and "v(xpfd.fb_q)={vdd}" in fb
 
 
+def lockwin_inverters():
+    """(input, output) of every plain inverter in the lock window's netlist."""
+    pulls = {}
+    for line in (ROOT / "circuits" / "lockwin.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].startswith("N"):
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        rail = {"vdd": "p", "vss": "n"}.get(source)
+        if rail and model.startswith(("pmos" if rail == "p" else "nmos")):
+            pulls.setdefault((drain, gate), set()).add(rail)
+    # A net pulled up and down by the same gate alone is an inverter's output
+    drains = {}
+    for drain, gate in pulls:
+        drains.setdefault(drain, []).append(gate)
+    return [(gates[0], drain) for drain, gates in drains.items()
+            if len(gates) == 1 and pulls[(drain, gates[0])] == {"p", "n"}]
+
+
+def lockwin_seeds(reference):
+    line = loop.lockwin_ic(reference, "x")
+    assert line.startswith(".ic ") and line.endswith("\n")
+    seeds = {}
+    for item in line[4:].split():
+        net, value = item.split("=")
+        seeds[net[len("v(x."):-1]] = {"{vdd}": True, "0": False}[value]
+    return seeds
+
+
+def test_lockwin_seeds_name_its_nets_and_agree_with_its_inverters():
+    print("lock window seeds, idle and with a held pulse, against the netlist's inverters")
+    _, inner = decks.block_nodes("lockwin")
+    inverters = lockwin_inverters()
+    assert len(inverters) > 40
+    for reference in ((1 * NS, True), (1 * NS, True, "ref"), (1 * NS, False, "fb")):
+        seeds = lockwin_seeds(reference)
+        assert set(seeds) <= set(inner)
+        checked = 0
+        for source, drain in inverters:
+            if source in seeds and drain in seeds:
+                assert seeds[drain] == (not seeds[source]), (reference, source, drain)
+                checked += 1
+        assert checked > 40
+    idle, held = lockwin_seeds((1 * NS, True)), lockwin_seeds((1 * NS, True, "fb"))
+    assert idle["sn"] and not held["sn"] and not idle["ck"] and held["ck"]
+    assert idle["sl_q"] and held["sl_q"] and not idle["t15"] and held["t15"]
+
+
 def test_corrector_probes_cover_every_driven_net():
     _, inner = decks.block_nodes("dcc")
     probes = loop.dcc_probes()

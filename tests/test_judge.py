@@ -1066,3 +1066,12 @@ def test_handed_over_rejects_bad_input(cycles, limit):
         handed_over(ring_at(0.0), 16 * NS, cycles, T_REF, F_OUT, limit)
     with pytest.raises(MeasureError):
         handed_over(ring_at(0.0)[:3], 16 * NS, 2, T_REF, F_OUT, 2e-4)
+
+
+def test_reference_plan_refuses_a_stuck_corrector():
+    # The corrector's output rises once and never falls, as a transient operating
+    # point that left its starve gate above the supply made it
+    waves = placement(2.3 * NS + T_REF * np.arange(3), 4.3 * NS + T_REF * np.arange(3))
+    waves["v(ref)"] = square([PLACE_FIRST_EDGE + RISE_DELAY], [])
+    with pytest.raises(MeasureError, match="ref has no fall edge"):
+        align_reference(waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)

@@ -21,7 +21,11 @@ from sahel.judge import PLACE_FIRST_EDGE, REF_DUTY, REF_PERIOD, REF_RAMP  # noqa
 INITIAL_ERROR = 200e-12
 LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
-SETTLE_NS = 600.0
+# The lock detector raises its flag about 150 ns after the pump wakes at every corner,
+# so 400 ns leaves 250 ns (62 reference cycles) over which it must hold. The run was
+# 600 ns until the lock window's transistors and the co-simulated detector made it
+# the sign-off's longest chain (about 31 minutes a corner).
+SETTLE_NS = 400.0
 
 # The corrector is enabled after 2 ns, as the sequencer does, so its integrator starts
 # from vref. 300 ns served at tt and ff but left it moving 1.2 mV in 40 ns at ss.
@@ -529,7 +533,7 @@ def settling_deck(corner, fit, band, gain, vctrl, dcc, pump, reference, stop_ns,
 
 
 def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
-    """Start 200 ps behind, settle for 600 ns, and read the lock detector."""
+    """Start 200 ps behind, settle for SETTLE_NS, and read the lock detector."""
     level = corner.vdd / 2
     detector = dcosim.lock_detector(folder, corner.vdd, enable="pump_en")
 

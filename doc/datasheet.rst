@@ -136,9 +136,12 @@ The closed loop is judged in two runs, because a whole transistor loop that sett
 from a 200 ps error needs far more than 30 minutes a corner (see the design review,
 F2). The settling run holds the corrector, detector, pump and filter on transistors,
 with the ring and dividers as a behavioural block fitted to the ring runs of the same
-corner. It starts 200 ps behind at 3.0 GHz with a 45% reference and runs 600 ns, and
-it must hold 32 reference cycles inside the 80 ps window with the frequency within
-0.1%.
+corner. It starts 200 ps behind at 3.0 GHz with a 45% reference and runs 400 ns. The
+lock window on transistors feeds the control logic's lock detector (``sahel_lockdet``,
+run by Icarus through ngspice's ``d_cosim``), whose flag must rise and stay high to the
+end; the same rule judged from the edges (32 reference cycles inside the 80 ps window,
+the frequency within 0.1% over the last 128 ns) is printed beside it as
+``settle_edge_locked``.
 
 The transistor run holds every block on transistors. Before it, the transistor
 regulator and ring run open loop at two ``vctrl`` levels, 12 mV below and 2 mV above

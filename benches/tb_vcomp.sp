@@ -43,9 +43,11 @@ Cw_dx dx vss {0.15f*wire_scale}
 Vlk vlk 0 0.3
 Xleak vlk lk_hi lk_lo vreg_lk vddl 0 vcomp
 
-* Damp the trapezoidal rule (xmu 0.1 in place of 0.5), because at ss, -20 C and
-* 0.735 V the step collapsed on vctrl as a comparator tripped.
-.options method=trap xmu=0.1
+* Damp the trapezoidal rule (xmu 0.1 in place of 0.5), and hold the local
+* truncation error to a seventh of ngspice's default (trtol 1 in place of 7),
+* because at ss, -20 C and 0.735 V the step collapsed on vctrl as a comparator
+* tripped with either alone.
+.options method=trap xmu=0.1 trtol=1
 
 .control
 set num_threads=1

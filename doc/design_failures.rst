@@ -315,6 +315,12 @@ Fix
    phase step comes at the start of the judged cycles instead of two cycles in;
    and the oscillator and model runs take the lowest scheduling priority, so that
    the loop bench's chain goes first and they fill the cores that it leaves.
+   Later still: the settling run was cut from 600 to 400 ns, once the lock
+   window's transistors and the co-simulated lock detector had made it the
+   longest chain of the sign-off (1833 to 1954 s a corner in the clean-clone CI
+   of 577f113, whose whole run took 65 minutes in the landing CI of e938410).
+   The detector's flag rises about 150 ns after the pump wakes, so 62 reference
+   cycles of held lock remain.
 Tried and dropped
    ``reltol`` 1e-3 in place of 1e-4 for every loop run at ff (``loop.py
    --reltol 1e-3`` beside a run at 1e-4): the corrector's 500 ns run took 486
@@ -1047,9 +1053,41 @@ Symptom
    ``tb_vcomp`` stopped with "Timestep too small" on ``vctrl`` as a comparator
    tripped, in one to four of the twelve runs, all at -20 C.
 Cause
-   Not found. Each change moved the failure to another -20 C run.
+   Not found. Each change moved the failure to another -20 C run: a 0.2 ns
+   step limit, the filter's 1.4 pF on ``vctrl`` and ``xmu`` 0.2 and 0.1 left
+   one run (ss, -20 C, 0.735 V) without a result, and Gear integration in
+   place of the damped trapezoidal rule, tried at that run alone, moved the
+   stop from the rising ramp to 20.09 us on the falling one.
 Fix
-   None complete. A 0.2 ns step limit, the filter's 1.4 pF on ``vctrl`` and
-   ``xmu`` 0.1 leave one run (ss, -20 C, 0.735 V) without a result, which
-   stands in ``signoff/pending``. The leakage is read 5 mV either side of each
-   threshold, because the operating point at the balance point failed too.
+   ``trtol`` 1 in place of ngspice's 7, with ``xmu`` 0.1, which holds the
+   step to a seventh of the truncation error that the default allows. All
+   twelve runs finish, with ``threshold_error_mv`` 6.16 to 6.35 mV against
+   10 (``signoff sim -j 4 signoff/sahel.toml tb_vcomp``, schematic). The
+   leakage is read 5 mV either side of each threshold, because the operating
+   point at the balance point failed too.
+
+Lock window without an operating point in the whole deck
+--------------------------------------------------------
+
+Symptom
+   In the clean-clone CI of 577f113 and the CI of e938410 the loop bench failed
+   at tt with "zero-size array to reduction operation minimum". The whole
+   transistor deck's placing run found no operating point with KLU or Sparse
+   1.3 at any of its four ``vctrl`` nudges (also at -40, +60, -60 and +80 uV,
+   tried by hand), and its transient fallback left the corrector's starve gate
+   ``gp`` at 1.10 V over a 0.7 V supply, so ``ref`` rose once and never fell.
+   ss and ff converged.
+Cause
+   The lock window in the macro. The same deck converged at once with the lock
+   window and the comparators replaced by resistors, and still failed with
+   only the comparators removed, or with the lock window's two latches alone
+   seeded either way. Its delay line and replica reset loop were left to the
+   solver.
+Fix
+   The loop decks seed every driven net of the lock window at its state with
+   no detector pulse, or with one held where the plan presets a detector latch
+   (``lockwin_ic``, tested in ``tests/test_benches.py`` against every inverter
+   of the netlist). With the seeds the placing deck converged with KLU at the
+   first try. A placing run whose ``ref`` or ``fb`` lacks an edge is now
+   refused by name (``judge.align_reference``, tested) instead of failing
+   inside numpy.

@@ -1,12 +1,10 @@
 """Comparator bench known answers"""
 
-import os
 import pathlib
 
 import pytest
 
-from ngspice_batch import run_batch
-from sahel import spice
+from ngspice_batch import simulate, standin_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "tb_vcomp.sp"
@@ -18,33 +16,8 @@ SHORT = (("tran 0.1n 22u 0 0.2n", "tran 1n 22u 0 10n"),)
 
 
 def build_deck(edits=(), standin_edits=()):
-    title, body = BENCH.read_text().split("\n", 1)
-    assert "Xdut vctrl vc_hi vc_lo vreg vddc 0 vcomp" in body, \
-        f"{BENCH.name} no longer places the vcomp cell as Xdut"
-    for old, new in (*SHORT, *edits):
-        assert body.count(old) == 1, f"{old!r} is not in {BENCH.name} exactly once"
-        body = body.replace(old, new)
-    standin = STAND_IN.read_text()
-    for old, new in standin_edits:
-        assert standin.count(old) == 1, f"{old!r} is not in {STAND_IN.name} exactly once"
-        standin = standin.replace(old, new)
-
-    # Supply what signoff puts in its header, except the cells
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
-    header = (f".include {models}\n"
-              ".option seed=1 reltol=1e-4\n"
-              ".temp 25\n"
-              f".param vdd={VDD:g} res_scale=1 cap_scale=1 wire_scale=1\n"
-              ".param fin_area=459e-18 fin_edge=27n end_edge=34n\n")
-    return f"{title}\n{header}{standin}{body}"
-
-
-def simulate(deck, folder, name):
-    init = f"set num_threads=1\nset ng_nomodcheck\nosdi {spice.osdi_path()}\n"
-    log, code, seconds = run_batch(deck, folder, name, init, timeout=300)
-    figures = spice.parse_figures(log)
-    print(f"  ngspice {name}: exit {code}, {len(figures)} figures, {seconds:.1f} s")
-    return figures, log
+    return standin_deck(BENCH, STAND_IN, "Xdut vctrl vc_hi vc_lo vreg vddc 0 vcomp", SHORT,
+                        25, VDD, edits, standin_edits)
 
 
 @pytest.fixture(scope="module")

@@ -67,17 +67,17 @@ any trip point of the three copies from 0.43 or 0.22 V.
    Corner           Upper, rising / falling (V) Lower, falling / rising (V)
    ================ =========================== ===========================
    tt, -20 C, 0.665 0.43044 / 0.42959           0.22039 / 0.21962
-   tt, -20 C, 0.735 0.43052 / 0.42952           0.22037 / 0.21965
+   tt, -20 C, 0.735 0.43051 / 0.42952           0.22037 / 0.21965
    tt, 105 C, 0.665 0.43050 / 0.42984           0.22052 / 0.22006
    tt, 105 C, 0.735 0.43050 / 0.42971           0.22056 / 0.22012
-   ss, -20 C, 0.665 0.43049 / 0.42951           0.22042 / 0.21959
-   ss, -20 C, 0.735 no result                   no result
-   ss, 105 C, 0.665 0.43053 / 0.42977           0.22059 / 0.22010
-   ss, 105 C, 0.735 0.43054 / 0.42965           0.22063 / 0.22017
+   ss, -20 C, 0.665 0.43049 / 0.42952           0.22042 / 0.21959
+   ss, -20 C, 0.735 0.43058 / 0.42945           0.22040 / 0.21963
+   ss, 105 C, 0.665 0.43053 / 0.42977           0.22059 / 0.22011
+   ss, 105 C, 0.735 0.43054 / 0.42966           0.22063 / 0.22018
    ff, -20 C, 0.665 0.43038 / 0.42966           0.22035 / 0.21966
    ff, -20 C, 0.735 0.43045 / 0.42959           0.22034 / 0.21969
    ff, 105 C, 0.665 0.43046 / 0.42991           0.22047 / 0.22005
-   ff, 105 C, 0.735 0.43045 / 0.42976           0.22050 / 0.22010
+   ff, 105 C, 0.735 0.43045 / 0.42977           0.22050 / 0.22010
    ================ =========================== ===========================
 
 With ``vreg`` fixed, the trip points move by less than 0.2 mV from 0.665 to
@@ -87,12 +87,12 @@ the ramp. In the macro the thresholds follow ``vreg``: 0.78 and 0.40 of its
 change, so the regulator's range moves the 0.43 V threshold by -4.3 to
 +6.3 mV and the 0.22 V threshold by -2.1 to +3.6 mV.
 
-.. table:: Worst figures over the eleven runs that finished, ``tb_vcomp``
+.. table:: Worst figures over the twelve runs, ``tb_vcomp``
 
    ============================================ ============ =================
    Figure                                       Worst        Where
    ============================================ ============ =================
-   ``threshold_error_mv`` (row at most 10)      6.33         ss, 105 C, 0.735
+   ``threshold_error_mv`` (row at most 10)      6.35         ss, -20 C, 0.735
    ``nominal_error_mv`` (``vreg`` at 0.55 V)    0.63         ss, 105 C, 0.735
    ``supply_ua`` (from VDD)                     5.99         ff, 105 C, 0.735
    ``vreg_load_ua`` (ladder)                    0.62         ff
@@ -107,7 +107,12 @@ is 2.7 to 3.8 pA, about 1e-7 of the 25 uA pump, so it moves the static phase
 error by well under 0.01 ps. The current from VDD is 2.9 to 6.0 uA over all
 runs, and 6.6 uA with the ladder at worst.
 
-The 12 runs took 7 minutes of wall time on three cores.
+The 12 runs took 6 minutes of wall time on four cores (``signoff sim -j 4
+signoff/sahel.toml tb_vcomp``, each run with ``trtol`` 1). The bench damps the
+trapezoidal rule (``xmu`` 0.1) and holds the truncation error to a seventh of
+ngspice's default (``trtol`` 1), without which the run at ss, -20 C and 0.735 V
+stopped with "Timestep too small" on ``vctrl`` as a comparator tripped (see
+"Comparator trip at -20 C" in ``doc/design_failures.rst``).
 
 Limit of the row
 ----------------
@@ -123,15 +128,9 @@ pair) is outside this row, because the kit has no mismatch models.
 Open problems
 -------------
 
-* At ss, -20 C and 0.735 V the transient stops at 8.9 us with "Timestep too
-  small" on ``vctrl`` as the high comparator trips, so the row has no value
-  there. The failure moved between the -20 C runs with each change tried
-  (a 0.2 ns step limit, the filter's 1.4 pF on ``vctrl``, ``xmu`` 0.2 and
-  0.1): with ``xmu`` 0.2 that run finished (6.35 mV) and another failed. It
-  stands in ``signoff/pending``.
 * Mismatch has not been simulated. At three sigma the pair offset alone is
   about 11 mV, which exceeds the row, so the input pairs may need to grow or
   the thresholds to move outward once the match bench covers this block.
-* The block is not yet placed in ``circuits/sahel.sp``. Its line is
-  ``Xvcomp vctrl vc_hi vc_lo vreg vdd vss vcomp``, which adds ``vreg`` to the
-  port list that the plan gave, and ``vc_hi`` and ``vc_lo`` go to the logic.
+* In ``circuits/sahel.sp`` the block is ``Xvc vctrl vc_hi vc_lo vreg vdd vss
+  vcomp``. Its outputs are macro pins for the logic; the loop bench's settling
+  run, whose oscillator is behavioural, has no ``vreg`` and so no comparators.

@@ -7,7 +7,7 @@ import typing
 
 import numpy as np
 
-from . import decks, model, spice
+from . import decks, model, slots, spice
 
 N_LOCK = 12
 F_TARGET = N_LOCK * decks.F_REF
@@ -60,9 +60,12 @@ def run_in_background():
     signoff runs every bench and corner at once. The loop bench's runs follow one
     another (ring table, trim, placing run, transistor runs), so its chain sets the
     wall time, while the oscillator and model runs are independent and can fill the
-    cores that it leaves. Priority changes no figure, only the order of the work.
+    cores that it leaves. Where a pool of slots is set (sahel/slots.py), such a
+    bench also leaves a few slots to the others. Priority changes no figure, only
+    the order of the work.
     """
     os.nice(BACKGROUND_NICE)
+    slots.set_background()
 
 
 def cpu_seconds():

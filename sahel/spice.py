@@ -9,6 +9,8 @@ import time
 
 import numpy as np
 
+from . import slots
+
 
 class SimulationError(RuntimeError):
     pass
@@ -178,14 +180,18 @@ def run_once(deck, folder, name, stop_time, timeout):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     print(f"  ngspice {name} in {folder}", flush=True)
-    start = time.monotonic()
-    try:
-        process = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-            text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
-    seconds = time.monotonic() - start
+    asked = time.monotonic()
+    with slots.slot() as index:
+        start = time.monotonic()
+        if index is not None and start - asked > 1.0:
+            print(f"  ngspice {name} waited {start - asked:.0f} s for slot {index}", flush=True)
+        try:
+            process = subprocess.run(
+                ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+        seconds = time.monotonic() - start
     log = process.stdout + process.stderr
     log_path.write_text(log)
     if "operating point could not be simulated" in log:

@@ -47,8 +47,10 @@ Findings of the first review
      - The window delay starts at the leading edge of UP or DN and samples both,
        lock also needs the feedback count, and a watchdog clears lock when the
        reference stops.
-     - Project row ``lock_window`` (``tb_lockwin`` at tt, ss and ff, feedback
-       leading and lagging by 10, 30 and 60 ps and each code's threshold), and
+     - Project rows ``lock_window``, ``lock_window_cases`` and
+       ``lock_window_search`` (``tb_lockwin`` at every code at tt, ss and ff,
+       feedback leading and lagging by 10, 30 and 60 ps and each code's
+       threshold), and
        logic-bench cases with the oscillator 0.5% and 5% fast and with the
        reference lost and back (``make logic``).
    * - F4

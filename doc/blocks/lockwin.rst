@@ -70,24 +70,26 @@ The block draws only leakage and switching current. No part of it is dynamic.
 Results
 -------
 
-The figures are from ``signoff sim signoff/sahel.toml tb_lockwin --corner tt``
-(and ``ss``, ``ff``), a schematic simulation with the junction areas of
-``circuits/junctions.inc`` and the 0.15 fF wire loads, run once at each corner
-(``make tb_lockwin CORNER=c``). The bench (``benches/tb_lockwin.sp``, written
-by ``benches/make_tb_lockwin.py``) drives one transistor detector from
-250 MHz sources through 200 Ohm with 20 ps edges. The detector drives the
-transistor pump at mid gain and the filter, as in ``tb_pfd``, and the lock
-window. ``late`` is loaded by the D pin of the logic's flip-flop (see Open
-problems). The window code is stepped between comparisons.
+The figures are from ``signoff sim -j 8 signoff/sahel.toml tb_lockwin`` on
+commit 2c4fa72, a schematic simulation with the junction areas of
+``circuits/junctions.inc`` and the 0.15 fF wire loads, twelve runs: every code
+at tt, ss and ff (``make tb_lockwin CORNER=c`` runs one corner). The bench
+(``benches/tb_lockwin.sp``, written by ``benches/make_tb_lockwin.py``) drives
+one transistor detector from 250 MHz sources through 200 Ohm with 20 ps edges.
+The detector drives the transistor pump at mid gain and the filter, as in
+``tb_pfd``, and the lock window. ``late`` is loaded by the D pin of the logic's
+flip-flop (see Open problems). Each run holds one window code, the deck's
+parameter ``code``, which the rows step through 0 to 3.
 
-The threshold of each code is found separately for a lagging and a leading
+The threshold of the code is found separately for a lagging and a leading
 feedback, on rising and on falling comparisons. A first run estimates each
 threshold from the time between the fall of ``sd`` and the rise of ``ck``.
 Five bisection runs then move the feedback edge inside 4 ps either side of the
 estimate, so each threshold is known within 0.13 ps. A search that never sees
-both outcomes fails the run. ``window_wN_ps`` is the mean of the four
-thresholds of a code and ``window_error_pct`` the largest distance of any of
-the 16 thresholds from its nominal window.
+both outcomes, a run cut short or a missing edge counts in
+``measure_failures``, which the row ``lock_window_search`` holds at zero.
+``window_ps`` is the mean of the four thresholds and ``window_error_pct`` the
+largest distance of any of them from the nominal window.
 
 .. table:: Thresholds from ``tb_lockwin`` (schematic), in ps
 
@@ -98,31 +100,34 @@ the 16 thresholds from its nominal window.
    20, falling, lagging    18.51            22.42            16.06
    20, rising, leading     18.97            23.04            16.33
    20, falling, leading    18.97            22.91            16.37
-   40, mean of four        38.18            47.34            32.08
-   40, least / greatest    37.79 / 38.56    46.66 / 48.04    31.86 / 32.29
-   80, mean of four        75.99            95.61            62.80
-   80, least / greatest    75.48 / 76.52    94.74 / 96.48    62.51 / 63.09
-   160, mean of four       150.14           190.77           123.94
-   160, least / greatest   149.66 / 150.62  189.78 / 191.75  123.61 / 124.25
-   ``window_error_pct``    7.43             20.59            22.74
+   40, mean of four        38.18            47.84            32.33
+   40, least / greatest    37.79 / 38.56    47.16 / 48.53    32.10 / 32.54
+   80, mean of four        76.25            96.35            63.31
+   80, least / greatest    75.73 / 76.77    95.48 / 97.23    63.01 / 63.59
+   160, mean of four       150.38           191.77           124.69
+   160, least / greatest   149.91 / 150.87  190.79 / 192.75  124.36 / 125.01
+   ``window_error_pct``    7.43             21.53            22.27
    Fixed-case misses       0                0                0
-   Wall time of the run    19 min           19 min           19 min
    ======================= ================ ================ ================
 
-The three corners ran side by side on a shared machine. Each run is one
-ngspice process, about 1.2 us of simulated time in all.
+The twelve runs took 14 minutes of wall time on 8 cores, eight at once and
+then four. Each run simulates 75 ns. Until this split the window code was
+stepped between comparisons in one run a corner (288 ns, 19 minutes); that
+deck read the 20 ps code exactly as this one, and the later codes within
+1.5 ps (160 ps at ff: 123.94 ps then, 124.69 ps now), because each code's run
+now starts from the same state.
 
 The fixed cases put the feedback 10, 30 and 60 ps late and early on rising and
 falling comparisons at every code. ``late`` reads 1 exactly where the error
 exceeds the nominal window (30 and 60 ps on the 20 ps code, 60 ps on the 40 ps
 code) at every corner. The figure ``fixed_case_misses`` counts the cases that
-do not.
+do not, and the row ``lock_window_cases`` holds it at zero.
 
 The delay of the chain spreads 1.54 to 1 from ff to ss, as every gate of the
 kit does over these corners, against the 1.67 to 1 that plus and minus 25%
 allow. The taps are therefore centred a little under the nominal windows at
-tt. The worst case, the 160 ps code at ff, is 2.3 points inside the limit.
-Leading comparisons read 0.3 to 1.9 ps longer than lagging ones. The cause
+tt. The worst case, the 160 ps code at ff, is 2.7 points inside the limit.
+Leading comparisons read 0.3 to 2.0 ps longer than lagging ones. The cause
 has not been traced.
 
 Usable window codes
@@ -135,8 +140,8 @@ one. The loop centres the mean of the two, so in lock each comparison sits
 half of that from zero: 10.8 ps at tt, 8.4 ps at ss and 17.6 ps at ff. The
 20 ps code holds at least 16.0 ps at ff (table above), less than 17.6 ps, so
 the logic would count every falling or rising comparison there as outside.
-The 40 ps code holds at least 31.9 ps at ff, 14 ps above the residual, and
-37.8 and 46.7 ps at tt and ss.
+The 40 ps code holds at least 32.1 ps at ff, 14.5 ps above the residual, and
+37.8 and 47.2 ps at tt and ss.
 
 The least usable code is therefore 01 (40 ps) at every corner. The register's
 reset value, 10 (80 ps), leaves more room for the static phase error and the

@@ -167,7 +167,10 @@ make test               # unit tests, then signoff run signoff/sahel.toml, then 
 `.ci/run` installs the Python packages into a virtual environment under `build/`
 (Debian's Python refuses them in the system), runs `make test` and prints the CPU
 time of every bench run. Each command bench runs up to `SAHEL_JOBS` of its independent
-simulations side by side (default 4, also in CI).
+simulations side by side (default 4, also in CI). With `SAHEL_SLOTS` set to a count
+(CI sets 8), every ngspice run of the command benches first takes one of that many
+slots, lock files under `build/slots`, so that signoff's parallel benches do not put
+three or four runs on each core, which costs CPU time (`sahel/slots.py`).
 
 The last clean-clone run of `.ci/run` with an empty HOME, on commit 9e34d70 with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,

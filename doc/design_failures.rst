@@ -320,7 +320,17 @@ Fix
    longest chain of the sign-off (1833 to 1954 s a corner in the clean-clone CI
    of 577f113, whose whole run took 65 minutes in the landing CI of e938410).
    The detector's flag rises about 150 ns after the pump wakes, so 62 reference
-   cycles of held lock remain.
+   cycles of held lock remain. The CI was still CPU-bound: signoff ran eight benches at
+   once and each asked for up to four simulations, so up to 32 ngspice runs
+   shared the eight cores, and a 4 ns slice of the whole deck took 34.3 s of
+   CPU a copy with 8 copies at once, 36.9 s with 16 and 40.8 s with 24. Every
+   ngspice run of the command benches now takes one of eight slots
+   (``sahel/slots.py``, tested in ``tests/test_slots.py``), the oscillator and
+   model benches leaving one of them to the others, and the lock-window bench
+   runs each code on its own (75 ns a run in place of 288 ns for a corner), so
+   that its runs fill the last cores. In the clean-clone CI of d942e1f the
+   oscillator runs took 277 to 313 CPU-s against 389 to 468, the loop bench
+   3241 to 3576 against 4705 to 5320, and the whole CI 58.2 minutes.
 Tried and dropped
    ``reltol`` 1e-3 in place of 1e-4 for every loop run at ff (``loop.py
    --reltol 1e-3`` beside a run at 1e-4): the corrector's 500 ns run took 486
@@ -1088,6 +1098,8 @@ Fix
    no detector pulse, or with one held where the plan presets a detector latch
    (``lockwin_ic``, tested in ``tests/test_benches.py`` against every inverter
    of the netlist). With the seeds the placing deck converged with KLU at the
-   first try. A placing run whose ``ref`` or ``fb`` lacks an edge is now
-   refused by name (``judge.align_reference``, tested) instead of failing
+   first try, and in the CI of d942e1f every placing and transistor run of the
+   loop bench did so at tt, ss and ff (only the pump's state took a second try
+   at ff, as before), and the loop locked at every corner. A placing run
+   whose ``ref`` or ``fb`` lacks an edge is now refused by name (``judge.align_reference``, tested) instead of failing
    inside numpy.

@@ -27,12 +27,14 @@ FinFET under one per-fin rule (`circuits/junctions.inc`, stated in the datasheet
 Each figure names the run that made it. The rows are those of the specification
 and the project's own rows.
 
-The figures come from the clean-clone CI run of commit 9e34d70 (`.ci/run` with
+The figures come from the clean-clone CI run of commit d942e1f (`.ci/run` with
 an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
-signoff/sahel.toml` runs `make osc`, `make model`, `make loop`, `make supply` and
-`make match` at every corner. An `osc` cell spans the four ends of supply and
-temperature at that corner (12 runs in all); the other benches run at the corner
-itself. Jitter and phase noise are estimates from simulated sensitivities and
+signoff/sahel.toml` runs `make osc`, `make model`, `make loop`, `make supply`,
+`make match` and `make logic`, and the block benches `tb_lockwin` and `tb_vcomp`,
+at every corner. An `osc` or `tb_vcomp` cell spans the four ends of supply and
+temperature at that corner (12 runs each), a `tb_lockwin` cell the four window
+codes; the other benches run at the corner itself. The `osc`, `model`, `match`
+and `supply` rows read the same as in the CI of 9e34d70. Jitter and phase noise are estimates from simulated sensitivities and
 device noise (`doc/noise.rst`), with flicker from the BSIM-CMG defaults, because
 the ASAP7 cards carry no noise parameters.
 
@@ -62,22 +64,29 @@ the ASAP7 cards carry no noise parameters.
 | Jitter-power figure of merit (regulator, ring and buffers) |  | -231.9 dB | -232.9 dB | -230.8 dB | `model` |
 | Supply-induced jitter, 5 mV at 100 MHz on the VDD pin | 5 ps pp | 0.97 ps | 1.12 ps | 0.75 ps | `supply` |
 | The same at 1 MHz and 10 MHz (small-signal route) |  | 1.57, 3.33 ps | 1.11, 1.03 ps | 1.22, 3.11 ps | `supply` |
-| Lock: settling run and every check of the transistor runs | 1 | 1 | 1 | 1 | `loop` |
-| Settling run: lock after the pump wakes, from 200 ps |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
-| Open-loop frequency error handed to the loop | 0.02% | -0.0003% | 0.0016% | -0.0011% | `loop` |
-| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0015% | -0.0031% | -0.0013% | `loop` |
-| Offsets at the wake, rising and falling |  | -0.2, -3.0 ps | -0.4, -1.6 ps | 0.1, -7.0 ps | `loop` |
+| Lock: the lock detector's flag in the settling run, and every check of the transistor runs | 1 | 1 | 1 | 1 | `loop` |
+| Settling run: lock detector's flag after the pump wakes, from 200 ps |  | 152.5 ns | 148.5 ns | 152.5 ns | `loop` |
+| Settling run: start of the 32 in-window cycles, judged from the edges |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
+| Open-loop frequency error handed to the loop | 0.02% | -0.0004% | 0.0012% | -0.0010% | `loop` |
+| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0016% | -0.0031% | -0.0015% | `loop` |
+| Offsets at the wake, rising and falling |  | -0.2, -3.0 ps | -0.4, -1.6 ps | 0.1, -6.9 ps | `loop` |
 | Settled judged cycles | 4 | 10 | 10 | 10 | `loop` |
-| Reference spur at 250 MHz, and the record's floor | -35 dBc | -77.4 (floor -117.5) dBc | -89.3 (floor -98.0) dBc | -66.3 (floor -99.4) dBc | `loop` |
-| Reference spur at 500 MHz, and the record's floor | -35 dBc | -99.6 (floor -117.5) dBc | under the floor, -98.0 dBc | -96.6 (floor -99.4) dBc | `loop` |
-| Static phase error, settled judged cycles | 25 ps | 1.7 ps | 0.6 ps | 2.5 ps | `loop` |
-| Drift of the judged offsets | 1 ps a cycle | -0.008 ps | -0.003 ps | -0.002 ps | `loop` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.00 | 1.00 | 1.02 | `loop` |
-| Model against the transistor loop, 40 ps phase step | 20% | 2.5% | 3.4% | 3.2% | `loop` |
-| Model against the settling run |  | 5.3% | 5.3% | 5.9% | `loop` |
-| Power at 3.0 GHz | 12 mW | 1.10 mW | 0.96 mW | 1.43 mW | `loop` |
+| Reference spur at 250 MHz, and the record's floor | -35 dBc | -79.0 (floor -103.1) dBc | -87.6 (floor -100.5) dBc | -67.3 (floor -94.3) dBc | `loop` |
+| Reference spur at 500 MHz, and the record's floor | -35 dBc | under the floor, -103.1 dBc | under the floor, -100.5 dBc | -92.5 (floor -94.3) dBc | `loop` |
+| Static phase error, settled judged cycles | 25 ps | 1.26 ps | 0.70 ps | 1.50 ps | `loop` |
+| Drift of the judged offsets | 1 ps a cycle | -0.007 ps | -0.004 ps | 0.016 ps | `loop` |
+| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.01 | 1.00 | 1.00 | `loop` |
+| Model against the transistor loop, 40 ps phase step | 20% | 2.7% | 3.5% | 3.0% | `loop` |
+| Model against the settling run |  | 5.3% | 5.3% | 5.6% | `loop` |
+| Power at 3.0 GHz | 12 mW | 1.13 mW | 0.99 mW | 1.46 mW | `loop` |
+| Cold start from reset to lock at 3.0 GHz (model, with the sequencer's timing) |  | 14.23 us | 14.24 us | 14.27 us | `model` |
+| Failed checks of the logic bench, 19 cases at each corner's plant, one run | 0 | 0 | 0 | 0 | `logic` |
+| Logic outputs unknown after reset (Icarus, no corner) | 0 | 0 | no corner | no corner | `logic` |
+| Lock-window thresholds against 20, 40, 80 and 160 ps, worst code | 25% | 7.43% | 21.53% | 22.27% | `tb_lockwin` |
+| Lock-window fixed cases on the wrong side, and failed searches | 0 | 0, 0 | 0, 0 | 0, 0 | `tb_lockwin` |
+| Trip points of the `vctrl` comparators against 0.43 and 0.22 V, over `vreg`'s range | 10 mV | 6.21 to 6.29 mV | 6.27 to 6.35 mV | 6.16 to 6.25 mV | `tb_vcomp` |
 
-The output buffer's first stage was doubled in this commit against threshold
+The output buffer's first stage was doubled in commit 9e34d70 against threshold
 mismatch (doc/design_failures.rst, "Spacing error on the worst mismatch seed").
 Before it, the first `match` runs read 2.59, 2.51 and 2.76 degrees on seed 12 at
 tt, ss and ff. The header headroom row is the project's own. At ss the ring's
@@ -172,17 +181,18 @@ simulations side by side (default 4, also in CI). With `SAHEL_SLOTS` set to a co
 slots, lock files under `build/slots`, so that signoff's parallel benches do not put
 three or four runs on each core, which costs CPU time (`sahel/slots.py`).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 9e34d70 with
+The last clean-clone run of `.ci/run` with an empty HOME, on commit d942e1f with
 this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,
-took 46.2 minutes of wall time (`make test` 2753 s, of which the specification
-check of `signoff run` took 2714 s) and ended in SIGNOFF OPEN; 785 tests passed.
-The bench runs took 355 CPU-minutes: `loop` 2710 (tt), 2720 (ss) and 2981 s (ff),
-`match` 1745, 1928 and 1670 s, `model` 655, 648 and 783 s, `osc` 346 to 407 s a
-run, and `supply` 354, 314 and 372 s. The CI of 96459e1 before the noise, supply
-and match benches took 32.9 minutes and 283 CPU-minutes. The `match` bench is now
-the largest after `loop`. Most of its time goes to the corrector's runs under
-mismatch, which need 440 ns or more at 5 ps steps to settle. The CI's 30-minute
-aim is not met.
+took 58.2 minutes of wall time (`make test` 3481 s, of which the specification
+check of `signoff run` took 3384 s) and ended in SIGNOFF OPEN; 866 tests passed.
+The whole run took 433 CPU-minutes. The command benches took: `loop` 3241 (tt),
+3246 (ss) and 3576 s (ff), `match` 1525, 1701 and 1508 s, `model` 543, 505 and
+602 s, `osc` 277 to 313 s a run, `supply` 263, 241 and 312 s and `logic` 202 s;
+the twelve `tb_lockwin` and twelve `tb_vcomp` runs ran last. The CI of 577f113
+(and the landing CI of e938410) took about 65 minutes, when up to four ngspice
+runs shared each core, which cost CPU time (doc/design_failures.rst, "Transistor
+loop too slow for CI"), and its settling run was 600 ns long. The CI's 30-minute
+aim is not met, and the 60-minute bound is met with 1.8 minutes to spare.
 
 ## Other targets
 

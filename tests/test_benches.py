@@ -1,6 +1,7 @@
 """Bench helper tests"""
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -149,6 +150,10 @@ def test_lockwin_seeds_name_its_nets_and_agree_with_its_inverters():
                 assert seeds[drain] == (not seeds[source]), (reference, source, drain)
                 checked += 1
         assert checked > 40
+    # Every stage of the delay line and every dummy in the netlist is seeded, so a
+    # stage added to the block without a seed fails here
+    line_nets = {net for net in inner if re.fullmatch(r"[atd]\d+", net)}
+    assert line_nets <= set(lockwin_seeds((1 * NS, True)))
     idle, held = lockwin_seeds((1 * NS, True)), lockwin_seeds((1 * NS, True, "fb"))
     assert idle["sn"] and not held["sn"] and not idle["ck"] and held["ck"]
     assert idle["sl_q"] and held["sl_q"] and not idle["t15"] and held["t15"]

@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf tb_lock
 
 SEED ?=
 
-.PHONY: lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -32,6 +32,10 @@ edge-noise:
 # fixed seeds, or one with SEED=n
 match:
 	SAHEL_SEED=$(SEED) $(SIM) match --corner $(CORNER)
+
+# 200 seeds at one corner for the tails, outside CI (ss is the worst corner)
+match-many:
+	$(SIM) match_many --corner $(CORNER)
 
 # one seed with the ring's and the buffers' offsets apart
 match-split:

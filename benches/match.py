@@ -4,6 +4,7 @@
 import os
 import pathlib
 import sys
+import typing
 
 import numpy as np
 
@@ -12,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from sahel import blocks, decks, judge, measure, mismatch, spice  # noqa: E402
+from sahel import blocks, comparators, decks, judge, measure, mismatch, spice  # noqa: E402
 from sahel.blocks import figure  # noqa: E402
 from sahel.judge import PLACE_FIRST_EDGE  # noqa: E402
 
@@ -42,11 +43,15 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def ring_deck(corner, lock, vreg_top, name):
-    """Ring, buffers and samplers at the lock point, then stepped to the window's top."""
+def ring_deck(corner, lock, rail, top, name):
+    """Ring, buffers and samplers at the lock point, then stepped to the window's top.
+
+    rail holds the regulator's levels at the lock point and at the top, and top the
+    vctrl level of the top.
+    """
     deck, _ = decks.oscillator(corner, lock.band, [lock.vctrl], PHASE_NS, corner.vdd,
                                start_ns=0.0, max_step_ps=RING_STEP_PS, title="ring under mismatch",
-                               wave_file=f"{name}.txt", vreg=lock.vreg,
+                               wave_file=f"{name}.txt", vreg=rail.lock,
                                extra_waves=[*(f"v({clock})" for clock in decks.CLOCKS),
                                             "v(xring.vhigh)", HEADER])
 
@@ -55,10 +60,10 @@ def ring_deck(corner, lock, vreg_top, name):
     ramp_ns = PHASE_NS + 0.02
     deck = replace_once(deck, f"PWL(0 {spice.NUDGE} {PHASE_NS}n {spice.NUDGE})",
                         f"PWL(0 {spice.NUDGE} {PHASE_NS}n {spice.NUDGE} {ramp_ns}n "
-                        f"{decks.WINDOW[1]} {stop_ns}n {decks.WINDOW[1]})")
-    deck = replace_once(deck, f"Vreg vsrc 0 {lock.vreg:.6f}",
-                        f"Vreg vsrc 0 PWL(0 {lock.vreg:.6f} {PHASE_NS}n {lock.vreg:.6f} "
-                        f"{ramp_ns}n {vreg_top:.6f})")
+                        f"{top:.6f} {stop_ns}n {top:.6f})")
+    deck = replace_once(deck, f"Vreg vsrc 0 {rail.lock:.6f}",
+                        f"Vreg vsrc 0 PWL(0 {rail.lock:.6f} {PHASE_NS}n {rail.lock:.6f} "
+                        f"{ramp_ns}n {rail.top:.6f})")
     deck = replace_once(deck, f" {PHASE_NS}n 0 {RING_STEP_PS}p\n", f" {stop_ns}n 0 {RING_STEP_PS}p\n")
 
     # Keep the header's saturation voltage with every node
@@ -66,10 +71,14 @@ def ring_deck(corner, lock, vreg_top, name):
     return deck, stop_ns * 1e-9
 
 
-def ring_run(corner, folder, lock, vreg_top, seed, cells=mismatch.VARIED, tag=""):
-    """Spacing, duty and frequency at the lock point and the headroom at the window's top."""
+def ring_run(corner, folder, lock, rail, top, turn_off, seed, cells=mismatch.VARIED, tag=""):
+    """Spacing, duty and frequency at the lock point and the headroom at the window's top.
+
+    Each spacing is timed on the rising edges at VDD/2 and on the falling edges at
+    turn_off, where the sampler's switch opens.
+    """
     name = ("ring_nominal" if seed is None else f"ring_s{seed}") + tag
-    deck, stop = ring_deck(corner, lock, vreg_top, name)
+    deck, stop = ring_deck(corner, lock, rail, top, name)
     if seed is not None:
         deck, count = mismatch.vary(deck, seed, cells)
         print(f"  seed {seed}: {count} offsets in the ring deck", flush=True)
@@ -80,14 +89,23 @@ def ring_run(corner, folder, lock, vreg_top, seed, cells=mismatch.VARIED, tag=""
 
     # Phases after the buffers' self-bias has settled
     kept = (time > READ_FROM_NS * 1e-9) & (time < PHASE_NS * 1e-9)
-    edges = decks.output_phases({key: values[kept] for key, values in waves.items()},
-                                corner.vdd / 2)
-    figures = {"quad_error_deg": measure.quadrature_error_deg(
-        [edges[clock][0] for clock in decks.CLOCKS])}
-    duties = [measure.duty_pct(*edges[clock]) for clock in decks.CLOCKS]
+    part = {key: values[kept] for key, values in waves.items()}
+    rising = decks.output_phases(part, corner.vdd / 2)
+    falling = decks.output_phases(part, turn_off)
+    figures = {}
+    for edge, phases in (("rise", [rising[clock][0] for clock in decks.CLOCKS]),
+                         ("fall", [falling[clock][1] for clock in decks.CLOCKS])):
+        errors = measure.spacing_errors_deg(phases)
+        for index, error in enumerate(errors):
+            figures[f"spacing_{edge}_{index}_deg"] = error
+        figures[f"quad_{edge}_deg"] = max(abs(error) for error in errors)
+    figures["quad_error_deg"] = max(figures["quad_rise_deg"], figures["quad_fall_deg"])
+    for clock in decks.CLOCKS:
+        figures[f"duty_{clock}_pct"] = measure.duty_pct(*rising[clock])
+    duties = [figures[f"duty_{clock}_pct"] for clock in decks.CLOCKS]
     figures["duty_min_pct"] = min(duties)
     figures["duty_max_pct"] = max(duties)
-    figures["freq_ghz"] = measure.period_and_frequency(edges["clk0"][0])[1] / 1e9
+    figures["freq_ghz"] = measure.period_and_frequency(rising["clk0"][0])[1] / 1e9
 
     # Headroom and saturation voltage of the header at the window's top
     end = stop
@@ -200,22 +218,89 @@ def corrector_run(corner, folder, state, seed):
 SPLITS = {"ring": ("ring",), "buffers": ("obuf", "obuf_dummy", "divbuf", "divbuf_dummy")}
 
 
-def split_runs(corner, folder, lock, vreg_top, seeds):
+def split_runs(corner, folder, lock, rail, top, turn_off, seeds):
     """Spacing and duty of each seed with the ring's offsets alone and the buffers' alone."""
-    calls = [(ring_run, (corner, folder, lock, vreg_top, seed, cells, f"_{part}"))
+    calls = [(ring_run, (corner, folder, lock, rail, top, turn_off, seed, cells, f"_{part}"))
              for seed in seeds for part, cells in SPLITS.items()]
     results = iter(blocks.side_by_side(calls))
     for seed in seeds:
         for part in SPLITS:
             figures = next(results)
-            print(f"  seed {seed}, {part} offsets only: quad_error_deg "
-                  f"{figures['quad_error_deg']:.4g}, duty {figures['duty_min_pct']:.4g} to "
-                  f"{figures['duty_max_pct']:.4g}%, freq_ghz {figures['freq_ghz']:.4g}", flush=True)
+            print(f"  seed {seed}, {part} offsets only: quad_rise_deg "
+                  f"{figures['quad_rise_deg']:.4g}, quad_fall_deg {figures['quad_fall_deg']:.4g}, "
+                  f"duty {figures['duty_min_pct']:.4g} to {figures['duty_max_pct']:.4g}%, "
+                  f"freq_ghz {figures['freq_ghz']:.4g}", flush=True)
 
 
-def chosen_seeds(text):
-    """One seed from SAHEL_SEED (make match SEED=n), or the fixed set when it is empty."""
+# Regulator and comparators
+
+class Rail(typing.NamedTuple):
+    lock: float
+    top: float
+
+
+def regulator_and_comparators(corner, folder, lock, seed):
+    """The regulator's levels and the vctrl comparators' trip points under one seed's offsets.
+
+    The regulator's level at the lock point's ring load feeds the comparators' divider,
+    and its level at the window top's load feeds the ring there.
+    """
+    tag = "nominal" if seed is None else f"s{seed}"
+    regulator = blocks.Regulator(corner, folder, corner.vdd, tag=f"ldo_{tag}", seed=seed)
+    lock_load = float(np.interp(lock.vctrl, decks.SWEEP_VCTRL, lock.loads))
+    rail = Rail(regulator.level(lock_load), regulator.level(float(lock.loads[-1])))
+    trips = comparators.trip_points(corner, folder / f"vcomp_{tag}", rail.lock, seed)
+    return rail, trips
+
+
+def comparator_figures(trips):
+    """Trip points and their errors against the window's ends, in mV."""
+    return {"trip_high_v": trips.high, "trip_low_v": trips.low,
+            "trip_high_error_mv": (trips.high - decks.WINDOW[1]) * 1e3,
+            "trip_low_error_mv": (trips.low - decks.WINDOW[0]) * 1e3}
+
+
+# Limits the tails are counted against
+TAIL_LIMITS = {"quad_rise_deg": ("max", 2.5), "quad_fall_deg": ("max", 2.5),
+               "duty_min_pct": ("min", 48.0), "duty_max_pct": ("max", 52.0),
+               "trip_high_error_mv_size": ("max", 10.0), "trip_low_error_mv_size": ("max", 10.0),
+               "headroom_margin_mv": ("min", 0.0)}
+
+
+def tails(per_seed, seeds):
+    """Percentiles of each seed's worst figure and the seeds past the limit."""
+    for key, (side, limit) in TAIL_LIMITS.items():
+        values = np.array([per_seed[seed][key] for seed in seeds])
+        if not np.all(np.isfinite(values)):
+            raise spice.SimulationError(f"{key} is not finite on every seed")
+        worse = values < limit if side == "min" else values > limit
+        levels = (50, 90, 99, 100) if side == "max" else (50, 10, 1, 0)
+        points = ", ".join(f"p{level} {np.percentile(values, level):.4g}" for level in levels)
+        print(f"  {key}: {points}; {np.count_nonzero(worse)} of {len(seeds)} seeds past "
+              f"{limit}", flush=True)
+        edges = np.histogram_bin_edges(values, bins=10)
+        counts, _ = np.histogram(values, bins=edges)
+        print(f"  {key} histogram: " + ", ".join(
+            f"{low:.3g} to {high:.3g}: {count}"
+            for low, high, count in zip(edges[:-1], edges[1:], counts)), flush=True)
+        figure(f"{key}_past_limit", np.count_nonzero(worse))
+
+
+def chosen_seeds(text, count_text=None):
+    """One seed from SAHEL_SEED (make match SEED=n), seeds 1 to SAHEL_SEEDS (make
+    match-many), or the fixed set when both are empty."""
     text = (text or "").strip()
+    count_text = (count_text or "").strip()
+    if text and count_text:
+        raise spice.SimulationError("SAHEL_SEED and SAHEL_SEEDS are both set")
+    if count_text:
+        try:
+            count = int(count_text)
+        except ValueError:
+            raise spice.SimulationError(f"SAHEL_SEEDS is not a count: {count_text!r}") from None
+        if count < len(SEEDS):
+            raise spice.SimulationError(f"SAHEL_SEEDS must be at least {len(SEEDS)}, got {count}")
+        return tuple(range(1, count + 1))
     if not text:
         return SEEDS
     try:
@@ -228,76 +313,132 @@ def chosen_seeds(text):
 
 
 def main():
-    seeds = chosen_seeds(os.environ.get("SAHEL_SEED"))
+    seeds = chosen_seeds(os.environ.get("SAHEL_SEED"), os.environ.get("SAHEL_SEEDS"))
+    many = len(seeds) > len(SEEDS)
     corner = spice.corner_from_environment()
     folder = corner.folder
     blocks.run_in_background()
     print(f"mismatch bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, "
           f"seeds {', '.join(str(seed) for seed in seeds)}", flush=True)
 
-    # Find the lock point
+    # Find the lock point and the level at which the samplers' switches open
     print("lock point at 3.0 GHz", flush=True)
     lock = blocks.lock_point(corner, folder)
-    regulator = blocks.Regulator(corner, folder, corner.vdd, tag="top_ldo")
-    vreg_top = regulator.level(float(lock.loads[-1]))
+    turn_off = decks.sampler_turn_off(corner, folder)
     figure("lock_band", lock.band)
     figure("lock_vctrl_v", lock.vctrl)
     figure("vreg_v", lock.vreg)
-    figure("vreg_top_v", vreg_top)
+    figure("sampler_turn_off_v", turn_off)
+
+    # Regulator and comparators of each seed, then the window top they set
+    print("regulator and comparators of each seed and without mismatch", flush=True)
+    runs = [None, *seeds]
+    regulated = blocks.side_by_side([(regulator_and_comparators, (corner, folder, lock, seed))
+                                     for seed in runs])
+    rails = {seed: rail for seed, (rail, _) in zip(runs, regulated)}
+    trips = {seed: comparator_figures(found) for seed, (_, found) in zip(runs, regulated)}
+    top = max(figures["trip_high_v"] for figures in trips.values())
+    figure("vreg_top_v", rails[None].top)
+    figure("window_top_v", top)
     if os.environ.get("SAHEL_SPLIT"):
         print("ring deck with the ring's and the buffers' offsets apart", flush=True)
-        split_runs(corner, folder, lock, vreg_top, seeds)
+        split_runs(corner, folder, lock, Rail(lock.vreg, rails[None].top), top, turn_off, seeds)
         figure("cpu_s", blocks.cpu_seconds())
         return 0
 
-    # Settle the corrector beside the ring decks, then run its decks from that state
-    print("corrector's settled run, and the ring deck of each seed and without mismatch",
-          flush=True)
-    runs = [None, *seeds]
-    results = blocks.side_by_side(
-        [(settle_corrector, (corner, folder))]
-        + [(ring_run, (corner, folder, lock, vreg_top, seed)) for seed in runs])
-    waves, settled_duty = results[0]
-    figure("dcc_settled_duty_pct", settled_duty)
-    state = loop.corrector_state(waves, (PLACE_FIRST_EDGE, True))
-    print("corrector deck of each seed and without mismatch", flush=True)
-    corrected = blocks.side_by_side([(corrector_run, (corner, folder, state, seed))
-                                     for seed in runs])
-    for ring, corrector in zip(results[1:], corrected):
+    # Settle the corrector beside the ring decks, then run its decks from that state.
+    # The ring's phases are taken at the lock point's rail, because the loop moves
+    # vctrl to 3.0 GHz whatever the regulator's level; the top takes the seed's own.
+    rings = [(ring_run, (corner, folder, lock, Rail(lock.vreg, rails[seed].top), top, turn_off,
+                         seed)) for seed in runs]
+    if many:
+        # The many-seed run looks at the tails of the ring, buffers, regulator and
+        # comparators; the corrector's 440 ns runs would cost more than all of them
+        print("ring deck of each seed and without mismatch; the corrector is left out",
+              flush=True)
+        results = [None, *blocks.side_by_side(rings)]
+        corrected = [{} for _ in runs]
+    else:
+        print("corrector's settled run, and the ring deck of each seed and without mismatch",
+              flush=True)
+        results = blocks.side_by_side([(settle_corrector, (corner, folder))] + rings)
+        waves, settled_duty = results[0]
+        figure("dcc_settled_duty_pct", settled_duty)
+        state = loop.corrector_state(waves, (PLACE_FIRST_EDGE, True))
+        print("corrector deck of each seed and without mismatch", flush=True)
+        corrected = blocks.side_by_side([(corrector_run, (corner, folder, state, seed))
+                                         for seed in runs])
+    for seed, ring, corrector in zip(runs, results[1:], corrected):
         ring.update(corrector)
+        ring.update(trips[seed])
+        ring["vreg_mv"] = rails[seed].lock * 1e3
+        ring["headroom_margin_mv"] = ring["headroom_mv"] - ring["vdssat_mv"]
     nominal = results[1]
     per_seed = dict(zip(seeds, results[2:]))
-    for figures in [nominal, *per_seed.values()]:
-        figures["headroom_margin_mv"] = figures["headroom_mv"] - figures["vdssat_mv"]
     for seed, figures in per_seed.items():
         print(f"  seed {seed}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()),
               flush=True)
 
     # Worst over the seeds
     figure("quad_error_deg", mismatch.worst(per_seed, seeds, "quad_error_deg", max))
+    figure("quad_rise_deg", mismatch.worst(per_seed, seeds, "quad_rise_deg", max))
+    figure("quad_fall_deg", mismatch.worst(per_seed, seeds, "quad_fall_deg", max))
     figure("duty_min_pct", mismatch.worst(per_seed, seeds, "duty_min_pct", min))
     figure("duty_max_pct", mismatch.worst(per_seed, seeds, "duty_max_pct", max))
-    figure("ref_duty_error_pct", mismatch.worst(per_seed, seeds, "ref_duty_error_pct", max))
+    if not many:
+        figure("ref_duty_error_pct", mismatch.worst(per_seed, seeds, "ref_duty_error_pct", max))
     figure("headroom_min_mv", mismatch.worst(per_seed, seeds, "headroom_mv", min))
     figure("vdssat_max_mv", mismatch.worst(per_seed, seeds, "vdssat_mv", max))
     figure("headroom_margin_min_mv",
            mismatch.worst(per_seed, seeds, "headroom_margin_mv", min))
     figure("freq_min_ghz", mismatch.worst(per_seed, seeds, "freq_ghz", min))
     figure("freq_max_ghz", mismatch.worst(per_seed, seeds, "freq_ghz", max))
-    for key in ("quad_error_deg", "ref_duty_error_pct", "duty_min_pct", "duty_max_pct"):
-        worst = max if key != "duty_min_pct" else min
+    figure("vreg_min_mv", mismatch.worst(per_seed, seeds, "vreg_mv", min))
+    figure("vreg_max_mv", mismatch.worst(per_seed, seeds, "vreg_mv", max))
+    for key in ("trip_high_error_mv", "trip_low_error_mv"):
+        for seed in seeds:
+            per_seed[seed][f"{key}_size"] = abs(per_seed[seed][key])
+    figure("trip_error_mv", max(mismatch.worst(per_seed, seeds, f"{key}_size", max)
+                                for key in ("trip_high_error_mv", "trip_low_error_mv")))
+    for key in ("quad_error_deg", "duty_min_pct", "duty_max_pct", "headroom_margin_mv",
+                "trip_high_error_mv_size", "trip_low_error_mv_size") \
+            + (() if many else ("ref_duty_error_pct",)):
+        worst = min if key in ("duty_min_pct", "headroom_margin_mv") else max
         seed = mismatch.worst_seed(per_seed, seeds, key, worst)
         print(f"  worst seed for {key}: {seed}", flush=True)
 
+    # Fitted mean and three sigma of each spacing, duty and trip point
+    rising = [f"spacing_rise_{index}_deg" for index in range(4)]
+    falling = [f"spacing_fall_{index}_deg" for index in range(4)]
+    duties = [f"duty_{clock}_pct" for clock in decks.CLOCKS]
+    for key in rising + falling + duties + ["trip_high_error_mv", "trip_low_error_mv",
+                                            "vreg_mv"]:
+        mean, sigma = mismatch.fitted(per_seed, seeds, key)
+        print(f"  {key}: mean {mean:.4g}, sigma {sigma:.4g}", flush=True)
+    figure("quad_rise_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, rising))
+    figure("quad_fall_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, falling))
+    figure("quad_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, rising + falling))
+    figure("duty_3sigma_min_pct", mismatch.three_sigma_low(per_seed, seeds, duties))
+    figure("duty_3sigma_max_pct", mismatch.three_sigma_high(per_seed, seeds, duties))
+    figure("trip_3sigma_mv", mismatch.three_sigma_abs(
+        per_seed, seeds, ["trip_high_error_mv", "trip_low_error_mv"]))
+    figure("vreg_sigma_mv", mismatch.fitted(per_seed, seeds, "vreg_mv")[1])
+
     # Same decks without mismatch
     figure("quad_error_sys_deg", nominal["quad_error_deg"])
+    figure("quad_fall_sys_deg", nominal["quad_fall_deg"])
     figure("duty_sys_min_pct", nominal["duty_min_pct"])
     figure("duty_sys_max_pct", nominal["duty_max_pct"])
-    figure("ref_duty_error_sys_pct", nominal["ref_duty_error_pct"])
+    if not many:
+        figure("ref_duty_error_sys_pct", nominal["ref_duty_error_pct"])
+    else:
+        tails(per_seed, seeds)
     figure("headroom_sys_mv", nominal["headroom_mv"])
     figure("header_vdssat_mv", nominal["vdssat_mv"])
     figure("headroom_margin_sys_mv", nominal["headroom_margin_mv"])
     figure("freq_sys_ghz", nominal["freq_ghz"])
+    figure("trip_high_sys_v", nominal["trip_high_v"])
+    figure("trip_low_sys_v", nominal["trip_low_v"])
     figure("seeds", len(seeds))
     figure("cpu_s", blocks.cpu_seconds())
     return 0

@@ -296,8 +296,12 @@ def regulator_transfer(corner, folder, vreg, load, slope_ohm, name):
 
 # Measurements
 
-def transient_phasors(sine, base, level):
-    """Pin ripple, then rail ripple and edge shifts of the ring and each phase per RIPPLE at the pin."""
+def transient_phasors(sine, base, level, fall_level):
+    """Pin ripple, then rail ripple and edge shifts of the ring and each phase per RIPPLE at the pin.
+
+    Each phase gives its rising edges at level and its falling edges, on which the
+    sampler's switch turns off, at fall_level.
+    """
     start = FIT_START_NS * 1e-9
     pin = ripple.level_phasor(sine["time"], sine["v(vdd)"], base["time"], base["v(vdd)"],
                               F_RIPPLE, start)
@@ -306,10 +310,23 @@ def transient_phasors(sine, base, level):
                                F_RIPPLE, start) * scale
     ring = ripple.edge_phasor(decks.n0_crossings(sine), decks.n0_crossings(base), F_RIPPLE,
                               start) * scale
-    moved, still = decks.output_phases(sine, level), decks.output_phases(base, level)
-    outputs = {clock: ripple.edge_phasor(moved[clock][0], still[clock][0], F_RIPPLE, start) * scale
-               for clock in decks.CLOCKS}
+    outputs = {}
+    for edge, at in ((0, level), (1, fall_level)):
+        moved, still = decks.output_phases(sine, at), decks.output_phases(base, at)
+        for clock in decks.CLOCKS:
+            outputs[edge_name(clock, edge)] = ripple.edge_phasor(
+                moved[clock][edge], still[clock][edge], F_RIPPLE, start) * scale
     return pin, rail, ring, outputs
+
+
+def edge_name(clock, edge):
+    return clock if edge == 0 else f"{clock} falling"
+
+
+def edge_pp(phasors, edge):
+    """Worst peak-to-peak shift over the phases on one kind of edge."""
+    return ripple.worst_pp({name: value for name, value in phasors.items()
+                            if name in {edge_name(clock, edge) for clock in decks.CLOCKS}})[1]
 
 
 def small_signal(sensitivity, transfer, f):
@@ -405,8 +422,11 @@ def main():
     transfers = dict(zip(sensitivities, transfers))
 
     print("transient at 100 MHz, referred to 5 mV at the pin", flush=True)
+    turn_off = decks.sampler_turn_off(corner, folder)
+    figure("sampler_turn_off_v", turn_off)
     pin, rail, ring, outputs = transient_phasors(sine.waveform("sine.txt"),
-                                                 base.waveform("base.txt"), corner.vdd / 2)
+                                                 base.waveform("base.txt"), corner.vdd / 2,
+                                                 turn_off)
     figure("ripple_source_mv", RIPPLE * 1e3)
     figure("ripple_pin_mv", abs(pin) * 1e3)
     transfer, pin_ac = transfers["lock"]
@@ -414,7 +434,9 @@ def main():
     figure("vreg_ripple_uv", abs(rail) * 1e6)
     figure("regulator_gain_db", 20 * math.log10(abs(rail) / RIPPLE))
     figure("regulator_gain_ac_db", 20 * math.log10(abs(transfer[F_RIPPLE])))
-    closed, opened, _ = show_parts("transient", ring, outputs, errors[F_RIPPLE])
+    closed, opened, shaped = show_parts("transient", ring, outputs, errors[F_RIPPLE])
+    figure("jitter_pp_rise_ps", edge_pp(shaped, 0) * 1e12)
+    figure("jitter_pp_fall_ps", edge_pp(shaped, 1) * 1e12)
     figure("ring_pp_open_ps", 2 * abs(ring) * 1e12)
     figure("ring_pp_ps", 2 * abs(ring * errors[F_RIPPLE]) * 1e12)
     figure("buffer_pp_ps", max(2 * abs(value - ring) for value in outputs.values()) * 1e12)

@@ -138,8 +138,12 @@ def divider_ic(path):
             f"v({path}.q4)=0\n")
 
 
-def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states"):
-    """Regulator operating points at DC load currents: vreg and every inner node."""
+def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states", seed=None):
+    """Regulator operating points at DC load currents: vreg and every inner node.
+
+    With a seed, every device of the regulator carries its threshold offset
+    (sahel/mismatch.py).
+    """
     import re
     deck = spice.header(corner, "regulator operating points")
     if temp is not None:
@@ -150,6 +154,9 @@ def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states"):
     for index, current in enumerate(currents):
         deck += f"alter Iload dc = {current}\nop\necho \"state {index}\"\nprint all\n"
     deck += ".endc\n.end\n"
+    if seed is not None:
+        from . import mismatch
+        deck, _ = mismatch.vary(deck, seed, ("ldo",))
     # KLU found no operating point of the regulator at tt, ss or ff, and each failed
     # attempt took about 13 s of CPU before Sparse 1.3 solved it in 1.5 s
     result = spice.run(deck, folder, name, sparse_first=True)
@@ -280,3 +287,33 @@ def output_phases(waves, level):
     return {clock: (measure.crossings(waves["time"], waves[f"v({clock})"], level, "rise"),
                     measure.crossings(waves["time"], waves[f"v({clock})"], level, "fall"))
             for clock in CLOCKS}
+
+
+# The sampler's switch turns off on the falling edge of its phase
+
+def sampler_turn_off(corner, folder, supply=None, temp=None, name="sampler"):
+    """Gate level at which one phase's sampler switch turns off, with its source and drain at vmid.
+
+    The switch's channel current at 1 mV across it is swept against its gate, and
+    the level is the extrapolated threshold of that curve (measure.turn_off_level).
+    """
+    from . import measure
+    supply = corner.vdd if supply is None else supply
+    deck = spice.header(corner, "sampler switch turn-off")
+    if temp is not None:
+        deck += f".temp {temp}\n"
+    deck += f"Vmid vmid 0 {supply / 2:.6f}\nVdrain drain 0 {supply / 2 + 1e-3:.6f}\n"
+    deck += f"Vgate gate 0 {supply:.6f}\n"
+    deck += SAMPLER.format(name="switch", node="gate").replace(
+        "Nsmp_switch vmid gate vmid", "Nsmp_switch drain gate vmid").strip() + "\n"
+    deck += f".dc Vgate 0.2 {supply:.4f} 0.001\n"
+    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             "option numdgt=10\nrun\nlet channel = -i(Vdrain)\n"
+             f"wrdata {name}.txt channel\n.endc\n.end\n")
+    deck = deck.replace(spice.SOLVER, "klu")
+    result = spice.run(deck, folder / name, name)
+    waves = result.waveform(f"{name}.txt")
+    gate = waves.get("v(v-sweep)", waves.get("v-sweep"))
+    if gate is None or "channel" not in waves:
+        raise spice.SimulationError(f"{name}: the sweep wrote {', '.join(waves)}")
+    return measure.turn_off_level(gate, waves["channel"])

@@ -332,12 +332,12 @@ def range_figures(table, v_low, v_high):
     return fmin, fmax
 
 
-def quadrature_error_deg(phases):
-    """Worst spacing error in degrees between four phases, each given by its rising edges.
+def spacing_errors_deg(phases):
+    """Signed error in degrees of each spacing between four phases, given by one kind of edge.
 
     The phases are in order 0, 90, 180 and 270 degrees. Each spacing is the mean
-    delay from a phase's edge to the next phase's following edge, and 270 to 0
-    closes the cycle.
+    delay from a phase's edge to the next phase's following edge, less 90 degrees,
+    and 270 to 0 closes the cycle.
     """
     if len(phases) != 4:
         raise MeasureError(f"need four phases, got {len(phases)}")
@@ -354,7 +354,33 @@ def quadrature_error_deg(phases):
         if np.any(spacing >= period):
             raise MeasureError(f"phase {((index + 1) % 4) * 90} misses an edge")
         errors.append(float(np.mean(spacing)) / period * 360.0 - 90.0)
-    return float(np.max(np.abs(errors)))
+    return errors
+
+
+def quadrature_error_deg(phases):
+    """Worst spacing error in degrees between four phases, each given by one kind of edge."""
+    return float(np.max(np.abs(spacing_errors_deg(phases))))
+
+
+def turn_off_level(gate, current):
+    """Gate voltage at which a switch's channel turns off, from its conductance curve.
+
+    gate is a rising sweep of the gate voltage and current the channel current at a
+    small fixed drain-source voltage. The level is the linear extrapolation to zero
+    current at the point of greatest transconductance, the usual extrapolated
+    threshold of a device in its linear region.
+    """
+    gate = _times(gate, "gate voltage", least=5)
+    current = _samples(current, "channel current", least=5)
+    if gate.size != current.size:
+        raise MeasureError(f"gate has {gate.size} points but current has {current.size}")
+    if current[-1] <= 0.0 or current[-1] <= current[0]:
+        raise MeasureError("the channel current does not rise with the gate voltage")
+    slope = np.gradient(current, gate)
+    steepest = int(np.argmax(slope))
+    if steepest in (0, gate.size - 1):
+        raise MeasureError("the steepest point lies at the end of the sweep, widen it")
+    return float(gate[steepest] - current[steepest] / slope[steepest])
 
 
 class LockFlag(typing.NamedTuple):

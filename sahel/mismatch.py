@@ -178,3 +178,47 @@ def window_duty_pct(t, values, level, start, stop):
     rise = measure.crossings(t[kept], np.asarray(values)[kept], level, "rise")
     fall = measure.crossings(t[kept], np.asarray(values)[kept], level, "fall")
     return measure.duty_pct(rise, fall)
+
+
+# Fitted spread over seeds
+
+THREE_SIGMA = 3.0
+
+
+def fitted(figures, seeds, key):
+    """Mean and sample sigma of one figure over the seeds, each of which must hold it."""
+    if len(seeds) < 3:
+        raise MismatchError(f"a fit over seeds needs at least three, got {len(seeds)}")
+    values = []
+    for seed in seeds:
+        value = figures.get(seed, {}).get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise MismatchError(f"seed {seed} has no {key}")
+        values.append(float(value))
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def three_sigma_high(figures, seeds, keys):
+    """Greatest mean plus three sigma over several figures."""
+    fits = [fitted(figures, seeds, key) for key in _keys(keys)]
+    return max(mean + THREE_SIGMA * sigma for mean, sigma in fits)
+
+
+def three_sigma_low(figures, seeds, keys):
+    """Least mean less three sigma over several figures."""
+    fits = [fitted(figures, seeds, key) for key in _keys(keys)]
+    return min(mean - THREE_SIGMA * sigma for mean, sigma in fits)
+
+
+def three_sigma_abs(figures, seeds, keys):
+    """Greatest magnitude of mean plus three sigma over several signed errors."""
+    fits = [fitted(figures, seeds, key) for key in _keys(keys)]
+    return max(abs(mean) + THREE_SIGMA * sigma for mean, sigma in fits)
+
+
+def _keys(keys):
+    keys = list(keys)
+    if not keys:
+        raise MismatchError("no figures to fit")
+    return keys

@@ -12,14 +12,18 @@ slots, each a lock file in SAHEL_SLOT_DIR (default build/slots under the project
 and gives it back when ngspice ends. The lock belongs to the open file, so a run
 that is killed frees its slot. A bench that runs in the background (the oscillator
 and model benches, blocks.run_in_background) takes only the lower slots and leaves
-RESERVED of them to the others, whose chains set the wall time. Without
-SAHEL_SLOTS, runs start at once, as before.
+RESERVED of them to the others, whose chains set the wall time. The loop bench's
+chain (set_priority) has the first claim: while one of its runs waits for a slot,
+no other bench takes a slot that frees. Without SAHEL_SLOTS, runs start at once,
+as before.
 """
 
 import contextlib
 import fcntl
+import itertools
 import os
 import pathlib
+import threading
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -30,6 +34,8 @@ RESERVED = 1
 POLL_S = 0.25
 
 _background = False
+_priority = False
+_tickets = itertools.count()
 
 
 class SlotError(ValueError):
@@ -60,6 +66,47 @@ def set_background(value=True):
     _background = bool(value)
 
 
+def set_priority(value=True):
+    """Mark this process as the chain that sets the wall time, which takes slots first."""
+    global _priority
+    _priority = bool(value)
+
+
+def priority_waiting(where):
+    """Whether a run of a priority chain is waiting for a slot.
+
+    Each waiting run holds a lock on a file of its own, so the file of a run that
+    was killed counts no more and is removed.
+    """
+    for path in where.glob("waiting-*"):
+        try:
+            handle = open(path, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        else:
+            path.unlink(missing_ok=True)
+        finally:
+            handle.close()
+    return False
+
+
+@contextlib.contextmanager
+def waiting_mark(where):
+    """A held file that tells the other benches that a priority run waits."""
+    path = where / f"waiting-{os.getpid()}-{threading.get_ident()}-{next(_tickets)}"
+    handle = open(path, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        yield
+    finally:
+        path.unlink(missing_ok=True)
+        handle.close()
+
+
 def usable(total, background):
     """Slots that a process may take: all of them, or all but RESERVED in the background."""
     return max(1, total - RESERVED) if background else total
@@ -75,18 +122,28 @@ def slot():
     where = folder()
     where.mkdir(parents=True, exist_ok=True)
     limit = usable(total, _background)
-    while True:
-        for index in range(limit):
-            handle = open(where / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(POLL_S)
+    with waiting_mark(where) if _priority else contextlib.nullcontext():
+        handle, index = None, None
+        while handle is None:
+            if _priority or not priority_waiting(where):
+                handle, index = take(where, limit)
+            if handle is None:
+                time.sleep(POLL_S)
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def take(where, limit):
+    """The lock file and index of a free slot among the first limit, or (None, None)."""
+    for index in range(limit):
+        handle = open(where / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle, index
+    return None, None

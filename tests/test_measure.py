@@ -8,6 +8,7 @@ import pytest
 from sahel.measure import (
     MeasureError, band_overlap_pct, crossings, duty_pct, holds_lock, lock_flag, lock_index,
     period_and_frequency, quadrature_error_deg, range_figures, signed_offsets,
+    spacing_errors_deg, turn_off_level,
     signed_static_phase_error,
     spur_above_floor, spur_dbc, static_phase_error, step_mismatch_pct)
 
@@ -522,6 +523,75 @@ def test_quadrature_swapped_phases_read_large():
 def test_quadrature_rejects_bad_input(phases):
     with pytest.raises(MeasureError):
         quadrature_error_deg(phases)
+
+
+# Quadrature on the falling edges, where the sampler's switch turns off
+
+def falls_after(rises, duties_pct, period=1 / 3e9):
+    return [rise + duty / 100 * period for rise, duty in zip(rises, duties_pct)]
+
+
+def test_falling_spacing_reads_the_duty_difference():
+    # Perfect rising spacing, one phase 1% longer: each 1% of duty moves a falling spacing 3.6 degrees
+    rises = quadrature([0, 0, 0, 0])
+    falls = falls_after(rises, [50.0, 51.0, 50.0, 50.0])
+    assert quadrature_error_deg(rises) == pytest.approx(0.0, abs=1e-9)
+    errors = spacing_errors_deg(falls)
+    assert errors == pytest.approx([3.6, -3.6, 0.0, 0.0], abs=1e-6)
+    assert quadrature_error_deg(falls) == pytest.approx(3.6, rel=1e-6)
+
+
+def test_falling_spacing_of_a_measured_seed():
+    # Duties of one tt seed with perfect rising spacing give 2.59 degrees on the falling edges
+    falls = falls_after(quadrature([0, 0, 0, 0]), [50.05, 50.77, 50.40, 50.40])
+    assert quadrature_error_deg(falls) == pytest.approx(0.72 * 3.6, rel=1e-6)
+
+
+def test_falling_spacing_either_order():
+    rises = quadrature([0, 0, 0, 0])
+    first = quadrature_error_deg(falls_after(rises, [50.0, 50.3, 50.0, 50.8]))
+    second = quadrature_error_deg(falls_after(rises, [50.0, 50.8, 50.0, 50.3]))
+    assert first == pytest.approx(second, rel=1e-9)
+    assert first == pytest.approx(0.8 * 3.6, rel=1e-6)
+
+
+def test_spacing_errors_keep_their_sign():
+    errors = spacing_errors_deg(quadrature([0, 1 * PS, 0, 0]))
+    assert errors[0] > 0 > errors[1]
+    assert errors[0] == pytest.approx(1.08, rel=1e-6)
+
+
+def switch_curve(threshold, gate):
+    # Linear above a smooth knee, with mobility falling at high overdrive
+    knee = 0.01
+    overdrive = knee * np.log1p(np.exp((gate - threshold) / knee))
+    return 1e-3 * overdrive / (1 + 1.5 * overdrive)
+
+
+@pytest.mark.parametrize("threshold", [0.53, 0.60])
+def test_turn_off_level_known_answer(threshold):
+    gate = np.linspace(0.3, 0.735, 436)
+    assert turn_off_level(gate, switch_curve(threshold, gate)) == pytest.approx(threshold, abs=5e-3)
+
+
+def test_turn_off_level_tells_two_switches_apart():
+    gate = np.linspace(0.3, 0.735, 436)
+    low = turn_off_level(gate, switch_curve(0.53, gate))
+    high = turn_off_level(gate, switch_curve(0.60, gate))
+    assert high - low == pytest.approx(0.07, abs=2e-3)
+
+
+@pytest.mark.parametrize("gate, current", [
+    (np.linspace(0.3, 0.7, 5)[::-1], np.linspace(0, 1e-3, 5)),
+    (np.linspace(0.3, 0.7, 50), np.linspace(1e-3, 0, 50)),
+    (np.linspace(0.3, 0.7, 50), np.full(50, np.nan)),
+    (np.linspace(0.3, 0.7, 50), np.linspace(0, 1e-3, 49)),
+    (np.linspace(0.3, 0.7, 3), np.linspace(0, 1e-3, 3)),
+    (np.linspace(0.3, 0.7, 50), np.exp(np.linspace(0, 5, 50))),
+])
+def test_turn_off_level_rejects_bad_input(gate, current):
+    with pytest.raises(MeasureError):
+        turn_off_level(gate, current)
 
 
 # Spurs on a settled record, against the fit's own floor

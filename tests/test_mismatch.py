@@ -131,3 +131,49 @@ def test_unreadable_lines_raise():
         mismatch.vary("title\nRload a 0 1k\n.end\n", 1, cells=("pair",), sources=PAIR)
     with pytest.raises(mismatch.MismatchError):
         mismatch.generator(-1, "pair/xa")
+
+
+# Fitted spread over seeds
+
+def normal_figures(key, mean, sigma, count=400, seed=5):
+    values = np.random.default_rng(seed).normal(mean, sigma, count)
+    return {index: {key: float(value)} for index, value in enumerate(values)}, list(range(count))
+
+
+def test_three_sigma_known_answer():
+    figures, seeds = normal_figures("e", 0.4, 0.5)
+    assert mismatch.three_sigma_abs(figures, seeds, ["e"]) == pytest.approx(1.9, abs=0.1)
+    assert mismatch.three_sigma_high(figures, seeds, ["e"]) == pytest.approx(1.9, abs=0.1)
+    assert mismatch.three_sigma_low(figures, seeds, ["e"]) == pytest.approx(-1.1, abs=0.1)
+
+
+def test_three_sigma_sign_of_the_mean():
+    figures, seeds = normal_figures("e", -0.4, 0.5)
+    assert mismatch.three_sigma_abs(figures, seeds, ["e"]) == pytest.approx(1.9, abs=0.1)
+    assert mismatch.three_sigma_high(figures, seeds, ["e"]) == pytest.approx(1.1, abs=0.1)
+
+
+def test_three_sigma_picks_the_worst_figure_either_order():
+    wide, seeds = normal_figures("a", 50.0, 0.6)
+    narrow, _ = normal_figures("b", 50.0, 0.2, seed=6)
+    figures = {seed: {**wide[seed], **narrow[seed]} for seed in seeds}
+    for keys in (["a", "b"], ["b", "a"]):
+        assert mismatch.three_sigma_high(figures, seeds, keys) == pytest.approx(51.8, abs=0.1)
+        assert mismatch.three_sigma_low(figures, seeds, keys) == pytest.approx(48.2, abs=0.1)
+
+
+def test_three_sigma_of_three_values():
+    figures = {1: {"e": 1.0}, 2: {"e": 2.0}, 3: {"e": 3.0}}
+    assert mismatch.three_sigma_high(figures, [1, 2, 3], ["e"]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("figures, seeds, keys", [
+    ({1: {"e": 1.0}, 2: {"e": 2.0}}, [1, 2], ["e"]),
+    ({1: {"e": 1.0}, 2: {"e": 2.0}, 3: {}}, [1, 2, 3], ["e"]),
+    ({1: {"e": 1.0}, 2: {"e": 2.0}, 3: {"e": math.nan}}, [1, 2, 3], ["e"]),
+    ({1: {"e": 1.0}, 2: {"e": 2.0}, 3: {"e": "3"}}, [1, 2, 3], ["e"]),
+    ({1: {"e": 1.0}, 2: {"e": 2.0}, 3: {"e": 3.0}}, [1, 2, 3], []),
+])
+def test_three_sigma_rejects_bad_input(figures, seeds, keys):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.three_sigma_high(figures, seeds, keys)

@@ -104,3 +104,42 @@ def test_a_killed_holder_frees_its_slot(pool, monkeypatch):
     finally:
         holder.kill()
         holder.wait()
+
+
+def test_a_waiting_priority_run_goes_first(pool, monkeypatch):
+    print("a free slot, but a priority run waits: an ordinary run holds back until it has gone")
+    monkeypatch.setenv("SAHEL_SLOTS", "2")
+    started = []
+
+    def ordinary():
+        with slots.slot() as index:
+            started.append((index, time.monotonic()))
+
+    with slots.waiting_mark(pool):
+        assert slots.priority_waiting(pool)
+        other = threading.Thread(target=ordinary)
+        other.start()
+        time.sleep(0.6)
+        assert not started
+        gone = time.monotonic()
+    other.join(timeout=10)
+    assert started and started[0][1] >= gone
+    assert not list(pool.glob("waiting-*"))
+
+
+def test_a_priority_run_passes_its_own_mark(pool, monkeypatch):
+    monkeypatch.setenv("SAHEL_SLOTS", "1")
+    monkeypatch.setattr(slots, "_priority", True)
+    with slots.waiting_mark(pool):
+        with slots.slot() as index:
+            assert index == 0
+
+
+def test_a_dead_priority_mark_is_ignored(pool, monkeypatch):
+    print("a mark whose run was killed no longer holds the others back")
+    monkeypatch.setenv("SAHEL_SLOTS", "1")
+    (pool / "waiting-1-2-3").write_text("")
+    assert not slots.priority_waiting(pool)
+    assert not (pool / "waiting-1-2-3").exists()
+    with slots.slot() as index:
+        assert index == 0

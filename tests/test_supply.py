@@ -217,3 +217,44 @@ def test_settling_needs_a_decay():
         ripple.settling(times, np.ones(times.size) * PS, 7 * NS)
     with pytest.raises(MeasureError, match="NaN"):
         ripple.settling(times, np.full(times.size, np.nan), 6 * NS)
+
+
+# Falling edges, on which the sampler's switch turns off
+
+def phase_waves(fall_shift, ripple_volts, span_ns=30.0, ramp=6 * PS):
+    """Four phases at 3 GHz whose falling edges alone move by fall_shift(t), and a pin ripple."""
+    period = 1 / F_OSC
+    time = np.arange(0.0, span_ns * NS, 0.5 * PS)
+    waves = {"time": time, "v(vreg)": np.full(time.size, 0.55),
+             "v(vdd)": 0.7 + ripple_volts * np.cos(2 * np.pi * F_MOD * time)}
+    for index, clock in enumerate(("clk0", "clk90", "clk180", "clk270")):
+        rises = np.arange(-2, span_ns * NS * F_OSC + 2) * period + index * period / 4
+        falls = rises + period / 2 + fall_shift(rises + period / 2)
+        points = np.column_stack([rises, rises + ramp, falls, falls + ramp]).ravel()
+        levels = np.tile([0.0, 0.7, 0.7, 0.0], rises.size)
+        waves[f"v({clock})"] = np.interp(time, points, levels)
+    ring = np.sin(2 * np.pi * F_OSC * time)
+    waves["v(n0)"], waves["v(n4)"] = ring, -ring
+    return waves
+
+
+@pytest.mark.parametrize("size", [1.0 * PS, 2.5 * PS])
+def test_transient_phasors_read_the_falling_edges(size):
+    print(f"falling edges moved by {size / PS} ps at 100 MHz, rising edges still")
+    shift = lambda t: size * np.cos(2 * np.pi * F_MOD * t)  # noqa: E731
+    sine = phase_waves(shift, supply.RIPPLE)
+    base = phase_waves(lambda t: 0.0 * t, 0.0)
+    _, _, _, outputs = supply.transient_phasors(sine, base, 0.35, 0.57)
+    assert supply.edge_pp(outputs, 1) == pytest.approx(2 * size, rel=0.02)
+    assert supply.edge_pp(outputs, 0) < 0.02 * size
+    assert abs(outputs["clk90 falling"]) == pytest.approx(size, rel=0.02)
+
+
+def test_edge_pp_picks_each_kind_of_edge():
+    phasors = {"clk0": 1 * PS, "clk90": 3 * PS, "clk180": 0, "clk270": 0,
+               "clk0 falling": 5 * PS, "clk90 falling": 2 * PS, "clk180 falling": 0,
+               "clk270 falling": 0}
+    assert supply.edge_pp(phasors, 0) == pytest.approx(6 * PS)
+    assert supply.edge_pp(phasors, 1) == pytest.approx(10 * PS)
+    with pytest.raises(MeasureError):
+        supply.edge_pp({"clk0": 1 * PS}, 1)

@@ -214,17 +214,24 @@ def fold(frequency, density, rate, grid):
     return folded
 
 
-def interleaved_psd(frequency, densities, rate):
-    """Excess-time PSD of edges at rate whose kinds take turns, from each kind's
-    continuous density (s^2/Hz).
+def interleaved_psd(frequency, densities, rate, common=None):
+    """Excess-time PSD of edges at rate whose kinds take turns, from continuous
+    densities (s^2/Hz).
 
-    Each kind is folded at its own rate. The kinds are taken as independent, so their
-    mean lies below a quarter of the turns' rate and their difference mirrors above it.
-    With white kinds this is the level of noise.white_edges for the mean square.
+    densities holds each kind's own part, which is independent of the other kind's.
+    Each is folded at the kind's own rate, so with two kinds their mean lies below a
+    quarter of the turns' rate and their difference mirrors above it. common is one
+    process that moves every edge of either kind alike, folded once at the full rate.
+    Slow noise in common passes at its whole density, where the same density split
+    into two independent kinds passes at half of it. White parts come out the same
+    either way, at the level of noise.white_edges for the mean square.
     """
     kinds = len(densities)
     if kinds not in (1, 2):
         raise EdgeNoiseError(f"one or two kinds of edge, got {kinds}")
+    parts = list(densities) + ([] if common is None else [common])
+    for density in parts:
+        checked(frequency, density)
     half = rate / 2
     if kinds == 1:
         grid = np.unique(np.concatenate([np.geomspace(F_LOW / 10, half, 300),
@@ -239,12 +246,43 @@ def interleaved_psd(frequency, densities, rate):
         table = np.concatenate([own, own[::-1]])
         grid, unique = np.unique(grid, return_index=True)
         table = table[unique]
+    if common is not None:
+        table = table + fold(frequency, common, rate, grid)
 
     def psd(f):
         f = np.asarray(f, dtype=float)
         return np.where(f <= half, np.interp(f, grid, table), 0.0)
 
     return psd
+
+
+def checked(frequency, density):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or density.shape != frequency.shape or frequency.size < 2:
+        raise EdgeNoiseError("a density needs matching one-dimensional frequency and value "
+                             "arrays of two points or more")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise EdgeNoiseError("a density is negative or not finite")
+    return density
+
+
+def shared(first, second):
+    """Common and remaining parts of one noise that moves both kinds of edge the same way,
+    from its density at each kind.
+
+    With gains a and b on the kinds, the common part has the mean gain and each kind
+    keeps half the difference. Where the two densities come through transfers of
+    different phase, the common part is an upper bound.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or not all(np.all(np.isfinite(density) & (density >= 0))
+                                              for density in (first, second)):
+        raise EdgeNoiseError("shared noise needs two finite, not negative densities of one "
+                             "shape")
+    first, second = np.sqrt(first), np.sqrt(second)
+    return ((first + second) / 2) ** 2, ((first - second) / 2) ** 2
 
 
 # Output parsing
@@ -398,6 +436,36 @@ class Path:
         return flicker / total
 
 
+def split_paths(noises, paths, names):
+    """Common density and each kind's own density of the two kinds' paths.
+
+    names are the stages that both kinds cross in the same direction, whose noise
+    moves both edges the same way. Every other stage stays with its own kind.
+    """
+    if len(paths) != 2:
+        raise EdgeNoiseError(f"two paths to split, got {len(paths)}")
+    slopes = [dict(path.steps) for path in paths]
+    for name in names:
+        if not all(name in each for each in slopes):
+            raise EdgeNoiseError(f"{name}: not on both paths")
+        if (slopes[0][name] > 0) != (slopes[1][name] > 0):
+            raise EdgeNoiseError(f"{name}: the two kinds cross it in opposite directions")
+    frequency, _ = paths[0].density(noises)
+    common = np.zeros_like(frequency)
+    own = []
+    for path in paths:
+        rest = [(name, slope) for name, slope in path.steps if name not in names]
+        own.append(Path(rest).density(noises)[1] if rest else np.zeros_like(frequency))
+    for name in names:
+        density = noises[name].density
+        if density.shape != frequency.shape or not np.allclose(noises[name].frequency, frequency):
+            raise EdgeNoiseError(f"{name}: noise on another frequency grid")
+        part, rest = shared(density / slopes[0][name] ** 2, density / slopes[1][name] ** 2)
+        common = common + part
+        own = [density_own + rest for density_own in own]
+    return frequency, common, own
+
+
 def print_stages(prefix, noises, slopes):
     for name, noise_stage in noises.items():
         figure(f"{prefix}_{name}_trip_v", noise_stage.trip)
@@ -504,6 +572,12 @@ def corrector_edges(corner, levels, waves):
     return vint, duties, values
 
 
+# The tail reference feeds both starve mirrors, so its noise moves both ramps the same
+# way. The pair and vref split the tail and move the ramps in opposite directions,
+# and each diode feeds one ramp; those stay with their own edge.
+BIAS_DEVICES = ("r.xdcc.rbias", "n.xdcc.nbias", "n.xdcc.natail")
+
+
 def ramp_deck(corner, kind, vint):
     level = corner.vdd if kind == "rise" else 0.0
     deck = noise_header(corner, f"held ramp of the corrector, {kind} edge")
@@ -514,8 +588,25 @@ def ramp_deck(corner, kind, vint):
              'let current = i(Vhold)\necho "hold_a = $&current"\n'
              f"noise v(sense) Vin dec {POINTS_PER_DECADE} {F_LOW:g} {F_HIGH:g} 1\n"
              "print all\nsetplot previous\n"
-             f"wrdata ramp_{kind}.txt onoise_spectrum\n.endc\n.end\n")
+             f"wrdata ramp_{kind}.txt onoise_spectrum\n"
+             f"wrdata ramp_{kind}_bias.txt "
+             + " ".join(f"onoise_{device}" for device in BIAS_DEVICES) + "\n.endc\n.end\n")
     return deck
+
+
+def bias_density(result, name, frequency, density):
+    """Part of a held ramp's output density (unit^2/Hz) from the tail reference's devices."""
+    waves = result.waveform(f"{name}_bias.txt")
+    missing = [device for device in BIAS_DEVICES if f"onoise_{device}" not in waves]
+    if missing or "frequency" not in waves:
+        raise EdgeNoiseError(f"{name}: no bias noise of {', '.join(missing) or 'frequency'}")
+    if waves["frequency"].shape != frequency.shape or not np.allclose(waves["frequency"],
+                                                                      frequency):
+        raise EdgeNoiseError(f"{name}: bias noise on another frequency grid")
+    bias = sum(waves[f"onoise_{device}"] ** 2 for device in BIAS_DEVICES)
+    if not np.all(np.isfinite(bias)) or np.any(bias > density * (1 + 1e-6)):
+        raise EdgeNoiseError(f"{name}: bias noise is not a part of the whole")
+    return bias
 
 
 def held_ramp(corner, folder, kind, vint, ramp_time):
@@ -531,11 +622,12 @@ def held_ramp(corner, folder, kind, vint, ramp_time):
     if ramp_time <= 0:
         raise EdgeNoiseError(f"{name}: ramp time {ramp_time:.3e} s is not positive")
     frequency, density = read_spectrum(result, name)
+    bias = bias_density(result, name, frequency, density)
     window = (np.sin(np.pi * frequency * ramp_time) / (np.pi * frequency)) ** 2
     time_density = density * window / current ** 2
     # Flicker lies far below 1 / ramp_time, where the window is flat at ramp_time^2
     flicker = flicker_v2 * ramp_time ** 2 / current ** 2
-    return abs(current), frequency, time_density, flicker
+    return abs(current), frequency, time_density, flicker, bias * window / current ** 2
 
 
 def corrector(corner, folder):
@@ -555,8 +647,9 @@ def corrector(corner, folder):
                             f"xdcc.{held}", net))
     noises = held_stages(corner, folder, stages)
 
-    densities, sigmas, flickers = [], [], []
-    for (current, frequency, time_density, flicker), kind in zip(ramps, ("rise", "fall")):
+    densities, sigmas, flickers, biases = [], [], [], []
+    for (current, frequency, time_density, flicker, bias), kind in zip(ramps,
+                                                                        ("rise", "fall")):
         ramp_v2 = integrate_density(frequency, time_density)
         figure(f"edge_corrector_ramp_{kind}_ps", values[f"ramp_{kind}"] * 1e12)
         figure(f"edge_corrector_ramp_current_{kind}_ua", current * 1e6)
@@ -568,7 +661,10 @@ def corrector(corner, folder):
         figure(f"edge_corrector_inverters_{kind}_fs", path.sigma(noises) * 1e15)
         sigma = root_sum_square([math.sqrt(ramp_v2), path.sigma(noises)])
         figure(f"edge_corrector_{kind}_fs", sigma * 1e15)
-        densities.append(time_density + inverters)
+        figure(f"edge_corrector_bias_{kind}_fs",
+               math.sqrt(integrate_density(frequency, bias)) * 1e15)
+        densities.append(time_density - bias + inverters)
+        biases.append(bias)
         sigmas.append(sigma)
         inverter_v2 = path.sigma(noises) ** 2
         flickers.append((flicker + path.flicker_share(noises) * inverter_v2) / sigma ** 2)
@@ -577,7 +673,12 @@ def corrector(corner, folder):
                   for node in ("a2", "a3", "ref") for kind in ("rise", "fall")})
     figure("edge_corrector_flicker_pct", 100 * max(flickers))
     figure("edge_corrector_fs", math.sqrt(np.mean(np.square(sigmas))) * 1e15)
-    psd = interleaved_psd(frequency, densities, 2 * decks.F_REF)
+
+    # Fold the tail's part once for both edges
+    common, rest = shared(*biases)
+    figure("edge_corrector_common_fs", math.sqrt(integrate_density(frequency, common)) * 1e15)
+    densities = [np.maximum(density, 0.0) + rest for density in densities]
+    psd = interleaved_psd(frequency, densities, 2 * decks.F_REF, common)
     ref_slopes = {kind: values[f"ref_{kind}"] for kind in ("rise", "fall")}
     return noise.Source("corrector", noise.REFERENCE, psd), ref_slopes
 
@@ -702,8 +803,9 @@ def divider(corner, folder, waves):
               for name, (probe, direction) in probes.items()}
     slopes["d2_fb_rise"] = edge_slope(waves, "v(fb)", "rise", vh, band, after)
     slopes["d2_fb_fall"] = edge_slope(waves, "v(fb)", "fall", vh, band, after)
-    common = [(name, slopes[name]) for name in ("db_b", "db_c", "db_out", "cnt_q4",
-                                                "cnt_outb", "cnt_out", "d2_ckb", "d2_ck")]
+    # Every feedback edge starts from a rising d57, so these stages are common to both
+    names = ("db_b", "db_c", "db_out", "cnt_q4", "cnt_outb", "cnt_out", "d2_ckb", "d2_ck")
+    common = [(name, slopes[name]) for name in names]
     paths = [Path(common + [("d2_s1_fall", slopes["d2_s1_fall"]),
                             ("d2_fb", slopes["d2_fb_rise"])]),
              Path(common + [("d2_s1_rise", slopes["d2_s1_rise"]),
@@ -711,12 +813,11 @@ def divider(corner, folder, waves):
     print_stages("edge_divider", noises, slopes)
     sigmas = edge_figures("divider", paths, noises, ("rise", "fall"))
     figure("edge_divider_fs", math.sqrt(np.mean(np.square(sigmas))) * 1e15)
-    densities = []
-    for path in paths:
-        frequency, density = path.density(noises)
-        densities.append(density)
+    frequency, common_density, own = split_paths(noises, paths, names)
+    figure("edge_divider_common_fs", math.sqrt(integrate_density(frequency, common_density))
+           * 1e15)
     return noise.Source("divider", noise.REFERENCE,
-                        interleaved_psd(frequency, densities, 2 * decks.F_REF))
+                        interleaved_psd(frequency, own, 2 * decks.F_REF, common_density))
 
 
 # Detector
@@ -812,13 +913,18 @@ def detector(corner, folder, edges):
     shares = [path.flicker_share(noises) for path in paths.values()]
     figure("edge_detector_flicker_pct", 100 * max(shares))
     figure("edge_detector_fs", math.sqrt(np.mean(np.square(list(sigmas.values())))) * 1e15)
-    densities = []
-    for kind in ("rise", "fall"):
-        frequency, ref_density = paths[("ref", kind)].density(noises)
-        _, fb_density = paths[("fb", kind)].density(noises)
-        densities.append(ref_density + fb_density)
+    # The latch and the pump's two inverters switch the same way on both edges
+    common_density, densities = 0.0, [0.0, 0.0]
+    for side, out in (("ref", "up"), ("fb", "dn")):
+        frequency, part, own = split_paths(
+            noises, [paths[(side, "rise")], paths[(side, "fall")]],
+            (f"{side}_q", f"{side}_{out}_n", f"{side}_{out}"))
+        common_density = common_density + part
+        densities = [total + density for total, density in zip(densities, own)]
+    figure("edge_detector_common_fs", math.sqrt(integrate_density(frequency, common_density))
+           * 1e15)
     return noise.Source("detector", noise.REFERENCE,
-                        interleaved_psd(frequency, densities, 2 * decks.F_REF))
+                        interleaved_psd(frequency, densities, 2 * decks.F_REF, common_density))
 
 
 # Whole estimate

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from sahel import edge_noise, noise, spice
+from sahel import edge_noise, model, noise, spice
 from sahel.edge_noise import EdgeNoiseError, Path, StageNoise
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -268,3 +268,186 @@ def test_interleaved_source_keeps_the_mean_square():
     points = np.concatenate([np.geomspace(1e4, 125e6, 2000), np.linspace(125e6, 250e6, 2000)])
     total = integrate.trapezoid(psd(points), points)
     assert total == pytest.approx(mean_square, rel=0.03)
+
+
+# Noise common to both kinds of edge
+
+# The loop at the tt lock point of the model bench
+TT_LOOP = model.Loop(icp=18.2e-6, kvco=6.22e9, n=12, r=4e3, c1=25e-12, c2=1.4e-12)
+RATE = 500e6
+
+
+def slow_process(sigma, corner):
+    """One-sided single-pole density of sigma rms with its corner at corner."""
+    return 2 * sigma ** 2 / (math.pi * corner) / (1 + (GRID / corner) ** 2)
+
+
+def loop_jitter(psd):
+    return noise.jitter(TT_LOOP, [noise.Source("edges", noise.REFERENCE, psd)]).total
+
+
+def through_loop(density):
+    """Excess time of a slow continuous density passed by the closed loop, unsampled."""
+    f = noise.grid()
+    level = np.interp(f, GRID, density) * np.abs(model.closed_loop(TT_LOOP, f)) ** 2
+    return math.sqrt(np.trapezoid(level, f))
+
+
+def test_common_slow_process_passes_whole():
+    print("edge noise: 1 ps rms common to both kinds, 2 MHz corner, tt loop")
+    density = slow_process(1e-12, 2e6)
+    assert math.sqrt(edge_noise.integrate_density(GRID, density)) == pytest.approx(1e-12,
+                                                                                  rel=0.01)
+    zero = np.zeros(GRID.shape)
+    coherent = loop_jitter(edge_noise.interleaved_psd(GRID, [zero, zero], RATE, density))
+    expected = through_loop(density)
+    print(f"  coherent {coherent * 1e12:.3f} ps, unsampled {expected * 1e12:.3f} ps")
+    assert coherent == pytest.approx(expected, rel=0.01)
+    assert 0.98e-12 < coherent < 1.05e-12
+
+
+def test_independent_pair_keeps_half_the_power():
+    density = slow_process(1e-12, 2e6)
+    zero = np.zeros(GRID.shape)
+    independent = loop_jitter(edge_noise.interleaved_psd(GRID, [density, density], RATE))
+    coherent = loop_jitter(edge_noise.interleaved_psd(GRID, [zero, zero], RATE, density))
+    print(f"edge noise: independent {independent * 1e12:.3f} ps, coherent "
+          f"{coherent * 1e12:.3f} ps")
+    assert 0.69e-12 < independent < 0.74e-12
+    assert coherent / independent == pytest.approx(math.sqrt(2), rel=0.01)
+
+
+def test_no_common_part_keeps_the_independent_figure():
+    first, second = slow_process(1e-12, 2e6), slow_process(0.3e-12, 5e7)
+    points = np.geomspace(1e5, 2.4e8, 50)
+    plain = edge_noise.interleaved_psd(GRID, [first, second], RATE)
+    with_zero = edge_noise.interleaved_psd(GRID, [first, second], RATE, np.zeros(GRID.shape))
+    assert with_zero(points) == pytest.approx(plain(points), rel=1e-9)
+
+
+def test_doubled_common_density_shows():
+    density = slow_process(1e-12, 2e6)
+    zero = np.zeros(GRID.shape)
+    single = loop_jitter(edge_noise.interleaved_psd(GRID, [zero, zero], RATE, density))
+    double = loop_jitter(edge_noise.interleaved_psd(GRID, [zero, zero], RATE, 2 * density))
+    assert double / single == pytest.approx(math.sqrt(2), rel=1e-3)
+
+
+def test_white_common_part_matches_independent_kinds():
+    # Samples 2 ns apart of a wideband process are independent either way
+    white = white_density(200e-15)
+    zero = np.zeros(GRID.shape)
+    coherent = edge_noise.interleaved_psd(GRID, [zero, zero], RATE, white)
+    independent = edge_noise.interleaved_psd(GRID, [white, white], RATE)
+    points = np.array([1e6, 1e8, 2e8])
+    assert coherent(points) == pytest.approx(independent(points), rel=0.02)
+    expected = noise.white_edges("w", noise.REFERENCE, 200e-15, RATE).psd(points)
+    assert coherent(points) == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("common", [-np.ones(GRID.shape) * 1e-30, np.ones(10) * 1e-30,
+                                    np.full(GRID.shape, np.nan)])
+def test_bad_common_density_raises(common):
+    with pytest.raises(EdgeNoiseError):
+        edge_noise.interleaved_psd(GRID, [white_density(1e-13)] * 2, RATE, common)
+
+
+def test_shared_part_of_unequal_gains():
+    print("edge noise: gains 4 and 1 on one noise give 2.5 common and 1.5 apart")
+    base = np.full(GRID.shape, 1e-30)
+    common, rest = edge_noise.shared(16 * base, base)
+    assert common == pytest.approx(6.25 * base, rel=1e-9)
+    assert rest == pytest.approx(2.25 * base, rel=1e-9)
+    swapped = edge_noise.shared(base, 16 * base)
+    assert swapped[0] == pytest.approx(common, rel=1e-9)
+    assert swapped[1] == pytest.approx(rest, rel=1e-9)
+    # Common and the two rests keep the pair's total power
+    assert common + rest == pytest.approx((16 * base + base) / 2, rel=1e-9)
+    equal = edge_noise.shared(base, base)
+    assert equal[0] == pytest.approx(base) and np.all(equal[1] == 0)
+
+
+@pytest.mark.parametrize("first, second", [(np.ones(3), np.ones(4)), (-np.ones(3), np.ones(3)),
+                                           (np.full(3, np.nan), np.ones(3))])
+def test_bad_shared_densities_raise(first, second):
+    with pytest.raises(EdgeNoiseError):
+        edge_noise.shared(first, second)
+
+
+def two_paths():
+    noises = {"a": stage("a", 1e-18), "b": stage("b", 4e-18), "c": stage("c", 9e-18)}
+    rise = Path([("a", 1e11), ("b", 2e11), ("c", 1e11)])
+    fall = Path([("a", 1e11), ("b", 1e11), ("c", -2e11)])
+    return noises, rise, fall
+
+
+def test_split_paths_of_known_stages():
+    print("edge noise: a common with one slope, b common with two, c crossed both ways")
+    noises, rise, fall = two_paths()
+    frequency, common, own = edge_noise.split_paths(noises, [rise, fall], ("a", "b"))
+    assert np.allclose(frequency, GRID)
+    # a: 1e-18 / 1e22 whole; b: gains 1/2e11 and 1/1e11 on 4e-18
+    b_common = 4e-18 * ((0.5e-11 + 1e-11) / 2) ** 2
+    b_rest = 4e-18 * ((1e-11 - 0.5e-11) / 2) ** 2
+    assert common == pytest.approx(np.full(GRID.shape, 1e-40 + b_common), rel=1e-9)
+    assert own[0] == pytest.approx(np.full(GRID.shape, 9e-18 / 1e22 + b_rest), rel=1e-9)
+    assert own[1] == pytest.approx(np.full(GRID.shape, 9e-18 / 4e22 + b_rest), rel=1e-9)
+
+    # The parts keep each path's whole density in the mean
+    whole = (rise.density(noises)[1] + fall.density(noises)[1]) / 2
+    assert common + (own[0] + own[1]) / 2 == pytest.approx(whole, rel=1e-9)
+
+
+@pytest.mark.parametrize("names", [("c",), ("a", "d")])
+def test_split_paths_refuses_a_stage_not_common(names):
+    noises, rise, fall = two_paths()
+    noises["d"] = stage("d", 1e-18)
+    fall = Path(fall.steps + [("d", 1e11)])
+    with pytest.raises(EdgeNoiseError):
+        edge_noise.split_paths(noises, [rise, fall], names)
+
+
+def test_split_paths_needs_two_paths():
+    noises, rise, _ = two_paths()
+    with pytest.raises(EdgeNoiseError):
+        edge_noise.split_paths(noises, [rise], ("a",))
+
+
+# Bias part of the corrector's ramps
+
+def write_bias(folder, name, columns, rows=GRID[:5]):
+    names = ["frequency", *columns]
+    lines = [" ".join(names)]
+    for index, frequency in enumerate(rows):
+        values = [frequency] + [columns[column][index] for column in columns]
+        lines.append(" ".join(f"{value:.10e}" for value in values))
+    (folder / f"{name}_bias.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_bias_density_adds_the_tail_devices(tmp_path):
+    print("edge noise: tail devices of 1, 2 and 3 nA/rtHz give 14e-18 A^2/Hz")
+    levels = dict(zip(edge_noise.BIAS_DEVICES, (1e-9, 2e-9, 3e-9)))
+    write_bias(tmp_path, "ramp_rise", {f"onoise_{device}": np.full(5, level)
+                                      for device, level in levels.items()})
+    result = spice.Result({}, "", 0.0, tmp_path)
+    whole = np.full(5, 20e-18)
+    bias = edge_noise.bias_density(result, "ramp_rise", GRID[:5], whole)
+    assert bias == pytest.approx(np.full(5, 14e-18), rel=1e-6)
+
+
+def test_bias_density_refuses_bad_files(tmp_path):
+    result = spice.Result({}, "", 0.0, tmp_path)
+    whole = np.full(5, 20e-18)
+    with pytest.raises((EdgeNoiseError, spice.SimulationError)):
+        edge_noise.bias_density(result, "ramp_rise", GRID[:5], whole)
+
+    # A device missing, more noise than the whole, another grid
+    devices = edge_noise.BIAS_DEVICES
+    write_bias(tmp_path, "ramp_a", {f"onoise_{device}": np.full(5, 1e-9)
+                                   for device in devices[:2]})
+    write_bias(tmp_path, "ramp_b", {f"onoise_{device}": np.full(5, 5e-9) for device in devices})
+    write_bias(tmp_path, "ramp_c", {f"onoise_{device}": np.full(5, 1e-9) for device in devices},
+               rows=GRID[1:6])
+    for name in ("ramp_a", "ramp_b", "ramp_c"):
+        with pytest.raises(EdgeNoiseError):
+            edge_noise.bias_density(result, name, GRID[:5], whole)

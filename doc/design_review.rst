@@ -699,6 +699,7 @@ against the project's own benches.
        again from it.
      - ``model`` prints ``jitter_corrector_ps``: 0.52, 0.51 and 0.57 ps at tt,
        ss and ff, and with the divider and detector 0.58 to 0.63 ps (CI of
-       9e34d70, estimate). The rising and falling edges are taken as
-       independent, because flicker is at most 1.3% of their variance
-       (doc/noise.rst).
+       9e34d70, estimate). The noise of the tail reference, which moves both
+       starve currents together, is folded once for the rising and falling
+       edges, and the rest of each edge independently (doc/noise.rst, "Edges
+       at both comparisons").

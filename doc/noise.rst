@@ -33,7 +33,9 @@ Place          Source                                       Shaping of S_t
 ``output``     Excess time added after the loop             1
 ============== ============================================ ====================
 
-The sources are taken as uncorrelated. The jitter of each source is the root
+The sources are taken as uncorrelated with each other. Within the corrector, the
+divider and the detector, the noise common to the rising and falling comparisons
+is folded coherently (below). The jitter of each source is the root
 of its shaped PSD integrated from 100 kHz to 125 MHz, on a logarithmic grid of
 400 points a decade, which resolves the closed-loop peaking. The total is the
 root of the sum of the squares. The output phase noise of each source is
@@ -107,6 +109,55 @@ Ring and edges
    corrected edges, the detector, the dividers and the output buffers, places
    reference and output) return are added as they come. The bench stops with an
    error when either module is missing, so no estimate leaves them out.
+
+Edges at both comparisons
+   The detector compares both edges of ``ref`` and ``fb``, so the corrector,
+   the divider path and the detector reach the loop as two kinds of edge that
+   take turns at 500 MHz. Each stage's noise is a continuous excess-time
+   density, sampled at the edges that cross it, and ``interleaved_psd``
+   (``sahel/edge_noise.py``) folds it in one of two ways.
+
+   A stage that only one kind of edge crosses, or that the two kinds cross in
+   opposite directions, is folded with its own kind at 250 MHz. The two kinds
+   are then independent, so their mean passes to the loop at half of their
+   slow density and their difference mirrors above 125 MHz. Noise that moves
+   both kinds of edge the same way is one process sampled at 500 MHz, and it
+   is folded once at that rate, so its slow part passes at its whole density.
+   A single-pole process of 1 ps rms with its corner at 2 MHz gives 1.01 ps at
+   the output through the tt loop of the results table (6.22 GHz/V and
+   18.2 uA) when it is common, and 0.71 ps when the same density is split into
+   two independent kinds, a ratio of root 2. Wideband noise comes out the same
+   either way, because samples 2 ns apart are independent anyway, so only the
+   slow part of a common source moves the estimate.
+
+   When a common noise has the gains ``a`` and ``b`` on the two kinds (stages
+   with other slopes on the rising and the falling comparison), the common
+   part takes the mean gain ``(a + b) / 2`` and each kind keeps
+   ``(a - b) / 2`` as its own (``shared``). The parts are taken as below:
+
+   ============== ========================================= ==================================
+   Source         Common to both kinds                      Own to each kind
+   ============== ========================================= ==================================
+   ``divider``    The divider buffer, the counter's output  The slave's pass gates into
+                  stage and the divide-by-2's clock         ``s1`` and the output inverter
+                  inverters, because every ``fb`` edge      to ``fb``
+                  starts from a rising ``d57``
+   ``detector``   ``q``, ``up_n`` and ``up`` (``dn`` on     The input stages ``d1``, ``d2``
+                  the feedback side), which switch the same and ``setb``
+                  way on both edges
+   ``corrector``  The tail reference (``Rbias``, ``Nbias``  The rest of each ramp, and the
+                  and ``Natail``), which feeds both starve  three inverters behind it
+                  mirrors
+   ============== ========================================= ==================================
+
+   The held ramps write the density of the tail's devices beside the whole
+   (``ramp_rise_bias.txt``, ``ramp_fall_bias.txt``), weighted by the same ramp
+   window. The input pair and ``vref`` split the tail between the two starve
+   mirrors, so they move the two ramps in opposite directions, and each diode
+   feeds one ramp. A noise of opposite sign on the two kinds passes to the loop
+   at most at the level of two independent kinds, so keeping those parts
+   independent can only overstate them. The sources remain uncorrelated with
+   each other, and their jitters add in root-sum-square.
 
 The independent runs (the pump's two operating points and noise analyses, the
 detector run, the regulator's noise, the four ring runs and the runs of the
@@ -192,3 +243,32 @@ jitter budget.
 
 ``doc/phase_noise_tt.png`` is drawn by ``doc/phase_noise.py`` from the tt run
 of this table.
+
+The table was made with both kinds of edge independent. The split of the common
+parts was run at tt only, with the edge noise bench on commit 25f869b
+(``signoff sim signoff/sahel.toml edge_noise --corner tt``, schematic, 311 s of
+CPU, 173 s of it in the edge estimate). Its sources were integrated through the
+tt loop of the table (6.22 GHz/V, 18.2 uA) with ``noise.jitter``, once as split
+and once with every part independent, from the same run. These are estimates
+from the model with simulated sensitivities and device noise:
+
+========================================== ============ ============
+Figure at tt                               Independent  Split
+========================================== ============ ============
+Jitter, ``corrector`` (ps)                 0.515        0.536
+Jitter, ``divider`` (ps)                   0.226        0.227
+Jitter, ``detector`` (ps)                  0.086        0.086
+Jitter, every source (ps)                  2.53         2.53 (2.534)
+``edge_corrector_bias_rise_fs``                         71
+``edge_corrector_bias_fall_fs``                         384
+``edge_corrector_common_fs``                            227
+``edge_divider_common_fs``                              661
+``edge_detector_common_fs``                             127
+========================================== ============ ============
+
+The independent column reproduces the table's tt figures. The tail reference's
+slow noise adds 0.02 ps to the corrector. The divider's common stages carry
+most of its noise, but it is wideband thermal noise, which folds alike either
+way. Were the three sources common through and through, their power would at
+most double and the tt total would read 2.59 ps. The 5 ps row (stretch 4 ps)
+keeps its margin either way.

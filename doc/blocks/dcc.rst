@@ -229,10 +229,16 @@ The ramp figures agree with ``edge_noise_rise_45_ps`` and
 noise dominates, and flicker is about 1% of the variance. Most of the slow
 edge's noise still lies below 20 MHz, because the starve gate filters pass the
 thermal noise of the diodes only below about 12 MHz. The source ``corrector``
-(place REFERENCE) keeps that shape: each edge's excess-time density is folded
-at 250 MHz, and the two edges take turns at 500 MHz as independent errors. For
-white edges this is the level of white edges at 500 MHz with the mean square
-of the two sigmas (``edge_corrector_fs``). The figures are estimates from
+(place REFERENCE) keeps that shape. The part of each ramp's noise that comes
+from the tail reference (``Rbias``, ``Nbias`` and ``Natail``) moves both edges
+the same way, because the tail feeds both starve mirrors, so it is folded once
+at 500 MHz for both edges (``edge_corrector_bias_rise_fs``,
+``edge_corrector_bias_fall_fs`` and their common part
+``edge_corrector_common_fs``). The rest of each edge's excess-time density is
+folded at 250 MHz, and the two edges take turns at 500 MHz as independent
+errors (doc/noise.rst, "Edges at both comparisons"). For white edges this is
+the level of white edges at 500 MHz with the mean square of the two sigmas
+(``edge_corrector_fs``). The figures are estimates from
 simulated device noise and sensitivities. The ASAP7 cards carry no noise
 parameters, so the BSIM-CMG defaults set the flicker noise. The estimate took
 107, 103 and 91 s of CPU at tt, ss and ff (ngspice 45 through ``signoff

@@ -131,7 +131,11 @@ held.
    ============================== ======= ======= =======
 
 The source ``divider`` (place REFERENCE) takes the rising and falling feedback
-edges in turns at 500 MHz, as for the corrector. Thermal noise dominates. The
+edges in turns at 500 MHz. Every ``fb`` edge starts from a rising ``d57``, so
+the stages up to the divide-by-2's clock inverters are common to both kinds
+and are folded once at 500 MHz (``edge_divider_common_fs``). The pass gates
+and the output inverter stay with each kind (doc/noise.rst, "Edges at both
+comparisons"). Thermal noise dominates. The
 figures are estimates from simulated device noise and sensitivities. The ASAP7
 cards carry no noise parameters, so the BSIM-CMG defaults set the flicker
 noise. The estimate took 107, 103 and 91 s of CPU at tt, ss and ff (ngspice 45

@@ -217,8 +217,11 @@ DN is common to both and is left out.
 
 A comparison's error is the reference path's against the feedback path's, so
 the two add in root-sum-square. The source ``detector`` (place REFERENCE)
-takes the rising and falling comparisons in turns at 500 MHz, as for the
-corrector. Thermal noise dominates, and flicker is under 1% of the variance.
+takes the rising and falling comparisons in turns at 500 MHz. The stages
+``q``, ``up_n`` and ``up`` (``dn`` on the feedback side) switch the same way on
+both edges, so they are folded once for both (``edge_detector_common_fs``), and
+the input stages stay with each kind (doc/noise.rst, "Edges at both
+comparisons"). Thermal noise dominates, and flicker is under 1% of the variance.
 The figures are estimates from simulated device noise and sensitivities. The
 ASAP7 cards carry no noise parameters, so the BSIM-CMG defaults set the
 flicker noise. The estimate took 107, 103 and 91 s of CPU at tt, ss and ff

@@ -154,7 +154,9 @@ Edges at both comparisons
    (``ramp_rise_bias.txt``, ``ramp_fall_bias.txt``), weighted by the same ramp
    window. The input pair and ``vref`` split the tail between the two starve
    mirrors, so they move the two ramps in opposite directions, and each diode
-   feeds one ramp. A noise of opposite sign on the two kinds passes to the loop
+   feeds one ramp. An AC run of the two held ramps at tt with a current into
+   the tail's gate (``vbn``) raised both ramp currents, and the same current
+   into ``vref`` raised the falling edge's and lowered the rising edge's. A noise of opposite sign on the two kinds passes to the loop
    at most at the level of two independent kinds, so keeping those parts
    independent can only overstate them. The sources remain uncorrelated with
    each other, and their jitters add in root-sum-square.

@@ -260,6 +260,25 @@ def comparator_figures(trips):
             "trip_low_error_mv": (trips.low - decks.WINDOW[0]) * 1e3}
 
 
+def fitted_figures(per_seed, seeds):
+    """Fitted mean and three sigma of each spacing, duty and trip point."""
+    rising = [f"spacing_rise_{index}_deg" for index in range(4)]
+    falling = [f"spacing_fall_{index}_deg" for index in range(4)]
+    duties = [f"duty_{clock}_pct" for clock in decks.CLOCKS]
+    for key in rising + falling + duties + ["trip_high_error_mv", "trip_low_error_mv",
+                                            "vreg_mv"]:
+        mean, sigma = mismatch.fitted(per_seed, seeds, key)
+        print(f"  {key}: mean {mean:.4g}, sigma {sigma:.4g}", flush=True)
+    figure("quad_rise_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, rising))
+    figure("quad_fall_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, falling))
+    figure("quad_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, rising + falling))
+    figure("duty_3sigma_min_pct", mismatch.three_sigma_low(per_seed, seeds, duties))
+    figure("duty_3sigma_max_pct", mismatch.three_sigma_high(per_seed, seeds, duties))
+    figure("trip_3sigma_mv", mismatch.three_sigma_abs(
+        per_seed, seeds, ["trip_high_error_mv", "trip_low_error_mv"]))
+    figure("vreg_sigma_mv", mismatch.fitted(per_seed, seeds, "vreg_mv")[1])
+
+
 # Limits the tails are counted against
 TAIL_LIMITS = {"quad_rise_deg": ("max", 2.5), "quad_fall_deg": ("max", 2.5),
                "duty_min_pct": ("min", 48.0), "duty_max_pct": ("max", 52.0),
@@ -408,21 +427,10 @@ def main():
         print(f"  worst seed for {key}: {seed}", flush=True)
 
     # Fitted mean and three sigma of each spacing, duty and trip point
-    rising = [f"spacing_rise_{index}_deg" for index in range(4)]
-    falling = [f"spacing_fall_{index}_deg" for index in range(4)]
-    duties = [f"duty_{clock}_pct" for clock in decks.CLOCKS]
-    for key in rising + falling + duties + ["trip_high_error_mv", "trip_low_error_mv",
-                                            "vreg_mv"]:
-        mean, sigma = mismatch.fitted(per_seed, seeds, key)
-        print(f"  {key}: mean {mean:.4g}, sigma {sigma:.4g}", flush=True)
-    figure("quad_rise_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, rising))
-    figure("quad_fall_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, falling))
-    figure("quad_3sigma_deg", mismatch.three_sigma_abs(per_seed, seeds, rising + falling))
-    figure("duty_3sigma_min_pct", mismatch.three_sigma_low(per_seed, seeds, duties))
-    figure("duty_3sigma_max_pct", mismatch.three_sigma_high(per_seed, seeds, duties))
-    figure("trip_3sigma_mv", mismatch.three_sigma_abs(
-        per_seed, seeds, ["trip_high_error_mv", "trip_low_error_mv"]))
-    figure("vreg_sigma_mv", mismatch.fitted(per_seed, seeds, "vreg_mv")[1])
+    if len(seeds) < 3:
+        print("  no fit over fewer than three seeds", flush=True)
+    else:
+        fitted_figures(per_seed, seeds)
 
     # Same decks without mismatch
     figure("quad_error_sys_deg", nominal["quad_error_deg"])

@@ -176,12 +176,16 @@ def ring_current(waves, begin_ns, end_ns):
     return float(np.trapezoid(part["i(Vring)"], span) / (span[-1] - span[0]))
 
 
-def delay_series(waves, level, clock):
-    """Output edge times of one phase and their delays from the ring node that drives it."""
+def delay_series(waves, level, clock, edge=0):
+    """Output edge times of one phase and their delays from the ring node that drives it.
+
+    edge 0 takes the rising output edges, which follow a falling node, and edge 1
+    the falling output edges, which follow a rising node.
+    """
     node, other = DRIVERS[clock]
     ring = measure.crossings(waves["time"], waves[f"v({node})"] - waves[f"v({other})"],
-                             0.0, "fall")
-    outputs = measure.crossings(waves["time"], waves[f"v({clock})"], level, "rise")
+                             0.0, measure.EDGES[1 - edge])
+    outputs = measure.crossings(waves["time"], waves[f"v({clock})"], level, measure.EDGES[edge])
     period = measure.period_and_frequency(ring)[0]
     before = np.searchsorted(ring, outputs) - 1
     found = before >= 0
@@ -191,17 +195,18 @@ def delay_series(waves, level, clock):
     return outputs[found], delay
 
 
-def buffer_delays(waves, level, begin_ns, end_ns):
-    """Mean delay from each phase's ring node to its rising output edge."""
+def buffer_delays(waves, level, begin_ns, end_ns, edge=0):
+    """Mean delay from each phase's ring node to its output edge of one kind."""
     part = window(waves, begin_ns, end_ns)
-    return {clock: float(np.mean(delay_series(part, level, clock)[1])) for clock in DRIVERS}
+    return {clock: float(np.mean(delay_series(part, level, clock, edge)[1])) for clock in DRIVERS}
 
 
 class Sensitivity:
     """Ring and buffer sensitivities of one band at one vctrl."""
 
-    def __init__(self, corner, runs, buffers=None):
-        span, level = SPAN_NS, corner.vdd / 2
+    def __init__(self, corner, runs, turn_off, buffers=None):
+        span = SPAN_NS
+        levels = (corner.vdd / 2, turn_off)
         base = runs["base"]
         self.frequency = ring_frequency(base, *span)
         self.k_vdd = (ring_frequency(runs["supply"], *span) - self.frequency) / DELTA
@@ -217,25 +222,31 @@ class Sensitivity:
         self.bias_pole = 1.0 / (2 * math.pi * BIAS_R * corner.res_scale * BIAS_C *
                                 corner.cap_scale)
 
-        # Buffers: settled from the two steady runs, and the step's own settling, or
-        # the fast share and pole of another band's buffers
-        still = buffer_delays(base, level, *span)
-        moved = buffer_delays(runs["supply"], level, *span)
-        self.delay_dc = {clock: (moved[clock] - still[clock]) / DELTA for clock in DRIVERS}
+        # Buffers on both edges: settled from the two steady runs, and the step's own
+        # settling, or the fast share and pole of another band's buffers
+        self.delay_dc = {}
+        for edge, level in enumerate(levels):
+            still = buffer_delays(base, level, *span, edge)
+            moved = buffer_delays(runs["supply"], level, *span, edge)
+            for clock in DRIVERS:
+                self.delay_dc[edge_name(clock, edge)] = (moved[clock] - still[clock]) / DELTA
         if buffers is not None:
-            self.delay_fast = {clock: self.delay_dc[clock] * buffers.delay_fast[clock] /
-                               buffers.delay_dc[clock] for clock in DRIVERS}
+            self.delay_fast = {name: self.delay_dc[name] * buffers.delay_fast[name] /
+                               buffers.delay_dc[name] for name in self.delay_dc}
             self.buffer_pole = dict(buffers.buffer_pole)
             return
         self.delay_fast, self.buffer_pole = {}, {}
-        for clock in DRIVERS:
-            times, stepped = delay_series(base, level, clock)
-            steady_times, steady = delay_series(runs["supply"], level, clock)
-            after = (times > (STEP_AT_NS + SETTLE_FROM_NS) * 1e-9) & (times <= steady_times[-1])
-            excess = stepped[after] - np.interp(times[after], steady_times, steady)
-            jump, constant = ripple.settling(times[after], excess, STEP_AT_NS * 1e-9)
-            self.delay_fast[clock] = self.delay_dc[clock] + jump / DELTA
-            self.buffer_pole[clock] = 1.0 / (2 * math.pi * constant)
+        for edge, level in enumerate(levels):
+            for clock in DRIVERS:
+                name = edge_name(clock, edge)
+                times, stepped = delay_series(base, level, clock, edge)
+                steady_times, steady = delay_series(runs["supply"], level, clock, edge)
+                after = (times > (STEP_AT_NS + SETTLE_FROM_NS) * 1e-9) & \
+                    (times <= steady_times[-1])
+                excess = stepped[after] - np.interp(times[after], steady_times, steady)
+                jump, constant = ripple.settling(times[after], excess, STEP_AT_NS * 1e-9)
+                self.delay_fast[name] = self.delay_dc[name] + jump / DELTA
+                self.buffer_pole[name] = 1.0 / (2 * math.pi * constant)
 
     def rail(self, f):
         """Frequency per volt on the rail at f, the floor current's path behind its pole."""
@@ -252,10 +263,10 @@ class Sensitivity:
               f"MHz/mV fast and {self.k_dc * 1e-9:+.3f} MHz/mV settled, VDD "
               f"{self.k_vdd * 1e-9:+.3f} MHz/mV, ring {self.current * 1e3:.3f} mA and "
               f"{self.slope_ohm:.0f} Ohm", flush=True)
-        for clock in DRIVERS:
-            print(f"  {label}: {clock} delay {self.delay_fast[clock] * 1e9:+.4f} ps/mV fast, "
-                  f"{self.delay_dc[clock] * 1e9:+.4f} ps/mV settled, self-bias pole "
-                  f"{self.buffer_pole[clock] / 1e6:.0f} MHz", flush=True)
+        for name in self.delay_dc:
+            print(f"  {label}: {name} delay {self.delay_fast[name] * 1e9:+.4f} ps/mV fast, "
+                  f"{self.delay_dc[name] * 1e9:+.4f} ps/mV settled, self-bias pole "
+                  f"{self.buffer_pole[name] / 1e6:.0f} MHz", flush=True)
 
 
 # Regulator transfer from VDD to vreg
@@ -407,9 +418,11 @@ def main():
     runs = {}
     for (label, move), waves in zip(names, results[2:]):
         runs.setdefault(label, {})[move] = waves
-    sensitivities = {"lock": Sensitivity(corner, runs["lock"])}
+    turn_off = decks.sampler_turn_off(corner, folder)
+    figure("sampler_turn_off_v", turn_off)
+    sensitivities = {"lock": Sensitivity(corner, runs["lock"], turn_off)}
     for band in BANDS_APART:
-        sensitivities[f"band{band}"] = Sensitivity(corner, runs[f"band{band}"],
+        sensitivities[f"band{band}"] = Sensitivity(corner, runs[f"band{band}"], turn_off,
                                                    sensitivities["lock"])
     for label, sensitivity in sensitivities.items():
         sensitivity.show(label)
@@ -422,8 +435,6 @@ def main():
     transfers = dict(zip(sensitivities, transfers))
 
     print("transient at 100 MHz, referred to 5 mV at the pin", flush=True)
-    turn_off = decks.sampler_turn_off(corner, folder)
-    figure("sampler_turn_off_v", turn_off)
     pin, rail, ring, outputs = transient_phasors(sine.waveform("sine.txt"),
                                                  base.waveform("base.txt"), corner.vdd / 2,
                                                  turn_off)

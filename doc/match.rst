@@ -2,12 +2,15 @@ Mismatch bench (match)
 ======================
 
 The mismatch bench gives every FinFET of the ring, the output buffers, the
-divider buffers and the duty corrector its own threshold offset, drawn from a
-fixed seed, and measures what the offsets do to the four phases and to the
-corrected reference at the 3.0 GHz lock point. It holds the quadrature, duty and
-reference duty rows of the specification (binding rows, "over the fixed-seed
-mismatch run"). ASAP7 has no mismatch models, so the bench draws the offsets
-itself and writes them on the device lines of per-seed copies of the blocks.
+divider buffers, the duty corrector, the regulator and the ``vctrl`` window
+comparators its own threshold offset, drawn from a fixed seed, and measures what
+the offsets do to the four phases, to the corrected reference and to the
+comparators' trip points at the 3.0 GHz lock point. It holds the quadrature, duty
+and reference duty rows of the specification (binding rows, "over the fixed-seed
+mismatch run"), and project rows for the tails of the same seeds, the comparators
+and the ring's header. ASAP7 has no mismatch models, so the bench draws the
+offsets itself and writes them on the device lines of per-seed copies of the
+blocks.
 
 Running the bench
 -----------------
@@ -32,6 +35,18 @@ twice, once with the ring's offsets alone and once with the buffers' alone:
    make match-split CORNER=tt SEED=12
 
 This prints the spacing, duty and frequency of each and runs no corrector deck.
+
+To see the tails, you run 200 seeds (1 to 200) at one corner, outside CI:
+
+::
+
+   make match-many CORNER=ss
+
+This runs the ring deck, the regulator and the comparators of every seed, leaves
+the corrector out (its decks would cost more than all the others), and prints
+percentiles, a histogram and the count of seeds past the limit for each seed's
+worst spacing on each edge, least and greatest duty, trip errors and header
+margin.
 
 Mismatch model
 --------------

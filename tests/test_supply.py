@@ -258,3 +258,22 @@ def test_edge_pp_picks_each_kind_of_edge():
     assert supply.edge_pp(phasors, 1) == pytest.approx(10 * PS)
     with pytest.raises(MeasureError):
         supply.edge_pp({"clk0": 1 * PS}, 1)
+
+
+def test_buffer_delays_on_each_kind_of_edge():
+    print("rising outputs 12 ps after the node falls, falling outputs 17 ps after it rises")
+    waves = clock_waves({clock: 0.0 for clock in supply.DRIVERS})
+    time = waves["time"]
+    for clock, (node, other) in supply.DRIVERS.items():
+        difference = waves[f"v({node})"] - waves[f"v({other})"]
+        falls = supply.measure.crossings(time, difference, 0.0, "fall") + 12 * PS
+        rises = supply.measure.crossings(time, difference, 0.0, "rise") + 17 * PS
+        points = np.sort(np.concatenate([falls, falls + 2 * PS, rises, rises + 2 * PS]))
+        first_is_rise = points[0] in falls
+        levels = np.array([0.0, 0.7, 0.7, 0.0] if first_is_rise else [0.7, 0.0, 0.0, 0.7])
+        waves[f"v({clock})"] = np.interp(time, points, np.resize(levels, points.size))
+    rising = supply.buffer_delays(waves, 0.35, 1.0, 6.0, edge=0)
+    falling = supply.buffer_delays(waves, 0.35, 1.0, 6.0, edge=1)
+    for clock in supply.DRIVERS:
+        assert rising[clock] == pytest.approx(13 * PS, abs=0.3 * PS)
+        assert falling[clock] == pytest.approx(18 * PS, abs=0.3 * PS)

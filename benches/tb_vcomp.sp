@@ -39,8 +39,10 @@ Cd d vss 0.13f
 Cw_dx dx vss {0.15f*wire_scale}
 .ends dpin
 
-* Hold vctrl near each window edge for the leakage
-Vlk vlk 0 0.3
+* Step a fourth copy's vctrl to 5 mV either side of each threshold for the
+* leakage, because at the threshold itself the comparator sits at its balance
+* point. Each level is held 3 us or more and read over its last 0.5 us.
+Vlk vlk 0 pwl(0 0.3 0.5u 0.3 1u 0.215 4.5u 0.215 5u 0.225 8u 0.225 8.5u 0.425 12u 0.425 12.5u 0.435 22u 0.435)
 Xleak vlk lk_hi lk_lo vreg_lk vddl 0 vcomp
 
 * Damp the trapezoidal rule (xmu 0.1 in place of 0.5), and hold the local
@@ -57,31 +59,6 @@ setplot const
 let failed = 0
 let leak_lo_pa = 0
 let leak_hi_pa = 0
-
-echo "tb_vcomp: operating point"
-op
-
-* Read the leakage 5 mV either side of each threshold, because at the
-* threshold itself the comparator sits at its balance point, where the
-* operating point at -20 C does not always converge.
-echo "tb_vcomp: leakage into vctrl near 0.22 and 0.43 V"
-alter vlk dc=0.215
-op
-let leak_lo_pa = abs(i(vlk)) * 1e12
-alter vlk dc=0.225
-op
-let leak_lo_pa = (leak_lo_pa + abs(i(vlk)) * 1e12 + abs(leak_lo_pa - abs(i(vlk)) * 1e12)) / 2
-alter vlk dc=0.425
-op
-let leak_hi_pa = abs(i(vlk)) * 1e12
-alter vlk dc=0.435
-op
-let leak_hi_pa = (leak_hi_pa + abs(i(vlk)) * 1e12 + abs(leak_hi_pa - abs(i(vlk)) * 1e12)) / 2
-alter vlk dc=0.3
-echo "leak_022_pa = $&leak_lo_pa"
-echo "leak_043_pa = $&leak_hi_pa"
-let leak_pa = (leak_lo_pa + leak_hi_pa + abs(leak_lo_pa - leak_hi_pa)) / 2
-echo "leak_pa = $&leak_pa"
 
 echo "tb_vcomp: transient, vctrl up and down over 22 us"
 tran 0.1n 22u 0 0.2n
@@ -192,6 +169,24 @@ if failed eq 0
   echo "updown_hi_mv = $&updown_hi"
   echo "updown_lo_mv = $&updown_lo"
 end
+
+* Read the leakage in the transient, because a cold operating point 5 mV
+* from a threshold failed at -20 C once the comparators were resized
+echo "tb_vcomp: leakage into vctrl near 0.22 and 0.43 V"
+meas tran leak_a avg i(vlk) from=4u to=4.5u
+meas tran leak_b avg i(vlk) from=7.5u to=8u
+meas tran leak_c avg i(vlk) from=11.5u to=12u
+meas tran leak_d avg i(vlk) from=21.5u to=22u
+let leak_a = abs(leak_a) * 1e12
+let leak_b = abs(leak_b) * 1e12
+let leak_c = abs(leak_c) * 1e12
+let leak_d = abs(leak_d) * 1e12
+let leak_lo_pa = (leak_a + leak_b + abs(leak_a - leak_b)) / 2
+let leak_hi_pa = (leak_c + leak_d + abs(leak_c - leak_d)) / 2
+echo "leak_022_pa = $&leak_lo_pa"
+echo "leak_043_pa = $&leak_hi_pa"
+let leak_pa = (leak_lo_pa + leak_hi_pa + abs(leak_lo_pa - leak_hi_pa)) / 2
+echo "leak_pa = $&leak_pa"
 
 echo "tb_vcomp: supply current"
 let i_dd = -1

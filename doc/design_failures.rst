@@ -1076,6 +1076,32 @@ Fix
    leakage is read 5 mV either side of each threshold, because the operating
    point at the balance point failed too.
 
+Leakage operating point of the resized comparators
+--------------------------------------------------
+
+Symptom
+   After the comparators were resized against mismatch (128-fin input pairs,
+   96-fin loads), ``tb_vcomp`` at tt, -20 C and 0.665 V found no operating
+   point with ``vctrl`` held at 0.225 V for the leakage ("Transient op failed,
+   timestep too small", trouble with node ``vctrl``), after gmin and source
+   stepping. ``signoff`` then left both rows of the corner unmeasured. DC
+   sweeps of 1 mV steps from 0.3 V in place of the four operating points
+   failed the same way at ss and -20 C, at their first point at 0.735 V and
+   partway at 0.665 V, although the bench's first operating point at the same
+   levels had converged.
+Cause
+   Not found. Each leakage point or sweep started from a cold operating point
+   of the whole deck, whose convergence at -20 C depends on where Newton
+   starts.
+Fix
+   The bench takes no operating point of its own. A fourth copy of the block
+   is stepped through 0.215, 0.225, 0.425 and 0.435 V within the transient,
+   and its gate current is averaged over the last 0.5 us of each 3 us hold.
+   At ss, -20 C and 0.735 V the two upper points read 2.5325 and 2.7313 pA,
+   the values of the DC sweep that converged there, and all twelve runs
+   measured both rows (``signoff sim -j 1 signoff/sahel.toml tb_vcomp
+   --corner c``, schematic).
+
 Lock window without an operating point in the whole deck
 --------------------------------------------------------
 

@@ -17,7 +17,7 @@ points.
    ================ ========= =====================================================
    Port             Direction Description
    ================ ========= =====================================================
-   ``vctrl``        input     Loop filter node, loaded by two gates only
+   ``vctrl``        input     Loop filter node, loaded by two 128-fin gates only
    ``vc_hi``        output    High while ``vctrl`` is above 0.43 V, VDD level
    ``vc_lo``        output    High while ``vctrl`` is below 0.22 V, VDD level
    ``vreg``         input     Ring supply from the regulator, 0.55 V, 0.5 uA load
@@ -31,88 +31,173 @@ A ladder of 1.1 MOhm from ``vreg`` gives 0.43 V (``ref_hi``) and 0.22 V
 (``ref_lo``). The ratios hold over the passive spread, because all three
 resistors scale together.
 
-The high comparator has an NMOS SLVT input pair, which keeps 0.15 V across its
-tail at a 0.43 V input. The low comparator has a PMOS SLVT pair for the same
+The high comparator has an NMOS SLVT input pair, which keeps about 0.19 V across
+its tail at a 0.43 V input. The low comparator has a PMOS SLVT pair for the same
 reason at 0.22 V and 0.665 V. Each pair has a current-mirror load and drives a
-second stage whose device is twice the mirror device at the mirror's gate
-voltage, so both stages balance at the trip point and the systematic offset
-stays under 1 mV. An inverter restores each output to VDD level. One resistor
-of 600 kOhm from VDD sets the bias of all six current sources, which run at
-0.5 to 1 uA. The input pairs have 32 fins at 80 nm, which gives about 3.8 mV
-of offset sigma under the kit's 15 mV over the root of the fin count.
+second stage whose device is the mirror device's size at the mirror's gate
+voltage and carries half the tail current, so both stages balance at the trip
+point and the systematic offset stays under 0.6 mV. An inverter restores each
+output to VDD level. One resistor of 600 kOhm from VDD sets a bias of about
+0.75 uA at tt. The tails run at twice that and the second-stage sinks at the
+bias itself.
 
-``vctrl`` sees only the gates of ``Nh_in`` and ``Nl_in``. The comparators have
-no designed hysteresis. Near a threshold the ripple of ``vctrl`` may make a
-flag chatter, which is harmless because the logic needs 64 consecutive cycles
-with a flag high before it acts.
+Every device is at 80 nm except the output inverters. The sizes are set by
+mismatch (next section). The input pairs and the mirror loads set the trip
+sigma, because all of them work in weak inversion and a load's offset reaches
+the input at 0.7 to 0.8 of its size.
+
+.. table:: Device sizes (fins, 80 nm unless noted)
+
+   ============================== ============= =============
+   Device                         Upper (``h``) Lower (``l``)
+   ============================== ============= =============
+   Input pair, SLVT               2 x 128 NMOS  2 x 128 PMOS
+   Mirror load, LVT               2 x 96 PMOS   2 x 96 NMOS
+   Second stage, LVT              96 PMOS       96 NMOS
+   Tail                           16 NMOS       16 PMOS
+   Second-stage sink              8 NMOS        8 PMOS
+   Output inverter, 20 nm         2 + 2         2 + 2
+   Bias diodes and mirror         8 each        8 each
+   ============================== ============= =============
+
+``vctrl`` sees only the gates of ``Nh_in`` and ``Nl_in``, a few fF against the
+filter's 1.4 pF. The comparators have no designed hysteresis. Near a threshold
+the ripple of ``vctrl`` may make a flag chatter, which is harmless because the
+logic needs 64 consecutive cycles with a flag high before it acts.
+
+Mismatch
+--------
+
+Each FinFET takes a threshold offset of 15 mV over the root of its fin count
+(``sahel/mismatch.py``). ``sahel.comparators.trip_points`` places the block
+alone at a ``vreg`` level and the corner's VDD, gives every device its own
+offset under a seed, and sweeps ``vctrl`` at DC in 0.1 mV steps over 60 mV
+either side of each ladder tap. It returns the static trips (``vc_hi`` rising
+and ``vc_lo`` falling through VDD/2, both read with ``vctrl`` rising, which is
+the same trip because there is no hysteresis) with the ladder's taps at that
+``vreg``. A sweep that stops early, an output that does not reach 10% and 90%
+of VDD at the ends of its sweep, or a trip not found once raises
+``TripError``. One seed takes about 1.3 s of CPU.
+
+The sensitivity of each trip to a one-sigma offset on each device, one device
+at a time, was summed in quadrature in scratch runs of the same deck
+(schematic, ``vreg`` at 0.55 V). The input pairs give 1.3 mV a device, the
+loads 1.1 to 1.2 mV, the tails, second stages and sinks 0.1 mV or less.
+
+.. table:: Trip sigma, quadrature sum of the device sensitivities (mV)
+
+   ======================== ===== =====
+   Corner                   Upper Lower
+   ======================== ===== =====
+   tt, 25 C, 0.70 V         2.81  2.92
+   tt, -20 C, 0.665 V       2.76  2.91
+   ss, 105 C, 0.665 V       2.82  2.97
+   ss, -20 C, 0.665 V       2.80  2.91
+   ss, -20 C, 0.735 V       2.80  2.90
+   ff, -20 C, 0.735 V       2.77  2.87
+   ff, 105 C, 0.735 V       2.85  2.92
+   ======================== ===== =====
+
+With the former sizes (4-fin loads, 32-fin pairs) the sum was 9.09 and 10.66 mV
+at tt.
+
+.. table:: Trip error over seeds 1 to 20, ``sahel.comparators.trip_points`` (schematic)
+
+   ========================== =========================== ===========================
+   Corner, ``vreg``           Upper: mean, sigma, worst   Lower: mean, sigma, worst
+   ========================== =========================== ===========================
+   tt, 0.5498 V               +0.19, 1.88, -4.75 mV (17)  +0.52, 2.15, +4.05 mV (3)
+   ss, 0.5487 V               +0.54, 1.90, -4.35 mV (17)  +0.69, 2.11, +4.12 mV (3)
+   ff, 0.5532 V               +0.17, 1.89, -4.84 mV (17)  +0.50, 2.16, +4.05 mV (3)
+   ========================== =========================== ===========================
+
+The error is the trip less the ladder's tap at that ``vreg``. Each corner ran
+at its own temperature and VDD (tt 25 C and 0.70 V, ss 105 C and 0.665 V, ff
+-20 C and 0.735 V) and at the regulator's own operating point there
+(``doc/blocks/ldo.rst``). The header of these runs held what ``signoff`` puts in
+a command bench's (the corner's models, ``.temp``, ``vdd``, unit passive and
+wire scales, ``circuits/junctions.inc``). The 60 runs took 98 s of ngspice
+CPU time. The worst seed is given in parentheses.
+
+The 20 seeds understate the spread. Their sample sigma is 1.9 to 2.2 mV where
+the quadrature sum gives 2.8 to 3.0 mV. The sum is the better estimate, because
+the trips are linear in the offsets: with the former sizes the sum over the
+same 20 draws predicted a sample sigma of 5.59 and 7.88 mV and a worst of
+-16.12 mV (seed 17) and +15.50 mV (seed 3), and the runs gave 5.60 and 7.81 mV,
+-16.15 and +15.25 mV. The draws of these seeds happen to be small on the input
+pairs and loads. Three sigma of the sum is 8.3 to 8.9 mV.
 
 Results
 -------
 
-The figures are from ``signoff sim -j 3 signoff/sahel.toml tb_vcomp --corner
-tt,ss,ff`` (``make tb_vcomp CORNER=c``), a schematic simulation with junction
-areas and wire loads. The project row runs every corner at -20 and 105 C and
-at 0.665 and 0.735 V, twelve runs in all. ``vctrl`` is ramped from 0.15 to
-0.50 V and back in 10 us each way through the filter's 4 kOhm onto its 1.4 pF.
-Each output is loaded by the D pin of the logic's flip-flop (see
-``doc/blocks/lockwin.rst``). The block is run with ``vreg`` at 0.55 V, and two
-more copies with ``vreg`` at 0.5440 and 0.5574 V, the lowest and highest level
-of ``tb_ldo`` over its corners, temperatures and ring loads
-(``doc/blocks/ldo.rst``). ``threshold_error_mv`` is the largest distance of
-any trip point of the three copies from 0.43 or 0.22 V.
+The figures are from ``signoff sim -j 1 signoff/sahel.toml tb_vcomp --corner
+c`` for c in tt, ss and ff (``make tb_vcomp CORNER=c``), a schematic
+simulation with junction areas and wire loads, on the sizes above. The project
+row runs every corner at -20 and 105 C and at 0.665 and 0.735 V, twelve runs in
+all. ``vctrl`` is ramped from 0.15 to 0.50 V and back in 10 us each way through
+the filter's 4 kOhm onto its 1.4 pF. Each output is loaded by the D pin of the
+logic's flip-flop (see ``doc/blocks/lockwin.rst``). The block is run with
+``vreg`` at 0.55 V, and two more copies with ``vreg`` at 0.5440 and 0.5574 V,
+the lowest and highest level of ``tb_ldo`` over its corners, temperatures and
+ring loads (``doc/blocks/ldo.rst``). ``threshold_error_mv`` is the largest
+distance of any trip point of the three copies from 0.43 or 0.22 V. No copy
+carries mismatch.
 
 .. table:: Trip points with ``vreg`` at 0.55 V, ``tb_vcomp`` (schematic)
 
    ================ =========================== ===========================
    Corner           Upper, rising / falling (V) Lower, falling / rising (V)
    ================ =========================== ===========================
-   tt, -20 C, 0.665 0.43044 / 0.42959           0.22039 / 0.21962
-   tt, -20 C, 0.735 0.43051 / 0.42952           0.22037 / 0.21965
-   tt, 105 C, 0.665 0.43050 / 0.42984           0.22052 / 0.22006
-   tt, 105 C, 0.735 0.43050 / 0.42971           0.22056 / 0.22012
-   ss, -20 C, 0.665 0.43049 / 0.42952           0.22042 / 0.21959
-   ss, -20 C, 0.735 0.43058 / 0.42945           0.22040 / 0.21963
-   ss, 105 C, 0.665 0.43053 / 0.42977           0.22059 / 0.22011
-   ss, 105 C, 0.735 0.43054 / 0.42966           0.22063 / 0.22018
-   ff, -20 C, 0.665 0.43038 / 0.42966           0.22035 / 0.21966
-   ff, -20 C, 0.735 0.43045 / 0.42959           0.22034 / 0.21969
-   ff, 105 C, 0.665 0.43046 / 0.42991           0.22047 / 0.22005
-   ff, 105 C, 0.735 0.43045 / 0.42977           0.22050 / 0.22010
+   tt, -20 C, 0.665 0.43129 / 0.42877           0.22105 / 0.21897
+   tt, -20 C, 0.735 0.43145 / 0.42875           0.22100 / 0.21904
+   tt, 105 C, 0.665 0.43141 / 0.42977           0.22118 / 0.21952
+   tt, 105 C, 0.735 0.43133 / 0.42965           0.22116 / 0.21953
+   ss, -20 C, 0.665 0.43145 / 0.42862           0.22115 / 0.21888
+   ss, -20 C, 0.735 0.43162 / 0.42860           0.22109 / 0.21895
+   ss, 105 C, 0.665 0.43149 / 0.42966           0.22124 / 0.21939
+   ss, 105 C, 0.735 0.43142 / 0.42955           0.22121 / 0.21940
+   ff, -20 C, 0.665 0.43112 / 0.42894           0.22095 / 0.21908
+   ff, -20 C, 0.735 0.43126 / 0.42891           0.22090 / 0.21914
+   ff, 105 C, 0.665 0.43129 / 0.42985           0.22112 / 0.21966
+   ff, 105 C, 0.735 0.43121 / 0.42973           0.22110 / 0.21966
    ================ =========================== ===========================
 
-With ``vreg`` fixed, the trip points move by less than 0.2 mV from 0.665 to
-0.735 V and from -20 to 105 C, and stay within 0.63 mV of 0.43 and 0.22 V. A
-rising and a falling trip differ by 0.4 to 1.0 mV, the comparators' delay on
-the ramp. In the macro the thresholds follow ``vreg``: 0.78 and 0.40 of its
-change, so the regulator's range moves the 0.43 V threshold by -4.3 to
-+6.3 mV and the 0.22 V threshold by -2.1 to +3.6 mV.
+A rising and a falling trip differ by 1.4 to 3.0 mV, the comparators' delay on the
+ramp, against 0.4 to 1.0 mV with the former sizes. The static trips of the
+DC sweeps lie within 0.55 mV of the taps. In the macro the thresholds
+follow ``vreg``: 0.78 and 0.40 of its change, so the regulator's range moves
+the 0.43 V threshold by -4.7 to +5.8 mV and the 0.22 V threshold by -2.4 to
++3.0 mV.
 
 .. table:: Worst figures over the twelve runs, ``tb_vcomp``
 
    ============================================ ============ =================
    Figure                                       Worst        Where
    ============================================ ============ =================
-   ``threshold_error_mv`` (row at most 10)      6.35         ss, -20 C, 0.735
-   ``nominal_error_mv`` (``vreg`` at 0.55 V)    0.63         ss, 105 C, 0.735
-   ``supply_ua`` (from VDD)                     5.99         ff, 105 C, 0.735
-   ``vreg_load_ua`` (ladder)                    0.62         ff
-   ``total_current_ua``                         6.61         ff, 105 C, 0.735
-   ``leak_022_pa`` (0.215 and 0.225 V)          3.82         ff, 105 C, 0.735
-   ``leak_043_pa`` (0.425 and 0.435 V)          3.01         ff, 105 C, 0.665
+   ``threshold_error_mv`` (row at most 10)      7.39         ss, -20 C, 0.735
+   ``nominal_error_mv`` (``vreg`` at 0.55 V)    1.62         ss, -20 C, 0.735
+   ``supply_ua`` (from VDD)                     9.02         ff, 105 C, 0.735
+   ``vreg_load_ua`` (ladder)                    0.62         ff, 105 C, 0.665
+   ``total_current_ua``                         9.64         ff, 105 C, 0.735
+   ``leak_022_pa`` (0.215 and 0.225 V)          14.9         ff, 105 C, 0.735
+   ``leak_043_pa`` (0.425 and 0.435 V)          10.7         ff, 105 C, 0.665
    ============================================ ============ =================
 
 The leakage is read 5 mV either side of each threshold, because at the
-threshold itself the comparator sits at its balance point. At ff and 105 C it
-is 2.7 to 3.8 pA, about 1e-7 of the 25 uA pump, so it moves the static phase
-error by well under 0.01 ps. The current from VDD is 2.9 to 6.0 uA over all
-runs, and 6.6 uA with the ladder at worst.
+threshold itself the comparator sits at its balance point. The bench reaches
+those points by DC sweeps of 1 mV steps from 0.3 V (see "Leakage operating
+point of the resized comparators" in ``doc/design_failures.rst``). At worst it
+is 14.9 pA, about 6e-7 of the 25 uA pump, so it moves the static phase error by
+well under 0.01 ps.
 
-The 12 runs took 6 minutes of wall time on four cores (``signoff sim -j 4
-signoff/sahel.toml tb_vcomp``, each run with ``trtol`` 1). The bench damps the
-trapezoidal rule (``xmu`` 0.1) and holds the truncation error to a seventh of
-ngspice's default (``trtol`` 1), without which the run at ss, -20 C and 0.735 V
-stopped with "Timestep too small" on ``vctrl`` as a comparator tripped (see
-"Comparator trip at -20 C" in ``doc/design_failures.rst``).
+The twelve runs took 2143 s of CPU on one core (706, 762 and 675 s at tt, ss
+and ff). The bench damps the trapezoidal
+rule (``xmu`` 0.1) and holds the truncation error to a seventh of ngspice's
+default (``trtol`` 1), without which a run at -20 C stopped with "Timestep too
+small" on ``vctrl`` as a comparator tripped (see "Comparator trip at -20 C" in
+``doc/design_failures.rst``). A trial with the bias doubled (300 kOhm) stopped
+that way at tt, -20 C and 0.735 V even with these options, so the bias stays at
+600 kOhm.
 
 Limit of the row
 ----------------
@@ -121,16 +206,24 @@ The ``osc`` bench keeps the farthest lock points at least 13.8 mV inside the
 0.22 to 0.43 V window over supply and temperature (``drift_margin_mv``,
 doc/design_review.rst). A comparator that trips that far inside the window
 restarts a good lock. The row ``vctrl_window_trip`` therefore holds the worst
-trip point within 10 mV of its nominal level, which leaves 3.8 mV of the drift
-margin. The comparators' own offset under mismatch (about 3.8 mV sigma per
-pair) is outside this row, because the kit has no mismatch models.
+trip point without mismatch within 10 mV of its nominal level, which leaves
+3.8 mV of the drift margin. The trip sigma under mismatch is given above and is
+judged by the match bench.
 
 Open problems
 -------------
 
-* Mismatch has not been simulated. At three sigma the pair offset alone is
-  about 11 mV, which exceeds the row, so the input pairs may need to grow or
-  the thresholds to move outward once the match bench covers this block.
+* The match bench does not call ``sahel.comparators.trip_points`` yet, so no
+  row holds the trip spread under mismatch.
+* Without mismatch the upper trip reaches +7.4 mV on the rising ramp with
+  ``vreg`` at 0.5574 V. Three sigma of mismatch on top of that (8.5 mV) would
+  pass the 13.8 mV drift margin of the farthest lock points, if the highest
+  ``vreg``, the slowest ramp delay and the worst lock point fell on one part.
+* The whole transistor deck (``make loop``, ``make slice``, ``make
+  loop-full``) has not been run with the resized comparators, whose operating
+  point converges less readily at -20 C than the former one
+  (``doc/design_failures.rst``, "Leakage operating point of the resized
+  comparators").
 * In ``circuits/sahel.sp`` the block is ``Xvc vctrl vc_hi vc_lo vreg vdd vss
   vcomp``. Its outputs are macro pins for the logic; the loop bench's settling
   run, whose oscillator is behavioural, has no ``vreg`` and so no comparators.

@@ -249,15 +249,20 @@ def regulator_and_comparators(corner, folder, lock, seed):
     regulator = blocks.Regulator(corner, folder, corner.vdd, tag=f"ldo_{tag}", seed=seed)
     lock_load = float(np.interp(lock.vctrl, decks.SWEEP_VCTRL, lock.loads))
     rail = Rail(regulator.level(lock_load), regulator.level(float(lock.loads[-1])))
-    trips = comparators.trip_points(corner, folder / f"vcomp_{tag}", rail.lock, seed)
+    trips = comparators.trip_points(corner, folder, rail.lock, seed)
     return rail, trips
 
 
 def comparator_figures(trips):
-    """Trip points and their errors against the window's ends, in mV."""
-    return {"trip_high_v": trips.high, "trip_low_v": trips.low,
-            "trip_high_error_mv": (trips.high - decks.WINDOW[1]) * 1e3,
-            "trip_low_error_mv": (trips.low - decks.WINDOW[0]) * 1e3}
+    """Trip points and their errors against the window's ends, in mV.
+
+    The errors are taken against 0.43 and 0.22 V themselves, so the regulator's
+    offset, which moves the comparators' divider, counts in them.
+    """
+    high, low = trips["upper_v"], trips["lower_v"]
+    return {"trip_high_v": high, "trip_low_v": low,
+            "trip_high_error_mv": (high - decks.WINDOW[1]) * 1e3,
+            "trip_low_error_mv": (low - decks.WINDOW[0]) * 1e3}
 
 
 def fitted_figures(per_seed, seeds):

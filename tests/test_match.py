@@ -98,3 +98,23 @@ def test_deck_edits_must_match_once():
         match.replace_once("a b b", "b", "x")
     with pytest.raises(spice.SimulationError):
         match.replace_once("a c", "b", "x")
+
+
+def test_comparator_errors_against_the_window_ends():
+    figures = match.comparator_figures({"upper_v": 0.4375, "lower_v": 0.2161,
+                                        "upper_ideal_v": 0.43, "lower_ideal_v": 0.22})
+    assert figures["trip_high_error_mv"] == pytest.approx(7.5)
+    assert figures["trip_low_error_mv"] == pytest.approx(-3.9)
+    with pytest.raises(KeyError):
+        match.comparator_figures({"upper_v": 0.43})
+
+
+def test_ring_deck_steps_to_the_top_and_the_seed_rail():
+    print("the ring deck holds the lock point, then the window top and the top rail")
+    corner = match.spice.Corner("tt", "tt", 0.7, 25.0, pathlib.Path("h"), pathlib.Path("n"),
+                                pathlib.Path("f"), 1.0, 1.0, 1.0)
+    lock = match.blocks.LockPoint(3, 0.312, 0.5495, None, [0.4e-3] * 5)
+    deck, stop = match.ring_deck(corner, lock, match.Rail(0.5495, 0.5471), 0.4386, "r")
+    assert stop == pytest.approx((match.PHASE_NS + match.TOP_NS) * 1e-9)
+    assert f"{match.PHASE_NS + 0.02}n 0.438600 {match.PHASE_NS + match.TOP_NS}n 0.438600" in deck
+    assert "Vreg vsrc 0 PWL(0 0.549500 11.0n 0.549500 11.02n 0.547100)" in deck

@@ -40,7 +40,7 @@ match-split:
 ring-noise:
 	$(SIM) ring_noise --corner $(CORNER)
 
-# outside CI, about 15 CPU-minutes at tt
+# outside CI, about two CPU-hours at tt
 isf-check:
 	$(SIM) isf_check --corner $(CORNER)
 

@@ -5,6 +5,7 @@ import math
 import pathlib
 
 import numpy as np
+from scipy import stats
 
 from . import blocks, decks, measure, noise, spice
 
@@ -631,6 +632,50 @@ def pwl_rate(isf, density, step):
     harmonics = np.fft.fftfreq(GRID, 1.0 / GRID) / isf.period
     shape = np.sinc(harmonics * step) ** 4
     return float(np.sum(np.abs(coefficients) ** 2 * shape) * density / 2)
+
+
+def white_walk(isf, density):
+    """Variance growth of the excess time (s^2/s) for a white current of one-sided density.
+
+    The walk is read off white_psd(white_rate(...)) at OFFSET, as the noise
+    estimate takes it: a one-sided S_t of r / (2 pi f)^2 grows by r / 2 a second.
+    """
+    density = _positive(density, "density")
+    rate = white_rate(isf.at(grid(isf.period)), np.full(GRID, density))
+    level = float(white_psd(rate)(np.array([OFFSET]))[0])
+    return 2 * math.pi ** 2 * OFFSET ** 2 * level
+
+
+def seed_spread(ratios, confidence=0.95):
+    """Mean of per-seed ratios and the range that holds it at the given confidence.
+
+    The range is Student's t on the seed-to-seed scatter.
+    """
+    ratios = _series(ratios, "ratios", 2)
+    half = (stats.t.ppf((1 + confidence) / 2, ratios.size - 1)
+            * np.std(ratios, ddof=1) / math.sqrt(ratios.size))
+    mean = float(np.mean(ratios))
+    return mean, mean - half, mean + half
+
+
+def walk_failures(node, ratio, floor, share, low=0.75, high=1.25, floor_limit=0.05,
+                  least_share=0.98):
+    """Reasons why a node's walk check fails, none when it passes."""
+    failures = []
+    values = {"walk ratio": ratio, "floor": floor, "white share": share}
+    for name, value in values.items():
+        if not math.isfinite(value):
+            failures.append(f"{node}: {name} is {value}")
+    if failures:
+        return failures
+    if not low <= ratio <= high:
+        failures.append(f"{node}: walk ratio {ratio:.3f} outside {low} to {high}")
+    if abs(floor) > floor_limit:
+        failures.append(f"{node}: numerical floor {floor:.3g} of the walk, over {floor_limit}")
+    if share < least_share:
+        failures.append(f"{node}: the PWL keeps {share:.3f} of the white walk, "
+                        f"under {least_share}")
+    return failures
 
 
 def predicted_walk(isf, sample_times, charges, rising, edges):

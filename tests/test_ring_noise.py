@@ -245,6 +245,80 @@ def test_walk_rate_of_a_known_random_walk():
     assert abs(floor) < rate * 1e-6
 
 
+def injected_walk(isf, density, seed, cycles, step=5e-12):
+    """Excess time at each cycle from a seeded white current, through a known sensitivity."""
+    count = int(cycles * PERIOD / step)
+    charges = ring_noise.white_current(seed, density, step, count) * step
+    times = np.arange(count) * step
+    moves = isf.at(times) * charges
+    edges = np.searchsorted(times, np.arange(1, cycles) * PERIOD)
+    return np.cumsum(moves)[edges - 1]
+
+
+def measured_ratio(isf, injected, assumed, seeds=range(16), cycles=6000):
+    lags = np.array([6, 24])
+    ratios = [ring_noise.structure_slope(injected_walk(isf, injected, seed, cycles), PERIOD, lags)
+              / ring_noise.white_walk(isf, assumed) for seed in seeds]
+    return ring_noise.seed_spread(ratios)
+
+
+def test_white_walk_of_a_flat_sensitivity_is_the_textbook_walk():
+    print("1 ps/fC and 1e-22 A^2/Hz one-sided: h^2 S / 2 = 5e-17 s^2/s, 129 fs a cycle")
+    walk = ring_noise.white_walk(flat(1e3), 1e-22)
+    assert walk == pytest.approx(5e-17, rel=1e-9)
+    assert math.sqrt(walk * PERIOD) == pytest.approx(129.1e-15, rel=1e-3)
+
+
+def test_white_walk_takes_the_mean_square_of_the_sensitivity():
+    print("offset 300 and amplitude 1000 fs/fC: (300^2 + 1000^2 / 2) S / 2")
+    walk = ring_noise.white_walk(sine(1e3, offset=300.0, points=48), 1e-22)
+    assert walk == pytest.approx((300.0 ** 2 + 0.5e6) * 1e-22 / 2, rel=0.01)
+
+
+def test_seeded_current_walks_as_predicted():
+    print("seeded white current through a sine sensitivity, 16 seeds of 6000 cycles")
+    isf = sine(1e3, offset=300.0, points=48)
+    ratio, low, high = measured_ratio(isf, 1e-22, 1e-22)
+    print(f"  walk ratio {ratio:.3f}, 95% range {low:.3f} to {high:.3f}")
+    assert ratio == pytest.approx(1.0, abs=0.05)
+    assert low < 1.0 < high and high - low < 0.1
+    assert not ring_noise.walk_failures("n0", ratio, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("injected, assumed", [(2e-22, 1e-22), (1e-22, 2e-22)])
+def test_twice_or_half_the_density_fails_the_gate(injected, assumed):
+    isf = sine(1e3, offset=300.0, points=48)
+    ratio, _, _ = measured_ratio(isf, injected, assumed)
+    print(f"  density off by {injected / assumed:g}: walk ratio {ratio:.3f}")
+    assert ratio == pytest.approx(injected / assumed, rel=0.06)
+    assert ring_noise.walk_failures("n0", ratio, 0.0, 1.0)
+
+
+def test_seed_spread_is_students_range_of_the_mean():
+    print("ratios 0.9, 1.0 and 1.1: mean 1.0, half width 4.303 x 0.1 / sqrt(3)")
+    mean, low, high = ring_noise.seed_spread([0.9, 1.0, 1.1])
+    assert mean == pytest.approx(1.0)
+    assert high - mean == pytest.approx(4.303 * 0.1 / math.sqrt(3), rel=1e-3)
+    assert mean - low == pytest.approx(high - mean)
+    assert ring_noise.seed_spread([1.1, 0.9, 1.0]) == pytest.approx((mean, low, high))
+
+
+@pytest.mark.parametrize("ratio, floor, share, failed", [
+    (1.0, 0.0, 1.0, False),
+    (0.76, 0.01, 0.99, False),
+    (1.24, -0.01, 0.99, False),
+    (0.74, 0.0, 1.0, True),
+    (1.26, 0.0, 1.0, True),
+    (1.0, 0.06, 1.0, True),
+    (1.0, -0.06, 1.0, True),
+    (1.0, 0.0, 0.97, True),
+    (float("nan"), 0.0, 1.0, True),
+    (1.0, float("inf"), 1.0, True),
+])
+def test_walk_failures_hold_the_ratio_floor_and_share(ratio, floor, share, failed):
+    assert bool(ring_noise.walk_failures("vhigh", ratio, floor, share)) == failed
+
+
 # Bad input
 
 @pytest.mark.parametrize("coupling, density", [
@@ -263,6 +337,18 @@ def test_white_rate_refuses_bad_input(coupling, density):
 def test_sensitivity_refuses_bad_input(tau, h):
     with pytest.raises(NoiseError):
         Sensitivity(tau, h, PERIOD)
+
+
+@pytest.mark.parametrize("density", [0.0, -1e-22, float("nan"), float("inf")])
+def test_white_walk_refuses_a_bad_density(density):
+    with pytest.raises(NoiseError):
+        ring_noise.white_walk(flat(1e3), density)
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0], [1.0, float("nan")], [[1.0, 1.1]], "1.0"])
+def test_seed_spread_refuses_too_few_or_garbled_ratios(ratios):
+    with pytest.raises(NoiseError):
+        ring_noise.seed_spread(ratios)
 
 
 def test_kick_shifts_refuse_uneven_trains():

@@ -859,6 +859,31 @@ Fix
    are still printed beside the comparison.
 
 
+Sensitivity check blind to the noise density
+--------------------------------------------
+
+Symptom
+   The ``isf_check`` of the ring compared each seeded run with the walk that
+   its own current predicts through the sensitivity of ``n0`` (0.986 over four
+   seeds at band 4, tt). A factor of 2 in the density used by the noise
+   estimate would have passed it, and the variance growth of its four seeds
+   spread so far that its 95% range ran from about 0.5 to 1.65.
+Cause
+   The trajectory comparison uses the injected samples themselves, so it never
+   passes through ``white_rate`` or ``white_psd``, which turn a density into
+   the estimate. The check kicked only ``n0``, while the ring's bias chain,
+   the largest source, enters through ``vhigh``, and it ran at band 4 where the
+   CI's lock point at tt is band 3.
+Fix
+   The check injects a seeded white current on ``n0`` and on ``vhigh`` in
+   separate runs, 16 seeds each, at the lock point that ``blocks.lock_point``
+   finds, and holds the mean of the seeds' variance growth within 0.75 to
+   1.25 of the walk read off ``white_psd(white_rate(...))`` for the injected
+   density. The growth is taken between lags of 4 and 12 cycles, which takes
+   out the settling of each shift and leaves a seed-to-seed scatter of about
+   10% on the mean. ``tests/test_ring_noise.py`` shows that twice or half the
+   density fails the gate.
+
 Alternating kicks cut the mean sensitivity
 ------------------------------------------
 

@@ -49,8 +49,11 @@ band that the band search picks (``blocks.lock_band``), the ``vctrl`` at which
 that band's fit gives 3.0 GHz (``blocks.lock_vctrl``), and the gain code of the
 two-point calibration (``blocks.calibrated_loop``). ``K_vco`` is the slope of
 the fit at that ``vctrl``. The rail ``vreg`` is the regulator's DC output at the
-ring's current there. At tt this is band 4 at 0.344 V, gain code 2, 21.4 uA
-and 5.78 GHz/V, which gives a bandwidth of 18.7 MHz with 1.0 dB of peaking.
+ring's current there. In the ``model`` run at tt of the CI of 9e34d70 this is
+band 3, with a ``K_vco`` of 6.22 GHz/V, a pump current of 18.2 uA and a
+bandwidth of 17.2 MHz (the results table below). Every figure of this page
+comes from that lock point. ``make isf-check CORNER=tt`` on commit 7a05185
+finds the same band, at a ``vctrl`` of 0.312 V.
 
 Sources
 -------
@@ -96,10 +99,11 @@ Regulator (``regulator``, oscillator)
    ``K(f) = K_high + (K_low - K_high) / (1 + j f / f_tap)``
 
    and ``S_t = (|K(f)| / f0)^2 S_v / (2 pi f)^2``. At tt ``K_low`` is
-   2.76 GHz/V and ``K_high`` is -0.08 GHz/V, because the ring's own rail reaches
-   its frequency almost only through the floor current's gate. ``K_low`` at
-   every frequency would give 0.86 ps for this source at tt in place of
-   0.23 ps.
+   3.44 GHz/V and ``K_high`` 0.10 GHz/V (the results table), because the ring's
+   own rail reaches its frequency almost only through the floor current's gate.
+   The loop passes the ring's noise (``1 - H``) far above ``f_tap``, where
+   ``K_high`` holds, so taking ``K_low`` at every frequency would overstate
+   this source.
 
 Ring and edges
    The sources that ``sahel/ring_noise.py`` (the ring's devices and its bias
@@ -107,6 +111,14 @@ Ring and edges
    corrected edges, the detector, the dividers and the output buffers, places
    reference and output) return are added as they come. The bench stops with an
    error when either module is missing, so no estimate leaves them out.
+
+   The ring's white sources rest on its charge-kick sensitivities and on
+   ``white_rate`` and ``white_psd``. ``make isf-check`` (the ring's section)
+   injects seeded white currents on ``n0`` and ``vhigh`` at the lock point and
+   holds the ring's measured walk within 0.75 to 1.25 of what these functions
+   predict. Its run at tt on commit 7a05185 (schematic, band 3, 16 seeds a
+   net) read 1.045 on ``n0`` (95% range 0.85 to 1.24) and 0.987 on ``vhigh``
+   (0.76 to 1.22). ``vhigh`` carries the bias chain's noise into the estimate.
 
 The independent runs (the pump's two operating points and noise analyses, the
 detector run, the regulator's noise, the four ring runs and the runs of the
@@ -184,7 +196,7 @@ carry no noise parameters.
 The jitter row (5 ps, stretch 4 ps) is met at every corner with about half of
 the limit to spare. The ring's bias chain is the largest source at every
 corner. Its current noise enters ``vhigh`` directly and is held down only by
-``1 - H``, and the mirror's diode gives about 40% of it at 1 MHz (the ring's
+``1 - H``, and the mirror's diode gives the largest share of it (the ring's
 section). The filter resistor and the ring's own devices come next, each near
 1 ps. The corrector's corrected edges give about 0.5 ps, and with the divider and
 the detector the three come to 0.58 to 0.63 ps, inside the 0.7 ps line of the

@@ -826,52 +826,81 @@ separated further.
 Check of the method
 ~~~~~~~~~~~~~~~~~~~
 
-``make isf-check CORNER=tt`` (``benches/isf_check.py``, outside CI) runs the
-ring at the same lock point with a white current of 1e-22 A^2/Hz (one-sided)
-on ``n0``. The current is a PWL with a sample every 5 ps from
-``numpy.random.default_rng`` with the seeds 1101 to 1104, one run each, from
-3 to 75 ns. A fifth run carries the same source at zero. The excess time of
-each seeded run is its rising n0 - n4 crossings less those of the quiet run.
-The check predicts each run's walk from its own samples through the
-sensitivity of ``n0`` (the same kicks, in a run of ``n0`` alone) and fits the
-measured changes over blocks of 8 cycles against the predicted ones. It also
-compares the growth of the variance over lags of 6 to 30 cycles with the
-mean rate <h^2> S / 2, with the PWL's sinc^4 shaping applied at every
-harmonic of h, and reads the quiet run against a parabola through its edges
-as the numerical floor.
+``make isf-check CORNER=tt`` (``benches/isf_check.py``, outside CI) holds the
+white-noise part of the estimate against the ring itself, on both nets that
+carry a noise source into it. It finds the lock point as the CI's ``model``
+run does (``blocks.lock_point``) and reads the sensitivities of ``n0`` and
+``vhigh`` from the same kicks as ``make ring-noise``. The ring then runs with
+a white current of 1e-22 A^2/Hz (one-sided) on ``n0``, seeds 1101 to 1116,
+and on ``vhigh``, seeds 1201 to 1216, one run a seed, and once with no
+current. Each current is a PWL with a sample every 5 ps from
+``numpy.random.default_rng`` of its seed, from 3 to 57 ns. Every run carries
+a source on both nets, at zero where nothing is injected, so that all runs
+keep the breakpoints of the quiet run.
 
-.. table:: ``isf_check`` at tt, schematic with junction areas
+The excess time of a run is its rising n0 - n4 crossings less those of the
+quiet run, over the 163 cycles after 3 ns. Its walk is the growth of the
+variance of the excess time between lags of 4 and 12 cycles. The difference
+of the two lags takes out the part of each shift that is still settling
+(about 1.3 ns on either net), which a single short lag would read as a
+shortfall. The prediction is the walk that the estimate's own functions give
+for the injected density: ``white_rate`` of the sensitivity over the cycle,
+turned into ``S_t`` by ``white_psd`` and read back as a walk,
+``2 pi^2 f^2 S_t``. A factor of 2 in the density therefore moves the ratio by
+2.
 
-   ======================================== ==============================
-   Figure                                   tt
-   ======================================== ==============================
-   ``isf_check_ratio``, all seeds           0.986
-   ``isf_check_correlation``, all seeds     0.965
-   Ratio per seed (1101 to 1104)            1.030, 1.029, 0.919, 0.948
-   Correlation per seed                     0.963, 0.976, 0.966, 0.942
-   ``isf_check_predicted_fs_per_cycle``     129.5
-   ``isf_check_walk_ratio``, mean of seeds  1.149
-   Walk ratio per seed                      0.685, 1.645, 1.482, 0.784
-   ``isf_check_floor_ratio``                6.4e-5
-   ``isf_check_pwl_share``                  0.998
-   ``isf_check_cycles``                     213
-   ``isf_check_period_ps``                  332.0
-   ``isf_n0_rms_ps_per_fc``                 1.006
-   ``isf_n0_mean_ps_per_fc``                -0.603
-   ``cpu_s``                                850.5
-   ======================================== ==============================
+The bench prints each seed's ratio of measured to predicted walk, their mean
+and the 95% range of the mean from the seeds' scatter (Student's t, 15
+degrees of freedom). It exits non-zero when a run fails or stops early, when a
+net's mean lies outside 0.75 to 1.25, when the quiet run's own walk against a
+parabola (the numerical floor) exceeds 5% of the prediction, or when the
+PWL's sinc^4 shaping keeps less than 98% of the white walk. Two more figures
+split the ratio. The path ratio compares the runs with the walk of their own
+samples through the sensitivity (same lags, pooled over the seeds), and the
+draw ratio compares that walk with the prediction, which shows how far the
+fixed seeds' draw lies from its expectation.
 
-The ratio is the measured change of the excess time over the predicted one,
-fitted over every 8-cycle block of the four runs. The sensitivity predicts
-each run's own walk within 9%, and all four together within 1.5%. The
-prediction takes the slow part of each shift as settled at once, which
-leaves some of the scatter at the block edges. The growth of the variance
-scatters far more from seed to seed (0.68 to 1.64 of the mean rate),
-because one 213-cycle run holds only about 26 independent blocks, so it is
-printed but not used as the check. The quiet run sits 6.4e-5 of the
-predicted rate above its parabola, so the numerical floor plays no part.
-The whole check took 850.5 s of CPU, of which the lock point and the kicks
-took 211 s.
+.. table:: ``isf_check`` at tt, commit 7a05185 (ring with the 256-fin header), schematic with junction areas
+
+   ============================================ ================ ================
+   Figure                                       ``n0``           ``vhigh``
+   ============================================ ================ ================
+   Seeds                                        1101 to 1116     1201 to 1216
+   ``isf_check_<net>_walk_ratio``, mean         1.045            0.987
+   95% range, ``_walk_low`` to ``_walk_high``   0.848 to 1.242   0.756 to 1.218
+   Least and greatest seed                      0.431, 1.762     0.223, 1.688
+   ``isf_check_<net>_path_ratio``               1.079            0.991
+   ``isf_check_<net>_draw_ratio``               0.968            0.996
+   ``isf_check_<net>_floor_ratio``              0.0018           0.0013
+   ``isf_check_<net>_white_share``              0.998            0.99997
+   ``isf_check_<net>_predicted_fs_per_cycle``   145.6            171.3
+   ``isf_<net>_rms_ps_per_fc``                  1.131            1.331
+   ``isf_<net>_mean_ps_per_fc``                 -0.675           -1.331
+   ``isf_<net>_nonlinear_pct``                  1.90             0.34
+   ============================================ ================ ================
+
+The lock point is band 3 at a ``vctrl`` of 0.312 V, the CI's band at tt, and
+the ring runs at a period of 331.27 ps (``isf_check_period_ps``), 163 cycles
+a run (``isf_check_cycles``). The whole check took 7454 s of CPU
+(``cpu_s``) and 65 minutes of wall time with two runs side by side
+(``SAHEL_JOBS=2``) on a shared 8-core machine. The lock point and the kicks
+took 489 s of it, and each of the 33 ring runs about 211 s.
+
+Both nets pass. The path ratios show that the ring follows the walk of its
+own currents through the sensitivity within 8% on ``n0`` and 1% on ``vhigh``,
+and the draw ratios that the fixed seeds drew within 4% of their
+expectation. Single seeds spread from 0.43 to 1.76 on ``n0`` and from 0.22 to
+1.69 on ``vhigh``, because 163 cycles hold only about a dozen independent
+stretches of 12 cycles, so only the mean of the 16 seeds is held. A factor
+of 2 in the density would have put the means near 0.5 or 2, well outside
+the gate and outside both 95% ranges. The quiet run's floor is under 0.2% of
+the prediction.
+
+On ``vhigh`` the rms and the mean of the sensitivity agree within 0.02%, so
+the check also covers the path by which the bias chain's noise enters the
+estimate, the mean of h_vhigh. It holds only the white part of the method.
+The densities of the ring's devices and of the bias chain come from
+``.noise`` and are not checked by it, and neither is the flicker.
 
 
 Design notes

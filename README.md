@@ -204,7 +204,7 @@ aim is not met, and the 60-minute bound is met with 1.8 minutes to spare.
 | `make match CORNER=c` | Ring, buffers and duty corrector with fixed-seed threshold mismatch at the 3.0 GHz lock point, 20 seeds or one with `SEED=n` (`doc/match.rst`) |
 | `make loop-full CORNER=c` | The whole settling run with every block on transistors |
 | `make ring-noise CORNER=c` | The ring's free-running noise sources at the 3.0 GHz lock point, from charge kicks and device noise |
-| `make isf-check CORNER=c` | Known-answer check of the ring's noise method with a seeded white current (about 15 CPU-minutes at tt, outside CI) |
+| `make isf-check CORNER=c` | Known-answer check of the ring's noise method, seeded white currents on `n0` and `vhigh` at the lock point (about two CPU-hours at tt, outside CI) |
 | `make slice CORNER=c` | A timed 10 ns slice of the whole transistor deck |
 | `make edge-noise CORNER=c` | Timing noise of the duty corrector, detector, divider path and output buffer at the 3.0 GHz lock point, the sources of the loop's noise model (estimates) |
 | `make tb_dcc` ... `make tb_vcomp` | One block testbench at `CORNER` |

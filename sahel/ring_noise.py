@@ -698,20 +698,6 @@ def predicted_walk(isf, sample_times, charges, rising, edges):
     return total[np.searchsorted(sample_times, edges)]
 
 
-def block_fit(measured, predicted, block):
-    """Slope and correlation of measured against predicted changes over blocks of edges."""
-    measured = _series(measured, "measured", 3)
-    predicted = _series(predicted, "predicted", 3)
-    if measured.size != predicted.size:
-        raise NoiseError(f"{measured.size} measured edges but {predicted.size} predicted")
-    moved = np.diff(measured[::block])
-    expected = np.diff(predicted[::block])
-    if moved.size < 3 or not np.any(expected):
-        raise NoiseError(f"too few blocks of {block} edges")
-    slope = float(np.sum(moved * expected) / np.sum(expected ** 2))
-    return slope, float(np.corrcoef(moved, expected)[0, 1])
-
-
 def structure_slope(excess, period, lags):
     """Growth of the variance of the excess-time difference against the lag (s^2/s)."""
     excess = _series(excess, "excess time", 3)

@@ -391,14 +391,7 @@ def test_predicted_walk_reads_the_phase_of_each_sample():
     assert walk[0] == pytest.approx(2e-12)
 
 
-def test_block_fit_catches_scale_and_sign():
-    generator = np.random.default_rng(3)
-    predicted = np.cumsum(generator.normal(0.0, 1e-13, 400))
-    assert ring_noise.block_fit(2 * predicted, predicted, 8)[0] == pytest.approx(2.0)
-    slope, correlation = ring_noise.block_fit(-predicted, predicted, 8)
-    assert slope == pytest.approx(-1.0) and correlation == pytest.approx(-1.0)
-    with pytest.raises(NoiseError):
-        ring_noise.block_fit(predicted[:-1], predicted, 8)
+def test_predicted_walk_refuses_uneven_samples():
     with pytest.raises(NoiseError):
         ring_noise.predicted_walk(flat(1e3), [1e-9, 2e-9], [1e-16], np.arange(5) * PERIOD,
                                   np.arange(5) * PERIOD)

@@ -10,8 +10,8 @@ Rfix sfix vss {2k*res_scale} $ 2k: its threshold drift speeds the ring at hot, w
 Rbias_top vreg vbias {30k*res_scale} $ 0.40 V gate bias from vreg, 5 uA
 Rbias_bot vbias vss {80k*res_scale} $ see Rbias_top
 Cbias vbias vss {10p*cap_scale} $ pole near 730 kHz keeps supply ripple on vreg out of the floor current
-Nmirror d1 d1 vreg vreg pmos_slvt l=40n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge+end_edge} pdej={64*fin_edge+end_edge} $ 64 fins: 1.9 mV threshold sigma, d1 leaves the V-I devices 0.15 V
-Nheader vhigh d1 vreg vreg pmos_slvt l=40n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_edge+end_edge} pdej={256*fin_edge+end_edge} $ 4 times the mirror: 0.22 to 0.81 mA into the ring over the osc runs
+Nmirror d1 d1 vreg vreg pmos_slvt l=40n nfin=512 asej={512*fin_area} adej={512*fin_area} psej={512*fin_edge+end_edge} pdej={512*fin_edge+end_edge} $ 512 fins: weak inversion, so d1 sits near 0.40 V at ss and the V-I devices keep 0.3 V; 0.66 mV threshold sigma
+Nheader vhigh d1 vreg vreg pmos_slvt l=40n nfin=2048 asej={2048*fin_area} adej={2048*fin_area} psej={2048*fin_edge+end_edge} pdej={2048*fin_edge+end_edge} $ 4 times the mirror in 2048 fins: vdssat near 122 mV at 0.72 mA (ss), so it stays saturated at vctrl 0.44 V
 Cvhigh vhigh vss {2p*cap_scale} $ holds vhigh over a cycle, pole near 370 MHz with the ring's 220 Ohm
 
 * Drive the band capacitors' source and drain lines
@@ -36,7 +36,7 @@ Nline_pp2 capp2 band2_b vreg vreg pmos_lvt l=20n nfin=16 asej={16*fin_area} adej
 
 * Drive and load node n0
 Ninv_n0 n0 n3 vss vss nmos_slvt l=75n nfin=108 asej={108*fin_area} adej={108*fin_area} psej={108*fin_edge+end_edge} pdej={108*fin_edge+end_edge} $ 108 fins at 75 nm: an eighth over Ninv_p centres the phases' duty over the corners
-Ninv_p0 n0 n3 vhigh vhigh pmos_slvt l=75n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_edge+end_edge} pdej={96*fin_edge+end_edge} $ 96 fins: carries 0.6 mA below 0.39 V, so the header keeps 0.15 V
+Ninv_p0 n0 n3 vhigh vhigh pmos_slvt l=75n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_edge+end_edge} pdej={96*fin_edge+end_edge} $ 96 fins: draws 0.72 mA at ss with vhigh near 0.41 V, which leaves the header 136 mV
 Nkeep_n0 n0 n4 vss vss nmos_slvt l=75n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ 16 fins: a sixth of the inverter, locks the pair in antiphase
 Nkeep_p0 n0 n4 vhigh vhigh pmos_slvt l=75n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge} $ matches Nkeep_n
 Nrst0 n0 vss vss vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_edge+end_edge} pdej={32*fin_edge+end_edge} $ 32 fins: idle copy so every node has the same load

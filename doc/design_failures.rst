@@ -1103,3 +1103,24 @@ Fix
    at ff, as before), and the loop locked at every corner. A placing run
    whose ``ref`` or ``fb`` lacks an edge is now refused by name (``judge.align_reference``, tested) instead of failing
    inside numpy.
+
+Ring header out of saturation at the window's top
+-------------------------------------------------
+
+Symptom
+   At ss the ring's header left saturation near the top of the ``vctrl``
+   window. Its headroom less its ``vdssat`` read -39.6 mV at 0.43 V with no
+   mismatch in the ``match`` bench, and -45.4 mV at 0.44 V in a scratch deck
+   of the ring, buffers and samplers at 105 C and 0.665 V, band 2. A header and
+   mirror of four times the fins (256 and 1024) gave +5.3 mV at 0.43 V but only
+   +1.1 mV at 0.44 V, where the upper comparator can trip.
+Cause
+   The 256-fin header carried about 2.4 uA a fin at 0.44 V. At that density
+   its saturation voltage (204 mV) exceeded the 159 mV between ``vreg`` and
+   ``vhigh``.
+Fix
+   The mirror and header were widened to 512 and 2048 fins at the same ratio.
+   The header then runs in weak inversion with a saturation voltage of 122 mV,
+   and the margin at 0.44 V is +14.3 mV at ss with no mismatch and +8.8 mV on
+   the worst of 12 seeds (scratch deck, schematic; ``doc/blocks/ring.rst``,
+   Header headroom).

@@ -37,8 +37,8 @@ Mismatch model
 --------------
 
 The offset is a threshold shift of 15 mV sigma for a device of one fin, scaled
-by one over the square root of the fin count (1.9 mV for the 64-fin mirror
-diode, 0.94 mV for the 256-fin header). It is given to the BSIM-CMG model as
+by one over the square root of the fin count (0.66 mV for the 512-fin mirror
+diode, 0.33 mV for the 2048-fin header). It is given to the BSIM-CMG model as
 its instance parameter ``delvtrand``. Note that a positive ``delvtrand`` raises
 the current of an NMOS in these models, which does not matter for a
 distribution symmetric about zero.
@@ -231,7 +231,7 @@ shows that the corrector's loop is underdamped at large errors, which is open.
 Header headroom row
 -------------------
 
-The header is the 256-fin PMOS that carries the ring's current from ``vreg``
+The header is the 2048-fin PMOS that carries the ring's current from ``vreg``
 into ``vhigh``. It stays a current source only while ``vreg`` - ``vhigh``
 exceeds its saturation voltage, and the least headroom comes at the top of the
 window, where the ring draws most current. The bench reads the saturation

@@ -9,8 +9,8 @@ see equal loads.
 
 The ring node swings from 0 V to the starved ring rail, which lies between
 0.35 and 0.50 V depending on band and corner, with 20 to 80% edges of 20 to
-35 ps. The buffer runs from VDD. A 4 fF coupling capacitor passes the swing to
-node ``x``, the input of the first inverter, and a 500 kOhm resistor from that
+35 ps. The buffer runs from VDD. A 10 fF coupling capacitor passes the swing to
+node ``x``, the input of the first inverter, and a 200 kOhm resistor from that
 inverter's output back to ``x`` sets the bias, so the DC level of the ring node
 has no effect on the output. Two further inverters drive the sampler. The
 buffer has three inverting stages, so ``out`` is the complement of ``in``. Every
@@ -92,11 +92,12 @@ was then set so that ss and ff give the same duty.
 ========== ======= =================== =============================================
 Stage      NMOS    PMOS                Reason
 ========== ======= =================== =============================================
-1 (``x``)  10 fins 4 ``lvt`` fins and  Trip point near VDD/2 with the least drift
-                   6 ``slvt`` fins     over temperature and supply, threshold
-                                       offset within the spacing budget
-2          20 fins 38 fins             Fanout near 4, duty centred on the ring's
-                                       own edges (see Design failures)
+1 (``x``)  25 fins 10 ``lvt`` fins and Trip point near VDD/2 with the least drift
+                   15 ``slvt`` fins    over temperature and supply, threshold
+                                       offsets sized for the falling-edge spacing
+                                       (see Mismatch)
+2          20 fins 38 fins             Duty centred on the ring's own edges (see
+                                       Design failures)
 3          90 fins 100 fins            Edges under 14 ps into the sampler at ss with
                                        wires doubled, 5% load step under 0.3 degrees
                                        at tt
@@ -197,7 +198,27 @@ Input load, dummy (fF)                1.162   1.087   1.239
 Input load, dummy against buffer (%)  -0.03   0.02    0.07
 ===================================== ======= ======= =======
 
-Every edge stays under half of the 20 ps limit. The duty on this testbench's
+With the stage 1 of 25, 10 and 15 fins, 10 fF and 200 kOhm (commit 1fb17c2,
+``signoff sim signoff/sahel.toml tb_obuf --corner tt,ss,ff``, 3.8 CPU-minutes
+for the three runs), the same testbench reads:
+
+===================================== ======= ======= =======
+Figure                                tt      ss      ff
+===================================== ======= ======= =======
+Rise time, 20 to 80% (ps)             6.61    9.41    4.97
+Fall time, 80 to 20% (ps)             5.39    7.34    4.16
+Duty at 3.0 GHz (%)                   49.35   49.34   49.28
+Delay, input to output (ps)           19.9    25.8    14.9
+Larger shift, load +5% (degrees)      0.184   0.259   0.146
+Power, one buffer (uW)                102.8   86.6    136.4
+Power, one dummy (uW)                 57.9    48.0    85.5
+Power, four of each (mW)              0.643   0.538   0.888
+Input load, buffer (fF)               2.794   2.587   3.012
+Input load, dummy against buffer (%)  0.02    -0.01   0.01
+===================================== ======= ======= =======
+
+The table above it is that of the earlier stage 1. Every edge stays under
+half of the 20 ps limit. The duty on this testbench's
 trapezoid drive reads 0.9 to 1.2% below 50%, as it did before the junction
 areas were added, because stage 2 is centred on the ring's own slower edges
 (see "Duty off centre on the ring's own edges" below). The systematic duty of
@@ -255,6 +276,90 @@ ss transistors, passives at 0.8      50.20  9.3    0.561 49.93
 ff transistors, passives at 1.2      49.90  4.9    0.766 49.83
 ==================================== ====== ====== ===== ========
 
+Mismatch
+--------
+
+The sampler samples on the falling edge of its phase, where the NMOS switch
+turns off (about ``vmid`` + 0.2 V). The feedback of stage 1 holds the mean of
+``n1`` at that stage's own trip point, so a threshold offset in stage 1 moves
+the duty of the phase, and with it the falling edge against the rising one.
+One percent of duty difference between adjacent phases moves their falling
+spacing by 3.6 degrees.
+
+The spread of the spacing was estimated from sensitivities. A scratch deck
+held the ring at ss (105 C, 0.665 V) in band 2 at ``vctrl`` 0.32 V (3.04 to
+3.09 GHz), with ``vreg`` from the regulator's DC output at 0.5 mA, and a real
+buffer with its sampler on each of the eight ring nodes (``decks.oscillator``
+with the dummies replaced). One device at a time was given a threshold offset
+of three sigma (15 mV over the square root of its fins), and the rising edges
+at VDD/2 and the falling edges at ``vmid`` + 0.2 V were timed against the
+nominal run from 8.5 to 11 ns. The ring's devices were offset on ``n0`` only,
+and the ring's rotation symmetry gives the other seven nodes. The spacing
+variance is the sum of the squared one-sigma changes over every device of the
+ring and the four buffers. Each run took 30 to 48 s of CPU, and a set of 19
+runs about 11 CPU-minutes. These figures are schematic estimates, not
+samples of the ``match`` bench.
+
+.. table:: One-sigma shift of the clk0 buffer's own edges, ss (degrees and %)
+
+   ======== ============================== ==============================
+   Device   Stage 1 of 10, 4 and 6 fins    Stage 1 of 25, 10 and 15 fins
+            rise, fall, duty               rise, fall, duty
+   ======== ============================== ==============================
+   ``Nn1``  +0.079, -0.515, -0.164         +0.081, -0.269, -0.098
+   ``Np1``  -0.219, +0.058, +0.077         -0.097, +0.055, +0.042
+   ``Np1s`` -0.288, +0.100, +0.109         -0.130, +0.087, +0.061
+   ``Nn2``  -0.142, +0.042, +0.051         -0.124, +0.021, +0.040
+   ``Np2``  +0.040, -0.093, -0.037         +0.019, -0.080, -0.029
+   ``Nn3``  +0.012, -0.036, -0.015         +0.011, -0.032, -0.014
+   ``Np3``  -0.040, +0.008, +0.014         -0.039, +0.007, +0.013
+   ======== ============================== ==============================
+
+.. table:: Sigma of each spacing and of the adjacent duty difference
+
+   ============================== ======== ======== ======== ========
+   Figure                         ss, old  ss, new  tt, new  ff, new
+   ============================== ======== ======== ======== ========
+   Rising spacing (degrees)       0.744    0.564    0.629    0.744
+   Falling spacing (degrees)      0.857    0.570    0.543    0.645
+   Adjacent duty difference (%)   0.333    0.223    0.220    0.240
+   Ring's part, rise (degrees)    0.481    0.466    0.570    0.705
+   Ring's part, fall (degrees)    0.393    0.379    0.415    0.542
+   Buffers' part, rise (degrees)  0.567    0.316    0.266    0.238
+   Buffers' part, fall (degrees)  0.762    0.426    0.351    0.351
+   ============================== ======== ======== ======== ========
+
+"Old" is the stage 1 of 10, 4 and 6 fins and the 256-fin header, "new" the
+stage 1 of 25, 10 and 15 fins and the 2048-fin header (commit 1fb17c2). The
+tt deck ran in band 4 at 0.34 V (25 C, 0.700 V) and the ff deck in band 4 at
+0.3138 V (-20 C, 0.735 V). The tt and ff sets took 14.7 and 20.0
+CPU-minutes.
+
+With the old stage 1, ``Nn1`` gave 72% of the falling variance and the PMOS
+pair of stage 1 47% of the rising variance. With the larger stage 1, the
+main inverters of the ring (``Ninv_p`` and ``Ninv_n``) give 64 to 82% of the
+rising variance and 41 to 64% of the falling variance over the three corners,
+and ``Nn1`` 20 to 44% of the falling variance.
+The keepers, band capacitors and reset devices give under 3% together.
+The systematic spacing of the same decks is at most 0.26 degrees rising and
+0.40 degrees falling (ss), so the mean plus three sigma of the worst spacing is
+at most about 2.23 degrees rising (ff) and 2.11 degrees falling (ss) against
+2.5 degrees. The
+adjacent duty difference stays over its 0.17% budget. The ring alone gives
+0.118%, so the buffers alone would need a stage 1 about six times the old one
+to meet it. That size was not tried.
+
+Coupling and speed
+   The input load grows with stage 1, and ``Cc`` grows with it, so ``x``
+   keeps the same share of the ring swing. ``Rfb`` keeps the bias time
+   constant. In the same deck, eight buffers and the divider buffer drew
+   1.170 mA from VDD against 1.004 mA before, at the same ``vctrl``. The
+   input load slows the ring. At ss, -20 C and 0.665 V, band 0 at 0.3775 V
+   ran at 3.977 GHz with the old circuits, 4.130 GHz with the wider header
+   alone and 3.924 GHz with the larger buffers as well (scratch deck of the
+   ring, buffers and samplers, 16 to 20 s of CPU each), so the buffers cost
+   about 5% of the frequency.
+
 Timing noise
 ------------
 
@@ -290,6 +395,10 @@ through ``signoff sim``), and the whole bench with its lock point 209, 201 and
 Open problems
 -------------
 
+* The adjacent duty difference is estimated at 0.223% sigma at ss against the
+  0.17% budget (see Mismatch). The falling and rising spacings meet their
+  three-sigma share, but the estimate was not yet checked against the
+  ``match`` bench's seeds with falling-edge timing.
 * ``tb_obuf`` contains no mismatch. With slow ring edges, a threshold offset
   in stage 1 moves the duty more than it did with the 0.55 V ring of the first
   loop, so the ``match`` bench must show the random duty of the buffers against

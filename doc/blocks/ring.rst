@@ -21,7 +21,7 @@ Current-fed rail
 ----------------
 
 The control current flows from ``vreg`` through the diode-connected
-``Nmirror`` (64 fins) into node ``d1``, and ``Nheader`` (256 fins) mirrors four
+``Nmirror`` (512 fins) into node ``d1``, and ``Nheader`` (2048 fins) mirrors four
 times that current into ``vhigh``. ``Cvhigh`` (2 pF) holds ``vhigh`` over a
 cycle. The ring settles ``vhigh`` at the level where its inverters draw the
 header current at the frequency they run at, which is 0.32 to 0.39 V over
@@ -30,9 +30,10 @@ current plus the 5 uA of the bias divider.
 
 The header stays saturated only while ``vreg`` - ``vhigh`` is larger than its
 own saturation voltage. The main inverters are ``slvt`` devices (96 PMOS
-fins), so the ring draws its current with ``vhigh`` at or below about 0.39 V,
-and the header keeps 164 mV or more at every point of the ``tb_ring`` runs at
-tt, ss and ff.
+fins), so ``vhigh`` stays near 0.41 V even at ss with ``vctrl`` at 0.44 V, and
+the wide header and mirror run in weak inversion, where the header's
+saturation voltage (BSIM-CMG ``vdssat``) is about 122 mV at ss. The margin
+that is left at the top of the window is given in "Header headroom" below.
 
 Control current
 ---------------
@@ -181,15 +182,15 @@ Sizing
      - Size
      - Reason
    * - ``Nmirror``
-     - 64 fins, ``pmos_slvt``, 40 nm
-     - Diode of the mirror. As ``slvt`` at 40 nm it needs little gate drive,
-       so ``d1`` stays high enough for the V-I devices to stay saturated. 64
-       fins narrow the spread of the ring current from mismatch, which was 7
-       to 10% sigma with 16 fins.
+     - 512 fins, ``pmos_slvt``, 40 nm
+     - Diode of the mirror. In weak inversion it needs little gate drive, so
+       ``d1`` sits near 0.40 V at ss and the V-I devices stay saturated. Its
+       threshold sigma is 0.66 mV (1.9 mV with 64 fins).
    * - ``Nheader``
-     - 256 fins, ``pmos_slvt``, 40 nm
+     - 2048 fins, ``pmos_slvt``, 40 nm
      - Four times the diode, so four fifths of the current from ``vreg``
-       feed the ring.
+       feed the ring. The width keeps its saturation voltage near 122 mV at
+       ss, so it stays saturated at ``vctrl`` 0.44 V.
    * - ``Cvhigh``
      - 2 pF
      - Holds ``vhigh`` over a cycle, pole near 370 MHz with the ring's slope
@@ -640,6 +641,163 @@ figures those of the latch and ramp runs. Each run took 257 to 291 s of
 ngspice time.
 
 
+Header headroom
+---------------
+
+The header must stay saturated up to the trip point of the upper ``vctrl``
+comparator, which may lie up to 10 mV over the window's top, so it is
+designed for ``vctrl`` = 0.44 V. The margin is ``vreg`` - ``vhigh`` less the
+header's saturation voltage (BSIM-CMG ``vdssat``), each averaged over the last
+0.5 ns of a 2.5 ns ``vctrl`` step. The scratch deck is the ring with its
+output buffers, samplers and divider buffer (``decks.oscillator``), its rail
+from a source at the regulator's DC output for 0.8 mA (0.546 V at ss), with
+``vctrl`` stepped to 0.3775, 0.43 and 0.44 V. Each run took 18 to 40 s of CPU
+(schematic, junction areas, ``wire_scale`` 1).
+
+.. table:: Mirror and header against the margin, ss (105 C, 0.665 V), band 2
+
+   ============================= ====== ====== ======== ========= ========
+   Mirror and header             Margin Margin vdssat   Band 2 at Current
+                                 0.43 V 0.44 V 0.44 V   0.3775 V  0.44 V
+                                 (mV)   (mV)   (mV)     (GHz)     (mA)
+   ============================= ====== ====== ======== ========= ========
+   64 and 256 fins, 40 nm        -41.4  -45.4  204.5    3.259     0.620
+   128 and 512 fins, 40 nm       -14.5  -18.7  167.2    3.363     0.664
+   256 and 1024 fins, 40 nm      +5.3   +1.1   140.4    3.434     0.693
+   256 and 1024 fins, 20 nm      +19.2  +15.3  122.1    3.501     0.710
+   512 and 2048 fins, 40 nm      +18.2  +14.0  122.1    3.491     0.715
+   512 and 2048, larger buffers  +18.5  +14.3  122.1    3.356     0.715
+   ============================= ====== ====== ======== ========= ========
+
+The saturation voltage falls toward a floor of about 120 mV as the header
+goes into weak inversion, so widening beyond 2048 fins gains little. The
+20 nm pair gives the same margin in half the fins, but its output conductance
+is higher and its flicker noise larger, and the mirror diode already sets
+the ring's phase noise (see Phase noise), so the 40 nm pair was chosen.
+
+.. table:: Margin with no mismatch, the chosen pair and the larger output buffers
+
+   ===================== ====== ============ ============ ============ ============
+   Corner                Band   0.43 V (mV)  0.44 V (mV)  0.43 V,      0.44 V,
+                                                          before (mV)  before (mV)
+   ===================== ====== ============ ============ ============ ============
+   tt, 25 C, 0.700 V     4      +57.0        +53.3        +6.3         +2.7
+   ss, 105 C, 0.665 V    2      +18.5        +14.3        -41.4        -45.4
+   ff, -20 C, 0.735 V    6      +81.9        +78.5        +38.0        +34.5
+   ===================== ====== ============ ============ ============ ============
+
+Mismatch was run on the same deck at ss and 0.44 V with ``mismatch.vary``
+(every device of the ring, buffers, dummies and divider buffers, seeds 1 to
+12), which includes the header's and mirror's own offsets (0.33 and 0.66 mV
+sigma). The margin reads a mean of +14.4 mV with a sigma of 2.5 mV and a
+least of +8.8 mV, so the mean less three sigma is +6.8 mV. Before the change
+the same seeds read a mean of -45.8 mV, a sigma of 3.4 mV and a least of
+-52.7 mV. The 12 runs took 130 s of CPU.
+
+The wider pair does not slow the band table. It raises the frequency at
+every point of these runs, by 7.1% in band 2 at 0.3775 V at ss. A wide diode
+needs less gate drive, so ``d1`` rises from 0.29 to 0.41 V at ss, and the
+40 nm V-I devices draw more current with the larger drain voltage. At the
+top of the window the narrow header was also leaving saturation, which had
+compressed the ring current. The header and the mirror load only ``vhigh``
+and ``d1``, so no ring node carries more capacitance. The slowing that the
+``osc`` bench shows at -20 C comes from the larger input load of the output
+buffers (``doc/blocks/obuf.rst``, Mismatch).
+
+Oscillator rows with the wider header and the larger buffers
+-----------------------------------------------------------
+
+The ``osc`` bench was run on commit 1fb17c2 (``signoff sim
+signoff/sahel.toml osc --corner CORNER -j 1``, schematic, ``SAHEL_JOBS`` 3),
+which holds both changes, at both ends of supply and temperature. Each range
+below spans the four runs. The earlier figures are those of the clean-clone
+CI of d942e1f, whose circuits are those before the change.
+
+.. list-table:: ``osc`` bench, before and after
+   :header-rows: 1
+
+   * - Figure
+     - ss, before
+     - ss, after
+     - ff, before
+     - ff, after
+     - tt, before
+     - tt, after
+   * - ``fmin_ghz`` (at most 2.4)
+     - 1.87 to 2.00
+     - 1.854 to 2.041
+     - 2.18 to 2.28
+     - 2.181 to 2.342
+     - 2.05 to 2.17
+     - 2.035 to 2.217
+   * - ``fmax_ghz`` (at least 3.6)
+     - 3.88 to 3.98
+     - 3.903 to 3.968
+     - 4.85 to 5.09
+     - 4.968 to 5.034
+     - 4.39 to 4.55
+     - 4.469 to 4.496
+   * - ``overlap_min_pct`` (at least 8)
+     - 20.44 to 37.10
+     - 24.62 to 40.99
+     - 14.48 to 29.47
+     - 18.25 to 33.18
+     - 17.39 to 33.34
+     - 21.38 to 37.20
+   * - ``gain_ratio_min`` (at least 0.7)
+     - 0.834 to 0.901
+     - 0.799 to 0.882
+     - 0.856 to 0.920
+     - 0.897 to 0.952
+     - 0.876 to 0.905
+     - 0.850 to 0.913
+   * - ``drift_margin_mv`` (at least 0)
+     - 22.9 to 34.2
+     - 10.2 to 43.4
+     - 16.2 to 27.1
+     - 23.8 to 39.5
+     - 26.7 to 31.9
+     - 16.3 to 41.6
+   * - ``duty_sys_min_pct`` (at least 49.5)
+     - 49.61 to 50.12
+     - 49.616 to 50.172
+     - 49.77 to 50.45
+     - 49.675 to 50.478
+     - 49.71 to 50.33
+     - 49.627 to 50.368
+   * - ``duty_sys_max_pct`` (at most 50.5)
+     - 49.69 to 50.29
+     - 49.703 to 50.344
+     - 49.77 to 50.45
+     - 49.675 to 50.481
+     - 49.72 to 50.36
+     - 49.637 to 50.396
+   * - ``start_ok`` (at least 1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+Every row is met at every corner. The four runs took 34.1 CPU-minutes at
+ss, 37.9 at ff and 43.2 at tt (13.5 to 18.3 minutes of wall time on a shared
+machine). The fastest band at ss is slowest at -20 C (3.903 GHz), where the
+larger buffer load outweighs the wider header's gain, and 8.4% over the row.
+Three rows lost margin:
+
+* The drift margin at -20 C fell to 10.2 mV at ss and 16.3 mV at tt. From -20
+  to 105 C the ring now speeds up by 5.0 to 5.6% at ss and 3.6 to 3.9% at tt
+  (``drift_temp_pct``), against 1.6 to 1.7% and 0.2 to 0.3% in the earlier
+  runs above. The narrow header was already out of saturation at 0.3775 V at
+  ss and 105 C (-19.0 mV in the scratch deck), so it held back the hot ring's
+  current, which had hidden part of the temperature drift.
+* ``fmin_ghz`` at ff, 105 C, 0.735 V rose to 2.342 GHz, 58 MHz under the row,
+  because the wider mirror raises the control current (see Header headroom).
+* ``duty_sys_max_pct`` at ff, -20 C, 0.665 V is 50.48%, 0.02% under the row.
+  One fin of stage 2 of the output buffer moves the duty by about 0.1%, which
+  is too coarse to centre it.
+
 Phase noise
 -----------
 
@@ -996,9 +1154,16 @@ Open problems
   730 kHz, and a supply bench has to show what reaches the ring at higher
   frequencies.
 * The ``match`` bench gives offsets to every device of the ring (mirror,
-  branches, stages and band lines). At the top of the ``vctrl`` window the
-  header has too little headroom to stay saturated at ss, with or without
-  mismatch (``doc/match.rst``).
+  branches, stages and band lines). Its headroom figure has not been rerun
+  with the wider header. The scratch runs of "Header headroom" give +14.3 mV
+  at ss and 0.44 V with no mismatch and +8.8 mV on the worst of 12 seeds.
+* The mirror diode sets the bias chain's noise, and it is now eight times
+  wider and in weak inversion. Its thermal noise current rises with its
+  transconductance and its flicker noise falls with its area. The
+  ``ring_noise`` and ``model`` benches must be run again for the jitter
+  figures.
+* The main inverters give most of the rising spacing variance under
+  mismatch (``doc/blocks/obuf.rst``, Mismatch).
 * The check of the noise method ran at tt only. The bias chain sets the ring's
   free-running phase noise, its mirror diode first, and it is the largest
   source of the loop's jitter, 1.8 to 2.0 ps of 2.5 ps (``doc/noise.rst``).

@@ -91,7 +91,12 @@ mismatch (doc/design_failures.rst, "Spacing error on the worst mismatch seed").
 Before it, the first `match` runs read 2.59, 2.51 and 2.76 degrees on seed 12 at
 tt, ss and ff. The header headroom row is the project's own. At ss the ring's
 header leaves saturation at the top of the `vctrl` window even without mismatch
-(-39.6 mV), so that row stands in `signoff/pending`.
+(-39.6 mV), so that row stands in `signoff/pending`. Commit 1fb17c2 widened
+the ring's header and mirror to 2048 and 512 fins and made the output buffer's
+first stage 2.5 times larger against duty mismatch. The table above predates it.
+Its `osc` runs, the header's headroom in scratch decks and the spacing estimates
+are in `doc/blocks/ring.rst` and `doc/blocks/obuf.rst`. The `match`, `model`,
+`supply` and `loop` benches have not been run on it.
 
 The transistor runs start from a settled hand-over. Each plays the reference train
 from time zero at the phase of the corrector's settled run, and every net that the

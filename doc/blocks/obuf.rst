@@ -339,13 +339,12 @@ With the old stage 1, ``Nn1`` gave 72% of the falling variance and the PMOS
 pair of stage 1 47% of the rising variance. With the larger stage 1, the
 main inverters of the ring (``Ninv_p`` and ``Ninv_n``) give 64 to 82% of the
 rising variance and 41 to 64% of the falling variance over the three corners,
-and ``Nn1`` 20 to 44% of the falling variance.
-The keepers, band capacitors and reset devices give under 3% together.
-The systematic spacing of the same decks is at most 0.26 degrees rising and
-0.40 degrees falling (ss), so the mean plus three sigma of the worst spacing is
-at most about 2.23 degrees rising (ff) and 2.11 degrees falling (ss) against
-2.5 degrees. The
-adjacent duty difference stays over its 0.17% budget. The ring alone gives
+and ``Nn1`` 20 to 44% of the falling variance. The keepers, band capacitors
+and reset devices give 3 to 8% together. The systematic spacing of the same
+decks is at most 0.26 degrees rising and 0.40 degrees falling (ss), so the
+mean plus three sigma of the worst spacing is at most about 2.23 degrees
+rising (ff) and 2.11 degrees falling (ss) against 2.5 degrees. The adjacent
+duty difference stays over its 0.17% budget. The ring alone gives
 0.118%, so the buffers alone would need a stage 1 about six times the old one
 to meet it. That size was not tried.
 

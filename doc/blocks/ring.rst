@@ -1158,10 +1158,14 @@ Open problems
   with the wider header. The scratch runs of "Header headroom" give +14.3 mV
   at ss and 0.44 V with no mismatch and +8.8 mV on the worst of 12 seeds.
 * The mirror diode sets the bias chain's noise, and it is now eight times
-  wider and in weak inversion. Its thermal noise current rises with its
-  transconductance and its flicker noise falls with its area. The
-  ``ring_noise`` and ``model`` benches must be run again for the jitter
-  figures.
+  wider and in weak inversion, where its thermal noise current rises with its
+  transconductance. One ``model`` run at tt on commit 1fb17c2 (``signoff sim
+  signoff/sahel.toml model --corner tt -j 1``, 22.9 CPU-minutes) estimates the
+  integrated jitter at 2.87 ps against 2.53 ps in the CI of d942e1f, with the
+  ring's bias chain at 2.43 ps against 2.00 ps, and meets every model row
+  (bandwidth 15.0 to 19.3 MHz, peaking 1.13 dB). The figures are estimates
+  from simulated sensitivities and device noise, with flicker from the
+  BSIM-CMG defaults. ss and ff, and ``ring_noise``, have not been run.
 * The main inverters give most of the rising spacing variance under
   mismatch (``doc/blocks/obuf.rst``, Mismatch).
 * The check of the noise method ran at tt only. The bias chain sets the ring's

@@ -95,8 +95,9 @@ header leaves saturation at the top of the `vctrl` window even without mismatch
 the ring's header and mirror to 2048 and 512 fins and made the output buffer's
 first stage 2.5 times larger against duty mismatch. The table above predates it.
 Its `osc` runs, the header's headroom in scratch decks and the spacing estimates
-are in `doc/blocks/ring.rst` and `doc/blocks/obuf.rst`. The `match`, `model`,
-`supply` and `loop` benches have not been run on it.
+are in `doc/blocks/ring.rst` and `doc/blocks/obuf.rst`. A `model` run at tt
+estimates 2.87 ps of integrated jitter on it. The `match`, `supply` and `loop`
+benches, and `model` at ss and ff, have not been run on it.
 
 The transistor runs start from a settled hand-over. Each plays the reference train
 from time zero at the phase of the corrector's settled run, and every net that the

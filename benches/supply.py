@@ -161,6 +161,11 @@ def sensitivity_run(corner, folder, band, vctrl, vreg, name, move, settling):
     return result.waveform(f"{name}.txt")
 
 
+def late(waves):
+    """The waves from the start of the span on."""
+    return window(waves, SPAN_NS[0], waves["time"][-1] * 1e9)
+
+
 def window(waves, begin_ns, end_ns):
     inside = (waves["time"] >= begin_ns * 1e-9) & (waves["time"] <= end_ns * 1e-9)
     return {key: values[inside] for key, values in waves.items()}
@@ -231,7 +236,9 @@ class Sensitivity:
             for clock in DRIVERS:
                 self.delay_dc[edge_name(clock, edge)] = (moved[clock] - still[clock]) / DELTA
         if buffers is not None:
-            self.delay_fast = {name: self.delay_dc[name] * buffers.delay_fast[name] /
+            # Take the other band's fast step as it is, because a ratio to its settled
+            # part blows up where that part is near zero (falling edges at tt)
+            self.delay_fast = {name: self.delay_dc[name] + buffers.delay_fast[name] -
                                buffers.delay_dc[name] for name in self.delay_dc}
             self.buffer_pole = dict(buffers.buffer_pole)
             return
@@ -239,8 +246,10 @@ class Sensitivity:
         for edge, level in enumerate(levels):
             for clock in DRIVERS:
                 name = edge_name(clock, edge)
-                times, stepped = delay_series(base, level, clock, edge)
-                steady_times, steady = delay_series(runs["supply"], level, clock, edge)
+                # Start at the span, because the buffers' first falling edges after
+                # the ring's release can come ahead of the ring edge that drives them
+                times, stepped = delay_series(late(base), level, clock, edge)
+                steady_times, steady = delay_series(late(runs["supply"]), level, clock, edge)
                 after = (times > (STEP_AT_NS + SETTLE_FROM_NS) * 1e-9) & \
                     (times <= steady_times[-1])
                 excess = stepped[after] - np.interp(times[after], steady_times, steady)

@@ -649,11 +649,11 @@ def trim_vctrl(corner, folder, band, vctrl, regulator, fit):
 
 
 def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, pump_at_ns,
-               stop_ns, max_step_ps, name, step_at=None):
+               stop_ns, max_step_ps, name, step_at=None, step=PHASE_STEP, logic=""):
     deck = spice.header(corner, "loop on transistors", divider=True) + tolerance()
     deck += f".include {ROOT / 'circuits' / 'sahel.sp'}\n"
     deck += reference_source(corner, reference[0], reference[1], stop=stop_ns * 1e-9,
-                             step_at=step_at, step=PHASE_STEP)
+                             step_at=step_at, step=step)
     deck += "Vsup vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\n"
     deck += "Vdccen dcc_en 0 {vdd}\nVpreset preset 0 0\nVp25 p25 0 0\nVp75 p75 0 0\n"
     deck += "Vfast fast 0 0\nVrst ring_rst 0 PWL(0 {vdd} 50p {vdd} 70p 0)\n"
@@ -676,10 +676,13 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     deck += decks.ring_reset_ic("xs.", regulator["vreg"])
     deck += decks.state_ic(dcc.state(reference), "xs.xdcc", corrector_ports("xs."))
     deck += decks.state_ic(pump, "xs.xcp", {})
+    deck += logic
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
-    deck += spice.control([], waves=["v(xs.ref)", "v(xs.fb)", "v(clk0)", "v(xs.vctrl)",
-                                     "v(xs.xlf.nz)", "v(xs.vreg)", "i(Vsup)", "v(ref_in)"],
-                          wave_file=f"{name}.txt")
+    probes = ["v(xs.ref)", "v(xs.fb)", "v(clk0)", "v(xs.vctrl)", "v(xs.xlf.nz)", "v(xs.vreg)",
+              "i(Vsup)", "v(ref_in)"]
+    if logic:
+        probes += ["v(late)", "v(lock)"]
+    deck += spice.control([], waves=probes, wave_file=f"{name}.txt")
     return deck
 
 
@@ -696,6 +699,26 @@ def trimmed_start(corner, folder, fit, band, loads):
     return vctrl, vctrl, regulator
 
 
+def place_reference(corner, folder, band, gain, start, dcc, pump, offset, max_step_ps):
+    """Reference plan with a ref edge 'offset' ahead of an fb rise found with the pump off.
+
+    Returns the plan and the time of that ref edge, moved a whole number of periods
+    past the lead-in.
+    """
+    vctrl, nz, regulator = start
+    place_ns = WARMUP_NS + 4.5
+    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator,
+                      (PLACE_FIRST_EDGE, True), None, place_ns, max_step_ps, "place")
+    result = spice.run(deck, folder / "place", "place", stop_time=place_ns * 1e-9, nudge=vctrl)
+    plan, _, aligned = judge.align_reference(read_waves(result, "place.txt"), "xs.ref", "xs.fb",
+                                             corner.vdd / 2, offset, WARMUP_NS * 1e-9)
+
+    # Wake the pump a whole number of periods later, once the corrector has recovered
+    # from the start of the reference
+    aligned += math.ceil((LEADIN_NS * 1e-9 - aligned) / REF_PERIOD) * REF_PERIOD
+    return plan, aligned
+
+
 def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
     """Every block on transistors, from a trimmed start with fb 'offset' behind ref.
 
@@ -707,19 +730,8 @@ def transistor_runs(corner, folder, band, gain, start, dcc, pump, offset, runs):
     start of the judged cycles and of the step.
     """
     vctrl, nz, regulator = start
-    level = corner.vdd / 2
-
-    # Put a ref edge 'offset' ahead of an fb rise found with the pump off
-    place_ns = WARMUP_NS + 4.5
-    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator,
-                      (PLACE_FIRST_EDGE, True), None, place_ns, runs[0][3], "place")
-    result = spice.run(deck, folder / "place", "place", stop_time=place_ns * 1e-9, nudge=vctrl)
-    plan, _, aligned = judge.align_reference(read_waves(result, "place.txt"), "xs.ref", "xs.fb",
-                                             level, offset, WARMUP_NS * 1e-9)
-
-    # Wake the pump a whole number of periods later, once the corrector has recovered
-    # from the start of the reference
-    aligned += math.ceil((LEADIN_NS * 1e-9 - aligned) / REF_PERIOD) * REF_PERIOD
+    plan, aligned = place_reference(corner, folder, band, gain, start, dcc, pump, offset,
+                                    runs[0][3])
     pump_at = aligned - 0.6e-9
     judge_at = aligned + (PREROLL_CYCLES - 0.25) * REF_PERIOD
 
@@ -753,28 +765,73 @@ def time_slice(corner, folder, band, gain, vctrl, dcc, pump, loads, max_step_ps)
 
 
 def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_ps):
-    """The whole settling run from 200 ps with every block on transistors."""
+    """The whole settling run from 200 ps with every block on transistors.
+
+    The run is placed with ref and fb aligned, as the transistor runs are, and the
+    reference then steps INITIAL_ERROR earlier just before the pump wakes. Placed
+    at the error itself, the grid's first reference edge came after the divider's
+    first two fb edges, which left no detector preset idle at the anchor at tt.
+    """
     start = trimmed_start(corner, folder / "trim", fit, band, loads)
-    cycles = int(round(SETTLE_NS * 1e-9 / REF_PERIOD))
-    [(waves, pump_at, _, _)] = transistor_runs(corner, folder, band, gain, start, dcc,
-                                               pump, INITIAL_ERROR,
-                                               [("full", cycles, None, max_step_ps)])
+    vctrl, nz, regulator = start
     level = corner.vdd / 2
+    plan, aligned = place_reference(corner, folder, band, gain, start, dcc, pump, 0.0,
+                                    max_step_ps)
+    step_at, step = judge.lead_step(aligned, INITIAL_ERROR)
+    pump_at = aligned + step - 0.6e-9
+    stop_ns = pump_at * 1e9 + SETTLE_NS
+    figure("full_pump_at_ns", pump_at * 1e9)
+
+    # Lock detector in Icarus, reset over the lead-in and enabled with the pump
+    logic = (f"Vrstn rst_n 0 PWL(0 0 {LOGIC_RESET_NS}n 0 {LOGIC_RESET_NS + 0.02:.2f}n "
+             "{vdd})\n")
+    logic += dcosim.lock_detector(folder / "full", corner.vdd, fb="xs.fb", enable="pump_en")
+    deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, plan, pump_at * 1e9,
+                      stop_ns, max_step_ps, "full", step_at, step=step, logic=logic)
+
+    # Run with no time limit, because the run is about 400 ns of the whole deck
+    before = blocks.cpu_seconds()
+    result = spice.run(deck, folder / "full", "full", stop_time=stop_ns * 1e-9, nudge=vctrl,
+                       timeout=None)
+    figure("full_run_s", result.seconds)
+    figure("full_run_cpu_s", blocks.cpu_seconds() - before)
+    waves = read_waves(result, "full.txt")
+    t = waves["time"]
     ref = edges_of(waves, "xs.ref", level)
     fb = edges_of(waves, "xs.fb", level)
     times, offsets = judge.comparisons(ref, fb)
     times, offsets = times[times > pump_at], offsets[times > pump_at]
     figure("full_first_offset_ps", offsets[0] * 1e12)
+
+    # Lock as the lock detector declares it, raised and then held to the end
+    flag = measure.lock_flag(t, waves["v(lock)"], level)
+    figure("full_lock_flag", int(flag.held))
+    figure("full_lock_ns", (flag.rise - pump_at) * 1e9)
+
+    # The same rule judged from the edges
     start_index = measure.lock_index(offsets, LOCK_WINDOW, 2 * LOCK_CYCLES)
     held = start_index is not None and measure.holds_lock(offsets, LOCK_WINDOW, start_index)
     fb_rise = fb[0][fb[0] > times[-1] - 4 * LOCK_CYCLES * REF_PERIOD]
     frequency_error = abs(measure.period_and_frequency(fb_rise)[1] / decks.F_REF - 1)
-    figure("full_lock_ns", (times[start_index] - pump_at) * 1e9 if start_index is not None
+    figure("full_edge_lock_ns", (times[start_index] - pump_at) * 1e9 if start_index is not None
            else math.nan)
     figure("full_frequency_error_pct", frequency_error * 100)
-    figure("full_locked", int(held and frequency_error < 1e-3))
-    late = [edges[edges > times[-1] - 20 * REF_PERIOD] for edges in (*ref, *fb)]
-    figure("full_static_phase_error_ps", measure.static_phase_error(*late, last=10) * 1e12)
+    figure("full_edge_locked", int(held and frequency_error < 1e-3))
+    figure("full_locked", int(flag.held and held and frequency_error < 1e-3))
+
+    # Static phase error over the settled cycles among the last twenty
+    late = times > times[-1] - 20 * REF_PERIOD
+    settled = judge.settled_cycles(times[late], offsets[late], REF_PERIOD)
+    figure("full_settled_cycles", settled.starts.size)
+    figure("full_settled_ok", int(settled.enough))
+    figure("full_static_phase_error_ps", abs(float(np.mean(settled.means))) * 1e12)
+    figure("full_signed_static_phase_error_ps", float(np.mean(settled.means)) * 1e12)
+    figure("full_final_offset_ps", float(np.mean(offsets[-16:])) * 1e12)
+
+    # Duty of the corrector's output from the wake to the end, across the step
+    duty_change, _ = judge.duty_change(*ref, pump_at, t[-1], REF_PERIOD)
+    figure("full_ref_duty_change_pct", duty_change)
+    figure("full_vctrl_end_v", float(waves["v(xs.vctrl)"][-1]))
     figure("cpu_s", blocks.cpu_seconds())
     return 0
 

@@ -140,6 +140,30 @@ def align_reference(waves, ref_name, fb_name, level, offset, anchor_after, duty=
     raise spice.SimulationError("no detector preset leaves the detector idle at the anchor")
 
 
+def lead_step(anchor_ref, lead, duty=REF_DUTY):
+    """Reference step that brings the anchor's reference edge 'lead' ahead of fb.
+
+    The run is placed with ref and fb aligned at the anchor, and every source edge
+    from the returned instant on comes 'lead' earlier. The instant lies halfway
+    through the low level before the anchor's rising edge, so the corrector's delay
+    on that edge may be up to half the low level. The step shortens that low level
+    only, and the corrector never holds a level longer than in its settled run.
+    Returns the instant and the step (negative, in seconds).
+    """
+    anchor_ref = _number(anchor_ref, "anchor")
+    lead = _number(lead, "lead", positive=True)
+    duty = _number(duty, "duty", positive=True)
+    if duty >= 1:
+        raise MeasureError(f"duty {duty} is not below 1")
+    low = (1 - duty) * REF_PERIOD
+
+    # Keep the stepped edge well clear of the previous falling comparison
+    if lead >= low / 2:
+        raise MeasureError(f"a lead of {lead:.4e} s is not under half the reference's "
+                           f"{low:.4e} s low level")
+    return anchor_ref - low / 2, -lead
+
+
 # Checks of the ten judged cycles
 
 def cycles_per_feedback(clk0_rise, fb_rise, start, n, least):

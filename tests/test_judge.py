@@ -8,8 +8,8 @@ from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
     comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
     duty_change, final_offset, first_correction, frequency_error, next_trim_vctrl,
-    handed_over, offset_drift, settled_cycles, state_at_phase, superposed, trim_from_pair,
-    window_mean_change)
+    handed_over, lead_step, offset_drift, settled_cycles, state_at_phase, superposed,
+    trim_from_pair, window_mean_change)
 from sahel.measure import MeasureError
 
 PS = 1e-12
@@ -597,6 +597,59 @@ def test_reference_plan_rejects_garbled_waves():
         align_reference(waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
     with pytest.raises(KeyError):
         align_reference(waves, "ref", "missing", VDD / 2, 10 * PS, 8 * NS)
+
+
+def tt_placement():
+    """The whole deck's placing run at tt: fb starts high and falls at once, and its
+    first high level is short."""
+    source = PLACE_FIRST_EDGE + T_REF * np.arange(4)
+    ref = square(source + 114 * PS, source + 0.45 * T_REF + 315 * PS)
+    fb_rises = np.array([0.9155, 4.2525, 8.2506, 12.2504]) * NS
+    fb_falls = np.array([0.0499, 2.2546, 6.2498, 10.2492]) * NS
+    return {"time": PLACE_T, "v(ref)": ref, "v(fb)": square(fb_rises, fb_falls, True)}
+
+
+def test_reference_plan_at_200_ps_finds_no_idle_detector():
+    # The grid's first edge reaches the detector after both early fb edges
+    with pytest.raises(spice.SimulationError, match="no detector preset"):
+        align_reference(tt_placement(), "ref", "fb", VDD / 2, 200 * PS, 8 * NS)
+
+
+def test_lead_step_from_the_aligned_plan_leaves_the_detector_idle(report):
+    waves = tt_placement()
+    (first, rising, preset), _, anchor_ref = align_reference(
+        waves, "ref", "fb", VDD / 2, 0.0, 8 * NS)
+    assert rising and preset is None
+    step_at, step = lead_step(anchor_ref, 200 * PS)
+    report(f"\nlead step at {step_at / NS:.4f} ns, {step / PS:+.0f} ps")
+    assert step == pytest.approx(-200 * PS, abs=1e-18)
+    assert step_at == pytest.approx(anchor_ref - 0.55 * T_REF / 2, abs=1e-18)
+
+    # Move the arrivals from the step on, and check the pairing at the anchor
+    grid = first + 114 * PS + T_REF * np.arange(3)
+    falls = first + 0.45 * T_REF + 315 * PS + T_REF * np.arange(2)
+    sources = np.concatenate([grid - 114 * PS, falls - 315 * PS])
+    arrivals = np.concatenate([grid, falls]) + np.where(sources >= step_at, step, 0.0)
+    fb = [0.0499 * NS, 0.9155 * NS, 2.2546 * NS, 4.2525 * NS, 6.2498 * NS, 8.2506 * NS]
+    assert np.min(np.abs(arrivals - (8.2506 * NS - 200 * PS))) < 1e-15
+    assert detector_idle_before(sorted(arrivals), fb, 8.2506 * NS - 200 * PS)
+    assert detector_idle_before(sorted(arrivals), fb, 8.2506 * NS + 1 * PS)
+    assert not detector_idle_before(sorted(arrivals), fb, 8.2506 * NS - 1 * PS)
+
+
+@pytest.mark.parametrize("duty, before", [(0.45, 1.1 * NS), (0.5, 1.0 * NS)])
+def test_lead_step_halves_the_low_level(duty, before):
+    step_at, step = lead_step(16 * NS, 30 * PS, duty)
+    assert step_at == pytest.approx(16 * NS - before, abs=1e-18)
+    assert step == pytest.approx(-30 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("lead, duty", [(0.0, 0.45), (-200 * PS, 0.45), (1.1 * NS, 0.45),
+                                        (float("nan"), 0.45), ("200p", 0.45),
+                                        (200 * PS, 1.0), (200 * PS, 0.0)])
+def test_lead_step_rejects_bad_input(lead, duty):
+    with pytest.raises(MeasureError):
+        lead_step(16 * NS, lead, duty)
 
 
 # Trim step

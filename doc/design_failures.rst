@@ -1103,3 +1103,33 @@ Fix
    at ff, as before), and the loop locked at every corner. A placing run
    whose ``ref`` or ``fb`` lacks an edge is now refused by name (``judge.align_reference``, tested) instead of failing
    inside numpy.
+
+Whole transistor run placed at the 200 ps error
+-----------------------------------------------
+
+Symptom
+   ``make loop-full CORNER=tt`` stopped after its placing run with "no detector
+   preset leaves the detector idle at the anchor", so the whole settling run on
+   transistors had never started on the present ring, corrector and lock window.
+Cause
+   The whole run placed its reference grid 200 ps ahead of the anchor's ``fb``
+   rise, where the transistor runs place it at a zero offset. The divider's
+   ``fb`` starts high and falls 0.05 ns into the run, and its first high level is
+   short (rise at 0.92 ns, fall at 2.25 ns at tt). With the grid 200 ps earlier,
+   the rising source edge that would have reached the detector at 0.05 ns lies
+   64 ps before zero and is dropped, so the first reference edge reaches the
+   detector at 2.05 ns, after both early ``fb`` edges. The detector then pairs
+   every reference edge with the ``fb`` edge before it, a lead of about 1.8 ns,
+   and a preset of one latch stands for one extra edge only. The dropped edge
+   is not gone either: the corrector's settled state at zero still holds it on
+   its way to ``ref`` (114 ps of delay), which neither the plan nor the
+   detector's seeds model.
+Fix
+   The whole run is placed with ``ref`` and ``fb`` aligned, exactly as the
+   transistor runs are, and every source edge from halfway through the low level
+   before the wake comes 200 ps earlier (``judge.lead_step``), so the pump wakes
+   200 ps behind. The step shortens one low level of the reference and never
+   lengthens one. ``tests/test_judge.py`` replays the tt placing run's edges and
+   checks that the plan at 200 ps fails and that the stepped plan leaves the
+   detector idle up to the stepped edge. The two-run form's plan at tt has its
+   previous source edge 2.06 ns before zero, so no edge is in flight there.

@@ -206,6 +206,30 @@ rising and falling comparisons and averaged over each reference cycle in the sam
 way (``step_mismatch_pct``). The loop counts as locked only when the settling
 run locked and every check of the transistor runs passed.
 
+The whole settling run (``make loop-full``, outside CI) holds every block on
+transistors, with the lock window feeding the logic's lock detector as in the
+settling run. It is placed as the transistor runs are, with ``ref`` and ``fb``
+aligned, and every reference edge from halfway through the low level before the
+wake then comes 200 ps earlier (``judge.lead_step``), so the pump wakes 200 ps
+behind at the trimmed ``vctrl``. It runs 400 ns from the wake at 1.67 ps steps and
+prints the lock detector's flag and its rise after the wake (``full_lock_flag``,
+``full_lock_ns``), the start of the 32 in-window cycles judged from the edges
+(``full_edge_lock_ns``) and the static phase error over the settled cycles among
+the last twenty (``full_static_phase_error_ps``). Placed at the 200 ps error
+itself, the run had stopped after its placing run (``doc/design_failures.rst``,
+"Whole transistor run placed at the 200 ps error").
+
+It has not yet given a figure on the present circuits. Its one run at tt
+(``make loop-full CORNER=tt`` with ``SAHEL_JOBS=2``, commit 52d1322, schematic)
+got through the band search, trim, corrector settling and placing in about
+13 minutes of wall time, and its single 415 ns transient had used 120 CPU-minutes
+without finishing when this record was written, against about 99 CPU-minutes from
+the 143 CPU-s per 10 ns of the timed slice. Seven to eight other runs shared the
+machine's eight cores throughout. The two-run form's figures in the
+README (CI of d942e1f, tt: the flag rises 152.5 ns after the wake, the edges
+settle into the window from 14.7 ns, 1.26 ps of static phase error, 3241 CPU-s
+for the whole ``loop`` bench) therefore have no whole-transistor counterpart yet.
+
 The ``osc`` bench runs the ring with its output and divider buffers and the
 divider, every band at five ``vctrl`` levels, at both ends of supply and temperature
 of each corner. The ring runs from a source at the transistor regulator's DC output

@@ -152,7 +152,7 @@ The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
 reason in the output buffer's section, and the divider's range (every case from
 1.4 to 6.6 GHz at tt, ss and ff, `make tb_div`) in its own section.
-`make loop-full` has not been run on the current ring.
+`make loop-full` now starts and runs its whole 415 ns transient, but its one run at tt (commit 52d1322) had not finished after 120 CPU-minutes of that transient, so it has no figures yet (the loop section of the datasheet).
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
 and `signoff/pending` lists what is not met or not built yet, each with its reason.

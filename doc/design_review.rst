@@ -703,3 +703,149 @@ against the project's own benches.
        starve currents together, is folded once for the rising and falling
        edges, and the rest of each edge independently (doc/noise.rst, "Edges
        at both comparisons").
+
+Review after the noise, match and logic work
+--------------------------------------------
+
+The landed design was read again by three reviewers who had no part in it, each
+hunting one kind of failure: the analog blocks at their limits and with doubled
+wires, the noise, supply and mismatch estimates, and the control logic with its
+readiness for the flow. They read the netlists, RTL, benches and documents, ran
+short scratch decks, synthetic signals through the project's own functions,
+Icarus cases and a yosys synthesis, and reported only faults shown with a
+failing case. The changed plan was then reviewed again (J1 to J4). Rows whose
+part is not built stand in ``signoff/pending`` under their own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The match and supply benches timed only rising edges at VDD/2, while the
+       NMOS sampler samples as it turns off on the falling edge near Vmid + Vth.
+       With the duties of one tt seed (50.05, 50.77, 50.40, 50.40%) and perfect
+       rising spacing the falling spacing error is 2.59 degrees.
+     - high
+     - The sampler's turn-off level is taken at every corner from its own
+       device (``decks.sampler_turn_off``: the extrapolated threshold of its
+       channel with source and drain at vmid, 0.572, 0.534 and 0.599 V at tt,
+       ss and ff). ``match.quad_error_deg`` is the worse of the rising spacing
+       at VDD/2 and the falling spacing at that level, and the supply figure
+       takes the worse edge on both routes. The buffers' first stage is 2.5
+       times larger with 10 fF of coupling (J2).
+     - ``tests/test_measure.py`` (falling spacing of perfect rising edges with
+       unequal duties in both orders, the turn-off level's known answer),
+       ``tests/test_supply.py`` (falling edges moved alone, each kind's
+       buffer delay), the ``quadrature`` and ``supply_jitter`` rows.
+   * - H2
+     - Worst of 20 seeds is about a two-sigma figure. The 20-seed records gave
+       a mean plus three sigma of the worst spacing of 2.48, 2.64 and 2.54
+       degrees rising and 3.39, 3.67 and 2.96 degrees falling at tt, ss and ff.
+     - high
+     - The match bench prints a fitted mean plus three sigma of each spacing on
+       both edges, each phase's duty and each comparator's trip point, held by
+       project rows to the specification's limits. ``make match-many`` runs 200
+       seeds at one corner outside CI.
+     - Rows ``quadrature_three_sigma``, ``duty_three_sigma_low``,
+       ``duty_three_sigma_high``, ``vctrl_window_trip_three_sigma``;
+       ``tests/test_mismatch.py``; the many-seed run in ``doc/match.rst``.
+   * - H3
+     - ``make isf-check`` compared trajectories and never exercised
+       ``white_rate`` or ``white_psd``, kicked only ``n0``, ran four seeds and
+       ran in band 4 where the CI lock point is band 3.
+     - medium
+     - Seeded white currents on ``n0`` and on ``vhigh`` at the lock point that
+       ``blocks.lock_point`` finds, 16 seeds each, against the walk that
+       ``white_rate`` and ``white_psd`` predict, held within 0.75 to 1.25.
+     - ``make isf-check`` at tt on commit 7a05185: 1.045 on ``n0`` and 0.987 on
+       ``vhigh`` (doc/blocks/ring.rst); ``tests/test_ring_noise.py`` (twice
+       and half the density fail the gate).
+   * - H4
+     - ``interleaved_psd`` took the rising and falling comparisons as
+       independent, which halves the slow part of noise common to both (a
+       common 1 ps process at 2 MHz reads 0.71 ps through the tt loop where
+       it gives 1.01 ps).
+     - low
+     - Stages common to both comparisons (the divider's shared stages, the
+       detector's output stages, the corrector's tail bias) are folded once at
+       the full rate; only path-specific stages stay independent.
+     - ``tests/test_edge_noise.py`` (the common case against a direct
+       integral, the independent case, root 2 between them), the ``model``
+       jitter figures.
+   * - H5, H6, H7, H8, H9
+     - Gain calibration off the pump's law, a calibration that never ends,
+       power-on unknowns, an unsynchronised crossing into the reference domain,
+       writes reaching the loop while the pump runs.
+     - high to low
+     - Repairs of the control logic.
+     - Pending under ``H5`` to ``H9``.
+   * - H10
+     - The 4-fin mirror loads set the comparators' offset: a trip sigma of 9.1
+       and 11.5 mV, three sigma 27 and 35 mV, against the 10 mV row.
+     - high
+     - Inputs of 128 fins and loads of 96 fins for about 2.8 to 3.0 mV of trip
+       sigma (doc/blocks/vcomp.rst). The comparators, with the regulator that
+       feeds their divider, carry their offsets in the match bench.
+     - Rows ``vctrl_window_trip_seeds`` and ``vctrl_window_trip_three_sigma``
+       (``match``), ``vctrl_window_trip`` (``tb_vcomp``),
+       ``tests/test_comparators.py``.
+   * - H11, H12
+     - The lock window and the detector's reset pulse leave their bounds with
+       doubled wires and at cold ff.
+     - medium, low
+     - Part of the doubled-wire work.
+     - Pending under ``H11`` and ``H12``.
+   * - H13
+     - The single-edge mode halves the detector gain beyond the calibration's
+       reach.
+     - medium
+     - A times-two pump leg switched by the mode bit, with the fallback.
+     - Pending under ``H13`` and ``single-edge``.
+   * - H14
+     - At ss the ring's header leaves saturation at the top of the window with
+       no mismatch (-39.6 mV, -47.6 mV over the seeds).
+     - high
+     - Header and mirror widened from 256 and 64 to 2048 and 512 fins, judged
+       at the upper comparator's worst trip point over the seeds.
+     - Row ``header_headroom`` (``match``); the tries and their costs in
+       doc/blocks/ring.rst.
+   * - H15
+     - ``make loop-full CORNER=tt`` stopped after its placing run with "no
+       detector preset leaves the detector idle at the anchor".
+     - medium
+     - The full run places ``ref`` and ``fb`` aligned, as the two-run form
+       does, and then moves the reference edges before the wake 200 ps earlier
+       (``judge.lead_step``). The 200 ps shift had dropped the reference edge
+       that meets the divider's first ``fb`` edge, so the detector paired every
+       reference edge with the ``fb`` edge before it.
+     - ``tests/test_judge.py`` (the tt placing edges replayed: the shifted plan
+       fails, the stepped plan leaves the detector idle); the run of ``make
+       loop-full CORNER=tt`` in the datasheet's loop section.
+   * - J1
+     - Neither a higher ``vreg`` nor a lower window top saturates the header at
+       ss, and four times the fins was said to slow the band table 4.5%.
+     - high
+     - The header and mirror are eight times wider. Four times reached only
+       +1.1 mV at 0.44 V. The wider pair makes the ring faster, not slower,
+       because the diode lifts ``d1`` (doc/blocks/ring.rst).
+     - As H14; the ``osc`` rows at every corner.
+   * - J2
+     - The buffers' first stage sets each phase's duty, and the plan's 1.0% of
+       duty at three sigma allows 5.1 degrees of falling spacing.
+     - medium
+     - First stage 25, 10 and 15 fins with 10 fF and 200 kOhm. The sensitivity
+       estimate gives 0.22 to 0.24% sigma of adjacent duty difference, over
+       the 0.17% budget, because the ring alone gives 0.118%; the spacing rows
+       at three sigma hold it.
+     - As H1 and H2; doc/blocks/obuf.rst.
+   * - J3, J4
+     - One calibration table cannot hold I x D within 12% at ff; a bounded stop
+       of a failed calibration meets the window restart.
+     - medium
+     - Repairs of the control logic.
+     - Pending under ``J3`` and ``J4``.

@@ -77,10 +77,11 @@ Block              Instances in the decks                                 Device
 ``divbuf``         ``Xdb0``                                               6
 ``divbuf_dummy``   ``Xdbd1`` to ``Xdbd7``                                 6 each
 ``dcc``            ``Xdcc``                                               33
+``ldo``            ``Xldo`` of the regulator's operating points           all
+``vcomp``          ``Xvc`` of the comparator deck                         all
 ================== ====================================================== =======
 
-The regulator, the detector and the sampler loads carry no offsets. The ring
-deck holds 214 offsets and the corrector deck 33.
+The detector and the sampler loads carry no offsets.
 
 Runs
 ----
@@ -90,15 +91,35 @@ The bench first finds the corner's 3.0 GHz lock point as the loop bench does
 the regulator's DC level at the ring's current there). Then each seed and the
 circuit without mismatch get two decks.
 
+Each seed first gets its regulator and its comparators. The regulator's DC
+operating points are solved with the seed's offsets on every device of
+``ldo``, and its level at the lock point's ring current feeds the comparator
+deck, whose divider takes ``vreg`` (``sahel/comparators.py``: a DC sweep of
+``vctrl`` in 0.1 mV steps about each tap, the trip where each output crosses
+VDD/2). The trip errors are taken against 0.43 and 0.22 V, so the regulator's
+offset counts in them. The highest upper trip point over the seeds and the run
+without mismatch is the window top at which the header is judged.
+
 The ring deck holds the ring, the four output buffers with their sampler loads,
 the divider buffer and every dummy, as the ``phases`` run of the ``osc`` bench
 does. The rail comes from a source at the regulator's level through 0.5 Ohm,
 and ``vctrl`` sits at the nominal lock point. The phases are read from 8.5 to
 11 ns, after the buffers' self-bias has settled (see below). At 11 ns ``vctrl``
-steps to the top of the window (0.43 V) and the rail source to the regulator's
-level at the ring's current there, and the header headroom ``vreg`` -
-``vhigh`` and the header's saturation voltage (the model's ``vdssat``) are
-averaged over the last 0.5 ns of the 2 ns step. The run takes 2 ps steps.
+steps to the window top and the rail source to the seed's regulator level at
+the ring's current at 0.43 V, and the header headroom ``vreg`` - ``vhigh`` and
+the header's saturation voltage (the model's ``vdssat``) are averaged over the
+last 0.5 ns of the 2 ns step. The run takes 2 ps steps. The phases are taken at
+the nominal regulator level, because the loop moves ``vctrl`` to 3.0 GHz
+whatever the regulator's level.
+
+Each phase's sampler is an NMOS switch that samples as it turns off, on the
+falling edge of its phase. The bench times the spacing twice: on the rising
+edges at VDD/2, and on the falling edges at the switch's turn-off level. That
+level is the extrapolated threshold of the sampler's own 400-fin device with
+its source and drain at ``vmid`` (``decks.sampler_turn_off``): 0.572 V at tt,
+0.534 V at ss and 0.599 V at ff. The spacing error of a seed is the worse of
+the two edges. One percent of duty difference between adjacent phases moves
+their falling spacing by 3.6 degrees.
 
 The offsets move the ring's frequency with each seed (2.95 to 3.13 GHz at tt),
 because the mirror, V-I and floor devices set the ring's current. This does not
@@ -142,25 +163,35 @@ worst figure is printed.
 ============================ ==========================================================
 Figure                       Meaning
 ============================ ==========================================================
-``quad_error_deg``           Largest spacing error of the four phases, worst seed
+``quad_error_deg``           Largest spacing error on the worse edge, worst seed
+``quad_rise_deg``            The same on the rising edges at VDD/2
+``quad_fall_deg``            The same on the falling edges at the turn-off level
+``quad_3sigma_deg``          Greatest fitted abs(mean) + 3 sigma of the eight spacings
+``quad_rise_3sigma_deg``     The same over the four rising spacings
+``quad_fall_3sigma_deg``     The same over the four falling spacings
 ``duty_min_pct``             Least duty of any phase, worst seed
 ``duty_max_pct``             Greatest duty of any phase, worst seed
+``duty_3sigma_min_pct``      Least fitted mean - 3 sigma of any phase's duty
+``duty_3sigma_max_pct``      Greatest fitted mean + 3 sigma of any phase's duty
 ``ref_duty_error_pct``       Largest distance from 50% of the corrected reference, worst seed
-``headroom_min_mv``          Header headroom ``vreg`` - ``vhigh`` at 0.43 V, worst seed
-``vdssat_max_mv``            Header saturation voltage at 0.43 V, worst seed
-``headroom_margin_min_mv``   Headroom less the saturation voltage at 0.43 V, worst seed
+``trip_error_mv``            Largest trip error of either comparator, worst seed
+``trip_3sigma_mv``           Greatest fitted abs(mean) + 3 sigma of the two trip errors
+``vreg_sigma_mv``            Sigma of the regulator's level over the seeds
+``window_top_v``             Highest upper trip point, where the header is judged
+``headroom_min_mv``          Header headroom ``vreg`` - ``vhigh`` at the top, worst seed
+``vdssat_max_mv``            Header saturation voltage at the top, worst seed
+``headroom_margin_min_mv``   Headroom less the saturation voltage at the top, worst seed
 ``freq_min_ghz``             Ring frequency at the lock point, lowest seed
 ``freq_max_ghz``             Ring frequency at the lock point, highest seed
-``quad_error_sys_deg``       ``quad_error_deg`` without mismatch
-``duty_sys_min_pct``         ``duty_min_pct`` without mismatch
-``duty_sys_max_pct``         ``duty_max_pct`` without mismatch
-``ref_duty_error_sys_pct``   ``ref_duty_error_pct`` without mismatch
-``headroom_sys_mv``          ``headroom_min_mv`` without mismatch
-``header_vdssat_mv``         Header saturation voltage at 0.43 V without mismatch
-``headroom_margin_sys_mv``   ``headroom_margin_min_mv`` without mismatch
+``sampler_turn_off_v``       Turn-off level of the sampler's switch
+``*_sys_*``                  The same figures without mismatch
 ``dcc_settled_duty_pct``     Duty of the corrector's settled run without mismatch
 ``cpu_s``                    CPU seconds of the bench and every simulation it ran
 ============================ ==========================================================
+
+The fits take the sample mean and sigma of each figure over the seeds, so with
+20 seeds they are estimates of the tails, not bounds. The many-seed run shows
+the tails themselves.
 
 Results
 -------

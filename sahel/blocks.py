@@ -84,9 +84,9 @@ LDO_CURRENTS = (0.05e-3, 0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3, 0.6e-3, 0.7e-3,
 class Regulator:
     """The transistor regulator's DC operating points against its load current."""
 
-    def __init__(self, corner, folder, supply, temp=None, tag="ldo"):
+    def __init__(self, corner, folder, supply, temp=None, tag="ldo", seed=None):
         self.states = decks.ldo_states(corner, folder / tag, LDO_CURRENTS, supply, temp,
-                                       name=f"{tag}_states")
+                                       name=f"{tag}_states", seed=seed)
         self.vreg = np.array([state["vreg"] for state in self.states])
 
     def level(self, current):

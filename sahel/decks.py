@@ -1,6 +1,8 @@
 """Deck pieces shared by the command benches"""
 
-from . import spice
+import pathlib
+
+from . import mismatch, spice
 
 # vctrl window of the loop; the logic keeps the lock point inside it
 WINDOW = (0.22, 0.43)
@@ -138,24 +140,46 @@ def divider_ic(path):
             f"v({path}.q4)=0\n")
 
 
-def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states"):
-    """Regulator operating points at DC load currents: vreg and every inner node."""
-    import re
+def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states", seed=None):
+    """Regulator operating points at DC load currents: vreg and every inner node.
+
+    With a seed, every device of the regulator carries its threshold offset.
+    Where gmin and source stepping both fail, the deck is run again with every
+    node of the regulator seeded from a start-up transient at the first current.
+    """
     deck = spice.header(corner, "regulator operating points")
     if temp is not None:
         deck += f".temp {temp}\n"
     deck += f"Vsup vdd 0 {supply}\nVfast fast 0 0\nXldo vreg fast vdd 0 ldo\n"
     deck += f"Iload vreg 0 {currents[0]}\n"
-    deck += ".control\nset num_threads=1\noption numdgt=10\n"
+    deck += "@SEEDS@.control\nset num_threads=1\noption numdgt=10\n"
     for index, current in enumerate(currents):
         deck += f"alter Iload dc = {current}\nop\necho \"state {index}\"\nprint all\n"
     deck += ".endc\n.end\n"
+    if seed is not None:
+        deck, _ = mismatch.vary(deck, seed, ("ldo",))
     # KLU found no operating point of the regulator at tt, ss or ff, and each failed
     # attempt took about 13 s of CPU before Sparse 1.3 solved it in 1.5 s
-    result = spice.run(deck, folder, name, sparse_first=True)
+    try:
+        result = spice.run(deck.replace("@SEEDS@", ""), folder, name, sparse_first=True)
+    except spice.OperatingPointError:
+        print(f"  {name}: seeding the regulator from a start-up transient", flush=True)
+        start = ldo_start_state(deck, folder, f"{name}_seed", supply, currents[0])
+        seeds = " ".join(f"v({node})={value:.6f}" for node, value in start.items())
+        result = spice.run(deck.replace("@SEEDS@", f".nodeset {seeds}\n"), folder, name,
+                           sparse_first=True)
+    states = ldo_parse_states(result.log)
+    if len(states) != len(currents) or any("vreg" not in state for state in states):
+        raise spice.SimulationError(f"{name}: regulator operating points were not all printed")
+    return states
+
+
+def ldo_parse_states(log):
+    """Node voltages printed after each 'state N' line of an operating-point log."""
+    import re
     states, index = [], None
     node = re.compile(r"^(xldo\.[a-z0-9_]+|vreg)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
-    for line in result.log.splitlines():
+    for line in log.splitlines():
         if line.startswith("state "):
             index = int(line.split()[1])
             states.append({})
@@ -164,9 +188,56 @@ def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states"):
         if match and index is not None:
             key = match.group(1).lower()
             states[index][key.removeprefix("xldo.")] = float(match.group(2))
-    if len(states) != len(currents) or any("vreg" not in state for state in states):
-        raise spice.SimulationError(f"{name}: regulator operating points were not all printed")
     return states
+
+
+# Start-up seed: fast is held high so that the filter follows the reference, and
+# the load is a resistor, because a current sink drives an unstarted rail negative
+LDO_SEED_NS = 1000.0
+
+
+def ldo_start_state(deck, folder, name, supply, current):
+    """Every regulator node at the end of a supply ramp, from an operating-point deck.
+
+    The deck's supply, fast and load lines are replaced by a ramp, fast held high
+    and a resistor that draws the current at 0.55 V.
+    """
+    lines = []
+    for line in deck.replace("@SEEDS@", "").splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "vsup":
+            line = f"Vsup vdd 0 pwl(0 0 10n {supply})"
+        elif word == "vfast":
+            line = f"Vfast fast 0 pwl(0 0 10n {supply})"
+        elif word == "iload":
+            line = f"Rload vreg 0 {0.55 / current:.6g}"
+        elif word == ".control":
+            break
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    text += f".tran 0.5n {LDO_SEED_NS}n 0 0.5n\n"
+    text += spice.control([], waves=["all"], wave_file=f"{name}.txt")
+    spice.run(text.replace(spice.OPTRAN, ""), folder, name, stop_time=LDO_SEED_NS * 1e-9)
+    return ldo_last_point(pathlib.Path(folder) / f"{name}.txt")
+
+
+def ldo_last_point(path):
+    """Regulator node voltages on the last row of a 'wrdata ... all' file."""
+    rows = pathlib.Path(path).read_text().split("\n")
+    rows = [row.split() for row in rows if row.strip()]
+    if len(rows) < 3:
+        raise spice.SimulationError(f"{path}: fewer than two waveform rows")
+    names, last = rows[0], rows[-1]
+    if len(names) != len(last):
+        raise spice.SimulationError(f"{path}: {len(names)} names for {len(last)} values")
+    values = {}
+    for key, value in zip(names, last):
+        key = key.lower()
+        if key.startswith("xldo.") or key == "vreg":
+            values[key] = float(value)
+    if "vreg" not in values:
+        raise spice.SimulationError(f"{path}: no vreg column")
+    return values
 
 
 def ldo_ic(state, prefix="x"):

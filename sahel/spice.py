@@ -151,7 +151,7 @@ def run(deck, folder, name, stop_time=None, timeout=3600, nudge=None, transient_
         result.figures[f"{name}_optran"] = 1.0 if optran else 0.0
         result.figures[f"{name}_klu"] = 1.0 if solver == "klu" else 0.0
         return result
-    raise SimulationError(f"{name}: no operating point, with nudges and a transient one")
+    raise OperatingPointError(f"{name}: no operating point, with nudges and a transient one")
 
 
 class OperatingPointError(SimulationError):

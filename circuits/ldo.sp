@@ -6,7 +6,7 @@
 Nra xr vr tr vss nmos_sram l=40n nfin=3300 asej={3300*fin_area} adej={3300*fin_area} psej={3300*fin_edge+end_edge} pdej={3300*fin_edge+end_edge} $ 1 nA a fin: 3300 to 3000 fins holds the gap flat from -20 to 105 C
 Nrb ao vlo tr vss nmos_slvt l=40n nfin=3000 asej={3000*fin_area} adej={3000*fin_area} psej={3000*fin_edge+end_edge} pdej={3000*fin_edge+end_edge} $ 0.27 mV sigma: the pair sets 0.7 mV of vr spread
 Rrt tr vss {19k*res_scale} $ 5 uA tail with no device to mismatch
-Npla xr xr pla vdd pmos_lvt l=40n nfin=1000 asej={1000*fin_area} adej={1000*fin_area} psej={1000*fin_edge+end_edge} pdej={1000*fin_edge+end_edge} $ degenerated mirror: a third of its offset reaches the pair
+Npla xr xr pla vdd pmos_lvt l=40n nfin=1000 asej={1000*fin_area} adej={1000*fin_area} psej={1000*fin_edge+end_edge} pdej={1000*fin_edge+end_edge} $ degenerated mirror: a quarter of its offset reaches the pair
 Rpla vdd pla {33k*res_scale} $ 80 mV drop
 Nplb ao xr plb vdd pmos_lvt l=40n nfin=1000 asej={1000*fin_area} adej={1000*fin_area} psej={1000*fin_edge+end_edge} pdej={1000*fin_edge+end_edge} $ matches Npla
 Rplb vdd plb {33k*res_scale} $ matches Rpla
@@ -37,17 +37,17 @@ Nfn vr fast vf vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} pse
 Nfp vr fastb vf vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ passes the 0.31 V level
 
 * Error amplifier
-Ntail tl nmb vss vss nmos_slvt l=40n nfin=240 asej={240*fin_area} adej={240*fin_area} psej={240*fin_edge+end_edge} pdej={240*fin_edge+end_edge} $ 26 uA from Nmb: holds the gp pole above the loop crossover
+Ntail tl nmb vss vss nmos_slvt l=40n nfin=240 asej={240*fin_area} adej={240*fin_area} psej={240*fin_edge+end_edge} pdej={240*fin_edge+end_edge} $ 22 uA from Nmb: holds the gp pole above the loop crossover
 Nina xa fb tl vss nmos_lvt l=60n nfin=800 asej={800*fin_area} adej={800*fin_area} psej={800*fin_edge+end_edge} pdej={800*fin_edge+end_edge} $ 0.53 mV sigma; more fins put their gate-drain charge on gp
 Ninb gp vf tl vss nmos_lvt l=60n nfin=800 asej={800*fin_area} adej={800*fin_area} psej={800*fin_edge+end_edge} pdej={800*fin_edge+end_edge} $ matches Nina
-Nlda xa xa lda vdd pmos_rvt l=40n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge} $ degenerated: half of its offset reaches the input
-Rlda vdd lda {3.8k*res_scale} $ 50 mV drop leaves the loads saturated down to 0.2 mA
+Nlda xa xa lda vdd pmos_rvt l=40n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge} $ degenerated: a third of its offset reaches the input
+Rlda vdd lda {3.8k*res_scale} $ 50 mV drop at 13 uA
 Nldb gp xa ldb vdd pmos_rvt l=40n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_edge+end_edge} pdej={400*fin_edge+end_edge} $ matches Nlda
 Rldb vdd ldb {3.8k*res_scale} $ matches Rlda
 
 * Lag network at the pass gate
 Ccomp gp cz {2p*cap_scale} $ lag pole below 1 MHz
-Rz cz vdd {15k*res_scale} $ 15k: the amplifier's gate charge at gp lowers its pole, 60 degrees at ff, -20 C and 1 mA
+Rz cz vdd {15k*res_scale} $ 15k, because the pair's gate-drain charge lowers the gp pole: 64 degrees at ff, -20 C, 1 mA
 
 * Pass device
 Npass1 vreg gp vdd vdd pmos_slvt l=40n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_edge+end_edge} pdej={128*fin_edge+end_edge} $ 384 fins in three: 1 mA with 0.12 V across at ss, 105 C

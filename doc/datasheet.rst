@@ -243,7 +243,9 @@ Supply rejection
 A 5 mV, 100 MHz sine on the VDD pin gives 0.97 ps (tt), 1.12 ps (ss) and
 0.75 ps (ff) peak-to-peak at the outputs through the loop, against the 5 ps row
 (``supply`` runs of the CI of 9e34d70, schematic). The output buffers on VDD give
-most of it, because the regulator rejects 37 to 40 dB at 100 MHz. At 10 MHz the
+most of it, because the regulator rejected 37 to 40 dB at 100 MHz. These
+figures predate the present regulator, which rejects 31 to 36 dB at 100 MHz
+(its section below), and the ``supply`` bench has not been run on it. At 10 MHz the
 same ripple gives up to 3.3 ps, and at 1 MHz up to 1.6 ps, by a small-signal
 route, because the ring's floor current follows its rail below the bias tap's
 pole and the loop's error transfer is still 0.9 at 10 MHz. ``doc/supply.rst`` gives the

@@ -1103,3 +1103,27 @@ Fix
    at ff, as before), and the loop locked at every corner. A placing run
    whose ``ref`` or ``fb`` lacks an edge is now refused by name (``judge.align_reference``, tested) instead of failing
    inside numpy.
+
+Regulator reference under mismatch
+----------------------------------
+
+Symptom
+   With the specification's threshold offset on every device of the regulator,
+   20 fixed seeds put ``vreg`` between 0.43 and 0.73 V at 0.4 mA, one sigma 86,
+   70 and 98 mV at tt, ss and ff (``blocks.Regulator`` with ``seed``). No bench
+   had given the regulator's devices their offsets before.
+Cause
+   The reference copied a weak-inversion current through 8-fin PMOS mirrors into
+   ``Rref``. There 1 mV of offset is about 3% of current and of ``vr``, and a 2- or
+   3-fin core carried the 118 mV threshold difference. One sigma on ``Nbp2``
+   alone moved ``vreg`` by 88 mV.
+Fix
+   The reference is now the gap between an ``nmos_sram`` and an ``nmos_slvt``
+   device of 3300 and 3000 fins at equal currents, held across a resistor by a
+   loop of its own, with no mirror between the gap and ``vr``. The amplifier's
+   pair has 800 fins and its loads 400 with degeneration. One sigma is 1.95, 1.93
+   and 1.96 mV over the same seeds (doc/blocks/ldo.rst, "Matching"). The larger
+   pair needed ``Rz`` at 15 kOhm and ``Cflt`` at 10 pF, which cost up to 8 dB of
+   rejection at 100 MHz, and its operating point sometimes needs the start-up
+   seed that ``decks.ldo_states`` now falls back on.
+

@@ -222,10 +222,11 @@ itself, the run had stopped after its placing run (``doc/design_failures.rst``,
 It has not yet given a figure on the present circuits. Its one run at tt
 (``make loop-full CORNER=tt`` with ``SAHEL_JOBS=2``, commit 52d1322, schematic)
 got through the band search, trim, corrector settling and placing in about
-13 minutes of wall time, and its single 415 ns transient had used 120 CPU-minutes
-without finishing when this record was written, against about 99 CPU-minutes from
-the 143 CPU-s per 10 ns of the timed slice. Seven to eight other runs shared the
-machine's eight cores throughout. The two-run form's figures in the
+13 minutes of wall time, and its single 415 ns transient was stopped after about
+136 CPU-minutes, before its end, against about 99 CPU-minutes from the 143 CPU-s
+per 10 ns of the timed slice. Seven to eight other runs shared the machine's eight
+cores throughout. That run is on the 256-fin header, the earlier comparators and
+the earlier regulator. The two-run form's figures in the
 README (CI of d942e1f, tt: the flag rises 152.5 ns after the wake, the edges
 settle into the window from 14.7 ns, 1.26 ps of static phase error, 3241 CPU-s
 for the whole ``loop`` bench) therefore have no whole-transistor counterpart yet.

@@ -91,13 +91,45 @@ mismatch (doc/design_failures.rst, "Spacing error on the worst mismatch seed").
 Before it, the first `match` runs read 2.59, 2.51 and 2.76 degrees on seed 12 at
 tt, ss and ff. The header headroom row is the project's own. At ss the ring's
 header leaves saturation at the top of the `vctrl` window even without mismatch
-(-39.6 mV), so that row stands in `signoff/pending`. Commit 1fb17c2 widened
-the ring's header and mirror to 2048 and 512 fins and made the output buffer's
-first stage 2.5 times larger against duty mismatch. The table above predates it.
-Its `osc` runs, the header's headroom in scratch decks and the spacing estimates
-are in `doc/blocks/ring.rst` and `doc/blocks/obuf.rst`. A `model` run at tt
-estimates 2.87 ps of integrated jitter on it. The `match`, `supply` and `loop`
-benches, and `model` at ss and ff, have not been run on it.
+(-39.6 mV), so that row stood in `signoff/pending`.
+
+The table above predates four changes, each with its own runs:
+
+- The ring's header and mirror are 2048 and 512 fins, and the output buffer's
+  first stage is 2.5 times larger with 10 fF of coupling (commit 1fb17c2,
+  `doc/blocks/ring.rst` and `doc/blocks/obuf.rst`). Its `osc` runs at tt, ss and
+  ff meet every oscillator row: fmax 4.469 to 4.496, 3.903 to 3.968 and 4.968 to
+  5.034 GHz, least overlap 21.4, 24.6 and 18.2%, drift margin at least 16.3,
+  10.2 and 23.8 mV. A `model` run at tt estimates 2.87 ps of integrated jitter.
+- The `vctrl` comparators have 128-fin inputs and 96-fin loads, about 2.8 to
+  3.0 mV of trip sigma (`doc/blocks/vcomp.rst`, `tb_vcomp` 6.89 to 7.39 mV over
+  the twelve runs).
+- The regulator's reference is rebuilt for matching: with every device offset,
+  `vreg` spreads 1.95, 1.93 and 1.96 mV (sigma of 20 seeds) at tt, ss and ff,
+  where the earlier reference spread 86, 70 and 98 mV (`doc/blocks/ldo.rst`).
+  Its rejection at 100 MHz is 31.0 to 36.0 dB, up to 8 dB under the earlier one,
+  and the supply bench at tt reads 1.29 ps pp at 100 MHz, 3.83 ps at 1 MHz and
+  8.04 ps at 10 MHz (small-signal route, no limit).
+- The match bench times every spacing on the rising edges at VDD/2 and on the
+  falling edges where the sampler's switch turns off (0.572, 0.534 and 0.599 V),
+  holds the worse, gives the regulator and the comparators their offsets, judges
+  the header at the upper comparator's worst trip point, and prints fitted
+  three-sigma figures (`doc/match.rst`). On the tree of commit acd79f9, 20 seeds
+  at each corner read:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Spacing error on the worse edge, worst seed | 2.5 degrees | 1.62 | 1.56 | 1.73 |
+| Fitted mean + 3 sigma of the spacings, both edges | 2.5 degrees | 2.14 | 2.41 | 2.32 |
+| Least and greatest duty, worst seed | 48, 52% | 49.64, 50.71 | 49.39, 50.29 | 49.81, 51.12 |
+| Fitted duty, mean - 3 sigma and mean + 3 sigma | 48, 52% | 49.31, 50.92 | 49.10, 50.47 | 49.42, 51.37 |
+| Comparator trip error, worst seed | 10 mV | 6.37 | 6.82 | 7.60 |
+| Fitted trip error, mean + 3 sigma | 10 mV | 9.63 | 9.50 | 10.07 |
+| Header margin at the worst trip point, worst seed | 0 mV | 49.0 | 13.0 | 70.4 |
+
+  The fitted trip error misses at ff and stands in `signoff/pending`. These
+  figures were read from the ring and comparator runs of those `match` runs,
+  whose corrector decks were stopped before the end.
 
 The transistor runs start from a settled hand-over. Each plays the reference train
 from time zero at the phase of the corrector's settled run, and every net that the
@@ -158,7 +190,7 @@ The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
 reason in the output buffer's section, and the divider's range (every case from
 1.4 to 6.6 GHz at tt, ss and ff, `make tb_div`) in its own section.
-`make loop-full` now starts and runs its whole 415 ns transient, but its one run at tt (commit 52d1322) had not finished after 120 CPU-minutes of that transient, so it has no figures yet (the loop section of the datasheet).
+`make loop-full` now gets past its placing run into its 415 ns transient, but its one run at tt (commit 52d1322) was stopped after about 136 CPU-minutes of that transient, before its end, so it has no figures yet (the loop section of the datasheet).
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
 and `signoff/pending` lists what is not met or not built yet, each with its reason.

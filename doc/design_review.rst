@@ -793,7 +793,10 @@ part is not built stand in ``signoff/pending`` under their own key.
        feeds their divider, carry their offsets in the match bench.
      - Rows ``vctrl_window_trip_seeds`` and ``vctrl_window_trip_three_sigma``
        (``match``), ``vctrl_window_trip`` (``tb_vcomp``),
-       ``tests/test_comparators.py``.
+       ``tests/test_comparators.py``. The fitted three-sigma row reads 10.07 mV
+       at ff and stands in ``signoff/pending``. The regulator's reference, which
+       spread ``vreg`` by 86 mV sigma once its devices carried offsets, was
+       rebuilt for 1.95 mV (doc/blocks/ldo.rst).
    * - H11, H12
      - The lock window and the detector's reset pulse leave their bounds with
        doubled wires and at cold ff.

@@ -48,8 +48,11 @@ Xleak vlk lk_hi lk_lo vreg_lk vddl 0 vcomp
 * Damp the trapezoidal rule (xmu 0.1 in place of 0.5), and hold the local
 * truncation error to a seventh of ngspice's default (trtol 1 in place of 7),
 * because at ss, -20 C and 0.735 V the step collapsed on vctrl as a comparator
-* tripped with either alone.
-.options method=trap xmu=0.1 trtol=1
+* tripped with either alone. With 256-fin inputs the step also collapsed at ff,
+* -20 C and 0.735 V on the falling ramp, and a relative tolerance of 1e-3 (the
+* ring tables' own) carries it through; at 1e-3, 1e-4 with a 0.1 ns step, and
+* 1e-4 with xmu 0.3 that run read the same trip points within 1 uV.
+.options method=trap xmu=0.1 trtol=1 reltol=1e-3
 
 .control
 set num_threads=1

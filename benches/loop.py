@@ -22,10 +22,16 @@ INITIAL_ERROR = 200e-12
 LOCK_WINDOW = 80e-12
 LOCK_CYCLES = 32
 # The lock detector raises its flag about 150 ns after the pump wakes at every corner,
-# so 400 ns leaves 250 ns (62 reference cycles) over which it must hold. The run was
-# 600 ns until the lock window's transistors and the co-simulated detector made it
-# the sign-off's longest chain (about 31 minutes a corner).
-SETTLE_NS = 400.0
+# so 300 ns leaves about 130 ns (33 reference cycles, more than the 32 that raise it)
+# over which it must hold. The run was 600 ns, then 400 ns, and took about 2060 CPU-s
+# a corner at 400 ns and 2 ps steps on the machine of the CI of e6294fb, the largest
+# single run of the sign-off.
+SETTLE_NS = 300.0
+
+# The settling run's largest time step. Its edges are held to the local truncation
+# error either way, so the larger step only lengthens the quiet stretches between
+# comparisons.
+SETTLE_STEP_PS = 3.0
 
 # The corrector is enabled after 2 ns, as the sequencer does, so its integrator starts
 # from vref. 300 ns served at tt and ff but left it moving 1.2 mV in 40 ns at ss.
@@ -547,7 +553,8 @@ def settling_run(corner, folder, fit, band, gain, vctrl, dcc, pump):
     # Wake the pump just before the first counted comparison
     pump_at = aligned - 0.6e-9
     deck = settling_deck(corner, fit, band, gain, vctrl, dcc, pump, plan, SETTLE_NS,
-                         pump_at_ns=pump_at * 1e9, name="settle", detector=detector)
+                         pump_at_ns=pump_at * 1e9, max_step_ps=SETTLE_STEP_PS, name="settle",
+                         detector=detector)
     started = time.monotonic()
     result = spice.run(deck, folder, "settle", stop_time=SETTLE_NS * 1e-9, nudge=vctrl)
     seconds = time.monotonic() - started

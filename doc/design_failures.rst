@@ -1229,3 +1229,21 @@ Fix
    checks that the plan at 200 ps fails and that the stepped plan leaves the
    detector idle up to the stepped edge. The two-run form's plan at tt has its
    previous source edge 2.06 ns before zero, so no edge is in flight there.
+
+Comparator trip error over three sigma with the regulator's offset
+------------------------------------------------------------------
+
+Symptom
+   With every device of the comparators and the regulator offset, the fitted
+   mean plus three sigma of the trip error over 20 seeds read 10.07 mV at ff
+   against 10 mV (9.63 at tt, 9.50 at ss), in the clean-clone CI of e6294fb.
+Cause
+   The regulator's ``vreg`` spreads 1.96 mV sigma at ff, and the ladder passes
+   0.78 of it to the upper threshold, about 1.5 mV sigma on top of the
+   comparator's own 2.8 to 3.1 mV.
+Fix
+   Inputs and loads doubled to 256 and 192 fins. At ff, -20 C and 0.735 V the
+   comparator bench's step then collapsed on ``vctrl`` on the falling ramp at
+   ``reltol`` 1e-4. At 1e-3 (the ring tables' own tolerance), at 1e-4 with a
+   0.1 ns step, and at 1e-4 with ``xmu`` 0.3 that run gave the same trip points
+   within 1 uV, and the bench now runs at 1e-3.

@@ -17,7 +17,7 @@ points.
    ================ ========= =====================================================
    Port             Direction Description
    ================ ========= =====================================================
-   ``vctrl``        input     Loop filter node, loaded by two 128-fin gates only
+   ``vctrl``        input     Loop filter node, loaded by two 256-fin gates only
    ``vc_hi``        output    High while ``vctrl`` is above 0.43 V, VDD level
    ``vc_lo``        output    High while ``vctrl`` is below 0.22 V, VDD level
    ``vreg``         input     Ring supply from the regulator, 0.55 V, 0.5 uA load
@@ -51,9 +51,9 @@ the input at 0.7 to 0.8 of its size.
    ============================== ============= =============
    Device                         Upper (``h``) Lower (``l``)
    ============================== ============= =============
-   Input pair, SLVT               2 x 128 NMOS  2 x 128 PMOS
-   Mirror load, LVT               2 x 96 PMOS   2 x 96 NMOS
-   Second stage, LVT              96 PMOS       96 NMOS
+   Input pair, SLVT               2 x 256 NMOS  2 x 256 PMOS
+   Mirror load, LVT               2 x 192 PMOS  2 x 192 NMOS
+   Second stage, LVT              192 PMOS      192 NMOS
    Tail                           16 NMOS       16 PMOS
    Second-stage sink              8 NMOS        8 PMOS
    Output inverter, 20 nm         2 + 2         2 + 2
@@ -67,6 +67,18 @@ logic needs 64 consecutive cycles with a flag high before it acts.
 
 Mismatch
 --------
+
+The inputs and loads were first sized at 128 and 96 fins. The ``match`` bench
+gives the regulator its offsets too, and the regulator's ``vreg`` (1.95 mV
+sigma) reaches the trips through the ladder at 0.78 and 0.40 of itself. With
+that share, the first sizes read a fitted mean plus three sigma of the trip
+error of 9.63, 9.50 and 10.07 mV at tt, ss and ff in the clean-clone CI of
+e6294fb, against the 10 mV row. The inputs and loads were then doubled to 256
+and 192 fins, which takes each device's share down by root 2. The tables below
+that follow were taken on the first sizes, and the device sensitivities scale
+by 0.71. On the doubled sizes, the regulator and comparators of the ``match``
+bench's seeds 1 to 20 (``match.regulator_and_comparators`` at each corner's lock
+point, schematic) read the fitted trip errors given in the README.
 
 Each FinFET takes a threshold offset of 15 mV over the root of its fin count
 (``sahel/mismatch.py``). ``sahel.comparators.trip_points`` places the block

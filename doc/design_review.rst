@@ -788,13 +788,14 @@ part is not built stand in ``signoff/pending`` under their own key.
      - The 4-fin mirror loads set the comparators' offset: a trip sigma of 9.1
        and 11.5 mV, three sigma 27 and 35 mV, against the 10 mV row.
      - high
-     - Inputs of 128 fins and loads of 96 fins for about 2.8 to 3.0 mV of trip
-       sigma (doc/blocks/vcomp.rst). The comparators, with the regulator that
+     - Inputs of 256 fins and loads of 192 fins for about 2 mV of trip sigma
+       (doc/blocks/vcomp.rst). The comparators, with the regulator that
        feeds their divider, carry their offsets in the match bench.
      - Rows ``vctrl_window_trip_seeds`` and ``vctrl_window_trip_three_sigma``
        (``match``), ``vctrl_window_trip`` (``tb_vcomp``),
-       ``tests/test_comparators.py``. The fitted three-sigma row reads 10.07 mV
-       at ff and stands in ``signoff/pending``. The regulator's reference, which
+       ``tests/test_comparators.py``. At 128 and 96 fins the fitted three-sigma
+       row read 10.07 mV at ff, so the inputs and loads were doubled (8.10,
+       9.28 and 8.67 mV at tt, ss and ff). The regulator's reference, which
        spread ``vreg`` by 86 mV sigma once its devices carried offsets, was
        rebuilt for 1.95 mV (doc/blocks/ldo.rst).
    * - H11, H12

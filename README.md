@@ -101,9 +101,10 @@ The table above predates four changes, each with its own runs:
   ff meet every oscillator row: fmax 4.469 to 4.496, 3.903 to 3.968 and 4.968 to
   5.034 GHz, least overlap 21.4, 24.6 and 18.2%, drift margin at least 16.3,
   10.2 and 23.8 mV. A `model` run at tt estimates 2.87 ps of integrated jitter.
-- The `vctrl` comparators have 128-fin inputs and 96-fin loads, about 2.8 to
-  3.0 mV of trip sigma (`doc/blocks/vcomp.rst`, `tb_vcomp` 6.89 to 7.39 mV over
-  the twelve runs).
+- The `vctrl` comparators have 256-fin inputs and 192-fin loads, about 2 mV of
+  trip sigma (`doc/blocks/vcomp.rst`). `tb_vcomp` reads 7.52 to 8.53 mV over the
+  twelve runs (`signoff sim signoff/sahel.toml tb_vcomp` on commit 6f20a5c,
+  schematic).
 - The regulator's reference is rebuilt for matching: with every device offset,
   `vreg` spreads 1.95, 1.93 and 1.96 mV (sigma of 20 seeds) at tt, ss and ff,
   where the earlier reference spread 86, 70 and 98 mV (`doc/blocks/ldo.rst`).
@@ -123,13 +124,18 @@ The table above predates four changes, each with its own runs:
 | Fitted mean + 3 sigma of the spacings, both edges | 2.5 degrees | 2.14 | 2.41 | 2.32 |
 | Least and greatest duty, worst seed | 48, 52% | 49.64, 50.71 | 49.39, 50.29 | 49.81, 51.12 |
 | Fitted duty, mean - 3 sigma and mean + 3 sigma | 48, 52% | 49.31, 50.92 | 49.10, 50.47 | 49.42, 51.37 |
-| Comparator trip error, worst seed | 10 mV | 6.37 | 6.82 | 7.60 |
-| Fitted trip error, mean + 3 sigma | 10 mV | 9.63 | 9.50 | 10.07 |
+| Comparator trip error, worst seed (128-fin inputs) | 10 mV | 6.37 | 6.82 | 7.60 |
+| Fitted trip error, mean + 3 sigma (128-fin inputs) | 10 mV | 9.63 | 9.50 | 10.07 |
+| Comparator trip error, worst seed (256-fin inputs) | 10 mV | 5.40 | 6.08 | 6.20 |
+| Fitted trip error, mean + 3 sigma (256-fin inputs) | 10 mV | 8.10 | 9.28 | 8.67 |
 | Header margin at the worst trip point, worst seed | 0 mV | 49.0 | 13.0 | 70.4 |
 
-  The fitted trip error misses at ff and stands in `signoff/pending`. These
-  figures were read from the ring and comparator runs of those `match` runs,
-  whose corrector decks were stopped before the end.
+  These figures were read from the ring and comparator runs of those `match`
+  runs, whose corrector decks were stopped before the end. The fitted trip error
+  of the first comparators missed at ff, so their inputs and loads were doubled.
+  The rows for the doubled comparators come from the regulator and comparator
+  runs of the match bench alone (`match.regulator_and_comparators` at each
+  corner's lock point, seeds 1 to 20, on commit 6f20a5c, schematic).
 
 The transistor runs start from a settled hand-over. Each plays the reference train
 from time zero at the phase of the corrector's settled run, and every net that the

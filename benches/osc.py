@@ -21,6 +21,10 @@ DRIFT_REACH = 0.10
 
 # Sampler load step between two phases for the quadrature check
 LOAD_STEP = 1.05
+# The load step is run at the hot, low-supply end only, where it read largest at
+# every corner (0.23, 0.30 and 0.18 degree at tt, ss and ff against 0.14 to 0.26
+# elsewhere), to save 72 s of CPU in each of the other nine runs
+LOAD_STEP_AT = (105.0, 0.665)
 
 
 def other_end(value, ends):
@@ -142,11 +146,14 @@ def main():
     moves = (("supply", supply, None), ("temp", corner.vdd, temp), ("both", supply, temp))
     calls = [(moved_fit, (corner, folder, band, s, t, label)) for label, s, t in moves]
     calls += [(quadrature, (corner, folder / "quadrature", band, vctrl, vreg)),
-              (loaded_quadrature, (corner, folder / "quadrature_load", band, vctrl, vreg)),
               (start_up, (corner, folder / "start", vreg))]
+    load_step = (abs(corner.temp - LOAD_STEP_AT[0]) < 0.5
+                 and abs(corner.vdd - LOAD_STEP_AT[1]) < 1e-3)
+    if load_step:
+        calls.append((loaded_quadrature, (corner, folder / "quadrature_load", band, vctrl, vreg)))
     results = blocks.side_by_side(calls)
     moved = dict(zip([label for label, _, _ in moves], results[:3]))
-    (error, duties), loaded, (held, started) = results[3:]
+    (error, duties), (held, started) = results[3:5]
 
     # Drift of the 3.0 GHz band's farthest lock points over supply and temperature
     middle = decks.LOCK_POINTS[50]
@@ -180,7 +187,8 @@ def main():
         figure(f"duty_sys_{clock}_pct", duty)
     figure("duty_sys_min_pct", min(duties))
     figure("duty_sys_max_pct", max(duties))
-    figure("quad_error_load_step_deg", loaded)
+    if load_step:
+        figure("quad_error_load_step_deg", results[5])
 
     # Start-up from the equal-pair latch
     figure("start_edges_before_reset", held)

@@ -255,7 +255,8 @@ window's edges of the lock points 10% either side of the middle of the 3.0 GHz
 band when supply, temperature or both move to their other end. The duty and
 quadrature figures are those of the four phases at the 3.0 GHz lock point with
 no mismatch, and ``quad_error_load_step_deg`` the quadrature error with the
-sampler of ``clk90`` 5% heavier. ``ring_current_max_ma`` is the largest current
+sampler of ``clk90`` 5% heavier. The load step is run at 105 C and 0.665 V only,
+where the tables below read it largest at every corner. ``ring_current_max_ma`` is the largest current
 from ``vreg`` over the sweep, and ``cpu_s`` the CPU time of the run.
 
 ``osc`` at tt:

@@ -28,6 +28,9 @@ RING_STEP_PS = 2.0
 
 # Corrector deck, from its settled state without mismatch
 DCC_RUN_NS = 440.0
+# A 440 ns run takes about 70 CPU-s at 5 ps. A 2.5 ps run gave the same duty to 1e-4
+# points, while 6, 7 and 8 ps moved single seeds by up to 0.02 to 0.04 points and 10 ps
+# stopped on a too-small time step at ref_in, so the step stays at 5 ps.
 DCC_STEP_PS = 5.0
 DCC_READ_NS = 40.0
 DCC_SETTLED_MV = 0.5

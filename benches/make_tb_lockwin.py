@@ -14,13 +14,26 @@ WINDOWS = (20, 40, 80, 160)
 DEFAULT_CODE = 2
 FIRST = 0.5          # first reference edge, ns
 SPACING = 2.0        # one comparison every half period, ns
+READ = 1.5           # late is read this long after its comparison, ns
+TAIL = 0.1           # a run ends this long after its last read, ns
 EDGE = 20            # 0 to 100% edge time of the sources, ps
 # searched comparisons: (edge, lag) in this order
 SEARCH = (("rise", True), ("fall", True), ("rise", False), ("fall", False))
 FIXED = (10, 30, 60)
-BRACKET = 4.0        # half width of the bisection bracket around the estimate, ps
-STEPS = 5
-SETUP = 0.0          # margin at which the sampler is taken to flip, ps, for the first estimate
+
+# Over every corner and code the thresholds lay 1.4 ps below to 0.6 ps above
+# the zero-margin estimate, so the bracket is centred 0.5 ps below it and has
+# 0.75 ps to spare on either side.
+BRACKET = 2.0        # half width of the bisection bracket around the estimate, ps
+STEPS = 4
+SETUP = 0.5          # margin at which the sampler is taken to flip, ps, for the first estimate
+
+# Maximum time steps, ps. The thresholds read 0.2 to 2.4 ps longer at 2 ps than
+# at 1 ps, so the estimate and the bisection keep 1 ps. The fixed cases lie 6 ps
+# or more from every threshold and run on their own at 3 ps, which lengthens
+# the thresholds by 1 to 6 ps and leaves every judged case 5 ps clear.
+SEARCH_STEP = 1.0
+FIXED_STEP = 3.0
 
 
 # The D pin of DFFHQNx1_ASAP7_75t_R is the gate pair NM2 and NM14 (3 RVT fins
@@ -67,8 +80,11 @@ def deck():
     rows = comparisons()
     search = [row for row in rows if isinstance(row[3], str)]
     fixed = [row for row in rows if not isinstance(row[3], str)]
-    stop_all = FIRST + SPACING * len(rows)
-    stop_search = FIRST + SPACING * len(search)
+    last_all = FIRST + SPACING * (len(rows) - 1) + READ
+    last_search = FIRST + SPACING * (len(search) - 1) + READ
+    stop_all = last_all + TAIL
+    stop_search = last_search + TAIL
+    search_tran = f"tran {SEARCH_STEP / 2:g}p {stop_search:g}n 0 {SEARCH_STEP:g}p"
     initial = " ".join(f"{name}={{window}}" for _, _, _, name in search)
     lines = [
         "* tb_lockwin lock-window thresholds behind the detector, pump and filter",
@@ -112,8 +128,13 @@ def deck():
         "* Start the detector cleared and the filter at mid window",
         ".ic v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(vctrl)=0.325 v(xlf.nz)=0.325",
         "",
-        "* The operating point with the pump at ff needs the relaxed vntol and gmin",
-        ".options method=trap itl1=1000 gmin=1e-11 vntol=1e-5",
+        "* Keep only the nets that the control block reads",
+        ".save v(vdd) v(wnom) v(late) v(xdut.ck) v(xdut.sd)",
+        "",
+        "* The operating point with the pump at ff needs the relaxed vntol and gmin.",
+        "* Newton from the start and gmin stepping fail at every corner, so the",
+        "* operating point goes straight to source stepping, 10 s sooner each run.",
+        ".options method=trap gmin=1e-11 vntol=1e-5 noopiter gminsteps=0",
         "",
         ".control",
         "set num_threads=1",
@@ -135,8 +156,8 @@ def deck():
         "let seen_in = vector(n) * 0",
         "let seen_out = vector(n) * 0",
         "",
-        f"echo \"tb_lockwin: first run, {len(rows)} comparisons to {stop_all:g} ns\"",
-        f"tran 0.5p {stop_all:g}n 0 1p",
+        f"echo \"tb_lockwin: first run, {len(search)} searches at the nominal window to {stop_search:g} ns\"",
+        search_tran,
         "let tlast = time[length(time) - 1]",
         "let half = v(vdd)[0] / 2",
         "let nominal = v(wnom)[0]",
@@ -145,7 +166,7 @@ def deck():
         "  let err[k] = nominal",
         "  let k = k + 1",
         "end",
-        f"if tlast lt {stop_all - 0.1:g}e-9",
+        f"if tlast lt {last_search:g}e-9",
         "  echo \"error: first run stopped at $&tlast s\"",
         "  let failed = failed + 1",
         "end",
@@ -169,13 +190,23 @@ def deck():
         "  let k = k + 1",
         "end",
         "",
+        "* Run the fixed cases behind the searches at the nominal window",
+        f"echo \"tb_lockwin: fixed run, {len(rows)} comparisons to {stop_all:g} ns\"",
+        "reset",
+        f"tran {FIXED_STEP / 2:g}p {stop_all:g}n 0 {FIXED_STEP:g}p",
+        "let tlast = time[length(time) - 1]",
+        f"if tlast lt {last_all:g}e-9",
+        "  echo \"error: fixed run stopped at $&tlast s\"",
+        "  let failed = failed + 1",
+        "end",
+        "",
         "* Read the fixed cases; an error of three quarters of the window is",
         "* printed but not judged, as it lies inside the corners' spread",
         "echo \"tb_lockwin: fixed cases (edge, error in ps, late)\"",
     ]
     for index, edge, lag, error in fixed:
         signed = error if lag else -error
-        sample = FIRST + SPACING * index + 1.5
+        sample = FIRST + SPACING * index + READ
         lines += [
             f"meas tran v_{index} find v(late) at={sample:g}n > /dev/null",
             f"let out_{index} = v_{index} gt half",
@@ -201,15 +232,15 @@ def deck():
         lines.append(f"  alterparam e{index} = $&v")
     lines += [
         "  reset",
-        f"  tran 0.5p {stop_search:g}n 0 1p",
+        f"  {search_tran}",
         "  let tlast = time[length(time) - 1]",
-        f"  if tlast lt {stop_search - 0.1:g}e-9",
+        f"  if tlast lt {last_search:g}e-9",
         "    echo \"error: bisection run stopped at $&tlast s\"",
         "    let failed = failed + 1",
         "  end",
         "  let k = 0",
         "  while k lt n",
-        f"    let ts = ({FIRST:g} + {SPACING:g} * k + 1.5) * 1e-9",
+        f"    let ts = ({FIRST:g} + {SPACING:g} * k + {READ:g}) * 1e-9",
         "    meas tran vl find v(late) at=$&ts > /dev/null",
         "    if vl gt half",
         "      let hi[k] = err[k]",

@@ -70,3 +70,11 @@ def test_broken_order_is_refused(monkeypatch):
     monkeypatch.setattr(maker, "SEARCH", (("fall", True), ("rise", True), ("rise", False), ("fall", False)))
     with pytest.raises(ValueError):
         maker.comparisons()
+
+
+def test_searches_keep_one_picosecond_steps():
+    print("time steps of the runs and the final bisection cell")
+    runs = [line.split() for line in maker.deck().splitlines() if line.lstrip().startswith("tran ")]
+    assert len(runs) == 3
+    assert runs[0][4] == runs[2][4] == "1p"
+    assert 2 * maker.BRACKET / 2 ** maker.STEPS <= 0.25

@@ -84,8 +84,11 @@ parameter ``code``, which the rows step through 0 to 3.
 The threshold of the code is found separately for a lagging and a leading
 feedback, on rising and on falling comparisons. A first run estimates each
 threshold from the time between the fall of ``sd`` and the rise of ``ck``.
-Five bisection runs then move the feedback edge inside 4 ps either side of the
-estimate, so each threshold is known within 0.13 ps. A search that never sees
+Over every corner and code the thresholds lie 1.4 ps below to 0.6 ps above
+that estimate. Four bisection runs then move the feedback edge inside 2 ps
+either side of a point 0.5 ps below the estimate, so each threshold is known
+within 0.13 ps. The first run and the bisection runs take 1 ps steps, because
+the thresholds read 0.2 to 2.4 ps longer at 2 ps. A search that never sees
 both outcomes, a run cut short or a missing edge counts in
 ``measure_failures``, which the row ``lock_window_search`` holds at zero.
 ``window_ps`` is the mean of the four thresholds and ``window_error_pct`` the
@@ -111,7 +114,10 @@ largest distance of any of them from the nominal window.
    ======================= ================ ================ ================
 
 The twelve runs took 14 minutes of wall time on 8 cores, eight at once and
-then four. Each run simulates 75 ns. Until this split the window code was
+then four, with 75 ns at 1 ps steps in each run. The bench now simulates
+40.5 ns at 1 ps and 32.1 ns at 3 ps a run, which takes 330 to 420 CPU-s against
+693 s (ff, code 3, in runs beside others on this machine), and prints every figure and fixed case of the table exactly as
+before. Until this split the window code was
 stepped between comparisons in one run a corner (288 ns, 19 minutes); that
 deck read the 20 ps code exactly as this one, and the later codes within
 1.5 ps (160 ps at ff: 123.94 ps then, 124.69 ps now), because each code's run
@@ -121,7 +127,9 @@ The fixed cases put the feedback 10, 30 and 60 ps late and early on rising and
 falling comparisons at every code. ``late`` reads 1 exactly where the error
 exceeds the nominal window (30 and 60 ps on the 20 ps code, 60 ps on the 40 ps
 code) at every corner. The figure ``fixed_case_misses`` counts the cases that
-do not, and the row ``lock_window_cases`` holds it at zero.
+do not, and the row ``lock_window_cases`` holds it at zero. The fixed cases
+run on their own at 3 ps steps, which lengthen the thresholds by 1 to 6 ps and
+leave every judged case at least 5 ps clear.
 
 The delay of the chain spreads 1.54 to 1 from ff to ss, as every gate of the
 kit does over these corners, against the 1.67 to 1 that plus and minus 25%

@@ -1247,3 +1247,37 @@ Fix
    ``reltol`` 1e-4. At 1e-3 (the ring tables' own tolerance), at 1e-4 with a
    0.1 ns step, and at 1e-4 with ``xmu`` 0.3 that run gave the same trip points
    within 1 uV, and the bench now runs at 1e-3.
+
+CI over its two-hour limit on a slower machine
+----------------------------------------------
+
+Symptom
+   The clean-clone CI of e6294fb took 121.6 minutes for ``make test`` on an
+   8-core machine about 2.2 times slower than the one of the CI of d942e1f (the
+   logic bench alone 442 against 202 CPU-s). Its benches took about 55,400
+   CPU-s: ``loop`` 7527 to 8027 a corner, ``match`` 2872 to 3126, ``model`` 1119
+   to 1305, ``osc`` 617 to 770 a run, ``tb_lockwin`` about 600 a run.
+Cause
+   The work itself was the bound, as before: the runs filled the eight cores for
+   95% of the wall time. The comparators' and the header's new sizes added
+   devices to every deck that holds the regulator, ring and buffers, and eight
+   runs at once on this machine cost about 30% more CPU each than one run alone
+   (the loop bench at ss took 5637 CPU-s alone against 7536 in the CI).
+Fix
+   The loop bench's settling run lasts 300 ns at 3 ps steps in place of 400 ns
+   at 1.67 ps (``make loop CORNER=ss`` on e19824a: settled at 148 ns, locked 1,
+   1078 s). The loop bench's corrector settles 420 ns at 5 ps and runs its last
+   80 ns at the transistor runs' step from that state (duty within 0.0005
+   points and state nodes within 0.012 mV of the one-run form at tt, ss and
+   ff, about half the CPU). The lock-window bench runs its fixed cases in a run
+   of their own at 3 ps and bisects four times in a 2 ps bracket, which gives
+   every threshold of the twelve runs exactly as before at 330 to 420 CPU-s a
+   run against 693. The oscillator bench runs its sampler load step at 105 C
+   and 0.665 V only, where it read largest.
+Tried and dropped
+   The match bench's corrector runs at a coarser step: at 6, 7 and 8 ps some
+   seeds' reference duty moved by 0.021 to 0.037 points against the 5 ps runs
+   (converged: 2.5 ps gives the same within 0.0001), and at 10 ps ngspice stops
+   with "timestep too small" at ``ref_in``. A shorter first run: at ss most seeds
+   meet the settling test only from 400 to 440 ns. The lock-window searches at
+   2 ps read the thresholds 0.2 to 2.4 ps longer.

@@ -214,28 +214,28 @@ that way at tt, -20 C and 0.735 V even with these options, so the bias stays at
 Limit of the row
 ----------------
 
-The ``osc`` bench keeps the farthest lock points at least 13.8 mV inside the
-0.22 to 0.43 V window over supply and temperature (``drift_margin_mv``,
-doc/design_review.rst). A comparator that trips that far inside the window
-restarts a good lock. The row ``vctrl_window_trip`` therefore holds the worst
-trip point without mismatch within 10 mV of its nominal level, which leaves
-3.8 mV of the drift margin. The trip sigma under mismatch is given above and is
-judged by the match bench.
+The ``osc`` bench keeps the farthest lock points inside the 0.22 to 0.43 V
+window over supply and temperature (``drift_margin_mv``, row ``drift_window``).
+A comparator that trips inside a farthest lock point restarts a good lock. The
+least drift margin was 13.8 mV on the former ring header and reads 9.89 mV (ss,
+-20 C, 0.735 V) on the 2048-fin header in the clean-clone CI of e6294fb. The
+row ``vctrl_window_trip`` holds the worst trip point without mismatch within
+10 mV of its nominal level, and the ``match`` rows ``vctrl_window_trip_seeds``
+and ``vctrl_window_trip_three_sigma`` hold the trips under mismatch to the same
+10 mV.
 
 Open problems
 -------------
 
-* The match bench does not call ``sahel.comparators.trip_points`` yet, so no
-  row holds the trip spread under mismatch.
-* Without mismatch the upper trip reaches +7.4 mV on the rising ramp with
-  ``vreg`` at 0.5574 V. Three sigma of mismatch on top of that (8.5 mV) would
-  pass the 13.8 mV drift margin of the farthest lock points, if the highest
-  ``vreg``, the slowest ramp delay and the worst lock point fell on one part.
-* The whole transistor deck (``make loop``, ``make slice``, ``make
-  loop-full``) has not been run with the resized comparators, whose operating
-  point converges less readily at -20 C than the former one
-  (``doc/design_failures.rst``, "Leakage operating point of the resized
-  comparators").
+* The 10 mV of the rows is wider than the least drift margin (9.89 mV). No row
+  judges a trip point against the lock point of the same corner, supply and
+  temperature, so a part with the worst trip, the highest ``vreg`` and the
+  farthest lock point on one side is not covered by a run.
+* ``make loop CORNER=ss`` on commit e19824a ran the whole transistor deck with
+  the 256-fin comparators and locked (``locked`` 1). ``make slice`` and ``make
+  loop-full`` have not been run with them. Their operating point converges less
+  readily at -20 C than the former one (``doc/design_failures.rst``, "Leakage
+  operating point of the resized comparators").
 * In ``circuits/sahel.sp`` the block is ``Xvc vctrl vc_hi vc_lo vreg vdd vss
   vcomp``. Its outputs are macro pins for the logic; the loop bench's settling
   run, whose oscillator is behavioural, has no ``vreg`` and so no comparators.

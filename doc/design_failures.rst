@@ -1259,9 +1259,9 @@ Symptom
    to 1305, ``osc`` 617 to 770 a run, ``tb_lockwin`` about 600 a run.
 Cause
    The work itself was the bound, as before: the runs filled the eight cores for
-   95% of the wall time. The comparators' and the header's new sizes added
-   devices to every deck that holds the regulator, ring and buffers, and eight
-   runs at once on this machine cost about 30% more CPU each than one run alone
+   95% of the wall time. Beside the slower machine, the match bench now runs the
+   regulator and comparators of every seed, and eight runs at once on this
+   machine cost about 30% more CPU each than one run alone
    (the loop bench at ss took 5637 CPU-s alone against 7536 in the CI).
 Fix
    The loop bench's settling run lasts 300 ns at 3 ps steps in place of 400 ns

@@ -27,115 +27,104 @@ FinFET under one per-fin rule (`circuits/junctions.inc`, stated in the datasheet
 Each figure names the run that made it. The rows are those of the specification
 and the project's own rows.
 
-The figures come from the clean-clone CI run of commit d942e1f (`.ci/run` with
+The figures come from the clean-clone CI run of commit e6294fb (`.ci/run` with
 an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
 signoff/sahel.toml` runs `make osc`, `make model`, `make loop`, `make supply`,
 `make match` and `make logic`, and the block benches `tb_lockwin` and `tb_vcomp`,
 at every corner. An `osc` or `tb_vcomp` cell spans the four ends of supply and
 temperature at that corner (12 runs each), a `tb_lockwin` cell the four window
-codes; the other benches run at the corner itself. The `osc`, `model`, `match`
-and `supply` rows read the same as in the CI of 9e34d70. Jitter and phase noise are estimates from simulated sensitivities and
+codes; the other benches run at the corner itself. The first table holds every
+row that sign-off judged, the second some figures of the same runs that no row
+judges. Jitter and phase noise are estimates from simulated sensitivities and
 device noise (`doc/noise.rst`), with flicker from the BSIM-CMG defaults, because
 the ASAP7 cards carry no noise parameters.
 
-| Figure | Limit | tt | ss | ff | Bench |
+| Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band at 25% of the window | 2.4 GHz | 2.05 to 2.17 GHz | 1.87 to 2.00 GHz | 2.18 to 2.28 GHz | `osc` |
-| Highest frequency, fastest band at 75% of the window | 3.6 GHz | 4.39 to 4.55 GHz | 3.88 to 3.98 GHz | 4.85 to 5.09 GHz | `osc` |
-| Least band overlap | 8% | 17.39 to 33.34% | 20.44 to 37.10% | 14.48 to 29.47% | `osc` |
-| Ring gain, least over greatest at 25 to 75% of the window | 0.7 | 0.876 to 0.905 | 0.834 to 0.901 | 0.856 to 0.920 | `osc` |
-| Drift margin of the farthest lock points | 0 mV | 26.7 to 31.9 mV | 22.9 to 34.2 mV | 16.2 to 27.1 mV | `osc` |
-| Least systematic duty of the phases, no mismatch | 49.5% | 49.71 to 50.33% | 49.61 to 50.12% | 49.77 to 50.45% | `osc` |
-| Greatest systematic duty of the phases, no mismatch | 50.5% | 49.72 to 50.36% | 49.69 to 50.29% | 49.77 to 50.45% | `osc` |
-| Systematic quadrature error, no mismatch |  | 0.011 to 0.049 degrees | 0.126 to 0.268 degrees | 0.001 to 0.013 degrees | `osc` |
-| Quadrature error, one sampler 5% heavier |  | 0.18 to 0.23 degrees | 0.23 to 0.29 degrees | 0.14 to 0.17 degrees | `osc` |
-| Ring start from its equal-pair latch | 1 | 1 | 1 | 1 | `osc` |
-| Quadrature spacing error, worst of 20 mismatch seeds | 2.5 degrees | 1.83 degrees | 1.68 degrees | 2.07 degrees | `match` |
-| Least duty of any phase, 20 seeds | 48% | 49.55% | 49.17% | 49.75% | `match` |
-| Greatest duty of any phase, 20 seeds | 52% | 50.78% | 50.49% | 51.18% | `match` |
-| Corrector's residual reference duty error, 20 seeds (stretch) | 1% | 1.08% | 0.84% | 1.76% | `match` |
-| Header headroom less its saturation voltage, top of the window, 20 seeds | 0 mV | -1.7 mV | -47.6 mV | 29.5 mV | `match` |
-| Bandwidth, least over bands | 10 MHz | 15.9 MHz | 18.8 MHz | 12.8 MHz | `model` |
-| Bandwidth, greatest over bands | 25 MHz | 19.9 MHz | 21.6 MHz | 16.1 MHz | `model` |
-| Peaking, worst over bands | 2 dB | 1.09 dB | 1.23 dB | 1.67 dB | `model` |
-| Integrated jitter, 100 kHz to 125 MHz at 3.0 GHz (estimate) | 5 ps (stretch 4) | 2.53 ps | 2.46 ps | 2.52 ps | `model` |
-| Largest jitter source, the ring's bias chain (estimate) |  | 2.00 ps | 1.82 ps | 2.00 ps | `model` |
-| Output phase noise at 1 MHz (estimate) |  | -104.3 dBc/Hz | -104.4 dBc/Hz | -105.2 dBc/Hz | `model` |
-| Jitter-power figure of merit (regulator, ring and buffers) |  | -231.9 dB | -232.9 dB | -230.8 dB | `model` |
-| Supply-induced jitter, 5 mV at 100 MHz on the VDD pin | 5 ps pp | 0.97 ps | 1.12 ps | 0.75 ps | `supply` |
-| The same at 1 MHz and 10 MHz (small-signal route) |  | 1.57, 3.33 ps | 1.11, 1.03 ps | 1.22, 3.11 ps | `supply` |
-| Lock: the lock detector's flag in the settling run, and every check of the transistor runs | 1 | 1 | 1 | 1 | `loop` |
-| Settling run: lock detector's flag after the pump wakes, from 200 ps |  | 152.5 ns | 148.5 ns | 152.5 ns | `loop` |
-| Settling run: start of the 32 in-window cycles, judged from the edges |  | 14.7 ns | 14.7 ns | 14.7 ns | `loop` |
-| Open-loop frequency error handed to the loop | 0.02% | -0.0004% | 0.0012% | -0.0010% | `loop` |
-| Duty change of `ref`, wake to the end of the judged cycles | 0.05% | 0.0016% | -0.0031% | -0.0015% | `loop` |
-| Offsets at the wake, rising and falling |  | -0.2, -3.0 ps | -0.4, -1.6 ps | 0.1, -6.9 ps | `loop` |
-| Settled judged cycles | 4 | 10 | 10 | 10 | `loop` |
-| Reference spur at 250 MHz, and the record's floor | -35 dBc | -79.0 (floor -103.1) dBc | -87.6 (floor -100.5) dBc | -67.3 (floor -94.3) dBc | `loop` |
-| Reference spur at 500 MHz, and the record's floor | -35 dBc | under the floor, -103.1 dBc | under the floor, -100.5 dBc | -92.5 (floor -94.3) dBc | `loop` |
-| Static phase error, settled judged cycles | 25 ps | 1.26 ps | 0.70 ps | 1.50 ps | `loop` |
-| Drift of the judged offsets | 1 ps a cycle | -0.007 ps | -0.004 ps | 0.016 ps | `loop` |
-| First correction after a 40 ps step, measured over expected | 0.7 to 1.4 | 1.01 | 1.00 | 1.00 | `loop` |
-| Model against the transistor loop, 40 ps phase step | 20% | 2.7% | 3.5% | 3.0% | `loop` |
-| Model against the settling run |  | 5.3% | 5.3% | 5.6% | `loop` |
-| Power at 3.0 GHz | 12 mW | 1.13 mW | 0.99 mW | 1.46 mW | `loop` |
-| Cold start from reset to lock at 3.0 GHz (model, with the sequencer's timing) |  | 14.23 us | 14.24 us | 14.27 us | `model` |
-| Failed checks of the logic bench, 19 cases at each corner's plant, one run | 0 | 0 | 0 | 0 | `logic` |
-| Logic outputs unknown after reset (Icarus, no corner) | 0 | 0 | no corner | no corner | `logic` |
-| Lock-window thresholds against 20, 40, 80 and 160 ps, worst code | 25% | 7.43% | 21.53% | 22.27% | `tb_lockwin` |
-| Lock-window fixed cases on the wrong side, and failed searches | 0 | 0, 0 | 0, 0 | 0, 0 | `tb_lockwin` |
-| Trip points of the `vctrl` comparators against 0.43 and 0.22 V, over `vreg`'s range | 10 mV | 6.21 to 6.29 mV | 6.27 to 6.35 mV | 6.16 to 6.25 mV | `tb_vcomp` |
+| `range_low` | Lowest frequency of the lowest band | at most 2.4 GHz | 2.028 to 2.214 GHz | 1.847 to 2.036 GHz | 2.176 to 2.341 GHz |
+| `range_high` | Highest frequency of the highest band | at least 3.6 GHz | 4.443 to 4.49 GHz | 3.882 to 3.96 GHz | 4.969 to 5.027 GHz |
+| `band_overlap` | Least overlap of adjacent bands, as a share of frequency | at least 8 % | 21.6 to 37.34 % | 24.99 to 41.2 % | 18.4 to 33.17 % |
+| `lock_typical` | Closed loop reaches and holds lock, typical corner | at least 1  | 1 |  |  |
+| `lock` | Closed loop reaches and holds lock | at least 1  | 1 | 1 | 1 |
+| `spur_250` | Reference spur at 250 MHz offset | at most -35 dBc | -77.31 dBc | -89.77 dBc | -67.57 dBc |
+| `spur_500` | Reference spur at 500 MHz offset | at most -35 dBc | -96.32 dBc | -103.1 dBc | -86.15 dBc |
+| `spur_250_stretch` | Reference spur at 250 MHz offset, stretch | at most -40 dBc | -77.31 dBc | -89.77 dBc | -67.57 dBc |
+| `spur_500_stretch` | Reference spur at 500 MHz offset, stretch | at most -40 dBc | -96.32 dBc | -103.1 dBc | -86.15 dBc |
+| `static_phase_error` | Static phase error, mean of rising and falling edges, pump untrimmed | at most 25 ps | 0.9923 ps | 0.5028 ps | 0.9228 ps |
+| `power` | Supply power at 3.0 GHz | at most 12 mW | 1.292 mW |  |  |
+| `model_agreement` | Model against transistors, response to the phase step | at most 20 % | 3.148 % | 4.203 % | 2.563 % |
+| `bandwidth_low` | Least closed-loop bandwidth over bands | at least 10 MHz | 14.99 MHz | 19.65 MHz | 13.54 MHz |
+| `bandwidth_high` | Greatest closed-loop bandwidth over bands | at most 25 MHz | 19.32 MHz | 21.73 MHz | 15.85 MHz |
+| `peaking` | Greatest closed-loop peaking over bands | at most 2 dB | 1.131 dB | 1.245 dB | 1.611 dB |
+| `jitter` | Integrated jitter 100 kHz to 125 MHz at 3.0 GHz, estimate | at most 5 ps | 2.87 ps | 2.929 ps | 2.841 ps |
+| `jitter_stretch` | Integrated jitter at 3.0 GHz, estimate, stretch | at most 4 ps | 2.87 ps | 2.929 ps | 2.841 ps |
+| `lock_time` | Cold start to lock at 3.0 GHz, model | no limit ns | 1.428e+04 ns | 1.428e+04 ns | 1.427e+04 ns |
+| `quadrature` | Quadrature spacing error, worst sample, untrimmed | at most 2.5 deg | 1.62 deg | 1.561 deg | 1.731 deg |
+| `duty_low` | Least duty cycle of any phase, worst sample | at least 48 % | 49.63 % | 49.39 % | 49.81 % |
+| `duty_high` | Greatest duty cycle of any phase, worst sample | at most 52 % | 50.71 % | 50.29 % | 51.12 % |
+| `reference_duty` | Duty error left by the duty corrector, worst sample | at most 1 % | 1.08 % | 0.8368 % | 1.756 % |
+| `supply_jitter` | Supply-induced jitter through the loop response | at most 5 ps | 1.291 ps | 1.339 ps | 1.116 ps |
+| `logic_bench` | Failed checks of the logic bench | at most 0  | 0 |  |  |
+| `reset_unknowns` | Outputs unknown after reset in Icarus | at most 0  | 0 |  |  |
+| `ring_start` | Ring oscillates after reset from its equal-pair latch | at least 1  | 1 | 1 | 1 |
+| `drift_window` | Farthest lock points stay inside the vctrl window over supply and temperature | at least 0 mV | 15.46 to 42.23 mV | 9.894 to 44.12 mV | 22.7 to 39.23 mV |
+| `duty_systematic_low` | Least duty of any phase at 3.0 GHz with no mismatch, the duty budget's systematic share | at least 49.5 % | 49.63 to 50.37 % | 49.62 to 50.17 % | 49.68 to 50.48 % |
+| `duty_systematic_high` | Greatest duty of any phase at 3.0 GHz with no mismatch, the duty budget's systematic share | at most 50.5 % | 49.64 to 50.4 % | 49.7 to 50.34 % | 49.68 to 50.48 % |
+| `gain_flatness` | Least over greatest ring gain between 25 and 75% of the vctrl window, worst band | at least 0.7  | 0.8503 to 0.9128 | 0.8008 to 0.8819 | 0.8994 to 0.9507 |
+| `header_headroom` | Least vreg - vhigh less the header's saturation voltage (BSIM-CMG vdssat) at the upper vctrl comparator's worst trip point over the mismatch seeds, so that the header stays a current source | at least 0 mV | 48.98 mV | 13.04 mV | 70.39 mV |
+| `quadrature_three_sigma` | Greatest fitted /mean/ + 3 sigma of the four spacing errors on the rising and the falling edges over the seeds | at most 2.5 deg | 2.138 deg | 2.408 deg | 2.323 deg |
+| `duty_three_sigma_low` | Least fitted mean - 3 sigma of any phase's duty over the seeds | at least 48 % | 49.31 % | 49.1 % | 49.42 % |
+| `duty_three_sigma_high` | Greatest fitted mean + 3 sigma of any phase's duty over the seeds | at most 52 % | 50.92 % | 50.47 % | 51.37 % |
+| `vctrl_window_trip_seeds` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V over the mismatch seeds | at most 10 mV | 6.374 mV | 6.821 mV | 7.602 mV |
+| `vctrl_window_trip_three_sigma` | Greatest fitted /mean/ + 3 sigma of the trip errors against 0.43 and 0.22 V over the mismatch seeds | at most 10 mV | 9.634 mV | 9.501 mV | 10.07 mV |
+| `lock_window` | Worst threshold of each window code against 20, 40, 80 and 160 ps, lagging and leading, rising and falling comparisons | at most 25 % | 5.335 to 7.43 % | 15.18 to 21.53 % | 19.75 to 22.27 % |
+| `lock_window_cases` | Fixed cases of each window code (10, 30 and 60 ps lagging and leading on both edges) that read the wrong side of the window | at most 0  | 0 | 0 | 0 |
+| `lock_window_search` | Searches of the lock-window bench that failed: a run cut short, a missing edge, or a threshold outside its bracket | at most 0  | 0 | 0 | 0 |
+| `vctrl_window_trip` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V; 10 mV keeps them outside the farthest lock points, whose least drift margin is 13.8 mV (osc) | at most 10 mV | 7.054 to 7.218 mV | 7.209 to 7.388 mV | 6.893 to 7.082 mV |
+| `vctrl_window_measures` | Measures of the comparator bench that failed: a trip point not found, or an output not at its level | at most 0  | 0 | 0 | 0 |
 
-The output buffer's first stage was doubled in commit 9e34d70 against threshold
-mismatch (doc/design_failures.rst, "Spacing error on the worst mismatch seed").
-Before it, the first `match` runs read 2.59, 2.51 and 2.76 degrees on seed 12 at
-tt, ss and ff. The header headroom row is the project's own. At ss the ring's
-header leaves saturation at the top of the `vctrl` window even without mismatch
-(-39.6 mV), so that row stood in `signoff/pending`.
-
-The table above predates four changes, each with its own runs:
-
-- The ring's header and mirror are 2048 and 512 fins, and the output buffer's
-  first stage is 2.5 times larger with 10 fF of coupling (commit 1fb17c2,
-  `doc/blocks/ring.rst` and `doc/blocks/obuf.rst`). Its `osc` runs at tt, ss and
-  ff meet every oscillator row: fmax 4.469 to 4.496, 3.903 to 3.968 and 4.968 to
-  5.034 GHz, least overlap 21.4, 24.6 and 18.2%, drift margin at least 16.3,
-  10.2 and 23.8 mV. A `model` run at tt estimates 2.87 ps of integrated jitter.
-- The `vctrl` comparators have 256-fin inputs and 192-fin loads, about 2 mV of
-  trip sigma (`doc/blocks/vcomp.rst`). `tb_vcomp` reads 7.52 to 8.53 mV over the
-  twelve runs (`signoff sim signoff/sahel.toml tb_vcomp` on commit 6f20a5c,
-  schematic).
-- The regulator's reference is rebuilt for matching: with every device offset,
-  `vreg` spreads 1.95, 1.93 and 1.96 mV (sigma of 20 seeds) at tt, ss and ff,
-  where the earlier reference spread 86, 70 and 98 mV (`doc/blocks/ldo.rst`).
-  Its rejection at 100 MHz is 31.0 to 36.0 dB, up to 8 dB under the earlier one,
-  and the supply bench at tt reads 1.29 ps pp at 100 MHz, 3.83 ps at 1 MHz and
-  8.04 ps at 10 MHz (small-signal route, no limit).
-- The match bench times every spacing on the rising edges at VDD/2 and on the
-  falling edges where the sampler's switch turns off (0.572, 0.534 and 0.599 V),
-  holds the worse, gives the regulator and the comparators their offsets, judges
-  the header at the upper comparator's worst trip point, and prints fitted
-  three-sigma figures (`doc/match.rst`). On the tree of commit acd79f9, 20 seeds
-  at each corner read:
-
-| Figure | Limit | tt | ss | ff |
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Spacing error on the worse edge, worst seed | 2.5 degrees | 1.62 | 1.56 | 1.73 |
-| Fitted mean + 3 sigma of the spacings, both edges | 2.5 degrees | 2.14 | 2.41 | 2.32 |
-| Least and greatest duty, worst seed | 48, 52% | 49.64, 50.71 | 49.39, 50.29 | 49.81, 51.12 |
-| Fitted duty, mean - 3 sigma and mean + 3 sigma | 48, 52% | 49.31, 50.92 | 49.10, 50.47 | 49.42, 51.37 |
-| Comparator trip error, worst seed (128-fin inputs) | 10 mV | 6.37 | 6.82 | 7.60 |
-| Fitted trip error, mean + 3 sigma (128-fin inputs) | 10 mV | 9.63 | 9.50 | 10.07 |
-| Comparator trip error, worst seed (256-fin inputs) | 10 mV | 5.40 | 6.08 | 6.20 |
-| Fitted trip error, mean + 3 sigma (256-fin inputs) | 10 mV | 8.10 | 9.28 | 8.67 |
-| Header margin at the worst trip point, worst seed | 0 mV | 49.0 | 13.0 | 70.4 |
+| Largest jitter source, the ring's bias chain (estimate) | 2.429 ps | 2.421 ps | 2.382 ps | `model` |
+| Jitter of the filter resistor (estimate) | 1.001 ps | 0.9106 ps | 1.017 ps | `model` |
+| Output phase noise at 1 MHz (estimate) | -104.5 dBc/Hz | -104 dBc/Hz | -105.4 dBc/Hz | `model` |
+| Jitter-power figure of merit (estimate) | -230.2 dB | -230.7 dB | -228.9 dB | `model` |
+| Supply-induced jitter, 5 mV at 1 MHz (small-signal route) | 3.827 ps pp | 2.837 ps pp | 2.56 ps pp | `supply` |
+| Supply-induced jitter, 5 mV at 10 MHz (small-signal route) | 8.044 ps pp | 5.664 ps pp | 6.39 ps pp | `supply` |
+| Settling run: lock flag after the pump wakes, from 200 ps | 148.5 ns | 148.5 ns | 152.5 ns | `loop` |
+| Floor of the spur record | -115.3 dBc | -120.5 dBc | -92.03 dBc | `loop` |
+| Sampler's turn-off level | 0.5723 V | 0.5342 V | 0.5994 V | `match` |
+| Falling-edge spacing error, worst seed | 1.62 deg | 1.494 deg | 1.731 deg | `match` |
+| Rising-edge spacing error, worst seed | 1.436 deg | 1.561 deg | 1.73 deg | `match` |
 
-  These figures were read from the ring and comparator runs of those `match`
-  runs, whose corrector decks were stopped before the end. The fitted trip error
-  of the first comparators missed at ff, so their inputs and loads were doubled.
-  The rows for the doubled comparators come from the regulator and comparator
-  runs of the match bench alone (`match.regulator_and_comparators` at each
-  corner's lock point, seeds 1 to 20, on commit 6f20a5c, schematic).
+Four changes came after that run. The `vctrl` comparators' inputs and loads were
+doubled (commit b5b16bd): `tb_vcomp` then read 7.52 to 8.53 mV over its twelve
+runs (`signoff sim signoff/sahel.toml tb_vcomp` on commit 6f20a5c, schematic),
+and the regulator and comparator runs of the match bench alone
+(`match.regulator_and_comparators` at each corner's lock point, seeds 1 to 20,
+commit 6f20a5c) read a worst trip error of 5.40, 6.08 and 6.20 mV and a fitted
+mean plus three sigma of 8.10, 9.28 and 8.67 mV at tt, ss and ff, in place of the
+`vctrl_window_trip`, `vctrl_window_trip_seeds` and `vctrl_window_trip_three_sigma`
+figures above. The loop bench's settling run was cut to 300 ns at 3 ps steps:
+`make loop CORNER=ss` on commit e19824a read `settle_lock_ns` 148.5, `locked` 1,
+a 250 MHz spur of -89.8 dBc, 0.50 ps of static phase error and 4.21% of model
+agreement, within 0.1 dB, 0.01 ps and 0.02 points of the ss figures above. The loop bench's corrector now settles in two
+runs, and the lock-window bench runs its fixed cases apart. Both read their
+earlier figures within 0.0005 points and exactly (doc/design_failures.rst).
+
+The ring's header and mirror are 2048 and 512 fins, and the output buffer's first
+stage is 2.5 times larger with 10 fF of coupling (commit 1fb17c2,
+`doc/blocks/ring.rst` and `doc/blocks/obuf.rst`). The regulator's reference is
+rebuilt for matching: with every device offset, `vreg` spreads 1.95, 1.93 and
+1.96 mV (sigma of 20 seeds) at tt, ss and ff, where the earlier reference spread
+86, 70 and 98 mV (`doc/blocks/ldo.rst`). The `vctrl` comparators have 256-fin
+inputs and 192-fin loads. With the first 128-fin inputs the fitted trip error
+read 10.07 mV at ff against 10 mV in the CI of e6294fb (`doc/blocks/vcomp.rst`).
+The match bench times every spacing on the rising edges at VDD/2 and on the
+falling edges where the sampler's switch turns off, holds the worse, gives the
+regulator and the comparators their offsets, judges the header at the upper
+comparator's worst trip point, and prints fitted three-sigma figures
+(`doc/match.rst`).
 
 The transistor runs start from a settled hand-over. Each plays the reference train
 from time zero at the phase of the corrector's settled run, and every net that the
@@ -190,7 +179,7 @@ table (`trim_fit_error_mv`).
 `doc/tuning_tt.png` (the ring table of the `model` run at tt) and `doc/lock_tt.png`
 (the settling run of the `loop` run at tt) are drawn by `doc/plots.py`, and
 `doc/phase_noise_tt.png` (the output phase noise by source, an estimate) by
-`doc/phase_noise.py`, from the tt runs of that CI.
+`doc/phase_noise.py`, from the tt runs of the CI of d942e1f (the lock plot) and of 9e34d70 (the others).
 
 The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
@@ -225,18 +214,19 @@ simulations side by side (default 4, also in CI). With `SAHEL_SLOTS` set to a co
 slots, lock files under `build/slots`, so that signoff's parallel benches do not put
 three or four runs on each core, which costs CPU time (`sahel/slots.py`).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit d942e1f with
-this machine's ngspice 45 (`/usr/local/bin/ngspice`, the one CI runs) on 8 cores,
-took 58.2 minutes of wall time (`make test` 3481 s, of which the specification
-check of `signoff run` took 3384 s) and ended in SIGNOFF OPEN; 866 tests passed.
-The whole run took 433 CPU-minutes. The command benches took: `loop` 3241 (tt),
-3246 (ss) and 3576 s (ff), `match` 1525, 1701 and 1508 s, `model` 543, 505 and
-602 s, `osc` 277 to 313 s a run, `supply` 263, 241 and 312 s and `logic` 202 s;
-the twelve `tb_lockwin` and twelve `tb_vcomp` runs ran last. The CI of 577f113
-(and the landing CI of e938410) took about 65 minutes, when up to four ngspice
-runs shared each core, which cost CPU time (doc/design_failures.rst, "Transistor
-loop too slow for CI"), and its settling run was 600 ns long. The CI's 30-minute
-aim is not met, and the 60-minute bound is met with 1.8 minutes to spare.
+The last clean-clone run of `.ci/run` with an empty HOME, on commit e6294fb with
+this machine's ngspice 45 on 8 cores (AMD EPYC, about 2.2 times slower than the
+machine of the CI of d942e1f, which took 58.2 minutes), took 121.6 minutes
+for `make test` and ended in SIGNOFF OPEN; 985 tests passed. The
+command benches took 770 CPU-minutes, and the twelve `tb_lockwin` runs about
+600 CPU-s each and the twelve `tb_vcomp` runs 120 to 180. In CPU seconds: `loop` 7527 to 8027 a run (3 runs), `match` 2872 to 3126 a run (3 runs), `model` 1119 to 1305 a run (3 runs), `supply` 493 to 605 a run (3 runs), `osc` 617 to 770 a run (12 runs), `logic` 442.
+signoff starts the twelve `osc` runs first, so the loop bench's chain starts
+about 18 minutes in. That run is within 1.6 minutes of the two-hour limit, so the
+loop bench's settling run, its corrector's settling, the lock-window bench and
+the oscillator's load step were cut after it (doc/design_failures.rst, "CI over
+its two-hour limit on a slower machine"). No clean-clone run of the cut tree has
+finished beside other work yet. The CI's 30-minute aim and its 60-minute bound are
+not met on this machine.
 
 ## Other targets
 

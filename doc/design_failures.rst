@@ -1273,7 +1273,10 @@ Fix
    of their own at 3 ps and bisects four times in a 2 ps bracket, which gives
    every threshold of the twelve runs exactly as before at 330 to 420 CPU-s a
    run against 693. The oscillator bench runs its sampler load step at 105 C
-   and 0.665 V only, where it read largest.
+   and 0.665 V only, where it read largest. The background benches left one
+   of the eight slots free for the whole run, so once the loop bench's chains
+   had ended one core idled until the block benches started. They now leave it
+   only while a loop chain holds its lifetime lock (``sahel/slots.py``).
 Tried and dropped
    The match bench's corrector runs at a coarser step: at 6, 7 and 8 ps some
    seeds' reference duty moved by 0.021 to 0.037 points against the 5 ps runs

@@ -12,7 +12,8 @@ slots, each a lock file in SAHEL_SLOT_DIR (default build/slots under the project
 and gives it back when ngspice ends. The lock belongs to the open file, so a run
 that is killed frees its slot. A bench that runs in the background (the oscillator
 and model benches, blocks.run_in_background) takes only the lower slots and leaves
-RESERVED of them to the others, whose chains set the wall time. The loop bench's
+RESERVED of them to the others while a priority chain is alive, and every slot once
+none is, so that no core idles after the loop bench's chains have ended. The loop bench's
 chain (set_priority) has the first claim: while one of its runs waits for a slot,
 no other bench takes a slot that frees. Without SAHEL_SLOTS, runs start at once,
 as before.
@@ -35,6 +36,7 @@ POLL_S = 0.25
 
 _background = False
 _priority = False
+_alive_mark = None
 _tickets = itertools.count()
 
 
@@ -67,9 +69,39 @@ def set_background(value=True):
 
 
 def set_priority(value=True):
-    """Mark this process as the chain that sets the wall time, which takes slots first."""
-    global _priority
+    """Mark this process as the chain that sets the wall time, which takes slots first.
+
+    Where there is a pool, the process also holds a lock on a file of its own for its
+    lifetime, which tells the background benches to leave RESERVED slots free.
+    """
+    global _priority, _alive_mark
     _priority = bool(value)
+    if _alive_mark is not None:
+        _alive_mark.close()
+        _alive_mark = None
+    if _priority and count():
+        where = folder()
+        where.mkdir(parents=True, exist_ok=True)
+        _alive_mark = open(where / f"alive-{os.getpid()}", "w")
+        fcntl.flock(_alive_mark, fcntl.LOCK_EX)
+
+
+def priority_alive(where):
+    """Whether a priority chain holds its lifetime lock; files of ended chains are removed."""
+    for path in where.glob("alive-*"):
+        try:
+            handle = open(path, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        else:
+            path.unlink(missing_ok=True)
+        finally:
+            handle.close()
+    return False
 
 
 def priority_waiting(where):
@@ -121,11 +153,11 @@ def slot():
         return
     where = folder()
     where.mkdir(parents=True, exist_ok=True)
-    limit = usable(total, _background)
     with waiting_mark(where) if _priority else contextlib.nullcontext():
         handle, index = None, None
         while handle is None:
             if _priority or not priority_waiting(where):
+                limit = usable(total, _background and priority_alive(where))
                 handle, index = take(where, limit)
             if handle is None:
                 time.sleep(POLL_S)

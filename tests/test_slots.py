@@ -15,6 +15,8 @@ from sahel import slots
 def pool(tmp_path, monkeypatch):
     monkeypatch.setenv("SAHEL_SLOT_DIR", str(tmp_path))
     monkeypatch.setattr(slots, "_background", False)
+    monkeypatch.setattr(slots, "_priority", False)
+    monkeypatch.setattr(slots, "_alive_mark", None)
     return tmp_path
 
 
@@ -51,6 +53,34 @@ def test_background_leaves_the_reserved_slots(pool, monkeypatch):
     with slots.slot() as first, slots.slot() as second:
         taken = [first, second]
     assert sorted(taken) == [0, 1]
+
+
+def test_background_takes_every_slot_once_no_priority_chain_lives(pool, monkeypatch):
+    print("a background bench leaves one slot only while a priority chain holds its lock")
+    monkeypatch.setenv("SAHEL_SLOTS", "2")
+    slots.set_background()
+    with slots.slot() as first, slots.slot() as second:
+        assert sorted([first, second]) == [0, 1]
+
+    # Hold a chain's lifetime lock as another process would
+    chain = open(pool / "alive-99999", "w")
+    slots.fcntl.flock(chain, slots.fcntl.LOCK_EX)
+    assert slots.priority_alive(pool)
+    assert slots.usable(2, slots.priority_alive(pool)) == 1
+    chain.close()
+
+    # The lock of an ended chain counts no more, and its file is removed
+    assert not slots.priority_alive(pool)
+    assert not (pool / "alive-99999").exists()
+    assert slots.usable(2, slots.priority_alive(pool)) == 2
+
+
+def test_a_priority_chain_holds_its_lock_until_it_is_cleared(pool, monkeypatch):
+    monkeypatch.setenv("SAHEL_SLOTS", "2")
+    slots.set_priority()
+    assert slots.priority_alive(pool)
+    slots.set_priority(False)
+    assert not slots.priority_alive(pool)
 
 
 def test_a_full_pool_makes_the_next_run_wait(pool, monkeypatch):

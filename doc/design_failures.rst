@@ -1284,3 +1284,21 @@ Tried and dropped
    with "timestep too small" at ``ref_in``. A shorter first run: at ss most seeds
    meet the settling test only from 400 to 440 ns. The lock-window searches at
    2 ps read the thresholds 0.2 to 2.4 ps longer.
+
+Lock detector lost in a folder with capitals
+--------------------------------------------
+
+Symptom
+   In a clean clone under ``/tmp/ci2.Np5h``, the loop bench failed at tt and ss
+   with "mismatched XSPICE/co-simulator input counts: 5/0" in the settling run's
+   placing run, and the log named ``/tmp/ci2.np5h/.../sahel_lockdet.vvp: Unable
+   to open input file``.
+Cause
+   ngspice lowercases the ``sim_args`` of the ``d_cosim`` model, so the compiled
+   lock detector was looked for under a path that does not exist. Every earlier
+   CI ran in a folder without capitals.
+Fix
+   The lock detector is compiled into the folder that its deck runs in and named
+   there without a folder (``dcosim.cosim_lines`` with ``run_folder``). A path
+   with capitals and no run folder is refused with a clear error.
+   ``tests/test_dcosim.py`` runs the toggle case from a folder with capitals.

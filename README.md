@@ -224,8 +224,11 @@ signoff starts the twelve `osc` runs first, so the loop bench's chain starts
 about 18 minutes in. That run is within 1.6 minutes of the two-hour limit, so the
 loop bench's settling run, its corrector's settling, the lock-window bench and
 the oscillator's load step were cut after it (doc/design_failures.rst, "CI over
-its two-hour limit on a slower machine"). No clean-clone run of the cut tree has
-finished beside other work yet. The CI's 30-minute aim and its 60-minute bound are
+its two-hour limit on a slower machine"). A clean-clone run of the cut tree
+(commit b383c4f) was stopped after 85 minutes, when its loop bench had failed at
+tt and ss on the lock detector's path (doc/design_failures.rst, "Lock detector
+lost in a folder with capitals"), so no clean-clone run of the cut tree has
+finished. The CI's 30-minute aim and its 60-minute bound are
 not met on this machine.
 
 ## Other targets

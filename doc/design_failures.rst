@@ -1301,4 +1301,7 @@ Fix
    The lock detector is compiled into the folder that its deck runs in and named
    there without a folder (``dcosim.cosim_lines`` with ``run_folder``). A path
    with capitals and no run folder is refused with a clear error.
-   ``tests/test_dcosim.py`` runs the toggle case from a folder with capitals.
+   ``tests/test_dcosim.py`` runs the toggle case from a folder with capitals, and
+   ``make loop CORNER=tt`` in a clone under ``/tmp/Check_Case`` (commit 702abeb)
+   ran the settling run's placing run with the detector in 93 s and started the
+   settling run, where it was stopped.

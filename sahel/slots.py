@@ -86,9 +86,12 @@ def set_priority(value=True):
         fcntl.flock(_alive_mark, fcntl.LOCK_EX)
 
 
-def priority_alive(where):
-    """Whether a priority chain holds its lifetime lock; files of ended chains are removed."""
-    for path in where.glob("alive-*"):
+def any_held(where, pattern):
+    """Whether another open file holds a lock on a file matching pattern in where.
+
+    The file of a process that ended counts no more and is removed.
+    """
+    for path in where.glob(pattern):
         try:
             handle = open(path, "a")
         except FileNotFoundError:
@@ -102,6 +105,11 @@ def priority_alive(where):
         finally:
             handle.close()
     return False
+
+
+def priority_alive(where):
+    """Whether a priority chain holds its lifetime lock; files of ended chains are removed."""
+    return any_held(where, "alive-*")
 
 
 def priority_waiting(where):
@@ -110,20 +118,7 @@ def priority_waiting(where):
     Each waiting run holds a lock on a file of its own, so the file of a run that
     was killed counts no more and is removed.
     """
-    for path in where.glob("waiting-*"):
-        try:
-            handle = open(path, "a")
-        except FileNotFoundError:
-            continue
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            return True
-        else:
-            path.unlink(missing_ok=True)
-        finally:
-            handle.close()
-    return False
+    return any_held(where, "waiting-*")
 
 
 @contextlib.contextmanager

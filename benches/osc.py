@@ -154,6 +154,7 @@ def main():
     results = blocks.side_by_side(calls)
     moved = dict(zip([label for label, _, _ in moves], results[:3]))
     (error, duties), (held, started) = results[3:5]
+    loaded = results[5] if load_step else None
 
     # Drift of the 3.0 GHz band's farthest lock points over supply and temperature
     middle = decks.LOCK_POINTS[50]
@@ -188,7 +189,7 @@ def main():
     figure("duty_sys_min_pct", min(duties))
     figure("duty_sys_max_pct", max(duties))
     if load_step:
-        figure("quad_error_load_step_deg", results[5])
+        figure("quad_error_load_step_deg", loaded)
 
     # Start-up from the equal-pair latch
     figure("start_edges_before_reset", held)

@@ -147,9 +147,7 @@ def ldo_states(corner, folder, currents, supply, temp=None, name="ldo_states", s
     Where gmin and source stepping both fail, the deck is run again with every
     node of the regulator seeded from a start-up transient at the first current.
     """
-    deck = spice.header(corner, "regulator operating points")
-    if temp is not None:
-        deck += f".temp {temp}\n"
+    deck = spice.header(corner, "regulator operating points", temp=temp, supply=supply)
     deck += f"Vsup vdd 0 {supply}\nVfast fast 0 0\nXldo vreg fast vdd 0 ldo\n"
     deck += f"Iload vreg 0 {currents[0]}\n"
     deck += "@SEEDS@.control\nset num_threads=1\noption numdgt=10\n"
@@ -273,11 +271,9 @@ def oscillator(corner, band, vctrl_steps, step_ns, supply, temp=None,
         begin = start_ns + index * step_ns
         points.append(f"{begin + 0.02:.3f}n {level}")
         points.append(f"{begin + step_ns:.3f}n {level}")
-    deck = spice.header(corner, title, divider=True)
+    deck = spice.header(corner, title, divider=True, temp=temp, supply=supply)
     if reltol is not None:
         deck += f".options reltol={reltol}\n"
-    if temp is not None:
-        deck += f".temp {temp}\n"
     deck += f".param vsup={supply}\n"
     deck += "Vsup vdd 0 {vsup}\nVmid vmid 0 {vsup/2}\n"
     deck += "Vrst rst 0 PWL(0 {vsup} 50p {vsup} 70p 0)\n"
@@ -363,9 +359,7 @@ def sampler_turn_off(corner, folder, supply=None, temp=None, name="sampler"):
     """
     from . import measure
     supply = corner.vdd if supply is None else supply
-    deck = spice.header(corner, "sampler switch turn-off")
-    if temp is not None:
-        deck += f".temp {temp}\n"
+    deck = spice.header(corner, "sampler switch turn-off", temp=temp, supply=supply)
     deck += f"Vmid vmid 0 {supply / 2:.6f}\nVdrain drain 0 {supply / 2 + 1e-3:.6f}\n"
     deck += f"Vgate gate 0 {supply:.6f}\n"
     deck += SAMPLER.format(name="switch", node="gate").replace(

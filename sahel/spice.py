@@ -5,11 +5,12 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import time
 
 import numpy as np
 
-from . import slots
+from . import shared_runs, slots
 
 
 class SimulationError(RuntimeError):
@@ -180,6 +181,30 @@ def run_once(deck, folder, name, stop_time, timeout):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     print(f"  ngspice {name} in {folder}", flush=True)
+    share = shared_runs.Share.for_run(deck, folder, name)
+    if share is not None and not share.claim():
+        log, returncode = share.wait()
+        if log is not None:
+            print(f"  ngspice {name}: the same deck ran as {share.source}; its output "
+                  f"is copied", flush=True)
+            log_path.write_text(log)
+            return judged_run(deck, log, returncode, folder, name, stop_time, 0.0)
+        share = None
+    started = time.time()
+    try:
+        log, returncode, seconds = ngspice(deck_path, folder, name, timeout)
+    except BaseException:
+        if share is not None:
+            share.fail()
+        raise
+    log_path.write_text(log)
+    if share is not None:
+        share.store(started, log, returncode)
+    return judged_run(deck, log, returncode, folder, name, stop_time, seconds)
+
+
+def ngspice(deck_path, folder, name, timeout):
+    """Run ngspice on a deck in its folder, in a slot; its log, exit code and wall time."""
     asked = time.monotonic()
     with slots.slot() as index:
         start = time.monotonic()
@@ -192,8 +217,12 @@ def run_once(deck, folder, name, stop_time, timeout):
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
         seconds = time.monotonic() - start
-    log = process.stdout + process.stderr
-    log_path.write_text(log)
+    return process.stdout + process.stderr, process.returncode, seconds
+
+
+def judged_run(deck, log, returncode, folder, name, stop_time, seconds):
+    """The run's figures, or the error that its log or exit code shows."""
+    log_path = folder / f"{name}.log"
     if "operating point could not be simulated" in log:
         raise OperatingPointError(f"{name}: no operating point (see {log_path})")
     # ngspice 45 falls back on its own to a 10 us transient operating point, which
@@ -204,8 +233,8 @@ def run_once(deck, folder, name, stop_time, timeout):
                                   f"to its own transient one (see {log_path})")
     if "timestep too small" in log.lower():
         raise TimeStepError(f"{name}: time step too small (see {log_path})")
-    if process.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {returncode}, see {log_path}")
     for line in log.splitlines():
         lowered = line.lower()
         # d_cosim only warns when its compiled logic is missing or has other ports,
@@ -262,13 +291,18 @@ def control(commands, waves=None, wave_file="waves.txt"):
     return "\n".join(lines) + "\n"
 
 
-def header(corner, title, divider=False):
+def header(corner, title, divider=False, temp=None, supply=None):
     """Title, corner and cells.
 
     The looser voltage and current tolerances and the larger gmin let the pump's
     operating point converge at cold. A deck with the divider also gets a shunt on
     every node, because the counter's outputs float while its clock is low at the
     operating point.
+
+    With temp or supply away from the corner's, the deck takes the corner's header
+    with its temperature and supply parameter moved (moved_header), so that it reads
+    as the same corner's deck at that end does. Where the header holds no single
+    .temp or supply line to move, the temperature follows it on a line of its own.
 
     The solver is left as SOLVER for run() to choose, KLU first and Sparse 1.3 second.
     With Sparse 1.3, the open-loop trim deck (regulator, ring, buffers and divider)
@@ -279,7 +313,44 @@ def header(corner, title, divider=False):
     """
     options = f"method=trap {SOLVER} itl1=1000 vntol=1e-5 abstol=1e-10 gmin=1e-11"
     options += " rshunt=1e10" if divider else ""
+    temp = None if temp is None or abs(temp - corner.temp) < 1e-9 else temp
+    supply = None if supply is None or abs(supply - corner.vdd) < 1e-9 else supply
+    path, extra = corner.header, ""
+    if temp is not None or supply is not None:
+        moved = moved_header(corner, temp, supply)
+        if moved is not None:
+            path = moved
+        elif temp is not None:
+            extra = f".temp {temp}\n"
     return (f"{title}\n"
-            f".include {corner.header}\n"
+            f".include {path}\n"
             f".include {corner.netlist}\n"
-            f".options {options}\n")
+            f".options {options}\n" + extra)
+
+
+MOVED_TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE)
+MOVED_SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.MULTILINE)
+
+
+def moved_header(corner, temp, supply):
+    """The corner's header at another temperature or supply, written beside it, or None
+    where the header holds no single line to move.
+
+    Numbers are written as signoff writes its own headers (.temp 105, .param vdd=0.665).
+    """
+    text = corner.header.read_text()
+    for value, pattern in ((temp, MOVED_TEMP), (supply, MOVED_SUPPLY)):
+        if value is not None and len(pattern.findall(text)) != 1:
+            return None
+    if temp is not None:
+        text = MOVED_TEMP.sub(f".temp {temp:g}", text)
+    if supply is not None:
+        text = MOVED_SUPPLY.sub(f".param vdd={supply:g}", text)
+    at = temp if temp is not None else corner.temp
+    vdd = supply if supply is not None else corner.vdd
+    text = f"* {corner.name} header moved to {at:g} C and {vdd:g} V\n" + text
+    path = corner.folder / f"header_{at:g}C_{vdd:g}V.spice"
+    partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path

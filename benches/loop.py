@@ -71,7 +71,8 @@ TRIM_TOLERANCE = 2e-4
 # and 0.7 mV (ff) less vctrl than the band table (clean-clone CI of 806e852), so the
 # two points span them with room at both ends. Over 14 mV the straight line between
 # them is off the curve by about 3e-5 at most (ff: four points 6 mV apart bent by
-# 0.2 MHz from line to line), against the 2e-4 tolerance.
+# 0.2 MHz from line to line), against the 2e-4 tolerance. At 2.5 ps steps ss needed
+# 7.1 mV less (make loop CORNER=ss at ede02b8).
 TRIM_PAIR = (-0.012, 0.002)
 WARMUP_NS = 8.0
 LEADIN_NS = 16.0
@@ -80,6 +81,16 @@ OPEN_LOOP_CYCLES = 2
 
 # Relative tolerance of the loop's transient runs; --reltol sets it for a comparison
 RELTOL = 1e-4
+
+# Largest time step of the transistor runs (trim, placing, judged cycles, phase step)
+# and of the corrector's last stretch; --step-ps sets it for a comparison. At 2.5 ps
+# in place of 1.67 (make loop CORNER=ss, at ede02b8 with 2.5 ps against e19824a at
+# 1.67 ps) the static phase error read 0.58 against 0.50 ps, the spurs -84.4 and
+# -98.2 against -89.8 and -103.1 dBc, the model agreement 4.05 against 4.21%, the
+# power 1.110 against 1.109 mW and the trimmed vctrl 0.30186 against 0.30178 V,
+# and the judged-cycle and step runs took 1245 and 1295 s against 1469 and 1511
+# with more runs beside them.
+TRANSISTOR_STEP_PS = 2.5
 
 
 # Model
@@ -636,7 +647,8 @@ def trim_run(corner, folder, band, vctrl, regulator, name):
     judged_from = LEADIN_NS + PREROLL_CYCLES * REF_PERIOD * 1e9
     stop_ns = judged_from + TRANSISTOR_CYCLES * REF_PERIOD * 1e9 + 1.0
     deck, stop = decks.oscillator(corner, band, [vctrl], stop_ns - blocks.RING_START_NS,
-                                  corner.vdd, start_ns=blocks.RING_START_NS, max_step_ps=1.67,
+                                  corner.vdd, start_ns=blocks.RING_START_NS,
+                                  max_step_ps=TRANSISTOR_STEP_PS,
                                   wave_file=f"{name}.txt", title="open-loop trim",
                                   regulator=regulator, reltol=RELTOL)
     result = spice.run(deck, folder / name, name, stop_time=stop, nudge=vctrl)
@@ -874,19 +886,21 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
 
 
 def main():
-    global RELTOL
+    global RELTOL, TRANSISTOR_STEP_PS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true", help="stop after the model")
     parser.add_argument("--full", action="store_true",
                         help="settle from the 200 ps error with every block on transistors")
     parser.add_argument("--slice", action="store_true",
                         help="time 10 ns of the whole transistor deck")
-    parser.add_argument("--step-ps", type=float, default=1.67)
+    parser.add_argument("--step-ps", type=float, default=TRANSISTOR_STEP_PS,
+                        help="largest time step of the transistor runs")
     parser.add_argument("--reltol", type=float, default=RELTOL,
                         help="relative tolerance of the corrector, settling, trim and "
                              "transistor runs")
     arguments = parser.parse_args()
     RELTOL = arguments.reltol
+    TRANSISTOR_STEP_PS = arguments.step_ps
 
     corner = spice.corner_from_environment()
     folder = corner.folder

@@ -35,7 +35,14 @@ DCC_STEP_PS = 5.0
 DCC_READ_NS = 40.0
 DCC_SETTLED_MV = 0.5
 DCC_SETTLED_PCT = 0.01
-DCC_RUNS = 5
+# A seed that has not settled by the end of the first run goes on in runs of
+# DCC_CONTINUE_NS from its own state. In the clean-clone CI of e6294fb 14 of the 60
+# seeds went on, in 18 more runs of 440 ns,
+# most with the duty moving 0.0101 to 0.04 points over the last 40 ns against the
+# test's 0.01 and none more than 1.6 points. A run of 440 ns and twelve of 160 ns
+# reach past the five runs of 440 ns that bounded a seed before.
+DCC_CONTINUE_NS = 160.0
+DCC_RUNS = 13
 
 HEADER = "@n.xring.nheader[vdssat]"
 
@@ -188,13 +195,14 @@ def corrector_run(corner, folder, state, seed):
     base = "dcc_nominal" if seed is None else f"dcc_s{seed}"
     for run in range(1, DCC_RUNS + 1):
         name = base if run == 1 else f"{base}_{run}"
-        deck = corrector_deck(corner, state, name, DCC_RUN_NS, probes)
+        stop_ns = DCC_RUN_NS if run == 1 else DCC_CONTINUE_NS
+        deck = corrector_deck(corner, state, name, stop_ns, probes)
         if seed is not None:
             deck, count = mismatch.vary(deck, seed)
             print(f"  seed {seed}: {count} offsets in the corrector deck", flush=True)
-        result = spice.run(deck, folder / name, name, stop_time=DCC_RUN_NS * 1e-9)
+        result = spice.run(deck, folder / name, name, stop_time=stop_ns * 1e-9)
         waves = loop.read_waves(result, f"{name}.txt")
-        end = DCC_RUN_NS * 1e-9
+        end = stop_ns * 1e-9
         span = DCC_READ_NS * 1e-9
 
         # Duty over the last span and the one before it
@@ -214,7 +222,8 @@ def corrector_run(corner, folder, state, seed):
         late = waves["time"] > end - span
         state = loop.corrector_state({key: values[late] for key, values in waves.items()},
                                      (PLACE_FIRST_EDGE, True))
-    raise spice.SimulationError(f"{base}: not settled after {DCC_RUNS} runs of {DCC_RUN_NS} ns")
+    raise spice.SimulationError(f"{base}: not settled after a run of {DCC_RUN_NS} ns and "
+                                f"{DCC_RUNS - 1} of {DCC_CONTINUE_NS} ns")
 
 
 # Offsets of the ring alone and of the buffers alone, for a seed that misses a row

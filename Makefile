@@ -82,4 +82,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# The tests run beside sign-off, which takes about an hour and a half of eight cores
+# where the tests take two minutes of one
+test:
+	$(MAKE) --no-print-directory -j2 pytest signoff
+	@$(MAKE) --no-print-directory pending

@@ -13,6 +13,11 @@ the others runs the deck itself. Without SAHEL_SHARE_DIR every run is its own.
 
 A deck that co-simulates logic (d_cosim) is never shared, because its compiled
 logic is a file that the text names but does not hold.
+
+The folder holds a copy of every shared run's output files, about 4 GB for a whole
+sign-off, so it belongs outside the project (.ci/run makes it under /tmp): signoff
+copies a project of over 3 GB only in part for its planted faults, and then runs the
+specification rows again on a whole copy.
 """
 
 import hashlib

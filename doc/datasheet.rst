@@ -161,7 +161,8 @@ first cycle. Where the train alone would leave the detector pairing each feedbac
 edge with the wrong reference edge, one of the detector's latches is preset, which
 stands for one earlier edge of that input. The run starts at the trimmed
 ``vctrl`` with the pump off, the regulator and the ring's bias are seeded from
-their own operating points, and the run goes at 1.67 ps steps. Reference and ``fb``
+their own operating points, and the run goes at 2.5 ps steps (1.67 ps up to commit
+ede02b8; the comparison at ss is in ``benches/loop.py``). Reference and ``fb``
 edges are aligned two reference cycles before the wake, from a placing run.
 
 This start is not the loop's own lock. The transistor loop settles a few ps from
@@ -211,7 +212,8 @@ transistors, with the lock window feeding the logic's lock detector as in the
 settling run. It is placed as the transistor runs are, with ``ref`` and ``fb``
 aligned, and every reference edge from halfway through the low level before the
 wake then comes 200 ps earlier (``judge.lead_step``), so the pump wakes 200 ps
-behind at the trimmed ``vctrl``. It runs 400 ns from the wake at 1.67 ps steps and
+behind at the trimmed ``vctrl``. It runs 400 ns from the wake at the transistor runs'
+step (2.5 ps, 1.67 ps up to commit ede02b8) and
 prints the lock detector's flag and its rise after the wake (``full_lock_flag``,
 ``full_lock_ns``), the start of the 32 in-window cycles judged from the edges
 (``full_edge_lock_ns``) and the static phase error over the settled cycles among

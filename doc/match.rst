@@ -145,14 +145,20 @@ The corrector settles with an underdamped swing of about 160 ns period. The
 bench knows that a seed's residual has settled from two checks over the last
 two 40 ns windows of a run: the duty may move by no more than 0.01%, and the
 mean of ``vint`` by no more than 0.5 mV. A seed that misses either goes on in a
-new 440 ns run from its own state at the end of the last one, taken at the
-matching phase of the reference, and a seed still moving after five runs stops
-the bench. The changes and the number of runs are printed for every seed
+new 160 ns run from its own state at the end of the last one, taken at the
+matching phase of the reference, and a seed still moving after twelve such runs
+(2.36 us in all) stops the bench. Until commit ede02b8 each further run lasted
+440 ns and five runs stopped it; at ss (``make match CORNER=ss`` at d10c2d2) the
+same ten seeds went on, seed 2 over eight further runs where it had taken two,
+and every row read as in the clean-clone CI of e6294fb but for the comparator rows
+and the header's headroom, judged at the upper comparator's worst trip point, whose
+comparators were resized after that CI. The changes and the number of runs are printed for every seed
 (``ref_duty_change_pct``, ``vint_change_mv``, ``dcc_runs``).
 
 Without mismatch the settled run reads 50.028% duty at tt, against 50.04% in
-the loop bench's settling run, which takes 1.67 ps steps and the whole
-detector.
+the loop bench's settling run, which then took 1.67 ps steps and the whole
+detector (it now settles at 5 ps and reads its last 80 ns at the transistor runs'
+2.5 ps).
 
 Figures
 -------

@@ -1305,3 +1305,52 @@ Fix
    ``make loop CORNER=tt`` in a clone under ``/tmp/Check_Case`` (commit 702abeb)
    ran the settling run's placing run with the detector in 93 s and started the
    settling run, where it was stopped.
+
+CI still over two hours after the first cuts
+--------------------------------------------
+
+Symptom
+   The project's CI of ede02b8 did not finish within its 7200 s: it had printed
+   the specification rows and was in the planted faults when it stopped.
+Cause
+   The work was still the bound, and part of it was the same simulation run more
+   than once. Each of the oscillator bench's twelve runs sweeps the lock band at
+   the other three ends of supply and temperature (its drift runs), and each of
+   those decks is that end's own band run; the loop, match and supply benches
+   each run the band search and the lock band at their corner; the model bench
+   runs at ss and ff the bands that the oscillator bench runs at those corners'
+   own ends. The transistor runs of the loop bench took 1.67 ps steps, and the
+   match bench's unsettled corrector seeds went on in runs of 440 ns, most of
+   them 0.0101 to 0.04 points of duty off the settle test.
+Fix
+   A deck that several bench runs would run alike runs once (``sahel/shared_runs.py``,
+   ``tests/test_shared_runs.py``): each run first reads its deck with every
+   included file written out, comments, title, its own file names and run folder
+   taken out, and cells that no line uses dropped, and the first process to claim
+   that text runs ngspice while the others wait without a slot and take copies of
+   its output. A drift run takes the corner's header with its temperature and
+   supply line moved, so that it reads as the other end's own run. ``make osc
+   CORNER=tt`` with the sharing gave every figure of its four runs exactly as the
+   clean-clone CI of e6294fb, at 513 to 595 CPU-s a run. The loop bench's
+   transistor runs take 2.5 ps steps (the comparison at ss is in
+   ``benches/loop.py``), the match bench's corrector goes on in runs of 160 ns,
+   and ``make test`` runs the unit tests beside sign-off. The clean-clone CI of
+   fa43daa then spent 5263 s on the specification rows, in place of about 7200 in
+   the clean-clone CI of e6294fb,
+   with the command benches at 34,100 CPU-s against 48,150 (``loop`` 4432 to 5732
+   a corner, ``osc`` 389 to 520 a run, ``match`` 3029 to 3162, ``model`` 649 to
+   1076, ``supply`` 322 to 475) and 222 runs copied from another.
+   In that CI the shared runs' output files, about 3.8 GB in ``build/shared``,
+   took the project over the 3 GB that signoff copies whole for its planted
+   faults, so signoff began the specification rows again on a whole copy
+   (``faults/clean-spec``) and the run was stopped there. The folder now lies
+   outside the project, under ``/tmp``, made new by ``.ci/run``.
+Tried and dropped
+   The comparator bench at a 0.5 or 1 ns largest step in place of 0.2 ns (a
+   third of the CPU): at -20 C four of its twelve runs stopped on a too-small
+   time step at ``vctrl`` as a comparator tripped. A saved-vector list in place of
+   ``.save all`` in the match bench's ring deck: no gain. The loop bench's
+   settling run at 4 and 5 ps: after about 16 minutes at ss, beside other runs,
+   the 4 ps run had reached 194 of its 300 ns, where the 3 ps run had taken 18
+   minutes for all 300 with fewer runs beside it, so the step there is held by
+   the truncation error more than by its largest; both were stopped.

@@ -212,7 +212,10 @@ time of every bench run. Each command bench runs up to `SAHEL_JOBS` of its indep
 simulations side by side (default 4, also in CI). With `SAHEL_SLOTS` set to a count
 (CI sets 8), every ngspice run of the command benches first takes one of that many
 slots, lock files under `build/slots`, so that signoff's parallel benches do not put
-three or four runs on each core, which costs CPU time (`sahel/slots.py`).
+three or four runs on each core, which costs CPU time (`sahel/slots.py`). With
+`SAHEL_SHARE_DIR` set to a folder (CI makes a new one under `/tmp`, outside the
+project), a deck that several bench runs would run alike runs once, and the others
+wait for it and take copies of its output (`sahel/shared_runs.py`).
 
 The last clean-clone run of `.ci/run` with an empty HOME, on commit e6294fb with
 this machine's ngspice 45 on 8 cores (AMD EPYC, about 2.2 times slower than the

@@ -311,6 +311,31 @@ window the ring's header has too little headroom to stay saturated at ss, with
 or without mismatch, which stands in ``signoff/pending``. ``doc/match.rst``
 gives the seeds and every figure.
 
+Planted faults
+--------------
+
+Besides the logic's planted fault (``doc/logic_bench.rst``), two slips in circuits
+are ``[[fault]]`` entries of ``signoff/sahel.toml``, each a patch under
+``tests/faults/`` that sign-off applies to a copy, aimed at the shortest bench
+whose row it moves:
+
+* ``filter_c1_tenth.patch`` writes the filter's C1 as 2.5 pF where 25 pF is
+  meant. The ``model`` bench takes R, C1 and C2 from ``circuits/lf.sp``
+  (``decks.filter_passives``, ``tests/test_filter_passives.py``), so the zero
+  moves from about 1.6 to about 16 MHz. Applied to a clone and run with ``make
+  model CORNER=tt`` (schematic, model, 653 CPU-s), the peaking read 9.17 dB
+  against the 2 dB row, with the bandwidth at 18.39 to 21.61 MHz.
+* ``vcomp_half_load.patch`` draws the upper comparator's first-stage output load
+  with 96 fins where its diode has 192. Run with ``signoff sim signoff/sahel.toml
+  tb_vcomp --corner tt --at temp=105 --at vdd=0.665`` on a patched clone
+  (schematic), the worst trip error read 32.60 mV against the 10 mV row.
+
+A pump whose current mirror is off by a factor of two is no fault that a row
+catches, because the gain calibration absorbs it: with the DN source's diode
+drawn at 32 fins where 16 are meant (the pump at about half its current at every
+code), ``make model CORNER=tt`` on a patched clone met every model row (bandwidth
+15.75 to 19.08 MHz, peaking 1.10 dB, one band point whose code missed its target).
+
 .. include:: blocks/dcc.rst
 .. include:: blocks/pfd.rst
 .. include:: blocks/cp.rst

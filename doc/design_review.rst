@@ -447,8 +447,12 @@ reviewer worked by arithmetic and ran no circuit simulation.
      - Lock also needs the first-correction check after the phase step, which an
        open pump fails with a ratio near zero, and the step response is compared
        less its pre-step baseline.
-     - ``tests/test_judge.py`` (dead pump), the ``loop`` bench. A planted open
-       pump is pending under ``faults``.
+     - ``tests/test_judge.py`` (dead pump), the ``loop`` bench. An open pump is
+       not planted as a ``[[fault]]``: a fault reruns its row at every corner,
+       and the ``loop`` bench that would catch it took 4432 to 5732 CPU-s a
+       corner in the clean-clone CI of fa43daa. The two circuit faults are aimed
+       at the ``model`` and ``tb_vcomp`` benches (``doc/datasheet.rst``,
+       "Planted faults").
    * - N2
      - The correction window of 0.5 to 2 passes a charge halved by a dead
        comparison, and the charge over one period is only 67 uV at tt.

@@ -391,12 +391,11 @@ def pump_current(currents, gain):
 
 
 # Loop filter, R and C1 in series with C2 across
-R_FILTER, C1_FILTER, C2_FILTER = 4.0e3, 25e-12, 1.4e-12
-
 
 def passives(corner):
-    return (R_FILTER * corner.res_scale, C1_FILTER * corner.cap_scale,
-            C2_FILTER * corner.cap_scale)
+    """R, C1 and C2 at a corner, from the filter's netlist (decks.filter_passives)."""
+    r, c1, c2 = decks.filter_passives()
+    return r * corner.res_scale, c1 * corner.cap_scale, c2 * corner.cap_scale
 
 
 def calibrated_loop(corner, fit, currents, band, vctrl):

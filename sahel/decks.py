@@ -1,8 +1,11 @@
 """Deck pieces shared by the command benches"""
 
 import pathlib
+import re
 
 from . import mismatch, spice
+
+CIRCUITS = pathlib.Path(__file__).resolve().parents[1] / "circuits"
 
 # vctrl window of the loop; the logic keeps the lock point inside it
 WINDOW = (0.22, 0.43)
@@ -91,6 +94,57 @@ def block_nodes(cell):
         raise ValueError(f"no subcircuit {cell} in {path}")
     nets -= {"vss", "vdd", "0"}
     return sorted(nets & set(ports)), sorted(nets - set(ports))
+
+
+# SPICE scale suffixes that the netlists use
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9}
+
+# The loop filter's elements: series resistor and capacitor, and the capacitor
+# across them, each with the corner scale that the netlist must apply to it
+FILTER_ELEMENTS = (("Rz", "res_scale"), ("C1", "cap_scale"), ("C2", "cap_scale"))
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, as 25p or 4.0k."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if match is None:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def filter_passives(path=None):
+    """Nominal R, C1 and C2 of the loop filter, read from its netlist.
+
+    The model takes the filter from the netlist that the transistor runs use, so
+    that the two cannot differ. Each element must read {VALUE*SCALE} with the
+    resistor scaled by res_scale and the capacitors by cap_scale.
+    """
+    path = pathlib.Path(path) if path else CIRCUITS / "lf.sp"
+    values, inside = {}, False
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lf"
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and words[0] in dict(FILTER_ELEMENTS):
+            if words[0] in values:
+                raise ValueError(f"{path}: {words[0]} appears twice in the loop filter")
+            scale = dict(FILTER_ELEMENTS)[words[0]]
+            match = re.fullmatch(r"\{([^*{}]+)\*" + scale + r"\}", "".join(words[3:]))
+            if len(words) < 4 or match is None:
+                raise ValueError(f"{path}: {words[0]} should read {{VALUE*{scale}}}: "
+                                 f"{line.strip()!r}")
+            values[words[0]] = spice_number(match.group(1))
+    missing = [name for name, _ in FILTER_ELEMENTS if name not in values]
+    if missing:
+        raise ValueError(f"{path}: the loop filter lf has no {', '.join(missing)}")
+    return tuple(values[name] for name, _ in FILTER_ELEMENTS)
 
 
 # Share of vreg on the ring's floor-current gate (its 30k over 80k divider)

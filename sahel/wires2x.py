@@ -1,0 +1,207 @@
+"""Every row's bench with doubled wire loads, outside CI (make wires2x).
+
+On ASAP7 nothing analog is drawn, so wire_scale = 2 stands in for layout. Each
+bench that a row of signoff/sahel.toml reads, and that simulates corners, runs with
+``signoff sim ... --corner C --at wire_scale=2`` in a copy of the project's sources
+of its own, so that the runs of one bench at several corners do not share a run
+folder. signoff judges every row; this module only runs the benches and gathers
+their tables (spec/table.md) into one generated table, with each run's CPU time.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "signoff/sahel.toml"
+CORNERS = ("tt", "ss", "ff")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+# The loop bench's chain is the longest run, so it starts first
+FIRST = ("loop",)
+
+
+class TableError(ValueError):
+    """A bench's table is missing or cannot be read."""
+
+
+def row_benches(config_path):
+    """Benches that the configuration's rows read and that simulate corners, in order."""
+    config_path = pathlib.Path(config_path)
+    files = [config_path]
+    data = tomllib.loads(config_path.read_text())
+    include = data.get("include")
+    for name in ([include] if isinstance(include, str) else include or []):
+        files.append(config_path.parents[1] / name)
+    benches, rows = {}, []
+    for path in files:
+        part = tomllib.loads(path.read_text())
+        for bench in part.get("bench", []):
+            benches[bench["name"]] = bench
+        rows.extend(part.get("spec", []))
+    names = []
+    for row in rows:
+        bench = row["figure"].split(".", 1)[0]
+        if bench in benches and "no_corners" not in benches[bench] and bench not in names:
+            names.append(bench)
+    return sorted(names, key=lambda name: (name not in FIRST, names.index(name)))
+
+
+def read_table(path):
+    """Rows of a signoff table.md as dicts keyed by TABLE_HEADER."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"no table at {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise TableError(f"{path}: no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != TABLE_HEADER:
+        raise TableError(f"{path}: unexpected header {header}")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(TABLE_HEADER):
+            raise TableError(f"{path}: cannot read the line {line!r}")
+        rows.append(dict(zip(TABLE_HEADER, cells)))
+    return rows
+
+
+def copy_sources(destination):
+    """The project's files without build output or git, as a run folder of its own."""
+    if destination.exists():
+        shutil.rmtree(destination)
+    shutil.copytree(ROOT, destination, symlinks=True,
+                    ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+
+
+def run_pair(bench, corner, scale, work, log):
+    """One bench at one corner in its own copy; returns its rows, CPU time and result."""
+    folder = work / f"{bench}-{corner}"
+    copy_sources(folder)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"wire_scale={scale}"]
+    start = time.time()
+    with open(folder / "sim.log", "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    wall = time.time() - start
+    table = folder / "build" / "signoff" / f"sahel.sim.{bench}" / "spec" / "table.md"
+    try:
+        rows, problem = read_table(table), None
+    except TableError as error:
+        rows, problem = [], str(error)
+    print(f"{log}{bench} at {corner}: exit {process.returncode}, {len(rows)} rows, "
+          f"{cpu:.0f} CPU-s, {wall:.0f} s{'; ' + problem if problem else ''}", flush=True)
+    return {"bench": bench, "corner": corner, "rows": rows, "cpu_s": cpu, "wall_s": wall,
+            "exit": process.returncode, "problem": problem}
+
+
+def commit():
+    """The commit of the sources, and whether the tree had changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def write_table(path, results, scale, source, workers, unfinished=()):
+    """The generated reStructuredText table of every run, met or not."""
+    lines = [
+        ".. Generated by sahel/wires2x.py (make wires2x); do not edit by hand.",
+        "",
+        f"Rows with wire_scale = {scale:g}",
+        "=" * len(f"Rows with wire_scale = {scale:g}"),
+        "",
+        f"Each bench run with ``signoff sim {CONFIG} BENCH --corner C --at "
+        f"wire_scale={scale:g}`` on the schematic netlists of commit {source}, "
+        f"{workers} runs at a time; signoff judged every row. CPU time is each "
+        "run's own and its children's.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Bench",
+        "     - Corner",
+        "     - Row",
+        "     - Limit",
+        "     - Worst",
+        "     - Where",
+        "     - Status",
+    ]
+    for result in results:
+        if result["problem"]:
+            lines += [f"   * - {result['bench']}", f"     - {result['corner']}",
+                      "     - (no table)", "     -", "     -", "     -",
+                      f"     - not run: {result['problem']}"]
+        for row in result["rows"]:
+            lines += [f"   * - {result['bench']}", f"     - {result['corner']}",
+                      f"     - {row['Row']}", f"     - {row['Limit']}",
+                      f"     - {row['Worst']} {row['Unit']}", f"     - {row['Where']}",
+                      f"     - {row['Status']}"]
+    lines += ["", "CPU time of each run:", ""]
+    for result in results:
+        lines.append(f"* {result['bench']} at {result['corner']}: {result['cpu_s']:.0f} CPU-s, "
+                     f"{result['wall_s'] / 60:.1f} minutes, exit {result['exit']}")
+    missed = [f"{result['bench']} at {result['corner']}: {row['Row']}"
+              for result in results for row in result["rows"]
+              if row["Status"].startswith("missed")]
+    lines += ["", f"Missed: {len(missed)}."] + [f"* {item}" for item in missed]
+    if unfinished:
+        lines += ["", f"Not finished when this table was written: {len(unfinished)}."]
+        lines += [f"* {bench} at {corner}" for bench, corner in unfinished]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--benches", nargs="+", help="default: every bench a row reads")
+    parser.add_argument("--scale", type=float, default=2.0)
+    parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--out", default="doc/wires2x.rst")
+    args = parser.parse_args(argv)
+    if args.scale <= 0 or args.workers < 1:
+        parser.error("the scale must be positive and the workers at least 1")
+    benches = row_benches(ROOT / CONFIG)
+    if args.benches:
+        unknown = sorted(set(args.benches) - set(benches))
+        if unknown:
+            parser.error(f"no row reads {', '.join(unknown)}; the benches are {', '.join(benches)}")
+        benches = [name for name in benches if name in args.benches]
+    source = commit()
+    work = ROOT / "build" / "wires2x"
+    work.mkdir(parents=True, exist_ok=True)
+    pairs = [(bench, corner) for bench in benches for corner in args.corners]
+    print(f"wires2x: {len(pairs)} runs of {', '.join(benches)} at {', '.join(args.corners)}, "
+          f"wire_scale = {args.scale:g}, commit {source}", flush=True)
+    # The table is written again as each run ends, so that a stopped sweep leaves
+    # what it finished, with the rest listed as not finished
+    done = {}
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+        futures = {pool.submit(run_pair, bench, corner, args.scale, work, "  "): (bench, corner)
+                   for bench, corner in pairs}
+        for future in concurrent.futures.as_completed(futures):
+            done[futures[future]] = future.result()
+            write_table(ROOT / args.out, [done[pair] for pair in pairs if pair in done],
+                        args.scale, source, args.workers,
+                        [pair for pair in pairs if pair not in done])
+    results = [done[pair] for pair in pairs]
+    failed = [f"{r['bench']} at {r['corner']}" for r in results if r["problem"]]
+    print(f"wires2x: table in {args.out}; {sum(r['cpu_s'] for r in results):.0f} CPU-s in all",
+          flush=True)
+    if failed:
+        print(f"wires2x: no table from {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

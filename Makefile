@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf tb_lock
 
 SEED ?=
 
-.PHONY: wires2x lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: wires2x crossings lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -25,6 +25,10 @@ wires2x:
 	SAHEL_SLOTS=$${SAHEL_SLOTS:-8} SAHEL_SLOT_DIR=$(CURDIR)/build/wires2x/slots \
 	SAHEL_SHARE_DIR=$(CURDIR)/build/wires2x/shared \
 	$(PYTHON) -m sahel.wires2x --corners $(CORNERS) --workers $(WORKERS)
+
+# each block's shortest bench at the crossed corners, outside CI
+crossings:
+	$(PYTHON) -m sahel.crossings --workers $(WORKERS)
 
 model:
 	$(SIM) model --corner $(CORNER)

@@ -80,16 +80,23 @@ def copy_sources(destination):
                     ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
 
 
-def run_pair(bench, corner, scale, work, log):
-    """One bench at one corner in its own copy; returns its rows, CPU time and result."""
-    folder = work / f"{bench}-{corner}"
+def run_sim(bench, corner, at, name, work, log="  "):
+    """One bench at one corner with --at settings, in its own copy of the sources.
+
+    Returns the run's rows (empty where no row reads the bench), the copy's folder,
+    its CPU time with its children's, its wall time, its exit status and any problem
+    in reading its table.
+    """
+    folder = work / name
     copy_sources(folder)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"wire_scale={scale}"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    for key, value in at.items():
+        command += ["--at", f"{key}={value}"]
     start = time.time()
     with open(folder / "sim.log", "w") as output:
         process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     wall = time.time() - start
     table = folder / "build" / "signoff" / f"sahel.sim.{bench}" / "spec" / "table.md"
@@ -97,10 +104,15 @@ def run_pair(bench, corner, scale, work, log):
         rows, problem = read_table(table), None
     except TableError as error:
         rows, problem = [], str(error)
-    print(f"{log}{bench} at {corner}: exit {process.returncode}, {len(rows)} rows, "
-          f"{cpu:.0f} CPU-s, {wall:.0f} s{'; ' + problem if problem else ''}", flush=True)
-    return {"bench": bench, "corner": corner, "rows": rows, "cpu_s": cpu, "wall_s": wall,
-            "exit": process.returncode, "problem": problem}
+    print(f"{log}{name}: exit {code}, {len(rows)} rows, {cpu:.0f} CPU-s, {wall:.0f} s"
+          f"{'; ' + problem if problem else ''}", flush=True)
+    return {"bench": bench, "corner": corner, "at": dict(at), "rows": rows, "folder": folder,
+            "cpu_s": cpu, "wall_s": wall, "exit": code, "problem": problem}
+
+
+def run_pair(bench, corner, scale, work, log):
+    """One bench at one corner with the wire loads scaled."""
+    return run_sim(bench, corner, {"wire_scale": scale}, f"{bench}-{corner}", work, log)
 
 
 def commit():

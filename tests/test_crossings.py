@@ -1,0 +1,72 @@
+"""Tests of the crossed-corner sweep's reading of a run and its verdict"""
+
+import pathlib
+
+import pytest
+
+from sahel import crossings
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_figures_read_by_name_with_the_last_value():
+    figures = crossings.read_figures(CASES / "crossing_run_good.txt")
+    assert figures["iup_ua"] == 27.6 and figures["idn_ua"] == 27.3
+    assert figures["mismatch_max_pct"] == 0.74
+    assert crossings.check_failures(figures) == []
+
+
+@pytest.mark.parametrize("case", ["crossing_run_nan.txt", "crossing_run_empty.txt",
+                                  "no_such_run.txt"])
+def test_a_missing_empty_or_nan_run_fails(case):
+    with pytest.raises(crossings.RunError):
+        crossings.read_figures(CASES / case)
+
+
+def test_a_zero_flag_and_a_failure_count_both_read_as_failures():
+    figures = crossings.read_figures(CASES / "crossing_run_failed.txt")
+    assert sorted(crossings.check_failures(figures)) == ["levels_ok = 0", "measure_failures = 2"]
+    assert crossings.check_failures({"run_ok": 1, "wrong_ratios": 0, "fixed_case_misses": 1}) \
+        == ["fixed_case_misses = 1"]
+    assert crossings.check_failures({"fixed_case_misses": 0, "sim_complete": 0}) \
+        == ["sim_complete = 0"]
+
+
+def fake_result(tmp_path, bench, log, rows=(), exit_code=0):
+    folder = tmp_path / bench
+    run = folder / "build" / "signoff" / f"sahel.sim.{bench}" / "spec" / bench / "ss_temp_-20"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text((CASES / log).read_text())
+    return {"bench": bench, "folder": folder, "rows": list(rows), "exit": exit_code, "cpu_s": 1.0}
+
+
+def test_a_missed_row_and_a_failed_check_both_stop_the_run(tmp_path):
+    row = {"Row": "trip", "Worst": "12.5", "Unit": "mV", "Status": "missed"}
+    result = crossings.judge(fake_result(tmp_path, "tb_vcomp", "crossing_run_good.txt", [row], 1))
+    assert result["verdict"] == "row missed: trip (12.5 mV)"
+    result = crossings.judge(fake_result(tmp_path, "tb_cp", "crossing_run_failed.txt"))
+    assert "levels_ok = 0" in result["verdict"] and "measure_failures = 2" in result["verdict"]
+
+
+def test_a_clean_run_works_and_a_bare_exit_does_not(tmp_path):
+    assert crossings.judge(fake_result(tmp_path, "tb_cp", "crossing_run_good.txt"))["verdict"] \
+        == "works"
+    result = crossings.judge(fake_result(tmp_path, "tb_lf", "crossing_run_good.txt", exit_code=1))
+    assert result["verdict"] == "signoff sim exit 1"
+
+
+def test_two_run_logs_where_one_is_expected_fail(tmp_path):
+    result = fake_result(tmp_path, "tb_cp", "crossing_run_good.txt")
+    other = result["folder"] / "build" / "signoff" / "sahel.sim.tb_cp" / "spec" / "tb_cp" / "ff"
+    other.mkdir(parents=True)
+    (other / "run.log").write_text("x = 1\n")
+    assert "2 run logs" in crossings.judge(result)["verdict"]
+
+
+def test_every_case_moves_one_end_away_from_its_corner():
+    for case, (corner, at) in crossings.CASES.items():
+        own = crossings.CORNER_OWN[corner]
+        changed = {key for key in own if at[key] != own[key]}
+        assert (changed == set()) == (case == corner), case
+    assert crossings.CASES["ff_hot"][1]["vdd"] == 0.665
+    assert crossings.CASES["ss_passives_low"][1]["cap_scale"] == 0.8

@@ -10,7 +10,10 @@ take each block's shortest bench to the other ends:
 * ff_passives_high: ff transistors with the passives at +20% (-20 C, 0.735 V)
 
 Each runs beside the same bench at its corner's own conditions, so that every
-figure reads against its corner. A run stops working where signoff or ngspice
+figure reads against its corner. signoff sim takes --at res_scale or cap_scale only
+for a deck whose own text names it; where a deck's passives lie in its cells alone,
+the passive case reruns, in ngspice, the deck that signoff wrote for the corner's
+own run, with its two .param lines changed. A run stops working where signoff or ngspice
 fails, where a bench's own check reads a failure (a zero *_ok or *_complete flag,
 or a nonzero failure, miss or wrong count), or where a row that reads the bench
 misses.
@@ -19,9 +22,13 @@ misses.
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
+import shutil
+import subprocess
 import sys
+import time
 
 from sahel import wires2x
 
@@ -93,6 +100,8 @@ def check_failures(figures):
 
 def run_log(result):
     """The one ngspice log of a deck bench's run."""
+    if result.get("log"):
+        return result["log"]
     spec = result["folder"] / "build" / "signoff" / f"sahel.sim.{result['bench']}" / "spec"
     logs = sorted((spec / result["bench"]).glob("*/run.log"))
     if len(logs) != 1:
@@ -112,9 +121,72 @@ def judge(result):
     missed = [f"row missed: {row['Row']} ({row['Worst']} {row['Unit']})"
               for row in result["rows"] if row["Status"].startswith("missed")]
     if result["exit"] != 0 and not missed:
-        problems.append(f"signoff sim exit {result['exit']}")
+        problems.append(f"{'ngspice' if result.get('how') else 'signoff sim'} exit {result['exit']}")
     problems += missed
     result["verdict"] = "; ".join(problems) if problems else "works"
+    return result
+
+
+PASSIVES = ("res_scale", "cap_scale")
+
+
+def deck_params(bench):
+    """Parameters that a bench's deck names in braces."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", " ".join(re.findall(r"\{([^}]*)\}", text))))
+
+
+def plan(bench, case):
+    """The --at settings for signoff, and whether the case reruns the own deck instead."""
+    corner, at = CASES[case]
+    own = CORNER_OWN[corner]
+    named = deck_params(bench)
+    changed = {key for key in PASSIVES if at[key] != own[key]}
+    rerun = bool(changed - named)
+    settings = {key: value for key, value in at.items()
+                if key in ("temp", "vdd") or (key in named and not rerun)}
+    return corner, {**settings, **BENCH_AT.get(bench, {})}, rerun
+
+
+def set_params(deck, values):
+    """A deck's text with each '.param NAME=VALUE' line of the given names set anew."""
+    lines, seen = [], set()
+    for line in deck.splitlines():
+        match = re.fullmatch(r"\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S+\s*", line)
+        if match and match.group(1) in values:
+            seen.add(match.group(1))
+            line = f".param {match.group(1)}={values[match.group(1)]}"
+        lines.append(line)
+    missing = set(values) - seen
+    if missing:
+        raise RunError(f"the deck sets no {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def rerun_own_deck(own, bench, case, work):
+    """The corner's own run of a bench, rerun in ngspice with the case's passives."""
+    _, at = CASES[case]
+    source = run_log(own).parent
+    folder = work / f"{bench}-{case}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(source, folder)
+    for stale in ("run.log", "run.log.cmd"):
+        (folder / stale).unlink(missing_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(set_params(deck.read_text(), {key: at[key] for key in PASSIVES}))
+    start = time.time()
+    with open(folder / "run.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    result = {"bench": bench, "corner": own["corner"], "at": dict(at), "rows": [],
+              "folder": folder, "log": folder / "run.log",
+              "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": time.time() - start,
+              "exit": code, "problem": None, "how": "own deck rerun in ngspice"}
+    print(f"  {bench}-{case}: own deck rerun, exit {code}, {result['cpu_s']:.0f} CPU-s",
+          flush=True)
     return result
 
 
@@ -132,7 +204,8 @@ def write_doc(path, results, benches, source, workers, unfinished=()):
         block = [name for name, test in BLOCK_BENCHES.items() if test == bench][0]
         lines += [f"``{bench}`` ({block})", "-" * (len(bench) + len(block) + 7), ""]
         for case, result in runs.items():
-            lines.append(f"* {case}: {result['verdict']} ({result['cpu_s']:.0f} CPU-s)")
+            how = f", {result['how']}" if result.get("how") else ""
+            lines.append(f"* {case}: {result['verdict']} ({result['cpu_s']:.0f} CPU-s{how})")
         names = sorted({name for result in runs.values() for name in result["figures"]})
         if names:
             lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
@@ -174,11 +247,28 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         futures = {}
         for bench, case in pairs:
-            corner, at = CASES[case]
-            futures[pool.submit(wires2x.run_sim, bench, corner, {**at, **BENCH_AT.get(bench, {})},
-                                f"{bench}-{case}", work)] = (bench, case)
-        for future in concurrent.futures.as_completed(futures):
-            done[futures[future]] = judge(future.result())
+            corner, at, rerun = plan(bench, case)
+            if not rerun:
+                futures[pool.submit(wires2x.run_sim, bench, corner, at, f"{bench}-{case}",
+                                    work)] = (bench, case)
+        while futures:
+            finished, _ = concurrent.futures.wait(futures,
+                                                  return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in finished:
+                bench, case = futures.pop(future)
+                done[(bench, case)] = judge(future.result())
+                # A corner's own run lets the passive cases that rerun its deck start
+                if case in CORNER_OWN:
+                    for other in CASES:
+                        if CASES[other][0] == case and other != case and plan(bench, other)[2]:
+                            if done[(bench, case)]["figures"]:
+                                futures[pool.submit(rerun_own_deck, done[(bench, case)], bench,
+                                                    other, work)] = (bench, other)
+                            else:
+                                done[(bench, other)] = {
+                                    "bench": bench, "corner": case, "rows": [], "figures": {},
+                                    "cpu_s": 0.0, "exit": None,
+                                    "verdict": f"not run: its corner's own run failed"}
             write_doc(ROOT / args.out, {pair: done[pair] for pair in pairs if pair in done},
                       benches, source, args.workers, [pair for pair in pairs if pair not in done])
     failing = [pair for pair in pairs if done[pair]["verdict"] != "works"]

@@ -70,3 +70,29 @@ def test_every_case_moves_one_end_away_from_its_corner():
         assert (changed == set()) == (case == corner), case
     assert crossings.CASES["ff_hot"][1]["vdd"] == 0.665
     assert crossings.CASES["ss_passives_low"][1]["cap_scale"] == 0.8
+
+
+def test_a_deck_that_names_its_passives_takes_them_from_signoff():
+    corner, at, rerun = crossings.plan("tb_vcomp", "ss_passives_low")
+    assert (corner, rerun) == ("ss", False)
+    assert at == {"temp": 105, "vdd": 0.665, "res_scale": 0.8, "cap_scale": 0.8}
+
+
+def test_a_deck_whose_passives_lie_in_its_cells_reruns_its_own_deck():
+    corner, at, rerun = crossings.plan("tb_lf", "ff_passives_high")
+    assert (corner, rerun) == ("ff", True) and at == {"temp": -20, "vdd": 0.735}
+    # tb_ldo names res_scale but not cap_scale
+    assert crossings.plan("tb_ldo", "ss_passives_low")[2] is True
+    # the temperature cases never rerun, and the lock window keeps its code
+    assert crossings.plan("tb_lf", "ss_cold")[1:] == ({"temp": -20, "vdd": 0.665}, False)
+    assert crossings.plan("tb_lockwin", "ff_hot")[1]["code"] == 2
+
+
+def test_params_set_anew_on_every_line_and_a_missing_one_fails():
+    deck = ".title x\n.param vdd=0.665\n.param res_scale=1.2\n.param cap_scale=1.2\n" \
+           ".control\n.param res_scale=1.2\n.endc\n"
+    text = crossings.set_params(deck, {"res_scale": 0.8, "cap_scale": 0.8})
+    assert text.count(".param res_scale=0.8") == 2 and ".param cap_scale=0.8" in text
+    assert ".param vdd=0.665" in text and "1.2" not in text
+    with pytest.raises(crossings.RunError, match="wire_scale"):
+        crossings.set_params(deck, {"wire_scale": 2})

@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf tb_lock
 
 SEED ?=
 
-.PHONY: wires2x crossings lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: wires2x crossings parameters lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -29,6 +29,11 @@ wires2x:
 # each block's shortest bench at the crossed corners, outside CI
 crossings:
 	$(PYTHON) -m sahel.crossings --workers $(WORKERS)
+
+# the datasheet's parameter table from the values of a sign-off run; SOURCE names the run
+VALUES ?= build/signoff/sahel/spec/values.csv
+parameters:
+	$(PYTHON) -m sahel.parameters --values $(VALUES) --source "$(SOURCE)"
 
 model:
 	$(SIM) model --corner $(CORNER)

@@ -109,6 +109,17 @@ def run_log(result):
     return logs[0]
 
 
+def first_error(result):
+    """The first line of a run's output that names an error, shortened, or nothing."""
+    for name in ("sim.log", "run.log"):
+        path = pathlib.Path(result["folder"]) / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                if "error" in line.lower():
+                    return ": " + line.strip()[:160]
+    return ""
+
+
 def judge(result):
     """Adds the run's figures and its verdict to a result of wires2x.run_sim."""
     problems = []
@@ -121,7 +132,8 @@ def judge(result):
     missed = [f"row missed: {row['Row']} ({row['Worst']} {row['Unit']})"
               for row in result["rows"] if row["Status"].startswith("missed")]
     if result["exit"] != 0 and not missed:
-        problems.append(f"{'ngspice' if result.get('how') else 'signoff sim'} exit {result['exit']}")
+        problems.append(f"{'ngspice' if result.get('how') else 'signoff sim'} exit {result['exit']}"
+                        f"{first_error(result)}")
     problems += missed
     result["verdict"] = "; ".join(problems) if problems else "works"
     return result

@@ -45,6 +45,52 @@ no junction parameters either, so the junction capacitances are the BSIM-CMG
 defaults: 0.5 fF/um^2 of area and 0.5 fF/um of perimeter, about 14 aF a fin on each
 terminal.
 
+Pins
+----
+
+The IP is the analog macro with the control logic beside it. These are the pins
+that its user connects; the codes between the logic and the macro stay inside
+(Macro ports below, and ``doc/logic.rst`` for the logic's own ports).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level and timing
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.665 to 0.735 V
+     - Supply of the macro and the logic, and ground
+   * - ``ref_in``
+     - input
+     - VDD levels, 250 MHz, duty 45 to 55%
+     - Reference; the logic runs on it, ahead of the duty corrector
+   * - ``rst_n``
+     - input
+     - VDD levels, asynchronous
+     - Reset, active low; the sequence starts when it rises
+   * - ``addr[3:0]``, ``wdata[7:0]``, ``we``
+     - input
+     - Sampled on the rising edge of ``ref_in``
+     - Register write port (``doc/logic.rst``, Registers)
+   * - ``rdata[7:0]``
+     - output
+     - Registered on ``ref_in``
+     - Register read data
+   * - ``lock``
+     - output
+     - VDD levels
+     - High after 32 reference cycles with both comparisons inside the lock
+       window; low at once when a watchdog on the feedback clock sees the
+       reference stop (``doc/logic.rst``)
+   * - ``clk0``, ``clk90``, ``clk180``, ``clk270``
+     - output
+     - VDD levels, 2.5, 3.0 or 3.5 GHz
+     - The four phases, each into one sampler of about 30.6 fF with its route at
+       tt (``decks.SAMPLER_LOAD``)
+
 Macro ports
 -----------
 

@@ -96,3 +96,21 @@ def test_params_set_anew_on_every_line_and_a_missing_one_fails():
     assert ".param vdd=0.665" in text and "1.2" not in text
     with pytest.raises(crossings.RunError, match="wire_scale"):
         crossings.set_params(deck, {"wire_scale": 2})
+
+
+def test_a_rerun_of_the_own_deck_takes_the_new_passives(tmp_path):
+    own_folder = tmp_path / "own"
+    own_folder.mkdir()
+    (own_folder / "run.sp").write_text(
+        "* own deck of a corner, with its passives at +20%\n"
+        ".param res_scale=1.2\n.param cap_scale=1.2\n"
+        "V1 a 0 1\nR1 a 0 {1k*res_scale}\n"
+        ".control\nset num_threads=1\nop\nlet i = -1e6 * v1#branch\n"
+        "echo \"i_ua = $&i\"\n.endc\n.end\n")
+    (own_folder / "run.log").write_text("i_ua = 833.333\n")
+    own = {"bench": "tb_lf", "corner": "ss", "log": own_folder / "run.log"}
+    result = crossings.rerun_own_deck(own, "tb_lf", "ss_passives_low", tmp_path / "work")
+    result = crossings.judge(result)
+    # 1 V across 1 kOhm x 0.8 is 1250 uA; the own deck's 1.2 would give 833 uA
+    assert result["figures"]["i_ua"] == pytest.approx(1250.0, rel=1e-6)
+    assert result["verdict"] == "works" and result["corner"] == "ss"

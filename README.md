@@ -250,6 +250,9 @@ not met on this machine.
 | `make tb_dcc` ... `make tb_vcomp` | One block testbench at `CORNER` |
 | `make logic` | The control logic in Icarus around the loop's phase-domain plant at tt, ss and ff, every case, and the reset test (`doc/logic_bench.rst`) |
 | `make plant CORNER=c` | Ring bands, pump currents, regulator start-up and rail sensitivity at the corner, written to `benches/logic/plant_c.json` for the logic bench |
+| `make wires2x` | Every bench that a row reads, at tt, ss and ff (`CORNERS=`) with `wire_scale` = 2, each run in a copy of the sources of its own; the table of every row, met or not, goes to `doc/wires2x.rst` (generated, outside CI) |
+| `make crossings` | Each block's shortest bench at ss and -20 C, ff and 105 C with 0.665 V, and the passives at -20% with ss transistors and +20% with ff, beside the same bench at its corner; `doc/crossings.rst` (generated, outside CI) |
+| `make parameters SOURCE="..."` | The datasheet's parameter table (least, typical and greatest value of each row, with where) from a sign-off run's `values.csv`, into `doc/parameters.rst` |
 | `make plots` | Tuning curves from the last `make model` run and lock transient from the last `make loop` run (`doc/plots.py --folder` and `--model-folder` name other runs) |
 
 ## Layout of the repository

@@ -267,17 +267,18 @@ the last twenty (``full_static_phase_error_ps``). Placed at the 200 ps error
 itself, the run had stopped after its placing run (``doc/design_failures.rst``,
 "Whole transistor run placed at the 200 ps error").
 
-It has not yet given a figure on the present circuits. Its one run at tt
-(``make loop-full CORNER=tt`` with ``SAHEL_JOBS=2``, commit 52d1322, schematic)
-got through the band search, trim, corrector settling and placing in about
-13 minutes of wall time, and its single 415 ns transient was stopped after about
-136 CPU-minutes, before its end, against about 99 CPU-minutes from the 143 CPU-s
-per 10 ns of the timed slice. Seven to eight other runs shared the machine's eight
-cores throughout. That run is on the 256-fin header, the earlier comparators and
-the earlier regulator. The two-run form's figures in the
-README (CI of d942e1f, tt: the flag rises 152.5 ns after the wake, the edges
-settle into the window from 14.7 ns, 1.26 ps of static phase error, 3241 CPU-s
-for the whole ``loop`` bench) therefore have no whole-transistor counterpart yet.
+Its run at tt (``make loop-full CORNER=tt`` with ``SAHEL_JOBS=4``, in a clean
+clone of commit 38bc5fb, schematic) locked: the detector's flag rose 152.5 ns
+after the wake (``full_lock_ns``), the edges settled into the window from
+14.7 ns (``full_edge_lock_ns``), and over the 15 settled cycles among the last
+twenty the static phase error was 2.82 ps, with ``fb`` ahead
+(``full_signed_static_phase_error_ps`` = -2.82 ps; the last offset -2.55 ps).
+The frequency was 0.043% from its target, ``vctrl`` ended at 0.3096 V against the
+trimmed 0.3096 V, and the reference duty moved by -0.15 points. Band 3, gain code
+1 (18.2 uA) and the 80 ps window code were those of the two-run form. The single
+transient took 4386 CPU-s (73 minutes) and the whole bench 5086 CPU-s, in 80
+minutes of wall time beside the doubled-wire sweep and the crossings, which held
+the other cores. The two-run form's figures at tt are in the README's results.
 
 The ``osc`` bench runs the ring with its output and divider buffers and the
 divider, every band at five ``vctrl`` levels, at both ends of supply and temperature

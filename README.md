@@ -185,7 +185,7 @@ The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
 reason in the output buffer's section, and the divider's range (every case from
 1.4 to 6.6 GHz at tt, ss and ff, `make tb_div`) in its own section.
-`make loop-full` now gets past its placing run into its 415 ns transient, but its one run at tt (commit 52d1322) was stopped after about 136 CPU-minutes of that transient, before its end, so it has no figures yet (the loop section of the datasheet).
+`make loop-full CORNER=tt` (every block on transistors, one 400 ns run from the wake, outside CI) locked at tt on commit 38bc5fb: the flag rose 152.5 ns after the wake, the edges settled into the window from 14.7 ns, and the static phase error over the settled cycles was 2.82 ps, in 5086 CPU-s (the loop section of the datasheet).
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
 and `signoff/pending` lists what is not met or not built yet, each with its reason.

@@ -165,9 +165,9 @@ def write_table(path, results, scale, source, workers, unfinished=()):
     missed = [f"{result['bench']} at {result['corner']}: {row['Row']}"
               for result in results for row in result["rows"]
               if row["Status"].startswith("missed")]
-    lines += ["", f"Missed: {len(missed)}."] + [f"* {item}" for item in missed]
+    lines += ["", f"Missed: {len(missed)}.", ""] + [f"* {item}" for item in missed]
     if unfinished:
-        lines += ["", f"Not finished when this table was written: {len(unfinished)}."]
+        lines += ["", f"Not finished when this table was written: {len(unfinished)}.", ""]
         lines += [f"* {bench} at {corner}" for bench, corner in unfinished]
     path.write_text("\n".join(lines) + "\n")
 

@@ -12,6 +12,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -115,6 +116,39 @@ def run_pair(bench, corner, scale, work, log):
     return run_sim(bench, corner, {"wire_scale": scale}, f"{bench}-{corner}", work, log)
 
 
+RUN_LINE = re.compile(r"^\s+(\w+) at (\w+): exit (-?\d+), \d+ rows, ([\d.]+) CPU-s, ([\d.]+) s")
+HEAD_LINE = re.compile(r"^wires2x: \d+ runs of .* wire_scale = ([\d.]+), commit (.+)$")
+
+
+def collect(log_path, work):
+    """The results of a sweep from its printed log and its run folders, without running.
+
+    Returns the scale, the commit and the results in the order of the log.
+    """
+    text = pathlib.Path(log_path).read_text().splitlines()
+    heads = [HEAD_LINE.match(line) for line in text if HEAD_LINE.match(line)]
+    if len(heads) != 1:
+        raise TableError(f"{log_path}: {len(heads)} sweep headers, one expected")
+    results = []
+    for line in text:
+        match = RUN_LINE.match(line)
+        if not match:
+            continue
+        bench, corner = match.group(1), match.group(2)
+        table = (pathlib.Path(work) / f"{bench}-{corner}" / "build" / "signoff"
+                 / f"sahel.sim.{bench}" / "spec" / "table.md")
+        try:
+            rows, problem = read_table(table), None
+        except TableError as error:
+            rows, problem = [], str(error)
+        results.append({"bench": bench, "corner": corner, "rows": rows,
+                        "cpu_s": float(match.group(4)), "wall_s": float(match.group(5)),
+                        "exit": int(match.group(3)), "problem": problem})
+    if not results:
+        raise TableError(f"{log_path}: no finished runs")
+    return float(heads[0].group(1)), heads[0].group(2), results
+
+
 def commit():
     """The commit of the sources, and whether the tree had changes."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
@@ -179,9 +213,17 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, default=2.0)
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--out", default="doc/wires2x.rst")
+    parser.add_argument("--collect", metavar="LOG",
+                        help="write the table from a finished sweep's printed log and its run "
+                             "folders under build/wires2x, without running")
     args = parser.parse_args(argv)
     if args.scale <= 0 or args.workers < 1:
         parser.error("the scale must be positive and the workers at least 1")
+    if args.collect:
+        scale, source, results = collect(args.collect, ROOT / "build" / "wires2x")
+        write_table(ROOT / args.out, results, scale, source, args.workers)
+        print(f"wires2x: table of {len(results)} runs in {args.out}")
+        return 0
     benches = row_benches(ROOT / CONFIG)
     if args.benches:
         unknown = sorted(set(args.benches) - set(benches))

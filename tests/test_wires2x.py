@@ -53,3 +53,22 @@ def test_a_partial_table_lists_the_runs_not_finished(tmp_path):
     wires2x.write_table(out, [], 2.0, "abc1234", 8, [("loop", "ff")])
     assert "Not finished when this table was written: 1." in out.read_text()
     assert "* loop at ff" in out.read_text()
+
+
+def test_a_finished_sweep_is_collected_from_its_log_and_folders(tmp_path):
+    table = tmp_path / "model-tt" / "build" / "signoff" / "sahel.sim.model" / "spec"
+    table.mkdir(parents=True)
+    (table / "table.md").write_text((CASES / "wires2x_table_good.md").read_text())
+    scale, source, results = wires2x.collect(CASES / "wires2x_sweep_log.txt", tmp_path)
+    assert (scale, source) == (2.0, "9e6babb")
+    assert [(r["bench"], r["corner"], r["exit"]) for r in results] == [("model", "tt", 0),
+                                                                       ("model", "ss", 1)]
+    assert results[0]["cpu_s"] == 3078.0 and len(results[0]["rows"]) == 2
+    assert results[1]["problem"].startswith("no table")
+
+
+def test_a_log_without_its_header_fails(tmp_path):
+    log = tmp_path / "sweep.txt"
+    log.write_text("  model at tt: exit 0, 2 rows, 3078 CPU-s, 1294 s\n")
+    with pytest.raises(wires2x.TableError):
+        wires2x.collect(log, tmp_path)

@@ -53,6 +53,14 @@ def row_benches(config_path):
     return sorted(names, key=lambda name: (name not in FIRST, names.index(name)))
 
 
+def cells_of(line):
+    """The cells of a Markdown table line; a pipe written as \\| stays in its cell."""
+    inner = line.strip()
+    inner = inner[1:] if inner.startswith("|") else inner
+    inner = inner[:-1] if inner.endswith("|") and not inner.endswith("\\|") else inner
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
+
+
 def read_table(path):
     """Rows of a signoff table.md as dicts keyed by TABLE_HEADER."""
     path = pathlib.Path(path)
@@ -61,12 +69,12 @@ def read_table(path):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise TableError(f"{path}: no rows")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     if header != TABLE_HEADER:
         raise TableError(f"{path}: unexpected header {header}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if not line.startswith("|") or len(cells) != len(TABLE_HEADER):
             raise TableError(f"{path}: cannot read the line {line!r}")
         rows.append(dict(zip(TABLE_HEADER, cells)))

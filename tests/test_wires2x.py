@@ -72,3 +72,9 @@ def test_a_log_without_its_header_fails(tmp_path):
     log.write_text("  model at tt: exit 0, 2 rows, 3078 CPU-s, 1294 s\n")
     with pytest.raises(wires2x.TableError):
         wires2x.collect(log, tmp_path)
+
+
+def test_an_escaped_pipe_stays_in_its_cell():
+    rows = wires2x.read_table(CASES / "wires2x_table_escaped.md")
+    assert rows[0]["Row"] == "Greatest fitted |mean| + 3 sigma of the four spacing errors"
+    assert rows[0]["Worst"] == "2.3538" and rows[0]["Status"] == "met"

@@ -204,10 +204,16 @@ def write_table(path, results, scale, source, workers, unfinished=()):
     for result in results:
         lines.append(f"* {result['bench']} at {result['corner']}: {result['cpu_s']:.0f} CPU-s, "
                      f"{result['wall_s'] / 60:.1f} minutes, exit {result['exit']}")
-    missed = [f"{result['bench']} at {result['corner']}: {row['Row']}"
-              for result in results for row in result["rows"]
-              if row["Status"].startswith("missed")]
+    missed = [f"{result['bench']} at {result['corner']}: {row['Row']} ({row['Worst']} "
+              f"{row['Unit']}, {row['Limit']})"
+              for result in results for row in result["rows"] if row["Status"] == "missed"]
+    stretch = [f"{result['bench']} at {result['corner']}: {row['Row']} ({row['Worst']} "
+               f"{row['Unit']}, {row['Limit']})"
+               for result in results for row in result["rows"]
+               if row["Status"] == "missed (stretch)"]
     lines += ["", f"Missed: {len(missed)}.", ""] + [f"* {item}" for item in missed]
+    lines += ["", f"Stretch rows missed, which gate nothing: {len(stretch)}.", ""]
+    lines += [f"* {item}" for item in stretch]
     if unfinished:
         lines += ["", f"Not finished when this table was written: {len(unfinished)}.", ""]
         lines += [f"* {bench} at {corner}" for bench, corner in unfinished]

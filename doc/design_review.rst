@@ -806,7 +806,9 @@ part is not built stand in ``signoff/pending`` under their own key.
      - The lock window and the detector's reset pulse leave their bounds with
        doubled wires and at cold ff.
      - medium, low
-     - Part of the doubled-wire work.
+     - Part of the doubled-wire work. ``make wires2x`` (commit 9e6babb,
+       ``doc/wires2x.rst``) read 27.0 to 38.9% of window error at ss against
+       25%, and a reset pulse of 52.18 ps at ss against 50; no repair tried yet.
      - Pending under ``H11`` and ``H12``.
    * - H13
      - The single-edge mode halves the detector gain beyond the calibration's

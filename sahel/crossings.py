@@ -187,10 +187,16 @@ def rerun_own_deck(own, bench, case, work):
         (folder / stale).unlink(missing_ok=True)
     deck = folder / "run.sp"
     deck.write_text(set_params(deck.read_text(), {key: at[key] for key in PASSIVES}))
+    # signoff's runs take the models' OSDI and its options from the .spiceinit in
+    # the configuration's spice folder, beside its spec folder
+    init = source.parents[2] / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise RunError(f"no .spiceinit in {init} for the rerun of {bench} at {case}")
     start = time.time()
     with open(folder / "run.log", "w") as output:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT,
+                                   env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     result = {"bench": bench, "corner": own["corner"], "at": dict(at), "rows": [],
@@ -200,6 +206,31 @@ def rerun_own_deck(own, bench, case, work):
     print(f"  {bench}-{case}: own deck rerun, exit {code}, {result['cpu_s']:.0f} CPU-s",
           flush=True)
     return result
+
+
+FINISHED = re.compile(r"^\s+(\w+)-(\w+): exit (-?\d+), \d+ rows, ([\d.]+) CPU-s, ([\d.]+) s")
+
+
+def finished_runs(log_path, work):
+    """The signoff runs that an earlier sweep printed as finished, judged again from
+    their folders; an own-deck rerun is never taken over."""
+    results = {}
+    for line in pathlib.Path(log_path).read_text().splitlines():
+        match = FINISHED.match(line)
+        if not match or match.group(2) not in CASES:
+            continue
+        bench, case = match.group(1), match.group(2)
+        folder = pathlib.Path(work) / f"{bench}-{case}"
+        table = folder / "build" / "signoff" / f"sahel.sim.{bench}" / "spec" / "table.md"
+        try:
+            rows = wires2x.read_table(table)
+        except wires2x.TableError:
+            rows = []
+        results[(bench, case)] = judge({
+            "bench": bench, "corner": CASES[case][0], "at": plan(bench, case)[1], "rows": rows,
+            "folder": folder, "cpu_s": float(match.group(4)), "wall_s": float(match.group(5)),
+            "exit": int(match.group(3)), "problem": None})
+    return results
 
 
 def write_doc(path, results, benches, source, workers, unfinished=()):
@@ -239,12 +270,31 @@ def write_doc(path, results, benches, source, workers, unfinished=()):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
+def start_reruns(pool, futures, done, bench, corner, work):
+    """Once a corner's own run is done, the passive cases that rerun its deck start."""
+    for other in CASES:
+        if CASES[other][0] != corner or other == corner or not plan(bench, other)[2]:
+            continue
+        if (bench, other) in done:
+            continue
+        if done[(bench, corner)]["figures"]:
+            futures[pool.submit(rerun_own_deck, done[(bench, corner)], bench, other,
+                                work)] = (bench, other)
+        else:
+            done[(bench, other)] = {"bench": bench, "corner": corner, "rows": [], "figures": {},
+                                    "cpu_s": 0.0, "exit": None,
+                                    "verdict": "not run: its corner's own run failed"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--benches", nargs="+", default=list(BLOCK_BENCHES.values()),
                         choices=list(BLOCK_BENCHES.values()))
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("--reuse", metavar="LOG",
+                        help="take over the signoff runs that an earlier sweep's printed log "
+                             "names as finished, from their folders under build/crossings")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("the workers must be at least 1")
@@ -256,10 +306,18 @@ def main(argv=None):
     pairs = [(bench, case) for bench in benches for case in CASES]
     print(f"crossings: {len(pairs)} runs of {', '.join(benches)}, commit {source}", flush=True)
     done = {}
+    if args.reuse:
+        done = {pair: result for pair, result in finished_runs(args.reuse, work).items()
+                if pair in pairs}
+        print(f"crossings: {len(done)} finished runs taken over from {args.reuse}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         futures = {}
         for bench, case in pairs:
             corner, at, rerun = plan(bench, case)
+            if (bench, case) in done:
+                if case in CORNER_OWN:
+                    start_reruns(pool, futures, done, bench, case, work)
+                continue
             if not rerun:
                 futures[pool.submit(wires2x.run_sim, bench, corner, at, f"{bench}-{case}",
                                     work)] = (bench, case)
@@ -268,19 +326,14 @@ def main(argv=None):
                                                   return_when=concurrent.futures.FIRST_COMPLETED)
             for future in finished:
                 bench, case = futures.pop(future)
-                done[(bench, case)] = judge(future.result())
-                # A corner's own run lets the passive cases that rerun its deck start
+                try:
+                    done[(bench, case)] = judge(future.result())
+                except RunError as error:
+                    done[(bench, case)] = {"bench": bench, "corner": CASES[case][0], "rows": [],
+                                           "figures": {}, "cpu_s": 0.0, "exit": None,
+                                           "verdict": f"not run: {error}"}
                 if case in CORNER_OWN:
-                    for other in CASES:
-                        if CASES[other][0] == case and other != case and plan(bench, other)[2]:
-                            if done[(bench, case)]["figures"]:
-                                futures[pool.submit(rerun_own_deck, done[(bench, case)], bench,
-                                                    other, work)] = (bench, other)
-                            else:
-                                done[(bench, other)] = {
-                                    "bench": bench, "corner": case, "rows": [], "figures": {},
-                                    "cpu_s": 0.0, "exit": None,
-                                    "verdict": f"not run: its corner's own run failed"}
+                    start_reruns(pool, futures, done, bench, case, work)
             write_doc(ROOT / args.out, {pair: done[pair] for pair in pairs if pair in done},
                       benches, source, args.workers, [pair for pair in pairs if pair not in done])
     failing = [pair for pair in pairs if done[pair]["verdict"] != "works"]

@@ -108,9 +108,43 @@ def test_a_rerun_of_the_own_deck_takes_the_new_passives(tmp_path):
         ".control\nset num_threads=1\nop\nlet i = -1e6 * v1#branch\n"
         "echo \"i_ua = $&i\"\n.endc\n.end\n")
     (own_folder / "run.log").write_text("i_ua = 833.333\n")
-    own = {"bench": "tb_lf", "corner": "ss", "log": own_folder / "run.log"}
+    # signoff's spice folder with its .spiceinit lies beside the spec folder
+    spice = tmp_path / "sahel.sim.tb_lf" / "spice"
+    spice.mkdir(parents=True)
+    (spice / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    run = tmp_path / "sahel.sim.tb_lf" / "spec" / "tb_lf" / "ss"
+    run.parent.mkdir(parents=True)
+    own_folder.rename(run)
+    own = {"bench": "tb_lf", "corner": "ss", "log": run / "run.log"}
     result = crossings.rerun_own_deck(own, "tb_lf", "ss_passives_low", tmp_path / "work")
     result = crossings.judge(result)
     # 1 V across 1 kOhm x 0.8 is 1250 uA; the own deck's 1.2 would give 833 uA
     assert result["figures"]["i_ua"] == pytest.approx(1250.0, rel=1e-6)
     assert result["verdict"] == "works" and result["corner"] == "ss"
+
+
+def test_a_rerun_without_signoff_spice_folder_fails(tmp_path):
+    run = tmp_path / "sahel.sim.tb_lf" / "spec" / "tb_lf" / "ss"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("* deck\n.param res_scale=1.2\n.param cap_scale=1.2\n.end\n")
+    (run / "run.log").write_text("x = 1\n")
+    own = {"bench": "tb_lf", "corner": "ss", "log": run / "run.log"}
+    with pytest.raises(crossings.RunError, match="spiceinit"):
+        crossings.rerun_own_deck(own, "tb_lf", "ss_passives_low", tmp_path / "work")
+
+
+def test_finished_runs_are_taken_over_from_the_printed_log(tmp_path):
+    for name, log in (("tb_cp-ss", "crossing_run_good.txt"), ("tb_lf-ss_cold", "crossing_run_failed.txt")):
+        bench = name.split("-")[0]
+        run = tmp_path / name / "build" / "signoff" / f"sahel.sim.{bench}" / "spec" / bench / "c"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text((CASES / log).read_text())
+    log = tmp_path / "sweep.txt"
+    log.write_text("crossings: 2 runs\n"
+                   "  tb_cp-ss: exit 0, 0 rows, 82 CPU-s, 269 s; no rows\n"
+                   "  tb_lf-ss_cold: exit 1, 0 rows, 417 CPU-s, 500 s; no rows\n"
+                   "  tb_lf-ss_passives_low: own deck rerun, exit 0, 3 CPU-s\n")
+    runs = crossings.finished_runs(log, tmp_path)
+    assert sorted(runs) == [("tb_cp", "ss"), ("tb_lf", "ss_cold")]
+    assert runs[("tb_cp", "ss")]["verdict"] == "works" and runs[("tb_cp", "ss")]["cpu_s"] == 82.0
+    assert "levels_ok = 0" in runs[("tb_lf", "ss_cold")]["verdict"]

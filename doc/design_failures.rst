@@ -1354,3 +1354,42 @@ Tried and dropped
    the 4 ps run had reached 194 of its 300 ns, where the 3 ps run had taken 18
    minutes for all 300 with fewer runs beside it, so the step there is held by
    the truncation error more than by its largest; both were stopped.
+
+A halved pump that no row catches
+---------------------------------
+
+Symptom
+   A planted fault meant to move a model row, the DN source's diode drawn at
+   32 fins where 16 are meant (the pump at about half its current at every
+   code), left every row of ``make model CORNER=tt`` met: bandwidth 15.75 to
+   19.08 MHz, peaking 1.10 dB, one band point whose code missed its target.
+Cause
+   The gain calibration picks the code from the pump's measured currents, so it
+   absorbs a factor of two; that is the calibration working, not a fault.
+Fix
+   The model's fault is the filter's C1 at a tenth (``tests/faults/
+   filter_c1_tenth.patch``), which the calibration cannot absorb. The model had
+   carried the filter as constants of its own; it now reads R, C1 and C2 from
+   ``circuits/lf.sp`` (``decks.filter_passives``), so that the netlist the
+   transistor runs use is the one the model judges. With the patch, ``make model
+   CORNER=tt`` read 9.17 dB of peaking against 2.
+
+Block benches whose operating point fails at cold corners
+---------------------------------------------------------
+
+Symptom
+   ``make crossings`` (commits 018ff1e and d27e1a2, ``doc/crossings.rst``) found
+   that at ss and -20 C the operating point of ``tb_lockwin``, ``tb_dcc``,
+   ``tb_pfd`` and ``tb_lf`` does not converge ("Transient op failed, timestep
+   too small" after gmin and source stepping fail), so those blocks have no
+   figures there. ``tb_lf`` also fails so at its own ff corner (-20 C,
+   0.735 V), on its DC sweep of the leakage, which no CI run shows because no
+   row reads ``tb_lf``.
+Cause
+   Not found. An ``op`` of the same ``tb_lf`` deck at ff converges after dynamic
+   gmin stepping, while its ``dc`` sweep from the same point does not, with
+   ``itl2=500`` as well; a 1 TOhm shunt on every node (``rshunt``) made the
+   ``op`` fail too. ``tb_cp``, ``tb_ldo`` and ``tb_ring`` converge at the same
+   conditions.
+Fix
+   None yet; the cases stand under ``crossings`` in ``signoff/pending``.

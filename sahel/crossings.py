@@ -109,6 +109,26 @@ def run_log(result):
     return logs[0]
 
 
+def own_row_check(bench, figures, rows=None):
+    """The rows that read a bench, held to their limits by the crossings' own check.
+
+    It stands in where signoff cannot run the case (an own-deck rerun); a row whose
+    figure is missing counts as missed.
+    """
+    rows = wires2x.spec_rows(ROOT / wires2x.CONFIG) if rows is None else rows
+    missed = []
+    for row in rows:
+        owner, _, name = row["figure"].partition(".")
+        if owner != bench or row.get("stretch"):
+            continue
+        value = figures.get(name)
+        if value is None:
+            missed.append(f"row missed (own check): {row['name']} has no {name}")
+        elif ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+            missed.append(f"row missed (own check): {row['name']} {value:g}")
+    return missed
+
+
 def first_error(result):
     """The first line of a run's output that names an error, shortened, or nothing."""
     for name in ("sim.log", "run.log"):
@@ -130,7 +150,9 @@ def judge(result):
         result["figures"] = {}
         problems.append(str(error))
     missed = [f"row missed: {row['Row']} ({row['Worst']} {row['Unit']})"
-              for row in result["rows"] if row["Status"].startswith("missed")]
+              for row in result["rows"] if row["Status"] == "missed"]
+    if result.get("how"):
+        missed += own_row_check(result["bench"], result["figures"])
     if result["exit"] != 0 and not missed:
         problems.append(f"{'ngspice' if result.get('how') else 'signoff sim'} exit {result['exit']}"
                         f"{first_error(result)}")
@@ -209,13 +231,24 @@ def rerun_own_deck(own, bench, case, work):
 
 
 FINISHED = re.compile(r"^\s+(\w+)-(\w+): exit (-?\d+), \d+ rows, ([\d.]+) CPU-s, ([\d.]+) s")
+RERUN = re.compile(r"^\s+(\w+)-(\w+): own deck rerun, exit (-?\d+), ([\d.]+) CPU-s")
 
 
 def finished_runs(log_path, work):
-    """The signoff runs that an earlier sweep printed as finished, judged again from
-    their folders; an own-deck rerun is never taken over."""
+    """The runs that an earlier sweep printed as finished, judged again from their
+    folders."""
     results = {}
     for line in pathlib.Path(log_path).read_text().splitlines():
+        rerun = RERUN.match(line)
+        if rerun and rerun.group(2) in CASES:
+            bench, case = rerun.group(1), rerun.group(2)
+            folder = pathlib.Path(work) / f"{bench}-{case}"
+            results[(bench, case)] = judge({
+                "bench": bench, "corner": CASES[case][0], "at": dict(CASES[case][1]),
+                "rows": [], "folder": folder, "log": folder / "run.log",
+                "cpu_s": float(rerun.group(4)), "wall_s": 0.0, "exit": int(rerun.group(3)),
+                "problem": None, "how": "own deck rerun in ngspice"})
+            continue
         match = FINISHED.match(line)
         if not match or match.group(2) not in CASES:
             continue
@@ -292,7 +325,7 @@ def main(argv=None):
                         choices=list(BLOCK_BENCHES.values()))
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--out", default="doc/crossings.rst")
-    parser.add_argument("--reuse", metavar="LOG",
+    parser.add_argument("--reuse", metavar="LOG", nargs="+",
                         help="take over the signoff runs that an earlier sweep's printed log "
                              "names as finished, from their folders under build/crossings")
     args = parser.parse_args(argv)
@@ -307,9 +340,11 @@ def main(argv=None):
     print(f"crossings: {len(pairs)} runs of {', '.join(benches)}, commit {source}", flush=True)
     done = {}
     if args.reuse:
-        done = {pair: result for pair, result in finished_runs(args.reuse, work).items()
-                if pair in pairs}
-        print(f"crossings: {len(done)} finished runs taken over from {args.reuse}", flush=True)
+        for log in args.reuse:
+            done.update({pair: result for pair, result in finished_runs(log, work).items()
+                         if pair in pairs})
+        print(f"crossings: {len(done)} finished runs taken over from {', '.join(args.reuse)}",
+              flush=True)
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         futures = {}
         for bench, case in pairs:

@@ -31,6 +31,17 @@ class TableError(ValueError):
     """A bench's table is missing or cannot be read."""
 
 
+def spec_rows(config_path):
+    """Every [[spec]] row of a configuration and of the files it includes."""
+    config_path = pathlib.Path(config_path)
+    data = tomllib.loads(config_path.read_text())
+    include = data.get("include")
+    rows = []
+    for name in ([include] if isinstance(include, str) else include or []):
+        rows += tomllib.loads((config_path.parents[1] / name).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
 def row_benches(config_path):
     """Benches that the configuration's rows read and that simulate corners, in order."""
     config_path = pathlib.Path(config_path)

@@ -145,6 +145,30 @@ def test_finished_runs_are_taken_over_from_the_printed_log(tmp_path):
                    "  tb_lf-ss_cold: exit 1, 0 rows, 417 CPU-s, 500 s; no rows\n"
                    "  tb_lf-ss_passives_low: own deck rerun, exit 0, 3 CPU-s\n")
     runs = crossings.finished_runs(log, tmp_path)
-    assert sorted(runs) == [("tb_cp", "ss"), ("tb_lf", "ss_cold")]
+    assert sorted(runs) == [("tb_cp", "ss"), ("tb_lf", "ss_cold"), ("tb_lf", "ss_passives_low")]
+    # the rerun's folder holds no log, so it cannot count as working
+    assert runs[("tb_lf", "ss_passives_low")]["verdict"].startswith("no log")
     assert runs[("tb_cp", "ss")]["verdict"] == "works" and runs[("tb_cp", "ss")]["cpu_s"] == 82.0
     assert "levels_ok = 0" in runs[("tb_lf", "ss_cold")]["verdict"]
+
+
+def test_the_own_check_holds_a_rerun_to_the_rows_of_its_bench():
+    rows = [{"name": "lock_window", "figure": "tb_lockwin.window_error_pct", "max": 25},
+            {"name": "lock_window_cases", "figure": "tb_lockwin.fixed_case_misses", "max": 0},
+            {"name": "floor", "figure": "tb_lockwin.window_ps", "min": 70},
+            {"name": "other", "figure": "tb_vcomp.threshold_error_mv", "max": 10},
+            {"name": "loose", "figure": "tb_lockwin.window_error_pct", "max": 5, "stretch": True}]
+    assert crossings.own_row_check("tb_lockwin", {"window_error_pct": 24.9,
+                                                  "fixed_case_misses": 0, "window_ps": 80},
+                                   rows) == []
+    missed = crossings.own_row_check("tb_lockwin", {"window_error_pct": 25.1,
+                                                    "window_ps": 60}, rows)
+    assert missed == ["row missed (own check): lock_window 25.1",
+                      "row missed (own check): lock_window_cases has no fixed_case_misses",
+                      "row missed (own check): floor 60"]
+
+
+def test_the_real_rows_of_the_lock_window_bench_are_found():
+    names = [row["name"] for row in crossings.wires2x.spec_rows(
+        crossings.ROOT / crossings.wires2x.CONFIG) if row["figure"].startswith("tb_lockwin.")]
+    assert "lock_window" in names and "lock_window_cases" in names

@@ -112,12 +112,40 @@ def table(rows, values, source):
     return "\n".join(lines) + "\n"
 
 
+def corner_text(values, corner, unit):
+    """One corner's value, or its range over the corner's conditions, with the unit."""
+    found = [value for where, value, _ in values if where.split()[0] == corner]
+    if not found:
+        return ""
+    text = number(min(found)) if min(found) == max(found) else \
+        f"{number(min(found))} to {number(max(found))}"
+    return f"{text} {unit}".strip()
+
+
+def markdown(rows, values, corners=("tt", "ss", "ff")):
+    """The README's table: each row with its limit and its value or range at each corner."""
+    lines = ["| Row | Figure | Limit | " + " | ".join(corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
+    for row in rows:
+        found = values.get(row["name"])
+        if not found:
+            continue
+        unit = row.get("unit") or found[0][2]
+        limit = limit_text(row) + (f" {unit}" if "min" in row or "max" in row else "")
+        cells = [corner_text(found, corner, unit) for corner in corners]
+        about = row.get("about", row["name"]).replace("|", "/")
+        lines.append(f"| `{row['name']}` | {about} | {limit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--source", required=True,
                         help="the run that made the values, as the table names it")
     parser.add_argument("--out", default="doc/parameters.rst")
+    parser.add_argument("--markdown", action="store_true",
+                        help="print the README's table of each row at each corner instead")
     args = parser.parse_args(argv)
     if not args.source.strip():
         parser.error("name the run that made the values with --source (SOURCE= for make)")
@@ -126,6 +154,9 @@ def main(argv=None):
     except ValuesError as error:
         print(f"parameters: {error}", file=sys.stderr)
         return 1
+    if args.markdown:
+        print(markdown(rows_of(), values), end="")
+        return 0
     pathlib.Path(args.out).write_text(table(rows_of(), values, args.source))
     print(f"parameters: {args.out} from {args.values}")
     return 0

@@ -52,3 +52,16 @@ def test_every_row_of_the_configuration_is_read():
 def test_a_table_without_its_run_named_is_refused():
     with pytest.raises(SystemExit):
         parameters.main(["--values", str(CASES / "parameters_values_good.csv"), "--source", " "])
+
+
+def test_the_readme_table_gives_each_corner_its_value_or_range():
+    values = parameters.read_values(CASES / "parameters_values_good.csv")
+    rows = [{"name": "range_low", "about": "Lowest | frequency", "max": 2.4, "unit": "GHz"},
+            {"name": "peaking", "about": "Peaking", "max": 2, "unit": "dB"},
+            {"name": "jitter", "about": "Jitter", "max": 5, "unit": "ps"}]
+    lines = parameters.markdown(rows, values).splitlines()
+    assert lines[0] == "| Row | Figure | Limit | tt | ss | ff |"
+    assert lines[2] == ("| `range_low` | Lowest / frequency | at most 2.4 GHz | 2.12 to 2.31 GHz "
+                        "| 2.05 GHz | 2.38 GHz |")
+    assert lines[3] == "| `peaking` | Peaking | at most 2 dB | 1.13 dB | 1.25 dB | 1.61 dB |"
+    assert len(lines) == 4

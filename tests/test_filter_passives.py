@@ -36,7 +36,7 @@ def test_values_come_from_the_lf_cell_only():
 @pytest.mark.parametrize("case, words", [("lf_no_c2.sp", "has no C2"),
                                          ("lf_garbled_value.sp", "not a SPICE number"),
                                          ("lf_wrong_scale.sp", "cap_scale"),
-                                         ("no_such_file.sp", "")])
+                                         ("no_such_file.sp", "No such file")])
 def test_a_missing_or_garbled_filter_fails(case, words):
     with pytest.raises((ValueError, FileNotFoundError), match=words):
         decks.filter_passives(CASES / case)

@@ -1344,7 +1344,12 @@ Fix
    took the project over the 3 GB that signoff copies whole for its planted
    faults, so signoff began the specification rows again on a whole copy
    (``faults/clean-spec``) and the run was stopped there. The folder now lies
-   outside the project, under ``/tmp``, made new by ``.ci/run``.
+   outside the project, under ``/tmp``, made new by ``.ci/run``. The clean-clone
+   CI of 140cc24, with the two circuit faults added, then took 66.7 minutes
+   (4000 s): 3420 s for the specification rows, 556 s for the three faults, and
+   18,470 CPU-s for the command benches (``loop`` 2255 to 3108 a corner, ``match``
+   1655 to 1715, ``osc`` 230 to 276 a run). It is over the 60-minute bound, which
+   stands in ``signoff/pending`` as ``ci-time``.
 Tried and dropped
    The comparator bench at a 0.5 or 1 ns largest step in place of 0.2 ns (a
    third of the CPU): at -20 C four of its twelve runs stopped on a too-small

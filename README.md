@@ -27,17 +27,19 @@ FinFET under one per-fin rule (`circuits/junctions.inc`, stated in the datasheet
 Each figure names the run that made it. The rows are those of the specification
 and the project's own rows.
 
-The figures come from the clean-clone CI run of commit e6294fb (`.ci/run` with
+The figures come from the clean-clone CI run of commit 140cc24 (`.ci/run` with
 an empty HOME and the stock ngspice 45 on 8 cores), in which `signoff run
 signoff/sahel.toml` runs `make osc`, `make model`, `make loop`, `make supply`,
 `make match` and `make logic`, and the block benches `tb_lockwin` and `tb_vcomp`,
 at every corner. An `osc` or `tb_vcomp` cell spans the four ends of supply and
 temperature at that corner (12 runs each), a `tb_lockwin` cell the four window
 codes; the other benches run at the corner itself. The first table holds every
-row that sign-off judged, the second some figures of the same runs that no row
+row that sign-off judged (written by `make parameters` with `--markdown` from that
+run's `values.csv`), the second some figures of the same runs that no row
 judges. Jitter and phase noise are estimates from simulated sensitivities and
 device noise (`doc/noise.rst`), with flicker from the BSIM-CMG defaults, because
-the ASAP7 cards carry no noise parameters.
+the ASAP7 cards carry no noise parameters. `doc/parameters.rst` gives each row's
+least, typical and greatest value with where each was found.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -46,19 +48,19 @@ the ASAP7 cards carry no noise parameters.
 | `band_overlap` | Least overlap of adjacent bands, as a share of frequency | at least 8 % | 21.6 to 37.34 % | 24.99 to 41.2 % | 18.4 to 33.17 % |
 | `lock_typical` | Closed loop reaches and holds lock, typical corner | at least 1  | 1 |  |  |
 | `lock` | Closed loop reaches and holds lock | at least 1  | 1 | 1 | 1 |
-| `spur_250` | Reference spur at 250 MHz offset | at most -35 dBc | -77.31 dBc | -89.77 dBc | -67.57 dBc |
-| `spur_500` | Reference spur at 500 MHz offset | at most -35 dBc | -96.32 dBc | -103.1 dBc | -86.15 dBc |
-| `spur_250_stretch` | Reference spur at 250 MHz offset, stretch | at most -40 dBc | -77.31 dBc | -89.77 dBc | -67.57 dBc |
-| `spur_500_stretch` | Reference spur at 500 MHz offset, stretch | at most -40 dBc | -96.32 dBc | -103.1 dBc | -86.15 dBc |
-| `static_phase_error` | Static phase error, mean of rising and falling edges, pump untrimmed | at most 25 ps | 0.9923 ps | 0.5028 ps | 0.9228 ps |
-| `power` | Supply power at 3.0 GHz | at most 12 mW | 1.292 mW |  |  |
-| `model_agreement` | Model against transistors, response to the phase step | at most 20 % | 3.148 % | 4.203 % | 2.563 % |
+| `spur_250` | Reference spur at 250 MHz offset | at most -35 dBc | -78.19 dBc | -84.36 dBc | -66.58 dBc |
+| `spur_500` | Reference spur at 500 MHz offset | at most -35 dBc | -92.45 dBc | -98.19 dBc | -92.47 dBc |
+| `spur_250_stretch` | Reference spur at 250 MHz offset, stretch | at most -40 dBc | -78.19 dBc | -84.36 dBc | -66.58 dBc |
+| `spur_500_stretch` | Reference spur at 500 MHz offset, stretch | at most -40 dBc | -92.45 dBc | -98.19 dBc | -92.47 dBc |
+| `static_phase_error` | Static phase error, mean of rising and falling edges, pump untrimmed | at most 25 ps | 0.5944 ps | 0.5787 ps | 0.6223 ps |
+| `power` | Supply power at 3.0 GHz | at most 12 mW | 1.294 mW |  |  |
+| `model_agreement` | Model against transistors, response to the phase step | at most 20 % | 3.047 % | 4.054 % | 2.222 % |
 | `bandwidth_low` | Least closed-loop bandwidth over bands | at least 10 MHz | 14.99 MHz | 19.65 MHz | 13.54 MHz |
 | `bandwidth_high` | Greatest closed-loop bandwidth over bands | at most 25 MHz | 19.32 MHz | 21.73 MHz | 15.85 MHz |
 | `peaking` | Greatest closed-loop peaking over bands | at most 2 dB | 1.131 dB | 1.245 dB | 1.611 dB |
 | `jitter` | Integrated jitter 100 kHz to 125 MHz at 3.0 GHz, estimate | at most 5 ps | 2.87 ps | 2.929 ps | 2.841 ps |
 | `jitter_stretch` | Integrated jitter at 3.0 GHz, estimate, stretch | at most 4 ps | 2.87 ps | 2.929 ps | 2.841 ps |
-| `lock_time` | Cold start to lock at 3.0 GHz, model | no limit ns | 1.428e+04 ns | 1.428e+04 ns | 1.427e+04 ns |
+| `lock_time` | Cold start to lock at 3.0 GHz, model | no limit | 1.428e+04 ns | 1.428e+04 ns | 1.427e+04 ns |
 | `quadrature` | Quadrature spacing error, worst sample, untrimmed | at most 2.5 deg | 1.62 deg | 1.561 deg | 1.731 deg |
 | `duty_low` | Least duty cycle of any phase, worst sample | at least 48 % | 49.63 % | 49.39 % | 49.81 % |
 | `duty_high` | Greatest duty cycle of any phase, worst sample | at most 52 % | 50.71 % | 50.29 % | 51.12 % |
@@ -71,16 +73,16 @@ the ASAP7 cards carry no noise parameters.
 | `duty_systematic_low` | Least duty of any phase at 3.0 GHz with no mismatch, the duty budget's systematic share | at least 49.5 % | 49.63 to 50.37 % | 49.62 to 50.17 % | 49.68 to 50.48 % |
 | `duty_systematic_high` | Greatest duty of any phase at 3.0 GHz with no mismatch, the duty budget's systematic share | at most 50.5 % | 49.64 to 50.4 % | 49.7 to 50.34 % | 49.68 to 50.48 % |
 | `gain_flatness` | Least over greatest ring gain between 25 and 75% of the vctrl window, worst band | at least 0.7  | 0.8503 to 0.9128 | 0.8008 to 0.8819 | 0.8994 to 0.9507 |
-| `header_headroom` | Least vreg - vhigh less the header's saturation voltage (BSIM-CMG vdssat) at the upper vctrl comparator's worst trip point over the mismatch seeds, so that the header stays a current source | at least 0 mV | 48.98 mV | 13.04 mV | 70.39 mV |
+| `header_headroom` | Least vreg - vhigh less the header's saturation voltage (BSIM-CMG vdssat) at the upper vctrl comparator's worst trip point over the mismatch seeds, so that the header stays a current source | at least 0 mV | 49.19 mV | 12.88 mV | 70.55 mV |
 | `quadrature_three_sigma` | Greatest fitted /mean/ + 3 sigma of the four spacing errors on the rising and the falling edges over the seeds | at most 2.5 deg | 2.138 deg | 2.408 deg | 2.323 deg |
 | `duty_three_sigma_low` | Least fitted mean - 3 sigma of any phase's duty over the seeds | at least 48 % | 49.31 % | 49.1 % | 49.42 % |
 | `duty_three_sigma_high` | Greatest fitted mean + 3 sigma of any phase's duty over the seeds | at most 52 % | 50.92 % | 50.47 % | 51.37 % |
-| `vctrl_window_trip_seeds` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V over the mismatch seeds | at most 10 mV | 6.374 mV | 6.821 mV | 7.602 mV |
-| `vctrl_window_trip_three_sigma` | Greatest fitted /mean/ + 3 sigma of the trip errors against 0.43 and 0.22 V over the mismatch seeds | at most 10 mV | 9.634 mV | 9.501 mV | 10.07 mV |
+| `vctrl_window_trip_seeds` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V over the mismatch seeds | at most 10 mV | 5.398 mV | 6.076 mV | 6.198 mV |
+| `vctrl_window_trip_three_sigma` | Greatest fitted /mean/ + 3 sigma of the trip errors against 0.43 and 0.22 V over the mismatch seeds | at most 10 mV | 8.097 mV | 9.281 mV | 8.666 mV |
 | `lock_window` | Worst threshold of each window code against 20, 40, 80 and 160 ps, lagging and leading, rising and falling comparisons | at most 25 % | 5.335 to 7.43 % | 15.18 to 21.53 % | 19.75 to 22.27 % |
 | `lock_window_cases` | Fixed cases of each window code (10, 30 and 60 ps lagging and leading on both edges) that read the wrong side of the window | at most 0  | 0 | 0 | 0 |
 | `lock_window_search` | Searches of the lock-window bench that failed: a run cut short, a missing edge, or a threshold outside its bracket | at most 0  | 0 | 0 | 0 |
-| `vctrl_window_trip` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V; 10 mV keeps them outside the farthest lock points, whose least drift margin is 13.8 mV (osc) | at most 10 mV | 7.054 to 7.218 mV | 7.209 to 7.388 mV | 6.893 to 7.082 mV |
+| `vctrl_window_trip` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V; 10 mV keeps them outside the farthest lock points, whose least drift margin is 13.8 mV (osc) | at most 10 mV | 7.786 to 8.409 mV | 8.038 to 8.525 mV | 7.523 to 8.181 mV |
 | `vctrl_window_measures` | Measures of the comparator bench that failed: a trip point not found, or an output not at its level | at most 0  | 0 | 0 | 0 |
 
 | Figure | tt | ss | ff | Bench |
@@ -92,25 +94,10 @@ the ASAP7 cards carry no noise parameters.
 | Supply-induced jitter, 5 mV at 1 MHz (small-signal route) | 3.827 ps pp | 2.837 ps pp | 2.56 ps pp | `supply` |
 | Supply-induced jitter, 5 mV at 10 MHz (small-signal route) | 8.044 ps pp | 5.664 ps pp | 6.39 ps pp | `supply` |
 | Settling run: lock flag after the pump wakes, from 200 ps | 148.5 ns | 148.5 ns | 152.5 ns | `loop` |
-| Floor of the spur record | -115.3 dBc | -120.5 dBc | -92.03 dBc | `loop` |
+| Floor of the spur record | -102.8 dBc | -98.19 dBc | -98.95 dBc | `loop` |
 | Sampler's turn-off level | 0.5723 V | 0.5342 V | 0.5994 V | `match` |
 | Falling-edge spacing error, worst seed | 1.62 deg | 1.494 deg | 1.731 deg | `match` |
 | Rising-edge spacing error, worst seed | 1.436 deg | 1.561 deg | 1.73 deg | `match` |
-
-Four changes came after that run. The `vctrl` comparators' inputs and loads were
-doubled (commit b5b16bd): `tb_vcomp` then read 7.52 to 8.53 mV over its twelve
-runs (`signoff sim signoff/sahel.toml tb_vcomp` on commit 6f20a5c, schematic),
-and the regulator and comparator runs of the match bench alone
-(`match.regulator_and_comparators` at each corner's lock point, seeds 1 to 20,
-commit 6f20a5c) read a worst trip error of 5.40, 6.08 and 6.20 mV and a fitted
-mean plus three sigma of 8.10, 9.28 and 8.67 mV at tt, ss and ff, in place of the
-`vctrl_window_trip`, `vctrl_window_trip_seeds` and `vctrl_window_trip_three_sigma`
-figures above. The loop bench's settling run was cut to 300 ns at 3 ps steps:
-`make loop CORNER=ss` on commit e19824a read `settle_lock_ns` 148.5, `locked` 1,
-a 250 MHz spur of -89.8 dBc, 0.50 ps of static phase error and 4.21% of model
-agreement, within 0.1 dB, 0.01 ps and 0.02 points of the ss figures above. The loop bench's corrector now settles in two
-runs, and the lock-window bench runs its fixed cases apart. Both read their
-earlier figures within 0.0005 points and exactly (doc/design_failures.rst).
 
 The ring's header and mirror are 2048 and 512 fins, and the output buffer's first
 stage is 2.5 times larger with 10 fF of coupling (commit 1fb17c2,
@@ -217,22 +204,18 @@ three or four runs on each core, which costs CPU time (`sahel/slots.py`). With
 project), a deck that several bench runs would run alike runs once, and the others
 wait for it and take copies of its output (`sahel/shared_runs.py`).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit e6294fb with
-this machine's ngspice 45 on 8 cores (AMD EPYC, about 2.2 times slower than the
-machine of the CI of d942e1f, which took 58.2 minutes), took 121.6 minutes
-for `make test` and ended in SIGNOFF OPEN; 985 tests passed. The
-command benches took 770 CPU-minutes, and the twelve `tb_lockwin` runs about
-600 CPU-s each and the twelve `tb_vcomp` runs 120 to 180. In CPU seconds: `loop` 7527 to 8027 a run (3 runs), `match` 2872 to 3126 a run (3 runs), `model` 1119 to 1305 a run (3 runs), `supply` 493 to 605 a run (3 runs), `osc` 617 to 770 a run (12 runs), `logic` 442.
-signoff starts the twelve `osc` runs first, so the loop bench's chain starts
-about 18 minutes in. That run is within 1.6 minutes of the two-hour limit, so the
-loop bench's settling run, its corrector's settling, the lock-window bench and
-the oscillator's load step were cut after it (doc/design_failures.rst, "CI over
-its two-hour limit on a slower machine"). A clean-clone run of the cut tree
-(commit b383c4f) was stopped after 85 minutes, when its loop bench had failed at
-tt and ss on the lock detector's path (doc/design_failures.rst, "Lock detector
-lost in a folder with capitals"), so no clean-clone run of the cut tree has
-finished. The CI's 30-minute aim and its 60-minute bound are
-not met on this machine.
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 140cc24 with
+this machine's ngspice 45 on 8 cores, took 66.7 minutes (4000 s, 3978 s for
+`make test`) and ended in SIGNOFF OPEN, with the three flow rows open as listed
+in `signoff/pending`; 1064 tests passed (196 s, beside sign-off). The
+specification rows took 3420 s (36 of 39 passed) and the three planted faults
+556 s (all caught). The command benches took 18,470 CPU-s: `loop` 2255 to 3108 a
+corner, `match` 1655 to 1715, `model` 394 to 600, `supply` 181 to 271, `osc` 230
+to 276 a run (12 runs) and `logic` 188. `.ci/run` prints no CPU time for the two
+deck benches, `tb_lockwin` and `tb_vcomp`. That run is over the 60-minute bound
+and the 30-minute aim, and under the two-hour limit; the bound stands in
+`signoff/pending` as `ci-time` (doc/design_failures.rst, "CI still over two
+hours after the first cuts").
 
 ## Other targets
 

@@ -328,10 +328,12 @@ def main(argv=None):
     parser.add_argument("--reuse", metavar="LOG", nargs="+",
                         help="take over the signoff runs that an earlier sweep's printed log "
                              "names as finished, from their folders under build/crossings")
+    parser.add_argument("--commits", help="the commits of the runs taken over, where they "
+                        "differ from the present one")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("the workers must be at least 1")
-    source = wires2x.commit()
+    source = args.commits or wires2x.commit()
     work = ROOT / "build" / "crossings"
     work.mkdir(parents=True, exist_ok=True)
     # The lock window bench is the longest, so it starts first
@@ -371,6 +373,8 @@ def main(argv=None):
                     start_reruns(pool, futures, done, bench, case, work)
             write_doc(ROOT / args.out, {pair: done[pair] for pair in pairs if pair in done},
                       benches, source, args.workers, [pair for pair in pairs if pair not in done])
+    write_doc(ROOT / args.out, {pair: done[pair] for pair in pairs}, benches, source,
+              args.workers)
     failing = [pair for pair in pairs if done[pair]["verdict"] != "works"]
     print(f"crossings: {args.out}; {len(failing)} of {len(pairs)} runs stop working or miss a "
           "row", flush=True)

@@ -1383,7 +1383,8 @@ Block benches whose operating point fails at cold corners
 ---------------------------------------------------------
 
 Symptom
-   ``make crossings`` (commits 018ff1e and d27e1a2, ``doc/crossings.rst``) found
+   ``make crossings`` (commits 018ff1e and d27e1a2, ``doc/crossings.rst``; 60
+   runs, 15,568 CPU-s, three at a time beside other sweeps and CI) found
    that at ss and -20 C the operating point of ``tb_lockwin``, ``tb_dcc``,
    ``tb_pfd`` and ``tb_lf`` does not converge ("Transient op failed, timestep
    too small" after gmin and source stepping fail), so those blocks have no
@@ -1396,5 +1397,10 @@ Cause
    ``itl2=500`` as well; a 1 TOhm shunt on every node (``rshunt``) made the
    ``op`` fail too. ``tb_cp``, ``tb_ldo`` and ``tb_ring`` converge at the same
    conditions.
+   The same sweep found ``tb_div`` at its own ss corner stopping on a too-small
+   time step in 3 of its 24 runs (``n10_1400mhz_350mv``, ``n12_1400mhz_350mv``
+   and ``n12_6600mhz_350mv``), and in 1 with the passives at -20%, where the
+   datasheet's divider section records every case passing at ss on an earlier
+   tree.
 Fix
    None yet; the cases stand under ``crossings`` in ``signoff/pending``.

@@ -11,7 +11,8 @@ import argparse
 import csv
 import pathlib
 import sys
-import tomllib
+
+from sahel import wires2x
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sahel.toml"
@@ -25,13 +26,7 @@ class ValuesError(ValueError):
 
 def rows_of(config_path=CONFIG):
     """Every [[spec]] row of a configuration and its included files, in order."""
-    config_path = pathlib.Path(config_path)
-    data = tomllib.loads(config_path.read_text())
-    include = data.get("include")
-    rows = []
-    for name in ([include] if isinstance(include, str) else include or []):
-        rows += tomllib.loads((config_path.parents[1] / name).read_text()).get("spec", [])
-    return rows + data.get("spec", [])
+    return wires2x.spec_rows(config_path)
 
 
 def read_values(path):

@@ -1348,8 +1348,10 @@ Fix
    CI of 140cc24, with the two circuit faults added, then took 66.7 minutes
    (4000 s): 3420 s for the specification rows, 556 s for the three faults, and
    18,470 CPU-s for the command benches (``loop`` 2255 to 3108 a corner, ``match``
-   1655 to 1715, ``osc`` 230 to 276 a run). It is over the 60-minute bound, which
-   stands in ``signoff/pending`` as ``ci-time``.
+   1655 to 1715, ``osc`` 230 to 276 a run), with the crossings sweep running
+   beside it at the lowest priority. The clean-clone CI of 39c41d6, alone on the
+   machine, took 54.7 minutes (3279 s: specification rows 2680 s, faults 580 s,
+   command benches 16,600 CPU-s), under the 60-minute bound.
 Tried and dropped
    The comparator bench at a 0.5 or 1 ns largest step in place of 0.2 ns (a
    third of the CPU): at -20 C four of its twelve runs stopped on a too-small

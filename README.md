@@ -204,18 +204,19 @@ three or four runs on each core, which costs CPU time (`sahel/slots.py`). With
 project), a deck that several bench runs would run alike runs once, and the others
 wait for it and take copies of its output (`sahel/shared_runs.py`).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 140cc24 with
-this machine's ngspice 45 on 8 cores, took 66.7 minutes (4000 s, 3978 s for
-`make test`) and ended in SIGNOFF OPEN, with the three flow rows open as listed
-in `signoff/pending`; 1064 tests passed (196 s, beside sign-off). The
-specification rows took 3420 s (36 of 39 passed) and the three planted faults
-556 s (all caught). The command benches took 18,470 CPU-s: `loop` 2255 to 3108 a
-corner, `match` 1655 to 1715, `model` 394 to 600, `supply` 181 to 271, `osc` 230
-to 276 a run (12 runs) and `logic` 188. `.ci/run` prints no CPU time for the two
-deck benches, `tb_lockwin` and `tb_vcomp`. That run is over the 60-minute bound
-and the 30-minute aim, and under the two-hour limit; the bound stands in
-`signoff/pending` as `ci-time` (doc/design_failures.rst, "CI still over two
-hours after the first cuts").
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 39c41d6 with
+this machine's ngspice 45 on 8 cores and nothing else running, took 54.7 minutes
+(3279 s, 3260 s for `make test`) and ended in SIGNOFF OPEN, with the three flow
+rows open as listed in `signoff/pending`; 1069 tests passed (166 s, beside
+sign-off). The specification rows took 2680 s (36 of 39 passed) and the three
+planted faults 580 s (all caught). The command benches took 16,600 CPU-s:
+`loop` 2000 to 2729 a corner, `match` 1559 to 1611, `model` 333 to 528, `supply`
+166 to 243, `osc` 216 to 273 a run (12 runs) and `logic` 179. `.ci/run` prints no
+CPU time for the two deck benches, `tb_lockwin` and `tb_vcomp`. That is under the
+60-minute bound and over the 30-minute aim. The clean-clone CI of 140cc24, whose
+figures fill the results tables above, took 66.7 minutes with the crossings sweep
+running beside it at the lowest priority (specification rows 3420 s, faults
+556 s).
 
 ## Other targets
 

@@ -31,33 +31,26 @@ class TableError(ValueError):
     """A bench's table is missing or cannot be read."""
 
 
-def spec_rows(config_path):
-    """Every [[spec]] row of a configuration and of the files it includes."""
+def config_parts(config_path):
+    """A configuration's included files, then the configuration itself, each parsed."""
     config_path = pathlib.Path(config_path)
     data = tomllib.loads(config_path.read_text())
     include = data.get("include")
-    rows = []
-    for name in ([include] if isinstance(include, str) else include or []):
-        rows += tomllib.loads((config_path.parents[1] / name).read_text()).get("spec", [])
-    return rows + data.get("spec", [])
+    names = [include] if isinstance(include, str) else include or []
+    return [tomllib.loads((config_path.parents[1] / name).read_text()) for name in names] + [data]
+
+
+def spec_rows(config_path):
+    """Every [[spec]] row of a configuration and of the files it includes."""
+    return [row for part in config_parts(config_path) for row in part.get("spec", [])]
 
 
 def row_benches(config_path):
     """Benches that the configuration's rows read and that simulate corners, in order."""
-    config_path = pathlib.Path(config_path)
-    files = [config_path]
-    data = tomllib.loads(config_path.read_text())
-    include = data.get("include")
-    for name in ([include] if isinstance(include, str) else include or []):
-        files.append(config_path.parents[1] / name)
-    benches, rows = {}, []
-    for path in files:
-        part = tomllib.loads(path.read_text())
-        for bench in part.get("bench", []):
-            benches[bench["name"]] = bench
-        rows.extend(part.get("spec", []))
+    parts = config_parts(config_path)
+    benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
     names = []
-    for row in rows:
+    for row in spec_rows(config_path):
         bench = row["figure"].split(".", 1)[0]
         if bench in benches and "no_corners" not in benches[bench] and bench not in names:
             names.append(bench)

@@ -8,7 +8,7 @@ BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf tb_lock
 
 SEED ?=
 
-.PHONY: wires2x crossings parameters lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice $(BLOCK_BENCHES)
+.PHONY: wires2x crossings parameters lockwin-deck loop loop-full model osc supply plant logic edge-noise match match-many match-split ring-noise isf-check test pytest signoff pending plots slice assembly $(BLOCK_BENCHES)
 
 # command benches
 loop:
@@ -69,6 +69,10 @@ isf-check:
 # 10 ns of the whole transistor deck, timed
 slice:
 	$(SIM) slice --corner $(CORNER)
+
+# the logic joined to the macro by port names, every net listed
+assembly:
+	$(SIM) assembly
 
 # plant parameters of the logic bench, written to benches/logic/plant_$(CORNER).json
 plant:

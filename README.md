@@ -233,6 +233,7 @@ running beside it at the lowest priority (specification rows 3420 s, faults
 | `make edge-noise CORNER=c` | Timing noise of the duty corrector, detector, divider path and output buffer at the 3.0 GHz lock point, the sources of the loop's noise model (estimates) |
 | `make tb_dcc` ... `make tb_vcomp` | One block testbench at `CORNER` |
 | `make logic` | The control logic in Icarus around the loop's phase-domain plant at tt, ss and ff, every case, and the reset test (`doc/logic_bench.rst`) |
+| `make assembly` | The control logic joined to the macro by port names and the datasheet's Pins table, every net listed, with the inputs that nothing drives and the wiring faults |
 | `make plant CORNER=c` | Ring bands, pump currents, regulator start-up and rail sensitivity at the corner, written to `benches/logic/plant_c.json` for the logic bench |
 | `make wires2x` | Every bench that a row reads, at tt, ss and ff (`CORNERS=`) with `wire_scale` = 2, each run in a copy of the sources of its own; the table of every row, met or not, goes to `doc/wires2x.rst` (generated, outside CI) |
 | `make crossings` | Each block's shortest bench at ss and -20 C, ff and 105 C with 0.665 V, and the passives at -20% with ss transistors and +20% with ff, beside the same bench at its corner; `doc/crossings.rst` (generated, outside CI) |
@@ -245,7 +246,7 @@ running beside it at the lowest priority (specification rows 3420 s, faults
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the macro `sahel.sp` |
 | `rtl/` | The control logic in SystemVerilog (`doc/logic.rst`) |
-| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py`, `edge_noise.py`, `ring_noise.py`, `isf_check.py`, `plant.py` and `logic.py`, and the logic bench's testbench and plant tables under `logic/` |
+| `benches/` | Block testbenches (`tb_*.sp`) and the command benches `osc.py`, `loop.py`, `supply.py`, `match.py`, `edge_noise.py`, `ring_noise.py`, `isf_check.py`, `plant.py`, `logic.py` and `assembly.py`, and the logic bench's testbench and plant tables under `logic/` |
 | `sahel/` | Block characterisation, deck pieces, measurement and judging code, the loop model and the ngspice runner |
 | `tests/` | Unit tests of the measurements, the judging code, the model, the regulator and corrector benches and the junction areas |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |

@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/sahel.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
-BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_obuf tb_lockwin tb_vcomp
+BLOCK_BENCHES := tb_dcc tb_pfd tb_cp tb_lf tb_ldo tb_ring tb_div tb_fbbuf tb_obuf tb_lockwin tb_vcomp
 
 SEED ?=
 

@@ -66,6 +66,10 @@ REF_DUTY_HOLD = 0.05
 SPUR_FLOOR_AT = (1.5 * decks.F_REF, 2.5 * decks.F_REF)
 CORRECTION_PERIODS = 4
 STATIC_LIMIT = 25e-12
+# The macro's fb_clk reaches the logic at the end of its route, where the clock root's
+# gates sit, and must swing 90% of the supply there or more
+FB_CLK_ROOT = "fb_root"
+FB_CLK_SWING = 0.9
 TRIM_TOLERANCE = 2e-4
 # The transistor regulator and ring at 1.67 ps steps needed 2.7 mV (tt), 8.0 mV (ss)
 # and 0.7 mV (ff) less vctrl than the band table (clean-clone CI of 806e852), so the
@@ -713,9 +717,10 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     deck += window_sources()
     deck += ("Xs ref_in clk0 clk90 clk180 clk270 nsel0 nsel1 band0 band1 band2 gain0 gain1 "
              "gain2 dcc_en pump_en preset p25 p75 fast ring_rst win0 win1 late vc_hi vc_lo "
-             "vdd 0 sahel\n")
+             "fb_clk vdd 0 sahel\n")
     for clock in decks.CLOCKS:
         deck += decks.SAMPLER.format(name=clock, node=clock)
+    deck += decks.FB_CLK_RECEIVER.format(node="fb_clk", root=FB_CLK_ROOT)
     deck += decks.divider_ic("xs.xdiv57")
     deck += detector_ic(reference, "xs.xpfd")
     deck += lockwin_ic(reference, "xs.xlw")
@@ -728,7 +733,7 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
     deck += logic
     deck += f".tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p\n"
     probes = ["v(xs.ref)", "v(xs.fb)", "v(clk0)", "v(xs.vctrl)", "v(xs.xlf.nz)", "v(xs.vreg)",
-              "i(Vsup)", "v(ref_in)"]
+              "i(Vsup)", "v(ref_in)", f"v({FB_CLK_ROOT})"]
     if logic:
         probes += ["v(late)", "v(lock)"]
     deck += spice.control([], waves=probes, wave_file=f"{name}.txt")
@@ -834,7 +839,7 @@ def full_run(corner, folder, fit, band, gain, vctrl, dcc, pump, loads, max_step_
     # Lock detector in Icarus, reset over the lead-in and enabled with the pump
     logic = (f"Vrstn rst_n 0 PWL(0 0 {LOGIC_RESET_NS}n 0 {LOGIC_RESET_NS + 0.02:.2f}n "
              "{vdd})\n")
-    logic += dcosim.lock_detector(folder / "full", corner.vdd, fb="xs.fb", enable="pump_en")
+    logic += dcosim.lock_detector(folder / "full", corner.vdd, fb=FB_CLK_ROOT, enable="pump_en")
     deck = macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, plan, pump_at * 1e9,
                       stop_ns, max_step_ps, "full", step_at, step=step, logic=logic)
 
@@ -1079,6 +1084,18 @@ def judge_cycles(corner, waves, pump_at, judge_at):
     figure("clk0_per_fb_min", int(np.min(count.counts)))
     figure("clk0_per_fb_max", int(np.max(count.counts)))
     figure("count_ok", int(count.passed))
+
+    # Feedback clock at the logic's clock root: one edge after each fb rise, at full swing
+    fb_clk = measure.crossings(t, waves[f"v({FB_CLK_ROOT})"], level, "rise")
+    follows = judge.clock_follows(fb[0], fb_clk, judge_at, end, REF_PERIOD / 4,
+                                  TRANSISTOR_CYCLES - 1)
+    span = t >= judge_at
+    swing = np.ptp(waves[f"v({FB_CLK_ROOT})"][span]) / corner.vdd
+    if follows.delays.size:
+        figure("fb_clk_delay_ps", float(np.max(follows.delays)) * 1e12)
+    figure("fb_clk_edges", follows.delays.size)
+    figure("fb_clk_swing_pct", swing * 100)
+    figure("fb_clk_ok", int(follows.passed and swing >= FB_CLK_SWING))
 
     # Offsets of the judged cycles: drift and final offset
     times, offsets = judge.comparisons(ref, fb)

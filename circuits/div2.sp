@@ -31,7 +31,7 @@ Nst4 s3 ck s1 vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej
 * Drive the outputs
 Nfp1 fb s1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: drives the detector input, rise and fall delays within about 1.5 ps
 Nfn1 fb s1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: as above
-Nfp2 fbb s2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: fbb is lightly loaded
+Nfp2 fbb s2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: fbb drives only the 1-fin gate of fbbuf
 Nfn2 fbb s2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: as above
 
 * Add wire loads

@@ -3,10 +3,11 @@
 * Codes and enables come from the control logic at VDD levels. nsel1 nsel0
 * select the divider (00 for N = 10, 01 for 12, 10 for 14). band2..band0
 * pick the ring's capacitor bank (code 0 is the fastest band), and
-* gain2..gain0 trim the pump in 12% steps.
+* gain2..gain0 trim the pump in 12% steps. fb_clk is the feedback clock that
+* clocks the logic's feedback domain.
 .subckt sahel ref_in clk0 clk90 clk180 clk270 nsel0 nsel1 band0 band1 band2
 + gain0 gain1 gain2 dcc_en pump_en preset p25 p75 fast ring_rst win0 win1 late vc_hi vc_lo
-+ vdd vss
++ fb_clk vdd vss
 
 * reference path
 Xdcc ref_in dcc_en ref vint vdd vss dcc
@@ -45,4 +46,7 @@ Xdbd7 n7 vdd vss divbuf_dummy
 * feedback divider
 Xdiv57 dclk nsel0 nsel1 d57 vdd vss div57
 Xdiv2 d57 fb fbb vdd vss div2
+
+* feedback clock for the logic, taken from fbb so the detector's fb keeps its load
+Xfbbuf fbb fb_clk vdd vss fbbuf
 .ends

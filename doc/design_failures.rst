@@ -1406,3 +1406,35 @@ Cause
    tree.
 Fix
    None yet; the cases stand under ``crossings`` in ``signoff/pending``.
+
+The logic's feedback clock had no port
+--------------------------------------
+
+Symptom
+   ``make assembly``, which joins the control logic to the macro by port names and
+   the datasheet's Pins table, found the logic's ``fb_clk`` input with nothing to
+   drive it. A scratch Icarus testbench of ``sahel_ctrl`` (not kept) with a 45%
+   reference, ``rst_n`` pulsed low and ``fb_clk`` held low, as an open input leaves
+   it, showed ``pump_en`` low and ``lock`` never raised over the 12,000 reference
+   cycles after the reset: the band search counts no feedback edge, and the
+   sequencer holds the ring in reset and retries.
+Cause
+   The feedback clock existed only as the macro's inner net ``fb`` between ``div2``
+   and the detector. No port and no row of the datasheet's tables brought it out,
+   and every bench that ran the logic with the loop drove ``fb_clk`` from a model or
+   read ``xs.fb``.
+Fix
+   The macro's ``fb_clk`` output, driven by ``fbbuf`` from ``div2``'s complement
+   ``fbb``, so the detector's ``fb`` keeps its load (the ``tb_fbbuf`` bench moves no
+   edge of ``fb``). The whole transistor run's lock detector reads that port, and
+   the ``feedback_clock`` row checks it over the ten transistor cycles at every
+   corner. ``make assembly`` then reads no undriven input and no wiring fault.
+   ``make loop`` and ``make model`` at tt, ss and ff with the port (schematic,
+   ``fb_clk`` then loaded by 20 fF at the port, before the route became the
+   five-section ladder) held every row: lock at each corner, static phase error
+   0.624, 0.579 and 0.622 ps, 250 MHz spur -78.1, -84.4 and -66.7 dBc, 500 MHz
+   spur -91.5, -98.2 and -89.2 dBc, model agreement 2.90, 4.04 and 1.94%,
+   bandwidth 14.99 to 19.32, 19.65 to 21.73 and 13.54 to 15.85 MHz, peaking
+   1.13, 1.24 and 1.61 dB, power 1.297 mW at tt, and ``fb_clk`` 44.1, 60.7 and
+   33.6 ps after ``fb`` at full swing (``loop`` 3149, 2747 and 3662 CPU-s,
+   ``model`` 652, 608 and 729 CPU-s, run side by side).

@@ -859,3 +859,43 @@ part is not built stand in ``signoff/pending`` under their own key.
      - medium
      - Repairs of the control logic.
      - Pending under ``J3`` and ``J4``.
+
+Feedback clock port
+-------------------
+
+The control logic's ``fb_clk`` had no macro port to drive it. The change that
+brings it out was reviewed by one reviewer who had only the specification and
+the changed plan, with scratch decks of ``div2``, the buffer and the macro at
+tt, ss and ff (1290 CPU-s). It found K1 and K2, and no fault in the detector's
+``fb`` net, the polarity, the band-search rate, the watchdog or the assembly
+rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K0
+     - Assembled port by port, the logic's ``fb_clk`` input had nothing to
+       drive it, so the pump never woke.
+     - high
+     - ``fbbuf`` from ``div2``'s ``fbb`` to a macro port ``fb_clk``.
+     - Rows ``ip_undriven_inputs`` and ``feedback_clock``.
+   * - K1
+     - The plan gave ``fb_clk`` 20 to 40 ps after ``fb``; at ss it is 60 ps,
+       so a 40 ps pairing window would fail.
+     - low
+     - The check pairs each ``fb`` rise with a clock-root edge within a quarter
+       of the reference period; the datasheet gives measured delays.
+     - ``tests/test_judge.py`` (``clock_follows``); ``tb_fbbuf``.
+   * - K2
+     - A lumped 20 fF route hides its 5.1 kOhm: the logic's clock root sees
+       86 to 98 ps edges, 35 ps later than the port.
+     - low
+     - The route is five sections of the flow platform's clock wire, and the
+       loop judges ``fb_clk`` at the clock root.
+     - ``tb_fbbuf`` and the ``feedback_clock`` row.

@@ -37,7 +37,8 @@ flops. ``lock`` is the one gated output (see the lock detector).
 Port         Dir   Width Meaning
 ============ ===== ===== ==================================================
 ``ref_clk``  in    1     250 MHz reference, duty 45 to 55%
-``fb_clk``   in    1     Feedback clock, ring frequency over N
+``fb_clk``   in    1     Feedback clock, ring frequency over N, from the
+                         macro's ``fb_clk``
 ``rst_n``    in    1     Asynchronous reset, active low
 ``addr``     in    4     Register address, sampled on ``ref_clk`` rising
 ``wdata``    in    8     Write data

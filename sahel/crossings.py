@@ -37,7 +37,7 @@ ROOT = wires2x.ROOT
 # Each block's shortest bench: the one whose deck holds the fewest other blocks
 BLOCK_BENCHES = {
     "dcc": "tb_dcc", "pfd": "tb_pfd", "cp": "tb_cp", "lf": "tb_lf", "ldo": "tb_ldo",
-    "ring": "tb_ring", "divbuf, div57, div2": "tb_div", "obuf": "tb_obuf",
+    "ring": "tb_ring", "divbuf, div57, div2": "tb_div", "fbbuf": "tb_fbbuf", "obuf": "tb_obuf",
     "lockwin": "tb_lockwin", "vcomp": "tb_vcomp",
 }
 

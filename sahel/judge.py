@@ -42,6 +42,11 @@ class Correction(typing.NamedTuple):
     passed: bool
 
 
+class Follow(typing.NamedTuple):
+    delays: np.ndarray
+    passed: bool
+
+
 class Margin(typing.NamedTuple):
     least: typing.Optional[float]
     left: list
@@ -183,6 +188,35 @@ def cycles_per_feedback(clk0_rise, fb_rise, start, n, least):
     # Count each period as [rise, next rise)
     counts = np.searchsorted(clk0, fb[1:]) - np.searchsorted(clk0, fb[:-1])
     return Count(counts, bool(counts.size >= least and np.all(counts == n)))
+
+
+def clock_follows(source_rise, clock_rise, start, stop, within, least):
+    """Delay of a buffered clock's rising edge after each source rising edge.
+
+    Every source edge in [start, stop - within] is judged. Passes when at least
+    'least' were judged, each has exactly one clock edge within 'within' after it,
+    and no other clock edge falls between the first judged edge and the last
+    one's window.
+    """
+    source = _times(source_rise, "source rising edges", least=0)
+    clock = _times(clock_rise, "clock rising edges", least=0)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    within = _number(within, "within", positive=True)
+    least = _count(least, "least")
+    judged = source[(source >= start) & (source <= stop - within)]
+    if judged.size == 0:
+        return Follow(np.array([]), False)
+    clock = clock[(clock > judged[0]) & (clock <= judged[-1] + within)]
+
+    # Pair each source edge with the clock edges inside its window
+    first = np.searchsorted(clock, judged, side="right")
+    last = np.searchsorted(clock, judged + within, side="right")
+    single = last - first == 1
+    delays = clock[first[single]] - judged[single]
+    paired = int(np.sum(last - first))
+    passed = bool(judged.size >= least and np.all(single) and paired == clock.size)
+    return Follow(delays, passed)
 
 
 def first_correction(t, vctrl, nz, times, offsets, start, period, icp, c1, c2, balance=0.0,

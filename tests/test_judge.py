@@ -6,7 +6,7 @@ import pytest
 from sahel import spice
 from sahel.judge import (
     CORRECTION_RATIO, DRIFT_LIMIT, PLACE_FIRST_EDGE, REF_PERIOD, align_reference,
-    comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
+    clock_follows, comparisons, cycle_means, cycles_per_feedback, detector_idle_before, drift_margin,
     duty_change, final_offset, first_correction, frequency_error, next_trim_vctrl,
     handed_over, lead_step, offset_drift, settled_cycles, state_at_phase, superposed,
     trim_from_pair, window_mean_change)
@@ -1128,3 +1128,61 @@ def test_reference_plan_refuses_a_stuck_corrector():
     waves["v(ref)"] = square([PLACE_FIRST_EDGE + RISE_DELAY], [])
     with pytest.raises(MeasureError, match="ref has no fall edge"):
         align_reference(waves, "ref", "fb", VDD / 2, 10 * PS, 8 * NS)
+
+
+# Feedback clock at the logic's port
+
+def feedback_edges(count=12, period=4e-9, start=1e-9):
+    return start + period * np.arange(count)
+
+
+def test_clock_follows_known_delay():
+    fb = feedback_edges()
+    follow = clock_follows(fb, fb + 50e-12, 2e-9, 45e-9, 1e-9, 9)
+    assert follow.passed
+    assert follow.delays.size == 10
+    assert np.allclose(follow.delays, 50e-12)
+
+
+def test_clock_follows_worst_delay_in_both_orders():
+    fb = feedback_edges(4)
+    for delays in ([40e-12, 60e-12, 45e-12], [60e-12, 40e-12, 45e-12]):
+        clock = fb[1:] + np.array(delays)
+        follow = clock_follows(fb, clock, 4e-9, 15e-9, 1e-9, 3)
+        assert follow.passed
+        assert np.max(follow.delays) == pytest.approx(60e-12)
+
+
+def test_clock_follows_misses_a_lost_edge_or_a_doubled_clock():
+    fb = feedback_edges()
+    lost = np.delete(fb + 50e-12, 5)
+    assert not clock_follows(fb, lost, 2e-9, 45e-9, 1e-9, 9).passed
+
+    # Twice the feedback rate, as a clock taken before the divide-by-two would be
+    doubled = np.sort(np.concatenate([fb + 50e-12, fb + 2.05e-9]))
+    assert not clock_follows(fb, doubled, 2e-9, 45e-9, 1e-9, 9).passed
+
+
+def test_clock_follows_misses_an_inverted_clock_and_a_stuck_one():
+    fb = feedback_edges()
+    inverted = fb + 2e-9 + 50e-12
+    follow = clock_follows(fb, inverted, 2e-9, 45e-9, 1e-9, 9)
+    assert not follow.passed
+    assert follow.delays.size == 0
+    assert not clock_follows(fb, np.array([]), 2e-9, 45e-9, 1e-9, 9).passed
+
+
+def test_clock_follows_needs_enough_edges():
+    fb = feedback_edges()
+    assert not clock_follows(fb, fb + 50e-12, 2e-9, 45e-9, 1e-9, 12).passed
+    assert not clock_follows(fb, fb + 50e-12, 50e-9, 60e-9, 1e-9, 1).passed
+
+
+def test_clock_follows_rejects_garbled_edges():
+    fb = feedback_edges()
+    with pytest.raises(MeasureError):
+        clock_follows(fb[::-1], fb + 50e-12, 2e-9, 45e-9, 1e-9, 9)
+    with pytest.raises(MeasureError):
+        clock_follows(fb, [1e-9, float("nan")], 2e-9, 45e-9, 1e-9, 9)
+    with pytest.raises(MeasureError):
+        clock_follows(fb, fb + 50e-12, 2e-9, 45e-9, 0.0, 9)

@@ -23,7 +23,7 @@ Port      Direction Meaning
 ========= ========= ==================================================
 ``in``    input     ``out`` of ``div57``, up to 1.32 GHz
 ``fb``    output    Feedback clock to the detector, 250 MHz in lock
-``fbb``   output    Complement of ``fb``, lightly loaded
+``fbb``   output    Complement of ``fb``, into ``fbbuf``
 ``vdd``   supply    0.665 to 0.735 V
 ``vss``   supply    Ground
 ========= ========= ==================================================

@@ -17,6 +17,8 @@ ref_in --> dcc --ref--> pfd --up/dn--> cp --vctrl--+--> ring (vhigh <- mirror <-
                          ^                    lf --+                        ^        |
                          |                                                  ldo      |
                          +--fb-- div2 <-- div57 <-- divbuf <--------------------------+
+                                  |
+                                  +--fbb--> fbbuf --> fb_clk (the logic's feedback clock)
 ```
 
 ## Results
@@ -84,6 +86,12 @@ least, typical and greatest value with where each was found.
 | `lock_window_search` | Searches of the lock-window bench that failed: a run cut short, a missing edge, or a threshold outside its bracket | at most 0  | 0 | 0 | 0 |
 | `vctrl_window_trip` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V; 10 mV keeps them outside the farthest lock points, whose least drift margin is 13.8 mV (osc) | at most 10 mV | 7.786 to 8.409 mV | 8.038 to 8.525 mV | 7.523 to 8.181 mV |
 | `vctrl_window_measures` | Measures of the comparator bench that failed: a trip point not found, or an output not at its level | at most 0  | 0 | 0 | 0 |
+
+Three rows came after that run, with the macro's feedback clock port:
+`feedback_clock` (`loop`, the port at the logic's clock root over the ten
+transistor cycles), and `ip_undriven_inputs` and `ip_wiring_faults` (`assembly`,
+the logic joined to the macro by port names), which `make assembly` reads as 0
+and 0.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|

@@ -20,6 +20,16 @@ VALUES = ROOT / "build" / "signoff" / "sahel" / "spec" / "values.csv"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
+# Rows read over the ten judged transistor cycles, which start with ref and fb
+# aligned and end before the loop reaches its settled offset
+TEN_CYCLE_ROWS = ("spur_250", "spur_500", "spur_250_stretch", "spur_500_stretch",
+                  "static_phase_error")
+TEN_CYCLE_MARK = "over ten cycles after an aligned start, not the settled loop"
+SETTLED_NOTE = ("The settled loop has been run whole only at tt (make loop-full on commit "
+                "38bc5fb, schematic), where it gave 2.82 ps of static phase error. The settled "
+                "static phase error and spurs at ss and ff have not been measured.")
+
+
 class ValuesError(ValueError):
     """Values that are missing or cannot be read."""
 
@@ -63,6 +73,14 @@ def limit_text(row):
     return " and ".join(parts) or "no limit"
 
 
+def about_text(row):
+    """A row's words, marked where its figure is not the settled loop's."""
+    about = row.get("about", row["name"])
+    if row["name"] in TEN_CYCLE_ROWS:
+        about += f" ({TEN_CYCLE_MARK})"
+    return about
+
+
 def summarise(values):
     """Least, typical and greatest of one row's values, each with where it was found."""
     least = min(values, key=lambda item: item[1])
@@ -98,10 +116,13 @@ def table(rows, values, source):
         else:
             typ = f"{number(min(typical))} to {number(max(typical))}"
         unit = row.get("unit") or found[0][2]
-        lines += [f"   * - {row.get('about', row['name'])} (``{row['name']}``)",
+        about = about_text(row).replace("|", "\\|")
+        lines += [f"   * - {about} (``{row['name']}``)",
                   f"     - {limit_text(row)}",
                   f"     - {number(least[1])} ({least[0]})", f"     - {typ}",
                   f"     - {number(greatest[1])} ({greatest[0]})", f"     - {unit}"]
+    if any(row["name"] in TEN_CYCLE_ROWS and row["name"] in values for row in rows):
+        lines += ["", SETTLED_NOTE]
     if missing:
         lines += ["", "Rows with no value in that run: " + ", ".join(missing) + "."]
     return "\n".join(lines) + "\n"
@@ -121,6 +142,7 @@ def markdown(rows, values, corners=("tt", "ss", "ff")):
     """The README's table: each row with its limit and its value or range at each corner."""
     lines = ["| Row | Figure | Limit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
+    marked = False
     for row in rows:
         found = values.get(row["name"])
         if not found:
@@ -128,8 +150,11 @@ def markdown(rows, values, corners=("tt", "ss", "ff")):
         unit = row.get("unit") or found[0][2]
         limit = limit_text(row) + (f" {unit}" if "min" in row or "max" in row else "")
         cells = [corner_text(found, corner, unit) for corner in corners]
-        about = row.get("about", row["name"]).replace("|", "/")
+        about = about_text(row).replace("|", "/")
+        marked = marked or row["name"] in TEN_CYCLE_ROWS
         lines.append(f"| `{row['name']}` | {about} | {limit} | " + " | ".join(cells) + " |")
+    if marked:
+        lines += ["", SETTLED_NOTE]
     return "\n".join(lines) + "\n"
 
 

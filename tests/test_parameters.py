@@ -65,3 +65,41 @@ def test_the_readme_table_gives_each_corner_its_value_or_range():
                         "| 2.05 GHz | 2.38 GHz |")
     assert lines[3] == "| `peaking` | Peaking | at most 2 dB | 1.13 dB | 1.25 dB | 1.61 dB |"
     assert len(lines) == 4
+
+
+def ten_cycle_values():
+    return {"static_phase_error": [("tt", 0.59, "ps"), ("ss", 0.58, "ps"), ("ff", 0.62, "ps")],
+            "spur_250": [("tt", -78.2, "dBc"), ("ss", -84.4, "dBc"), ("ff", -66.6, "dBc")],
+            "peaking": [("tt", 1.13, "dB"), ("ss", 1.25, "dB"), ("ff", 1.61, "dB")]}
+
+
+TEN_CYCLE_ROWS = [{"name": "spur_250", "about": "Spur", "max": -35, "unit": "dBc"},
+                  {"name": "static_phase_error", "about": "Static error", "max": 25,
+                   "unit": "ps"},
+                  {"name": "peaking", "about": "Peaking", "max": 2, "unit": "dB"}]
+
+
+def test_ten_cycle_rows_are_marked_and_the_settled_loop_named_once():
+    mark = "(over ten cycles after an aligned start, not the settled loop)"
+    text = parameters.table(TEN_CYCLE_ROWS, ten_cycle_values(), "the test run")
+    assert f"Spur {mark} (``spur_250``)" in text
+    assert f"Static error {mark} (``static_phase_error``)" in text
+    assert f"Peaking (``peaking``)" in text
+    assert text.count("has been run whole only at tt") == 1
+    lines = parameters.markdown(TEN_CYCLE_ROWS, ten_cycle_values()).splitlines()
+    assert lines[2].startswith(f"| `spur_250` | Spur {mark} | at most -35 dBc |")
+    assert lines[4].startswith("| `peaking` | Peaking | at most 2 dB |")
+    assert lines[-1] == parameters.SETTLED_NOTE
+    assert sum("run whole only at tt" in line for line in lines) == 1
+
+
+def test_no_settled_loop_note_without_a_ten_cycle_row():
+    values = {"peaking": ten_cycle_values()["peaking"]}
+    assert "run whole only" not in parameters.table(TEN_CYCLE_ROWS, values, "the test run")
+    assert "run whole only" not in parameters.markdown(TEN_CYCLE_ROWS, values)
+
+
+def test_a_bar_in_a_row_is_escaped_for_the_table():
+    values = parameters.read_values(CASES / "parameters_values_good.csv")
+    rows = [{"name": "peaking", "about": "Greatest |mean| peaking", "max": 2, "unit": "dB"}]
+    assert "   * - Greatest \\|mean\\| peaking (``peaking``)" in parameters.table(rows, values, "run")

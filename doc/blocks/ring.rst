@@ -706,7 +706,7 @@ and ``d1``, so no ring node carries more capacitance. The slowing that the
 buffers (``doc/blocks/obuf.rst``, Mismatch).
 
 Oscillator rows with the wider header and the larger buffers
------------------------------------------------------------
+------------------------------------------------------------
 
 The ``osc`` bench was run on commit 1fb17c2 (``signoff sim
 signoff/sahel.toml osc --corner CORNER -j 1``, schematic, ``SAHEL_JOBS`` 3),

@@ -50,11 +50,11 @@ least, typical and greatest value with where each was found.
 | `band_overlap` | Least overlap of adjacent bands, as a share of frequency | at least 8 % | 21.6 to 37.34 % | 24.99 to 41.2 % | 18.4 to 33.17 % |
 | `lock_typical` | Closed loop reaches and holds lock, typical corner | at least 1  | 1 |  |  |
 | `lock` | Closed loop reaches and holds lock | at least 1  | 1 | 1 | 1 |
-| `spur_250` | Reference spur at 250 MHz offset | at most -35 dBc | -78.19 dBc | -84.36 dBc | -66.58 dBc |
-| `spur_500` | Reference spur at 500 MHz offset | at most -35 dBc | -92.45 dBc | -98.19 dBc | -92.47 dBc |
-| `spur_250_stretch` | Reference spur at 250 MHz offset, stretch | at most -40 dBc | -78.19 dBc | -84.36 dBc | -66.58 dBc |
-| `spur_500_stretch` | Reference spur at 500 MHz offset, stretch | at most -40 dBc | -92.45 dBc | -98.19 dBc | -92.47 dBc |
-| `static_phase_error` | Static phase error, mean of rising and falling edges, pump untrimmed | at most 25 ps | 0.5944 ps | 0.5787 ps | 0.6223 ps |
+| `spur_250` | Reference spur at 250 MHz offset (over ten cycles after an aligned start, not the settled loop) | at most -35 dBc | -78.19 dBc | -84.36 dBc | -66.58 dBc |
+| `spur_500` | Reference spur at 500 MHz offset (over ten cycles after an aligned start, not the settled loop) | at most -35 dBc | -92.45 dBc | -98.19 dBc | -92.47 dBc |
+| `spur_250_stretch` | Reference spur at 250 MHz offset, stretch (over ten cycles after an aligned start, not the settled loop) | at most -40 dBc | -78.19 dBc | -84.36 dBc | -66.58 dBc |
+| `spur_500_stretch` | Reference spur at 500 MHz offset, stretch (over ten cycles after an aligned start, not the settled loop) | at most -40 dBc | -92.45 dBc | -98.19 dBc | -92.47 dBc |
+| `static_phase_error` | Static phase error, mean of rising and falling edges, pump untrimmed (over ten cycles after an aligned start, not the settled loop) | at most 25 ps | 0.5944 ps | 0.5787 ps | 0.6223 ps |
 | `power` | Supply power at 3.0 GHz | at most 12 mW | 1.294 mW |  |  |
 | `model_agreement` | Model against transistors, response to the phase step | at most 20 % | 3.047 % | 4.054 % | 2.222 % |
 | `bandwidth_low` | Least closed-loop bandwidth over bands | at least 10 MHz | 14.99 MHz | 19.65 MHz | 13.54 MHz |
@@ -86,6 +86,8 @@ least, typical and greatest value with where each was found.
 | `lock_window_search` | Searches of the lock-window bench that failed: a run cut short, a missing edge, or a threshold outside its bracket | at most 0  | 0 | 0 | 0 |
 | `vctrl_window_trip` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V; 10 mV keeps them outside the farthest lock points, whose least drift margin is 13.8 mV (osc) | at most 10 mV | 7.786 to 8.409 mV | 8.038 to 8.525 mV | 7.523 to 8.181 mV |
 | `vctrl_window_measures` | Measures of the comparator bench that failed: a trip point not found, or an output not at its level | at most 0  | 0 | 0 | 0 |
+
+The settled loop has been run whole only at tt (make loop-full on commit 38bc5fb, schematic), where it gave 2.82 ps of static phase error. The settled static phase error and spurs at ss and ff have not been measured.
 
 Three rows came after that run, with the macro's feedback clock port:
 `feedback_clock` (`loop`, the port at the logic's clock root over the ten

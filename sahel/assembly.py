@@ -327,18 +327,14 @@ def assemble(logic, macro_order, macro_table, pins):
     # Join each pin to the ports that the Pins table names for it
     for pin in pins:
         attach(pin.name, "pin", pin.name, pin.direction)
-        if pin.macro is not None:
-            if pin.macro in macro:
-                attach(pin.name, "macro", pin.macro, macro[pin.macro])
+        for side, port, ports in (("macro", pin.macro, macro), ("logic", pin.logic, logic)):
+            if port is None:
+                continue
+            if port in ports:
+                attach(pin.name, side, port, ports[port])
             else:
-                faults.append(f"pin {pin.name} names macro port {pin.macro}, which the "
-                              "macro does not have")
-        if pin.logic is not None:
-            if pin.logic in logic:
-                attach(pin.name, "logic", pin.logic, logic[pin.logic])
-            else:
-                faults.append(f"pin {pin.name} names logic port {pin.logic}, which the "
-                              "logic does not have")
+                faults.append(f"pin {pin.name} names {side} port {port}, which the {side} "
+                              "does not have")
 
     # Join the logic to the macro by name, then leave what is left on a net of its own
     for bit, direction in logic.items():

@@ -720,7 +720,8 @@ def macro_deck(corner, band, gain, vctrl, nz, dcc, pump, regulator, reference, p
              "fb_clk vdd 0 sahel\n")
     for clock in decks.CLOCKS:
         deck += decks.SAMPLER.format(name=clock, node=clock)
-    deck += decks.FB_CLK_RECEIVER.format(node="fb_clk", root=FB_CLK_ROOT)
+    deck += f".include {ROOT / 'benches' / 'fb_clk_load.sp'}\n"
+    deck += f"Xfbload fb_clk {FB_CLK_ROOT} vdd 0 fb_clk_load\n"
     deck += decks.divider_ic("xs.xdiv57")
     deck += detector_ic(reference, "xs.xpfd")
     deck += lockwin_ic(reference, "xs.xlw")
@@ -1086,8 +1087,8 @@ def judge_cycles(corner, waves, pump_at, judge_at):
     figure("count_ok", int(count.passed))
 
     # Feedback clock at the logic's clock root: one edge after each fb rise, at full swing
-    fb_clk = measure.crossings(t, waves[f"v({FB_CLK_ROOT})"], level, "rise")
-    follows = judge.clock_follows(fb[0], fb_clk, judge_at, end, REF_PERIOD / 4,
+    root_rise = measure.crossings(t, waves[f"v({FB_CLK_ROOT})"], level, "rise")
+    follows = judge.clock_follows(fb[0], root_rise, judge_at, end, REF_PERIOD / 4,
                                   TRANSISTOR_CYCLES - 1)
     span = t >= judge_at
     swing = np.ptp(waves[f"v({FB_CLK_ROOT})"][span]) / corner.vdd

@@ -28,28 +28,16 @@ Nb2n b2 b1 0 0 nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={
 Cw_b1 b1 0 {0.15f*wire_scale}
 Cw_b2 b2 0 {0.15f*wire_scale}
 
-* 100 um of clock route to the logic in five sections (51.4 Ohm and 0.145 fF a um),
-* and the gates of its clock-tree root at the far end, as decks.FB_CLK_RECEIVER
-Rroute1 fb_clk r1 1028
-Croute1 r1 0 {2.89f*wire_scale}
-Rroute2 r1 r2 1028
-Croute2 r2 0 {2.89f*wire_scale}
-Rroute3 r2 r3 1028
-Croute3 r3 0 {2.89f*wire_scale}
-Rroute4 r3 r4 1028
-Croute4 r4 0 {2.89f*wire_scale}
-Rroute5 r4 root 1028
-Croute5 root 0 {2.89f*wire_scale}
-Nrootp rootq root vdd vdd pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
-Nrootn rootq root 0 0 nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
-Cw_rootq rootq 0 {0.15f*wire_scale}
+* the logic's clock root at the end of its route
+.include $ROOT/benches/fb_clk_load.sp
+Xload fb_clk root vdd 0 fb_clk_load
 
 * start state, toggle set with fb low
 .ic v(xdiv2.s1)={vdd} v(xdiv2.s2)=0 v(xdiv2.s3)={vdd} v(fb)=0 v(fbb)={vdd}
 .ic v(xdiv2.m1)={vdd} v(xdiv2.m2)=0 v(xdiv2.m3)={vdd}
 .ic v(xbare.s1)={vdd} v(xbare.s2)=0 v(xbare.s3)={vdd} v(fb_bare)=0 v(fbb_bare)={vdd}
 .ic v(xbare.m1)={vdd} v(xbare.m2)=0 v(xbare.m3)={vdd}
-.ic v(xbuf.a)=0 v(xbuf.b)={vdd} v(fb_clk)=0 v(root)=0 v(rootq)={vdd}
+.ic v(xbuf.a)=0 v(xbuf.b)={vdd} v(fb_clk)=0 v(root)=0 v(xload.q)={vdd}
 .ic v(d1)={vdd} v(d2)=0 v(b1)={vdd} v(b2)=0
 
 * Tighten chgtol so that the wire capacitors hold the time step through each edge, as in

@@ -24,25 +24,6 @@ Csmp_{name} {node} 0 {{20f*wire_scale}}
 # Whole load of one sampler with its route at tt, for load steps between phases
 SAMPLER_LOAD = 30.6e-15
 
-# The logic's feedback clock input at the end of 100 um of clock route from the
-# macro, in five sections of the ASAP7 flow platform's clock wire (setRC.tcl: 51.4
-# Ohm and 0.145 fF a um), into the 2-fin gates of its clock-tree root, a buffer of
-# the kit's cells
-FB_CLK_RECEIVER = """Rfbroute1 {node} {node}_r1 1028
-Cfbroute1 {node}_r1 0 {{2.89f*wire_scale}}
-Rfbroute2 {node}_r1 {node}_r2 1028
-Cfbroute2 {node}_r2 0 {{2.89f*wire_scale}}
-Rfbroute3 {node}_r2 {node}_r3 1028
-Cfbroute3 {node}_r3 0 {{2.89f*wire_scale}}
-Rfbroute4 {node}_r3 {node}_r4 1028
-Cfbroute4 {node}_r4 0 {{2.89f*wire_scale}}
-Rfbroute5 {node}_r4 {root} 1028
-Cfbroute5 {root} 0 {{2.89f*wire_scale}}
-Nfbroot_p {node}_q {root} vdd vdd pmos_rvt l=20n nfin=2 asej={{2*fin_area}} adej={{2*fin_area}} psej={{2*fin_edge+end_edge}} pdej={{2*fin_edge+end_edge}}
-Nfbroot_n {node}_q {root} 0 0 nmos_rvt l=20n nfin=2 asej={{2*fin_area}} adej={{2*fin_area}} psej={{2*fin_edge+end_edge}} pdej={{2*fin_edge+end_edge}}
-Cw_fbroot {node}_q 0 {{0.15f*wire_scale}}
-"""
-
 
 def bits(code, width=3):
     return [(code >> index) & 1 for index in range(width)]

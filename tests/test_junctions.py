@@ -27,7 +27,8 @@ class JunctionError(Exception):
 
 def netlist_files():
     names = sorted((ROOT / "circuits").glob("*.sp")) + sorted((ROOT / "benches").glob("tb_*.sp"))
-    return names + [ROOT / "sahel" / "decks.py", ROOT / "benches" / "loop.py"]
+    return names + [ROOT / "benches" / "fb_clk_load.sp", ROOT / "sahel" / "decks.py",
+                    ROOT / "benches" / "loop.py"]
 
 
 def spice_lines(text):

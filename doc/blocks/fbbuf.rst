@@ -38,7 +38,7 @@ logic, in five sections of the ASAP7 flow platform's clock wire (51.4 Ohm and
 0.145 fF a um, 5.14 kOhm and 14.5 fF in all, the capacitance times
 ``wire_scale``), and at its far end the logic's clock-tree root, a buffer of
 the kit's cells whose input is a 2-fin ``nmos_rvt`` and a 2-fin ``pmos_rvt``
-gate (``decks.FB_CLK_RECEIVER``). The route's resistance, not the buffer, sets
+gate (``benches/fb_clk_load.sp``). The route's resistance, not the buffer, sets
 the edge that the logic receives. The logic counts rising edges only, and its
 feedback domain is asynchronous to the reference, so the delay enters no timing
 path. Give the logic's flow an input transition on ``fb_clk`` of at least the

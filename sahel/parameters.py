@@ -25,8 +25,9 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TEN_CYCLE_ROWS = ("spur_250", "spur_500", "spur_250_stretch", "spur_500_stretch",
                   "static_phase_error")
 TEN_CYCLE_MARK = "over ten cycles after an aligned start, not the settled loop"
-SETTLED_NOTE = ("The settled loop has been run whole only at tt (make loop-full on commit "
-                "38bc5fb, schematic), where it gave 2.82 ps of static phase error. The settled "
+SETTLED_NOTE = ("The settled loop has been run whole only at tt (make loop-full, schematic), "
+                "where it gave 2.73 ps of static phase error on commit 47c9afc, with the "
+                "feedback clock port, and 2.82 ps on commit 38bc5fb before it. The settled "
                 "static phase error and spurs at ss and ff have not been measured.")
 
 

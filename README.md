@@ -87,7 +87,7 @@ least, typical and greatest value with where each was found.
 | `vctrl_window_trip` | Worst trip point of the vctrl comparators against 0.43 and 0.22 V; 10 mV keeps them outside the farthest lock points, whose least drift margin is 13.8 mV (osc) | at most 10 mV | 7.786 to 8.409 mV | 8.038 to 8.525 mV | 7.523 to 8.181 mV |
 | `vctrl_window_measures` | Measures of the comparator bench that failed: a trip point not found, or an output not at its level | at most 0  | 0 | 0 | 0 |
 
-The settled loop has been run whole only at tt (make loop-full on commit 38bc5fb, schematic), where it gave 2.82 ps of static phase error. The settled static phase error and spurs at ss and ff have not been measured.
+The settled loop has been run whole only at tt (make loop-full, schematic), where it gave 2.73 ps of static phase error on commit 47c9afc, with the feedback clock port, and 2.82 ps on commit 38bc5fb before it. The settled static phase error and spurs at ss and ff have not been measured.
 
 Three rows came after that run, with the macro's feedback clock port:
 `feedback_clock` (`loop`, the port at the logic's clock root over the ten
@@ -182,7 +182,7 @@ The regulator's rejection and output noise at 1, 10 and 100 MHz at every corner
 are in its section of the datasheet (`make tb_ldo`), the sampler load with its
 reason in the output buffer's section, and the divider's range (every case from
 1.4 to 6.6 GHz at tt, ss and ff, `make tb_div`) in its own section.
-`make loop-full CORNER=tt` (every block on transistors, one 400 ns run from the wake, outside CI) locked at tt on commit 38bc5fb: the flag rose 152.5 ns after the wake, the edges settled into the window from 14.7 ns, and the static phase error over the settled cycles was 2.82 ps, in 5086 CPU-s (the loop section of the datasheet).
+`make loop-full CORNER=tt` (every block on transistors, one 400 ns run from the wake, outside CI) locked at tt on commit 47c9afc: the logic's lock detector, clocked by the macro's `fb_clk` at the end of its route, raised lock 152.5 ns after the wake, the edges settled into the window from 14.7 ns, and the static phase error over the settled cycles was 2.73 ps, in 5243 CPU-s (the loop section of the datasheet).
 
 The sign-off report in `build/signoff/sahel/` holds every row at every corner,
 and `signoff/pending` lists what is not met or not built yet, each with its reason.

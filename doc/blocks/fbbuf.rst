@@ -78,3 +78,18 @@ In the closed loop the ten transistor cycles check the same load at the clock
 root (``feedback_clock`` row, ``loop`` bench): one rising edge
 after each rising edge of ``fb`` within a quarter of the reference period, at
 90% of the supply or more.
+
+Design failures
+---------------
+
+Symptom
+   ``tb_fbbuf`` at ss and -20 C stopped on a too-small time step at its input
+   node, first 2.6 ns into the run and, once the input carried its 0.15 fF of
+   wire, 6.6 ns in.
+Cause
+   The wire capacitors, not the device charges, hold the truncation error in
+   check, and the default charge tolerance let the step collapse at an input
+   edge, as ``tb_div`` had met before.
+Fix
+   The deck sets ``chgtol=3e-17`` as ``tb_div`` does. Every case of the crossed
+   corners then works, and the figures at tt, ss and ff moved by up to 2.2 ps.

@@ -214,19 +214,24 @@ three or four runs on each core, which costs CPU time (`sahel/slots.py`). With
 project), a deck that several bench runs would run alike runs once, and the others
 wait for it and take copies of its output (`sahel/shared_runs.py`).
 
-The last clean-clone run of `.ci/run` with an empty HOME, on commit 39c41d6 with
-this machine's ngspice 45 on 8 cores and nothing else running, took 54.7 minutes
-(3279 s, 3260 s for `make test`) and ended in SIGNOFF OPEN, with the three flow
-rows open as listed in `signoff/pending`; 1069 tests passed (166 s, beside
-sign-off). The specification rows took 2680 s (36 of 39 passed) and the three
-planted faults 580 s (all caught). The command benches took 16,600 CPU-s:
-`loop` 2000 to 2729 a corner, `match` 1559 to 1611, `model` 333 to 528, `supply`
-166 to 243, `osc` 216 to 273 a run (12 runs) and `logic` 179. `.ci/run` prints no
-CPU time for the two deck benches, `tb_lockwin` and `tb_vcomp`. That is under the
-60-minute bound and over the 30-minute aim. The clean-clone CI of 140cc24, whose
-figures fill the results tables above, took 66.7 minutes with the crossings sweep
-running beside it at the lowest priority (specification rows 3420 s, faults
-556 s).
+The last clean-clone run of `.ci/run` with an empty HOME, on commit 5670e3a with
+this machine's ngspice 45 on 8 cores and nothing else running, took 62.0 minutes
+(3718 s, 3698 s for `make test`), over the 60-minute bound and the 30-minute aim
+(`ci-time` in `signoff/pending`). It ended in SIGNOFF OPEN, with the three flow
+rows open as listed in `signoff/pending`; 1102 tests passed (182 s, beside
+sign-off). The specification rows took 3153 s (39 of 42 passed) and the three
+planted faults 544 s (all caught). The command benches took 20,640 CPU-s: `loop`
+2766 to 3749 a corner, `match` 1786 to 1788, `model` 379 to 588, `supply` 198 to
+291, `osc` 228 to 314 a run (12 runs), `logic` 198 and `assembly` 1. `.ci/run`
+prints no CPU time for the two deck benches, `tb_lockwin` and `tb_vcomp`. With
+those the specification rows come to about 24,600 CPU-s, so the run is bound by
+CPU on 8 cores. In the clean-clone CI of 39c41d6 (54.7 minutes) the command
+benches took 16,600 CPU-s: `match` and `osc`, which this change did not touch,
+now took about 10% more, and `loop` about 30% more, of which the feedback clock
+port's buffer and load make about 3% (30 ns of the ff ten-cycle deck, 347 CPU-s
+without them and 359 with them). The clean-clone CI of 140cc24, whose figures fill the
+results tables above, took 66.7 minutes with the crossings sweep running beside
+it at the lowest priority.
 
 ## Other targets
 
